@@ -1,0 +1,53 @@
+# Trip point of every signed trim code by rising ramps on the comparator bench.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root trim comparator_tester.tcl]
+source [file join $root trim measure.tcl]
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)]} {
+        puts stderr "trimrange: $name is not set"
+        exit 1
+    }
+}
+
+set step_mv 0.1
+set window 50                          ;# 5 mV a code
+set below_mv 1.0
+
+if {[catch {
+    comparator_tester::start [file join $env(SIGNOFF_DIR) trimrange] \
+        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_VDD)
+
+    # COARSE START AT -31
+    comparator_tester::set_code -31
+    set inputs [measure::ramp_inputs -100.0 1.0 201]
+    set previous [measure::trip_up $inputs [comparator_tester::ramp -100.0 1.0 201]]
+
+    # ONE WINDOW A CODE
+    # Each window starts below the previous trip point, so a code whose trip point is lower
+    # shows as a negative step, and one lower by more than a millivolt fails the window.
+    set trips [dict create]
+    for {set code -31} {$code <= 31} {incr code} {
+        comparator_tester::set_code $code
+        set start [expr {$previous - $below_mv}]
+        set inputs [measure::ramp_inputs $start $step_mv $window]
+        if {[catch {measure::trip_up $inputs [comparator_tester::ramp $start $step_mv $window]} trip]} {
+            error "code $code: $trip"
+        }
+        dict set trips $code $trip
+        set previous $trip
+        puts [format "trip_code_%s_mv = %.3f" [string map {- m} $code] $trip]
+    }
+    comparator_tester::stop
+} message]} {
+    puts stderr "trimrange: $message"
+    exit 1
+}
+
+set figures [measure::trim_figures $trips]
+foreach name {range_up_mv range_down_mv step_max_mv step_min_mv} {
+    puts [format "%s = %.3f" $name [dict get $figures $name]]
+}
+puts "step_max_code = [dict get $figures step_max_code]"
+puts "step_min_code = [dict get $figures step_min_code]"

@@ -1,0 +1,84 @@
+# Trip points from ramps of comparator decisions, and the trim figures built on them.
+
+namespace eval measure {}
+
+proc measure::check_window {inputs decisions} {
+    if {[llength $inputs] < 2 || [llength $inputs] != [llength $decisions]} {
+        error "measure: a window needs two or more inputs and one decision each ([llength $inputs] inputs, [llength $decisions] decisions)"
+    }
+    foreach value $inputs decision $decisions {
+        if {![string is double -strict $value] || $decision ni {0 1}} {
+            error "measure: garbled window entry '$value' '$decision'"
+        }
+    }
+}
+
+# Rising ramp: the trip point lies between the last low decision and the first high one.
+proc measure::trip_up {inputs decisions} {
+    check_window $inputs $decisions
+    if {[lindex $decisions 0] == 1} {
+        error "measure: the rising window starts already tripped at [lindex $inputs 0]"
+    }
+    set index [lsearch -exact $decisions 1]
+    if {$index < 0} {
+        error "measure: the rising window never trips up to [lindex $inputs end]"
+    }
+    expr {([lindex $inputs $index-1] + [lindex $inputs $index]) / 2.0}
+}
+
+# Falling ramp: between the last high decision and the first low one.
+proc measure::trip_down {inputs decisions} {
+    check_window $inputs $decisions
+    if {[lindex $decisions 0] == 0} {
+        error "measure: the falling window starts already tripped at [lindex $inputs 0]"
+    }
+    set index [lsearch -exact $decisions 0]
+    if {$index < 0} {
+        error "measure: the falling window never trips down to [lindex $inputs end]"
+    }
+    expr {([lindex $inputs $index-1] + [lindex $inputs $index]) / 2.0}
+}
+
+proc measure::ramp_inputs {start step count} {
+    set inputs {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend inputs [expr {$start + $i * $step}]
+    }
+    return $inputs
+}
+
+# Coarse rising ramp at 1 mV a decision, then fine ramps at 0.05 mV a decision up and down
+# over +-1.5 mV around it. The tester command is "ramp START_MV STEP_MV COUNT" and returns
+# the decisions. Returns a dict of trip_mv (mean of the fine ramps) and hysteresis_mv.
+proc measure::offset_by_ramps {tester {limit_mv 60.0}} {
+    set count [expr {int(round(2 * $limit_mv)) + 1}]
+    set start [expr {-$limit_mv}]
+    set coarse [trip_up [ramp_inputs $start 1.0 $count] [${tester}::ramp $start 1.0 $count]]
+
+    set low [expr {$coarse - 1.5}]
+    set high [expr {$coarse + 1.5}]
+    set up [trip_up [ramp_inputs $low 0.05 61] [${tester}::ramp $low 0.05 61]]
+    set down [trip_down [ramp_inputs $high -0.05 61] [${tester}::ramp $high -0.05 61]]
+    dict create trip_mv [expr {($up + $down) / 2.0}] hysteresis_mv [expr {$up - $down}] coarse_mv $coarse
+}
+
+# Trim figures from the trip point of every signed code (a dict code -> trip point, mV).
+proc measure::trim_figures {trips} {
+    for {set code -31} {$code <= 31} {incr code} {
+        if {![dict exists $trips $code]} {
+            error "measure: no trip point for code $code"
+        }
+    }
+    set step_max -inf
+    set step_min inf
+    for {set code -31} {$code < 31} {incr code} {
+        set step [expr {[dict get $trips [expr {$code + 1}]] - [dict get $trips $code]}]
+        if {$step > $step_max} {set step_max $step; set code_max $code}
+        if {$step < $step_min} {set step_min $step; set code_min $code}
+    }
+    dict create \
+        range_up_mv [expr {[dict get $trips 31] - [dict get $trips 0]}] \
+        range_down_mv [expr {[dict get $trips 0] - [dict get $trips -31]}] \
+        step_max_mv $step_max step_max_code $code_max \
+        step_min_mv $step_min step_min_code $code_min
+}
