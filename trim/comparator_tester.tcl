@@ -43,7 +43,8 @@ vramp_slope ramp_slope 0 dc 0
 vramp_t0 ramp_t0 0 dc 0
 vnoise_unit noise_unit 0 dc 0 trrandom(2 @PERIOD@ {@PERIOD@/4} 1 0)
 vnoise_gain noise_gain 0 dc 0
-bdifference difference 0 v = v(ramp_start) + v(ramp_slope) * (time - v(ramp_t0)) + v(noise_unit) * v(noise_gain) + @PLANTED@e-3
+vplanted planted 0 dc {@PLANTED@*1e-3}
+bdifference difference 0 v = v(ramp_start) + v(ramp_slope) * (time - v(ramp_t0)) + v(noise_unit) * v(noise_gain) + v(planted)
 bsource_p inp_drv 0 v = {vcm} + v(difference) / 2
 bsource_n inn_drv 0 v = {vcm} - v(difference) / 2
 
@@ -146,6 +147,12 @@ proc comparator_tester::ramp {start_mv step_mv count} {
     set decisions [run $count]
     pipe::send $session "alter vramp_slope dc = 0"
     return $decisions
+}
+
+# A planted offset in series with the input, for tests.
+proc comparator_tester::plant {offset_mv} {
+    variable session
+    pipe::send $session "alter vplanted dc = [expr {$offset_mv * 1e-3}]"
 }
 
 proc comparator_tester::stop {} {

@@ -1,0 +1,156 @@
+# Worst terminal voltages and junction bias of every MOS device of one subcircuit.
+
+namespace eval stress {}
+
+# Devices of a netlist: name kind drain gate source bulk, with the .subckt ports.
+proc stress::read_netlist {path cell} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text { } text
+    set ports {}
+    set devices {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
+            set ports [lrange $words 2 end]
+            set inside 1
+        } elseif {$inside && [string match -nocase .ends* [lindex $words 0]]} {
+            break
+        } elseif {$inside && [regexp {sky130_fd_pr__([np])fet_} [lindex $words 5] -> kind]} {
+            lappend devices [list [lindex $words 0] $kind {*}[lrange $words 1 4]]
+        }
+    }
+    if {!$inside} {
+        error "no .subckt $cell in $path"
+    }
+    if {![llength $devices]} {
+        error "no MOS devices in $cell"
+    }
+    return [list $ports $devices]
+}
+
+# Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+proc stress::read_waves {path} {
+    set handle [open $path]
+    set names [regexp -all -inline {\S+} [gets $handle]]
+    if {[lindex $names 0] ne "time" || [llength $names] < 2} {
+        close $handle
+        error "$path has no wrdata header"
+    }
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set rows 0
+    while {[gets $handle line] >= 0} {
+        set values [regexp -all -inline {\S+} $line]
+        if {![llength $values]} {
+            continue
+        }
+        if {[llength $values] != [llength $names]} {
+            close $handle
+            error "$path: row [expr {$rows + 1}] has [llength $values] values for [llength $names] columns"
+        }
+        foreach name $names value $values {
+            if {![string is double -strict $value]} {
+                close $handle
+                error "$path: $value in column $name is not a number"
+            }
+            dict lappend columns $name $value
+        }
+        incr rows
+    }
+    close $handle
+    if {$rows < 2} {
+        error "$path holds $rows rows"
+    }
+    return $columns
+}
+
+# Maps a node of the subcircuit to its wave: ports through the bench nets, others
+# as v(INSTANCE.node).
+proc stress::wave {columns ports nets instance node} {
+    set index [lsearch -exact $ports $node]
+    set name [expr {$index >= 0 ? "v([lindex $nets $index])" : "v($instance.$node)"}]
+    if {![dict exists $columns $name]} {
+        error "no wave $name for node $node"
+    }
+    return [dict get $columns $name]
+}
+
+# Per device: worst |Vgs|, |Vgd|, |Vds|, Vgb and junction forward bias, in volts.
+# For a p-device the well-to-substrate junction counts as well.
+proc stress::worst {columns ports nets instance devices {substrate vss}} {
+    set ground [stress::wave $columns $ports $nets $instance $substrate]
+    set result [dict create]
+    foreach device $devices {
+        lassign $device name kind drain gate source bulk
+        foreach terminal {drain gate source bulk} {
+            set $terminal [stress::wave $columns $ports $nets $instance [set $terminal]]
+        }
+        set vgs 0.0; set vgd 0.0; set vds 0.0; set vgb -1e9; set forward -1e9
+        foreach d $drain g $gate s $source b $bulk v0 $ground {
+            set vgs [expr {max($vgs, abs($g - $s))}]
+            set vgd [expr {max($vgd, abs($g - $d))}]
+            set vds [expr {max($vds, abs($d - $s))}]
+            set vgb [expr {max($vgb, abs($g - $b))}]
+            if {$kind eq "n"} {
+                set forward [expr {max($forward, $b - $d, $b - $s)}]
+            } else {
+                set forward [expr {max($forward, $d - $b, $s - $b, $v0 - $b)}]
+            }
+        }
+        dict set result $name [dict create vgs $vgs vgd $vgd vds $vds vgb $vgb forward $forward]
+    }
+    return $result
+}
+
+# Largest value of one quantity over all devices, and the device that has it.
+proc stress::worst_of {result quantity} {
+    set best {}
+    set value -1e9
+    dict for {name figures} $result {
+        if {[dict get $figures $quantity] > $value} {
+            set value [dict get $figures $quantity]
+            set best $name
+        }
+    }
+    return [list $best $value]
+}
+
+if {[info script] eq $argv0} {
+    if {[llength $argv] != 5} {
+        puts stderr "usage: tclsh benches/blocks/stress_worst.tcl WAVES NETLIST CELL INSTANCE {bench nets of the ports}"
+        exit 1
+    }
+    lassign $argv waves netlist cell instance nets
+    if {[catch {
+        lassign [stress::read_netlist $netlist $cell] ports devices
+        if {[llength $nets] != [llength $ports]} {
+            error "[llength $nets] bench nets for the [llength $ports] ports $ports"
+        }
+        set columns [stress::read_waves $waves]
+        set result [stress::worst $columns $ports $nets $instance $devices]
+        set vdd [lindex [lsort -real [stress::wave $columns $ports $nets $instance vdd]] end]
+    } message]} {
+        puts stderr "stress_worst: $message"
+        exit 1
+    }
+    puts [format "vdd_mv = %.1f" [expr {1000*$vdd}]]
+    dict for {name figures} $result {
+        set device [string tolower $name]
+        foreach quantity {vgs vgd vds vgb forward} {
+            puts [format "%s_%s_mv = %.1f" $device $quantity [expr {1000*[dict get $figures $quantity]}]]
+        }
+    }
+    foreach quantity {vgs vgd vds forward} {
+        lassign [stress::worst_of $result $quantity] name value
+        puts [format "worst_%s_mv = %.1f" $quantity [expr {1000*$value}]]
+        puts "worst_${quantity}_device = [string tolower $name]"
+        if {$quantity ne "forward" && $value > $vdd} {
+            puts "over_vdd = $name $quantity"
+        }
+    }
+}

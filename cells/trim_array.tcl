@@ -1,0 +1,47 @@
+# Types cells/trim_array.sch: tclsh cells/trim_array.tcl
+
+source [file join [file dirname [info script]] schematic.tcl]
+
+set unit_width 0.42
+set unit_length 0.15
+
+schematic::begin cells/trim_array.tcl
+schematic::pins iopin {dip din}
+schematic::pins ipin {sign mag4 mag3 mag2 mag1 mag0}
+schematic::pins iopin {vdd vss}
+
+# SIGN INVERTER
+schematic::mos pfet_01v8 Msign_p 0.84 0.15 {sign_bar sign vdd vdd} "decode, static"
+schematic::mos nfet_01v8 Msign_n 0.42 0.15 {sign_bar sign vss vss} "decode, static"
+
+# BIT DECODE
+# A unit is enabled when its control node is low. The nand stack carries the channel
+# charge of every unit of its bit, so the upper bits get wider nfets.
+for {set bit 4} {$bit >= 0} {incr bit -1} {
+    set stack [expr {$bit >= 3 ? 1.0 : 0.5}]
+    foreach side {p n} select {sign sign_bar} {
+        set control enable_${side}$bit
+        schematic::mos pfet_01v8 Mpull_${side}${bit}a 0.84 0.15 [list $control $select vdd vdd] "decode, static"
+        schematic::mos pfet_01v8 Mpull_${side}${bit}b 0.84 0.15 [list $control mag$bit vdd vdd] "decode, static"
+        schematic::mos nfet_01v8 Mstack_${side}${bit}a $stack 0.15 [list $control $select stack_${side}$bit vss] "carries unit channel charge"
+        schematic::mos nfet_01v8 Mstack_${side}${bit}b $stack 0.15 [list stack_${side}$bit mag$bit vss vss] "carries unit channel charge"
+    }
+}
+
+# UNIT CAPACITORS
+# Gate on the Di node, source and drain on the control node. A low control node inverts
+# the channel (full gate capacitance), a high one leaves only overlap and depletion load.
+for {set bit 4} {$bit >= 0} {incr bit -1} {
+    foreach side {p n} node {dip din} {
+        for {set unit 0} {$unit < (1 << $bit)} {incr unit} {
+            schematic::mos nfet_01v8 Mcap_${side}${bit}_$unit $unit_width $unit_length \
+                [list enable_${side}$bit $node enable_${side}$bit vss] "unit, sets the trim step"
+        }
+    }
+}
+
+# WIRE ESTIMATES
+schematic::wire_load cw_enable_p4 1f enable_p4 vss "control route along bit 4"
+schematic::wire_load cw_enable_n4 1f enable_n4 vss "control route along bit 4"
+
+schematic::write [file join [file dirname [info script]] trim_array.sch]
