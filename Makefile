@@ -5,7 +5,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CELLS := comparator trim_array bootstrap_switch dac_driver cdac_unit vref_decap
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists cdac logic logic-test convert test signoff clean
+.PHONY: all netlists cdac logic logic-test convert test signoff stress clean
 
 all: netlists cdac logic
 
@@ -48,6 +48,34 @@ logic-test: build/sar_cosim.so
 	  && ngspice -b ../../tests/logic/cosim_smoke.cir >cosim_smoke.log 2>&1 || true
 	grep '^smoke' build/logic_test/cosim_smoke.log
 	@test "$$(grep -c '^smoke conversion .* pass$$' build/logic_test/cosim_smoke.log)" = 3 || { echo "cosim smoke test failed"; exit 1; }
+
+# STRESS
+# The bootstrapped switch under alternating full-scale samples at ff_hot, judged
+# against its voltage rule. The deck also prints how far each sample settled, since a
+# switch that never closed would meet the rule trivially.
+STRESS_INCLUDES := build/bootstrap_switch.spice build/cdac_unit.spice build/dac_driver.spice \
+  build/vref_decap.spice spice/cdac.spice
+
+stress: netlists cdac
+	@rm -rf build/stress && mkdir -p build/stress
+	@printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' >build/stress/.spiceinit
+	@{ head -n 1 benches/blocks/stress.sp; \
+	  echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ff'; \
+	  echo '.temp 85'; \
+	  echo '.param vdd=1.98 vref=1.2 vcm=0.9'; \
+	  for file in $(STRESS_INCLUDES); do echo ".include $(CURDIR)/$$file"; done; \
+	  tail -n +2 benches/blocks/stress.sp; } >build/stress/stress.sp
+	cd build/stress && ngspice -b stress.sp >stress.log 2>&1 \
+	  || { tail -20 stress.log; echo "stress FAIL: ngspice stopped"; exit 1; }
+	@! grep -i -E 'error|timestep too small|aborted|singular' build/stress/stress.log | grep -v '^track_error' \
+	  || { echo "stress FAIL: the run has errors, see build/stress/stress.log"; exit 1; }
+	@grep '^track_error_mv' build/stress/stress.log
+	@tclsh benches/blocks/stress_worst.tcl build/stress/stress.txt build/bootstrap_switch.spice \
+	  bootstrap_switch xswitch "in switched sample vdd vss"; rule=$$?; \
+	awk '/^track_error_mv = / { count++; if ($$3 > 0.6 || $$3 < -0.6) late++ } \
+	  END { exit !(count == 6 && late == 0) }' build/stress/stress.log; track=$$?; \
+	if [ $$track -ne 0 ]; then echo "tracking: a sample missed 0.6 mV, or the deck printed fewer than six"; fi; \
+	if [ $$rule -eq 0 ] && [ $$track -eq 0 ]; then echo "stress PASS (ff_hot)"; else echo "stress FAIL (ff_hot)"; exit 1; fi
 
 clean:
 	rm -rf build

@@ -82,3 +82,57 @@ proc measure::trim_figures {trips} {
         step_max_mv $step_max step_max_code $code_max \
         step_min_mv $step_min step_min_code $code_min
 }
+
+# CONVERTER FIGURES
+# Code k covers inputs from k - 512 to k - 511 LSB.
+proc measure::ideal_code {input_lsb} {
+    if {![string is double -strict $input_lsb]} {
+        error "measure: garbled input '$input_lsb'"
+    }
+    expr {min(1023, max(0, int(floor($input_lsb)) + 512))}
+}
+
+proc measure::code_error {inputs_lsb codes} {
+    if {[llength $inputs_lsb] == 0 || [llength $inputs_lsb] != [llength $codes]} {
+        error "measure: [llength $inputs_lsb] inputs and [llength $codes] codes"
+    }
+    set worst 0
+    foreach input $inputs_lsb code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 1023} {
+            error "measure: garbled code '$code'"
+        }
+        set worst [expr {max($worst, abs($code - [ideal_code $input]))}]
+    }
+    return $worst
+}
+
+# Top-plate parasitic from two AC runs: the total capacitance at each top plate, and the
+# share of a vref swing that reaches it through the 256 units that start at vref.
+proc measure::top_plate_parasitics {total_p total_n gain_p gain_n} {
+    foreach value [list $total_p $total_n $gain_p $gain_n] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "measure: garbled capacitance or gain '$value'"
+        }
+    }
+    if {$gain_p >= 1 || $gain_n >= 1} {
+        error "measure: a coupling gain of 1 or more ($gain_p, $gain_n)"
+    }
+    set unit_p [expr {$gain_p * $total_p / 256.0}]
+    set unit_n [expr {$gain_n * $total_n / 256.0}]
+    set cp_p [expr {$total_p - 511 * $unit_p}]
+    set cp_n [expr {$total_n - 511 * $unit_n}]
+    dict create unit_cap_ff [expr {($unit_p + $unit_n) / 2 * 1e15}] \
+        cp_p_ff [expr {$cp_p * 1e15}] cp_n_ff [expr {$cp_n * 1e15}] \
+        cp_p_units [expr {$cp_p / $unit_p}] cp_n_units [expr {$cp_n / $unit_n}]
+}
+
+# Power drawn from a supply whose source current is CURRENT (negative while it delivers).
+proc measure::drawn_power_uw {current volts} {
+    if {![string is double -strict $current] || ![string is double -strict $volts]} {
+        error "measure: garbled current '$current' or voltage '$volts'"
+    }
+    if {$current > 0} {
+        error "measure: the supply at $volts V absorbs power ($current A)"
+    }
+    expr {-$current * $volts * 1e6}
+}

@@ -8,14 +8,15 @@ rref vrefpin vrefbond 1
 rbond vrefbond vref 0.5
 xdecap vref vss vref_decap
 
-* INPUT AT +90 AND -90 PERCENT OF FULL SCALE, CHANGED IN THE HOLD PHASE
-vin vsrc 0 pwl(0 1.44 300n 1.44 301n 0.36 800n 0.36 801n 1.44 1300n 1.44 1301n 0.36 2000n 0.36)
+* INPUT, CHANGED IN THE HOLD PHASE
+* Samples at 1.44, 0.36, 1.44, 0.3, 1.5 and 0.3 V: four at +-90% of full scale, then
+* the full-scale pair, so every sample starts from the opposite extreme.
+vin vsrc 0 pwl(0 1.44 300n 1.44 301n 0.36 800n 0.36 801n 1.44 1300n 1.44 1301n 0.3
++ 1800n 0.3 1801n 1.5 2300n 1.5 2301n 0.3 3000n 0.3)
 rsrc vsrc in 200
 
 * SAMPLE CLOCK, FIVE CYCLES HIGH IN SIXTEEN
-vsample sampledrive 0 pwl(0 0 20n 0 20.1n {vdd} 176n {vdd} 176.1n 0
-+ 520n 0 520.1n {vdd} 676n {vdd} 676.1n 0 1020n 0 1020.1n {vdd} 1176n {vdd} 1176.1n 0
-+ 1520n 0 1520.1n {vdd} 1676n {vdd} 1676.1n 0)
+vsample sampledrive 0 pulse(0 {vdd} 20n 0.1n 0.1n 156.15n 500n)
 rsample sampledrive sample 500
 
 * SWITCH, ARRAY AND COMPARATOR GATE
@@ -26,6 +27,8 @@ xinput vss top vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.8 nf=1 ad=0.812 as=0.81
 + nrd=0 nrs=0 sa=0 sb=0 sd=0
 
 * DRIVERS AT THE STARTING STATE
+* The bottom plates never move, so the top plate holds each sample through the next
+* hold phase, as the DAC leaves it after the restore in cycle 15.
 rlow dA vss 1k
 rhigh dB vdd 1k
 xd0 dA b0 vref vdd vss dac_driver size=8
@@ -46,6 +49,7 @@ xd14 dA b14 vref vdd vss dac_driver size=1
 xd15 dB b15 vref vdd vss dac_driver size=1
 xd16 dA b16 vref vdd vss dac_driver size=1
 
+* The first sample starts from the -90% level.
 .ic v(top)=0.36
 .option reltol=1e-4
 
@@ -53,16 +57,19 @@ xd16 dA b16 vref vdd vss dac_driver size=1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(top) v(in) v(switched) v(sample) v(vdd) v(vss) v(xswitch.sampleb) v(xswitch.cb) v(xswitch.ct)
-+ v(xswitch.x) v(xswitch.g) v(xswitch.na)
-tran 0.02n 2000n
-wrdata stress.txt v(in) v(switched) v(sample) v(vdd) v(vss) v(xswitch.sampleb) v(xswitch.cb)
+save v(vsrc) v(in) v(switched) v(top) v(sample) v(vdd) v(vss) v(xswitch.sampleb) v(xswitch.cb)
 + v(xswitch.ct) v(xswitch.x) v(xswitch.g) v(xswitch.na)
-meas tran top_high find v(top) at=1175n
-meas tran top_low find v(top) at=675n
-let top_high_mv = 1000*top_high
-let top_low_mv = 1000*top_low
-echo "top_high_mv = $&top_high_mv"
-echo "top_low_mv = $&top_low_mv"
+tran 0.05n 3000n 0 0.1n
+wrdata stress.txt v(vsrc) v(in) v(switched) v(top) v(sample) v(vdd) v(vss) v(xswitch.sampleb)
++ v(xswitch.cb) v(xswitch.ct) v(xswitch.x) v(xswitch.g) v(xswitch.na)
+
+* TRACKING AT THE END OF EACH SAMPLE
+foreach start 0 500 1000 1500 2000 2500
+  let at = ($start + 176)*1e-9
+  meas tran target_$start find v(vsrc) at=$&at
+  meas tran held_$start find v(top) at=$&at
+  let error = 1000*(held_$start - target_$start)
+  echo "track_error_mv = $&error"
+end
 .endc
 .end

@@ -1,0 +1,159 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root trim trim.tcl]
+source [file join $root trim converter_tester.tcl]
+source [file join $root trim measure.tcl]
+source [file join $root trim noise.tcl]
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)]} {
+        puts stderr "converter: $name is not set"
+        exit 1
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+
+# INPUTS AT CODE CENTRES
+# Code k covers k - 512 to k - 511 LSB, so these inputs sit half an LSB inside their codes.
+set inputs {460.5 -460.5 255.5 -255.5 51.5 -51.5}
+
+# TOP-PLATE PARASITIC
+# An AC deck on the same cells, with the top plates brought out as ports. The DAC sits at
+# its starting state and the comparator in reset, so the input pair's gate is taken off
+# its evaluation bias. Cu comes from the charge that the vref-side halves couple to the top
+# plate, so it carries the array's own mismatch.
+proc top_plate_parasitics {folder header netlist} {
+    global root
+    set work [file join $folder parasitics]
+    file mkdir $work
+    set source [open [file join $root spice adc_core.spice]]
+    set core [read $source]
+    close $source
+    if {![regsub {(?n)^\.subckt adc_core } $core {.subckt adc_core topp topn } core]} {
+        error "converter: no .subckt adc_core line in spice/adc_core.spice"
+    }
+    set channel [open [file join $work adc_core_probed.spice] w]
+    puts -nonewline $channel $core
+    close $channel
+
+    set pins {}
+    for {set i 0} {$i < 17} {incr i} {lappend pins dac_p$i}
+    for {set i 0} {$i < 17} {incr i} {lappend pins dac_n$i}
+    set deck [file join $work parasitics.cir]
+    set channel [open $deck w]
+    puts $channel "* top-plate parasitics"
+    puts $channel ".include $header"
+    puts $channel ".include $netlist"
+    puts $channel ".include [file join $root spice cdac.spice]"
+    puts $channel ".include [file join $work adc_core_probed.spice]"
+    puts $channel {
+vsupply vdd 0 {vdd}
+vreference vref 0 dc {vref} ac 0
+vcommon vcm 0 {vcm}
+vclock clk 0 {vdd}
+vsample sample 0 0
+venable conv_en_b 0 {vdd}
+vtrim trim_sign 0 0
+rhold_p topp vcm 1T
+rhold_n topn vcm 1T
+iprobe_p 0 topp dc 0 ac 0
+iprobe_n 0 topn dc 0 ac 0
+}
+    # A halves and the single unit start at vref, which their drivers' inputs at 0 select.
+    foreach pin $pins {
+        regexp {(\d+)$} $pin -> bit
+        set level [expr {($bit % 2 == 0) ? 0 : "{vdd}"}]
+        puts $channel "v$pin $pin 0 $level"
+    }
+    puts $channel "xcore topp topn vcm vcm vref vdd 0 clk sample conv_en_b comp [join $pins] trim_sign 0 0 0 0 0 adc_core"
+    puts $channel {
+.control
+set num_threads=1
+alter iprobe_p acmag=1
+ac lin 1 1meg 1meg
+let total_p = 1/(2*pi*1e6*mag(v(topp)))
+print total_p
+alter iprobe_p acmag=0
+alter iprobe_n acmag=1
+ac lin 1 1meg 1meg
+let total_n = 1/(2*pi*1e6*mag(v(topn)))
+print total_n
+alter iprobe_n acmag=0
+alter vreference acmag=1
+ac lin 1 1meg 1meg
+let gain_p = mag(v(topp))
+let gain_n = mag(v(topn))
+print gain_p gain_n
+.endc
+.end
+}
+    close $channel
+    if {[catch {exec ngspice -b $deck 2>@1} output]} {
+        if {![regexp {gain_p\s*=} $output]} {
+            error "converter: the parasitics deck failed: [string range $output end-600 end]"
+        }
+    }
+    set log [open [file join $work parasitics.log] w]
+    puts $log $output
+    close $log
+    foreach name {total_p total_n gain_p gain_n} {
+        if {![regexp "(?n)^\\s*$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
+            error "converter: no $name in the parasitics deck's output"
+        }
+        set $name $value
+    }
+    measure::top_plate_parasitics $total_p $total_n $gain_p $gain_n
+}
+
+if {[catch {
+    set parasitics [top_plate_parasitics $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+
+    set sigma [noise::sigma_mv [file join $folder noise] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+    puts [format "vote_noise_mv = %.4f" $sigma]
+
+    # TRIM IN TRIM MODE
+    converter_tester::start [file join $folder tester] \
+        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd -noise_mv $sigma
+    set result [trim::search converter_tester]
+    set code [dict get $result code]
+    puts "trim_code = $code"
+    dict for {voted share} [dict get $result shares] {
+        puts [format "share_code_%s = %.3f" [string map {- m} $voted] $share]
+    }
+
+    # RESIDUAL OFFSET AND STEP
+    converter_tester::set_code $code
+    if {[catch {measure::offset_by_ramps converter_tester 10.0} after]} {
+        set after [measure::offset_by_ramps converter_tester 60.0]
+    }
+    set neighbour [expr {$code < 31 ? $code + 1 : $code - 1}]
+    converter_tester::set_code $neighbour
+    set next [measure::offset_by_ramps converter_tester 10.0]
+    set step [expr {([dict get $next trip_mv] - [dict get $after trip_mv]) / ($neighbour - $code)}]
+
+    # CONVERSIONS
+    converter_tester::set_code $code
+    set conversions [converter_tester::convert $inputs]
+    set codes [dict get $conversions codes]
+    set power [converter_tester::power_uw [dict get $conversions from] [dict get $conversions to]]
+    converter_tester::stop
+} message]} {
+    puts stderr "converter: $message"
+    exit 1
+}
+
+puts [format "residual_offset_mv = %.3f" [dict get $after trip_mv]]
+puts [format "residual_hysteresis_mv = %.3f" [dict get $after hysteresis_mv]]
+puts [format "trim_step_mv = %.3f" $step]
+dict for {name value} $parasitics {
+    puts [format "%s = %.3f" $name $value]
+}
+foreach input $inputs code $codes {
+    set ideal [measure::ideal_code $input]
+    puts [format "code_%s = %d" [string map {- m . _} $input] $code]
+    puts [format "ideal_%s = %d" [string map {- m . _} $input] $ideal]
+}
+puts [format "code_error_lsb = %d" [measure::code_error $inputs $codes]]
+puts [format "supply_uw = %.2f" [dict get $power supply_uw]]
+puts [format "reference_uw = %.2f" [dict get $power reference_uw]]
+puts [format "power_uw = %.2f" [expr {[dict get $power supply_uw] + [dict get $power reference_uw]}]]

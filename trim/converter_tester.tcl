@@ -1,0 +1,297 @@
+source [file join [file dirname [info script]] pipe.tcl]
+
+namespace eval converter_tester {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable period 31.25e-9
+    variable session {}
+    variable vdd 1.8
+    variable noise 0.0                 ;# input noise sigma, V
+    variable cycle 0                   ;# next clock cycle to run
+    variable phase 0                   ;# a cycle whose frame count is 0 in trim mode
+    variable code_cycle 0              ;# first cycle that decides with the current code
+    variable mode trim
+    variable step 0.2n
+    variable simulator_options reltol=1e-4
+    variable lsb [expr {2.4 / 1024}]
+}
+
+# The deck runs in FOLDER, because d_cosim loads ./sar_cosim.so from the working folder.
+proc converter_tester::start {folder header netlist vdd args} {
+    variable root
+    variable period
+    variable session
+    variable cycle
+    variable step
+    variable simulator_options
+    set ::converter_tester::vdd $vdd
+    set options [dict merge {-noise_mv 0.0 -extra {}} $args]
+    set library [file join $root build sar_cosim.so]
+    if {![file exists $library]} {
+        error "converter_tester: no $library (run make logic)"
+    }
+    file mkdir $folder
+    set folder [file normalize $folder]
+    file delete [file join $folder sar_cosim.so]
+    file link -symbolic [file join $folder sar_cosim.so] $library
+
+    set deck [file join $folder converter_tester.cir]
+    set channel [open $deck w]
+    puts $channel "* converter trim tester"
+    puts $channel ".include $header"
+    puts $channel ".include $netlist"
+    foreach part {cdac adc_core sar_digital} {
+        puts $channel ".include [file join $root spice $part.spice]"
+    }
+    puts $channel [string map [list @PERIOD@ $period \
+        @NOISE@ [expr {[dict get $options -noise_mv] * 1e-3}]] {
+* SUPPLIES
+* The logic's input flip-flop has its own supply, so that the analog power leaves it out.
+vsupply vdd 0 {vdd}
+vsupply_logic vdd_logic 0 {vdd}
+vreference vref_pin 0 {vref}
+rbond vref_pin vref 1.5
+
+* INPUT GENERATOR
+* The differential input is level + noise, with the noise drawn once a cycle while the
+* comparator is in reset.
+vlevel level 0 dc 0
+vnoise_unit noise_unit 0 dc 0 trrandom(2 @PERIOD@ {@PERIOD@/4} 1 0)
+vnoise_gain noise_gain 0 dc 0
+bsource_p vinp_drv 0 v = {vcm} + (v(level) + v(noise_unit) * v(noise_gain)) / 2
+bsource_n vinn_drv 0 v = {vcm} - (v(level) + v(noise_unit) * v(noise_gain)) / 2
+rsource_p vinp_drv vinp 200
+rsource_n vinn_drv vinn 200
+
+* CLOCK AND CONTROL
+vclock clk_drv 0 pulse({vdd} 0 {@PERIOD@/2} 100p 100p {@PERIOD@/2-100p} @PERIOD@)
+rclock clk_drv clk 200
+vreset rst_n 0 pwl(0 0 {1.5*@PERIOD@} 0 {1.5*@PERIOD@+100p} {vdd})
+vtrim_mode trim_mode 0 dc {vdd}
+
+* TRIM PINS
+vsign sign_drv 0 dc 0
+vmag4 mag4_drv 0 dc 0
+vmag3 mag3_drv 0 dc 0
+vmag2 mag2_drv 0 dc 0
+vmag1 mag1_drv 0 dc 0
+vmag0 mag0_drv 0 dc 0
+rsign sign_drv trim_sign 1k
+rmag4 mag4_drv trim_mag4 1k
+rmag3 mag3_drv trim_mag3 1k
+rmag2 mag2_drv trim_mag2 1k
+rmag1 mag1_drv trim_mag1 1k
+rmag0 mag0_drv trim_mag0 1k
+
+* CONVERTER
+xcore vinp vinn vref vdd 0 clk sample conv_en_b comp dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_p5
++ dac_p6 dac_p7 dac_p8 dac_p9 dac_p10 dac_p11 dac_p12 dac_p13 dac_p14 dac_p15 dac_p16 dac_n0 dac_n1
++ dac_n2 dac_n3 dac_n4 dac_n5 dac_n6 dac_n7 dac_n8 dac_n9 dac_n10 dac_n11 dac_n12 dac_n13 dac_n14
++ dac_n15 dac_n16 trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 adc_core
+xlogic clk rst_n trim_mode comp sample conv_en_b dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_p5 dac_p6
++ dac_p7 dac_p8 dac_p9 dac_p10 dac_p11 dac_p12 dac_p13 dac_p14 dac_p15 dac_p16 dac_n0 dac_n1 dac_n2
++ dac_n3 dac_n4 dac_n5 dac_n6 dac_n7 dac_n8 dac_n9 dac_n10 dac_n11 dac_n12 dac_n13 dac_n14 dac_n15
++ dac_n16 data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 valid vdd_logic 0 sar_digital
+
+* LOGIC INPUT LOAD
+xcapture clk comp 0 0 vdd_logic vdd_logic capture sky130_fd_sc_hd__dfxtp_1
+cw_comp comp 0 10f
+}]
+    puts $channel [dict get $options -extra]
+    puts $channel ".end"
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    set failed [catch {pipe::open $deck $folder} result]
+    cd $here
+    if {$failed} {
+        error $result
+    }
+    set session $result
+    pipe::send $session "save v(valid) v(sample) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) i(vsupply) i(vreference)"
+    set ::converter_tester::noise [expr {[dict get $options -noise_mv] * 1e-3}]
+    if {$simulator_options ne {}} {
+        pipe::send $session "option $simulator_options"
+    }
+
+    # Reset covers the rising edge that ends cycle 0. The frame starts at the first edge
+    # after it, so cycle 2 is the first with frame count 0.
+    pipe::send $session "stop when time > [expr {4 * $period - 0.5e-9}]"
+    set reply [pipe::send $session "tran $step 10m"]
+    check_reached $reply 4
+    set cycle 4
+    find_phase 2 4
+    variable code_cycle
+    set code_cycle $cycle
+}
+
+proc converter_tester::check_reached {reply last} {
+    if {![string match "*condition met*" [join $reply]]} {
+        error "converter_tester: the transient did not reach cycle $last: [join $reply { | }]"
+    }
+}
+
+proc converter_tester::level {name index} {
+    variable session
+    variable period
+    variable vdd
+    set time [expr {($index + 1) * $period - 0.6e-9}]
+    set value [pipe::value [pipe::send $session "meas tran reading find v($name) at=$time"] reading]
+    expr {$value > $vdd / 2 ? 1 : 0}
+}
+
+proc converter_tester::find_phase {first last} {
+    variable phase
+    for {set index $first} {$index < $last} {incr index} {
+        if {[level sample $index] == 0} {
+            set phase $index
+            return
+        }
+    }
+    error "converter_tester: sample never went low in trim mode between cycles $first and $last"
+}
+
+# Runs COUNT cycles. Each stop lands just before a rising edge, where the next cycle's
+# inputs and code are set.
+proc converter_tester::run {count} {
+    variable session
+    variable period
+    variable cycle
+    set last [expr {$cycle + $count}]
+    pipe::send $session "delete all"
+    pipe::send $session "stop when time > [expr {$last * $period - 0.5e-9}]"
+    check_reached [pipe::send $session "resume"] $last
+    set cycle $last
+}
+
+proc converter_tester::fires {index} {
+    variable phase
+    expr {($index - $phase) % 16 >= 2}
+}
+
+# A decision taken in cycle N is shown on data0 with valid high in cycle N + 1.
+proc converter_tester::decision {index} {
+    if {![level valid [expr {$index + 1}]]} {
+        error "converter_tester: no valid decision after cycle $index of trim mode"
+    }
+    level data0 [expr {$index + 1}]
+}
+
+proc converter_tester::set_code {code} {
+    variable session
+    variable vdd
+    variable cycle
+    variable code_cycle
+    if {![string is integer -strict $code] || $code < -31 || $code > 31} {
+        error "converter_tester: code '$code' out of -31..31"
+    }
+    set magnitude [expr {abs($code)}]
+    pipe::send $session "alter vsign dc = [expr {$code > 0 ? $vdd : 0}]"
+    for {set bit 0} {$bit < 5} {incr bit} {
+        pipe::send $session "alter vmag$bit dc = [expr {($magnitude >> $bit) & 1 ? $vdd : 0}]"
+    }
+    set code_cycle $cycle
+}
+
+# Decisions in flight when the code changed belong to the old code, so only cycles from
+# the change on are counted.
+proc converter_tester::decisions {count} {
+    variable session
+    variable noise
+    variable cycle
+    variable code_cycle
+    pipe::send $session "alter vnoise_gain dc = $noise"
+    pipe::send $session "alter vlevel dc = 0"
+    set first [expr {max($cycle, $code_cycle)}]
+    set fired {}
+    set index $first
+    while {[llength $fired] < $count} {
+        if {[fires $index]} {
+            lappend fired $index
+        }
+        incr index
+    }
+    run [expr {$index + 1 - $cycle}]
+    set result {}
+    foreach index $fired {
+        lappend result [decision $index]
+    }
+    return $result
+}
+
+# A staircase of COUNT decisions with the noise off, START_MV at the first and STEP_MV more
+# at each next one. The level holds through the cycles that take no decision.
+proc converter_tester::ramp {start_mv step_mv count} {
+    variable session
+    variable cycle
+    pipe::send $session "alter vnoise_gain dc = 0"
+    set fired {}
+    set taken 0
+    while {$taken < $count} {
+        if {[fires $cycle]} {
+            pipe::send $session "alter vlevel dc = [expr {($start_mv + $taken * $step_mv) * 1e-3}]"
+            lappend fired $cycle
+            incr taken
+            run 1
+        } else {
+            run 1
+        }
+    }
+    run 1
+    set result {}
+    foreach index $fired {
+        lappend result [decision $index]
+    }
+    pipe::send $session "alter vlevel dc = 0"
+    return $result
+}
+
+# CONVERSIONS
+# Leaving trim mode restarts the count at the next edge, so the first conversion starts
+# there. Each input is set just before its conversion, and its code is read in cycle 15,
+# where valid is high.
+proc converter_tester::convert {inputs_lsb} {
+    variable session
+    variable cycle
+    variable lsb
+    variable period
+    pipe::send $session "alter vnoise_gain dc = 0"
+    pipe::send $session "alter vtrim_mode dc = 0"
+    set codes {}
+    set first $cycle
+    foreach input $inputs_lsb {
+        pipe::send $session "alter vlevel dc = [expr {$input * $lsb}]"
+        set start $cycle
+        run 16
+        set last [expr {$start + 15}]
+        if {![level valid $last] || [level valid [expr {$last - 1}]]} {
+            error "converter_tester: valid is not high in cycle 15 alone of the conversion from cycle $start"
+        }
+        set code 0
+        for {set bit 9} {$bit >= 0} {incr bit -1} {
+            set code [expr {2 * $code + [level data$bit $last]}]
+        }
+        lappend codes $code
+    }
+    dict create codes $codes from [expr {$first * $period}] to [expr {$cycle * $period}]
+}
+
+# Mean supply and reference power in uW from FROM to TO seconds.
+proc converter_tester::power_uw {from to} {
+    variable session
+    variable vdd
+    set supply [pipe::value [pipe::send $session "meas tran supply_current avg i(vsupply) from=$from to=$to"] supply_current]
+    set reference [pipe::value [pipe::send $session "meas tran reference_current avg i(vreference) from=$from to=$to"] reference_current]
+    dict create supply_uw [measure::drawn_power_uw $supply $vdd] \
+        reference_uw [measure::drawn_power_uw $reference [reference_volts]]
+}
+
+proc converter_tester::reference_volts {} {
+    variable session
+    pipe::value [pipe::send $session "print v(vref_pin)\[0\]"] {v(vref_pin)[0]}
+}
+
+proc converter_tester::stop {} {
+    variable session
+    pipe::close $session
+}
