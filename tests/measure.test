@@ -97,15 +97,19 @@ namespace eval model_tester {
     variable trip 3.3
     variable hysteresis 0.2
     variable last 0
+    variable coarse_shift 0.0
 }
+# coarse_shift moves the trip point that the 1 mV ramps see, as a noise burst would.
 proc model_tester::ramp {start step count} {
     variable trip
     variable hysteresis
     variable last
+    variable coarse_shift
     set decisions {}
+    set seen [expr {abs($step) >= 1.0 ? $trip + $coarse_shift : $trip}]
     for {set i 0} {$i < $count} {incr i} {
         set value [expr {$start + $i * $step}]
-        set threshold [expr {$last ? $trip - $hysteresis / 2 : $trip + $hysteresis / 2}]
+        set threshold [expr {$last ? $seen - $hysteresis / 2 : $seen + $hysteresis / 2}]
         set last [expr {$value > $threshold ? 1 : 0}]
         lappend decisions $last
     }
@@ -123,9 +127,110 @@ test offset-ramps-negative {a negative offset keeps its sign} -body {
     near [dict get $result trip_mv] -7.85 0.051
 } -result 1
 
+test offset-ramps-coarse-late {a coarse ramp that trips 2.5 mV late still finds the trip point} -body {
+    set model_tester::trip 1.2
+    set model_tester::coarse_shift 2.5
+    set result [measure::offset_by_ramps model_tester 30.0]
+    set model_tester::coarse_shift 0.0
+    near [dict get $result trip_mv] 1.2 0.051
+} -result 1
+
+test offset-ramps-coarse-early {a coarse ramp that trips 2.5 mV early still finds the trip point} -body {
+    set model_tester::trip -4.4
+    set model_tester::coarse_shift -2.5
+    set result [measure::offset_by_ramps model_tester 30.0]
+    set model_tester::coarse_shift 0.0
+    near [dict get $result trip_mv] -4.4 0.051
+} -result 1
+
+test offset-ramps-coarse-lost {a coarse ramp 9 mV off fails rather than guess} -body {
+    set model_tester::trip 0.0
+    set model_tester::coarse_shift 9.0
+    catch {measure::offset_by_ramps model_tester 30.0} message
+    set model_tester::coarse_shift 0.0
+    set message
+} -match glob -result {*starts already tripped*}
+
 test offset-ramps-outside {an offset outside the coarse window fails} -body {
     set model_tester::trip 45.0
     measure::offset_by_ramps model_tester 30.0
 } -returnCodes error -match glob -result {*never trips*}
+
+# CONVERTER FIGURES
+
+test ideal-code-centres {code centres on both sides of mid-scale} -body {
+    list [measure::ideal_code 460.5] [measure::ideal_code -460.5] [measure::ideal_code 0.5] \
+        [measure::ideal_code -0.5]
+} -result {972 51 512 511}
+
+test ideal-code-clips {inputs beyond full scale clip to the end codes} -body {
+    list [measure::ideal_code 600] [measure::ideal_code -600]
+} -result {1023 0}
+
+test ideal-code-garbled {a garbled input fails} -body {
+    measure::ideal_code 4x0
+} -returnCodes error -match glob -result {*garbled input*}
+
+test code-error-first {the worst error is found when it comes first} -body {
+    measure::code_error {460.5 -460.5 0.5} {969 52 512}
+} -result 3
+
+test code-error-last {the worst error is found when it comes last} -body {
+    measure::code_error {460.5 -460.5 0.5} {973 51 508}
+} -result 4
+
+test code-error-sign {a code below its ideal counts as much as one above} -body {
+    list [measure::code_error {51.5} {561}] [measure::code_error {51.5} {565}]
+} -result {2 2}
+
+test code-error-missing {fewer codes than inputs fail} -body {
+    measure::code_error {460.5 -460.5} {972}
+} -returnCodes error -match glob -result {*2 inputs and 1 codes*}
+
+test code-error-garbled {a garbled code fails} -body {
+    measure::code_error {460.5} {x}
+} -returnCodes error -match glob -result {*garbled code*}
+
+test code-error-empty {no conversions fail} -body {
+    measure::code_error {} {}
+} -returnCodes error -match glob -result {*0 inputs*}
+
+# An array of 511 units of 20 fF with 15 fF of parasitic at the top plate: the total is
+# 10.235 pF and a vref step reaches it through 256 units.
+test parasitics-known {unit and parasitic from total capacitance and coupling} -body {
+    set total 10.235e-12
+    set gain [expr {256 * 20e-15 / $total}]
+    set figures [measure::top_plate_parasitics $total $total $gain $gain]
+    list [near [dict get $figures unit_cap_ff] 20.0 1e-6] [near [dict get $figures cp_p_ff] 15.0 1e-6] \
+        [near [dict get $figures cp_n_units] 0.75 1e-6]
+} -result {1 1 1}
+
+test parasitics-sides {each side keeps its own parasitic} -body {
+    set total_p 10.235e-12
+    set total_n 10.260e-12
+    set figures [measure::top_plate_parasitics $total_p $total_n \
+        [expr {256 * 20e-15 / $total_p}] [expr {256 * 20e-15 / $total_n}]]
+    list [near [dict get $figures cp_p_ff] 15.0 1e-6] [near [dict get $figures cp_n_ff] 40.0 1e-6]
+} -result {1 1}
+
+test parasitics-gain-one {a coupling gain of one fails} -body {
+    measure::top_plate_parasitics 10e-12 10e-12 1.0 0.5
+} -returnCodes error -match glob -result {*gain of 1*}
+
+test parasitics-garbled {a missing capacitance fails} -body {
+    measure::top_plate_parasitics {} 10e-12 0.5 0.5
+} -returnCodes error -match glob -result {*garbled*}
+
+test power-known {a delivered current gives positive power} -body {
+    near [measure::drawn_power_uw -20e-6 1.2] 24.0 1e-9
+} -result 1
+
+test power-absorbed {a supply that absorbs current fails} -body {
+    measure::drawn_power_uw 3e-6 1.8
+} -returnCodes error -match glob -result {*absorbs*}
+
+test power-garbled {a garbled current fails} -body {
+    measure::drawn_power_uw nan 1.8
+} -returnCodes error -match glob -result {*garbled*}
 
 cleanupTests

@@ -11,12 +11,18 @@ namespace eval model {
     variable sigma 0.3
     variable code 0
     variable stuck {}
+    variable hysteresis 0.0
+    variable last 0
 }
-proc model::setup {offset step sigma {stuck {}}} {
+# hysteresis (mV) gives the model memory: after a high decision its trip point sits half
+# of it lower, after a low one half of it higher.
+proc model::setup {offset step sigma {stuck {}} {hysteresis 0.0}} {
     set ::model::offset $offset
     set ::model::step $step
     set ::model::sigma $sigma
     set ::model::stuck $stuck
+    set ::model::hysteresis $hysteresis
+    set ::model::last 0
     expr {srand(7)}
 }
 proc model::set_code {value} {set ::model::code $value}
@@ -29,13 +35,16 @@ proc model::decisions {count} {
     variable sigma
     variable code
     variable stuck
-    set trip [expr {$offset + $step * $code}]
+    variable hysteresis
+    variable last
     set result {}
     for {set i 0} {$i < $count} {incr i} {
+        set trip [expr {$offset + $step * $code + ($last ? -$hysteresis : $hysteresis) / 2.0}]
         if {$stuck ne {}} {
             lappend result $stuck
         } else {
-            lappend result [expr {$sigma * [gauss] > $trip ? 1 : 0}]
+            set last [expr {$sigma * [gauss] > $trip ? 1 : 0}]
+            lappend result $last
         }
     }
     return $result
@@ -87,6 +96,20 @@ test model-residual {every offset within the range leaves at most half a step pl
     }
     expr {$worst <= 0.6 + 0.3}
 } -result 1
+
+test model-memory-walk {a search that memory ends a code short is walked to the crossing} -body {
+    # trip(5) = -0.5 mV, trip(6) = +1.0 mV; 1 mV of hysteresis makes code 5 vote low in the
+    # search after the low decisions at codes 8 and 6.
+    model::setup -8.0 1.5 0.2 {} 1.0
+    dict get [trim::search model] code
+} -result 5
+
+test model-memory-unanimous {memory can still leave the code beyond a unanimous pair (listed miss)} -body {
+    # trip(-1) = -0.1 mV, trip(0) = +1.4 mV: the pair votes 25 of 25 and 0 of 25, a tie,
+    # and the tie's re-vote after low decisions reads both codes low. The nearer code is -1.
+    model::setup 1.4 1.5 0.2 {} 1.0
+    dict get [trim::search model] code
+} -result -1
 
 test model-garbled {a garbled decision fails} -body {
     namespace eval garbled {

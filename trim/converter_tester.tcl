@@ -108,7 +108,7 @@ cw_comp comp 0 10f
         error $result
     }
     set session $result
-    pipe::send $session "save v(valid) v(sample) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) i(vsupply) i(vreference)"
+    pipe::send $session "save v(valid) v(sample) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(vref_pin) i(vsupply) i(vreference)"
     set ::converter_tester::noise [expr {[dict get $options -noise_mv] * 1e-3}]
     if {$simulator_options ne {}} {
         pipe::send $session "option $simulator_options"
@@ -283,12 +283,13 @@ proc converter_tester::power_uw {from to} {
     set supply [pipe::value [pipe::send $session "meas tran supply_current avg i(vsupply) from=$from to=$to"] supply_current]
     set reference [pipe::value [pipe::send $session "meas tran reference_current avg i(vreference) from=$from to=$to"] reference_current]
     dict create supply_uw [measure::drawn_power_uw $supply $vdd] \
-        reference_uw [measure::drawn_power_uw $reference [reference_volts]]
+        reference_uw [measure::drawn_power_uw $reference [reference_volts $from $to]]
 }
 
-proc converter_tester::reference_volts {} {
+# The reference source's own voltage, read back from the run.
+proc converter_tester::reference_volts {from to} {
     variable session
-    pipe::value [pipe::send $session "print v(vref_pin)\[0\]"] {v(vref_pin)[0]}
+    pipe::value [pipe::send $session "meas tran reference_volts avg v(vref_pin) from=$from to=$to"] reference_volts
 }
 
 proc converter_tester::stop {} {

@@ -47,6 +47,27 @@ proc measure::ramp_inputs {start step count} {
     return $inputs
 }
 
+# One fine ramp of 61 decisions at 0.05 mV from START (up) or down from it.
+proc measure::fine_ramp {tester direction start} {
+    set step [expr {$direction eq "up" ? 0.05 : -0.05}]
+    for {set try 0} {1} {incr try} {
+        set inputs [ramp_inputs $start $step 61]
+        if {![catch {trip_$direction $inputs [${tester}::ramp $start $step 61]} trip]} {
+            return $trip
+        }
+        if {$try == 3} {
+            error $trip
+        }
+        if {[string match "*starts already tripped*" $trip]} {
+            set start [expr {$start - 30 * $step}]
+        } elseif {[string match "*never trips*" $trip]} {
+            set start [expr {$start + 30 * $step}]
+        } else {
+            error $trip
+        }
+    }
+}
+
 # Coarse rising ramp at 1 mV a decision, then fine ramps at 0.05 mV a decision up and down
 # over +-1.5 mV around it. The tester command is "ramp START_MV STEP_MV COUNT" and returns
 # the decisions. Returns a dict of trip_mv (mean of the fine ramps) and hysteresis_mv.
@@ -55,10 +76,11 @@ proc measure::offset_by_ramps {tester {limit_mv 60.0}} {
     set start [expr {-$limit_mv}]
     set coarse [trip_up [ramp_inputs $start 1.0 $count] [${tester}::ramp $start 1.0 $count]]
 
-    set low [expr {$coarse - 1.5}]
-    set high [expr {$coarse + 1.5}]
-    set up [trip_up [ramp_inputs $low 0.05 61] [${tester}::ramp $low 0.05 61]]
-    set down [trip_down [ramp_inputs $high -0.05 61] [${tester}::ramp $high -0.05 61]]
+    # With input noise the coarse ramp can trip a millivolt or so early or late, so a fine
+    # window that starts already tripped, or never trips, moves by its half width, up to
+    # three times. The falling window is centred on the rising one's trip point.
+    set up [fine_ramp $tester up [expr {$coarse - 1.5}]]
+    set down [fine_ramp $tester down [expr {$up + 1.5}]]
     dict create trip_mv [expr {($up + $down) / 2.0}] hysteresis_mv [expr {$up - $down}] coarse_mv $coarse
 }
 
@@ -84,6 +106,11 @@ proc measure::trim_figures {trips} {
 }
 
 # CONVERTER FIGURES
+# A finite number; Tcl's double check lets NaN and Inf through.
+proc measure::finite {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
 # Code k covers inputs from k - 512 to k - 511 LSB.
 proc measure::ideal_code {input_lsb} {
     if {![string is double -strict $input_lsb]} {
@@ -110,7 +137,7 @@ proc measure::code_error {inputs_lsb codes} {
 # share of a vref swing that reaches it through the 256 units that start at vref.
 proc measure::top_plate_parasitics {total_p total_n gain_p gain_n} {
     foreach value [list $total_p $total_n $gain_p $gain_n] {
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![finite $value] || $value <= 0} {
             error "measure: garbled capacitance or gain '$value'"
         }
     }
@@ -128,7 +155,7 @@ proc measure::top_plate_parasitics {total_p total_n gain_p gain_n} {
 
 # Power drawn from a supply whose source current is CURRENT (negative while it delivers).
 proc measure::drawn_power_uw {current volts} {
-    if {![string is double -strict $current] || ![string is double -strict $volts]} {
+    if {![finite $current] || ![finite $volts]} {
         error "measure: garbled current '$current' or voltage '$volts'"
     }
     if {$current > 0} {

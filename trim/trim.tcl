@@ -60,21 +60,59 @@ proc trim::search {tester} {
     # The search stops on the last code before the trip point crosses zero, so the code
     # beyond it may leave less offset. The share nearer one half wins. Equal distances get
     # more votes at both, and a tie that remains keeps the code that the search found.
+    # A comparator with memory (hysteresis) can end the search a code short: after a run
+    # of low decisions its trip point sits higher, so a code just past the crossing votes
+    # low. When both neighbours vote on the same side of one half, the pair walks one code
+    # at a time towards the crossing until it straddles it, or reaches the range's end.
     set found [expr {$sign * $magnitude}]
     set beyond [expr {$sign * ($magnitude + 1)}]
-    set count $votes
+    set low [expr {min($found, $beyond)}]
+    set high [expr {max($found, $beyond)}]
     set shares [dict create]
-    for {set round 0} {$round <= $tie_rounds} {incr round} {
-        set near [share $tester $found $count]
-        set far [share $tester $beyond $count]
-        dict set shares $found $near
-        dict set shares $beyond $far
-        set distance_found [expr {abs($near - 0.5)}]
-        set distance_beyond [expr {abs($far - 0.5)}]
-        if {$distance_found != $distance_beyond} break
-        set count [expr {2 * $count + 1}]
+    set share_low [share $tester $low $votes]
+    set share_high [share $tester $high $votes]
+    dict set shares $low $share_low
+    dict set shares $high $share_high
+    while {1} {
+        if {$share_low > 0.5 && $share_high > 0.5 && $high < 31} {
+            set low $high
+            set share_low $share_high
+            incr high
+            set share_high [share $tester $high $votes]
+            dict set shares $high $share_high
+        } elseif {$share_low < 0.5 && $share_high < 0.5 && $low > -31} {
+            set high $low
+            set share_high $share_low
+            incr low -1
+            set share_low [share $tester $low $votes]
+            dict set shares $low $share_low
+        } else {
+            break
+        }
     }
-    set code [expr {$distance_beyond < $distance_found ? $beyond : $found}]
+    if {$high == 31 && $share_high > 0.5 || $low == -31 && $share_low < 0.5} {
+        error "trim: the trip point stays on one side up to code [expr {$share_low > 0.5 ? 31 : -31}] in the neighbour vote: the offset is beyond the trim range"
+    }
+    # The code of the pair nearer the search's result keeps a tie.
+    set keep [expr {abs($low - $found) <= abs($high - $found) ? $low : $high}]
+    set count $votes
+    for {set round 0} {1} {incr round} {
+        set distance_low [expr {abs($share_low - 0.5)}]
+        set distance_high [expr {abs($share_high - 0.5)}]
+        if {$distance_low != $distance_high || $round == $tie_rounds} break
+        set count [expr {2 * $count + 1}]
+        set share_low [share $tester $low $count]
+        set share_high [share $tester $high $count]
+        dict set shares $low $share_low
+        dict set shares $high $share_high
+    }
+    if {$distance_low < $distance_high} {
+        set code $low
+    } elseif {$distance_high < $distance_low} {
+        set code $high
+    } else {
+        set code $keep
+    }
 
     return [dict create code $code sign [expr {$code < 0 ? 0 : 1}] magnitude [expr {abs($code)}] \
         shares $shares steps $steps]

@@ -145,12 +145,19 @@ if {[info script] eq $argv0} {
             puts [format "%s_%s_mv = %.1f" $device $quantity [expr {1000*[dict get $figures $quantity]}]]
         }
     }
+    # The rule: |Vgs|, |Vgd| and |Vds| within vdd, and no junction forward by more than
+    # 0.1 V, where its diode current is still some 25 times its leakage at zero bias.
+    set broken 0
     foreach quantity {vgs vgd vds forward} {
         lassign [stress::worst_of $result $quantity] name value
         puts [format "worst_%s_mv = %.1f" $quantity [expr {1000*$value}]]
         puts "worst_${quantity}_device = [string tolower $name]"
-        if {$quantity ne "forward" && $value > $vdd} {
-            puts "over_vdd = $name $quantity"
+        set limit [expr {$quantity eq "forward" ? 0.1 : $vdd}]
+        if {$value > $limit} {
+            puts [format "broken = %s %s %.1f mV over %.1f mV" [string tolower $name] $quantity \
+                [expr {1000*$value}] [expr {1000*$limit}]]
+            set broken 1
         }
     }
+    exit $broken
 }
