@@ -26,14 +26,21 @@ if {[catch {
 
     # ONE WINDOW A CODE
     # Each window starts below the previous trip point, so a code whose trip point is lower
-    # shows as a negative step, and one lower by more than a millivolt fails the window.
+    # shows as a negative step. A window that starts already tripped moves down by its
+    # own width, up to three times, so that a step back of up to 16 mV is still measured.
     set trips [dict create]
     for {set code -31} {$code <= 31} {incr code} {
         comparator_tester::set_code $code
         set start [expr {$previous - $below_mv}]
-        set inputs [measure::ramp_inputs $start $step_mv $window]
-        if {[catch {measure::trip_up $inputs [comparator_tester::ramp $start $step_mv $window]} trip]} {
-            error "code $code: $trip"
+        for {set try 0} {1} {incr try} {
+            set inputs [measure::ramp_inputs $start $step_mv $window]
+            if {![catch {measure::trip_up $inputs [comparator_tester::ramp $start $step_mv $window]} trip]} {
+                break
+            }
+            if {$try == 3 || ![string match "*starts already tripped*" $trip]} {
+                error "code $code: $trip"
+            }
+            set start [expr {$start - $window * $step_mv}]
         }
         dict set trips $code $trip
         set previous $trip

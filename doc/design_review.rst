@@ -1,0 +1,132 @@
+Design review
+=============
+
+The findings of the design review of the plan, and the cases of a second review, each
+with the test or run that covers it in this project and whether that test is in place.
+"In place" means that the test or run exists and runs in CI or as a make target; its
+latest result is in the README's results table or in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in this project
+     - Test or run, and its status
+   * - R1
+     - A trim search from the top bit stops on the last code before the trip point
+       crosses zero, so up to a whole step of offset is left.
+     - blocks offset_trimmed
+     - After the search, the code found and the code beyond it are voted; the share of
+       high decisions nearer one half wins (``trim/trim.tcl``). When both vote on the same
+       side of one half, as a comparator with memory can make them, the pair walks one
+       code at a time to the crossing.
+     - In place: ``tests/trim_sim.test`` plants 0.9 of a measured step on the comparator
+       bench; ``tests/trim_model.test`` holds the same case on a model, and a model with
+       memory. offset_trimmed runs at every corner on 16 samples.
+   * - R2
+     - A trim code taken from the comparator deck does not fit the converter's
+       comparator, since the kit draws mismatch per instance as the netlist expands.
+     - blocks convert
+     - Trim mode in the logic. The converter bench trims the converter in trim mode in its
+       own ngspice process (``trim/converter_tester.tcl``), then measures its residual
+       offset and trim step by slow ramps on data[0], and converts with the code found.
+     - In place: the converter bench, with the project row converter_offset (±2 mV).
+   * - R3
+     - A trim-range ramp that starts at the previous code's trip point can never show a
+       lower trip point, so trim_monotonic cannot fail.
+     - row cannot fail
+     - Each window starts 1 mV below the previous trip point and runs 5 mV; a window
+       that starts already tripped moves down by its width, up to three times, so a step
+       back is measured as a negative step rather than lost.
+     - In place: the [[fault]] ``trim_bit4_14_units`` (top bit with 14 units a side) must
+       fail trim_monotonic in every signoff run.
+   * - R4
+     - The clock-boosted switch rides its gate at the input plus vdd, so the plan's rule of
+       vdd across any two terminals could not be met as written.
+     - rule cannot be met as written
+     - Rule restated: \|Vgs\|, \|Vgd\| and \|Vds\| within vdd in every phase, gate to
+       bulk above vdd only with the channel formed, no junction forward by more than
+       0.1 V.
+     - In place: ``make stress`` (see case 4 below). It fails at present; listed in
+       ``signoff/pending``.
+   * - R5
+     - decision_time measured from compclk left out the nor2 and the SR latch.
+     - overstates the margin
+     - The decision bench measures from clk at vdd/2 through the nor2 and the SR latch to
+       comp at vdd/2, with a kit flip-flop's D pin and a wire estimate as load.
+     - In place: decision_time at every corner.
+   * - R6
+     - Small units let the top-plate parasitic reach a gain error of 2 LSB.
+     - blocks convert at ff_hot
+     - 3 µm × 3 µm MIM units, one instance each (``spice/cdac.tcl``).
+     - In place: convert at every corner; the converter bench prints Cp of each top plate
+       in fF and in units, from an AC run on its own netlist.
+   * - R7
+     - The kit's mismatch shape factor makes a small input pair's offset sigma 6.6 to
+       7.6 mV.
+     - erodes margin
+     - Input pair W 2.8 µm, L 0.5 µm.
+     - In place: offset_untrimmed, sigma of 16 samples at each corner.
+   * - R8
+     - The code-error budget left out quantization.
+     - budget did not close
+     - Inputs at code centres: ±460.5, ±255.5, ±51.5 LSB.
+     - In place: convert_typical and convert.
+   * - R9
+     - The fitting benches were not priced in CI time.
+     - CI aim at risk
+     - The converter takes its offset and step from its own trim run.
+     - In place: ``.ci/run`` prints its wall time and each bench's minutes. CI runs longer
+       than its 30-minute aim at present; see the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix in this project
+     - Test or run, and its status
+   * - 1
+     - Trim mode held sample high for the whole search, so the bootstrapped switch never
+       recharged its boost capacitor and would drift off on a slow tester.
+     - In trim mode the logic takes sample low in count 0 of every 16 cycles, with the
+       comparator idle (conv_en_b high) in counts 0 and 1, and valid low there; the
+       plates track again before the next counted decision.
+     - In place: the Icarus bench of the logic checks the trim-mode pattern; the converter
+       bench's trim search runs through it.
+   * - 2
+     - The neighbour vote cannot rank two unanimous codes, so with a 3 mV step the code
+       kept can leave more than 2 mV.
+     - Tie-break defined: equal distances get a second vote of 2N+1 decisions at both
+       codes; a tie that remains keeps the code nearer the search's result. Design
+       target for the largest step 1.9 mV at every corner, so either neighbour meets
+       ±2 mV.
+     - In place: the project row trim_step_target (trimrange.step_max_mv at most 1.9 mV at
+       every corner). ``tests/trim_model.test`` holds a unanimous pair on a model with
+       memory, which the procedure still gets wrong (a listed miss).
+   * - 3
+     - The first trim-mode decision after a code change belongs to the old code.
+     - Latency defined: a decision made in cycle n is shown on data[0] with valid in cycle
+       n+1. The converter tester records the cycle of each code change and discards every
+       decision made before it.
+     - In place: the converter bench's residual offset is held to ±2 mV by the project row
+       converter_offset.
+   * - 4
+     - The sampling switch exceeds its voltage rule when the input swings between
+       samples; a stress run with one DC input cannot show it.
+     - The stress target alternates full-scale samples (±90 % and the full-scale pair)
+       through the 200 Ω source at ff_hot, and fails on any broken rule or a sample that
+       did not settle.
+     - In place, failing: the switch as drawn breaks the rule at the edges of sample
+       (listed in ``signoff/pending`` with its worst figures). The fix, a boosted gate
+       that rises no faster than the top plate follows, is not done yet.

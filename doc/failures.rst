@@ -1,0 +1,86 @@
+Design failures
+===============
+
+Each failure met while building the converter, with its cause and its fix. Runs are named
+as the make target or ``signoff sim`` command that showed them.
+
+vlnggen output wider than 32 bits
+---------------------------------
+*Seen:* the d_cosim library of the logic put wrong DAC bits on the netlist's nodes.
+*Cause:* the shim that ``ngspice vlnggen`` writes tests each output bit with an int
+shift, so bits of a port past 32 read wrong.
+*Fix:* ``rtl/sar_cosim.sv`` splits the outputs into three vectors of 13, 17 and 17 bits.
+
+vlnggen names the library of a .sv source ``.so``
+-------------------------------------------------
+*Seen:* ``make logic`` found no ``sar_cosim.so``.
+*Cause:* vlnggen names the library after its first source and takes off only a ``.v``
+suffix, so ``sar_cosim.sv`` leaves a file called ``.so``.
+*Fix:* the Makefile renames it to ``build/sar_cosim.so`` and fails if it is missing.
+
+A second transient in one d_cosim process reads stale outputs
+-------------------------------------------------------------
+*Seen:* in the first converter tester, a new ``tran`` after a finished one started from
+the logic's old state.
+*Cause:* the Verilated model keeps its state across analyses in one ngspice process.
+*Fix:* the converter tester runs one transient for the whole bench and moves through it
+with ``stop when``, ``alter`` and ``resume`` (``trim/converter_tester.tcl``).
+
+Icarus reported unknowns that were not there
+--------------------------------------------
+*Seen:* the logic bench flagged outputs as unknown after reset.
+*Cause:* the check used ``$isunknown`` on an expression whose width Icarus extended with
+unknown bits.
+*Fix:* the bench tests each output vector on its own.
+
+Fine offset ramps lost after a noisy coarse ramp
+------------------------------------------------
+*Seen:* ``signoff sim signoff/demitra.toml trim --corner tt``, sample 5: "the rising window
+starts already tripped".
+*Cause:* with 0.45 mV rms input noise on every vote, the 1 mV coarse ramp can trip a
+millivolt or more late, and the ±1.5 mV fine window then starts above the trip point.
+*Fix:* a fine window that starts already tripped, or never trips, moves by its half width,
+up to three times, and the falling window is centred on the rising one's trip point
+(``measure::fine_ramp``, with tests that move the coarse trip 2.5 mV either way).
+
+Trim search a code short on a comparator with memory
+----------------------------------------------------
+*Seen:* the same run, sample 5: the neighbour vote read codes 1 and 2 at 100 % and 96 %
+high, so the crossing lay beyond both.
+*Cause:* the comparator's trip point depends on its last decisions (0.7 mV of hysteresis
+at tt by the fine ramps). After a run of low decisions a code just past the crossing votes
+low, and the binary search stops a code short.
+*Fix:* the neighbour vote walks the pair one code at a time towards the crossing while
+both codes vote on the same side of one half. A unanimous pair whose tie re-vote is read
+after low decisions can still keep the farther code; that case stays a listed miss in
+``tests/trim_model.test``, and the comparator's memory is still to be cut.
+
+Reference voltage read from a vector that was not saved
+-------------------------------------------------------
+*Seen:* ``signoff sim signoff/demitra.toml converter --corner tt``: "no value for
+v(vref_pin)[0]".
+*Cause:* the tester saves only the vectors that it names, and the reference pin was not
+among them.
+*Fix:* the pin is saved and its mean over the conversions is taken by ``meas``.
+
+Trim-range window lost on a step back
+-------------------------------------
+*Seen:* by reading ``benches/trimrange.tcl`` before the planted fault of a 14-unit top bit
+was run: the window of code 16 would start tripped and the bench would stop with no
+figure, which the sign-off counts as a crash, not a catch.
+*Cause:* a step back of more than 1 mV put the whole window above the trip point.
+*Fix:* such a window moves down by its width, up to three times, so the negative step is
+measured and printed.
+
+Bootstrapped switch over its voltage rule
+-----------------------------------------
+*Seen:* ``make stress`` (ff_hot, alternating full-scale samples): Vgs of MN5 2.45 V, Vgd
+of MP4 2.44 V and Vds of MN13 2.45 V against vdd 1.98 V, and the boost capacitor's bottom
+plate 0.47 V below ground.
+*Cause:* at the start of track, MN5 pulls x low as soon as sample rises, so MP8 joins C1
+to the gate while MN13 still holds the gate low through na; C1's top plate is drained and
+its bottom plate is pushed below ground. At the end of track na falls while the gate
+still sits at the input plus vdd.
+*Fix:* not done yet. Gating MN5 and MP4 by na cut the first overshoot to 2.13 V but left
+the others; a long MN9 and a small MP3 made it worse (both tried with ``make stress``).
+The case is listed in ``signoff/pending``.
