@@ -77,5 +77,27 @@ stress: netlists cdac
 	if [ $$track -ne 0 ]; then echo "tracking: a sample missed 0.6 mV, or the deck printed fewer than six"; fi; \
 	if [ $$rule -eq 0 ] && [ $$track -eq 0 ]; then echo "stress PASS (ff_hot)"; else echo "stress FAIL (ff_hot)"; exit 1; fi
 
+# CONVERT
+# The whole converter on transistors at tt: it trims itself in trim mode, then converts
+# the six DC inputs at code centres. Takes about ten minutes on one core.
+convert: all
+	@mkdir -p build
+	signoff sim signoff/demitra.toml converter --corner tt --samples 0 2>&1 | tee build/convert.log
+	@tclsh benches/print_codes.tcl build/signoff/demitra.sim.converter/spec/converter/tt/command.log
+
+# TESTS
+# The procedure and measurement tests, the logic's tests, the stress target, then the
+# sign-off. A stress failure that signoff/pending lists under "stress:" is a known miss.
+test: all
+	tclsh tests/run.tcl
+	$(MAKE) --no-print-directory logic-test
+	@if $(MAKE) --no-print-directory stress; then :; \
+	elif grep -q '^stress:' signoff/pending; then echo "stress: a listed miss (signoff/pending)"; \
+	else echo "stress failed and is not listed in signoff/pending"; exit 1; fi
+	signoff run signoff/demitra.toml
+
+signoff: all
+	signoff run signoff/demitra.toml
+
 clean:
 	rm -rf build

@@ -26,12 +26,14 @@ the logic's old state.
 *Fix:* the converter tester runs one transient for the whole bench and moves through it
 with ``stop when``, ``alter`` and ``resume`` (``trim/converter_tester.tcl``).
 
-Icarus reported unknowns that were not there
---------------------------------------------
-*Seen:* the logic bench flagged outputs as unknown after reset.
-*Cause:* the check used ``$isunknown`` on an expression whose width Icarus extended with
-unknown bits.
-*Fix:* the bench tests each output vector on its own.
+Unknown-output check in the logic bench
+---------------------------------------
+*Seen:* the first form of the check on unknown outputs in ``tests/logic/sar_logic_tb.sv``
+gave failures that did not match the outputs that the bench printed.
+*Cause:* the first form relied on ``$isunknown``, which did not give the expected answer
+under this Icarus version.
+*Fix:* the bench reduces all outputs with XOR and compares the result with ``1'bx`` using
+``===``, which is what it does now.
 
 Fine offset ramps lost after a noisy coarse ramp
 ------------------------------------------------
@@ -81,6 +83,18 @@ plate 0.47 V below ground.
 to the gate while MN13 still holds the gate low through na; C1's top plate is drained and
 its bottom plate is pushed below ground. At the end of track na falls while the gate
 still sits at the input plus vdd.
-*Fix:* not done yet. Gating MN5 and MP4 by na cut the first overshoot to 2.13 V but left
-the others; a long MN9 and a small MP3 made it worse (both tried with ``make stress``).
-The case is listed in ``signoff/pending``.
+*Fix:* not done yet. Three attempts, each run with ``make stress``, none kept:
+
+1. MN5 and MP4 gated by na, two inverters after sample: worst Vgs 2.13 V (MN10), Vgd
+   2.08 V (MP4), Vds 2.34 V (MN13), a junction forward by 0.20 V (MP8).
+2. The same with MN9 at W 0.42 µm, L 8 µm and MP3 at W 0.5 µm, L 0.5 µm, to slow the
+   bottom plate and cut MP3's crowbar: Vgs 2.44 V (MN5), a junction forward by 0.51 V
+   (MP3), worse.
+3. Attempt 1 with MN7 at W 0.42 µm, L 1 µm, so that na falls after the gate has followed
+   C1 down to vdd: Vgs 2.36 V (MN11), Vds 2.15 V (MP4), a junction forward by 0.63 V
+   (MP3), worse.
+
+The switch stays as first drawn, and the case is listed in ``signoff/pending`` with its
+worst figures. A fix needs the phases of the switch reordered as a whole (bottom plate
+released, gate joined to C1 and gate pulled down, each after the one before has
+finished), not device sizes.

@@ -1,0 +1,44 @@
+# Minutes of each bench in a sign-off run, from its run folders: a run lasts from its
+# oldest file to its newest, and a bench from its first run's start to its last run's end.
+# usage: tclsh .ci/bench_minutes.tcl SPEC_FOLDER
+
+set folder [lindex $argv 0]
+if {$folder eq "" || ![file isdirectory $folder]} {
+    puts stderr "bench_minutes: no folder '$folder'"
+    exit 1
+}
+proc times {path} {
+    set list {}
+    foreach entry [glob -nocomplain -directory $path *] {
+        if {[file isdirectory $entry]} {
+            lappend list {*}[times $entry]
+        } else {
+            lappend list [file mtime $entry]
+        }
+    }
+    return $list
+}
+set benches [lsort [glob -nocomplain -types d -directory $folder *]]
+if {![llength $benches]} {
+    puts stderr "bench_minutes: no bench folders in $folder"
+    exit 1
+}
+foreach bench $benches {
+    set runs [glob -nocomplain -types d -directory $bench *]
+    set first {}
+    set last {}
+    set longest 0
+    foreach run $runs {
+        set stamps [lsort -integer [times $run]]
+        if {![llength $stamps]} continue
+        set longest [expr {max($longest, [lindex $stamps end] - [lindex $stamps 0])}]
+        if {$first eq {} || [lindex $stamps 0] < $first} {set first [lindex $stamps 0]}
+        if {$last eq {} || [lindex $stamps end] > $last} {set last [lindex $stamps end]}
+    }
+    if {$first eq {}} {
+        puts [format "%-12s no runs" [file tail $bench]]
+        continue
+    }
+    puts [format "%-12s %3d runs  %5.1f min from first start to last end, longest run %5.1f min" \
+        [file tail $bench] [llength $runs] [expr {($last - $first) / 60.0}] [expr {$longest / 60.0}]]
+}
