@@ -1,12 +1,10 @@
-# Minutes of each bench in a sign-off run, from its run folders: a run lasts from its
-# oldest file to its newest, and a bench from its first run's start to its last run's end.
-# usage: tclsh .ci/bench_minutes.tcl SPEC_FOLDER
-
 set folder [lindex $argv 0]
 if {$folder eq "" || ![file isdirectory $folder]} {
     puts stderr "bench_minutes: no folder '$folder'"
     exit 1
 }
+# A run lasts from its oldest file to its newest, a bench from its first run's start to
+# its last run's end.
 proc times {path} {
     set list {}
     foreach entry [glob -nocomplain -directory $path *] {

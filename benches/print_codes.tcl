@@ -1,6 +1,3 @@
-# Prints the converter bench's codes beside their ideal codes, from its output.
-# usage: tclsh benches/print_codes.tcl COMMAND_LOG
-
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh benches/print_codes.tcl COMMAND_LOG"
     exit 1

@@ -46,18 +46,26 @@ proc read_case {name} {
 
 # KNOWN ANSWERS
 # Trip points +20 and -30 mV. Delays are tau ln 2: 1.386 and 0.693 ns at +31,
-# 0.693 and 2.079 ns at -31, so the worst is the last of the four.
+# 0.693 and 2.079 ns at -31, so the worst is the last of the four. The transient adds
+# about 10 ps to every delay, so delays are held to 20 ps and trip points to 0.05 mV,
+# far inside a factor of 2 or a swapped edge.
+proc near_all {values expected tolerance} {
+    foreach value $values answer $expected {
+        if {![string is double -strict $value] || abs($value - $answer) > $tolerance} {
+            return [list $values not within $tolerance of $expected]
+        }
+    }
+    return near
+}
+
 test decision-known-1 {trip points and the worst delay, worst at -31 falling} -body {
     lassign [run_decision known [read_case decision_known.spice]] status output
     list $status \
-        [format %.2f [figure $output trip_plus31_mv]] \
-        [format %.2f [figure $output trip_minus31_mv]] \
-        [format %.3f [figure $output t_up_plus31_ns]] \
-        [format %.3f [figure $output t_down_plus31_ns]] \
-        [format %.3f [figure $output t_up_minus31_ns]] \
-        [format %.3f [figure $output t_down_minus31_ns]] \
-        [format %.3f [figure $output t_decide_ns]]
-} -result {0 20.00 -30.00 1.386 0.693 0.693 2.079 2.079}
+        [near_all [list [figure $output trip_plus31_mv] [figure $output trip_minus31_mv]] {20.0 -30.0} 0.05] \
+        [near_all [list [figure $output t_up_plus31_ns] [figure $output t_down_plus31_ns] \
+            [figure $output t_up_minus31_ns] [figure $output t_down_minus31_ns] \
+            [figure $output t_decide_ns]] {1.386 0.693 0.693 2.079 2.079} 0.02]
+} -result {0 near near}
 
 # The same stand-in with the time constants swapped, so the worst is the first of the four.
 test decision-known-2 {worst delay taken at +31 rising} -body {
@@ -66,8 +74,9 @@ test decision-known-2 {worst delay taken at +31 rising} -body {
         "tau_up_high=3n tau_down_high=1n tau_up_low=1n tau_down_low=2n"
     } [read_case decision_known.spice]]
     lassign [run_decision swapped $text] status output
-    list $status [format %.3f [figure $output t_up_plus31_ns]] [format %.3f [figure $output t_decide_ns]]
-} -result {0 2.079 2.079}
+    list $status [near_all [list [figure $output t_up_plus31_ns] [figure $output t_down_minus31_ns] \
+        [figure $output t_decide_ns]] {2.079 1.386 2.079} 0.02]
+} -result {0 near}
 
 # FAILURES
 test decision-stuck {a comp stuck low gives no figure and a failed run} -body {
