@@ -21,14 +21,28 @@ schematic::mos pfet_01v8 M7 1.5 0.3 {din_bar din vdd vdd} "long L keeps the pfet
 schematic::mos nfet_01v8 M8 0.5 0.3 {din_bar din vss vss} "weak pull-down, trip point near vdd"
 
 # OUTPUT LATCH
-schematic::mos pfet_01v8 M9 1 0.15 {outp dip_bar vdd vdd} "output reset while Di' is low"
-schematic::mos pfet_01v8 M10 1 0.15 {outn din_bar vdd vdd} "output reset while Di' is low"
-schematic::mos pfet_01v8 M11 1 0.15 {outp outn vdd vdd} "latch pull-up"
-schematic::mos pfet_01v8 M12 1 0.15 {outn outp vdd vdd} "latch pull-up"
-schematic::mos nfet_01v8 M13 1 0.15 {outp outn swp vss} "latch pull-down"
-schematic::mos nfet_01v8 M14 1 0.15 {outn outp swn vss} "latch pull-down"
+schematic::mos pfet_01v8 M9 1 0.15 {latp dip_bar vdd vdd} "latch reset while Di' is low"
+schematic::mos pfet_01v8 M10 1 0.15 {latn din_bar vdd vdd} "latch reset while Di' is low"
+schematic::mos pfet_01v8 M11 1 0.15 {latp latn vdd vdd} "latch pull-up"
+schematic::mos pfet_01v8 M12 1 0.15 {latn latp vdd vdd} "latch pull-up"
+schematic::mos nfet_01v8 M13 1 0.15 {latp latn swp vss} "latch pull-down"
+schematic::mos nfet_01v8 M14 1 0.15 {latn latp swn vss} "latch pull-down"
 schematic::mos nfet_01v8 M15 2 0.15 {swp dip_bar vss vss} "latch input, driven by Di'"
 schematic::mos nfet_01v8 M16 2 0.15 {swn din_bar vss vss} "latch input, driven by Di'"
+
+# OUTPUT BUFFERS
+# Two inverters a side keep the SR latch off the latch nodes: a nand2 input loads its node
+# more when its output is about to flip, so a bare SR latch load depends on the last decision
+# and gave 0.7 mV of hysteresis at tt. Each latch node now sees one inverter input, the same
+# whatever the SR latch holds.
+schematic::mos pfet_01v8 M17 1 0.15 {bufp latp vdd vdd} "rising edge carries the decision"
+schematic::mos nfet_01v8 M18 0.42 0.15 {bufp latp vss vss} "small: a light, equal latch load"
+schematic::mos pfet_01v8 M19 1 0.15 {bufn latn vdd vdd} "rising edge carries the decision"
+schematic::mos nfet_01v8 M20 0.42 0.15 {bufn latn vss vss} "small: a light, equal latch load"
+schematic::mos pfet_01v8 M21 1 0.15 {outp bufp vdd vdd} "restores outp high in reset"
+schematic::mos nfet_01v8 M22 1 0.15 {outp bufp vss vss} "falling edge carries the decision"
+schematic::mos pfet_01v8 M23 1 0.15 {outn bufn vdd vdd} "restores outn high in reset"
+schematic::mos nfet_01v8 M24 1 0.15 {outn bufn vss vss} "falling edge carries the decision"
 
 # WIRE ESTIMATES
 schematic::wire_load cw_dip 2f dip vss "Di route to the trim array"

@@ -113,7 +113,9 @@ Second review
        ±2 mV.
      - In place: the project row trim_step_target (trimrange.step_max_mv at most 1.9 mV at
        every corner). ``tests/trim_model.test`` holds a unanimous pair on a model with
-       memory, which the procedure still gets wrong (a listed miss).
+       memory, which the procedure still gets wrong (a listed miss). The comparator's own
+       memory, 0.7 mV from its SR latch load, is cut, and the project row
+       comparator_memory holds it to ±0.25 mV on every sample at every corner.
    * - 3
      - The first trim-mode decision after a code change belongs to the old code.
      - Latency defined: a decision made in cycle n is shown on data[0] with valid in cycle

@@ -55,7 +55,22 @@ low, and the binary search stops a code short.
 *Fix:* the neighbour vote walks the pair one code at a time towards the crossing while
 both codes vote on the same side of one half. A unanimous pair whose tie re-vote is read
 after low decisions can still keep the farther code; that case stays a listed miss in
-``tests/trim_model.test``, and the comparator's memory is still to be cut.
+``tests/trim_model.test``. The memory itself is cut: see the next note.
+
+Comparator memory from the SR latch's load
+------------------------------------------
+*Seen:* fine ramps on the comparator bench at tt, mismatch off: the rising trip point lay
+0.675 mV above the falling one, with the noise of the ramps off.
+*Cause:* the latch nodes drove the two nand2 inputs of the SR latch directly. A nand2 input
+loads its node with its Miller charge only when the nand's output is about to flip, and
+which side flips depends on what the SR latch holds, so the node that would change the last
+decision was the slower one. With the SR latch replaced by two plain inverters the same
+ramps gave -0.025 mV.
+*Fix:* two inverters a side inside the comparator between the latch nodes and its outputs,
+so that each latch node sees one inverter input whatever the SR latch holds. The same ramps
+then gave -0.025 mV, and decision_time moved from 1.268 to 1.281 ns at tt. The project row
+comparator_memory holds the trim bench's rising-less-falling trip point to ±0.25 mV on
+every sample at every corner.
 
 Reference voltage read from a vector that was not saved
 -------------------------------------------------------
