@@ -36,6 +36,8 @@ x inp_drv inn_drv clk_drv comp sign mag4 mag3 mag2 mag1 mag0 vdd 0 comparator_fi
 
 .control
 set num_threads=1
+* A 1 mV overdrive needs the trip point to well under 1 mV: coarser steps move it.
+option reltol=1e-5
 save v(comp) v(x.clk) v(vdd)
 set failed = 0
 set worst = 0

@@ -113,3 +113,20 @@ The switch stays as first drawn, and the case is listed in ``signoff/pending`` w
 worst figures. A fix needs the phases of the switch reordered as a whole (bottom plate
 released, gate joined to C1 and gate pulled down, each after the one before has
 finished), not device sizes.
+
+Trip points that moved with the simulator's time steps
+-------------------------------------------------------
+*Seen:* ``signoff run``, the trim bench at ss_cold: the rising fine ramp tripped up to
+2.1 mV below the falling one at the code found (sample 9: -2.075 mV), on 15 of 16 samples
+by more than 0.1 mV, while tt and ff_hot stayed within one 0.05 mV step. Node voltages at
+the start of an evaluation after a high and after a low decision agreed within 0.3 mV, so
+no node of the circuit held the last decision.
+*Cause:* the testers ran at reltol=1e-4 with 0.2 ns steps. The time steps that one
+decision leaves behind set the error of the next, so the trip point followed the last
+decisions. The same ramps at ss_cold sample 9, code 5 gave (trip point, rising less
+falling): reltol=1e-4, -0.84 and -2.075 mV; 1e-4 with 0.05 ns steps, -0.81 and -0.025 mV;
+1e-5, -0.59 and +0.025 mV; 1e-5 with 0.05 ns steps, -0.61 and -0.025 mV; 1e-6, -0.61 and
+-0.025 mV.
+*Fix:* both testers and the decision bench run at reltol=1e-5, which took 12 % more time
+on these ramps. The project row comparator_memory, which holds the rising-less-falling
+figure to ±0.25 mV, also guards this accuracy.

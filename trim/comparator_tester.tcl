@@ -10,7 +10,10 @@ namespace eval comparator_tester {
     variable vdd 1.8
     variable noise 0.0                 ;# input noise sigma, V
     variable step 0.2n                 ;# largest time step
-    variable simulator_options reltol=1e-4 ;# a 0.1 mV input moves the Di nodes by well under 1e-3 of vdd
+    # At reltol=1e-4 the time steps that a decision leaves behind move the next trip point:
+    # at ss_cold the rising and falling fine ramps split by up to 2 mV. At 1e-5 they agree
+    # within one 0.05 mV step, and 1e-6 moves the trip point by under 0.05 mV more.
+    variable simulator_options reltol=1e-5
 }
 
 # Options: -noise_mv SIGMA (seeded input noise, rms), -planted_mv OFFSET (a source in series

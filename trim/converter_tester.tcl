@@ -11,7 +11,7 @@ namespace eval converter_tester {
     variable code_cycle 0              ;# first cycle that decides with the current code
     variable mode trim
     variable step 0.2n
-    variable simulator_options reltol=1e-4
+    variable simulator_options reltol=1e-5 ;# as the comparator tester: coarser steps leave a trip point that depends on the last decisions
     variable lsb [expr {2.4 / 1024}]
 }
 
