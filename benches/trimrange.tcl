@@ -14,6 +14,7 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
 set step_mv 0.1
 set window 50                          ;# 5 mV a code
 set below_mv 1.0
+set chunk 10                           ;# decisions a run; a window stops after the chunk that trips
 
 if {[catch {
     comparator_tester::start [file join $env(SIGNOFF_DIR) trimrange] \
@@ -21,8 +22,7 @@ if {[catch {
 
     # COARSE START AT -31
     comparator_tester::set_code -31
-    set inputs [measure::ramp_inputs -100.0 1.0 201]
-    set previous [measure::trip_up $inputs [comparator_tester::ramp -100.0 1.0 201]]
+    set previous [measure::trip_up_chunked comparator_tester -100.0 1.0 201 20]
 
     # ONE WINDOW A CODE
     # Each window starts below the previous trip point, so a code whose trip point is lower
@@ -33,8 +33,7 @@ if {[catch {
         comparator_tester::set_code $code
         set start [expr {$previous - $below_mv}]
         for {set try 0} {1} {incr try} {
-            set inputs [measure::ramp_inputs $start $step_mv $window]
-            if {![catch {measure::trip_up $inputs [comparator_tester::ramp $start $step_mv $window]} trip]} {
+            if {![catch {measure::trip_up_chunked comparator_tester $start $step_mv $window $chunk} trip]} {
                 break
             }
             if {$try == 3 || ![string match "*starts already tripped*" $trip]} {

@@ -156,6 +156,47 @@ test offset-ramps-outside {an offset outside the coarse window fails} -body {
     measure::offset_by_ramps model_tester 30.0
 } -returnCodes error -match glob -result {*never trips*}
 
+# CHUNKED RISING RAMP
+# The model's trip at 3.33 mV, no hysteresis: the 0.1 mV ramp from 1.0 trips between 3.3 and
+# 3.4 (decision 25) whatever the chunk, and runs no further chunk once tripped.
+namespace eval count_tester {
+    variable calls 0
+}
+proc count_tester::ramp {start step count} {
+    incr ::count_tester::calls $count
+    model_tester::ramp $start $step $count
+}
+
+test chunked-known {a chunked ramp finds the whole window's trip point and stops there} -body {
+    set model_tester::trip 3.33
+    set model_tester::hysteresis 0.0
+    set model_tester::last 0
+    set count_tester::calls 0
+    set trip [measure::trip_up_chunked count_tester 1.0 0.1 50 10]
+    set whole [measure::trip_up [measure::ramp_inputs 1.0 0.1 50] [model_tester::ramp 1.0 0.1 50]]
+    list [near $trip 3.35 0.001] [near $trip $whole 0.001] $count_tester::calls
+} -result {1 1 30}
+
+test chunked-odd {a chunk that does not divide the window still finds the trip point} -body {
+    set model_tester::last 0
+    near [measure::trip_up_chunked model_tester 0.0 0.1 50 7] 3.35 0.001
+} -result 1
+
+test chunked-tripped {a window that starts tripped fails, with a chunk of one too} -body {
+    set model_tester::last 0
+    list [catch {measure::trip_up_chunked model_tester 4.0 0.1 50 10} a] [string match "*starts already tripped*" $a] \
+        [catch {measure::trip_up_chunked model_tester 4.0 0.1 50 1} b] [string match "*starts already tripped*" $b]
+} -result {1 1 1 1}
+
+test chunked-never {a window that never trips fails} -body {
+    set model_tester::last 0
+    measure::trip_up_chunked model_tester -20.0 0.1 50 10
+} -returnCodes error -match glob -result {*never trips*}
+
+test chunked-garbled {a garbled chunk fails} -body {
+    measure::trip_up_chunked model_tester 1.0 0.1 50 ten
+} -returnCodes error -match glob -result {*whole numbers*}
+
 # CONVERTER FIGURES
 
 test ideal-code-centres {code centres on both sides of mid-scale} -body {

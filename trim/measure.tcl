@@ -68,6 +68,30 @@ proc measure::fine_ramp {tester direction start} {
     }
 }
 
+# Rising ramp of up to COUNT decisions from START_MV, STEP_MV a decision, run CHUNK decisions
+# at a time and stopped after the chunk that trips. Each chunk carries the ramp on from where
+# the last one ended. Returns the trip point, as trip_up gives it for the whole window.
+proc measure::trip_up_chunked {tester start_mv step_mv count chunk} {
+    if {![string is integer -strict $chunk] || $chunk < 1 || ![string is integer -strict $count] || $count < 2} {
+        error "measure: chunk '$chunk' and count '$count' must be whole numbers, at least 1 and 2"
+    }
+    set inputs {}
+    set decisions {}
+    while {[llength $decisions] < $count} {
+        set size [expr {min($chunk, $count - [llength $decisions])}]
+        set first [expr {$start_mv + [llength $decisions] * $step_mv}]
+        lappend inputs {*}[ramp_inputs $first $step_mv $size]
+        lappend decisions {*}[${tester}::ramp $first $step_mv $size]
+        if {[lsearch -exact $decisions 1] >= 0} break
+    }
+    # A window of one decision that tripped is read as starting tripped by trip_up.
+    if {[llength $decisions] < 2} {
+        lappend inputs [expr {[lindex $inputs end] + $step_mv}]
+        lappend decisions [lindex $decisions end]
+    }
+    trip_up $inputs $decisions
+}
+
 # Coarse rising ramp at 1 mV a decision, then fine ramps at 0.05 mV a decision up and down
 # over +-1.5 mV around it. The tester command is "ramp START_MV STEP_MV COUNT" and returns
 # the decisions. Returns a dict of trip_mv (mean of the fine ramps) and hysteresis_mv.
