@@ -8,7 +8,10 @@ if {$folder eq "" || ![file isdirectory $folder]} {
 proc times {path} {
     set list {}
     foreach entry [glob -nocomplain -directory $path *] {
-        if {[file isdirectory $entry]} {
+        if {[file type $entry] eq "link"} {
+            # A link to a built file (the logic's library) carries that file's time.
+            continue
+        } elseif {[file isdirectory $entry]} {
             lappend list {*}[times $entry]
         } else {
             lappend list [file mtime $entry]

@@ -112,7 +112,7 @@ Second review
        target for the largest step 1.9 mV at every corner, so either neighbour meets
        ±2 mV.
      - In place, failing at ff_hot: the project row trim_step_target (trimrange.step_max_mv
-       at most 1.9 mV at every corner) reads 2.45 mV there (1.85 at tt, 1.75 at ss_cold,
+       at most 1.9 mV at every corner) reads 2.45 mV there (1.85 at tt, 1.15 at ss_cold,
        ``signoff run``, schematic) and is listed in ``signoff/pending``. ``tests/trim_model.test`` holds a unanimous pair on a model with
        memory, which the procedure still gets wrong (a listed miss). The comparator's own
        memory, 0.7 mV from its SR latch load, is cut, and the project row

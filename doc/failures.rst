@@ -130,3 +130,12 @@ falling): reltol=1e-4, -0.84 and -2.075 mV; 1e-4 with 0.05 ns steps, -0.81 and -
 *Fix:* both testers and the decision bench run at reltol=1e-5, which took 12 % more time
 on these ramps. The project row comparator_memory, which holds the rising-less-falling
 figure to ±0.25 mV, also guards this accuracy.
+
+Bench minutes stretched by a link
+---------------------------------
+*Seen:* CI on a clean clone printed 98.5 minutes for the converter bench, whose ten runs
+each lasted 15 to 22 minutes by their files' times.
+*Cause:* ``.ci/bench_minutes.tcl`` took the time of every entry in a run folder, and the
+converter tester's folder holds a link to the logic's library, whose time is the build's.
+*Fix:* links are skipped. On the same folders it then printed 38.0 minutes, longest run
+22.4.

@@ -60,13 +60,50 @@ bootstrapped switch recharges during a long trim search.
 
 ## Results
 
-RESULTS_TABLE
+Figures from CI's `signoff run signoff/demitra.toml` (the last step of `make test`) on the
+schematic netlists with the estimated wire loads of each leaf cell. No block is drawn yet,
+so no figure comes from an extracted layout, and none comes from the model, which is not
+built yet. A row with mismatch samples gives the worst of its samples at each corner.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| offset_trimmed | trim.offset_after_mv, 16 samples | ±2 mV | -0.988 to 0.913 | -0.713 to 0.488 | -1.037 to 1.137 |
+| offset_untrimmed | trim.offset_before_mv, 1 sigma of 16 samples | datasheet, no limit | 3.416 | 3.310 | 3.716 |
+| trim_range_up | trimrange.range_up_mv | ≥ 25 mV | 47.05 | 27.65 | 60.45 |
+| trim_range_down | trimrange.range_down_mv | ≥ 25 mV | 47.85 | 28.05 | 61.35 |
+| trim_step_max | trimrange.step_max_mv | ≤ 3 mV | 1.85 | 1.15 | 2.45 |
+| trim_monotonic | trimrange.step_min_mv | ≥ 0 mV | 1.05 | 0.55 | 1.45 |
+| decision_time | decision.t_decide_ns | ≤ 4 ns | 1.281 | 1.800 | 1.043 |
+| noise | noise.input_noise_mv (.noise) | ≤ 0.6 mV rms | 0.455 | 0.352 | 0.522 |
+| convert_typical | converter.code_error_lsb, nominal devices | ≤ 4 LSB | 1 | – | – |
+| convert | converter.code_error_lsb, 3 samples | ≤ 4 LSB | 1 | 1 | 1 |
+| power_analog | converter.power_uw | ≤ 200 µW | 32.30 | – | – |
+| model_agreement | converter.model_error_lsb | ≤ 1 LSB | not built | not built | not built |
+| sndr, sndr_stretch | model.sndr_db | ≥ 56 dB, stretch 59 dB | not built | not built | not built |
+| logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | not built | – | – |
+| flow_setup, flow_hold, flow_route, power_logic | flow.* | see the specification | not built | – | – |
+
+The project's own rows, from the same run:
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| converter_offset | converter.residual_offset_mv, 3 samples | ±2 mV | -0.988 to 0.938 | -0.287 to 0.413 | -1.287 to 0.313 |
+| trim_step_target | trimrange.step_max_mv | ≤ 1.9 mV | 1.85 | 1.15 | 2.45, not met (listed) |
+| comparator_memory | trim.hysteresis_after_mv, 16 samples | ±0.25 mV | -0.025 to 0.025 | -0.025 to 0.025 | -0.025 to 0.025 |
+
+At tt the converter found trim code 0, and its analog power of 32.30 µW splits into
+6.33 µW from vdd and 25.97 µW of reference charge (nominal devices, converter bench).
+`make convert` prints the six codes: 972, 50, 767, 255, 563, 460 against the ideal 972,
+51, 767, 256, 563, 460 (these from the converter bench at tt in the same run).
+The switch stress target (`make stress`, ff_hot) breaks the switch's voltage rule and is
+listed in `signoff/pending` with its figures.
 
 ## Use
 
 Two commands set up a fresh machine and run everything. The first builds the netlists and
 the logic, trims the converter at tt in trim mode and converts six DC inputs at code
-centres, then prints the codes. It takes about six minutes.
+centres, then prints the codes. Its bench took 21 minutes within CI's sign-off run, where eight
+simulations shared the cores; alone it takes less.
 
     make convert
 
@@ -83,4 +120,39 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stand
 
 ## Verification
 
-VERIFICATION_TEXT
+`.ci/run` installs the Debian packages that it calls, builds everything from source in a
+fresh `build/`, runs `make test`, prints `signoff/pending` and the minutes of each bench,
+and passes with an empty HOME. `make test` runs, in order:
+
+- `tests/run.tcl`: tcltest cases of the measurements (trip points, trim figures, code
+  errors, top-plate parasitics, power), the trim procedure on a model comparator, the trim
+  procedure on the comparator bench with planted offsets of +9 and -14 mV, 0.9 of a
+  measured step, an offset beyond the range and a stuck output, and the decision bench
+  on stand-in fixtures with known answers. A failing case that `signoff/pending` lists
+  is reported as a listed miss; one case is (a unanimous pair on a model with memory).
+- `make logic-test`: the Icarus bench of the SAR logic, then a d_cosim smoke run of three
+  conversions through the logic built by vlnggen.
+- `make stress`: the bootstrapped switch at ff_hot with alternating full-scale samples.
+  It fails at present, and its miss is listed.
+- `signoff run signoff/demitra.toml`: every row at every corner and sample that it names,
+  and the planted fault (the top trim bit with 14 units a side, which must fail
+  trim_monotonic).
+
+The last CI run on a clean clone took 115 min 22 s, far over the 30-minute aim: the sign-off
+run's rows took 77 minutes (4640 s) and its planted fault 17 minutes (1005 s), the tests
+before it about 20 minutes. Its benches, from first start to last end with up to eight
+simulations at once:
+
+```
+converter     10 runs   38.0 min from first start to last end, longest run  22.4 min
+decision       3 runs    3.6 min from first start to last end, longest run   3.2 min
+noise          3 runs    0.2 min from first start to last end, longest run   0.1 min
+trim          48 runs   40.0 min from first start to last end, longest run   8.0 min
+trimrange      3 runs   23.1 min from first start to last end, longest run  22.6 min
+```
+
+The trim bench runs 48 times (16 samples at three corners) and the converter bench 10 times
+(nominal at tt and three samples at each corner), each in one ngspice process at one thread.
+These minutes come from `.ci/bench_minutes.tcl` run on that CI run's folders after a fix:
+the copy in that run counted a link to the logic's library by the library's own time, and
+printed 98.5 minutes for the converter.
