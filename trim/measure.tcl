@@ -77,17 +77,14 @@ proc measure::trip_up_chunked {tester start_mv step_mv count chunk} {
     }
     set inputs {}
     set decisions {}
-    while {[llength $decisions] < $count} {
-        set size [expr {min($chunk, $count - [llength $decisions])}]
+    # The first run takes two decisions at least, so that trip_up always reads a window.
+    set size [expr {min($count, max($chunk, 2))}]
+    while {1} {
         set first [expr {$start_mv + [llength $decisions] * $step_mv}]
         lappend inputs {*}[ramp_inputs $first $step_mv $size]
         lappend decisions {*}[${tester}::ramp $first $step_mv $size]
-        if {[lsearch -exact $decisions 1] >= 0} break
-    }
-    # A window of one decision that tripped is read as starting tripped by trip_up.
-    if {[llength $decisions] < 2} {
-        lappend inputs [expr {[lindex $inputs end] + $step_mv}]
-        lappend decisions [lindex $decisions end]
+        if {[lsearch -exact $decisions 1] >= 0 || [llength $decisions] == $count} break
+        set size [expr {min($chunk, $count - [llength $decisions])}]
     }
     trip_up $inputs $decisions
 }
