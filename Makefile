@@ -5,7 +5,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CELLS := comparator trim_array bootstrap_switch dac_driver cdac_unit vref_decap
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists cdac logic logic-test convert test signoff stress clean
+.PHONY: step-compare all netlists cdac logic logic-test convert test test-procedures stress-check signoff stress clean
 
 all: netlists cdac logic
 
@@ -77,6 +77,15 @@ stress: netlists cdac
 	if [ $$track -ne 0 ]; then echo "tracking: a sample missed 0.6 mV, or the deck printed fewer than six"; fi; \
 	if [ $$rule -eq 0 ] && [ $$track -eq 0 ]; then echo "stress PASS (ff_hot)"; else echo "stress FAIL (ff_hot)"; exit 1; fi
 
+# TIME STEP
+# The comparator tester's trip points at two largest time steps, on mismatch samples.
+STEP_CASES := tt:1 ss_cold:1 ss_cold:2 ff_hot:1 ff_hot:2
+
+step-compare: netlists
+	@for case in $(STEP_CASES); do for step in 0.2n 1n; do \
+	  echo "$$case $$step" | tr ':' ' '; done; done \
+	  | xargs -P 2 -L 1 sh -c 'tclsh benches/step_compare.tcl $$0 $$1 $$2' | sort
+
 # CONVERT
 # The whole converter on transistors at tt: it trims itself in trim mode, then converts
 # the six DC inputs at code centres. Takes about ten minutes on one core.
@@ -86,18 +95,25 @@ convert: all
 	@tclsh benches/print_codes.tcl build/signoff/demitra.sim.converter/spec/converter/tt/command.log
 
 # TESTS
-# The procedure and measurement tests, the logic's tests, the stress target, then the
-# sign-off. A stress failure that signoff/pending lists under "stress:" is a known miss.
+# The procedure and measurement tests, the logic's tests and the stress target run side by
+# side, then the sign-off of every configuration. A stress failure that signoff/pending
+# lists under "stress:" is a known miss.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: all
+	$(MAKE) --no-print-directory -j3 --output-sync=target test-procedures logic-test stress-check
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+
+test-procedures:
 	tclsh tests/run.tcl
-	$(MAKE) --no-print-directory logic-test
+
+stress-check: netlists cdac
 	@if $(MAKE) --no-print-directory stress; then :; \
 	elif grep -q '^stress:' signoff/pending; then echo "stress: a listed miss (signoff/pending)"; \
 	else echo "stress failed and is not listed in signoff/pending"; exit 1; fi
-	signoff run signoff/demitra.toml
 
 signoff: all
-	signoff run signoff/demitra.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -29,10 +29,13 @@ foreach bench $benches {
     set first {}
     set last {}
     set longest 0
+    set total 0
     foreach run $runs {
         set stamps [lsort -integer [times $run]]
         if {![llength $stamps]} continue
-        set longest [expr {max($longest, [lindex $stamps end] - [lindex $stamps 0])}]
+        set span [expr {[lindex $stamps end] - [lindex $stamps 0]}]
+        set longest [expr {max($longest, $span)}]
+        incr total $span
         if {$first eq {} || [lindex $stamps 0] < $first} {set first [lindex $stamps 0]}
         if {$last eq {} || [lindex $stamps end] > $last} {set last [lindex $stamps end]}
     }
@@ -40,6 +43,6 @@ foreach bench $benches {
         puts [format "%-12s no runs" [file tail $bench]]
         continue
     }
-    puts [format "%-12s %3d runs  %5.1f min from first start to last end, longest run %5.1f min" \
-        [file tail $bench] [llength $runs] [expr {($last - $first) / 60.0}] [expr {$longest / 60.0}]]
+    puts [format "%-14s %3d runs  %6.1f single-thread min  %5.1f min from first start to last end, longest run %5.1f min" \
+        [file tail $bench] [llength $runs] [expr {$total / 60.0}] [expr {($last - $first) / 60.0}] [expr {$longest / 60.0}]]
 }

@@ -121,15 +121,10 @@ if {[catch {
         puts [format "share_code_%s = %.3f" [string map {- m} $voted] $share]
     }
 
-    # RESIDUAL OFFSET AND STEP
+    # RESIDUAL OFFSET
+    # Chunks of ten, since each chunk ends on a cycle that only reads the decision in flight.
     converter_tester::set_code $code
-    if {[catch {measure::offset_by_ramps converter_tester 10.0} after]} {
-        set after [measure::offset_by_ramps converter_tester 60.0]
-    }
-    set neighbour [expr {$code < 31 ? $code + 1 : $code - 1}]
-    converter_tester::set_code $neighbour
-    set next [measure::offset_by_ramps converter_tester 10.0]
-    set step [expr {([dict get $next trip_mv] - [dict get $after trip_mv]) / ($neighbour - $code)}]
+    set after [measure::offset_narrow_first converter_tester 10.0 60.0 10]
 
     # CONVERSIONS
     converter_tester::set_code $code
@@ -144,7 +139,6 @@ if {[catch {
 
 puts [format "residual_offset_mv = %.3f" [dict get $after trip_mv]]
 puts [format "residual_hysteresis_mv = %.3f" [dict get $after hysteresis_mv]]
-puts [format "trim_step_mv = %.3f" $step]
 dict for {name value} $parasitics {
     puts [format "%s = %.3f" $name $value]
 }

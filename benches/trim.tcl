@@ -1,5 +1,3 @@
-# Production trim on the comparator bench, then slow ramps at the code found and at code 0.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root trim trim.tcl]
 source [file join $root trim comparator_tester.tcl]
@@ -27,14 +25,12 @@ if {[catch {
     }
 
     # RAMPS
-    # A trimmed part sits within a few millivolts, so its coarse ramp is short. A ramp that
-    # misses falls back to the full window.
+    # A trimmed part sits within a few millivolts and an untrimmed one within 20 mV (about
+    # six sigma), so the coarse ramps start there and widen to 60 mV only on a miss.
     comparator_tester::set_code $code
-    if {[catch {measure::offset_by_ramps comparator_tester 10.0} after]} {
-        set after [measure::offset_by_ramps comparator_tester 60.0]
-    }
+    set after [measure::offset_narrow_first comparator_tester 10.0 60.0]
     comparator_tester::set_code 0
-    set before [measure::offset_by_ramps comparator_tester 60.0]
+    set before [measure::offset_narrow_first comparator_tester 20.0 60.0]
     comparator_tester::stop
 } message]} {
     puts stderr "trim: $message"

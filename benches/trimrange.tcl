@@ -1,5 +1,3 @@
-# Trip point of every signed trim code by rising ramps on the comparator bench.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root trim comparator_tester.tcl]
 source [file join $root trim measure.tcl]
@@ -14,7 +12,8 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
 set step_mv 0.1
 set window 50                          ;# 5 mV a code
 set below_mv 1.0
-set chunk 10                           ;# decisions a run; a window stops after the chunk that trips
+set back_mv 2.0
+set chunk 5                            ;# decisions a run; a window stops after the chunk that trips
 
 if {[catch {
     comparator_tester::start [file join $env(SIGNOFF_DIR) trimrange] \
@@ -22,26 +21,30 @@ if {[catch {
 
     # COARSE START AT -31
     comparator_tester::set_code -31
-    set previous [measure::trip_up_chunked comparator_tester -100.0 1.0 201 20]
+    set previous [measure::trip_chunked comparator_tester up -100.0 1.0 201 20]
 
     # ONE WINDOW A CODE
-    # Each window starts below the previous trip point, so a code whose trip point is lower
-    # shows as a negative step. A window that starts already tripped moves down by its
-    # own width, up to three times, so that a step back of up to 16 mV is still measured.
+    # Each window starts 1 mV below the trip point that the last step predicts. A window
+    # that starts already tripped moves down 2 mV at a time, up to eight times, so that a
+    # step back of up to 15 mV is still measured as a negative step.
     set trips [dict create]
+    set predicted 0.0
     for {set code -31} {$code <= 31} {incr code} {
         comparator_tester::set_code $code
-        set start [expr {$previous - $below_mv}]
+        set start [expr {$previous + $predicted - $below_mv}]
         for {set try 0} {1} {incr try} {
-            if {![catch {measure::trip_up_chunked comparator_tester $start $step_mv $window $chunk} trip]} {
+            if {![catch {measure::trip_chunked comparator_tester up $start $step_mv $window $chunk} trip]} {
                 break
             }
-            if {$try == 3 || ![string match "*starts already tripped*" $trip]} {
+            if {$try == 8 || ![string match "*starts already tripped*" $trip]} {
                 error "code $code: $trip"
             }
-            set start [expr {$start - $window * $step_mv}]
+            set start [expr {$start - $back_mv}]
         }
         dict set trips $code $trip
+        if {$code > -31} {
+            set predicted [expr {$trip - $previous}]
+        }
         set previous $trip
         puts [format "trip_code_%s_mv = %.3f" [string map {- m} $code] $trip]
     }

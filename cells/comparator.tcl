@@ -45,8 +45,8 @@ schematic::mos pfet_01v8 M23 1 0.15 {outn bufn vdd vdd} "restores outn high in r
 schematic::mos nfet_01v8 M24 1 0.15 {outn bufn vss vss} "falling edge carries the decision"
 
 # WIRE ESTIMATES
-schematic::wire_load cw_dip 2f dip vss "Di route to the trim array"
-schematic::wire_load cw_din 2f din vss "Di route to the trim array"
+schematic::wire_load cw_dip 6f dip vss "Di route past 31 units and ten enables"
+schematic::wire_load cw_din 6f din vss "Di route past 31 units and ten enables"
 schematic::wire_load cw_outp 1f outp vss "output route to the SR latch"
 schematic::wire_load cw_outn 1f outn vss "output route to the SR latch"
 

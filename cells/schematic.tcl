@@ -1,5 +1,3 @@
-# Procedures that type an xschem schematic from a device list
-
 namespace eval schematic {
     variable body {}
     variable column 0

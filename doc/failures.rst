@@ -139,3 +139,64 @@ each lasted 15 to 22 minutes by their files' times.
 converter tester's folder holds a link to the logic's library, whose time is the build's.
 *Fix:* links are skipped. On the same folders it then printed 38.0 minutes, longest run
 22.4.
+
+CI over its time
+----------------
+CI took 115 minutes on a clean clone, against a hard limit of 120 and an aim of 30. The
+comparator tester cost 0.45 to 0.52 s a clock cycle and the converter tester 1.25 s, and
+most cycles carried no information: every ramp ran its whole window after it had tripped,
+trim-range windows started 1 mV below the last code's trip point although the next one
+lies a step above it, and the converter ramped a neighbour code that no row used.
+
+We now stop every ramp (coarse, rising and falling) after the chunk of decisions that
+trips, start each trim-range window 1 mV below the trip point that the last step predicts
+(2 mV lower each time one starts tripped), drop the converter's neighbour-code ramps, run
+the trim tests case by case beside the logic test and the stress target, and put the
+longest benches first. At ss_cold a trim-range run took 995 decisions in place of about
+1,950. Samples, corners, ramp slopes, votes and reltol=1e-5 are unchanged.
+
+The comparator tester's largest time step went from 0.2 ns to 1 ns after this comparison
+on mismatch samples (``make step-compare``, the comparator tester on the schematic, seeds 1 and 2,
+offset ramps at codes 0, 15 and 16 and a trim-range window at code 17):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, seed
+     - Trip points that moved (of 3)
+     - Window at code 17
+     - Cost a cycle, 0.2 ns to 1 ns
+   * - tt, 1
+     - code 16 by 0.025 mV
+     - 21.838 and 21.913 mV, started 0.025 mV apart
+     - 0.482 to 0.377 s
+   * - ss_cold, 1
+     - none
+     - equal
+     - 0.442 to 0.342 s
+   * - ss_cold, 2
+     - none
+     - equal
+     - 0.656 to 0.537 s
+   * - ff_hot, 1
+     - code 0 by 0.025 mV
+     - equal
+     - 0.430 to 0.316 s
+   * - ff_hot, 2
+     - none
+     - equal
+     - 0.512 to 0.401 s
+
+No trip point moved by more than half a fine step, and the one window that differs
+started 0.025 mV apart and ended within one of its 0.1 mV steps. The seconds were taken
+on a loaded machine and compare only within a row.
+
+Trim range short once Di is routed
+----------------------------------
+The trim range at ss_cold was 27.65 mV with a 2 fF estimate on each Di node, but a route
+past 31 trim units and ten enable lines is nearer 6 fF. With 6 fF and the 0.42 µm unit the
+trim-range bench read 23.45 mV up and 23.70 mV down at ss_cold, under the 25 mV row.
+
+The unit is now 0.55 µm wide and the Di estimate 6 fF. The trim-range bench then read
+28.25 and 28.70 mV at ss_cold, and a largest step of 2.30 mV at ff_hot (schematic, nominal
+devices, runs of ``benches/trimrange.tcl`` on netlists with these two changes).

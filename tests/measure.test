@@ -172,30 +172,81 @@ test chunked-known {a chunked ramp finds the whole window's trip point and stops
     set model_tester::hysteresis 0.0
     set model_tester::last 0
     set count_tester::calls 0
-    set trip [measure::trip_up_chunked count_tester 1.0 0.1 50 10]
+    set trip [measure::trip_chunked count_tester up 1.0 0.1 50 10]
     set whole [measure::trip_up [measure::ramp_inputs 1.0 0.1 50] [model_tester::ramp 1.0 0.1 50]]
     list [near $trip 3.35 0.001] [near $trip $whole 0.001] $count_tester::calls
 } -result {1 1 30}
 
 test chunked-odd {a chunk that does not divide the window still finds the trip point} -body {
     set model_tester::last 0
-    near [measure::trip_up_chunked model_tester 0.0 0.1 50 7] 3.35 0.001
+    near [measure::trip_chunked model_tester up 0.0 0.1 50 7] 3.35 0.001
 } -result 1
 
 test chunked-tripped {a window that starts tripped fails, with a chunk of one too} -body {
     set model_tester::last 0
-    list [catch {measure::trip_up_chunked model_tester 4.0 0.1 50 10} a] [string match "*starts already tripped*" $a] \
-        [catch {measure::trip_up_chunked model_tester 4.0 0.1 50 1} b] [string match "*starts already tripped*" $b]
+    list [catch {measure::trip_chunked model_tester up 4.0 0.1 50 10} a] [string match "*starts already tripped*" $a] \
+        [catch {measure::trip_chunked model_tester up 4.0 0.1 50 1} b] [string match "*starts already tripped*" $b]
 } -result {1 1 1 1}
 
 test chunked-never {a window that never trips fails} -body {
     set model_tester::last 0
-    measure::trip_up_chunked model_tester -20.0 0.1 50 10
+    measure::trip_chunked model_tester up -20.0 0.1 50 10
 } -returnCodes error -match glob -result {*never trips*}
 
 test chunked-garbled {a garbled chunk fails} -body {
-    measure::trip_up_chunked model_tester 1.0 0.1 50 ten
+    measure::trip_chunked model_tester up 1.0 0.1 50 ten
 } -returnCodes error -match glob -result {*whole numbers*}
+
+test chunked-down-known {a chunked falling ramp finds the whole window's trip point and stops there} -body {
+    set model_tester::trip 3.33
+    set model_tester::last 1
+    set count_tester::calls 0
+    set trip [measure::trip_chunked count_tester down 6.0 -0.1 50 10]
+    set model_tester::last 1
+    set whole [measure::trip_down [measure::ramp_inputs 6.0 -0.1 50] [model_tester::ramp 6.0 -0.1 50]]
+    list [near $trip 3.35 0.001] [near $trip $whole 0.001] $count_tester::calls
+} -result {1 1 30}
+
+test chunked-down-tripped {a falling window that starts low fails} -body {
+    set model_tester::last 0
+    measure::trip_chunked model_tester down 1.0 -0.1 50 10
+} -returnCodes error -match glob -result {*starts already tripped*}
+
+test chunked-down-never {a falling window that stays high fails} -body {
+    set model_tester::last 1
+    measure::trip_chunked model_tester down 40.0 -0.1 50 10
+} -returnCodes error -match glob -result {*never trips*}
+
+test chunked-direction {a direction other than up or down fails} -body {
+    measure::trip_chunked model_tester sideways 1.0 0.1 50 10
+} -returnCodes error -match glob -result {*neither up nor down*}
+
+# Coarse ramp from -30 mV trips at decision 34 (4 mV), so with chunks of five it takes 35
+# decisions; the rising fine ramp from 2.0 mV trips at its 28th (3.35 mV) and takes 30; the
+# falling one from 4.825 mV trips at its 31st (3.325 mV) and takes 35.
+test offset-ramps-stop {the offset ramps stop after the chunk that trips} -body {
+    set model_tester::trip 3.33
+    set model_tester::hysteresis 0.0
+    set model_tester::last 0
+    set count_tester::calls 0
+    set result [measure::offset_by_ramps count_tester 30.0 5]
+    list [near [dict get $result trip_mv] 3.3375 0.0001] $count_tester::calls
+} -result {1 100}
+
+test offset-narrow-wide {an offset outside the narrow window is found by the wide one} -body {
+    set model_tester::trip -17.2
+    set model_tester::last 0
+    near [dict get [measure::offset_narrow_first model_tester 10.0 60.0] trip_mv] -17.2 0.051
+} -result 1
+
+namespace eval broken_tester {}
+proc broken_tester::ramp {start step count} {
+    error "ngspice failed on 'resume': doAnalyses: TRAN:  Timestep too small"
+}
+
+test offset-narrow-error {a simulator error is not retried on the wide window} -body {
+    measure::offset_narrow_first broken_tester 10.0 60.0
+} -returnCodes error -match glob -result {*Timestep too small*}
 
 # CONVERTER FIGURES
 

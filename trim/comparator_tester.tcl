@@ -1,5 +1,3 @@
-# Tester on the comparator bench: one ngspice process in pipe mode, a clock cycle a decision.
-
 source [file join [file dirname [info script]] pipe.tcl]
 
 namespace eval comparator_tester {
@@ -9,7 +7,9 @@ namespace eval comparator_tester {
     variable cycle 0                   ;# next clock cycle to run
     variable vdd 1.8
     variable noise 0.0                 ;# input noise sigma, V
-    variable step 0.2n                 ;# largest time step
+    # A largest time step of 1 ns in place of 0.2 ns cut a cycle's cost by 22 to 29% and
+    # moved no trip point by more than half a fine step (0.025 mV) on mismatch samples.
+    variable step 1n
     # At reltol=1e-4 the time steps that a decision leaves behind move the next trip point:
     # at ss_cold the rising and falling fine ramps split by up to 2 mV. At 1e-5 they agree
     # within one 0.05 mV step, and 1e-6 moves the trip point by under 0.05 mV more.
@@ -17,14 +17,15 @@ namespace eval comparator_tester {
 }
 
 # Options: -noise_mv SIGMA (seeded input noise, rms), -planted_mv OFFSET (a source in series
-# with the input), -extra LINES (added to the deck, for tests).
+# with the input), -extra LINES (added to the deck, for tests), -save VECTORS (kept besides
+# v(comp)).
 proc comparator_tester::start {folder header netlist vdd args} {
     variable root
     variable period
     variable session
     variable cycle
     set ::comparator_tester::vdd $vdd
-    set options [dict merge {-noise_mv 0.0 -planted_mv 0.0 -extra {}} $args]
+    set options [dict merge {-noise_mv 0.0 -planted_mv 0.0 -extra {} -save {}} $args]
     file mkdir $folder
     set deck [file join $folder comparator_tester.cir]
     set channel [open $deck w]
@@ -75,7 +76,7 @@ xbench inp_drv inn_drv clk_drv comp sign mag4 mag3 mag2 mag1 mag0 vdd 0 comparat
     puts $channel ".end"
     close $channel
     set session [pipe::open $deck $folder]
-    pipe::send $session "save v(comp)"
+    pipe::send $session "save v(comp) [dict get $options -save]"
     set ::comparator_tester::noise [expr {[dict get $options -noise_mv] * 1e-3}]
     set cycle 0
 

@@ -1,5 +1,3 @@
-# Trip points from ramps of comparator decisions, and the trim figures built on them.
-
 namespace eval measure {}
 
 proc measure::check_window {inputs decisions} {
@@ -47,12 +45,13 @@ proc measure::ramp_inputs {start step count} {
     return $inputs
 }
 
-# One fine ramp of 61 decisions at 0.05 mV from START (up) or down from it.
-proc measure::fine_ramp {tester direction start} {
+# One fine ramp of 61 decisions at 0.05 mV from START, up or down, stopped after the
+# chunk that trips. A window that starts tripped or never trips moves by half its width,
+# up to three times; any other failure ends the ramp.
+proc measure::fine_ramp {tester direction start chunk} {
     set step [expr {$direction eq "up" ? 0.05 : -0.05}]
     for {set try 0} {1} {incr try} {
-        set inputs [ramp_inputs $start $step 61]
-        if {![catch {trip_$direction $inputs [${tester}::ramp $start $step 61]} trip]} {
+        if {![catch {trip_chunked $tester $direction $start $step 61 $chunk} trip]} {
             return $trip
         }
         if {$try == 3} {
@@ -68,41 +67,61 @@ proc measure::fine_ramp {tester direction start} {
     }
 }
 
-# Rising ramp of up to COUNT decisions from START_MV, STEP_MV a decision, run CHUNK decisions
-# at a time and stopped after the chunk that trips. Each chunk carries the ramp on from where
-# the last one ended. Returns the trip point, as trip_up gives it for the whole window.
-proc measure::trip_up_chunked {tester start_mv step_mv count chunk} {
+# Ramp of up to COUNT decisions from START_MV, STEP_MV a decision, run CHUNK decisions at a
+# time and stopped after the chunk that trips: a rising ramp (DIRECTION up) at its first
+# high decision, a falling one (down) at its first low one. Each chunk carries the ramp on
+# from where the last one ended. Returns the trip point, as trip_up or trip_down gives it
+# for the whole window.
+proc measure::trip_chunked {tester direction start_mv step_mv count chunk} {
     if {![string is integer -strict $chunk] || $chunk < 1 || ![string is integer -strict $count] || $count < 2} {
         error "measure: chunk '$chunk' and count '$count' must be whole numbers, at least 1 and 2"
     }
+    if {$direction ni {up down}} {
+        error "measure: direction '$direction' is neither up nor down"
+    }
+    set tripped [expr {$direction eq "up" ? 1 : 0}]
     set inputs {}
     set decisions {}
-    # The first run takes two decisions at least, so that trip_up always reads a window.
+    # The first run takes two decisions at least, so that a window always has two.
     set size [expr {min($count, max($chunk, 2))}]
     while {1} {
         set first [expr {$start_mv + [llength $decisions] * $step_mv}]
+        set new [${tester}::ramp $first $step_mv $size]
         lappend inputs {*}[ramp_inputs $first $step_mv $size]
-        lappend decisions {*}[${tester}::ramp $first $step_mv $size]
-        if {[lsearch -exact $decisions 1] >= 0 || [llength $decisions] == $count} break
+        lappend decisions {*}$new
+        check_window $inputs $decisions
+        if {[lsearch -exact $decisions $tripped] >= 0 || [llength $decisions] == $count} break
         set size [expr {min($chunk, $count - [llength $decisions])}]
     }
-    trip_up $inputs $decisions
+    trip_$direction $inputs $decisions
 }
 
 # Coarse rising ramp at 1 mV a decision, then fine ramps at 0.05 mV a decision up and down
-# over +-1.5 mV around it. The tester command is "ramp START_MV STEP_MV COUNT" and returns
-# the decisions. Returns a dict of trip_mv (mean of the fine ramps) and hysteresis_mv.
-proc measure::offset_by_ramps {tester {limit_mv 60.0}} {
+# over +-1.5 mV around it, each stopped after the chunk of CHUNK decisions that trips. The
+# tester command is "ramp START_MV STEP_MV COUNT" and returns the decisions. Returns a dict
+# of trip_mv (mean of the fine ramps), hysteresis_mv and coarse_mv.
+proc measure::offset_by_ramps {tester {limit_mv 60.0} {chunk 5}} {
     set count [expr {int(round(2 * $limit_mv)) + 1}]
-    set start [expr {-$limit_mv}]
-    set coarse [trip_up [ramp_inputs $start 1.0 $count] [${tester}::ramp $start 1.0 $count]]
+    set coarse [trip_chunked $tester up [expr {-$limit_mv}] 1.0 $count $chunk]
 
     # With input noise the coarse ramp can trip a millivolt or so early or late, so a fine
-    # window that starts already tripped, or never trips, moves by its half width, up to
-    # three times. The falling window is centred on the rising one's trip point.
-    set up [fine_ramp $tester up [expr {$coarse - 1.5}]]
-    set down [fine_ramp $tester down [expr {$up + 1.5}]]
+    # window that starts already tripped, or never trips, moves by its half width. The
+    # falling window is centred on the rising one's trip point.
+    set up [fine_ramp $tester up [expr {$coarse - 1.5}] $chunk]
+    set down [fine_ramp $tester down [expr {$up + 1.5}] $chunk]
     dict create trip_mv [expr {($up + $down) / 2.0}] hysteresis_mv [expr {$up - $down}] coarse_mv $coarse
+}
+
+# Offset ramps over +-NARROW mV, and over +-WIDE mV only when a window of the narrow run
+# starts tripped or never trips. Any other failure, an ngspice error among them, ends it.
+proc measure::offset_narrow_first {tester narrow_mv wide_mv {chunk 5}} {
+    if {![catch {offset_by_ramps $tester $narrow_mv $chunk} result]} {
+        return $result
+    }
+    if {![string match "*starts already tripped*" $result] && ![string match "*never trips*" $result]} {
+        error $result
+    }
+    offset_by_ramps $tester $wide_mv $chunk
 }
 
 # Trim figures from the trip point of every signed code (a dict code -> trip point, mV).

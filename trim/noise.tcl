@@ -1,5 +1,3 @@
-# Input noise for the voting benches: the comparator's .noise deck run in this bench's process.
-
 namespace eval noise {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }

@@ -1,5 +1,3 @@
-# One ngspice process in pipe mode, driven line by line.
-
 namespace eval pipe {
     variable marker "@@ready@@"
 }

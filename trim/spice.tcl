@@ -1,5 +1,3 @@
-# Model and cell set-up for simulations that run outside sign-off (tests, the standalone trim).
-
 namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable corners {

@@ -1,14 +1,10 @@
-# Production offset trim: sign at code 0, magnitude from the top bit, then a neighbour vote.
-#
-# A tester is a namespace with two commands: set_code SIGNED_CODE, and decisions COUNT,
-# which returns COUNT decisions (1 when the comparator found inp above inn) taken with
-# the inputs shorted to vcm. Codes run from -31 to +31 and the trip point rises with the code.
-
 namespace eval trim {
     variable votes 25                  ;# decisions a vote, odd so that a majority always exists
     variable tie_rounds 1              ;# extra votes at both neighbours before a tie is settled
 }
 
+# A tester is a namespace with set_code SIGNED_CODE and decisions COUNT, which returns COUNT
+# decisions (1 when inp was found above inn) with the inputs shorted to vcm.
 proc trim::share {tester code count} {
     ${tester}::set_code $code
     set decisions [${tester}::decisions $count]
