@@ -189,7 +189,10 @@ offset ramps at codes 0, 15 and 16 and a trim-range window at code 17):
 
 No trip point moved by more than half a fine step, and the one window that differs
 started 0.025 mV apart and ended within one of its 0.1 mV steps. The seconds were taken
-on a loaded machine and compare only within a row.
+on a loaded machine and compare only within a row. The converter tester took the same
+step after a converter bench at ss_cold with nominal devices (``signoff sim`` at both
+steps) gave the same trim code, residual offset (0.238 mV), six codes and power at both,
+in 627 s in place of 716 s.
 
 Trim range short once Di is routed
 ----------------------------------
