@@ -5,7 +5,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CELLS := comparator trim_array bootstrap_switch dac_driver cdac_unit vref_decap
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: step-compare all netlists cdac logic logic-test convert test test-procedures stress-check signoff stress clean
+.PHONY: crossings offset-budget step-compare all netlists cdac logic logic-test convert test test-procedures stress-check signoff stress clean
 
 all: netlists cdac logic
 
@@ -76,6 +76,17 @@ stress: netlists cdac
 	  END { exit !(count == 6 && late == 0) }' build/stress/stress.log; track=$$?; \
 	if [ $$track -ne 0 ]; then echo "tracking: a sample missed 0.6 mV, or the deck printed fewer than six"; fi; \
 	if [ $$rule -eq 0 ] && [ $$track -eq 0 ]; then echo "stress PASS (ff_hot)"; else echo "stress FAIL (ff_hot)"; exit 1; fi
+
+# CROSSINGS AND OFFSET BUDGET
+# Outside CI. Each block's shortest bench at the crossings of the supply, temperature and
+# passive corners, and the comparator's offset split into its three stages.
+crossings: all
+	@mkdir -p build/crossings
+	tclsh benches/crossings.tcl 2>&1 | tee build/crossings/summary.txt
+
+offset-budget: netlists
+	@mkdir -p build/offset_budget
+	tclsh benches/offset_budget.tcl 2>&1 | tee build/offset_budget/summary.txt
 
 # TIME STEP
 # The comparator tester's trip points at two largest time steps, on mismatch samples.

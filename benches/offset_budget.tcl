@@ -4,16 +4,15 @@ source [file join $root trim comparator_tester.tcl]
 source [file join $root trim measure.tcl]
 
 set corners [expr {[llength $argv] ? $argv : {tt ss_cold ff_hot}}]
-set planted_mv 10.0
-
 # STAGES
 # One device of each stage's pair takes a series source at its gate, which shifts its
-# threshold by exactly the planted voltage. Own sigma is the budget's figure for the
-# stage (Demitra architecture, Budgets).
+# threshold by exactly the planted voltage. The later stages get larger shifts, so that
+# their input-referred effect spans several 0.05 mV ramp steps. Own sigma is the budget's
+# figure for the stage (Demitra architecture, Budgets).
 set stages {
-    input_pair    {devices {M1}  own_sigma_mv 4.9}
-    inverter_pair {devices {M5}  own_sigma_mv 12.0}
-    output_latch  {devices {M13} own_sigma_mv 20.0}
+    input_pair    {devices {M1}  planted_mv 10.0  own_sigma_mv 4.9}
+    inverter_pair {devices {M5}  planted_mv 50.0  own_sigma_mv 12.0}
+    output_latch  {devices {M13} planted_mv 200.0 own_sigma_mv 20.0}
 }
 
 # Comparator netlist with DEVICES' gates moved onto a node PLANTED_MV above their own.
@@ -81,17 +80,18 @@ foreach corner $corners {
     foreach {stage values} $stages {
         set case [file join $folder $stage]
         file mkdir $case
+        set planted_mv [dict get $values planted_mv]
         set trip [trip_point $case $header [planted_netlist $case [dict get $values devices] $planted_mv] $vdd]
         comparator_tester::stop
         set shift [expr {$trip - $base}]
-        if {abs($shift) < 0.05} {
-            error "offset_budget: $stage moved the trip point by less than one fine step ($shift mV)"
+        if {abs($shift) < 0.2} {
+            error "offset_budget: $stage moved the trip point by under four fine steps ($shift mV)"
         }
         set gain [expr {$planted_mv / abs($shift)}]
         set referred [expr {[dict get $values own_sigma_mv] / $gain}]
         set total [expr {$total + $referred ** 2}]
-        puts [format "%s %s shift_mv = %.3f gain_ahead = %.2f referred_sigma_mv = %.2f" \
-            $corner $stage $shift $gain $referred]
+        puts [format "%s %s planted_mv = %.1f shift_mv = %.3f gain_ahead = %.2f referred_sigma_mv = %.2f" \
+            $corner $stage $planted_mv $shift $gain $referred]
         lappend table [list $corner $stage $shift $gain $referred]
     }
     puts [format "%s total_sigma_mv = %.2f" $corner [expr {sqrt($total)}]]

@@ -41,9 +41,9 @@ First review
      - A trim-range ramp that starts at the previous code's trip point can never show a
        lower trip point, so trim_monotonic cannot fail.
      - row cannot fail
-     - Each window starts 1 mV below the previous trip point and runs 5 mV; a window
-       that starts already tripped moves down by its width, up to three times, so a step
-       back is measured as a negative step rather than lost.
+     - Each window starts 1 mV below the trip point that the last step predicts and runs
+       5 mV; a window that starts already tripped moves down 2 mV at a time, up to eight
+       times, so a step back is measured as a negative step rather than lost.
      - In place: the [[fault]] ``trim_bit4_14_units`` (top bit with 14 units a side) must
        fail trim_monotonic in every signoff run.
    * - R4
@@ -90,15 +90,17 @@ Second review
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 30 36
+   :widths: 4 28 10 28 30
 
    * - #
      - Failing case
+     - Severity
      - Fix in this project
      - Test or run, and its status
    * - 1
      - Trim mode held sample high for the whole search, so the bootstrapped switch never
        recharged its boost capacitor and would drift off on a slow tester.
+     - drifts on a slow tester
      - In trim mode the logic takes sample low in count 0 of every 16 cycles, with the
        comparator idle (conv_en_b high) in counts 0 and 1, and valid low there; the
        plates track again before the next counted decision.
@@ -107,6 +109,7 @@ Second review
    * - 2
      - The neighbour vote cannot rank two unanimous codes, so with a 3 mV step the code
        kept can leave more than 2 mV.
+     - blocks offset_trimmed at a 3 mV step
      - Tie-break defined: equal distances get a second vote of 2N+1 decisions at both
        codes; a tie that remains keeps the code nearer the search's result. Design
        target for the largest step 1.9 mV at every corner, so either neighbour meets
@@ -119,6 +122,7 @@ Second review
        comparator_memory holds it to ±0.25 mV on every sample at every corner.
    * - 3
      - The first trim-mode decision after a code change belongs to the old code.
+     - trim a code off
      - Latency defined: a decision made in cycle n is shown on data[0] with valid in cycle
        n+1. The converter tester records the cycle of each code change and discards every
        decision made before it.
@@ -127,6 +131,7 @@ Second review
    * - 4
      - The sampling switch exceeds its voltage rule when the input swings between
        samples; a stress run with one DC input cannot show it.
+     - silicon reliability
      - The stress target alternates full-scale samples (±90 % and the full-scale pair)
        through the 200 Ω source at ff_hot, and fails on any broken rule or a sample that
        did not settle.

@@ -1,0 +1,124 @@
+# Run as: tclsh benches/crossings.tcl [BENCH ...]
+set root [file normalize [file join [file dirname [info script]] ..]]
+set kit $env(PDK_ROOT)/sky130A/libs.tech/combined
+set cells {comparator trim_array bootstrap_switch dac_driver cdac_unit vref_decap}
+
+# CROSSINGS
+# The corners that the supply and temperature ranges allow beside the three of the
+# sign-off, and passives against transistors.
+set crossings {
+    slow_cold      {fet ss res nom  cap nom  temp -40 vdd 1.62}
+    fast_hot_low   {fet ff res nom  cap nom  temp 85  vdd 1.62}
+    fast_cold_high {fet ff res nom  cap nom  temp -40 vdd 1.98}
+    ss_passive_low {fet ss res low  cap low  temp 27  vdd 1.8}
+    ff_passive_high {fet ff res high cap high temp 27  vdd 1.8}
+}
+
+# BENCHES
+# Each block's shortest bench: a deck, or a command as the sign-off runs it.
+set benches {
+    decision    {deck benches/decision.sp}
+    dac_settling {deck benches/dac_settling.sp}
+    trimrange   {command benches/trimrange.tcl}
+    converter   {command benches/converter.tcl}
+}
+if {[llength $argv]} {
+    set benches [dict filter $benches script {name value} {expr {$name in $argv}}]
+}
+
+proc header {path values} {
+    global kit
+    set rescap [string map {nom typical} "res_[dict get $values res]__cap_[dict get $values cap]"]
+    set channel [open $path w]
+    puts $channel "* crossing"
+    puts $channel ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
+    puts $channel ".include $kit/continuous/parameters_fet_[dict get $values fet].spice"
+    puts $channel ".include $kit/continuous/parameters_res_[dict get $values res].spice"
+    puts $channel ".include $kit/continuous/parameters_cap_[dict get $values cap].spice"
+    foreach part {global fet bjt diodes resistors capacitors} {
+        puts $channel ".include $kit/continuous/models_$part.spice"
+    }
+    puts $channel ".include $kit/corners/[dict get $values fet].spice"
+    puts $channel ".include $kit/corners/[dict get $values fet]/specialized_cells.spice"
+    puts $channel ".include $kit/rescap/$rescap.spice"
+    puts $channel ".include $kit/rescap/${rescap}__lin.spice"
+    puts $channel ".temp [dict get $values temp]"
+    puts $channel ".param vdd=[dict get $values vdd] vref=1.2 vcm=0.9"
+    close $channel
+}
+
+proc netlist {path} {
+    global root cells env
+    set channel [open $path w]
+    foreach cell $cells {
+        puts $channel ".include [file join $root build $cell.spice]"
+    }
+    puts $channel ".include $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    close $channel
+}
+
+# A deck gets the header and cells after its title line, and its own includes made absolute.
+proc run_deck {folder deck header cells} {
+    global root
+    set source [open [file join $root $deck]]
+    set lines [split [read $source] \n]
+    close $source
+    set text "[lindex $lines 0]\n.include $header\n.include $cells\n"
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
+            set line ".include [file join $root $path]"
+        }
+        append text $line\n
+    }
+    set path [file join $folder deck.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    set failed [catch {exec sh -c "cd [list $folder] && ngspice -b deck.sp" 2>@1} output]
+    list $failed $output
+}
+
+proc run_command {folder command header cells values} {
+    global root env
+    set env(SIGNOFF_HEADER) $header
+    set env(SIGNOFF_NETLIST) $cells
+    set env(SIGNOFF_DIR) $folder
+    set env(SIGNOFF_VDD) [dict get $values vdd]
+    set env(SIGNOFF_TEMP) [dict get $values temp]
+    set env(SIGNOFF_CORNER) crossing
+    set failed [catch {exec sh -c "cd [list $root] && tclsh [list $command]" 2>@1} output]
+    list $failed $output
+}
+
+set results {}
+foreach {crossing values} $crossings {
+    set folder [file join $root build crossings $crossing]
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    header $header $values
+    set cells_file [file join $folder cells.spice]
+    netlist $cells_file
+    foreach {bench spec} $benches {
+        set work [file join $folder $bench]
+        file mkdir $work
+        if {[dict exists $spec deck]} {
+            if {![file exists [file join $root [dict get $spec deck]]]} {
+                error "crossings: no deck [dict get $spec deck]"
+            }
+            lassign [run_deck $work [dict get $spec deck] $header $cells_file] failed output
+        } else {
+            lassign [run_command $work [dict get $spec command] $header $cells_file $values] failed output
+        }
+        set log [open [file join $work output.log] w]
+        puts $log $output
+        close $log
+        set figures [regexp -all -inline -line {^\s*(\w+)\s*=\s*(-?[0-9.eE+-]+)\s*$} $output]
+        set printed {}
+        foreach {-> name value} $figures {
+            lappend printed "$name=$value"
+        }
+        set status [expr {$failed ? "FAILED" : "ran"}]
+        puts "$crossing $bench $status: [join $printed {, }]"
+        flush stdout
+    }
+}
