@@ -5,7 +5,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CELLS := comparator trim_array bootstrap_switch dac_driver cdac_unit vref_decap
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists cdac logic logic-test convert test signoff stress clean
+.PHONY: all netlists cdac logic logic-test convert test signoff stress stress-corner sampling clean
 
 all: netlists cdac logic
 
@@ -49,33 +49,94 @@ logic-test: build/sar_cosim.so
 	grep '^smoke' build/logic_test/cosim_smoke.log
 	@test "$$(grep -c '^smoke conversion .* pass$$' build/logic_test/cosim_smoke.log)" = 3 || { echo "cosim smoke test failed"; exit 1; }
 
+# CORNER HEADERS
+# The kit's section of a process corner with the corner's resistor and capacitor models
+# swapped in, as the sign-off corners set them: ss_cold has both high, ff_hot both low.
+KITLIB := $(PDK_ROOT)/sky130A/libs.tech/combined
+CORNER_ff_hot := ff 85 1.98 low
+CORNER_ss_cold := ss -40 1.62 high
+
+build/corners/%.spice: Makefile
+	@test -n "$(CORNER_$*)" || { echo "no corner $*"; exit 1; }
+	@mkdir -p build/corners
+	@set -- $(CORNER_$*); \
+	sed -n "/^\.lib $$1\$$/,/^\.endl $$1\$$/p" $(KITLIB)/sky130.lib.spice | sed -e '1d;$$d' \
+	  -e "s/_res_nom\.spice/_res_$$4.spice/; s/_cap_nom\.spice/_cap_$$4.spice/" \
+	  -e "s/res_typical__cap_typical/res_$$4__cap_$$4/" \
+	  -e 's|^\.include |.include $(KITLIB)/|' >$@.tmp; \
+	test "$$(grep -c -E "_(res|cap)_$$4" $@.tmp)" = 4 \
+	  || { echo "kit section $$1 did not take the $$4 passives"; rm -f $@.tmp; exit 1; }; \
+	{ cat $@.tmp; echo ".temp $$2"; echo ".param vdd=$$3 vref=1.2 vcm=0.9"; } >$@ && rm -f $@.tmp
+
 # STRESS
-# The bootstrapped switch under alternating full-scale samples at ff_hot, judged
-# against its voltage rule. The deck also prints how far each sample settled, since a
-# switch that never closed would meet the rule trivially.
+# The bootstrapped switch under alternating full-scale samples, judged against its
+# voltage rule at each corner. The deck also prints how far each sample settled, since a
+# switch that never closed would meet the rule trivially. Every corner leaves a verdict
+# in build/stress/CORNER/verdict: pass, rule (a judged miss of the rule), or fail (the run
+# could not be judged, or a sample did not settle). Only rule may stand as a listed miss.
+STRESS_CORNERS := ff_hot ss_cold
 STRESS_INCLUDES := build/bootstrap_switch.spice build/cdac_unit.spice build/dac_driver.spice \
   build/vref_decap.spice spice/cdac.spice
+# A gate beyond vdd from its bulk counts as on a channel only when it is this far beyond
+# the nearer of drain and source. It is above the threshold of every device kind in the
+# switch at both corners (nfet_g5v0d10v5 0.98 V, pfet_g5v0d10v5 1.06 V at ss, -40 C).
+STRESS_THRESHOLD := 1.1
 
 stress: netlists cdac
-	@rm -rf build/stress && mkdir -p build/stress
-	@printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' >build/stress/.spiceinit
+	@rm -rf build/stress
+	@status=0; for corner in $(STRESS_CORNERS); do \
+	  $(MAKE) --no-print-directory stress-corner CORNER=$$corner || status=1; done; \
+	for corner in $(STRESS_CORNERS); do echo "stress ($$corner): $$(cat build/stress/$$corner/verdict)"; done; \
+	exit $$status
+
+stress-corner: build/corners/$(CORNER).spice
+	@rm -rf build/stress/$(CORNER) && mkdir -p build/stress/$(CORNER)
+	@echo fail >build/stress/$(CORNER)/verdict
+	@printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' >build/stress/$(CORNER)/.spiceinit
 	@{ head -n 1 benches/blocks/stress.sp; \
-	  echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ff'; \
-	  echo '.temp 85'; \
-	  echo '.param vdd=1.98 vref=1.2 vcm=0.9'; \
+	  echo '.include $(CURDIR)/build/corners/$(CORNER).spice'; \
 	  for file in $(STRESS_INCLUDES); do echo ".include $(CURDIR)/$$file"; done; \
-	  tail -n +2 benches/blocks/stress.sp; } >build/stress/stress.sp
-	cd build/stress && ngspice -b stress.sp >stress.log 2>&1 \
-	  || { tail -20 stress.log; echo "stress FAIL: ngspice stopped"; exit 1; }
-	@! grep -i -E 'error|timestep too small|aborted|singular' build/stress/stress.log | grep -v '^track_error' \
-	  || { echo "stress FAIL: the run has errors, see build/stress/stress.log"; exit 1; }
-	@grep '^track_error_mv' build/stress/stress.log
-	@tclsh benches/blocks/stress_worst.tcl build/stress/stress.txt build/bootstrap_switch.spice \
-	  bootstrap_switch xswitch "in switched sample vdd vss"; rule=$$?; \
+	  tail -n +2 benches/blocks/stress.sp; } >build/stress/$(CORNER)/stress.sp
+	@cd build/stress/$(CORNER) && ngspice -b stress.sp >stress.log 2>&1 \
+	  || { tail -20 stress.log; echo "stress ($(CORNER)) could not run: ngspice stopped"; exit 1; }
+	@! grep -i -E 'error|timestep too small|aborted|singular' build/stress/$(CORNER)/stress.log \
+	  | grep -v '^track_error' \
+	  || { echo "stress ($(CORNER)) could not run: the log has errors, see build/stress/$(CORNER)/stress.log"; exit 1; }
+	@grep '^track_error_mv' build/stress/$(CORNER)/stress.log || true
+	@tclsh benches/blocks/stress_worst.tcl build/stress/$(CORNER)/stress.txt build/bootstrap_switch.spice \
+	  bootstrap_switch xswitch "in switched sample vdd vss" $(STRESS_THRESHOLD) >build/stress/$(CORNER)/judge.log; \
+	rule=$$?; grep -E '^(x|worst_|broken|vdd_)' build/stress/$(CORNER)/judge.log; \
+	if [ $$rule -ne 0 ] && [ $$rule -ne 1 ]; then \
+	  echo "stress ($(CORNER)) could not run: its judge could not read the waves or the netlist"; exit 1; fi; \
 	awk '/^track_error_mv = / { count++; if ($$3 > 0.6 || $$3 < -0.6) late++ } \
-	  END { exit !(count == 6 && late == 0) }' build/stress/stress.log; track=$$?; \
-	if [ $$track -ne 0 ]; then echo "tracking: a sample missed 0.6 mV, or the deck printed fewer than six"; fi; \
-	if [ $$rule -eq 0 ] && [ $$track -eq 0 ]; then echo "stress PASS (ff_hot)"; else echo "stress FAIL (ff_hot)"; exit 1; fi
+	  END { exit !(count == 6 && late == 0) }' build/stress/$(CORNER)/stress.log; track=$$?; \
+	if [ $$track -ne 0 ]; then \
+	  echo "stress FAIL ($(CORNER)): a sample missed 0.6 mV at the end of track, or the deck printed fewer than six"; \
+	  exit 1; fi; \
+	if [ $$rule -eq 0 ]; then echo pass >build/stress/$(CORNER)/verdict; echo "stress PASS ($(CORNER))"; \
+	else echo rule >build/stress/$(CORNER)/verdict; echo "stress FAIL ($(CORNER)): the rule is broken"; exit 1; fi
+
+# SAMPLING
+# Tracking of full-scale steps and the charge injected at the sampling edge, at ss_cold
+# only, where the switch is slowest. Settling must come within half an LSB (1.17 mV).
+sampling: netlists cdac build/corners/ss_cold.spice
+	@rm -rf build/sampling && mkdir -p build/sampling
+	@printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' >build/sampling/.spiceinit
+	@{ head -n 1 benches/blocks/sampling.sp; \
+	  echo '.include $(CURDIR)/build/corners/ss_cold.spice'; \
+	  for file in $(STRESS_INCLUDES); do echo ".include $(CURDIR)/$$file"; done; \
+	  tail -n +2 benches/blocks/sampling.sp; } >build/sampling/sampling.sp
+	@cd build/sampling && ngspice -b sampling.sp >sampling.log 2>&1 \
+	  || { tail -20 sampling.log; echo "sampling could not run: ngspice stopped"; exit 1; }
+	@! grep -i -E 'error|timestep too small|aborted|singular' build/sampling/sampling.log \
+	  | grep -v -E '^(settle|hold_step)' \
+	  || { echo "sampling could not run: the log has errors, see build/sampling/sampling.log"; exit 1; }
+	@grep -E '^(settle|hold_step|ron_at)' build/sampling/sampling.log
+	@awk '/^settle_(rise|fall)_mv = / { count++; if ($$3 > 1.17 || $$3 < -1.17) late++ } \
+	  /^hold_step_(high|low)_mv = / { steps++ } \
+	  END { exit !(count == 2 && steps == 2 && late == 0) }' build/sampling/sampling.log \
+	  && echo "sampling PASS (ss_cold)" \
+	  || { echo "sampling FAIL (ss_cold): a step missed 1.17 mV, or a figure is missing"; exit 1; }
 
 # CONVERT
 # The whole converter on transistors at tt: it trims itself in trim mode, then converts
@@ -87,13 +148,22 @@ convert: all
 
 # TESTS
 # The procedure and measurement tests, the logic's tests, the stress target, then the
-# sign-off. A stress failure that signoff/pending lists under "stress:" is a known miss.
+# sign-off. A judged miss of the switch's rule at a corner that signoff/pending lists as
+# stress:CORNER:switch_rule is a known miss. A stress run that could not be judged fails.
 test: all
 	tclsh tests/run.tcl
 	$(MAKE) --no-print-directory logic-test
-	@if $(MAKE) --no-print-directory stress; then :; \
-	elif grep -q '^stress:' signoff/pending; then echo "stress: a listed miss (signoff/pending)"; \
-	else echo "stress failed and is not listed in signoff/pending"; exit 1; fi
+	@rm -rf build/stress
+	@$(MAKE) --no-print-directory stress || true
+	@for corner in $(STRESS_CORNERS); do \
+	  listed=$$(grep -c "^stress:$$corner:switch_rule " signoff/pending); \
+	  case "$$(cat build/stress/$$corner/verdict 2>/dev/null)" in \
+	  pass) if [ $$listed -ne 0 ]; then echo "stress ($$corner) passes but is listed in signoff/pending"; fi ;; \
+	  rule) if [ $$listed -ne 0 ]; then echo "stress ($$corner): a listed miss (signoff/pending)"; \
+	        else echo "stress ($$corner) broke the rule and is not listed in signoff/pending"; exit 1; fi ;; \
+	  *) echo "stress ($$corner) failed: it could not run or a sample did not settle, which a listed miss does not cover"; \
+	     exit 1 ;; \
+	  esac; done
 	signoff run signoff/demitra.toml
 
 signoff: all

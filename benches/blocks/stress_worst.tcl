@@ -54,9 +54,10 @@ proc stress::read_waves {path} {
             error "$path: row [expr {$rows + 1}] has [llength $values] values for [llength $names] columns"
         }
         foreach name $names value $values {
-            if {![string is double -strict $value]} {
+            if {![string is double -strict $value] || [catch {expr {abs($value) < 1e6}} finite]
+                    || !$finite} {
                 close $handle
-                error "$path: $value in column $name is not a number"
+                error "$path: $value in column $name is not a finite number"
             }
             dict lappend columns $name $value
         }
@@ -80,9 +81,11 @@ proc stress::wave {columns ports nets instance node} {
     return [dict get $columns $name]
 }
 
-# Per device: worst |Vgs|, |Vgd|, |Vds|, Vgb and junction forward bias, in volts.
-# For a p-device the well-to-substrate junction counts as well.
-proc stress::worst {columns ports nets instance devices {substrate vss}} {
+# Per device: worst |Vgs|, |Vgd|, |Vds|, |Vgb|, |Vgb| with no channel and junction
+# forward bias, in volts. For a p-device the well-to-substrate junction counts as well.
+# The channel is taken as formed only while the gate is beyond the nearer of drain and
+# source by more than threshold, so a high threshold judges more points as channel-free.
+proc stress::worst {columns ports nets instance devices threshold {substrate vss}} {
     set ground [stress::wave $columns $ports $nets $instance $substrate]
     set result [dict create]
     foreach device $devices {
@@ -90,19 +93,25 @@ proc stress::worst {columns ports nets instance devices {substrate vss}} {
         foreach terminal {drain gate source bulk} {
             set $terminal [stress::wave $columns $ports $nets $instance [set $terminal]]
         }
-        set vgs 0.0; set vgd 0.0; set vds 0.0; set vgb -1e9; set forward -1e9
+        set vgs 0.0; set vgd 0.0; set vds 0.0; set vgb 0.0; set vgb_off 0.0; set forward -1e9
         foreach d $drain g $gate s $source b $bulk v0 $ground {
             set vgs [expr {max($vgs, abs($g - $s))}]
             set vgd [expr {max($vgd, abs($g - $d))}]
             set vds [expr {max($vds, abs($d - $s))}]
             set vgb [expr {max($vgb, abs($g - $b))}]
             if {$kind eq "n"} {
+                set channel [expr {$g - min($d, $s) > $threshold}]
                 set forward [expr {max($forward, $b - $d, $b - $s)}]
             } else {
+                set channel [expr {max($d, $s) - $g > $threshold}]
                 set forward [expr {max($forward, $d - $b, $s - $b, $v0 - $b)}]
             }
+            if {!$channel} {
+                set vgb_off [expr {max($vgb_off, abs($g - $b))}]
+            }
         }
-        dict set result $name [dict create vgs $vgs vgd $vgd vds $vds vgb $vgb forward $forward]
+        dict set result $name [dict create vgs $vgs vgd $vgd vds $vds vgb $vgb vgb_off $vgb_off \
+            forward $forward]
     }
     return $result
 }
@@ -120,44 +129,66 @@ proc stress::worst_of {result quantity} {
     return [list $best $value]
 }
 
-if {[info script] eq $argv0} {
-    if {[llength $argv] != 5} {
-        puts stderr "usage: tclsh benches/blocks/stress_worst.tcl WAVES NETLIST CELL INSTANCE {bench nets of the ports}"
-        exit 1
+# Misses of the rule, one {device quantity value limit} each: |Vgs|, |Vgd|, |Vds| and
+# |Vgb| with no channel within vdd, and no junction forward-biased at all.
+proc stress::misses {result vdd} {
+    set misses {}
+    dict for {name figures} $result {
+        foreach quantity {vgs vgd vds vgb_off forward} {
+            set limit [expr {$quantity eq "forward" ? 0.0 : $vdd}]
+            set value [dict get $figures $quantity]
+            if {$value > $limit} {
+                lappend misses [list $name $quantity $value $limit]
+            }
+        }
     }
-    lassign $argv waves netlist cell instance nets
+    return $misses
+}
+
+# Exits 0 when the rule holds, 1 on a miss of the rule, and 2 when the waves or the
+# netlist cannot be read, so that a run that could not be judged is never taken for a miss.
+if {[info script] eq $argv0} {
+    if {[llength $argv] != 6} {
+        puts stderr "usage: tclsh benches/blocks/stress_worst.tcl WAVES NETLIST CELL INSTANCE {bench nets of the ports} THRESHOLD"
+        exit 2
+    }
+    lassign $argv waves netlist cell instance nets threshold
     if {[catch {
+        if {![string is double -strict $threshold] || $threshold <= 0} {
+            error "threshold $threshold is not a positive voltage"
+        }
         lassign [stress::read_netlist $netlist $cell] ports devices
         if {[llength $nets] != [llength $ports]} {
             error "[llength $nets] bench nets for the [llength $ports] ports $ports"
         }
         set columns [stress::read_waves $waves]
-        set result [stress::worst $columns $ports $nets $instance $devices]
+        set result [stress::worst $columns $ports $nets $instance $devices $threshold]
         set vdd [lindex [lsort -real [stress::wave $columns $ports $nets $instance vdd]] end]
-    } message]} {
-        puts stderr "stress_worst: $message"
-        exit 1
-    }
-    puts [format "vdd_mv = %.1f" [expr {1000*$vdd}]]
-    dict for {name figures} $result {
-        set device [string tolower $name]
-        foreach quantity {vgs vgd vds vgb forward} {
-            puts [format "%s_%s_mv = %.1f" $device $quantity [expr {1000*[dict get $figures $quantity]}]]
+        set misses [stress::misses $result $vdd]
+
+        # EVERY DEVICE
+        puts [format "vdd_mv = %.1f" [expr {1000*$vdd}]]
+        dict for {name figures} $result {
+            set device [string tolower $name]
+            foreach quantity {vgs vgd vds vgb vgb_off forward} {
+                puts [format "%s_%s_mv = %.1f" $device $quantity [expr {1000*[dict get $figures $quantity]}]]
+            }
         }
-    }
-    # The rule: |Vgs|, |Vgd| and |Vds| within vdd, and no junction forward by more than
-    # 0.1 V, where its diode current is still some 25 times its leakage at zero bias.
-    set broken 0
-    foreach quantity {vgs vgd vds forward} {
-        lassign [stress::worst_of $result $quantity] name value
-        puts [format "worst_%s_mv = %.1f" $quantity [expr {1000*$value}]]
-        puts "worst_${quantity}_device = [string tolower $name]"
-        set limit [expr {$quantity eq "forward" ? 0.1 : $vdd}]
-        if {$value > $limit} {
+
+        # WORST AND MISSES
+        foreach quantity {vgs vgd vds vgb vgb_off forward} {
+            lassign [stress::worst_of $result $quantity] name value
+            puts [format "worst_%s_mv = %.1f" $quantity [expr {1000*$value}]]
+            puts "worst_${quantity}_device = [string tolower $name]"
+        }
+        foreach miss $misses {
+            lassign $miss name quantity value limit
             puts [format "broken = %s %s %.1f mV over %.1f mV" [string tolower $name] $quantity \
                 [expr {1000*$value}] [expr {1000*$limit}]]
-            set broken 1
         }
+    } message]} {
+        puts stderr "stress_worst: could not judge: $message"
+        exit 2
     }
-    exit $broken
+    exit [expr {[llength $misses] > 0}]
 }
