@@ -53,14 +53,15 @@ proc schematic::number {value} {
     return [format %.4g $value]
 }
 
-# MOS device with numeric junction areas, pins as {drain gate source bulk}
-proc schematic::mos {model name width length nets reason} {
+# MOS device with numeric junction areas, pins as {drain gate source bulk}. The
+# diffusion length sets the areas: 0.29 um for 1.8 V devices, more for thick oxide.
+proc schematic::mos {model name width length nets reason {diffusion 0.29}} {
     variable body
     lassign [place] x y
     lassign $nets drain gate source bulk
-    set area [number [expr {$width * 0.29}]]
-    set perimeter [number [expr {2 * ($width + 0.29)}]]
-    set squares [number [expr {0.29 / $width}]]
+    set area [number [expr {$width * $diffusion}]]
+    set perimeter [number [expr {2 * ($width + $diffusion)}]]
+    set squares [number [expr {$diffusion / $width}]]
     lappend body "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name W=$width L=$length nf=1 mult=1\
 ad=$area as=$area pd=$perimeter ps=$perimeter nrd=$squares nrs=$squares sa=0 sb=0 sd=0\
 model=$model spiceprefix=X}"
@@ -83,6 +84,17 @@ proc schematic::wire_load {name value plus minus reason} {
     variable body
     lassign [place] x y
     lappend body "C {capa.sym} $x $y 0 0 {name=$name m=1 value=$value footprint=1206 device=\"ceramic capacitor\"}"
+    label $x [expr {$y - 30}] $plus
+    label $x [expr {$y + 30}] $minus
+    lappend body "T {$reason} [expr {$x - 60}] [expr {$y + 45}] 0 0 0.15 0.15 {}"
+}
+
+# MIM capacitor, first terminal the capm top plate
+proc schematic::mim {name width length plus minus reason} {
+    variable body
+    lassign [place] x y
+    lappend body "C {sky130_fd_pr/cap_mim_m3_1.sym} $x $y 0 0 {name=$name model=cap_mim_m3_1 W=$width L=$length\
+MF=1 spiceprefix=X}"
     label $x [expr {$y - 30}] $plus
     label $x [expr {$y + 30}] $minus
     lappend body "T {$reason} [expr {$x - 60}] [expr {$y + 45}] 0 0 0.15 0.15 {}"
