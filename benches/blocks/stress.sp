@@ -59,12 +59,13 @@ set wr_singlescale
 set wr_vecnames
 save v(vsrc) v(in) v(switched) v(top) v(sample) v(vdd) v(vss) v(xswitch.sampleb) v(xswitch.s1)
 + v(xswitch.s1b) v(xswitch.sd) v(xswitch.sdb) v(xswitch.sd2) v(xswitch.nor_mid) v(xswitch.nb)
-+ v(xswitch.early) v(xswitch.hold)
++ v(xswitch.early) v(xswitch.hold) v(xswitch.hold_mid)
 + v(xswitch.cb) v(xswitch.ct) v(xswitch.x) v(xswitch.g) v(xswitch.na)
 tran 0.05n 3000n 0 0.1n
 wrdata stress.txt v(vsrc) v(in) v(switched) v(top) v(sample) v(vdd) v(vss) v(xswitch.sampleb)
 + v(xswitch.s1) v(xswitch.s1b) v(xswitch.sd) v(xswitch.sdb) v(xswitch.sd2) v(xswitch.nor_mid)
-+ v(xswitch.nb) v(xswitch.early) v(xswitch.hold) v(xswitch.cb) v(xswitch.ct) v(xswitch.x) v(xswitch.g) v(xswitch.na)
++ v(xswitch.nb) v(xswitch.early) v(xswitch.hold) v(xswitch.hold_mid)
++ v(xswitch.cb) v(xswitch.ct) v(xswitch.x) v(xswitch.g) v(xswitch.na)
 
 * TRACKING AT THE END OF EACH SAMPLE
 foreach start 0 500 1000 1500 2000 2500
