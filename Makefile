@@ -5,7 +5,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CELLS := comparator trim_array bootstrap_switch dac_driver cdac_unit vref_decap
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists cdac logic logic-test convert test signoff stress stress-corner sampling clean
+.PHONY: all netlists cdac logic logic-test convert test signoff stress stress-corner stress-check sampling clean
 
 all: netlists cdac logic
 
@@ -148,23 +148,28 @@ convert: all
 
 # TESTS
 # The procedure and measurement tests, the logic's tests, the stress target, then the
-# sign-off. A judged miss of the switch's rule at a corner that signoff/pending lists as
-# stress:CORNER:switch_rule is a known miss. A stress run that could not be judged fails.
+# sign-off.
 test: all
 	tclsh tests/run.tcl
 	$(MAKE) --no-print-directory logic-test
+	$(MAKE) --no-print-directory stress-check
+	signoff run signoff/demitra.toml
+
+# A judged miss of the switch's rule at a corner that signoff/pending lists as
+# stress:CORNER:switch_rule is a known miss. A stress run that could not be judged fails,
+# listed or not.
+stress-check:
 	@rm -rf build/stress
 	@$(MAKE) --no-print-directory stress || true
 	@for corner in $(STRESS_CORNERS); do \
 	  listed=$$(grep -c "^stress:$$corner:switch_rule " signoff/pending); \
 	  case "$$(cat build/stress/$$corner/verdict 2>/dev/null)" in \
-	  pass) if [ $$listed -ne 0 ]; then echo "stress ($$corner) passes but is listed in signoff/pending"; fi ;; \
-	  rule) if [ $$listed -ne 0 ]; then echo "stress ($$corner): a listed miss (signoff/pending)"; \
+	  pass) if [ "$$listed" != 0 ]; then echo "stress ($$corner) passes but is listed in signoff/pending"; fi ;; \
+	  rule) if [ "$$listed" != 0 ]; then echo "stress ($$corner): a listed miss (signoff/pending)"; \
 	        else echo "stress ($$corner) broke the rule and is not listed in signoff/pending"; exit 1; fi ;; \
 	  *) echo "stress ($$corner) failed: it could not run or a sample did not settle, which a listed miss does not cover"; \
 	     exit 1 ;; \
 	  esac; done
-	signoff run signoff/demitra.toml
 
 signoff: all
 	signoff run signoff/demitra.toml
