@@ -66,6 +66,14 @@ let settle_fall_mv = 1000*(fall_top - fall_target)
 let hold_step_high_mv = 1000*(rise_held - rise_top)
 let hold_step_low_mv = 1000*(fall_held - fall_top)
 
+* TIME TO HALF AN LSB
+* From the rise of sample at 20 ns and 520 ns until the top plate first comes within
+* 1.17 mV of the source, which shows the margin inside the 156 ns of tracking.
+meas tran rise_entry when v(top)=1.49883 rise=1 from=20n to=176n
+meas tran fall_entry when v(top)=0.30117 fall=1 from=520n to=676n
+let settle_rise_ns = 1e9*rise_entry - 20
+let settle_fall_ns = 1e9*fall_entry - 520
+
 * ON-RESISTANCE ALONG A 3 MV/NS RAMP
 foreach level 300 600 900 1200 1500
   let crossing = $level/1000
@@ -76,6 +84,8 @@ foreach level 300 600 900 1200 1500
   echo "ron_at_$level = $&ron"
 end
 echo "settle_rise_mv = $&settle_rise_mv"
+echo "settle_rise_ns = $&settle_rise_ns"
+echo "settle_fall_ns = $&settle_fall_ns"
 echo "settle_fall_mv = $&settle_fall_mv"
 echo "hold_step_high_mv = $&hold_step_high_mv"
 echo "hold_step_low_mv = $&hold_step_low_mv"

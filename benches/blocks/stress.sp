@@ -57,6 +57,9 @@ xd16 dA b16 vref vdd vss dac_driver size=1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* Every node of the switch is written, since the judge reads each device's terminals and
+* stops on a node with no wave.
 save v(vsrc) v(in) v(switched) v(top) v(sample) v(vdd) v(vss) v(xswitch.sampleb) v(xswitch.s1)
 + v(xswitch.s1b) v(xswitch.sd) v(xswitch.sdb) v(xswitch.sd2) v(xswitch.nor_mid) v(xswitch.nb)
 + v(xswitch.early) v(xswitch.hold) v(xswitch.hold_mid)
