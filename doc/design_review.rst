@@ -51,10 +51,9 @@ First review
        vdd across any two terminals could not be met as written.
      - rule cannot be met as written
      - Rule restated: \|Vgs\|, \|Vgd\| and \|Vds\| within vdd in every phase, gate to
-       bulk above vdd only with the channel formed, no junction forward by more than
-       0.1 V.
-     - In place: ``make stress`` (see case 4 below). It fails at present; listed in
-       ``signoff/pending``.
+       bulk above vdd only with the channel formed, every junction reverse-biased.
+     - In place: ``make stress`` at ff_hot and ss_cold (see R11 and R12 below). It fails
+       at present; listed in ``signoff/pending``.
    * - R5
      - decision_time measured from compclk left out the nor2 and the SR latch.
      - overstates the margin
@@ -128,8 +127,40 @@ Second review
      - The sampling switch exceeds its voltage rule when the input swings between
        samples; a stress run with one DC input cannot show it.
      - The stress target alternates full-scale samples (±90 % and the full-scale pair)
-       through the 200 Ω source at ff_hot, and fails on any broken rule or a sample that
-       did not settle.
-     - In place, failing: the switch as drawn breaks the rule at the edges of sample
-       (listed in ``signoff/pending`` with its worst figures). The fix, a boosted gate
-       that rises no faster than the top plate follows, is not done yet.
+       through the 200 Ω source at ff_hot and ss_cold, and fails on any broken rule or a
+       sample that did not settle.
+     - In place, failing: the switch's edges are now ordered (R11 below), and the rule
+       still breaks by up to 0.12 V at both corners, besides the sampling device's gate
+       to bulk (listed in ``signoff/pending`` with the worst figures).
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix in this project
+     - Test or run, and its status
+   * - R11
+     - The switch's phases overlapped at both edges of sample, so MN5, MP4 and MN13 saw
+       about 2.45 V and cb went to -0.47 V.
+     - A phase chain orders the edges (``cells/bootstrap_switch.tcl``), with MN13, MP3
+       and MP8 thick oxide and MN10 thin. At track start C1 joins the gate before the
+       bottom plate is released, which departs from the plan's order (Design failures,
+       "Bottom plate below ground while C1 joins the gate").
+     - In place, failing: ``make stress`` at ff_hot and ss_cold, worst excess 0.12 V
+       besides MN10's gate to bulk, which no ordering can meet. Three attempts are in
+       Design failures, "Bootstrapped switch with ordered phases"; both corners are
+       listed. ``make sampling`` (ss_cold) passes its half-LSB settling check.
+   * - R12
+     - The stress judge let a junction sit 0.1 V forward and did not judge gate to bulk,
+       and a crash of the stress run counted as its listed miss.
+     - Forward bias is judged at 0 V and gate to bulk wherever the channel is not formed.
+       The judge exits 2 when it cannot read its inputs, and ``make stress-check`` lets
+       only a judged miss that ``signoff/pending`` lists stand.
+     - In place: ``tests/stress_worst.test`` (a known answer on two devices and three
+       rows, the worst row first and last, garbled and missing inputs) and ``make
+       stress-check`` in ``make test``.

@@ -139,3 +139,130 @@ each lasted 15 to 22 minutes by their files' times.
 converter tester's folder holds a link to the logic's library, whose time is the build's.
 *Fix:* links are skipped. On the same folders it then printed 38.0 minutes, longest run
 22.4.
+
+Stress target that passed what it could not judge
+-------------------------------------------------
+*Seen:* by reading the stress target and its judge: a junction could sit 0.1 V forward and
+pass, gate to bulk was printed but never judged, and ``make test`` took any failure of
+``make stress`` as its listed miss, an ngspice crash included.
+*Cause:* the judge and the target had one exit status for a broken rule and for a run
+that could not be read.
+*Fix:* the judge (``benches/blocks/stress_worst.tcl``) exits 1 on a miss of the rule and 2
+when it cannot read its waves or netlist. Every corner of ``make stress`` leaves a verdict
+(pass, rule or fail), and ``make stress-check``, which ``make test`` runs, lets only a
+judged miss that ``signoff/pending`` lists stand. Forward bias is judged at 0 V, and gate
+to bulk is judged wherever the gate is not 1.1 V beyond the nearer of drain and source.
+The judge's cases are in ``tests/stress_worst.test``. The target itself was checked by hand
+with a stand-in ngspice on PATH that exits 1, and with one that writes a garbled wave
+file: both corners reported that they could not run, and ``make stress-check`` failed with
+both rows listed.
+
+Delay stages of long devices kicked their own outputs
+-----------------------------------------------------
+*Seen:* ``make stress``, the first phase chain, whose delays were inverters with L 1 µm:
+s1b went to -0.63 V and to 0.53 V above vdd at ff_hot.
+*Cause:* a fast input edge dumps the channel charge of a long device into its output, and
+the next stage's small gate was the only load.
+*Fix:* the delays are weak minimum-length inverters into MIM capacitors (cd1, cd2).
+
+Bottom plate below ground while C1 joins the gate
+-------------------------------------------------
+*Seen:* ``make stress`` with MN1 off before MN5 joins C1 to the gate, the order of the
+plan: cb went to -0.43 V at ff_hot and -0.47 V at ss_cold, and ct 0.5 V below vdd.
+*Cause:* with cb floating, the charge that C1 gives the gate (about 50 fF) takes cb down
+with ct until MN9 turns on, and cb has only some 10 fF of its own.
+*Fix:* MN1 holds cb until sd2, after the join, and MN5 is weak so that the join is spread
+over a few hundred picoseconds. At the start of track the order is now: the bottom plate's
+weak pull-down (MN6) and the gate pull-down let go, C1 joins the gate, then MN1 lets go.
+This departs from the plan, which releases the bottom plate before the join.
+
+Gate left above ct at the end of track
+--------------------------------------
+*Seen:* ``make stress``, MN1 W 2 µm taking cb down as sample fell, MP8 W 4 µm: the gate
+lagged ct by up to 0.37 V at ff_hot, and MN9 and MN11 saw up to 2.45 V from gate to
+source.
+*Cause:* MP8 could not carry the gate's charge as fast as cb fell.
+*Fix:* MN6 (W 0.42 µm, L 1 µm) walks cb down first, and the gate follows ct within 0.1 V.
+MN1 pins cb at vss once early trips on the s1b ramp, and sd lifts x only after that.
+
+Bootstrapped switch with ordered phases
+---------------------------------------
+*Seen:* ``make stress`` at ff_hot and ss_cold after the edges were ordered (the phase
+chain in ``cells/bootstrap_switch.tcl``, MN13, MP3 and MP8 thick oxide, MP8 W 8 µm):
+the worst excesses over the rule fell from about 0.5 V to about 0.1 V, but the rule still
+breaks. Figures below are worst |Vgs|, |Vgd| and |Vds|, gate to bulk with no channel, and
+junction forward bias, in volts, against vdd 1.98 V (ff_hot) and 1.62 V (ss_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - ff_hot
+     - ss_cold
+   * - First ordered cut
+     - 2.07, 2.10, 2.09, 2.56, 0.14
+     - 1.74, 1.74, 1.74, 2.54, 0.12
+   * - Attempt 1
+     - 2.07, 2.06, 2.13, 2.55, 0.15
+     - 1.74, 1.74, 1.75, 2.51, 0.13
+   * - Attempt 2
+     - 2.05, 2.15, 2.14, 2.57, 0.17
+     - 1.74, 1.74, 1.74, 2.57, 0.12
+   * - Attempt 3, kept
+     - 2.04, 2.09, 2.08, 2.55, 0.12
+     - 1.69, 1.69, 1.69, 2.58, 0.12
+
+1. MN1 held through the join, with MN5 at W 0.42 µm, L 1 µm and MN1 at W 2 µm. With hold
+   as an inverter of early, MN1 let go before the join ended and cb went to -0.42 V at
+   ff_hot. A longer early pull-up (L 2 µm) made early itself kick 0.2 V past the rails.
+   hold as the nand of early and sd2 gave the row above.
+2. x lifted more slowly (MP4 L 0.5 µm), MN11 at L 8 µm, and longer delays (cd1 290 fF,
+   cd2 390 fF), so that MP8 returns most of the charge that x couples into the gate. The
+   gate then sat 0.1 V above ct instead of 0.15 V, but the gate's rise behind MN13 at the
+   start of track kicked x to 2.15 V.
+3. Capacitors on s1 and on the stack nodes of the nor and the nand, MP13 at W 0.42 µm
+   and MP4 at L 0.3 µm. A 50 fF capacitor on x was tried in the same attempt and dropped,
+   since it let the gate lag ct by 0.32 V at ss_cold; MP13 at L 1 µm let na rise 0.2 V
+   above vdd and was dropped as well.
+
+What is left:
+
+- Gate to bulk of MN10 with no channel (2.55 and 2.58 V) is out of reach for this form.
+  At every edge with the input above vdd less a threshold, the gate passes between vdd
+  and the input plus a threshold, where the channel is gone and the bulk sits on vss, so
+  no ordering of the edges avoids it. The figure is about the top input plus the judge's
+  1.1 V. Meeting the rule needs MN10 in an isolated p-well whose bulk follows the input,
+  which changes the architecture.
+- Every remaining excess of |Vgs|, |Vgd| or |Vds| is below 0.12 V. Those of the phase
+  chain come from its own edges, whose coupling carries a node past its rail, and those of
+  x and the gate from coupling through MP8. Any CMOS edge does this, so judged at 0 V of
+  forward bias the rule cannot be met by this form either.
+- ct sits up to 0.12 V below vdd once cb is at vss, because C1 arrives short of vdd, and
+  MP3's source junction is then forward.
+
+Tracking still settles: every sample of the stress deck ends within 0.01 mV at both
+corners. ``make sampling`` (ss_cold, schematic) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First switch
+     - Ordered switch
+   * - On-resistance along a 3 mV/ns ramp, 0.3 to 1.5 V
+     - 68 to 83 Ω
+     - 98 to 115 Ω
+   * - Full-scale step within half an LSB, rising and falling
+     - 36 and 54 ns
+     - 54 and 65 ns
+   * - Top-plate step at the sampling edge, high and low input
+     - -1.21 and -1.07 mV
+     - -0.91 and -1.20 mV
+
+The first switch's column comes from the same deck and corner header run by hand on its
+netlist. Both settle to 0 mV by the end of the 156 ns of tracking. Most of the rise in
+on-resistance is series resistance: MN10 now carries its source and drain squares (nrd and
+nrs of 0.029, as every generated cell does), which the kit turns into about 26 Ω. With
+them at 0 the same deck gives 71 to 88 Ω. The rest comes from 40 mV less gate
+overdrive, 8 mV of which is cb lagging a rising input through the long MN9. The case is
+listed in ``signoff/pending`` as stress:ff_hot:switch_rule and stress:ss_cold:switch_rule.

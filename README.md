@@ -28,7 +28,7 @@ vinn --> bootstrap_switch --> topn ---+---> inn                                 
 |---|---|---|
 | comparator | cells/comparator.sch, typed by cells/comparator.tcl | xschem leaf |
 | trim_array | cells/trim_array.sch, typed by cells/trim_array.tcl | xschem leaf |
-| bootstrap_switch | cells/bootstrap_switch.sch | xschem leaf |
+| bootstrap_switch | cells/bootstrap_switch.sch, typed by cells/bootstrap_switch.tcl | xschem leaf |
 | dac_driver | cells/dac_driver.sch | xschem leaf, sized by a parameter |
 | cdac_unit | cells/cdac_unit.sch | xschem leaf, one 3 µm × 3 µm cap_mim_m3_1 |
 | vref_decap | cells/vref_decap.sch | xschem leaf |
@@ -95,8 +95,8 @@ At tt the converter found trim code 0, and its analog power of 32.30 µW splits 
 6.33 µW from vdd and 25.97 µW of reference charge (nominal devices, converter bench).
 `make convert` prints the six codes: 972, 50, 767, 255, 563, 460 against the ideal 972,
 51, 767, 256, 563, 460 (these from the converter bench at tt in the same run).
-The switch stress target (`make stress`, ff_hot) breaks the switch's voltage rule and is
-listed in `signoff/pending` with its figures.
+The switch stress target (`make stress`, ff_hot and ss_cold) breaks the switch's voltage
+rule at both corners, and both misses are listed in `signoff/pending` with their figures.
 
 ## Use
 
@@ -132,11 +132,17 @@ and passes with an empty HOME. `make test` runs, in order:
   is reported as a listed miss; one case is (a unanimous pair on a model with memory).
 - `make logic-test`: the Icarus bench of the SAR logic, then a d_cosim smoke run of three
   conversions through the logic built by vlnggen.
-- `make stress`: the bootstrapped switch at ff_hot with alternating full-scale samples.
-  It fails at present, and its miss is listed.
+- `make stress-check`: `make stress`, the bootstrapped switch at ff_hot and ss_cold with
+  alternating full-scale samples, judged against its voltage rule. It fails at both
+  corners at present, and both misses are listed. A run that cannot be judged fails even
+  where its miss is listed. The tests of its judge are in `tests/stress_worst.test`.
 - `signoff run signoff/demitra.toml`: every row at every corner and sample that it names,
   and the planted fault (the top trim bit with 14 units a side, which must fail
   trim_monotonic).
+
+Outside CI, `make sampling` tracks full-scale steps through the switch at ss_cold, fails
+if a step is more than half an LSB off at the end of tracking, and prints the on-resistance
+and the step that the sampling edge leaves on the top plate.
 
 The last CI run on a clean clone took 115 min 22 s, far over the 30-minute aim: the sign-off
 run's rows took 77 minutes (4640 s) and its planted fault 17 minutes (1005 s), the tests
