@@ -78,8 +78,10 @@ STRESS_CORNERS := ff_hot ss_cold
 STRESS_INCLUDES := build/bootstrap_switch.spice build/cdac_unit.spice build/dac_driver.spice \
   build/vref_decap.spice spice/cdac.spice
 # A gate beyond vdd from its bulk counts as on a channel only when it is this far beyond
-# the nearer of drain and source. It is above the threshold of every device kind in the
-# switch at both corners (nfet_g5v0d10v5 0.98 V, pfet_g5v0d10v5 1.06 V at ss, -40 C).
+# the nearer of drain and source. The kit's vth at ss, -40 C (operating points at 50 mV
+# drain bias) is below it for every device kind at zero body bias, 1.06 V at most, and
+# for the thin nfets whose sources ride up to 1.5 V, 1.03 V. The thick devices with body
+# bias never have their gates beyond vdd from the bulk.
 STRESS_THRESHOLD := 1.1
 
 stress: netlists cdac
