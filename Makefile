@@ -81,7 +81,7 @@ STRESS_INCLUDES := build/bootstrap_switch.spice build/cdac_unit.spice build/dac_
 # the nearer of drain and source. The kit's vth at ss, -40 C (operating points at 50 mV
 # drain bias) is below it for every device kind at zero body bias, 1.06 V at most, and
 # for the thin nfets whose sources ride up to 1.5 V, 1.03 V. The thick devices with body
-# bias never have their gates beyond vdd from the bulk.
+# bias kept their gates within vdd of the bulk in the stress runs.
 STRESS_THRESHOLD := 1.1
 
 stress: netlists cdac
