@@ -83,6 +83,10 @@ test missing-cell {a netlist without the cell fails} -body {
     stress::read_netlist [file join $cases stress_pair.spice] bootstrap_switch
 } -returnCodes error -match glob -result {*no .subckt bootstrap_switch*}
 
+test short-device {a MOS line with a terminal missing fails} -body {
+    stress::read_netlist [file join $cases stress_pair_short_device.spice] pair
+} -returnCodes error -match glob -result {*cannot read the MOS device in: XMA*}
+
 test missing-file {a missing wave file fails} -body {
     stress::read_waves [file join $cases no_such_waves.txt]
 } -returnCodes error -match glob -result {*no_such_waves.txt*}

@@ -20,6 +20,8 @@ proc stress::read_netlist {path cell} {
             break
         } elseif {$inside && [regexp {sky130_fd_pr__([np])fet_} [lindex $words 5] -> kind]} {
             lappend devices [list [lindex $words 0] $kind {*}[lrange $words 1 4]]
+        } elseif {$inside && ![string match {[*]*} $line] && [regexp -nocase {fet} $line]} {
+            error "cannot read the MOS device in: $line"
         }
     }
     if {!$inside} {
