@@ -266,3 +266,12 @@ nrs of 0.029, as every generated cell does), which the kit turns into about 26 �
 them at 0 the same deck gives 71 to 88 Ω. The rest comes from 40 mV less gate
 overdrive, 8 mV of which is cb lagging a rising input through the long MN9. The case is
 listed in ``signoff/pending`` as stress:ff_hot:switch_rule and stress:ss_cold:switch_rule.
+
+The converter still converts with the ordered switch: ``signoff sim signoff/demitra.toml
+converter --corner tt --samples 0`` (schematic, nominal devices) found trim code 0 and
+gave codes 973, 50, 767, 255, 563 and 460 against the ideal 972, 51, 767, 256, 563 and 460,
+a code error of 1 LSB. Its analog power rose from 32.30 to 43.34 µW, and the part drawn
+from vdd from 6.33 to 17.36 µW, against the 15 µW that the power budget gives the switches
+and the drivers' own supply. Charging the delay capacitors alone (about 0.7 pF a switch
+at 1.8 V and 2 MS/s) accounts for about 9 µW of the rise by estimate, so smaller delays
+are the first place to look.
