@@ -270,8 +270,9 @@ listed in ``signoff/pending`` as stress:ff_hot:switch_rule and stress:ss_cold:sw
 The converter still converts with the ordered switch: ``signoff sim signoff/demitra.toml
 converter --corner tt --samples 0`` (schematic, nominal devices) found trim code 0 and
 gave codes 973, 50, 767, 255, 563 and 460 against the ideal 972, 51, 767, 256, 563 and 460,
-a code error of 1 LSB. Its analog power rose from 32.30 to 43.34 µW, and the part drawn
-from vdd from 6.33 to 17.36 µW, against the 15 µW that the power budget gives the switches
-and the drivers' own supply. Charging the delay capacitors alone (about 0.7 pF a switch
+a code error of 1 LSB. Its analog power rose from 32.30 to 43.34 µW. The part drawn from
+vdd, which feeds the comparator, the switches and the drivers, rose from 6.33 to 17.36 µW,
+so the switches now take most of the 15 µW that the power budget gives them and the
+drivers' own supply. Charging the delay capacitors alone (about 0.7 pF a switch
 at 1.8 V and 2 MS/s) accounts for about 9 µW of the rise by estimate, so smaller delays
 are the first place to look.
