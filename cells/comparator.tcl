@@ -16,9 +16,9 @@ schematic::mos pfet_01v8 M4 1 0.15 {din clk vdd vdd} "Di precharge"
 
 # INVERTER PAIR
 schematic::mos pfet_01v8 M5 1.5 0.3 {dip_bar dip vdd vdd} "long L keeps the pfet shape factor low"
-schematic::mos nfet_01v8 M6 0.5 0.3 {dip_bar dip vss vss} "weak pull-down, trip point near vdd"
+schematic::mos nfet_01v8 M6 0.5 0.3 {dip_bar dip vss vss} "weak: dip_bar crosses vdd/2 with dip near 0.42 V at tt"
 schematic::mos pfet_01v8 M7 1.5 0.3 {din_bar din vdd vdd} "long L keeps the pfet shape factor low"
-schematic::mos nfet_01v8 M8 0.5 0.3 {din_bar din vss vss} "weak pull-down, trip point near vdd"
+schematic::mos nfet_01v8 M8 0.5 0.3 {din_bar din vss vss} "weak: din_bar crosses vdd/2 with din near 0.42 V at tt"
 
 # OUTPUT LATCH
 schematic::mos pfet_01v8 M9 1 0.15 {latp dip_bar vdd vdd} "latch reset while Di' is low"
