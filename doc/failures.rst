@@ -340,3 +340,27 @@ so the switches now take most of the 15 µW that the power budget gives them and
 drivers' own supply. Charging the delay capacitors alone (about 0.7 pF a switch
 at 1.8 V and 2 MS/s) accounts for about 9 µW of the rise by estimate, so smaller delays
 are the first place to look.
+
+Largest trim step over its design target at ff_hot
+--------------------------------------------------
+The project row trim_step_target asks for a largest step of 1.9 mV, so that either code
+of a unanimous neighbour vote leaves at most 2 mV. It read 2.45 mV at ff_hot in the first
+circuit, while the trim range at ss_cold must stay at 25 mV or more. The two ends pull
+against each other. A unit's step follows the input pair's overdrive, which is about twice
+as large at ff_hot as at ss_cold (range 57.15 against 28.25 mV in attempt 1). The step
+also shrinks along the code as the switched capacitance adds to the Di node's own, so the
+largest step, near code 0, is 1.23 times the mean. Together they set the largest ff_hot
+step to about 2.02 × 1.23 / 31 = 0.080 of the ss_cold range, against 1.9 / 25 = 0.076.
+A larger fixed Di load does not help, because the unit must grow with it to keep the
+range and the ratio stays.
+
+Attempts, each on the schematic with nominal devices (``benches/trimrange.tcl``):
+
+1. Unit 0.55 µm wide with 6 fF Di routes (the sizing above): largest step 2.30 mV at
+   ff_hot, range 28.25 mV up at ss_cold. Adopted, still over the target.
+2. The input pair as nfet_01v8_lvt, whose overdrive moves less between the corners:
+   range 38.65 mV up at ss_cold and 72.95 mV at ff_hot (ratio 1.89 against 2.02), largest
+   step 2.95 mV at ff_hot. Scaled to a 25.5 mV range this gives about 1.95 mV, still over
+   1.9 and with no margin on the range, so it was not adopted.
+
+A third attempt is still to be made, and the row stays listed with its best figure.
