@@ -121,6 +121,7 @@ foreach sign_bit 1 0
 
   let t_up = -1
   let t_down = -1
+  * -1 marks a measure that did not run, since a low comp can read a few nV below ground.
   let state2 = -1
   let state3 = -1
   let state4 = -1
@@ -132,7 +133,7 @@ foreach sign_bit 1 0
   meas tran t_up trig v(x.clk) val=$half fall=4 targ v(comp) val=$half td=109.3n rise=1
   meas tran t_down trig v(x.clk) val=$half fall=5 targ v(comp) val=$half td=140.6n fall=1
 
-  if state2 < $half or state3 > $half or state4 < $half or state5 > $half or state2 < 0 or state3 < 0 or state4 < 0 or state5 < 0
+  if state2 < $half or state3 > $half or state4 < $half or state5 > $half or state2 < -0.5 or state3 < -0.5 or state4 < -0.5 or state5 < -0.5
     echo "error: code $code, comp did not follow the input (cycles 2 to 5: $&state2 $&state3 $&state4 $&state5 V)"
     set failed = 1
   end

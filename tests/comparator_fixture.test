@@ -78,6 +78,13 @@ test decision-known-2 {worst delay taken at +31 rising} -body {
         [figure $output t_decide_ns]] {2.079 1.386 2.079} 0.02]
 } -result {0 near}
 
+# A low output a few nanovolts below ground, as an extracted latch gives, still counts as low.
+test decision-low-below-ground {a low level of -40 nV is read as low} -body {
+    set text [string map {"? v(vdd) : 0" "? v(vdd) : -40n"} [read_case decision_known.spice]]
+    lassign [run_decision below $text] status output
+    list $status [near_all [list [figure $output t_decide_ns]] {2.079} 0.02]
+} -result {0 near}
+
 # FAILURES
 test decision-stuck {a comp stuck low gives no figure and a failed run} -body {
     lassign [run_decision stuck [read_case decision_stuck.spice]] status output
