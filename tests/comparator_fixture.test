@@ -78,9 +78,9 @@ test decision-known-2 {worst delay taken at +31 rising} -body {
         [figure $output t_decide_ns]] {2.079 1.386 2.079} 0.02]
 } -result {0 near}
 
-# A low output a few nanovolts below ground, as an extracted latch gives, still counts as low.
-test decision-low-below-ground {a low level of -40 nV is read as low} -body {
-    set text [string map {"? v(vdd) : 0" "? v(vdd) : -40n"} [read_case decision_known.spice]]
+# A low output below ground (an extracted latch gave -47 nV) still counts as low.
+test decision-low-below-ground {a low level of -1 mV is read as low} -body {
+    set text [string map {"? v(vdd) : 0" "? v(vdd) : -1m"} [read_case decision_known.spice]]
     lassign [run_decision below $text] status output
     list $status [near_all [list [figure $output t_decide_ns]] {2.079} 0.02]
 } -result {0 near}
