@@ -5,9 +5,9 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CELLS := comparator trim_array bootstrap_switch dac_driver cdac_unit vref_decap
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists cdac logic logic-test convert test signoff stress clean
+.PHONY: all netlists cdac logic logic-test convert sweep test signoff stress clean
 
-all: netlists cdac logic
+all: netlists cdac logic spice/logic_timing.lib
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -26,6 +26,9 @@ spice/cdac.spice: spice/cdac.tcl
 	tclsh spice/cdac.tcl > $@.tmp && mv $@.tmp $@
 
 # LOGIC
+spice/logic_timing.lib: spice/logic_timing.tcl
+	tclsh spice/logic_timing.tcl > $@.tmp && mv $@.tmp $@
+
 # vlnggen names its library after the first source and takes only a .v suffix off
 # the name, so a .sv source leaves a file called .so, which is renamed here.
 logic: build/sar_cosim.so
@@ -84,6 +87,25 @@ convert: all
 	@mkdir -p build
 	signoff sim signoff/demitra.toml converter --corner tt --samples 0 2>&1 | tee build/convert.log
 	@tclsh benches/print_codes.tcl build/signoff/demitra.sim.converter/spec/converter/tt/command.log
+
+# SWEEP
+# Outside CI: the converter with nominal devices at ss_cold and ff_hot, on inputs 2.5 LSB
+# inside a threshold of one of the first five decisions, on the side that a late DAC step
+# would cross. The two corners run side by side, about 25 minutes.
+SWEEP_INPUTS := -2.5 2.5 253.5 -253.5 381.5 -381.5 445.5 -445.5 477.5 -477.5 \
+  125.5 61.5 29.5 189.5 240.5 -240.5
+
+sweep: all
+	@mkdir -p build/sweep
+	for corner in ss_cold ff_hot; do \
+	  CONVERTER_INPUTS="$(SWEEP_INPUTS)" signoff sim signoff/demitra.toml converter --corner $$corner \
+	    --samples 0 --out build/sweep/$$corner >build/sweep/$$corner.log 2>&1 & \
+	done; wait
+	@status=0; for corner in ss_cold ff_hot; do \
+	  echo "$$corner:"; \
+	  tclsh benches/print_codes.tcl build/sweep/$$corner/spec/converter/$$corner/command.log "$(SWEEP_INPUTS)" \
+	    || status=1; \
+	done; exit $$status
 
 # TESTS
 # The procedure and measurement tests, the logic's tests, the stress target, then the

@@ -4,7 +4,7 @@ source [file join $root trim converter_tester.tcl]
 source [file join $root trim measure.tcl]
 source [file join $root trim noise.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
     if {![info exists env($name)]} {
         puts stderr "converter: $name is not set"
         exit 1
@@ -16,6 +16,15 @@ set vdd $env(SIGNOFF_VDD)
 # INPUTS AT CODE CENTRES
 # Code k covers k - 512 to k - 511 LSB, so these inputs sit half an LSB inside their codes.
 set inputs {460.5 -460.5 255.5 -255.5 51.5 -51.5}
+
+# make sweep converts its own list instead.
+if {[info exists env(CONVERTER_INPUTS)]} {
+    set inputs $env(CONVERTER_INPUTS)
+    if {[llength $inputs] == 0 || [lsearch -not -regexp $inputs {^-?\d+\.5$}] >= 0} {
+        puts stderr "converter: CONVERTER_INPUTS must be code centres in LSB, such as 51.5 or -460.5"
+        exit 1
+    }
+}
 
 # TOP-PLATE PARASITIC
 # An AC deck on the same cells, with the top plates brought out as ports. The DAC sits at
@@ -113,7 +122,7 @@ if {[catch {
 
     # TRIM IN TRIM MODE
     converter_tester::start [file join $folder tester] \
-        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd -noise_mv $sigma
+        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd -noise_mv $sigma -corner $env(SIGNOFF_CORNER)
     set result [trim::search converter_tester]
     set code [dict get $result code]
     puts "trim_code = $code"
@@ -136,6 +145,7 @@ if {[catch {
     set conversions [converter_tester::convert $inputs]
     set codes [dict get $conversions codes]
     set power [converter_tester::power_uw [dict get $conversions from] [dict get $conversions to]]
+    set edges [converter_tester::evaluation_figures [dict get $conversions starts]]
     converter_tester::stop
 } message]} {
     puts stderr "converter: $message"
@@ -154,6 +164,8 @@ foreach input $inputs code $codes {
     puts [format "ideal_%s = %d" [string map {- m . _} $input] $ideal]
 }
 puts [format "code_error_lsb = %d" [measure::code_error $inputs $codes]]
+puts [format "settling_error_lsb = %.4f" [dict get $edges settling_error_lsb]]
+puts [format "vref_droop_mv = %.4f" [dict get $edges vref_droop_mv]]
 puts [format "supply_uw = %.2f" [dict get $power supply_uw]]
 puts [format "reference_uw = %.2f" [dict get $power reference_uw]]
 puts [format "power_uw = %.2f" [expr {[dict get $power supply_uw] + [dict get $power reference_uw]}]]

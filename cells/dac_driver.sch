@@ -10,15 +10,15 @@ C {devices/iopin.sym} -300 -140 0 0 {name=p3 lab=vref}
 C {devices/iopin.sym} -300 -110 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -300 -80 0 0 {name=p5 lab=vss}
 T {size scales both widths with the half-group it drives (1 for 16 units or fewer)} -300 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M2 L=0.15 W="'1.5*size'" nf=1 mult=1
-ad="'0.435*size'" as="'0.435*size'" pd="'3*size+0.58'" ps="'3*size+0.58'"
-nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=M2 L=0.35 W="'3*size'" nf=1 mult=1
+ad="'0.87*size'" as="'0.87*size'" pd="'6*size+0.58'" ps="'6*size+0.58'"
+nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} 20 -90 0 0 {name=l2 lab=vref}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=out}
-C {devices/lab_pin.sym} 20 -60 0 0 {name=l4 lab=vdd}
-T {pull-up to vref, 3x the nfet because its Vgs is only vref} 60 -100 0 0 0.2 0.2 {}
-T {n-well on vdd keeps the vref junction reverse-biased} 60 -80 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 -60 0 0 {name=l4 lab=vref}
+T {pull-up to vref: low threshold, 6x the nfet, because its Vgs is only vref (at ss_cold a 128-unit half settles in 6 ns)} 60 -100 0 0 0.2 0.2 {}
+T {n-well on vref: no back bias, and vref is the highest node the device touches} 60 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M1 L=0.15 W="'0.5*size'" nf=1 mult=1
 ad="'0.145*size'" as="'0.145*size'" pd="'size+0.58'" ps="'size+0.58'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

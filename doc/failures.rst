@@ -139,3 +139,53 @@ each lasted 15 to 22 minutes by their files' times.
 converter tester's folder holds a link to the logic's library, whose time is the build's.
 *Fix:* links are skipped. On the same folders it then printed 38.0 minutes, longest run
 22.4.
+
+DAC pull-up too slow at ss_cold
+-------------------------------
+*Seen:* one conversion at ss_cold (nominal devices, high capacitors) read +240.5 LSB as
+768 against 752 at tt. The N side's 128-unit half rose with a time constant of 7 to 12 ns
+and stood at 0.85 V of 1.2 V at the second evaluation edge, so topn was 57 mV short.
+*Cause:* the pull-up was a pfet_01v8 of 1.5 µm a size step, source on vref and n-well on
+vdd. Its gate drive is only vref, and at ss_cold it also carries 0.42 V of back bias.
+*Fix:* a pfet_01v8_lvt of L 0.35 µm (its least length) and 3 µm a size step, with its
+n-well on vref. A short deck under ``build/`` (ss, -40 C, 1.62 V, high capacitors, one
+driver of size 8 into a 128-unit half of the real cdac, an ideal 1.2 V reference, 100 ps
+input edge) gave the time for the plate to come within 2.34 mV of vref, which is 0.25 LSB
+for that half:
+
+============================================  =========
+Pull-up of a size-8 driver                    Settled in
+============================================  =========
+pfet_01v8, W 12 µm, n-well on vdd (as drawn)  36.3 ns
+pfet_01v8, W 36 µm, n-well on vdd             12.5 ns
+pfet_01v8, W 48 µm, n-well on vdd             9.5 ns
+pfet_01v8, W 12 µm, n-well on vref            23.2 ns
+pfet_01v8_lvt, W 12 µm, n-well on vref        11.5 ns
+pfet_01v8_lvt, W 24 µm, n-well on vref        5.8 ns
+pfet_01v8_lvt, W 36 µm, n-well on vref        3.9 ns
+============================================  =========
+
+The nfet pull-down of the same driver takes 4.0 ns, and the kept pull-up 3.5 ns at
+ff_hot. The driver's input is 44.5 fF at size 8 (charge over vdd at tt), which the logic's
+bridges now take as their load. The new bench ``benches/dac_settling.sp`` holds every step
+to 0.25 LSB (project row dac_settling), and the planted fault dac_pullup_vdd_well puts the
+first pull-up back.
+
+Logic bridges at tt timing at every corner
+------------------------------------------
+*Seen:* by reading ``spice/sar_digital.spice``: the bridges' delays and edges were the tt
+figures of a buf_2 and a dfxtp_1 into 3.4 fF, at every corner.
+*Cause:* the figures were typed once into the models.
+*Fix:* ``spice/logic_timing.tcl`` reads the kit's tt, ss (-40 C, 1.60 V) and ff (100 C,
+1.95 V) Liberty and types ``spice/logic_timing.lib``, one section a corner, which the
+converter tester includes by the bench's SIGNOFF_CORNER. The DAC lines take the edge of a
+dfxtp_1 into a size-8 driver (1.33 ns clock-to-Q and a 1.61 ns rising ramp at ss_cold).
+
+Settling deck too slow at first
+-------------------------------
+*Seen:* the first ``benches/dac_settling.sp``, 24 cycles at reltol=1e-5, took 3 min 24 s
+at ss_cold, most of it in device loading of the 35 flip-flops and the arrays.
+*Cause:* the accuracy asked more time points than the figure needs.
+*Fix:* two tracking cycles instead of five and reltol=1e-4, which moved the error of the
+largest step by 0.007 LSB against 1e-5 at ss_cold (0.035 and 0.042 LSB on the first 12
+cycles). The deck now takes about a minute at each corner.

@@ -10,8 +10,6 @@ xswitch_n vinn topn sample vdd vss bootstrap_switch
 * CAPACITOR ARRAYS
 xarray_p topp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 bp16 vss cdac
 xarray_n topn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 bn15 bn16 vss cdac
-cw_topp topp vss 5f
-cw_topn topn vss 5f
 
 * BOTTOM-PLATE DRIVERS
 * Width follows the half-group down to 16 units, so each bottom plate settles in about the same time.

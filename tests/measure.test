@@ -274,4 +274,54 @@ test power-garbled {a garbled current fails} -body {
     measure::drawn_power_uw nan 1.8
 } -returnCodes error -match glob -result {*garbled*}
 
+# EVALUATION EDGES
+proc settled_plates {} {
+    lrepeat 17 0.0
+}
+
+test settling-settled {plates on their rails leave no error} -body {
+    set plates_p [lreplace [settled_plates] 0 0 1.2]
+    set plates_n [lreplace [settled_plates] 1 1 1.2]
+    near [measure::settling_error_lsb $plates_p $plates_n 1.2] 0.0 1e-12
+} -result 1
+
+test settling-p-short {a 128-unit P plate 2.4 mV short of vref reads minus a quarter LSB} -body {
+    set plates_p [lreplace [settled_plates] 0 0 1.1976]
+    near [measure::settling_error_lsb $plates_p [settled_plates] 1.2] [expr {-128 * 0.0024 / 511 / (2.4 / 1024)}] 1e-9
+} -result 1
+
+test settling-n-sign {the same plate short on the N side reads plus} -body {
+    set plates_n [lreplace [settled_plates] 0 0 1.1976]
+    expr {[measure::settling_error_lsb [settled_plates] $plates_n 1.2] > 0.25}
+} -result 1
+
+test settling-falling {a falling plate above vss counts against vss, by its units} -body {
+    set plates_p [lreplace [settled_plates] 2 2 0.0048]
+    near [measure::settling_error_lsb $plates_p [settled_plates] 1.2] [expr {64 * 0.0048 / 511 / (2.4 / 1024)}] 1e-9
+} -result 1
+
+test settling-count {sixteen plates fail} -body {
+    measure::settling_error_lsb [lrange [settled_plates] 1 end] [settled_plates] 1.2
+} -returnCodes error -match glob -result {*16 bottom plates*}
+
+test settling-garbled {a garbled plate voltage fails} -body {
+    measure::settling_error_lsb [lreplace [settled_plates] 3 3 nan] [settled_plates] 1.2
+} -returnCodes error -match glob -result {*garbled*}
+
+test largest-first {the largest magnitude first, negative} -body {
+    measure::largest_magnitude {-0.3 0.1 0.2}
+} -result -0.3
+
+test largest-last {the largest magnitude last} -body {
+    measure::largest_magnitude {0.1 -0.2 0.3}
+} -result 0.3
+
+test largest-empty {no values fail} -body {
+    measure::largest_magnitude {}
+} -returnCodes error -match glob -result {*no values*}
+
+test largest-garbled {a garbled value fails} -body {
+    measure::largest_magnitude {0.1 x}
+} -returnCodes error -match glob -result {*garbled*}
+
 cleanupTests

@@ -24,7 +24,10 @@ proc converter_tester::start {folder header netlist vdd args} {
     variable step
     variable simulator_options
     set ::converter_tester::vdd $vdd
-    set options [dict merge {-noise_mv 0.0 -extra {}} $args]
+    set options [dict merge {-noise_mv 0.0 -extra {} -corner {}} $args]
+    if {[dict get $options -corner] eq {}} {
+        error "converter_tester: no -corner, so the logic's bridges have no timing"
+    }
     set library [file join $root build sar_cosim.so]
     if {![file exists $library]} {
         error "converter_tester: no $library (run make logic)"
@@ -39,6 +42,8 @@ proc converter_tester::start {folder header netlist vdd args} {
     puts $channel "* converter trim tester"
     puts $channel ".include $header"
     puts $channel ".include $netlist"
+    puts $channel ".lib [file join $root spice logic_timing.lib] [dict get $options -corner]"
+    puts $channel ".include [file join $root benches reference_board.spice]"
     foreach part {cdac adc_core sar_digital} {
         puts $channel ".include [file join $root spice $part.spice]"
     }
@@ -49,12 +54,14 @@ proc converter_tester::start {folder header netlist vdd args} {
 vsupply vdd 0 {vdd}
 vsupply_logic vdd_logic 0 {vdd}
 vreference vref_pin 0 {vref}
-rbond vref_pin vref 1.5
+xboard vref_pin vref 0 reference_board
 
 * INPUT GENERATOR
 * The differential input is level + noise, with the noise drawn once a cycle while the
-* comparator is in reset.
-vlevel level 0 dc 0
+* comparator is in reset. The level is the sum of two sources: vlevel holds the ramps'
+* steps, and vstep the conversions' inputs, which move by a PWL with 1 ns edges.
+vlevel level input_step dc 0
+vstep input_step 0 pwl(0 0 1n 0)
 vnoise_unit noise_unit 0 dc 0 trrandom(2 @PERIOD@ {@PERIOD@/4} 1 0)
 vnoise_gain noise_gain 0 dc 0
 bsource_p vinp_drv 0 v = {vcm} + (v(level) + v(noise_unit) * v(noise_gain)) / 2
@@ -108,6 +115,7 @@ cw_comp comp 0 10f
         error $result
     }
     set session $result
+    pipe::send $session "save [evaluation_nodes]"
     pipe::send $session "save v(valid) v(sample) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(vref_pin) i(vsupply) i(vreference)"
     set ::converter_tester::noise [expr {[dict get $options -noise_mv] * 1e-3}]
     if {$simulator_options ne {}} {
@@ -257,11 +265,19 @@ proc converter_tester::convert {inputs_lsb} {
     variable period
     pipe::send $session "alter vnoise_gain dc = 0"
     pipe::send $session "alter vtrim_mode dc = 0"
+    pipe::send $session "alter vlevel dc = 0"
     set codes {}
+    set starts {}
     set first $cycle
+    set held 0.0
     foreach input $inputs_lsb {
-        pipe::send $session "alter vlevel dc = [expr {$input * $lsb}]"
+        set level [expr {$input * $lsb}]
+        set now [expr {$cycle * $period - 0.5e-9}]
+        pipe::send $session [format "alter @vstep\[pwl\] = \[ 0 %.9g %.9e %.9g %.9e %.9g \]" \
+            $held $now $held [expr {$now + 1e-9}] $level]
+        set held $level
         set start $cycle
+        lappend starts $start
         run 16
         set last [expr {$start + 15}]
         if {![level valid $last] || [level valid [expr {$last - 1}]]} {
@@ -273,7 +289,51 @@ proc converter_tester::convert {inputs_lsb} {
         }
         lappend codes $code
     }
-    dict create codes $codes from [expr {$first * $period}] to [expr {$cycle * $period}]
+    dict create codes $codes starts $starts from [expr {$first * $period}] to [expr {$cycle * $period}]
+}
+
+# EVALUATION EDGES
+proc converter_tester::evaluation_nodes {} {
+    set nodes {v(vref) v(vref_pin)}
+    foreach side {p n} {
+        for {set i 0} {$i < 17} {incr i} {
+            lappend nodes v(xcore.b$side$i)
+        }
+    }
+    return $nodes
+}
+
+# At every clk fall from cycle 5 to 14 of each conversion, the top-plate error that the
+# bottom plates leave (LSB) and the reference's drop from its source (mV). Returns the
+# worst of each, sign kept.
+proc converter_tester::evaluation_figures {starts} {
+    variable session
+    variable period
+    set errors {}
+    set droops {}
+    foreach start $starts {
+        for {set index [expr {$start + 5}]} {$index <= $start + 14} {incr index} {
+            set time [expr {($index + 0.5) * $period + 50e-12}]
+            foreach name {vref vref_pin} {
+                set $name [read_node $name $time]
+            }
+            foreach side {p n} {
+                set plates_$side {}
+                for {set i 0} {$i < 17} {incr i} {
+                    lappend plates_$side [read_node xcore.b$side$i $time]
+                }
+            }
+            lappend errors [measure::settling_error_lsb $plates_p $plates_n $vref]
+            lappend droops [expr {($vref_pin - $vref) * 1e3}]
+        }
+    }
+    dict create settling_error_lsb [measure::largest_magnitude $errors] \
+        vref_droop_mv [measure::largest_magnitude $droops]
+}
+
+proc converter_tester::read_node {node time} {
+    variable session
+    pipe::value [pipe::send $session "meas tran node_level find v($node) at=$time"] node_level
 }
 
 # Mean supply and reference power in uW from FROM to TO seconds.

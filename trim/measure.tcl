@@ -184,3 +184,52 @@ proc measure::drawn_power_uw {current volts} {
     }
     expr {-$current * $volts * 1e6}
 }
+
+# EVALUATION EDGES
+# Units on the bottom-plate nodes b0 to b16 of one side.
+proc measure::plate_units {} {
+    list 128 128 64 64 32 32 16 16 8 8 4 4 2 2 1 1 1
+}
+
+# Differential top-plate error, in LSB, that the bottom plates of both sides leave at one
+# evaluation edge. Each plate counts against the rail that it is nearer, vss or the local
+# vref, so the figure is the driver's settling alone and leaves the reference's droop out.
+proc measure::settling_error_lsb {plates_p plates_n vref} {
+    if {![finite $vref] || $vref <= 0} {
+        error "measure: garbled reference '$vref'"
+    }
+    set sums {}
+    foreach plates [list $plates_p $plates_n] {
+        if {[llength $plates] != 17} {
+            error "measure: [llength $plates] bottom plates, expected 17"
+        }
+        set sum 0.0
+        foreach volts $plates units [plate_units] {
+            if {![finite $volts]} {
+                error "measure: garbled bottom-plate voltage '$volts'"
+            }
+            set target [expr {$volts > $vref / 2 ? $vref : 0.0}]
+            set sum [expr {$sum + $units * ($volts - $target)}]
+        }
+        lappend sums $sum
+    }
+    set lsb [expr {2.0 * $vref / 1024}]
+    expr {([lindex $sums 0] - [lindex $sums 1]) / 511.0 / $lsb}
+}
+
+# The value of largest magnitude, sign kept.
+proc measure::largest_magnitude {values} {
+    if {[llength $values] == 0} {
+        error "measure: no values to take the largest of"
+    }
+    set worst 0.0
+    foreach value $values {
+        if {![finite $value]} {
+            error "measure: garbled value '$value'"
+        }
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}

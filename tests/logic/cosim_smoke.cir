@@ -1,6 +1,7 @@
 sar_digital d_cosim smoke test
 
 .param vdd=1.8
+.lib ../../spice/logic_timing.lib tt
 .include ../../spice/sar_digital.spice
 
 * SUPPLY AND PINS
