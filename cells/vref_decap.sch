@@ -6,12 +6,12 @@ S {}
 E {}
 C {devices/iopin.sym} -300 -200 0 0 {name=p1 lab=vref}
 C {devices/iopin.sym} -300 -170 0 0 {name=p2 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=10 W=20 nf=1 mult=60 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=10 W=20 nf=1 mult=15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=vref}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {Inversion-mode MOS capacitor, about 100 pF. It holds the reference through the first DAC step, where a half-group draws 3 pC while the bond wire still carries none. mult is used because the copies need no mismatch of their own.} -20 50 0 0 0.15 0.15 {}
+T {Inversion-mode MOS capacitor, about 25 pF. Sized by the settling deck with the board's reference path: 100 pF rang with the 2 nH bond wire and left 0.61 mV at a clk fall at ff_hot, 25 pF left 0.02 mV. mult is used because the copies need no mismatch of their own.} -20 50 0 0 0.15 0.15 {}
 C {devices/capa.sym} 300 0 0 0 {name=cw_vref m=1 value=20f}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l5 lab=vref}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l6 lab=vss}

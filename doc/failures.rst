@@ -189,3 +189,28 @@ at ss_cold, most of it in device loading of the 35 flip-flops and the arrays.
 *Fix:* two tracking cycles instead of five and reltol=1e-4, which moved the error of the
 largest step by 0.007 LSB against 1e-5 at ss_cold (0.035 and 0.042 LSB on the first 12
 cycles). The deck now takes about a minute at each corner.
+
+Negative inputs one code low at tt
+----------------------------------
+*Seen:* ``signoff run``, converter bench at tt with nominal devices and trim code 0: -460.5
+and -255.5 LSB read 50 and 255 against 51 and 256, with a residual offset of +0.39 mV in
+trim mode. The positive inputs and ±51.5 LSB read right.
+*Cause:* two shifts that each stay under half an LSB add up on the negative side. We ran
+the first circuit's netlist at tt with the converter tester (code 0, a short script under
+``build/``) and read the differential top plate and the bottom plates at every clk fall:
+
+- The DAC's steps are short. The threshold of k differential units lies at
+  k·512/(511 + Cp) LSB, and Cp was 1.455 Cu, so the steps were 0.09 % small. At the deciding
+  step of -255.5 LSB (the second, against -256) the residue on the top plates was
+  +0.30 LSB instead of +0.5, and at the last decision of -460.5 LSB +0.18 LSB. The sampled
+  input itself was 0.03 to 0.06 LSB nearer zero than the source (switch charge injection).
+- The comparator trips higher in conversion mode than in trim mode. Inputs stepped by 0.05
+  and 0.1 LSB put its trip point, on the top plates at the clk fall, between +0.39 and
+  +0.44 LSB (0.91 to 1.03 mV) at the second decision and between +0.28 and +0.38 LSB
+  (0.66 to 0.89 mV) at the last, against +0.39 mV by the slow ramps in trim mode. Both
+  residues above sit below it, so both decisions read low.
+
+Settling was not the cause: the bottom plates left at most 0.1 LSB at any of those clk falls.
+The cause of the higher trip point in conversion mode (floating top plates, the large
+steps before each decision) is not isolated yet. The routed top-plate estimate raised Cp
+to about 2.4 Cu at tt, which makes the steps shorter still (see the next note).
