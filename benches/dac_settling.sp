@@ -29,10 +29,11 @@ rtrim trim_drv trim 1k
 
 * DAC PATTERN
 * The top plates track for two cycles, in which the first clk edge loads the flip-flops.
-* Step k then switches group k at the rising edge of cycle 3 + 2k, in the order of a
-* conversion near mid-scale: the P side's A half falls and the N side's B half rises, then
-* the mirror. Step 8 takes the single unit off the P side. The cycle after each step holds
-* it, so that the next clk fall reads the settled value.
+* Step k then switches group k at the rising edge of cycle 3 + 2k, alternating in
+* direction: on even steps the P side's A half falls and the N side's B half rises, on odd
+* steps the mirror, so that each side's pull-up and pull-down are both timed. Step 8 takes
+* the single unit off the P side. The cycle after each step holds it, so that the next clk
+* fall reads the settled value.
 .param setup={period/4}
 vhigh held_high 0 {vdd}
 vlow held_low 0 0

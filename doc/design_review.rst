@@ -133,3 +133,45 @@ Second review
      - In place, failing: the switch as drawn breaks the rule at the edges of sample
        (listed in ``signoff/pending`` with its worst figures). The fix, a boosted gate
        that rises no faster than the top plate follows, is not done yet.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix in this project
+     - Test or run, and its status
+   * - R13
+     - The DAC driver's pull-up had only vref of gate drive and 0.42 V of back bias at
+       ss_cold, so a rising 128-unit half was 0.35 V short at the second evaluation edge
+       and +240.5 LSB read 768. The logic's bridges used tt delays at every corner.
+     - A pfet_01v8_lvt pull-up, L 0.35 µm and 3 µm a size step, with its n-well on vref.
+       The bridges take each corner's Liberty figures from ``spice/logic_timing.lib``.
+     - In place: the project row dac_settling (``benches/dac_settling.sp``, every group
+       stepping with both sides switching, kit flip-flops driving the drivers) at tt,
+       ss_cold and ff_hot, and the planted fault dac_pullup_vdd_well, which puts the
+       first pull-up back. The converter bench prints settling_error_lsb, and
+       ``make sweep`` converts inputs 2.5 LSB inside the thresholds of the first five
+       decisions at ss_cold and ff_hot. Figures in the README.
+   * - R14
+     - The converter bench fed vref from an ideal source through 1.5 Ω, so the reference
+       droop was never exercised.
+     - The converter bench and the settling deck feed vref through the board's path
+       (``benches/reference_board.spice``: the buffer's 1.5 Ω, 100 nF of decoupling with
+       its series resistance and inductance, and 2 nH of bond wire). vref_decap is
+       25 pF, sized by the settling deck: 100 pF rang with the bond wire.
+     - In place: the converter bench and the settling deck print vref_droop_mv, the
+       largest difference of vref from its source at a clk fall. No row holds it.
+   * - R17
+     - Cp was printed but no row held it, and the top-plate route was estimated at
+       0.02 fF a unit plus 5 fF.
+     - ``spice/cdac.tcl`` estimates the routed top plate from the kit's metal4 figures
+       (34.1 fF), and the project rows top_plate_parasitic_p and top_plate_parasitic_n
+       hold Cp within 2 Cu at ff_hot from the converter bench's cp figures.
+     - In place, failing: 2.913 Cu at ff_hot with nominal devices, listed in
+       ``signoff/pending``. The gain error that it leaves reads three inputs of
+       ``make sweep`` two codes low at ff_hot.

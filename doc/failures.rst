@@ -214,3 +214,19 @@ Settling was not the cause: the bottom plates left at most 0.1 LSB at any of tho
 The cause of the higher trip point in conversion mode (floating top plates, the large
 steps before each decision) is not isolated yet. The routed top-plate estimate raised Cp
 to about 2.4 Cu at tt, which makes the steps shorter still (see the next note).
+
+Large negative inputs two codes low at ff_hot
+---------------------------------------------
+*Seen:* ``make sweep`` at ff_hot (nominal devices, trim code 0): -381.5, -445.5 and
+-477.5 LSB read 128, 64 and 32 against 130, 66 and 34. The positive inputs of the same
+size read one code high, and every input read within one code at ss_cold.
+*Cause:* a gain error from the top-plate parasitic and the shift described in the note
+before. With the routed top-plate estimate, Cp is 2.913 Cu at ff_hot (48.4 fF, of which
+34.1 fF is the route), so the steps are 512/(511 + 2.913), 0.37 % short, and an input of
+477.5 LSB reads 1.8 LSB farther from zero. The comparator's higher trip point in
+conversion mode then takes the negative side past a second code.
+*Fix:* not done. The project rows top_plate_parasitic_p and top_plate_parasitic_n hold Cp
+to 2 Cu at ff_hot, which keeps the steps within 0.2 % of ideal, and they are listed as not
+met. The estimate in ``spice/cdac.tcl`` counts every slot between bottom plates with the
+whole edge figure of the kit's metal4. A route drawn over the units' own bottom plates, with
+narrow slots, may come under the bound; that waits for the array's layout.

@@ -32,9 +32,10 @@ vinn --> bootstrap_switch --> topn ---+---> inn                                 
 | dac_driver | cells/dac_driver.sch | xschem leaf, sized by a parameter |
 | cdac_unit | cells/cdac_unit.sch | xschem leaf, one 3 µm × 3 µm cap_mim_m3_1 |
 | vref_decap | cells/vref_decap.sch | xschem leaf |
-| cdac | spice/cdac.spice, typed by spice/cdac.tcl | 511 unit instances a side |
+| cdac | spice/cdac.spice, typed by spice/cdac.tcl | 511 unit instances a side and an estimate of the routed top plate |
 | adc_core | spice/adc_core.spice | hand-written SPICE, kit nand2 SR latch and nor2 |
 | sar_logic | rtl/sar_logic.sv | SystemVerilog, run through d_cosim (rtl/sar_cosim.sv) |
+| logic bridges | spice/sar_digital.spice, timed by spice/logic_timing.lib | XSPICE bridges with each corner's Liberty figures, typed by spice/logic_timing.tcl |
 | trim procedure | trim/trim.tcl | Tcl, with a comparator tester and a converter tester |
 
 Files typed by a script say so in their first lines and are committed beside the script.
@@ -112,6 +113,13 @@ d_cosim tests, the switch stress target, and then the sign-off:
 
     make test
 
+A third, outside CI, converts inputs that sit 2.5 LSB inside a threshold of one of the
+first five decisions, on the side that a late DAC step would cross, with nominal devices at
+ss_cold and ff_hot. The two corners run side by side for about 35 minutes, and the target
+fails if a run gives no code.
+
+    make sweep
+
 The project needs `signoff`, the sign-off command installed on the machine, besides
 ngspice with d_cosim and vlnggen, xschem, Icarus Verilog and tclsh with tcllib, and the
 SKY130 PDK under `PDK_ROOT`. The sign-off run's last line is its verdict, and only
@@ -125,7 +133,8 @@ fresh `build/`, runs `make test`, prints `signoff/pending` and the minutes of ea
 and passes with an empty HOME. `make test` runs, in order:
 
 - `tests/run.tcl`: tcltest cases of the measurements (trip points, trim figures, code
-  errors, top-plate parasitics, power), the trim procedure on a model comparator, the trim
+  errors, top-plate parasitics, power, the settling error that the bottom plates leave at
+  an evaluation edge, the worst of a list by magnitude), the trim procedure on a model comparator, the trim
   procedure on the comparator bench with planted offsets of +9 and -14 mV, 0.9 of a
   measured step, an offset beyond the range and a stuck output, and the decision bench
   on stand-in fixtures with known answers. A failing case that `signoff/pending` lists
@@ -135,8 +144,9 @@ and passes with an empty HOME. `make test` runs, in order:
 - `make stress`: the bootstrapped switch at ff_hot with alternating full-scale samples.
   It fails at present, and its miss is listed.
 - `signoff run signoff/demitra.toml`: every row at every corner and sample that it names,
-  and the planted fault (the top trim bit with 14 units a side, which must fail
-  trim_monotonic).
+  and the planted faults: the top trim bit with 14 units a side, which must fail
+  trim_monotonic, and the DAC drivers' first pull-up (a plain pfet with its n-well on
+  vdd), which must fail dac_settling.
 
 The last CI run on a clean clone took 115 min 22 s, far over the 30-minute aim: the sign-off
 run's rows took 77 minutes (4640 s) and its planted fault 17 minutes (1005 s), the tests
