@@ -58,6 +58,19 @@ proc lookup {timing table x y} {
     foreach row [regexp -all -inline {"[^"]*"} $values] {
         lappend rows [numbers $row]
     }
+    if {[llength $rows] != [llength $xs] || [llength $xs] < 2 || [llength $ys] < 2} {
+        error "logic_timing: $table has [llength $rows] rows for [llength $xs] transitions"
+    }
+    foreach row $rows {
+        if {[llength $row] != [llength $ys]} {
+            error "logic_timing: a row of $table has [llength $row] values for [llength $ys] loads"
+        }
+        foreach value [concat $xs $ys $row] {
+            if {![string is double -strict $value]} {
+                error "logic_timing: garbled value '$value' in $table"
+            }
+        }
+    }
     set i [bracket $xs $x]
     set j [bracket $ys $y]
     set u [expr {($x - [lindex $xs $i]) / ([lindex $xs $i+1] - [lindex $xs $i])}]
@@ -83,32 +96,36 @@ proc arc {text cell pin} {
 # Liberty gives 20 to 80% transitions, and a bridge edge is the whole ramp.
 proc ramp {transition} {expr {$transition / 0.6}}
 
-puts "* Typed by spice/logic_timing.tcl from the kit's sky130_fd_sc_hd Liberty:"
-puts "* tclsh spice/logic_timing.tcl > spice/logic_timing.lib. Do not edit."
-foreach {corner file} $corners {
-    set channel [open [file join $library $file]]
-    set text [read $channel]
-    close $channel
+# TYPING
+# Only when run as a script, so that the tests can source the procedures.
+if {[info script] eq $::argv0} {
+    puts "* Typed by spice/logic_timing.tcl from the kit's sky130_fd_sc_hd Liberty:"
+    puts "* tclsh spice/logic_timing.tcl > spice/logic_timing.lib. Do not edit."
+    foreach {corner file} $corners {
+        set channel [open [file join $library $file]]
+        set text [read $channel]
+        close $channel
 
-    set buffer [arc $text sky130_fd_sc_hd__buf_2 X]
-    set flop [arc $text sky130_fd_sc_hd__dfxtp_1 Q]
-    set in_rise [lookup $buffer cell_rise $clock_edge $input_load]
-    set in_fall [lookup $buffer cell_fall $clock_edge $input_load]
-    set clock_slew [expr {max([lookup $buffer rise_transition $clock_edge $input_load], \
-        [lookup $buffer fall_transition $clock_edge $input_load])}]
-    set clock_to_q [expr {max([lookup $flop cell_rise $clock_slew $dac_load], \
-        [lookup $flop cell_fall $clock_slew $dac_load])}]
+        set buffer [arc $text sky130_fd_sc_hd__buf_2 X]
+        set flop [arc $text sky130_fd_sc_hd__dfxtp_1 Q]
+        set in_rise [lookup $buffer cell_rise $clock_edge $input_load]
+        set in_fall [lookup $buffer cell_fall $clock_edge $input_load]
+        set clock_slew [expr {max([lookup $buffer rise_transition $clock_edge $input_load], \
+            [lookup $buffer fall_transition $clock_edge $input_load])}]
+        set clock_to_q [expr {max([lookup $flop cell_rise $clock_slew $dac_load], \
+            [lookup $flop cell_fall $clock_slew $dac_load])}]
 
-    puts ""
-    puts ".lib $corner"
-    puts "* $file"
-    puts [format ".param logic_in_rise=%.0fp logic_in_fall=%.0fp logic_clock_to_q=%.0fp" \
-        [expr {$in_rise * 1e3}] [expr {$in_fall * 1e3}] [expr {$clock_to_q * 1e3}]]
-    puts [format ".param logic_dac_rise=%.0fp logic_dac_fall=%.0fp" \
-        [expr {[ramp [lookup $flop rise_transition $clock_slew $dac_load]] * 1e3}] \
-        [expr {[ramp [lookup $flop fall_transition $clock_slew $dac_load]] * 1e3}]]
-    puts [format ".param logic_out_rise=%.0fp logic_out_fall=%.0fp" \
-        [expr {[ramp [lookup $flop rise_transition $clock_slew $control_load]] * 1e3}] \
-        [expr {[ramp [lookup $flop fall_transition $clock_slew $control_load]] * 1e3}]]
-    puts ".endl $corner"
+        puts ""
+        puts ".lib $corner"
+        puts "* $file"
+        puts [format ".param logic_in_rise=%.0fp logic_in_fall=%.0fp logic_clock_to_q=%.0fp" \
+            [expr {$in_rise * 1e3}] [expr {$in_fall * 1e3}] [expr {$clock_to_q * 1e3}]]
+        puts [format ".param logic_dac_rise=%.0fp logic_dac_fall=%.0fp" \
+            [expr {[ramp [lookup $flop rise_transition $clock_slew $dac_load]] * 1e3}] \
+            [expr {[ramp [lookup $flop fall_transition $clock_slew $dac_load]] * 1e3}]]
+        puts [format ".param logic_out_rise=%.0fp logic_out_fall=%.0fp" \
+            [expr {[ramp [lookup $flop rise_transition $clock_slew $control_load]] * 1e3}] \
+            [expr {[ramp [lookup $flop fall_transition $clock_slew $control_load]] * 1e3}]]
+        puts ".endl $corner"
+    }
 }

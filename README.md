@@ -134,7 +134,8 @@ and passes with an empty HOME. `make test` runs, in order:
 
 - `tests/run.tcl`: tcltest cases of the measurements (trip points, trim figures, code
   errors, top-plate parasitics, power, the settling error that the bottom plates leave at
-  an evaluation edge, the worst of a list by magnitude), the trim procedure on a model comparator, the trim
+  an evaluation edge, the worst of a list by magnitude, the Liberty table lookup that
+  times the logic's bridges), the trim procedure on a model comparator, the trim
   procedure on the comparator bench with planted offsets of +9 and -14 mV, 0.9 of a
   measured step, an offset beyond the range and a stuck output, and the decision bench
   on stand-in fixtures with known answers. A failing case that `signoff/pending` lists
