@@ -256,8 +256,8 @@ proc converter_tester::ramp {start_mv step_mv count} {
 
 # CONVERSIONS
 # Leaving trim mode restarts the count at the next edge, so the first conversion starts
-# there. Each input is set just before its conversion, and its code is read in cycle 15,
-# where valid is high.
+# there. Each input ramps over the 1 ns around the edge that starts its conversion, and its
+# code is read in cycle 15, where valid is high.
 proc converter_tester::convert {inputs_lsb} {
     variable session
     variable cycle
