@@ -364,3 +364,95 @@ Attempts, each on the schematic with nominal devices (``benches/trimrange.tcl``)
    1.9 and with no margin on the range, so it was not adopted.
 
 A third attempt is still to be made, and the row stays listed with its best figure.
+
+
+DAC pull-up too slow at ss_cold
+-------------------------------
+*Seen:* one conversion at ss_cold (nominal devices, high capacitors) read +240.5 LSB as
+768 against 752 at tt. The N side's 128-unit half rose with a time constant of 7 to 12 ns
+and stood at 0.85 V of 1.2 V at the second evaluation edge, so topn was 57 mV short.
+*Cause:* the pull-up was a pfet_01v8 of 1.5 µm a size step, source on vref and n-well on
+vdd. Its gate drive is only vref, and at ss_cold it also carries 0.42 V of back bias.
+*Fix:* a pfet_01v8_lvt of L 0.35 µm (its least length) and 3 µm a size step, with its
+n-well on vref. A short deck under ``build/`` (ss, -40 C, 1.62 V, high capacitors, one
+driver of size 8 into a 128-unit half of the real cdac, an ideal 1.2 V reference, 100 ps
+input edge) gave the time for the plate to come within 2.34 mV of vref, which is 0.25 LSB
+for that half:
+
+============================================  =========
+Pull-up of a size-8 driver                    Settled in
+============================================  =========
+pfet_01v8, W 12 µm, n-well on vdd (as drawn)  36.3 ns
+pfet_01v8, W 36 µm, n-well on vdd             12.5 ns
+pfet_01v8, W 48 µm, n-well on vdd             9.5 ns
+pfet_01v8, W 12 µm, n-well on vref            23.2 ns
+pfet_01v8_lvt, W 12 µm, n-well on vref        11.5 ns
+pfet_01v8_lvt, W 24 µm, n-well on vref        5.8 ns
+pfet_01v8_lvt, W 36 µm, n-well on vref        3.9 ns
+============================================  =========
+
+The nfet pull-down of the same driver takes 4.0 ns, and the kept pull-up 3.5 ns at
+ff_hot. The driver's input is 44.5 fF at size 8 (charge over vdd at tt), which the logic's
+bridges now take as their load. The new bench ``benches/dac_settling.sp`` holds every step
+to 0.25 LSB (project row dac_settling), and the planted fault dac_pullup_vdd_well puts the
+first pull-up back.
+
+Logic bridges at tt timing at every corner
+------------------------------------------
+*Seen:* by reading ``spice/sar_digital.spice``: the bridges' delays and edges were the tt
+figures of a buf_2 and a dfxtp_1 into 3.4 fF, at every corner.
+*Cause:* the figures were typed once into the models.
+*Fix:* ``spice/logic_timing.tcl`` reads the kit's tt, ss (-40 C, 1.60 V) and ff (100 C,
+1.95 V) Liberty and types ``spice/logic_timing.lib``, one section a corner, which the
+converter tester includes by the bench's SIGNOFF_CORNER. The DAC lines take the edge of a
+dfxtp_1 into a size-8 driver (1.33 ns clock-to-Q and a 1.61 ns rising ramp at ss_cold).
+
+Settling deck too slow at first
+-------------------------------
+*Seen:* the first ``benches/dac_settling.sp``, 24 cycles at reltol=1e-5, took 3 min 24 s
+at ss_cold, most of it in device loading of the 35 flip-flops and the arrays.
+*Cause:* the accuracy asked more time points than the figure needs.
+*Fix:* two tracking cycles instead of five and reltol=1e-4, which moved the error of the
+largest step by 0.007 LSB against 1e-5 at ss_cold (0.035 and 0.042 LSB on the first 12
+cycles). The deck now takes about a minute at each corner.
+
+Negative inputs one code low at tt
+----------------------------------
+*Seen:* ``signoff run``, converter bench at tt with nominal devices and trim code 0: -460.5
+and -255.5 LSB read 50 and 255 against 51 and 256, with a residual offset of +0.39 mV in
+trim mode. The positive inputs and ±51.5 LSB read right.
+*Cause:* two shifts that each stay under half an LSB add up on the negative side. We ran
+the first circuit's netlist at tt with the converter tester (code 0, a short script under
+``build/``) and read the differential top plate and the bottom plates at every clk fall:
+
+- The DAC's steps are short. The threshold of k differential units lies at
+  k·512/(511 + Cp) LSB, and Cp was 1.455 Cu, so the steps were 0.09 % small. At the deciding
+  step of -255.5 LSB (the second, against -256) the residue on the top plates was
+  +0.30 LSB instead of +0.5, and at the last decision of -460.5 LSB +0.18 LSB. The sampled
+  input itself was 0.03 to 0.06 LSB nearer zero than the source (switch charge injection).
+- The comparator trips higher in conversion mode than in trim mode. Inputs stepped by 0.05
+  and 0.1 LSB put its trip point, on the top plates at the clk fall, between +0.39 and
+  +0.44 LSB (0.91 to 1.03 mV) at the second decision and between +0.28 and +0.38 LSB
+  (0.66 to 0.89 mV) at the last, against +0.39 mV by the slow ramps in trim mode. Both
+  residues above sit below it, so both decisions read low.
+
+Settling was not the cause: the bottom plates left at most 0.1 LSB at any of those clk falls.
+The cause of the higher trip point in conversion mode (floating top plates, the large
+steps before each decision) is not isolated yet. The routed top-plate estimate raised Cp
+to about 2.4 Cu at tt, which makes the steps shorter still (see the next note).
+
+Large negative inputs two codes low at ff_hot
+---------------------------------------------
+*Seen:* ``make sweep`` at ff_hot (nominal devices, trim code 0): -381.5, -445.5 and
+-477.5 LSB read 128, 64 and 32 against 130, 66 and 34. The positive inputs of the same
+size read one code high, and every input read within one code at ss_cold.
+*Cause:* a gain error from the top-plate parasitic and the shift described in the note
+before. With the routed top-plate estimate, Cp is 2.913 Cu at ff_hot (48.4 fF, of which
+34.1 fF is the route), so the steps are 512/(511 + 2.913), 0.37 % short, and an input of
+477.5 LSB reads 1.8 LSB farther from zero. The comparator's higher trip point in
+conversion mode then takes the negative side past a second code.
+*Fix:* not done. The project rows top_plate_parasitic_p and top_plate_parasitic_n hold Cp
+to 2 Cu at ff_hot, which keeps the steps within 0.2 % of ideal, and they are listed as not
+met. The estimate in ``spice/cdac.tcl`` counts every slot between bottom plates with the
+whole edge figure of the kit's metal4. A route drawn over the units' own bottom plates, with
+narrow slots, may come under the bound; that waits for the array's layout.
