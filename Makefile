@@ -5,9 +5,9 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CELLS := comparator trim_array bootstrap_switch dac_driver cdac_unit vref_decap
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists cdac logic logic-test convert test signoff stress clean
+.PHONY: all netlists cdac logic layout picture logic-test convert test signoff stress clean
 
-all: netlists cdac logic
+all: netlists cdac logic layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -18,6 +18,21 @@ build/%.spice: cells/%.sch
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build -N $*.spice $< >build/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# LAYOUT
+# Magic draws the comparator and the trim array into build/gds. Magic exits 0 after a
+# script error, so its log is read and both GDS files must exist.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/gds/comparator.gds
+
+build/gds/comparator.gds: layout/comparator.tcl
+	@rm -rf build/gds && mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl </dev/null >build/gds/magic.log 2>&1 \
+	  || { tail -20 build/gds/magic.log; exit 1; }
+	@! grep -E '^Error|^layout of' build/gds/magic.log || { echo "layout: the script failed"; exit 1; }
+	@test -s build/gds/comparator.gds && test -s build/gds/trim_array.gds \
+	  || { tail -20 build/gds/magic.log; echo "layout: Magic wrote no GDS"; exit 1; }
 
 # CDAC
 cdac: spice/cdac.spice
@@ -90,6 +105,7 @@ convert: all
 # sign-off. A stress failure that signoff/pending lists under "stress:" is a known miss.
 test: all
 	tclsh tests/run.tcl
+	signoff run signoff/comparator.toml
 	$(MAKE) --no-print-directory logic-test
 	@if $(MAKE) --no-print-directory stress; then :; \
 	elif grep -q '^stress:' signoff/pending; then echo "stress: a listed miss (signoff/pending)"; \

@@ -8,8 +8,11 @@ schematic::pins opin {outp outn}
 schematic::pins iopin {dip din vdd vss}
 
 # INPUT PAIR
-schematic::mos nfet_01v8 M1 2.8 0.5 {dip inp tail vss} "input pair, W L for 4.9 mV sigma"
-schematic::mos nfet_01v8 M2 2.8 0.5 {din inn tail vss} "input pair, W L for 4.9 mV sigma"
+# Each side is two fingers of W 1.4, drawn as a common-centroid quad.
+schematic::mos nfet_01v8 M1a 1.4 0.5 {dip inp tail vss} "input pair, W L for 4.9 mV sigma"
+schematic::mos nfet_01v8 M1b 1.4 0.5 {dip inp tail vss} "input pair, W L for 4.9 mV sigma"
+schematic::mos nfet_01v8 M2a 1.4 0.5 {din inn tail vss} "input pair, W L for 4.9 mV sigma"
+schematic::mos nfet_01v8 M2b 1.4 0.5 {din inn tail vss} "input pair, W L for 4.9 mV sigma"
 schematic::mos nfet_01v8 M0 2 0.15 {tail clk vss vss} "tail, sets the Di slew"
 schematic::mos pfet_01v8 M3 1 0.15 {dip clk vdd vdd} "Di precharge"
 schematic::mos pfet_01v8 M4 1 0.15 {din clk vdd vdd} "Di precharge"
@@ -43,11 +46,5 @@ schematic::mos pfet_01v8 M21 1 0.15 {outp bufp vdd vdd} "restores outp high in r
 schematic::mos nfet_01v8 M22 1 0.15 {outp bufp vss vss} "falling edge carries the decision"
 schematic::mos pfet_01v8 M23 1 0.15 {outn bufn vdd vdd} "restores outn high in reset"
 schematic::mos nfet_01v8 M24 1 0.15 {outn bufn vss vss} "falling edge carries the decision"
-
-# WIRE ESTIMATES
-schematic::wire_load cw_dip 2f dip vss "Di route to the trim array"
-schematic::wire_load cw_din 2f din vss "Di route to the trim array"
-schematic::wire_load cw_outp 1f outp vss "output route to the SR latch"
-schematic::wire_load cw_outn 1f outn vss "output route to the SR latch"
 
 schematic::write [file join [file dirname [info script]] comparator.sch]

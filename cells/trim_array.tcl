@@ -40,8 +40,4 @@ for {set bit 4} {$bit >= 0} {incr bit -1} {
     }
 }
 
-# WIRE ESTIMATES
-schematic::wire_load cw_enable_p4 1f enable_p4 vss "control route along bit 4"
-schematic::wire_load cw_enable_n4 1f enable_n4 vss "control route along bit 4"
-
 schematic::write [file join [file dirname [info script]] trim_array.sch]

@@ -1,0 +1,502 @@
+# SIZES
+# The trim unit may be resized for the extracted Di load, so it and the decode sizes
+# are set here only.
+set unit_width 0.42
+set unit_length 0.15
+set pull_width 0.84
+set stack_width_high 1.0
+set stack_width_low 0.5
+set sign_pull_width 0.84
+set sign_push_width 0.42
+
+# GRID
+set track_pitch 0.6
+set device_gap 0.8
+set out_dir [file join [pwd] build gds]
+file mkdir $out_dir
+drc off
+snap internal
+
+# PAINTING
+# Magic keeps 200 internal units to the micron in this kit.
+proc internal {value} {
+    return [expr {int(round($value * 200))}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [internal [expr {min($x0, $x1)}]] [internal [expr {min($y0, $y1)}]] \
+        [internal [expr {max($x0, $x1)}]] [internal [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} {
+    square metal1 $x $y 0.16
+    square metal2 $x $y 0.16
+    square via1 $x $y 0.13
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
+    square metal3 $x $y 0.2
+    square via2 $x $y 0.15
+}
+
+# Substrate or well tap strip with its contacts on li; a rail adds met1 over it.
+proc tap {kind x0 x1 y {rail 0}} {
+    set diffusion [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
+    set contact [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
+    rect $diffusion $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+    rect locali [expr {$x0 + 0.1}] [expr {$y - 0.165}] [expr {$x1 - 0.1}] [expr {$y + 0.165}]
+    rect $contact [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
+    if {$rail} {
+        rect metal1 [expr {$x0 + 0.1}] [expr {$y - 0.25}] [expr {$x1 - 0.1}] [expr {$y + 0.25}]
+        rect viali [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
+    }
+}
+
+# P-tap ring on li only, so that met1 stubs cross it freely
+proc ring {x0 y0 x1 y1} {
+    tap p [expr {$x0 - 0.5}] [expr {$x1 + 0.5}] [expr {$y0 - 0.25}]
+    tap p [expr {$x0 - 0.5}] [expr {$x1 + 0.5}] [expr {$y1 + 0.25}]
+    foreach x [list [expr {$x0 - 0.25}] [expr {$x1 + 0.25}]] {
+        rect psubdiff [expr {$x - 0.25}] [expr {$y0 - 0.5}] [expr {$x + 0.25}] [expr {$y1 + 0.5}]
+        rect locali [expr {$x - 0.165}] [expr {$y0 - 0.4}] [expr {$x + 0.165}] [expr {$y1 + 0.4}]
+        rect psubdiffcont [expr {$x - 0.085}] [expr {$y0 - 0.3}] [expr {$x + 0.085}] [expr {$y1 + 0.3}]
+    }
+}
+
+# li to met1 at one point of a tap, for a stub to start from
+proc tap_contact {x y} {
+    square metal1 $x $y 0.145
+    square viali $x $y 0.085
+}
+
+# CHANNELS
+# A channel is a stack of met2 tracks, one level per entry, and entries may hold
+# several nets whose spans never meet. A rail is a met1 strip that stubs reach directly.
+proc channel {name base step levels} {
+    set y $base
+    foreach nets $levels {
+        foreach net $nets {
+            set ::level($name,$net) $y
+            lappend ::sharing($name,$y) $net
+        }
+        set y [expr {$y + $step}]
+    }
+    lappend ::channels $name
+}
+
+proc rail {name net y} {
+    set ::level($name,$net) $y
+    set ::is_rail($name,$net) 1
+}
+
+proc extend {channel net x} {
+    set key $channel,$net
+    if {![info exists ::extent($key)]} {
+        set ::extent($key) [list $x $x]
+        return
+    }
+    lassign $::extent($key) low high
+    set ::extent($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+}
+
+# Vertical met1 from a device terminal to its net's track, with the via on the track
+proc stub {channel net x y} {
+    if {![info exists ::level($channel,$net)]} {
+        error "net $net has no track in channel $channel"
+    }
+    set target $::level($channel,$net)
+
+    # A short stub is as wide as its via pad, to leave no notch beside a gate contact.
+    set half [expr {abs($y - $target) < 0.5 ? 0.16 : 0.115}]
+    rect metal1 [expr {$x - $half}] $y [expr {$x + $half}] $target
+    lappend ::stubs($channel) [list $x [expr {min($y, $target)}] [expr {max($y, $target)}] $net]
+    if {[info exists ::is_rail($channel,$net)]} {
+        return
+    }
+    via1 $x $target
+    extend $channel $net $x
+}
+
+# Vertical met3 joining a net's tracks in several channels
+proc trunk {net x channels} {
+    set ys {}
+    foreach channel $channels {
+        set y $::level($channel,$net)
+        lappend ys $y
+        if {[info exists ::is_rail($channel,$net)]} {
+            via1 $x $y
+        } else {
+            extend $channel $net $x
+        }
+        via2 $x $y
+    }
+    set ys [lsort -real $ys]
+    rect metal3 [expr {$x - 0.2}] [lindex $ys 0] [expr {$x + 0.2}] [lindex $ys end]
+    lappend ::trunks [list $x [lindex $ys 0] [lindex $ys end] $net]
+}
+
+# Two nets pinned to mirror spans, for equal routes on either side of the axis
+proc balance {channel net mirror} {
+    lassign $::extent($channel,$net) a b
+    lassign $::extent($channel,$mirror) c d
+    set low [expr {min($a, -$d)}]
+    set high [expr {max($b, -$c)}]
+    set ::extent($channel,$net) [list $low $high]
+    set ::extent($channel,$mirror) [list [expr {-$high}] [expr {-$low}]]
+}
+
+proc tracks {} {
+    foreach channel $::channels {
+        foreach key [array names ::extent $channel,*] {
+            lassign $::extent($key) low high
+            set y $::level($key)
+            rect metal2 [expr {$low - 0.2}] [expr {$y - 0.16}] [expr {$high + 0.2}] [expr {$y + 0.16}]
+        }
+    }
+}
+
+# DEVICES
+# A kit device with its channel centred on x and its diffusion edge on y: the bottom
+# edge when the gate contact is on top (up), the top edge when it is below (down).
+proc device {name model width length x y facing} {
+    load $::cell
+    box values 0 0 0 0
+    set top [expr {$facing eq "up"}]
+    magic::gencell sky130::sky130_fd_pr__$model $name w $width l $length nf 1 guard 0 \
+        topc $top botc [expr {!$top}]
+    select clear
+
+    # Each device cell must be loaded again before the next placement.
+    load $::cell
+    set child [instance list celldef $name]
+    load $child
+    select top cell
+    lassign [box values] left bottom
+    select clear
+    select area [string range $model 0 3]
+    lassign [select bbox] x0 y0 x1 y1
+    select clear
+    load $::cell
+    set edge [expr {$facing eq "up" ? $y0 : $y1}]
+    set dx [expr {[internal $x] - ($x0 + $x1) / 2 + $left}]
+    set dy [expr {[internal $y] - $edge + $bottom}]
+    select cell $name
+    move [expr {$dx < 0 ? "w" : "e"}] [expr {abs($dx)}]
+    move [expr {$dy < 0 ? "s" : "n"}] [expr {abs($dy)}]
+    select clear
+}
+
+# A device with its gate and both diffusion strips stubbed to their channels. The gate
+# net "tie" joins the gate to the left strip instead, for a dummy.
+proc mos {name model width length x y facing gate left right sd_channel gate_channel} {
+    device $name $model $width $length $x $y $facing
+    set offset [expr {$length / 2.0 + 0.145}]
+    set sign [expr {$facing eq "up" ? 1 : -1}]
+    set strip_start [expr {$y + 0.1 * $sign}]
+    set left_x [expr {$x - $offset}]
+    set right_x [expr {$x + $offset}]
+    stub $sd_channel $left $left_x $strip_start
+    stub $sd_channel $right $right_x $strip_start
+    if {$left eq $right && ![info exists ::is_rail($sd_channel,$left)]} {
+        set level $::level($sd_channel,$left)
+        rect metal1 [expr {$left_x - 0.16}] [expr {$level - 0.16}] [expr {$right_x + 0.16}] [expr {$level + 0.16}]
+    }
+    set far_edge [expr {$y + $width * $sign}]
+    if {$gate eq "tie"} {
+        rect metal1 [expr {$left_x - 0.115}] [expr {$far_edge - 0.2 * $sign}] $x [expr {$far_edge + 0.39 * $sign}]
+    } else {
+        stub $gate_channel $gate $x [expr {$far_edge + 0.28 * $sign}]
+    }
+    incr ::placed
+}
+
+# The left device at -x and its mirror image at +x, with the p and n nets exchanged
+proc mirrored {left_name right_name model width length x y facing gate left right sd_channel gate_channel} {
+    mos $left_name $model $width $length [expr {-$x}] $y $facing $gate $left $right $sd_channel $gate_channel
+    mos $right_name $model $width $length $x $y $facing [mirror $gate] [mirror $right] [mirror $left] \
+        $sd_channel $gate_channel
+}
+
+proc mirror {net} {
+    return [string map $::mirror_map $net]
+}
+
+# Centres for a row of devices outward from an edge, given their lengths
+proc centres {start lengths} {
+    set result {}
+    set edge $start
+    foreach length $lengths {
+        set half [expr {$length / 2.0 + 0.29}]
+        lappend result [expr {$edge + $::device_gap + $half}]
+        set edge [expr {$edge + $::device_gap + 2 * $half}]
+    }
+    return $result
+}
+
+# CHECKS
+# Stubs of different nets in one channel must stay apart where their spans overlap,
+# nets sharing a level must not meet, and trunks must clear each other.
+proc check {} {
+    set faults {}
+    foreach channel $::channels {
+        if {![info exists ::stubs($channel)]} continue
+        set list $::stubs($channel)
+        set count [llength $list]
+        for {set i 0} {$i < $count} {incr i} {
+            lassign [lindex $list $i] x ya yb net
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                lassign [lindex $list $j] u va vb other
+                if {$net eq $other} continue
+                if {abs($x - $u) < 0.43 && $ya < $vb + 0.35 && $va < $yb + 0.35} {
+                    lappend faults "$channel: stubs of $net and $other at x $x and $u"
+                }
+            }
+        }
+    }
+    foreach key [array names ::sharing] {
+        set spans {}
+        foreach net $::sharing($key) {
+            set channel [lindex [split $key ,] 0]
+            if {[info exists ::extent($channel,$net)]} {
+                lappend spans [concat $::extent($channel,$net) $net]
+            }
+        }
+        set spans [lsort -real -index 0 $spans]
+        for {set i 1} {$i < [llength $spans]} {incr i} {
+            if {[lindex $spans $i 0] - [lindex $spans [expr {$i - 1}] 1] < 0.6} {
+                lappend faults "$key: tracks [lindex $spans [expr {$i - 1}] 2] and [lindex $spans $i 2] meet"
+            }
+        }
+    }
+    set count [llength $::trunks]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $::trunks $i] x ya yb net
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $::trunks $j] u va vb other
+            if {abs($x - $u) < 0.75 && $ya <= $vb && $va <= $yb} {
+                lappend faults "trunks of $net and $other at x $x and $u"
+            }
+        }
+    }
+    if {[llength $faults]} {
+        puts stderr "layout of $::cell: [join $faults "\n  "]"
+        exit 1
+    }
+}
+
+proc pin {net layer x y} {
+    box values [internal $x] [internal $y] [internal $x] [internal $y]
+    label $net c $layer
+    port make
+}
+
+proc start {name} {
+    set ::cell $name
+    foreach variable {level is_rail extent stubs sharing} {
+        array unset ::$variable
+    }
+    set ::channels {}
+    set ::trunks {}
+    set ::placed 0
+    load $name
+}
+
+proc finish {} {
+    check
+    tracks
+    puts "$::cell: $::placed devices, [llength $::trunks] trunks"
+}
+
+# COMPARATOR
+start comparator
+set mirror_map {dip_bar din_bar din_bar dip_bar dip din din dip latp latn latn latp swp swn swn swp
+    bufp bufn bufn bufp outp outn outn outp}
+
+channel bottom -1.7 -$track_pitch {tail {swp swn} dip din latp latn {dip_bar din_bar} {bufp bufn} {outp outn}}
+rail bottom vss -7.1
+channel middle 4.0 $track_pitch {inp inn clk {dip din} {dip_bar din_bar} latp latn {bufp bufn}}
+channel top 11.5 $track_pitch {{dip din} {dip_bar din_bar} latp latn {bufp bufn} {outp outn}}
+rail top vdd 15.1
+
+# Input pair as a common-centroid row: dummy, M1, M2, tail, M2, M1, dummy
+lassign [centres 0.365 {0.5 0.5 0.5}] pair_inner pair_outer dummy_x
+mos M0 nfet_01v8 2 0.15 0 0 up clk tail vss bottom middle
+mos M2a nfet_01v8 1.4 0.5 -$pair_inner 0 up inn din tail bottom middle
+mos M2b nfet_01v8 1.4 0.5 $pair_inner 0 up inn tail din bottom middle
+mos M1a nfet_01v8 1.4 0.5 -$pair_outer 0 up inp dip tail bottom middle
+mos M1b nfet_01v8 1.4 0.5 $pair_outer 0 up inp tail dip bottom middle
+mirrored Mdummy_l Mdummy_r nfet_01v8 1.4 0.5 $dummy_x 0 up tie vss vss bottom middle
+set ring_x [expr {$dummy_x + 0.54 + 0.5}]
+ring -$ring_x -0.63 $ring_x 2.95
+tap_contact [expr {-$ring_x - 0.25}] -0.88
+stub bottom vss [expr {-$ring_x - 0.25}] -0.88
+
+# Inverter pair, latch pull-downs and buffer pull-downs, outward from the ring
+lassign [centres [expr {$ring_x + 0.5}] {0.3 0.15 0.15 0.15 0.15}] x6 x15 x13 x18 x22
+mirrored M6 M8 nfet_01v8 0.5 0.3 $x6 0 up dip vss dip_bar bottom middle
+mirrored M15 M16 nfet_01v8 2 0.15 $x15 0 up dip_bar swp vss bottom middle
+mirrored M13 M14 nfet_01v8 1 0.15 $x13 0 up latn latp swp bottom middle
+mirrored M18 M20 nfet_01v8 0.42 0.15 $x18 0 up latp bufp vss bottom middle
+mirrored M22 M24 nfet_01v8 1 0.15 $x22 0 up bufp outp vss bottom middle
+
+# Precharge, inverter pull-ups, latch and buffer pull-ups
+set p_edge 10.7
+lassign [centres 0 {0.15 0.3 0.15 0.15 0.15 0.15}] x3 x5 x9 x11 x17 x21
+mirrored M3 M4 pfet_01v8 1 0.15 $x3 $p_edge down clk vdd dip top middle
+mirrored M5 M7 pfet_01v8 1.5 0.3 $x5 $p_edge down dip dip_bar vdd top middle
+mirrored M9 M10 pfet_01v8 1 0.15 $x9 $p_edge down dip_bar vdd latp top middle
+mirrored M11 M12 pfet_01v8 1 0.15 $x11 $p_edge down latn latp vdd top middle
+mirrored M17 M19 pfet_01v8 1 0.15 $x17 $p_edge down latp vdd bufp top middle
+mirrored M21 M23 pfet_01v8 1 0.15 $x21 $p_edge down bufp outp vdd top middle
+
+# Trunks between the channels
+foreach {net x} {dip 2.2 dip_bar 6.0 latp 9.0 bufp 12.0 outp 13.5} {
+    set joined [expr {$net eq "outp" ? {bottom top} : {bottom middle top}}]
+    trunk $net -$x $joined
+    trunk [mirror $net] $x $joined
+}
+foreach {net mirror} {dip din dip_bar din_bar bufp bufn outp outn} {
+    foreach channel {bottom middle top} {
+        if {[info exists ::extent($channel,$net)]} {
+            balance $channel $net $mirror
+        }
+    }
+}
+
+# Rails, well and taps
+set half_width 16.0
+tap p -$half_width $half_width -7.1 1
+tap n -$half_width $half_width 15.1 1
+rect nwell -[expr {$half_width + 0.5}] 8.6 [expr {$half_width + 0.5}] 15.8
+finish
+
+foreach {net channel} {inp middle inn middle clk middle outp top outn top dip bottom din bottom} {
+    lassign $::extent($channel,$net) low high
+    pin $net metal2 [expr {$low - 0.18}] $::level($channel,$net)
+}
+pin vdd metal1 0 15.3
+pin vss metal1 0 -6.9
+
+# TRIM ARRAY
+start trim_array
+set mirror_map {sign_bar sign sign sign_bar dip din din dip}
+foreach bit {0 1 2 3 4} {
+    lappend mirror_map enable_p$bit enable_n$bit enable_n$bit enable_p$bit stack_p$bit stack_n$bit stack_n$bit stack_p$bit
+}
+
+set enables {}
+foreach bit {4 3 2 1 0} {
+    lappend enables enable_p$bit enable_n$bit
+}
+set stacks {}
+foreach bit {4 3 2 1 0} {
+    lappend stacks stack_p$bit stack_n$bit
+}
+channel below -0.8 -$track_pitch $enables
+rail below vss -6.8
+channel di 1.3 $track_pitch {dip din}
+channel above 4.1 $track_pitch $enables
+channel decode 10.1 $track_pitch [concat $enables [list $stacks vss sign_bar]]
+channel gates 20.6 $track_pitch {sign sign_bar mag4 mag3 mag2 mag1 mag0}
+channel pulls 26.5 $track_pitch [concat $enables sign_bar]
+rail pulls vdd 33.1
+
+# Unit capacitors
+# Each row alternates dip and din units, and the upper row sits half a pitch along, so
+# that each node has as many short gate stubs as long ones. The left half mirrors into
+# the right half with dip and din exchanged.
+set unit_pitch 1.5
+set upper_edge [expr {2.9 + $unit_width}]
+set dip_bits {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 0}
+set din_bits {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4}
+set slots {}
+for {set k 0} {$k < 16} {incr k} {
+    lappend slots [list [expr {($k + 0.5) * $unit_pitch}] lower [expr {$k % 2 ? "din" : "dip"}]]
+}
+for {set j 1} {$j < 16} {incr j} {
+    lappend slots [list [expr {$j * $unit_pitch}] upper [expr {$j % 2 ? "dip" : "din"}]]
+}
+set index 0
+foreach slot [lsort -real -index 0 $slots] {
+    lassign $slot x row node
+    if {$node eq "dip"} {
+        set dip_bits [lassign $dip_bits bit]
+        set side p
+    } else {
+        set din_bits [lassign $din_bits bit]
+        set side n
+    }
+    set enable enable_$side$bit
+    if {$row eq "lower"} {
+        mirrored Mcap_l$index Mcap_r$index nfet_01v8 $unit_width $unit_length $x 0 up \
+            $node $enable $enable below di
+    } else {
+        mirrored Mcap_l$index Mcap_r$index nfet_01v8 $unit_width $unit_length $x $upper_edge down \
+            $node $enable $enable above di
+    }
+    incr index
+}
+
+# Decode
+# Each bit and side has a nand of its select and mag bit: the stack below, the pull-ups
+# above, at the same places so that facing gates carry the same net.
+set n_edge 18.5
+set p_edge 25.7
+mos Msign_n nfet_01v8 $sign_push_width 0.15 0 $n_edge up sign sign_bar vss decode gates
+mos Msign_p pfet_01v8 $sign_pull_width 0.15 0 $p_edge down sign sign_bar vdd pulls gates
+set places [centres 0.365 [lrepeat 10 0.15]]
+foreach bit {4 3 2 1 0} {
+    set places [lassign $places inner outer]
+    set stack_width [expr {$bit >= 3 ? $stack_width_high : $stack_width_low}]
+    mirrored Mstack_p${bit}a Mstack_n${bit}a nfet_01v8 $stack_width 0.15 $inner $n_edge up \
+        sign stack_p$bit enable_p$bit decode gates
+    mirrored Mstack_p${bit}b Mstack_n${bit}b nfet_01v8 $stack_width 0.15 $outer $n_edge up \
+        mag$bit vss stack_p$bit decode gates
+    mirrored Mpull_p${bit}a Mpull_n${bit}a pfet_01v8 $pull_width 0.15 $inner $p_edge down \
+        sign vdd enable_p$bit pulls gates
+    mirrored Mpull_p${bit}b Mpull_n${bit}b pfet_01v8 $pull_width 0.15 $outer $p_edge down \
+        mag$bit enable_p$bit vdd pulls gates
+    set middle [expr {($inner + $outer) / 2.0}]
+    trunk enable_p$bit -$middle {below above decode pulls}
+    trunk enable_n$bit $middle {below above decode pulls}
+}
+set decode_end [expr {$outer + 1.0}]
+
+# Trunks, balance, taps and well
+trunk sign_bar 0.765 {decode gates pulls}
+trunk vss [expr {-$decode_end - 1.5}] {below decode}
+foreach bit {4 3 2 1 0} {
+    foreach channel {below above} {
+        balance $channel enable_p$bit enable_n$bit
+    }
+}
+balance di dip din
+set half_width 25.0
+tap p -$half_width $half_width -6.8 1
+tap n -$half_width $half_width 33.1 1
+tap p -$decode_end $decode_end 17.8
+tap_contact [expr {-$decode_end + 0.3}] 17.8
+stub decode vss [expr {-$decode_end + 0.3}] 17.8
+rect nwell -[expr {$half_width + 0.5}] 24.0 [expr {$half_width + 0.5}] 33.8
+finish
+
+foreach {net channel} {dip di din di sign gates mag4 gates mag3 gates mag2 gates mag1 gates mag0 gates} {
+    lassign $::extent($channel,$net) low high
+    pin $net metal2 [expr {$low - 0.18}] $::level($channel,$net)
+}
+pin vdd metal1 0 33.3
+pin vss metal1 0 -6.6
+
+# GDS
+# Written only once both cells are complete, so that an error leaves no GDS at all.
+foreach name {comparator trim_array} {
+    load $name
+    gds write [file join $out_dir $name.gds]
+}
+quit -noprompt
