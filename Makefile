@@ -22,6 +22,7 @@ build/%.spice: cells/%.sch
 # LAYOUT
 # Magic draws the comparator and the trim array into build/gds. Magic exits 0 after a
 # script error, so its log is read and both GDS files must exist.
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/gds/comparator.gds
@@ -33,6 +34,10 @@ build/gds/comparator.gds: layout/comparator.tcl
 	@! grep -E '^Error|^layout of' build/gds/magic.log || { echo "layout: the script failed"; exit 1; }
 	@test -s build/gds/comparator.gds && test -s build/gds/trim_array.gds \
 	  || { tail -20 build/gds/magic.log; echo "layout: Magic wrote no GDS"; exit 1; }
+
+# The picture of the drawn core for the README, made by KLayout from the GDS
+picture: layout
+	$(PYTHON_EXE) layout/plot.py build/gds doc/comparator_layout.png
 
 # CDAC
 cdac: spice/cdac.spice

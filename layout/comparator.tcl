@@ -318,7 +318,7 @@ start comparator
 set mirror_map {dip_bar din_bar din_bar dip_bar dip din din dip latp latn latn latp swp swn swn swp
     bufp bufn bufn bufp outp outn outn outp}
 
-channel bottom -1.7 -$track_pitch {tail {swp swn} dip din latp latn {dip_bar din_bar} {bufp bufn} {outp outn}}
+channel bottom -1.7 -$track_pitch {tail dip {swp swn} din latp latn {dip_bar din_bar} {bufp bufn} {outp outn}}
 rail bottom vss -7.1
 channel middle 4.0 $track_pitch {inp inn clk {dip din} {dip_bar din_bar} latp latn {bufp bufn}}
 channel top 11.5 $track_pitch {{dip din} {dip_bar din_bar} latp latn {bufp bufn} {outp outn}}
@@ -398,56 +398,50 @@ set stacks {}
 foreach bit {4 3 2 1 0} {
     lappend stacks stack_p$bit stack_n$bit
 }
+# The Di tracks are set well apart, since their coupling counts twice in the
+# differential load.
+set di_gap 1.8
+set upper_edge [expr {1.3 + $di_gap + 0.88 + $unit_width}]
+set above_base [expr {$upper_edge + 0.8}]
+set decode_base [expr {$above_base + 10 * $track_pitch}]
+set n_edge [expr {$decode_base + 8.4}]
+set gates_base [expr {$n_edge + 2.1}]
+set p_edge [expr {$gates_base + 5.1}]
+set pulls_base [expr {$p_edge + 0.8}]
+set vdd_rail [expr {$pulls_base + 6.6}]
+
 channel below -0.8 -$track_pitch $enables
 rail below vss -6.8
-channel di 1.3 $track_pitch {dip din}
-channel above 4.1 $track_pitch $enables
-channel decode 10.1 $track_pitch [concat $enables [list $stacks vss sign_bar]]
-channel gates 20.6 $track_pitch {sign sign_bar mag4 mag3 mag2 mag1 mag0}
-channel pulls 26.5 $track_pitch [concat $enables sign_bar]
-rail pulls vdd 33.1
+channel di 1.3 $di_gap {dip din}
+channel above $above_base $track_pitch $enables
+channel decode $decode_base $track_pitch [concat $enables [list $stacks vss sign_bar]]
+channel gates $gates_base $track_pitch {sign sign_bar mag4 mag3 mag2 mag1 mag0}
+channel pulls $pulls_base $track_pitch [concat $enables sign_bar]
+rail pulls vdd $vdd_rail
 
 # Unit capacitors
-# Each row alternates dip and din units, and the upper row sits half a pitch along, so
-# that each node has as many short gate stubs as long ones. The left half mirrors into
-# the right half with dip and din exchanged.
-set unit_pitch 1.5
-set upper_edge [expr {2.9 + $unit_width}]
-set dip_bits {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 0}
-set din_bits {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4}
-set slots {}
-for {set k 0} {$k < 16} {incr k} {
-    lappend slots [list [expr {($k + 0.5) * $unit_pitch}] lower [expr {$k % 2 ? "din" : "dip"}]]
-}
-for {set j 1} {$j < 16} {incr j} {
-    lappend slots [list [expr {$j * $unit_pitch}] upper [expr {$j % 2 ? "dip" : "din"}]]
+# dip units fill the row below the Di channel and din units the row above, so that each
+# bit faces its mirror image. The bits interleave along the rows, each split evenly about
+# the axis, with bit 0 on the axis. Units of the two nodes are never interleaved in one
+# row, because their gate stubs would then run side by side across the channel.
+set unit_pitch 1.2
+set bits {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4}
+set places [list 0 0]
+set index 0
+foreach bit $bits {
+    incr index
+    lappend places [expr {-$index * $unit_pitch}] $bit [expr {$index * $unit_pitch}] $bit
 }
 set index 0
-foreach slot [lsort -real -index 0 $slots] {
-    lassign $slot x row node
-    if {$node eq "dip"} {
-        set dip_bits [lassign $dip_bits bit]
-        set side p
-    } else {
-        set din_bits [lassign $din_bits bit]
-        set side n
-    }
-    set enable enable_$side$bit
-    if {$row eq "lower"} {
-        mirrored Mcap_l$index Mcap_r$index nfet_01v8 $unit_width $unit_length $x 0 up \
-            $node $enable $enable below di
-    } else {
-        mirrored Mcap_l$index Mcap_r$index nfet_01v8 $unit_width $unit_length $x $upper_edge down \
-            $node $enable $enable above di
-    }
+foreach {x bit} $places {
+    mos Mcap_p$index nfet_01v8 $unit_width $unit_length $x 0 up dip enable_p$bit enable_p$bit below di
+    mos Mcap_n$index nfet_01v8 $unit_width $unit_length $x $upper_edge down din enable_n$bit enable_n$bit above di
     incr index
 }
 
 # Decode
 # Each bit and side has a nand of its select and mag bit: the stack below, the pull-ups
 # above, at the same places so that facing gates carry the same net.
-set n_edge 18.5
-set p_edge 25.7
 mos Msign_n nfet_01v8 $sign_push_width 0.15 0 $n_edge up sign sign_bar vss decode gates
 mos Msign_p pfet_01v8 $sign_pull_width 0.15 0 $p_edge down sign sign_bar vdd pulls gates
 set places [centres 0.365 [lrepeat 10 0.15]]
@@ -477,20 +471,21 @@ foreach bit {4 3 2 1 0} {
     }
 }
 balance di dip din
-set half_width 25.0
+set half_width 20.0
+set tap_y [expr {$n_edge - 0.7}]
 tap p -$half_width $half_width -6.8 1
-tap n -$half_width $half_width 33.1 1
-tap p -$decode_end $decode_end 17.8
-tap_contact [expr {-$decode_end + 0.3}] 17.8
-stub decode vss [expr {-$decode_end + 0.3}] 17.8
-rect nwell -[expr {$half_width + 0.5}] 24.0 [expr {$half_width + 0.5}] 33.8
+tap n -$half_width $half_width $vdd_rail 1
+tap p -$decode_end $decode_end $tap_y
+tap_contact [expr {-$decode_end + 0.3}] $tap_y
+stub decode vss [expr {-$decode_end + 0.3}] $tap_y
+rect nwell -[expr {$half_width + 0.5}] [expr {$p_edge - 1.7}] [expr {$half_width + 0.5}] [expr {$vdd_rail + 0.7}]
 finish
 
 foreach {net channel} {dip di din di sign gates mag4 gates mag3 gates mag2 gates mag1 gates mag0 gates} {
     lassign $::extent($channel,$net) low high
     pin $net metal2 [expr {$low - 0.18}] $::level($channel,$net)
 }
-pin vdd metal1 0 33.3
+pin vdd metal1 0 [expr {$vdd_rail + 0.2}]
 pin vss metal1 0 -6.6
 
 # GDS
