@@ -79,15 +79,6 @@ model=$model spiceprefix=X}"
 }
 
 # Estimated wire load, a plain capacitor named cw_*
-proc schematic::wire_load {name value plus minus reason} {
-    variable body
-    lassign [place] x y
-    lappend body "C {capa.sym} $x $y 0 0 {name=$name m=1 value=$value footprint=1206 device=\"ceramic capacitor\"}"
-    label $x [expr {$y - 30}] $plus
-    label $x [expr {$y + 30}] $minus
-    lappend body "T {$reason} [expr {$x - 60}] [expr {$y + 45}] 0 0 0.15 0.15 {}"
-}
-
 proc schematic::write {path} {
     variable body
     set channel [open $path w]

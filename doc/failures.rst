@@ -139,3 +139,52 @@ each lasted 15 to 22 minutes by their files' times.
 converter tester's folder holds a link to the logic's library, whose time is the build's.
 *Fix:* links are skipped. On the same folders it then printed 38.0 minutes, longest run
 22.4.
+
+Mirrored input pair in the first layout
+---------------------------------------
+*Seen:* ``signoff extract signoff/comparator.toml comparator``: "nfet_01v8: 15 in the
+layout, 13 in the schematic", with one M2 finger's drain on dip and one M1 finger's on
+din.
+*Cause:* the layout script placed the right-hand fingers of the quad with the same
+procedure as the mirrored halves of the comparator, which exchanges every p net for its
+n net. The fingers of a common-centroid quad keep their nets across the axis.
+*Fix:* ``layout/comparator.tcl`` places the four fingers one by one, each with its own
+nets.
+
+Notches beside short gate stubs and the generator's own wells
+-------------------------------------------------------------
+*Seen:* ``signoff run signoff/comparator.toml --only drc``: trim_array failed met1.2 at
+the decode pfets' gates and nwell.2a and hvi.5 along the bottom of the pfet row.
+*Cause:* where a gate contact sat 0.07 um from the via pad of its track, the 0.23 um stub
+between them left notches narrower than the met1 spacing. The kit's pfet cells carry their
+own nwell, which reached below the well drawn over the row and left slots between devices.
+*Fix:* a stub shorter than 0.5 um is drawn as wide as its via pad, and the row's well
+starts 1.7 um below the pfet diffusion edge, below every device's own well.
+
+Dip and din coupled by interleaved trim units
+---------------------------------------------
+*Seen:* the first trim array, with dip and din units alternating in both rows and the
+upper row half a pitch along, extracted 8.5 fF between dip and din (18.7 fF of wiring on
+each node), and the decision bench gave 3.31 ns at ss_cold against 1.80 ns on the
+schematic (``signoff run signoff/comparator.toml``).
+*Cause:* every unit whose node's track was the far one had a gate stub across the whole
+Di channel, beside the stubs of the other node 0.37 um away, so the two nodes ran side by
+side once per column. Their coupling counts twice in the differential load.
+*Fix:* the dip units fill the row below the Di channel and the din units the row above,
+with the bits interleaved along the rows and split evenly about the axis, and the two
+tracks 1.8 um apart. The same extraction gave 1.5 fF between the nodes and 10.7 fF of
+wiring on each.
+
+Trim range short on the extracted cells
+---------------------------------------
+*Seen:* ``signoff sim signoff/demitra.toml trimrange --corner ss_cold`` on the extracted
+comparator and trim array: 16.45 mV up and 16.65 mV down against 25 mV, where the
+schematic with its 2 fF estimates gave 27.65 and 28.05 mV. The largest step fell to
+0.75 mV. ``signoff run signoff/comparator.toml`` gave a decision time of 3.23 ns at
+ss_cold against 1.80 ns on the schematic.
+*Cause:* each Di node carries about 18 fF of extracted wiring (7.3 fF in the comparator,
+10.7 fF in the trim array), nine times the estimate. A step is the unit's capacitance
+against the whole Di load, so every step shrank by about 40 %.
+*Fix:* none yet. The trim unit must be sized for the extracted load. Its W and L are set
+at the top of ``cells/trim_array.tcl`` and of ``layout/comparator.tcl``, and the two rows
+are listed in ``signoff/pending``.

@@ -3,11 +3,11 @@
 # are set here only.
 set unit_width 0.42
 set unit_length 0.15
-set pull_width 0.84
-set stack_width_high 1.0
-set stack_width_low 0.5
-set sign_pull_width 0.84
-set sign_push_width 0.42
+set pull_width 0.84            ;# decode pull-ups
+set stack_width_high 1.0       ;# decode stacks of bits 3 and 4
+set stack_width_low 0.5        ;# decode stacks of bits 0 to 2
+set sign_pfet_width 0.84
+set sign_nfet_width 0.42
 
 # GRID
 set track_pitch 0.6
@@ -15,7 +15,7 @@ set device_gap 0.8
 set out_dir [file join [pwd] build gds]
 file mkdir $out_dir
 drc off
-snap internal
+units internal
 
 # PAINTING
 # Magic keeps 200 internal units to the micron in this kit.
@@ -172,7 +172,9 @@ proc device {name model width length x y facing} {
         topc $top botc [expr {!$top}]
     select clear
 
-    # Each device cell must be loaded again before the next placement.
+    # The generator puts the device's corner on the box. The cell is loaded again before
+    # anything else, or the next device can land outside it, and the new device is then
+    # moved by its channel onto x and y.
     load $::cell
     set child [instance list celldef $name]
     load $child
@@ -442,8 +444,8 @@ foreach {x bit} $places {
 # Decode
 # Each bit and side has a nand of its select and mag bit: the stack below, the pull-ups
 # above, at the same places so that facing gates carry the same net.
-mos Msign_n nfet_01v8 $sign_push_width 0.15 0 $n_edge up sign sign_bar vss decode gates
-mos Msign_p pfet_01v8 $sign_pull_width 0.15 0 $p_edge down sign sign_bar vdd pulls gates
+mos Msign_n nfet_01v8 $sign_nfet_width 0.15 0 $n_edge up sign sign_bar vss decode gates
+mos Msign_p pfet_01v8 $sign_pfet_width 0.15 0 $p_edge down sign sign_bar vdd pulls gates
 set places [centres 0.365 [lrepeat 10 0.15]]
 foreach bit {4 3 2 1 0} {
     set places [lassign $places inner outer]
