@@ -26,8 +26,8 @@ vinn --> bootstrap_switch --> topn ---+---> inn                                 
 
 | Block | Source | Form |
 |---|---|---|
-| comparator | cells/comparator.sch, typed by cells/comparator.tcl | xschem leaf |
-| trim_array | cells/trim_array.sch, typed by cells/trim_array.tcl | xschem leaf |
+| comparator | cells/comparator.sch | xschem leaf, drawn in layout/comparator.tcl |
+| trim_array | cells/trim_array.sch, typed by cells/trim_array.tcl | xschem leaf, drawn in layout/comparator.tcl |
 | bootstrap_switch | cells/bootstrap_switch.sch | xschem leaf |
 | dac_driver | cells/dac_driver.sch | xschem leaf, sized by a parameter |
 | cdac_unit | cells/cdac_unit.sch | xschem leaf, one 3 µm × 3 µm cap_mim_m3_1 |
@@ -58,12 +58,72 @@ so a tester that changes the trim code must discard the decision in flight. Ever
 the logic takes sample low for one cycle and idles the comparator for two, so that the
 bootstrapped switch recharges during a long trim search.
 
+## Layout
+
+The comparator and its trim array are drawn by `layout/comparator.tcl`, a Magic script that
+`make layout` runs into `build/gds/comparator.gds` and `build/gds/trim_array.gds`. It places
+the kit's own device cells and draws every wire as a box: rows of nfets and pfets, met2
+tracks in the channels between the rows, met1 stubs from the devices to the tracks, and
+met3 trunks where a net passes from one channel to another. The script writes no GDS when
+stubs, tracks or trunks of different nets come too close. `make picture` draws the picture
+below from the GDS through KLayout.
+
+![The drawn comparator (left) and trim array (right)](doc/comparator_layout.png)
+
+- The input pair is one row of fingers: a dummy, M1a, M2a, the tail M0, M2b, M1b and a
+  dummy, so that both sides have their centroid on the tail. A p-tap ring surrounds it.
+- The rest of the comparator is mirrored about the axis through M0, and the dip and din
+  tracks of every channel have the same span on either side.
+- In the trim array the dip units fill the row below the Di channel and the din units the
+  row above. Along the rows the bits are interleaved and split evenly about the axis, with
+  bit 0 on it. We do not interleave dip and din units within a row, because the first
+  array did and its gate stubs coupled dip to din by 8.5 fF.
+- Each cell has a p-tap rail along its bottom and an n-well tap rail along its pfet row,
+  and every pin is labelled on metal in the cell's top level.
+
+`signoff/comparator.toml` judges both cells as drawn: DRC in KLayout and Magic, LVS,
+extraction, and the decision bench on the extracted netlists. Its planted fault draws one
+finger of M1 with its drain on din, which LVS must catch. `signoff/demitra.toml` names both
+layouts, so every bench of the converter simulates the extracted cells.
+
+Extracted wiring on the Di nodes, from Magic's capacitance in `signoff run
+signoff/comparator.toml`:
+
+| Node | comparator | trim_array | Sum | to vss | to the other Di node | to enable nodes | to other comparator nets |
+|---|---|---|---|---|---|---|---|
+| dip | 7.34 fF | 10.66 fF | 18.00 fF | 7.92 fF | 2.41 fF | 3.59 fF | 4.08 fF |
+| din | 7.37 fF | 10.66 fF | 18.03 fF | 8.15 fF | 2.41 fF | 3.55 fF | 3.92 fF |
+
+The trim unit was sized against an estimate of 2 fF on each Di node, so every trim step
+shrank by about 40 % and the range misses 25 mV at ss_cold. The unit must be resized for
+this load, and both trim-range rows are listed in `signoff/pending` until it is.
+
+Figures from the extracted cells, with the runs that made them:
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|---|
+| decision_time | decision.t_decide_ns | ≤ 4 ns | 2.230 | 3.235 | 1.755 | `signoff run signoff/comparator.toml` |
+| decision_time | decision.t_decide_ns | ≤ 4 ns | 2.181 | – | – | `signoff sim signoff/demitra.toml decision` |
+| trim_range_up | trimrange.range_up_mv | ≥ 25 mV | 28.75 | 16.45, not met | 38.15 | `signoff sim signoff/demitra.toml trimrange` |
+| trim_range_down | trimrange.range_down_mv | ≥ 25 mV | 29.35 | 16.65, not met | 38.85 | the same |
+| trim_step_max | trimrange.step_max_mv | ≤ 3 mV | 1.15 | 0.75 | 1.45 | the same |
+| trim_monotonic | trimrange.step_min_mv | ≥ 0 mV | 0.55 | 0.35 | 0.85 | the same |
+
+The comparator configuration takes the kit's nand2, nor2 and flip-flop of the decision
+bench extracted too, and the converter's configuration takes them as schematics, hence the
+two figures at tt. The trim-range runs also met the project's trim_step_target row (1.9 mV)
+at all three corners. With nominal devices at tt the trim bench (`signoff sim
+signoff/demitra.toml trim --corner tt --samples 0`) found an offset of 0.663 mV before trim
+on the extracted cells and 0.463 mV on the schematic, and -0.387 mV after trim at code -1.
+The trim bench with mismatch, the noise bench and the converter bench have not been run on
+the extracted cells yet.
+
 ## Results
 
-Figures from CI's `signoff run signoff/demitra.toml` (the last step of `make test`) on the
-schematic netlists with the estimated wire loads of each leaf cell. No block is drawn yet,
-so no figure comes from an extracted layout, and none comes from the model, which is not
-built yet. A row with mismatch samples gives the worst of its samples at each corner.
+Figures from CI's last `signoff run signoff/demitra.toml` (the last step of `make test`),
+made before the comparator was drawn, on the schematic netlists with the estimated wire
+loads of each leaf cell. None comes from the model, which is not built yet. A row with
+mismatch samples gives the worst of its samples at each corner.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -88,7 +148,7 @@ The project's own rows, from the same run:
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | converter_offset | converter.residual_offset_mv, 3 samples | ±2 mV | -0.988 to 0.938 | -0.287 to 0.413 | -1.287 to 0.313 |
-| trim_step_target | trimrange.step_max_mv | ≤ 1.9 mV | 1.85 | 1.15 | 2.45, not met (listed) |
+| trim_step_target | trimrange.step_max_mv | ≤ 1.9 mV | 1.85 | 1.15 | 2.45, not met (1.45 on the extracted cells) |
 | comparator_memory | trim.hysteresis_after_mv, 16 samples | ±0.25 mV | -0.025 to 0.025 | -0.025 to 0.025 | -0.025 to 0.025 |
 
 At tt the converter found trim code 0, and its analog power of 32.30 µW splits into
@@ -113,8 +173,9 @@ d_cosim tests, the switch stress target, and then the sign-off:
     make test
 
 The project needs `signoff`, the sign-off command installed on the machine, besides
-ngspice with d_cosim and vlnggen, xschem, Icarus Verilog and tclsh with tcllib, and the
-SKY130 PDK under `PDK_ROOT`. The sign-off run's last line is its verdict, and only
+ngspice with d_cosim and vlnggen, xschem, Magic, Icarus Verilog and tclsh with tcllib, and
+the SKY130 PDK under `PDK_ROOT`. `make picture` also needs the klayout module in the Python
+that `PYTHON_EXE` names. The sign-off run's last line is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in
 `signoff/pending`, which lists every row not met and every part not built yet.
 
@@ -134,6 +195,8 @@ and passes with an empty HOME. `make test` runs, in order:
   conversions through the logic built by vlnggen.
 - `make stress`: the bootstrapped switch at ff_hot with alternating full-scale samples.
   It fails at present, and its miss is listed.
+- `signoff run signoff/comparator.toml`: DRC, LVS and extraction of the drawn comparator
+  and trim array, the decision bench on them at each corner, and the planted layout fault.
 - `signoff run signoff/demitra.toml`: every row at every corner and sample that it names,
   and the planted fault (the top trim bit with 14 units a side, which must fail
   trim_monotonic).
