@@ -187,4 +187,7 @@ ss_cold against 1.80 ns on the schematic.
 against the whole Di load, so every step shrank by about 40 %.
 *Fix:* none yet. The trim unit must be sized for the extracted load. Its W and L are set
 at the top of ``cells/trim_array.tcl`` and of ``layout/comparator.tcl``, and the two rows
-are listed in ``signoff/pending``.
+are listed in ``signoff/pending``. One trial on a copy, with the unit's L at 0.27 um in
+both files and W kept at 0.42 um, passed DRC and LVS and gave (same trimrange bench) 33.35
+and 33.65 mV at ss_cold and 68.95 and 69.65 mV at ff_hot, with a largest step of 2.85 mV at
+ff_hot against 3 mV. A length between the two should meet both ends with more margin.

@@ -111,7 +111,8 @@ Figures from the extracted cells, with the runs that made them:
 
 The comparator configuration takes the kit's nand2, nor2 and flip-flop of the decision
 bench extracted too, and the converter's configuration takes them as schematics, hence the
-two figures at tt. The trim-range runs also met the project's trim_step_target row (1.9 mV)
+two figures at tt. The 3.235 ns at ss_cold meets the 4 ns row but not the 3 ns that the
+cycle budget aims at, against 1.800 ns on the schematic. The trim-range runs also met the project's trim_step_target row (1.9 mV)
 at all three corners. With nominal devices at tt the trim bench (`signoff sim
 signoff/demitra.toml trim --corner tt --samples 0`) found an offset of 0.663 mV before trim
 on the extracted cells and 0.463 mV on the schematic, and -0.387 mV after trim at code -1.
