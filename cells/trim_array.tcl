@@ -2,8 +2,8 @@
 
 source [file join [file dirname [info script]] schematic.tcl]
 
-set unit_width 0.55                      ;# range of 28 mV at ss_cold with 6 fF on each Di route
-set unit_length 0.15
+set unit_width 0.42
+set unit_length 0.24                     ;# range of about 29 mV at ss_cold on the extracted Di load
 
 schematic::begin cells/trim_array.tcl
 schematic::pins iopin {dip din}
@@ -39,9 +39,5 @@ for {set bit 4} {$bit >= 0} {incr bit -1} {
         }
     }
 }
-
-# WIRE ESTIMATES
-schematic::wire_load cw_enable_p4 1f enable_p4 vss "control route along bit 4"
-schematic::wire_load cw_enable_n4 1f enable_n4 vss "control route along bit 4"
 
 schematic::write [file join [file dirname [info script]] trim_array.sch]
