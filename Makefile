@@ -167,9 +167,16 @@ sampling: netlists cdac build/corners/ss_cold.spice
 # CROSSINGS AND OFFSET BUDGET
 # Outside CI. Each block's shortest bench at the crossings of the supply, temperature and
 # passive corners, and the comparator's offset split into its three stages.
+CROSSINGS := slow_cold fast_hot_low fast_cold_high ss_passive_low ff_passive_high
+
 crossings: all
 	@mkdir -p build/crossings
-	tclsh benches/crossings.tcl 2>&1 | tee build/crossings/summary.txt
+	signoff extract signoff/comparator.toml comparator trim_array >build/crossings/extract.log 2>&1 \
+	  || { tail -5 build/crossings/extract.log; exit 1; }
+	@status=0; for crossing in $(CROSSINGS); do \
+	  tclsh benches/crossings.tcl $$crossing >build/crossings/$$crossing.txt 2>&1 & done; \
+	for job in $$(jobs -p); do wait $$job || status=1; done; \
+	cat $(patsubst %,build/crossings/%.txt,$(CROSSINGS)) | tee build/crossings/summary.txt; exit $$status
 
 offset-budget: netlists
 	@mkdir -p build/offset_budget

@@ -1,17 +1,19 @@
-# Run as: tclsh benches/crossings.tcl [BENCH ...]
+# Run as: tclsh benches/crossings.tcl CROSSING [BENCH ...]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set kit $env(PDK_ROOT)/sky130A/libs.tech/combined
 set cells {comparator trim_array bootstrap_switch dac_driver cdac_unit vref_decap}
+set drawn {comparator trim_array}      ;# simulated as extracted by signoff extract
 
 # CROSSINGS
 # The corners that the supply and temperature ranges allow beside the three of the
 # sign-off, and passives against transistors.
+# The logic's bridges take the Liberty timing of the sign-off corner nearest in speed.
 set crossings {
-    slow_cold      {fet ss res nom  cap nom  temp -40 vdd 1.62}
-    fast_hot_low   {fet ff res nom  cap nom  temp 85  vdd 1.62}
-    fast_cold_high {fet ff res nom  cap nom  temp -40 vdd 1.98}
-    ss_passive_low {fet ss res low  cap low  temp 27  vdd 1.8}
-    ff_passive_high {fet ff res high cap high temp 27  vdd 1.8}
+    slow_cold       {fet ss res nom  cap nom  temp -40 vdd 1.62 logic ss_cold}
+    fast_hot_low    {fet ff res nom  cap nom  temp 85  vdd 1.62 logic ff_hot}
+    fast_cold_high  {fet ff res nom  cap nom  temp -40 vdd 1.98 logic ff_hot}
+    ss_passive_low  {fet ss res low  cap low  temp 27  vdd 1.8  logic ss_cold}
+    ff_passive_high {fet ff res high cap high temp 27  vdd 1.8  logic ff_hot}
 }
 
 # BENCHES
@@ -22,8 +24,14 @@ set benches {
     trimrange   {command benches/trimrange.tcl}
     converter   {command benches/converter.tcl}
 }
-if {[llength $argv]} {
-    set benches [dict filter $benches script {name value} {expr {$name in $argv}}]
+set crossing [lindex $argv 0]
+if {![dict exists $crossings $crossing]} {
+    puts stderr "crossings: unknown crossing '$crossing' (one of [join [dict keys $crossings] {, }])"
+    exit 1
+}
+set crossings [dict create $crossing [dict get $crossings $crossing]]
+if {[llength $argv] > 1} {
+    set benches [dict filter $benches script {name value} {expr {$name in [lrange $argv 1 end]}}]
 }
 
 proc header {path values} {
@@ -48,10 +56,15 @@ proc header {path values} {
 }
 
 proc netlist {path} {
-    global root cells env
+    global root cells drawn env
     set channel [open $path w]
     foreach cell $cells {
-        puts $channel ".include [file join $root build $cell.spice]"
+        set file [file join $root build [expr {$cell in $drawn ? "extracted/$cell.spice" : "$cell.spice"}]]
+        if {![file exists $file]} {
+            close $channel
+            error "crossings: no netlist $file"
+        }
+        puts $channel ".include $file"
     }
     puts $channel ".include $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     close $channel
@@ -85,12 +98,12 @@ proc run_command {folder command header cells values} {
     set env(SIGNOFF_DIR) $folder
     set env(SIGNOFF_VDD) [dict get $values vdd]
     set env(SIGNOFF_TEMP) [dict get $values temp]
-    set env(SIGNOFF_CORNER) crossing
+    set env(SIGNOFF_CORNER) [dict get $values logic]
     set failed [catch {exec sh -c "cd [list $root] && tclsh [list $command]" 2>@1} output]
     list $failed $output
 }
 
-set results {}
+set status 0
 foreach {crossing values} $crossings {
     set folder [file join $root build crossings $crossing]
     file mkdir $folder
@@ -117,8 +130,11 @@ foreach {crossing values} $crossings {
         foreach {-> name value} $figures {
             lappend printed "$name=$value"
         }
-        set status [expr {$failed ? "FAILED" : "ran"}]
-        puts "$crossing $bench $status: [join $printed {, }]"
+        if {$failed} {
+            set status 1
+        }
+        puts "$crossing $bench [expr {$failed ? "FAILED" : "ran"}]: [join $printed {, }]"
         flush stdout
     }
 }
+exit $status

@@ -10,7 +10,7 @@ set corners [expr {[llength $argv] ? $argv : {tt ss_cold ff_hot}}]
 # their input-referred effect spans several 0.05 mV ramp steps. Own sigma is the budget's
 # figure for the stage (Demitra architecture, Budgets).
 set stages {
-    input_pair    {devices {M1}  planted_mv 10.0  own_sigma_mv 4.9}
+    input_pair    {devices {M1a M1b} planted_mv 10.0  own_sigma_mv 4.9}
     inverter_pair {devices {M5}  planted_mv 50.0  own_sigma_mv 12.0}
     output_latch  {devices {M13} planted_mv 200.0 own_sigma_mv 20.0}
 }

@@ -11,7 +11,7 @@ T {tail, sets the Di slew} -60 460 0 0 0.15 0.15 {}
 T {Di precharge} -250 140 0 0 0.15 0.15 {}
 T {Di precharge} 200 140 0 0 0.15 0.15 {}
 T {inverter pair: long L keeps the pfet shape factor low,
-weak pull-down: dip_bar crosses vdd/2 with dip near 0.42 V at tt} -420 280 0 0 0.15 0.15 {}
+weak pull-down: dip_bar crosses vdd/2 with dip near 0.37 V at tt} -420 280 0 0 0.15 0.15 {}
 T {inverter pair} 360 280 0 0 0.15 0.15 {}
 T {latch reset and pull-ups, W 1;
 inputs M15 M16 W 2, driven by Di'} -690 410 0 0 0.15 0.15 {}

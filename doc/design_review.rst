@@ -143,15 +143,30 @@ Review of the first circuit
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 30 36
+   :widths: 4 28 10 28 30
 
    * - #
      - Failing case
+     - Severity
      - Fix in this project
      - Test or run, and its status
+   * - R10
+     - CI took 115 minutes on a clean clone against a limit of 120, most of it in ramp
+       cycles that followed a trip, in trim-range windows that started a step early, in
+       the converter's unused neighbour ramps and in trim tests run one after another.
+     - no later work can land
+     - Every ramp stops after the chunk of decisions that trips, trim-range windows start
+       1 mV below the trip point that the last step predicts, the neighbour ramps are
+       gone, the testers' largest time step is 1 ns (compared on mismatch samples in
+       Design failures, "CI over its time"), and the trim tests run case by case beside
+       the logic test and the stress target.
+     - In place: ``.ci/run`` prints its wall time and each bench's single-thread
+       minutes; the README gives the last run's figures. ``make step-compare`` repeats
+       the time-step comparison.
    * - R11
      - The switch's phases overlapped at both edges of sample, so MN5, MP4 and MN13 saw
        about 2.45 V and cb went to -0.47 V.
+     - silicon reliability
      - A phase chain orders the edges (``cells/bootstrap_switch.tcl``), with MN13, MP3
        and MP8 thick oxide and MN10 thin. At track start C1 joins the gate before the
        bottom plate is released, which departs from the plan's order (Design failures,
@@ -163,6 +178,7 @@ Review of the first circuit
    * - R12
      - The stress judge let a junction sit 0.1 V forward and did not judge gate to bulk,
        and a crash of the stress run counted as its listed miss.
+     - gate eased; a check that cannot run passes
      - Forward bias is judged at 0 V and gate to bulk wherever the channel is not formed.
        The judge exits 2 when it cannot read its inputs, and ``make stress-check`` lets
        only a judged miss that ``signoff/pending`` lists stand.
@@ -173,6 +189,7 @@ Review of the first circuit
      - The DAC driver's pull-up had only vref of gate drive and 0.42 V of back bias at
        ss_cold, so a rising 128-unit half was 0.35 V short at the second evaluation edge
        and +240.5 LSB read 768. The logic's bridges used tt delays at every corner.
+     - the converter fails at ss_cold
      - A pfet_01v8_lvt pull-up, L 0.35 µm and 3 µm a size step, with its n-well on vref.
        The bridges take each corner's Liberty figures from ``spice/logic_timing.lib``.
      - In place: the project row dac_settling (``benches/dac_settling.sp``, every group
@@ -184,18 +201,55 @@ Review of the first circuit
    * - R14
      - The converter bench fed vref from an ideal source through 1.5 Ω, so the reference
        droop was never exercised.
+     - reference budget untested
      - The converter bench and the settling deck feed vref through the board's path
        (``benches/reference_board.spice``: the buffer's 1.5 Ω, 100 nF of decoupling with
        its series resistance and inductance, and 2 nH of bond wire). vref_decap is
        25 pF, sized by the settling deck: 100 pF rang with the bond wire.
      - In place: the converter bench and the settling deck print vref_droop_mv, the
        largest difference of vref from its source at a clk fall. No row holds it.
+   * - R15
+     - The trim range at ss_cold had 2.65 mV of margin with a 2 fF estimate on each Di
+       node, and a drawn route adds more.
+     - blocks trim_range at ss_cold once extracted
+     - The drawn cells are extracted, and each Di node carries about 18 fF of wiring. The
+       trim unit is 0.42 µm by 0.24 µm, sized on the extracted cells (Design failures,
+       "Trim range short on the extracted cells").
+     - In place: trim_range_up and trim_range_down on the extracted cells at every
+       corner.
+   * - R16
+     - The offset budget's stage gains were not what the circuit does: dip is already
+       near 0.4 V when dip_bar crosses vdd/2.
+     - offset budget unverified
+     - ``make offset-budget`` plants a known gate shift in one device of each stage's pair
+       and reads the trip point by slow ramps; the comment beside M6 and M8 says where
+       the inverter pair switches.
+     - In place: ``make offset-budget``, recorded in ``doc/offset_budget.rst``.
    * - R17
      - Cp was printed but no row held it, and the top-plate route was estimated at
        0.02 fF a unit plus 5 fF.
+     - gain error untested
      - ``spice/cdac.tcl`` estimates the routed top plate from the kit's metal4 figures
        (34.1 fF), and the project rows top_plate_parasitic_p and top_plate_parasitic_n
        hold Cp within 2 Cu at ff_hot from the converter bench's cp figures.
      - In place, failing: 2.913 Cu at ff_hot with nominal devices, listed in
        ``signoff/pending``. The gain error that it leaves reads three inputs of
        ``make sweep`` two codes low at ff_hot.
+   * - R18
+     - The residual offset is measured in trim mode with the plates on the source, never
+       in conversion on floating plates.
+     - difference never measured
+     - A ramp of the first decision in conversion mode, for the datasheet.
+     - Not in place: ``make conversion-offset`` is not built yet and stands in
+       ``signoff/pending``.
+   * - R19
+     - A runner that repeated the sign-off's corner handling, a deck that nothing called,
+       a test runner that let a failure in one file pass behind a listed miss in another,
+       and benches that retried a wider ramp after an ngspice error.
+     - checks that can pass without running
+     - ``benches/run_deck.tcl`` is removed and ``benches/blocks/sampling.sp`` runs only as
+       ``make sampling``. ``tests/run.tcl`` counts failures file by file, fails on a
+       skipped case or a missing result line, and fails when a listed miss passes. A
+       wider ramp follows only a window that starts tripped or never trips.
+     - In place: ``tests/runner.test`` on cases in ``tests/cases/runner``, and the
+       offset-narrow cases of ``tests/measure.test``.

@@ -357,7 +357,9 @@ range and the ratio stays.
 Attempts, each on the schematic with nominal devices (``benches/trimrange.tcl``):
 
 1. Unit 0.55 µm wide with 6 fF Di routes (the sizing above): largest step 2.30 mV at
-   ff_hot, range 28.25 mV up at ss_cold. Adopted, still over the target.
+   ff_hot, range 28.25 mV up at ss_cold on the schematic. The drawn cells then carried
+   18 fF on each Di node, and the unit adopted for them (0.42 µm by 0.24 µm) gives
+   2.50 mV at ff_hot and 29.85 mV at ss_cold, extracted.
 2. The input pair as nfet_01v8_lvt, whose overdrive moves less between the corners:
    range 38.65 mV up at ss_cold and 72.95 mV at ff_hot (ratio 1.89 against 2.02), largest
    step 2.95 mV at ff_hot. Scaled to a 25.5 mV range this gives about 1.95 mV, still over
@@ -503,9 +505,10 @@ ss_cold against 1.80 ns on the schematic.
 *Cause:* each Di node carries about 18 fF of extracted wiring (7.3 fF in the comparator,
 10.7 fF in the trim array), nine times the estimate. A step is the unit's capacitance
 against the whole Di load, so every step shrank by about 40 %.
-*Fix:* none yet. The trim unit must be sized for the extracted load. Its W and L are set
-at the top of ``cells/trim_array.tcl`` and of ``layout/comparator.tcl``, and the two rows
-are listed in ``signoff/pending``. One trial on a copy, with the unit's L at 0.27 um in
-both files and W kept at 0.42 um, passed DRC and LVS and gave (same trimrange bench) 33.35
-and 33.65 mV at ss_cold and 68.95 and 69.65 mV at ff_hot, with a largest step of 2.85 mV at
-ff_hot against 3 mV. A length between the two should meet both ends with more margin.
+*Fix:* the unit is now 0.24 µm long in place of 0.15 µm, still 0.42 µm wide, in both
+``cells/trim_array.tcl`` and ``layout/comparator.tcl``; a longer gate adds capacitance
+without widening the Di channel. On the extracted cells ``signoff sim`` gave 29.85 and
+30.20 mV at ss_cold, and a largest step of 2.50 mV at ff_hot. A length of 0.22 µm gave
+26.95 mV at ss_cold, too little margin. ``signoff run signoff/comparator.toml`` then gave
+decision times of 2.389, 3.441 and 1.881 ns at tt, ss_cold and ff_hot, inside the 4 ns row
+but over the 3 ns that the cycle budget aims at.
