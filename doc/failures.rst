@@ -200,7 +200,9 @@ The trim range at ss_cold was 27.65 mV with a 2 fF estimate on each Di node, but
 past 31 trim units and ten enable lines is nearer 6 fF. With 6 fF and the 0.42 µm unit the
 trim-range bench read 23.45 mV up and 23.70 mV down at ss_cold, under the 25 mV row.
 
-The unit is now 0.55 µm wide and the Di estimate 6 fF. The trim-range bench then read
+The unit was made 0.55 µm wide against a 6 fF estimate, before the cells were drawn
+(the drawn cells replaced both, see "Trim range short on the extracted cells"). The
+trim-range bench then read
 28.25 and 28.70 mV at ss_cold, and a largest step of 2.30 mV at ff_hot (schematic, nominal
 devices, runs of ``benches/trimrange.tcl`` on netlists with these two changes).
 
