@@ -26,8 +26,8 @@ vinn --> bootstrap_switch --> topn ---+---> inn                                 
 
 | Block | Source | Form |
 |---|---|---|
-| comparator | cells/comparator.sch, typed by cells/comparator.tcl | xschem leaf |
-| trim_array | cells/trim_array.sch, typed by cells/trim_array.tcl | xschem leaf |
+| comparator | cells/comparator.sch, drawn by layout/comparator.tcl | xschem leaf, extracted in every bench |
+| trim_array | cells/trim_array.sch, typed by cells/trim_array.tcl, drawn by layout/comparator.tcl | xschem leaf, extracted in every bench |
 | bootstrap_switch | cells/bootstrap_switch.sch, typed by cells/bootstrap_switch.tcl | xschem leaf |
 | dac_driver | cells/dac_driver.sch | xschem leaf, sized by a parameter |
 | cdac_unit | cells/cdac_unit.sch | xschem leaf, one 3 µm × 3 µm cap_mim_m3_1 |
@@ -58,6 +58,33 @@ In trim mode a decision made in cycle n is shown on data[0] with valid high in c
 so a tester that changes the trim code must discard the decision in flight. Every 16 cycles
 the logic takes sample low for one cycle and idles the comparator for two, so that the
 bootstrapped switch recharges during a long trim search.
+
+## Layout
+
+The comparator and its trim array are drawn by `layout/comparator.tcl`, a Magic script that
+`make layout` runs into `build/gds/comparator.gds` and `build/gds/trim_array.gds`. It places
+the kit's own device cells and draws every wire as a box, and it writes no GDS when wires
+of different nets come too close. `make picture` draws the picture below from the GDS
+through KLayout.
+
+![The drawn comparator (left) and trim array (right)](doc/comparator_layout.png)
+
+- The input pair is one row of fingers: a dummy, M1a, M2a, the tail M0, M2b, M1b and a
+  dummy, so that both sides have their centroid on the tail. A p-tap ring surrounds it.
+- The rest of the comparator is mirrored about the axis through M0, with equal dip and din
+  tracks in every channel.
+- In the trim array the dip units fill the row below the Di channel and the din units the
+  row above. Along the rows the bits are interleaved and split evenly about the axis. Dip
+  and din units are not interleaved within a row, because the first array did so and its
+  gate stubs coupled dip to din by 8.5 fF.
+- Each cell has a p-tap rail along its bottom and an n-well tap rail along its pfet row,
+  and every pin is labelled on metal in the cell's top level.
+
+`signoff/comparator.toml` judges both cells as drawn: DRC in KLayout and Magic, LVS,
+extraction, and the decision bench on the extracted netlists. `signoff/demitra.toml` names
+both layouts, so every bench of the converter simulates the extracted cells. Each Di node
+carries about 18 fF of extracted wiring (7.3 fF in the comparator, 10.7 fF in the trim
+array), and the trim unit (0.42 µm by 0.24 µm) is sized for it.
 
 ## Results
 
