@@ -230,3 +230,16 @@ to 2 Cu at ff_hot, which keeps the steps within 0.2 % of ideal, and they are lis
 met. The estimate in ``spice/cdac.tcl`` counts every slot between bottom plates with the
 whole edge figure of the kit's metal4. A route drawn over the units' own bottom plates, with
 narrow slots, may come under the bound; that waits for the array's layout.
+
+Reference decoupling that rang with the bond wire
+-------------------------------------------------
+*Seen:* ``signoff sim signoff/demitra.toml dac_settling`` with the board's reference path:
+with the 100 pF vref_decap, vref was 0.61 mV off its source at a clk fall at ff_hot, and
+every step's error had the same sign (0.077 LSB at the largest).
+*Cause:* the on-chip capacitor and the 2 nH bond wire ring near 360 MHz with little
+damping, and each DAC step excites the ring again.
+*Fix:* vref_decap cut to 25 pF (15 copies in place of 60). Copies of the deck with 1.7, 8,
+25 and 50 pF gave at ss_cold 0.004, 0.004, 0.003 and 0.007 LSB (0.107, 0.107, 0.101 and
+0.126 mV) and at ff_hot 0.001, 0.001, 0.005 and 0.025 LSB (0.022, 0.023, 0.021 and
+0.211 mV). We kept 25 pF, the best at ss_cold, at a quarter of the first area; the smaller
+ones were not tried in the converter bench.

@@ -99,6 +99,58 @@ At tt the converter found trim code 0, and its analog power of 32.30 µW splits 
 The switch stress target (`make stress`, ff_hot) breaks the switch's voltage rule and is
 listed in `signoff/pending` with its figures.
 
+### DAC, reference and top plate
+
+After that run the DAC drivers' pull-up, the logic's bridge timing, the converter bench's
+reference path and input edges, the top-plate estimate and the reference decoupling
+changed (doc/failures.rst has the reasons). The figures below come from `signoff sim` runs
+of the changed design on the schematic netlists with nominal devices (`--samples 0`). The
+rows with mismatch samples and the rest of the tables above have not been run again on it.
+
+| Row or figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| dac_settling (dac_settling.error_lsb) | ≤ 0.25 LSB | 0.002 | 0.003 | 0.005 |
+| dac_settling.vref_droop_mv | no row | 0.024 | 0.101 | 0.021 |
+| top_plate_parasitic_p, _n (converter.cp_p_units, cp_n_units) | ≤ 2 Cu at ff_hot | 2.394 | 2.049 | 2.913, not met (listed) |
+| converter.settling_error_lsb | no row | 0.0027 | 0.0021 | -0.0032 |
+| converter.vref_droop_mv | no row | 0.043 | 0.053 | 0.066 |
+| converter.code_error_lsb, six inputs or the sweep | ≤ 4 LSB | 1 (six inputs) | 1 (sweep) | 2 (sweep) |
+| converter.power_uw | ≤ 200 µW at tt | 29.92 | 34.30 | 30.45 |
+
+The settling deck steps every group with both sides switching, from kit flip-flops, and
+takes about a minute a corner. With the first pull-up (the planted fault
+dac_pullup_vdd_well) it reads 26.5 LSB at ss_cold. The ss_cold and ff_hot converter
+figures come from `make sweep` (trim code 0 at both). The Cp figures do not depend on the
+decoupling. At tt the converter bench found trim code 0 (residual offset +0.388 mV) and read 973,
+50, 768, 255, 563 and 460 against 972, 51, 767, 256, 563 and 460. Its 29.92 µW split into
+6.33 µW from vdd and 23.59 µW of reference charge.
+
+`make sweep` read these codes, all with trim code 0 (residual offset +0.238 mV at ss_cold,
++0.537 mV at ff_hot):
+
+| Input (LSB) | Ideal | ss_cold | ff_hot |
+|---|---|---|---|
+| -2.5 | 509 | 509 (0) | 509 (0) |
+| +2.5 | 514 | 514 (0) | 514 (0) |
+| +253.5 | 765 | 765 (0) | 766 (+1) |
+| -253.5 | 258 | 257 (-1) | 257 (-1) |
+| +381.5 | 893 | 894 (+1) | 894 (+1) |
+| -381.5 | 130 | 129 (-1) | 128 (-2) |
+| +445.5 | 957 | 958 (+1) | 958 (+1) |
+| -445.5 | 66 | 65 (-1) | 64 (-2) |
+| +477.5 | 989 | 990 (+1) | 990 (+1) |
+| -477.5 | 34 | 33 (-1) | 32 (-2) |
+| +125.5 | 637 | 637 (0) | 637 (0) |
+| +61.5 | 573 | 573 (0) | 573 (0) |
+| +29.5 | 541 | 541 (0) | 541 (0) |
+| +189.5 | 701 | 701 (0) | 701 (0) |
+| +240.5 | 752 | 752 (0) | 753 (+1) |
+| -240.5 | 271 | 270 (-1) | 270 (-1) |
+
++240.5 LSB, which read 768 at ss_cold with the first pull-up, now reads 752. The three
+codes two low at ff_hot come from the gain that Cp of 2.9 Cu leaves and the comparator's
+higher trip point in conversion mode, and are listed in `signoff/pending`.
+
 ## Use
 
 Two commands set up a fresh machine and run everything. The first builds the netlists and
