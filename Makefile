@@ -5,10 +5,10 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CELLS := comparator trim_array bootstrap_switch dac_driver cdac_unit vref_decap
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists cdac logic layout picture logic-test convert sweep test test-procedures signoff stress \
+.PHONY: all netlists cdac logic layout extracted picture logic-test convert sweep test test-procedures signoff stress \
   stress-corner stress-check sampling crossings offset-budget step-compare clean
 
-all: netlists cdac logic layout spice/logic_timing.lib
+all: netlists cdac logic layout extracted spice/logic_timing.lib
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -35,6 +35,16 @@ build/gds/comparator.gds: layout/comparator.tcl
 	@! grep -E '^Error|^layout of' build/gds/magic.log || { echo "layout: the script failed"; exit 1; }
 	@test -s build/gds/comparator.gds && test -s build/gds/trim_array.gds \
 	  || { tail -20 build/gds/magic.log; echo "layout: Magic wrote no GDS"; exit 1; }
+
+# The drawn cells extracted by the sign-off's own extraction, for the tests and targets that
+# simulate them outside the sign-off
+extracted: build/extracted/comparator.spice
+
+build/extracted/comparator.spice: build/gds/comparator.gds $(NETLISTS)
+	signoff extract signoff/comparator.toml comparator trim_array >build/extract.log 2>&1 \
+	  || { tail -5 build/extract.log; exit 1; }
+	@test -s build/extracted/comparator.spice && test -s build/extracted/trim_array.spice \
+	  || { echo "extracted: no netlist written"; exit 1; }
 
 # The picture of the drawn core for the README, made by KLayout from the GDS
 picture: layout
@@ -171,8 +181,6 @@ CROSSINGS := slow_cold fast_hot_low fast_cold_high ss_passive_low ff_passive_hig
 
 crossings: all
 	@mkdir -p build/crossings
-	signoff extract signoff/comparator.toml comparator trim_array >build/crossings/extract.log 2>&1 \
-	  || { tail -5 build/crossings/extract.log; exit 1; }
 	@status=0; for crossing in $(CROSSINGS); do \
 	  tclsh benches/crossings.tcl $$crossing >build/crossings/$$crossing.txt 2>&1 & done; \
 	for job in $$(jobs -p); do wait $$job || status=1; done; \

@@ -32,16 +32,21 @@ proc spice::header {file corner {seed {}}} {
     return $file
 }
 
-# Netlist of our leaf cells and the kit's standard cells.
+# Netlist of our leaf cells and the kit's standard cells. The drawn cells are taken as
+# extracted, as the sign-off simulates them, because their schematics carry no wire load.
 proc spice::netlist {file cells} {
     variable root
     global env
     set channel [open $file w]
     foreach cell $cells {
-        set path [file join $root build $cell.spice]
+        if {$cell in {comparator trim_array}} {
+            set path [file join $root build extracted $cell.spice]
+        } else {
+            set path [file join $root build $cell.spice]
+        }
         if {![file exists $path]} {
             close $channel
-            error "spice: no netlist $path (run make netlists)"
+            error "spice: no netlist $path (run make all)"
         }
         puts $channel ".include $path"
     }
