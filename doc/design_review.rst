@@ -81,8 +81,8 @@ First review
      - The fitting benches were not priced in CI time.
      - CI aim at risk
      - The converter takes its offset and step from its own trim run.
-     - In place: ``.ci/run`` prints its wall time and each bench's minutes. CI runs longer
-       than its 30-minute aim at present; see the README.
+     - In place: ``.ci/run`` prints its wall time and each bench's single-thread minutes.
+       CI runs longer than its 50-minute limit at present (see R10 and the README).
 
 Second review
 -------------

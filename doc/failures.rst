@@ -194,6 +194,20 @@ step after a converter bench at ss_cold with nominal devices (``signoff sim`` at
 steps) gave the same trim code, residual offset (0.238 mV), six codes and power at both,
 in 627 s in place of 716 s.
 
+CI over its time again once the converter grew
+----------------------------------------------
+*Seen:* the CI run on a clean clone of the merged design (``.ci/run``) spent 191
+single-thread minutes in the converter bench's ten runs, 19 to 27 minutes each, against
+about 7 before. The trim bench's 48 runs took 138 minutes and trimrange 21. Because the
+sign-off starts the benches in the order of the locked rows, the converter started last,
+after the trim bench, and ran on past every other bench.
+*Cause:* not measured yet. The deck now carries the board's reference path (a 2 nH bond
+wire against 25 pF of on-chip decoupling, which resonates near 700 MHz and may hold the
+time step short), the switch's phase chain and the extracted comparator, while its
+cycle count is what it was.
+*Fix:* not done. The next step is to price the reference network's time step in the
+converter tester and to keep the converter from starting last.
+
 Trim range short once Di is routed
 ----------------------------------
 The trim range at ss_cold was 27.65 mV with a 2 fF estimate on each Di node, but a route

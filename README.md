@@ -88,24 +88,27 @@ array), and the trim unit (0.42 µm by 0.24 µm) is sized for it.
 
 ## Results
 
-Figures from CI's `signoff run signoff/demitra.toml` (the last step of `make test`) on the
-schematic netlists with the estimated wire loads of each leaf cell. No block is drawn yet,
-so no figure comes from an extracted layout, and none comes from the model, which is not
-built yet. A row with mismatch samples gives the worst of its samples at each corner.
+Figures from the CI run of `.ci/run` on a clean clone of acbb0c6 (`signoff run
+signoff/demitra.toml`, the last step of `make test`). The comparator and trim array are
+simulated from Magic's extraction of the drawn cells (each run's `cells.spice` holds the
+extracted subcircuits), every other block from its schematic with junction areas and
+estimated wire loads. signoff's own table labels every figure of this kind-models
+configuration "schematic". None comes from the model, which is not built yet. A row with
+mismatch samples gives the range over its samples and corners.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| offset_trimmed | trim.offset_after_mv, 16 samples | ±2 mV | -0.988 to 0.913 | -0.713 to 0.488 | -1.037 to 1.137 |
-| offset_untrimmed | trim.offset_before_mv, 1 sigma of 16 samples | datasheet, no limit | 3.416 | 3.310 | 3.716 |
-| trim_range_up | trimrange.range_up_mv | ≥ 25 mV | 47.05 | 27.65 | 60.45 |
-| trim_range_down | trimrange.range_down_mv | ≥ 25 mV | 47.85 | 28.05 | 61.35 |
-| trim_step_max | trimrange.step_max_mv | ≤ 3 mV | 1.85 | 1.15 | 2.45 |
-| trim_monotonic | trimrange.step_min_mv | ≥ 0 mV | 1.05 | 0.55 | 1.45 |
-| decision_time | decision.t_decide_ns | ≤ 4 ns | 1.281 | 1.800 | 1.043 |
-| noise | noise.input_noise_mv (.noise) | ≤ 0.6 mV rms | 0.455 | 0.352 | 0.522 |
-| convert_typical | converter.code_error_lsb, nominal devices | ≤ 4 LSB | 1 | – | – |
-| convert | converter.code_error_lsb, 3 samples | ≤ 4 LSB | 1 | 1 | 1 |
-| power_analog | converter.power_uw | ≤ 200 µW | 32.30 | – | – |
+| offset_trimmed | trim.offset_after_mv, 16 samples | ±2 mV | -0.887 to 0.838 | -0.663 to 0.388 | -1.063 to 1.262 |
+| offset_untrimmed | trim.offset_before_mv, 1 sigma of 16 samples | datasheet, no limit | 5.066 | 4.952 | 5.383 |
+| trim_range_up | trimrange.range_up_mv | ≥ 25 mV | 48.45 | 29.85 | 62.05 |
+| trim_range_down | trimrange.range_down_mv | ≥ 25 mV | 48.90 | 30.20 | 62.60 |
+| trim_step_max | trimrange.step_max_mv | ≤ 3 mV | 1.90 | 1.15 | 2.50 |
+| trim_monotonic | trimrange.step_min_mv | ≥ 0 mV | 1.25 | 0.80 | 1.65 |
+| decision_time | decision.t_decide_ns | ≤ 4 ns | 2.340 | 3.364 | 1.844 |
+| noise (stretch) | noise.input_noise_mv, an estimate from .noise | ≤ 0.6 mV rms | 0.370 | 0.286 | 0.415 |
+| convert_typical | converter.code_error_lsb, nominal devices | ≤ 4 LSB | 2 | – | – |
+| convert | converter.code_error_lsb, 3 samples | ≤ 4 LSB | 2 | 1 | 2 |
+| power_analog | converter.power_uw | ≤ 200 µW | 46.21 | – | – |
 | model_agreement | converter.model_error_lsb | ≤ 1 LSB | not built | not built | not built |
 | sndr, sndr_stretch | model.sndr_db | ≥ 56 dB, stretch 59 dB | not built | not built | not built |
 | logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | not built | – | – |
@@ -115,15 +118,21 @@ The project's own rows, from the same run:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| converter_offset | converter.residual_offset_mv, 3 samples | ±2 mV | -0.988 to 0.938 | -0.287 to 0.413 | -1.287 to 0.313 |
-| trim_step_target | trimrange.step_max_mv | ≤ 1.9 mV | 1.85 | 1.15 | 2.45, not met (listed) |
+| converter_offset | converter.residual_offset_mv, 3 samples | ±2 mV | -0.213 to 0.338 | -0.362 to 0.512 | 0.188 to 0.762 |
+| dac_settling | dac_settling.error_lsb | ≤ 0.25 LSB | 0.0032 | 0.0035 | 0.0045 |
+| top_plate_parasitic_p, _n | converter.cp_p_units, cp_n_units, 3 samples | ≤ 2 Cu at ff_hot | – | – | 2.994 to 3.054, not met (listed) |
+| trim_step_target | trimrange.step_max_mv | ≤ 1.9 mV | 1.90 | 1.15 | 2.50, not met (listed) |
 | comparator_memory | trim.hysteresis_after_mv, 16 samples | ±0.25 mV | -0.025 to 0.025 | -0.025 to 0.025 | -0.025 to 0.025 |
 
-At tt the converter found trim code 0, and its analog power of 32.30 µW splits into
-6.33 µW from vdd and 25.97 µW of reference charge (nominal devices, converter bench).
-`make convert` prints the six codes: 972, 50, 767, 255, 563, 460 against the ideal 972,
-51, 767, 256, 563, 460 (these from the converter bench at tt in the same run).
-The switch stress target (`make stress`, ff_hot and ss_cold) breaks the switch's voltage
+`signoff run signoff/comparator.toml` in the same CI run judged the drawn cells alone:
+DRC, LVS and extraction passed, decision_time on the extracted cells with extracted kit
+cells read 2.389, 3.441 and 1.881 ns at tt, ss_cold and ff_hot, and the planted layout fault was caught
+(SIGNOFF PASS). The decision time at ss_cold meets the 4 ns row but not the 3 ns that the
+cycle budget aims at.
+
+At tt with nominal devices the converter read 973, 49, 768, 255, 563 and 459 against the ideal 972, 51, 767,
+256, 563 and 460, and its analog power of 46.21 µW split into 22.63 µW from vdd and
+23.58 µW of reference charge. The switch stress target breaks the switch's voltage
 rule at both corners, and both misses are listed in `signoff/pending` with their figures.
 
 ### DAC, reference and top plate
@@ -180,75 +189,98 @@ higher trip point in conversion mode, and are listed in `signoff/pending`.
 
 ## Use
 
-Two commands set up a fresh machine and run everything. The first builds the netlists and
-the logic, trims the converter at tt in trim mode and converts six DC inputs at code
-centres, then prints the codes. Its bench took 21 minutes within CI's sign-off run, where eight
-simulations shared the cores; alone it takes less.
+Two commands set up a fresh machine and run everything. The first builds the netlists, the
+layout and its extraction, and the logic, trims the converter at tt in trim mode and
+converts six DC inputs at code centres, then prints the codes. Alone on one core its bench
+takes about 11 minutes.
 
     make convert
 
 The second runs the tests of the trim procedure and measurements, the logic's Icarus and
-d_cosim tests, the switch stress target, and then the sign-off:
+d_cosim tests and the switch stress target side by side, then the sign-off of both
+configurations:
 
     make test
 
-A third, outside CI, converts inputs that sit 2.5 LSB inside a threshold of one of the
-first five decisions, on the side that a late DAC step would cross, with nominal devices at
-ss_cold and ff_hot. The two corners run side by side for about 35 minutes, and the target
-fails if a run gives no code.
-
-    make sweep
-
 The project needs `signoff`, the sign-off command installed on the machine, besides
-ngspice with d_cosim and vlnggen, xschem, Icarus Verilog and tclsh with tcllib, and the
-SKY130 PDK under `PDK_ROOT`. The sign-off run's last line is its verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in
-`signoff/pending`, which lists every row not met and every part not built yet.
+ngspice with d_cosim and vlnggen, xschem, Icarus Verilog, Verilator, Magic, netgen,
+KLayout and tclsh with tcllib, and the SKY130 PDK under `PDK_ROOT`. The sign-off run's last
+line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+item that failed stands in `signoff/pending`, which lists every row not met and every part
+not built yet.
 
 ## Verification
 
 `.ci/run` installs the Debian packages that it calls, builds everything from source in a
-fresh `build/`, runs `make test`, prints `signoff/pending` and the minutes of each bench,
-and passes with an empty HOME. `make test` runs, in order:
+fresh `build/`, runs `make test`, prints `signoff/pending` and each bench's minutes, and
+passes with an empty HOME. `make test` runs three groups side by side:
 
-- `tests/run.tcl`: tcltest cases of the measurements (trip points, trim figures, code
-  errors, top-plate parasitics, power, the settling error that the bottom plates leave at
-  an evaluation edge, the worst of a list by magnitude, the Liberty table lookup that
-  times the logic's bridges), the trim procedure on a model comparator, the trim
-  procedure on the comparator bench with planted offsets of +9 and -14 mV, 0.9 of a
-  measured step, an offset beyond the range and a stuck output, and the decision bench
-  on stand-in fixtures with known answers. A failing case that `signoff/pending` lists
-  is reported as a listed miss; one case is (a unanimous pair on a model with memory).
+- `tests/run.tcl`: tcltest cases of the measurements (trip points, chunked ramps, trim
+  figures, code errors, top-plate parasitics, power, settling error, the Liberty lookup
+  of the logic's bridges), the noise bench on a resistor of known noise, the test runner
+  itself, the stress judge, the trim procedure on a model comparator, the trim procedure
+  on the extracted comparator with planted offsets of +9 and -14 mV, 0.9 of a measured
+  step, an offset beyond the range and a stuck output, and the decision bench on stand-in
+  fixtures with known answers. The five trim cases run as processes of their own. A
+  failing case that `signoff/pending` lists is a listed miss; one case is (a unanimous
+  pair on a model with memory). A listed miss that passes fails the run.
 - `make logic-test`: the Icarus bench of the SAR logic, then a d_cosim smoke run of three
   conversions through the logic built by vlnggen.
-- `make stress-check`: `make stress`, the bootstrapped switch at ff_hot and ss_cold with
-  alternating full-scale samples, judged against its voltage rule. It fails at both
-  corners at present, and both misses are listed. A run that cannot be judged fails even
-  where its miss is listed. The tests of its judge are in `tests/stress_worst.test`.
-- `signoff run signoff/demitra.toml`: every row at every corner and sample that it names,
-  and the planted faults: the top trim bit with 14 units a side, which must fail
-  trim_monotonic, and the DAC drivers' first pull-up (a plain pfet with its n-well on
-  vdd), which must fail dac_settling.
+- `make stress-check`: the bootstrapped switch at ff_hot and ss_cold with alternating
+  full-scale samples, judged against its voltage rule. Both corners break the rule and
+  are listed; a run that cannot be judged fails even where its miss is listed.
 
-Outside CI, `make sampling` tracks full-scale steps through the switch at ss_cold, fails
-if a step is more than half an LSB off at the end of tracking, and prints the on-resistance
-and the step that the sampling edge leaves on the top plate.
+Then `signoff run` judges `signoff/comparator.toml` (DRC, LVS, extraction and the decision
+bench on the extracted cells, and the planted layout fault, one finger of M1 drawn with its
+drain on din) and `signoff/demitra.toml` (every row at every corner and sample, and the
+planted faults: the top trim bit with 14 units a side, which must fail trim_monotonic, and
+the DAC drivers' first pull-up, which must fail dac_settling).
 
-The last CI run on a clean clone took 115 min 22 s, far over the 30-minute aim: the sign-off
-run's rows took 77 minutes (4640 s) and its planted fault 17 minutes (1005 s), the tests
-before it about 20 minutes. Its benches, from first start to last end with up to eight
-simulations at once:
+The CI run behind the figures above (`.ci/run` on a clean clone of acbb0c6, empty HOME)
+ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter, whose failing
+items all stand in `signoff/pending`: the model, logic and flow rows, the Cp rows and the
+trim step target. Its tests passed (115 cases, one listed miss), and the stress target's
+two misses were listed ones. @@FAULTS@@ It took @@WALL@@ of wall time, over the 50 minutes
+that CI must keep to and far over its 30-minute aim (Design failures, "CI over its time
+again once the converter grew"). The tests, the logic test, the stress target and the
+comparator's sign-off took about 6 minutes together. Its benches, in single-thread minutes
+and from first start to last end with up to eight simulations at once:
 
 ```
-converter     10 runs   38.0 min from first start to last end, longest run  22.4 min
-decision       3 runs    3.6 min from first start to last end, longest run   3.2 min
-noise          3 runs    0.2 min from first start to last end, longest run   0.1 min
-trim          48 runs   40.0 min from first start to last end, longest run   8.0 min
-trimrange      3 runs   23.1 min from first start to last end, longest run  22.6 min
+converter       10 runs   265.8 single-thread min   54.9 min from first start to last end, longest run  28.5 min
+dac_settling     3 runs     4.6 single-thread min    3.2 min from first start to last end, longest run   1.7 min
+decision         3 runs     8.4 single-thread min    3.3 min from first start to last end, longest run   3.1 min
+noise            3 runs     0.2 single-thread min    0.2 min from first start to last end, longest run   0.1 min
+trim            48 runs   138.1 single-thread min   18.8 min from first start to last end, longest run   3.7 min
+trimrange        3 runs    20.8 single-thread min    8.0 min from first start to last end, longest run   7.6 min
 ```
 
-The trim bench runs 48 times (16 samples at three corners) and the converter bench 10 times
-(nominal at tt and three samples at each corner), each in one ngspice process at one thread.
-These minutes come from `.ci/bench_minutes.tcl` run on that CI run's folders after a fix:
-the copy in that run counted a link to the logic's library by the library's own time, and
-printed 98.5 minutes for the converter.
+
+### Targets outside CI
+
+Each is run by hand and its result recorded here or in `doc/`.
+
+| Target | What it runs | Last result |
+|---|---|---|
+| `make stress` | the switch's voltage rule at ff_hot and ss_cold | rule broken at both, listed; MN10's gate to bulk reaches 2.55 and 2.58 V with no channel, every other excess is at most 0.12 V (Design failures, "Bootstrapped switch with ordered phases") |
+| `make sampling` | full-scale steps through the switch at ss_cold | within half an LSB after 54 ns rising and 65 ns falling of 156 ns; the sampling edge steps the top plate by -0.91 and -1.20 mV |
+| `make sweep` | inputs 2.5 LSB inside the first five thresholds, ss_cold and ff_hot | the table above; three inputs two codes low at ff_hot, listed |
+| `make crossings` | each block's shortest bench at five crossings | the table below |
+| `make offset-budget` | the comparator's offset by stage | `doc/offset_budget.rst` |
+| `make step-compare` | trip points at two largest time steps | Design failures, "CI over its time" |
+
+`make crossings` ran on the drawn comparator and trim array, extracted, with nominal
+devices and the other blocks as schematics (the circuits of the CI run above). Every
+block worked at every crossing, and every row that these benches print was met:
+
+| Crossing | decision_time | trim range up / down | largest step | DAC settling | converter code error (trim code, residual offset) | Cp |
+|---|---|---|---|---|---|---|
+| ss, -40 C, 1.62 V | 3.379 ns | 29.65 / 30.10 mV | 1.15 mV | 0.005 LSB | 2 LSB (-1, -0.587 mV) | 2.52 Cu |
+| ff, 85 C, 1.62 V | 2.074 ns | 55.15 / 56.00 mV | 2.20 mV | 0.002 LSB | 2 LSB (0, 1.037 mV) | 2.53 Cu |
+| ff, -40 C, 1.98 V | 1.971 ns | 46.35 / 46.70 mV | 1.85 mV | 0.002 LSB | 2 LSB (0, 0.488 mV) | 2.45 Cu |
+| ss devices, low R and C, 27 C, 1.8 V | 2.819 ns | 44.15 / 44.70 mV | 1.75 mV | 0.003 LSB | 2 LSB (0, 0.637 mV) | 3.01 Cu |
+| ff devices, high R and C, 27 C, 1.8 V | 1.977 ns | 52.65 / 53.30 mV | 2.15 mV | 0.001 LSB | 2 LSB (0, 0.738 mV) | 2.07 Cu |
+
+The code errors of 2 LSB come from the negative inputs, which read one or two codes low, as
+in the sweep at ff_hot. Cp is over 2 Cu at every crossing, as at the three corners, and is
+listed under its rows. Mismatch samples were not run at the crossings.
