@@ -196,11 +196,11 @@ in 627 s in place of 716 s.
 
 CI over its time again once the converter grew
 ----------------------------------------------
-*Seen:* the CI run on a clean clone of the merged design (``.ci/run``) spent 191
-single-thread minutes in the converter bench's ten runs, 19 to 27 minutes each, against
-about 7 before. The trim bench's 48 runs took 138 minutes and trimrange 21. Because the
-sign-off starts the benches in the order of the locked rows, the converter started last,
-after the trim bench, and ran on past every other bench.
+*Seen:* the CI run on a clean clone of the merged design (``.ci/run``) spent 266
+single-thread minutes in the converter bench's ten runs, 19 to 29 minutes each, against
+about 7 before. The trim bench's 48 runs took 138 minutes and trimrange 21. The sign-off
+started the converter's runs after the trim bench's 48, although the converter is listed
+first in ``signoff/demitra.toml``, so they ran on past every other bench.
 *Cause:* not measured yet. The deck now carries the board's reference path (a 2 nH bond
 wire against 25 pF of on-chip decoupling, which resonates near 700 MHz and may hold the
 time step short), the switch's phase chain and the extracted comparator, while its
