@@ -24,7 +24,7 @@ if {[catch {
     set previous [measure::trip_chunked comparator_tester up -100.0 1.0 201 20]
 
     # ONE WINDOW A CODE
-    # Each window starts 1 mV below the trip point that the last step predicts. A window
+    # Each window starts 1 mV below the trip point that the last rising step predicts. A window
     # that starts already tripped moves down 2 mV at a time, up to eight times, so that a
     # step back of up to 15 mV is still measured as a negative step.
     set trips [dict create]
@@ -42,8 +42,9 @@ if {[catch {
             set start [expr {$start - $back_mv}]
         }
         dict set trips $code $trip
+        # A step back predicts nothing about the next step, so only a rising one is used.
         if {$code > -31} {
-            set predicted [expr {$trip - $previous}]
+            set predicted [expr {max(0.0, $trip - $previous)}]
         }
         set previous $trip
         puts [format "trip_code_%s_mv = %.3f" [string map {- m} $code] $trip]
