@@ -541,3 +541,15 @@ damping, and each DAC step excites the ring again.
 0.126 mV) and at ff_hot 0.001, 0.001, 0.005 and 0.025 LSB (0.022, 0.023, 0.021 and
 0.211 mV). We kept 25 pF, the best at ss_cold, at a quarter of the first area; the smaller
 ones were not tried in the converter bench.
+
+Trim-range window predicted from a step back
+--------------------------------------------
+*Seen:* the CI run's planted fault trim_bit4_14_units (the top trim bit with 14 units a
+side) at ff_hot: "code -14: the rising window never trips", so trim_monotonic gave no
+figure and the fault was not caught.
+*Cause:* each window started 1 mV below the trip point that the last step predicts. After
+the fault's step back from code -16 to -15 the predicted step was negative, and the
+window for code -14 started about 3.5 mV below its trip point, past the end of its 5 mV.
+*Fix:* only a rising step predicts the next window; after a step back the window starts
+1 mV below the last trip point, as before the windows were predicted.
+

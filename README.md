@@ -237,10 +237,14 @@ planted faults: the top trim bit with 14 units a side, which must fail trim_mono
 the DAC drivers' first pull-up, which must fail dac_settling).
 
 The CI run behind the figures above (`.ci/run` on a clean clone of acbb0c6, empty HOME)
-ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter, whose failing
-items all stand in `signoff/pending`: the model, logic and flow rows, the Cp rows and the
-trim step target. Its tests passed (115 cases, one listed miss), and the stress target's
-two misses were listed ones. @@FAULTS@@ It took @@WALL@@ of wall time, over the 50 minutes
+ended SIGNOFF PASS for the comparator. For the converter it ended SIGNOFF FAIL: every
+failing row stands in `signoff/pending` (the model, logic and flow rows, the Cp rows and
+the trim step target), but the planted fault trim_bit4_14_units was not caught. With the
+fault's step back between codes -16 and -15 at ff_hot, the next trim-range window was
+predicted from that negative step, started 3.5 mV short of its trip point and never
+tripped, so the run gave no figure. The window is now predicted from the last rising step
+only (Design failures, "Trim-range window predicted from a step back"). Its tests passed (115 cases, one listed miss), and the stress target's
+two misses were listed ones. The dac_pullup_vdd_well fault was caught. It took 87 min 27 s of wall time, over the 50 minutes
 that CI must keep to and far over its 30-minute aim (Design failures, "CI over its time
 again once the converter grew"). The tests, the logic test, the stress target and the
 comparator's sign-off took about 6 minutes together. Its benches, in single-thread minutes
