@@ -191,8 +191,8 @@ higher trip point in conversion mode, and are listed in `signoff/pending`.
 
 Two commands set up a fresh machine and run everything. The first builds the netlists, the
 layout and its extraction, and the logic, trims the converter at tt in trim mode and
-converts six DC inputs at code centres, then prints the codes. Alone on one core its bench
-takes about 11 minutes.
+converts six DC inputs at code centres, then prints the codes. Its bench took 27 minutes in
+CI's sign-off run, where eight simulations shared the cores.
 
     make convert
 
