@@ -243,7 +243,11 @@ the trim step target), but the planted fault trim_bit4_14_units was not caught. 
 fault's step back between codes -16 and -15 at ff_hot, the next trim-range window was
 predicted from that negative step, started 3.5 mV short of its trip point and never
 tripped, so the run gave no figure. The window is now predicted from the last rising step
-only (Design failures, "Trim-range window predicted from a step back"). Its tests passed (115 cases, one listed miss), and the stress target's
+only (Design failures, "Trim-range window predicted from a step back"). On a clean clone
+of the fix, `signoff run signoff/demitra.toml --only faults` read trim_monotonic with the
+fault at -1.60, -0.90 and -2.35 mV at tt, ss_cold and ff_hot, so the fault now fails the
+row; that run's verdict had not printed when this was written, and no whole CI run has
+been made on the fix. Its tests passed (115 cases, one listed miss), and the stress target's
 two misses were listed ones. The dac_pullup_vdd_well fault was caught. It took 87 min 27 s of wall time, over the 50 minutes
 that CI must keep to and far over its 30-minute aim (Design failures, "CI over its time
 again once the converter grew"). The tests, the logic test, the stress target and the
