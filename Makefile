@@ -231,9 +231,15 @@ sweep: all
 # side, then the sign-off of every configuration.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The sign-off runs start beside the tests, so that the cores the short tests leave idle
+# take the first sign-off runs. Every part runs to its end before make reports a failure.
 test: all
-	$(MAKE) --no-print-directory -j3 --output-sync=target test-procedures logic-test stress-check
-	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+	$(MAKE) --no-print-directory -k -j --output-sync=target test-procedures logic-test stress-check \
+	  $(addprefix signoff-run/,$(CONFIGS))
+
+signoff-run/%:
+	@echo "== signoff run $*"
+	@signoff run $*
 
 test-procedures:
 	tclsh tests/run.tcl

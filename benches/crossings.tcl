@@ -1,8 +1,7 @@
-# Run as: tclsh benches/crossings.tcl CROSSING [BENCH ...]
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root trim spice.tcl]
 set kit $env(PDK_ROOT)/sky130A/libs.tech/combined
 set cells {comparator trim_array bootstrap_switch dac_driver cdac_unit vref_decap}
-set drawn {comparator trim_array}      ;# simulated as extracted by signoff extract
 
 # CROSSINGS
 # The corners that the supply and temperature ranges allow beside the three of the
@@ -26,7 +25,7 @@ set benches {
 }
 set crossing [lindex $argv 0]
 if {![dict exists $crossings $crossing]} {
-    puts stderr "crossings: unknown crossing '$crossing' (one of [join [dict keys $crossings] {, }])"
+    puts stderr "usage: tclsh benches/crossings.tcl CROSSING \[BENCH ...\], CROSSING one of [join [dict keys $crossings] {, }]"
     exit 1
 }
 set crossings [dict create $crossing [dict get $crossings $crossing]]
@@ -52,21 +51,6 @@ proc header {path values} {
     puts $channel ".include $kit/rescap/${rescap}__lin.spice"
     puts $channel ".temp [dict get $values temp]"
     puts $channel ".param vdd=[dict get $values vdd] vref=1.2 vcm=0.9"
-    close $channel
-}
-
-proc netlist {path} {
-    global root cells drawn env
-    set channel [open $path w]
-    foreach cell $cells {
-        set file [file join $root build [expr {$cell in $drawn ? "extracted/$cell.spice" : "$cell.spice"}]]
-        if {![file exists $file]} {
-            close $channel
-            error "crossings: no netlist $file"
-        }
-        puts $channel ".include $file"
-    }
-    puts $channel ".include $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     close $channel
 }
 
@@ -110,7 +94,7 @@ foreach {crossing values} $crossings {
     set header [file join $folder header.spice]
     header $header $values
     set cells_file [file join $folder cells.spice]
-    netlist $cells_file
+    spice::netlist $cells_file $cells
     foreach {bench spec} $benches {
         set work [file join $folder $bench]
         file mkdir $work

@@ -1,6 +1,4 @@
-* The board's reference path from its buffer to the vref pad: the buffer's output
-* resistance, a local decoupling capacitor with its series resistance and inductance, and
-* the bond wire. The ideal reference source stays in the bench, ahead of SOURCE.
+* REFERENCE BUFFER, BOARD DECOUPLING AND BOND WIRE
 .subckt reference_board source pad vss
 rbuffer source board 1.5
 cboard board decouple 100n

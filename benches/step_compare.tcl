@@ -1,4 +1,7 @@
-# Run as: tclsh benches/step_compare.tcl CORNER SEED STEP
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh benches/step_compare.tcl CORNER SEED STEP"
+    exit 1
+}
 lassign $argv corner seed step
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root trim spice.tcl]

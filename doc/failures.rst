@@ -201,12 +201,51 @@ single-thread minutes in the converter bench's ten runs, 19 to 29 minutes each, 
 about 7 before. The trim bench's 48 runs took 138 minutes and trimrange 21. The sign-off
 started the converter's runs after the trim bench's 48, although the converter is listed
 first in ``signoff/demitra.toml``, so they ran on past every other bench.
-*Cause:* not measured yet. The deck now carries the board's reference path (a 2 nH bond
-wire against 25 pF of on-chip decoupling, which resonates near 700 MHz and may hold the
-time step short), the switch's phase chain and the extracted comparator, while its
-cycle count is what it was.
-*Fix:* not done. The next step is to price the reference network's time step in the
-converter tester and to keep the converter from starting last.
+*Cause:* measured on 32 cycles of the converter tester at tt (the CI run's netlist, nominal
+devices, ``rusage``), in conversion mode unless said:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Accepted time points
+     - Newton iterations
+   * - as in the CI run
+     - 29,958
+     - 111,221
+   * - vref from an ideal source through 0.1 ohm
+     - 13,348
+     - 59,058
+   * - board path kept, 10 ohm in series with vref_decap
+     - 16,746
+     - 70,401
+   * - the same, trim mode
+     - 15,076
+     - 67,999
+
+The board's 2.5 nH and the 25 pF of vref_decap formed a tank with about 0.12 ohm in
+series, because the kit's quasi-static MOS model gives the capacitor no channel
+resistance. It rang at about 640 MHz with 0.15 mV on vref even in trim mode, where no DAC
+group switches, and the time step followed the ring through most of every cycle. The rest
+of the cost is the d_cosim logic: ngspice lowers trtol from 7 to 1 once XSPICE devices are
+in the circuit, so the converter tester takes about 470 time points a cycle where the
+comparator tester takes 213. We keep that setting. The grouped CDAC (one instance per
+bottom-plate node) saved 10 to 19 % in load time, but the architecture asks for one
+instance per unit, so it was not adopted.
+
+The converter runs also came close to the sign-off's 30-minute limit on a run. The CI run
+of 6416a75 failed after 96 minutes, and the part of its output that we have shows the
+longest converter run at 29.8 minutes, so a time-out is the likely cause. A rerun of the
+same head here passed every test and the comparator's sign-off, and was stopped while its
+converter runs shared the machine with other work.
+
+*Fix:* a 10 ohm poly resistor (res_generic_po, 5 um by 1 um) in series with the capacitor
+inside vref_decap, which damps the tank to about half of critical. The dac_settling deck
+then gave 0.0057 LSB at ss_cold and 0.0016 LSB at ff_hot (0.0035 and 0.0045 before). One
+converter run at tt (``signoff sim``, nominal devices) took 22.8 minutes for 557 cycles on
+a machine with 11 runs on 8 cores, 2.45 s a cycle against 3.4 s in the CI run, and
+converted the six inputs as before (code error 2 LSB, 46.31 uW). The converter's time
+limit is now 45 minutes a run, and the sign-off runs start beside the tests.
 
 Trim range short once Di is routed
 ----------------------------------
@@ -540,7 +579,8 @@ damping, and each DAC step excites the ring again.
 25 and 50 pF gave at ss_cold 0.004, 0.004, 0.003 and 0.007 LSB (0.107, 0.107, 0.101 and
 0.126 mV) and at ff_hot 0.001, 0.001, 0.005 and 0.025 LSB (0.022, 0.023, 0.021 and
 0.211 mV). We kept 25 pF, the best at ss_cold, at a quarter of the first area; the smaller
-ones were not tried in the converter bench.
+ones were not tried in the converter bench. The tank was later damped with a series
+resistor inside vref_decap (see "CI over its time again once the converter grew").
 
 Trim-range window predicted from a step back
 --------------------------------------------

@@ -1,5 +1,3 @@
-# Writes doc/comparator_layout.png from build/gds (make picture). The PNG is generated:
-# edit this script or the layout, never the picture.
 import os
 import struct
 import sys

@@ -1,6 +1,3 @@
-# Types spice/logic_timing.lib: the delays and edges of the logic's bridges at each corner,
-# read from the kit's sky130_fd_sc_hd Liberty (tclsh spice/logic_timing.tcl > spice/logic_timing.lib).
-
 set library [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] \
     sky130A libs.ref sky130_fd_sc_hd lib]
 

@@ -1,5 +1,3 @@
-# Worst terminal voltages and junction bias of every MOS device of one subcircuit.
-
 namespace eval stress {}
 
 # Devices of a netlist: name kind drain gate source bulk, with the .subckt ports.
