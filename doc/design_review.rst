@@ -159,7 +159,9 @@ Review of the first circuit
        1 mV below the trip point that the last rising step predicts, the neighbour ramps are
        gone, the testers' largest time step is 1 ns (compared on mismatch samples in
        Design failures, "CI over its time"), and the trim tests run case by case beside
-       the logic test and the stress target.
+       the logic test and the stress target. vref_decap carries a 10 Ω damping resistor,
+       which took the converter tester from about 3.4 to 2.45 s a cycle, and the sign-off
+       runs start beside the tests.
      - In place: ``.ci/run`` prints its wall time and each bench's single-thread
        minutes; the README gives the last run's figures. ``make step-compare`` repeats
        the time-step comparison.
@@ -205,7 +207,8 @@ Review of the first circuit
      - The converter bench and the settling deck feed vref through the board's path
        (``benches/reference_board.spice``: the buffer's 1.5 Ω, 100 nF of decoupling with
        its series resistance and inductance, and 2 nH of bond wire). vref_decap is
-       25 pF, sized by the settling deck: 100 pF rang with the bond wire.
+       25 pF, sized by the settling deck (100 pF rang with the bond wire), and 10 Ω in
+       series with it damps the tank that it forms with the bond wire.
      - In place: the converter bench and the settling deck print vref_droop_mv, the
        largest difference of vref from its source at a clk fall. No row holds it.
    * - R15
