@@ -1,5 +1,3 @@
-# Types cells/bootstrap_switch.sch: tclsh cells/bootstrap_switch.tcl
-
 source [file join [file dirname [info script]] schematic.tcl]
 
 set thick 0.5 ;# diffusion length of a g5v0d10v5 device
