@@ -201,7 +201,7 @@ step-compare: netlists
 
 # CONVERT
 # The whole converter on transistors at tt: it trims itself in trim mode, then converts
-# the six DC inputs at code centres. Takes about ten minutes on one core.
+# the six DC inputs at code centres. One run took 23 minutes with every core busy.
 convert: all
 	@mkdir -p build
 	signoff sim signoff/demitra.toml converter --corner tt --samples 0 2>&1 | tee build/convert.log
