@@ -2,8 +2,9 @@
 
 source [file join [file dirname [info script]] schematic.tcl]
 
+set unit_model nfet_03v3_nvt
 set unit_width 0.42
-set unit_length 0.24                     ;# range of about 29 mV at ss_cold on the extracted Di load
+set unit_length 0.5                      ;# the native device's shortest gate
 
 schematic::begin cells/trim_array.tcl
 schematic::pins iopin {dip din}
@@ -31,10 +32,13 @@ for {set bit 4} {$bit >= 0} {incr bit -1} {
 # UNIT CAPACITORS
 # Gate on the Di node, source and drain on the control node. A low control node inverts
 # the channel (full gate capacitance), a high one leaves only overlap and depletion load.
+# The unit is a native device, whose channel holds until Di is a few tenths of a volt
+# above vss at every corner. A 1.8 V unit loses its channel at its own threshold, earliest
+# at ss_cold, and its steps at ff_hot were twice those at ss_cold.
 for {set bit 4} {$bit >= 0} {incr bit -1} {
     foreach side {p n} node {dip din} {
         for {set unit 0} {$unit < (1 << $bit)} {incr unit} {
-            schematic::mos nfet_01v8 Mcap_${side}${bit}_$unit $unit_width $unit_length \
+            schematic::mos $unit_model Mcap_${side}${bit}_$unit $unit_width $unit_length \
                 [list enable_${side}$bit $node enable_${side}$bit vss] "unit, sets the trim step"
         }
     }

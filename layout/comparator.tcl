@@ -1,13 +1,17 @@
 # SIZES
 # The trim unit may be resized for the extracted Di load, so it and the decode sizes
 # are set here only.
+set unit_model nfet_03v3_nvt
 set unit_width 0.42
-set unit_length 0.24
+set unit_length 0.5
 set pull_width 0.84            ;# decode pull-ups
 set stack_width_high 1.0       ;# decode stacks of bits 3 and 4
 set stack_width_low 0.5        ;# decode stacks of bits 0 to 2
 set sign_pfet_width 0.84
 set sign_nfet_width 0.42
+
+# Magic's gate layer of each kit device
+set gate_layers {nfet_01v8 nfet pfet_01v8 pfet nfet_03v3_nvt nnfet}
 
 # GRID
 set track_pitch 0.6
@@ -181,7 +185,7 @@ proc device {name model width length x y facing} {
     select top cell
     lassign [box values] left bottom
     select clear
-    select area [string range $model 0 3]
+    select area [dict get $::gate_layers $model]
     lassign [select bbox] x0 y0 x1 y1
     select clear
     load $::cell
@@ -426,7 +430,7 @@ rail pulls vdd $vdd_rail
 # bit faces its mirror image. The bits interleave along the rows, each split evenly about
 # the axis, with bit 0 on the axis. Units of the two nodes are never interleaved in one
 # row, because their gate stubs would then run side by side across the channel.
-set unit_pitch 1.2
+set unit_pitch 1.4                 ;# thick-oxide diffusion spacing of the native unit
 set bits {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4}
 set places [list 0 0]
 set index 0
@@ -436,8 +440,8 @@ foreach bit $bits {
 }
 set index 0
 foreach {x bit} $places {
-    mos Mcap_p$index nfet_01v8 $unit_width $unit_length $x 0 up dip enable_p$bit enable_p$bit below di
-    mos Mcap_n$index nfet_01v8 $unit_width $unit_length $x $upper_edge down din enable_n$bit enable_n$bit above di
+    mos Mcap_p$index $unit_model $unit_width $unit_length $x 0 up dip enable_p$bit enable_p$bit below di
+    mos Mcap_n$index $unit_model $unit_width $unit_length $x $upper_edge down din enable_n$bit enable_n$bit above di
     incr index
 }
 
@@ -473,7 +477,7 @@ foreach bit {4 3 2 1 0} {
     }
 }
 balance di dip din
-set half_width 20.0
+set half_width 23.0
 set tap_y [expr {$n_edge - 0.7}]
 tap p -$half_width $half_width -6.8 1
 tap n -$half_width $half_width $vdd_rail 1
