@@ -113,9 +113,11 @@ Second review
        codes; a tie that remains keeps the code nearer the search's result. Design
        target for the largest step 1.9 mV at every corner, so either neighbour meets
        ±2 mV.
-     - In place, failing at ff_hot: the project row trim_step_target (trimrange.step_max_mv
-       at most 1.9 mV at every corner) reads 2.45 mV there (1.85 at tt, 1.15 at ss_cold,
-       ``signoff run``, schematic) and is listed in ``signoff/pending``. ``tests/trim_model.test`` holds a unanimous pair on a model with
+     - In place: the project row trim_step_target (trimrange.step_max_mv at most 1.9 mV at
+       every corner) reads 1.50, 1.25 and 1.60 mV at tt, ss_cold and ff_hot with the
+       native trim unit (``signoff sim``, extracted cells, nominal devices; Design
+       failures, "Largest trim step over its design target at ff_hot").
+       ``tests/trim_model.test`` holds a unanimous pair on a model with
        memory, which the procedure still gets wrong (a listed miss). The comparator's own
        memory, 0.7 mV from its SR latch load, is cut, and the project row
        comparator_memory holds it to ±0.25 mV on every sample at every corner.
@@ -212,9 +214,10 @@ Review of the first circuit
      - The trim range at ss_cold had 2.65 mV of margin with a 2 fF estimate on each Di
        node, and a drawn route adds more.
      - blocks trim_range at ss_cold once extracted
-     - The drawn cells are extracted, and each Di node carries about 18 fF of wiring. The
-       trim unit is 0.42 µm by 0.24 µm, sized on the extracted cells (Design failures,
-       "Trim range short on the extracted cells").
+     - The drawn cells are extracted, and each Di node carries about 21 fF of wiring. The
+       trim unit is a native nfet_03v3_nvt of 0.42 µm by 0.5 µm, which gives 30.95 mV at
+       ss_cold on the extracted cells (Design failures, "Trim range short on the
+       extracted cells" and "Largest trim step over its design target at ff_hot").
      - In place: trim_range_up and trim_range_down on the extracted cells at every
        corner.
    * - R16

@@ -370,18 +370,80 @@ step to about 2.02 × 1.23 / 31 = 0.080 of the ss_cold range, against 1.9 / 25 =
 A larger fixed Di load does not help, because the unit must grow with it to keep the
 range and the ratio stays.
 
-Attempts, each on the schematic with nominal devices (``benches/trimrange.tcl``):
+Attempts, each with nominal devices (``benches/trimrange.tcl``):
 
 1. Unit 0.55 µm wide with 6 fF Di routes (the sizing above): largest step 2.30 mV at
    ff_hot, range 28.25 mV up at ss_cold on the schematic. The drawn cells then carried
    18 fF on each Di node, and the unit adopted for them (0.42 µm by 0.24 µm) gives
    2.50 mV at ff_hot and 29.85 mV at ss_cold, extracted.
-2. The input pair as nfet_01v8_lvt, whose overdrive moves less between the corners:
-   range 38.65 mV up at ss_cold and 72.95 mV at ff_hot (ratio 1.89 against 2.02), largest
-   step 2.95 mV at ff_hot. Scaled to a 25.5 mV range this gives about 1.95 mV, still over
-   1.9 and with no margin on the range, so it was not adopted.
+2. The input pair as nfet_01v8_lvt, whose overdrive moves less between the corners, on
+   the schematic: range 38.65 mV up at ss_cold and 72.95 mV at ff_hot (ratio 1.89
+   against 2.02), largest step 2.95 mV at ff_hot. Scaled to a 25.5 mV range this gives
+   about 1.95 mV, still over 1.9 and with no margin on the range, so it was not adopted.
+3. The unit as a native device (nfet_03v3_nvt, 0.42 µm by 0.5 µm, the kit's smallest)
+   in ``cells/trim_array.tcl`` and ``layout/comparator.tcl`` alike, drawn and extracted.
+   Adopted, and the row is met at every corner (below).
 
-A third attempt is still to be made, and the row stays listed with its best figure.
+The analysis behind attempt 3 started from ``signoff sim signoff/demitra.toml trimrange
+--corner ff_hot`` on the CI design. It read steps of 2.35 to 2.50 mV within three codes
+of zero and 1.65 to 1.80 mV near ±31, so the fall along the code is as described above.
+The spread between the corners, though, is not the input pair's alone. A linear 2 fF
+capacitor added to dip moved the trip point at ss_cold by 5.5 mV, so a unit step there
+(0.93 to 1.08 mV) was worth only about 0.36 fF of linear load, well under the unit's
+0.85 fF of gate. The 1.8 V unit keeps its channel only while Di is above its threshold,
+which is highest at ss_cold, so the unit loses the largest share of its charge at the
+corner that sets the range. A native device keeps its channel down to a few tenths of a
+volt. In a C-V ramp of one unit run by hand (on less off, averaged over Di from 0.4 V to
+vdd), the switched capacitance went from 0.45 fF at ss_cold to 0.52 fF at ff_hot for the
+1.8 V unit, and from 0.42 to 0.39 fF for the native one. With the CI's extracted units
+changed to the native device by hand, the trim range was 33.15 mV at ss_cold and
+44.15 mV at ff_hot, a ratio of 1.33 against 2.08. The native unit's switched capacitance
+at ss_cold is close to the old unit's, so it needs no resizing. Its thick-oxide diffusion
+needs a unit pitch of 1.4 µm in place of 1.2 µm, so each Di node now carries 13.5 fF of
+wiring in the trim array (10.6 fF before). DRC, LVS and extraction of both cells pass
+(``signoff run signoff/comparator.toml --only drc,lvs,pex``).
+
+The other ideas were weighed and set aside:
+
+- Unit sizes corrected per bit cannot even the steps out. The low bits' steps fall along
+  the code whatever their size, and the carry into bit 4 multiplies any change of the
+  low bits by about 30.
+- A fixed, always-enabled load on both Di nodes leaves the fall along the code as it is,
+  as described above.
+- A complementary array, which adds m units on one node and takes m off the other so
+  that their sum stays put, gives even steps. It needs a unit of half the present
+  switched capacitance, twice the units and an inverter for each bit and side. The
+  shortest 1.8 V unit (L 0.15 µm) has that capacitance, but it spreads more between the
+  corners (0.22 fF at ss_cold, 0.27 fF at ff_hot).
+
+With the native unit, ``signoff sim signoff/demitra.toml trimrange`` on the drawn and
+extracted cells read:
+
+=========  ==================  ============  =============
+Corner     Range up / down     Largest step  Smallest step
+=========  ==================  ============  =============
+tt         37.75 / 38.30 mV    1.50 mV       1.00 mV
+ss_cold    30.95 / 31.50 mV    1.25 mV       0.80 mV
+ff_hot     41.45 / 42.30 mV    1.60 mV       0.90 mV
+=========  ==================  ============  =============
+
+The steps still fall along the code, from 1.55 to 1.60 mV next to zero to 1.15 to
+1.25 mV near ±31 at ff_hot. ``signoff sim signoff/demitra.toml decision --corner ss_cold``
+gave 3.375 ns, and the decision bench of ``signoff/comparator.toml`` with the extracted
+kit cells 3.450 ns (3.364 and 3.441 ns in the CI run). The first four mismatch samples of
+the trim bench at ff_hot left -0.663 to 0.887 mV after trim, the five cases of
+``tests/trim_sim.test`` passed, and the planted fault trim_bit4_14_units still fails
+trim_monotonic (-1.35, -1.05 and -1.55 mV at tt, ss_cold and ff_hot). The row is met at
+every corner and is no longer in ``signoff/pending``.
+
+The smallest step at every corner is the one from code 0 to +1 (0.90 mV at ff_hot, against
+1.55 mV on either side). Code 0 is set with the sign low, and at magnitude 0 the sign
+alone moves the trip point at ff_hot from 0.825 to 0.175 mV (the extracted cells, ramped
+by hand). Di couples to the enable nodes through the off units and the wiring, and at
+magnitude 0 each enable node is held high by one pull-up or by two, as the sign selects.
+With 1 pF added on every enable node in a copy of the netlist, the shift fell to
+0.05 mV. The 1.8 V unit showed it too (2.10 mV against 2.45 mV at ff_hot). It shortens
+that one step only, so it was left as it is.
 
 
 DAC pull-up too slow at ss_cold
@@ -527,7 +589,8 @@ without widening the Di channel. On the extracted cells ``signoff sim`` gave 29.
 30.20 mV at ss_cold, and a largest step of 2.50 mV at ff_hot. A length of 0.22 µm gave
 26.95 mV at ss_cold, too little margin. ``signoff run signoff/comparator.toml`` then gave
 decision times of 2.389, 3.441 and 1.881 ns at tt, ss_cold and ff_hot, inside the 4 ns row
-but over the 3 ns that the cycle budget aims at.
+but over the 3 ns that the cycle budget aims at. A native unit replaced this one later
+(see "Largest trim step over its design target at ff_hot").
 
 Reference decoupling that rang with the bond wire
 -------------------------------------------------

@@ -83,8 +83,9 @@ through KLayout.
 `signoff/comparator.toml` judges both cells as drawn: DRC in KLayout and Magic, LVS,
 extraction, and the decision bench on the extracted netlists. `signoff/demitra.toml` names
 both layouts, so every bench of the converter simulates the extracted cells. Each Di node
-carries about 18 fF of extracted wiring (7.3 fF in the comparator, 10.7 fF in the trim
-array), and the trim unit (0.42 µm by 0.24 µm) is sized for it.
+carries about 21 fF of extracted wiring (7.3 fF in the comparator, 13.5 fF in the trim
+array). The trim unit is a native nfet_03v3_nvt of 0.42 µm by 0.5 µm, the kit's smallest,
+and the units sit 1.4 µm apart along the rows.
 
 ## Results
 
@@ -121,7 +122,7 @@ The project's own rows, from the same run:
 | converter_offset | converter.residual_offset_mv, 3 samples | ±2 mV | -0.213 to 0.338 | -0.362 to 0.512 | 0.188 to 0.762 |
 | dac_settling | dac_settling.error_lsb | ≤ 0.25 LSB | 0.0032 | 0.0035 | 0.0045 |
 | top_plate_parasitic_p, _n | converter.cp_p_units, cp_n_units, 3 samples | ≤ 2 Cu at ff_hot | – | – | 2.994 to 3.054, not met (listed) |
-| trim_step_target | trimrange.step_max_mv | ≤ 1.9 mV | 1.90 | 1.15 | 2.50, not met (listed) |
+| trim_step_target | trimrange.step_max_mv | ≤ 1.9 mV | 1.90 | 1.15 | 2.50, not met in that run (see Trim unit) |
 | comparator_memory | trim.hysteresis_after_mv, 16 samples | ±0.25 mV | -0.025 to 0.025 | -0.025 to 0.025 | -0.025 to 0.025 |
 
 `signoff run signoff/comparator.toml` in the same CI run judged the drawn cells alone:
@@ -186,6 +187,33 @@ decoupling. At tt the converter bench found trim code 0 (residual offset +0.388 
 +240.5 LSB, which read 768 at ss_cold with the first pull-up, now reads 752. The three
 codes two low at ff_hot come from the gain that Cp of 2.9 Cu leaves and the comparator's
 higher trip point in conversion mode, and are listed in `signoff/pending`.
+
+### Trim unit
+
+After that run the trim unit became a native nfet_03v3_nvt of 0.42 µm by 0.5 µm in place of
+a 1.8 V nfet of 0.42 µm by 0.24 µm, so that the largest trim step meets its 1.9 mV target at
+ff_hot (Design failures, "Largest trim step over its design target at ff_hot"). The trim
+array grew from 1725 to 1978 µm², and `signoff run signoff/comparator.toml --only
+drc,lvs,pex` passed on both cells. The figures below come from `signoff sim` runs on the
+drawn and extracted cells with nominal devices, except offset_trimmed, which ran the first
+four mismatch samples at ff_hot.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| trim_range_up / trim_range_down | ≥ 25 mV | 37.75 / 38.30 | 30.95 / 31.50 | 41.45 / 42.30 |
+| trim_step_max, trim_step_target | ≤ 3 mV, ≤ 1.9 mV | 1.50 | 1.25 | 1.60 |
+| trim_monotonic | ≥ 0 mV | 1.00 | 0.80 | 0.90 |
+| decision_time | ≤ 4 ns | 2.328 | 3.375 | 1.840 |
+| decision_time, `signoff/comparator.toml` | ≤ 4 ns | – | 3.450 | – |
+| offset_trimmed, 4 samples | ±2 mV | – | – | -0.663 to 0.887 |
+| noise (stretch), an estimate from .noise | ≤ 0.6 mV rms | 0.356 | 0.287 | 0.416 |
+
+The five cases of `tests/trim_sim.test` passed on the new cells. In `signoff run
+signoff/demitra.toml --only faults`, the planted fault trim_bit4_14_units read
+trim_monotonic at -1.35, -1.05 and -1.55 mV at tt, ss_cold and ff_hot, and
+dac_pullup_vdd_well read 26.49 LSB at ss_cold. That run was stopped before its clean
+rerun of every row, so it gave no verdict. The converter, the sweep, the crossings, the
+other trim samples and the whole sign-off have not been run on the new unit.
 
 ## Use
 
