@@ -5,10 +5,10 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CELLS := comparator trim_array bootstrap_switch dac_driver cdac_unit vref_decap
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists cdac logic layout extracted picture logic-test convert sweep test test-procedures signoff stress \
+.PHONY: all netlists cdac cdac-array logic layout extracted picture logic-test convert sweep test test-procedures signoff stress \
   stress-corner stress-check sampling crossings offset-budget step-compare clean
 
-all: netlists cdac logic layout extracted spice/logic_timing.lib
+all: netlists cdac cdac-array logic layout extracted spice/logic_timing.lib
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -55,6 +55,23 @@ cdac: spice/cdac.spice
 
 spice/cdac.spice: spice/cdac.tcl
 	tclsh spice/cdac.tcl > $@.tmp && mv $@.tmp $@
+
+# Magic draws one side's array into build/cdac_array, checks its DRC and extracts it. The
+# top plate's capacitance to the substrate that spice/cdac.tcl types in must be the one
+# that this extraction prints.
+cdac-array: build/cdac_array/top_to_ground.txt
+
+build/cdac_array/top_to_ground.txt: layout/cdac_array.tcl spice/cdac.tcl
+	@rm -rf build/cdac_array && mkdir -p build/cdac_array
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac_array.tcl </dev/null >build/cdac_array/magic.log 2>&1 \
+	  || { tail -20 build/cdac_array/magic.log; exit 1; }
+	@grep -E '^(cdac_array|top_to|bottom_to)' build/cdac_array/magic.log
+	@drawn=$$(sed -n 's/^top_to_ground_ff = //p' build/cdac_array/magic.log); \
+	typed=$$(sed -n 's/^set drawn_ff \([0-9.]*\).*/\1/p' spice/cdac.tcl); \
+	if [ -z "$$drawn" ]; then tail -20 build/cdac_array/magic.log; echo "cdac-array: the extraction gave no figure"; exit 1; fi; \
+	if [ "$$drawn" != "$$typed" ]; then \
+	  echo "cdac-array: spice/cdac.tcl types $$typed fF, the drawn array extracts $$drawn fF"; exit 1; fi; \
+	echo "$$drawn" >$@
 
 # LOGIC
 spice/logic_timing.lib: spice/logic_timing.tcl

@@ -35,33 +35,23 @@ if {$total != 511} {
     exit 1
 }
 
-# TOP-PLATE ROUTE
-# An estimate for the drawn array, from the kit's metal4 figures over the substrate (Magic's
-# sky130A tech file: 8.42 aF/um2 of area, 36.68 aF/um of each edge). Every row of 3.84 um
-# units (capm at its least spacing) has a metal4 strap on the capm contacts, which crosses
-# the slot between each unit's metal3 plate and the next. A spine joins the rows at one side
-# of the square array, and a route runs on to the switch and the comparator. The slots count
-# with their whole edge figure, though the plates beside them take part of it.
-set area_af 8.42
-set edge_af 36.68
-set pitch 3.84                 ;# 3 um capm and its 0.84 um spacing
-set plate 3.28                 ;# capm and its metal3 enclosure
-set slot [expr {$pitch - $plate}]
-set strap 0.5
-set rows [expr {int(ceil(sqrt(511.0)))}]
+# TOP-PLATE WIRING
+# The straps and spine of the array are drawn by layout/cdac_array.tcl, and this is their
+# capacitance to the substrate in Magic's extraction of that drawing (top_to_ground_ff,
+# which make cdac-array prints and checks against this line). Their coupling to the bottom
+# plates only adds to the units' own capacitance, and it is left out, since Magic also
+# counts metal4 over metal3 where capm lies between.
+set drawn_ff 10.599
+
+# The route on to the switch and the comparator is not drawn. It is estimated as 60 um of
+# 0.5 um metal4 over the substrate, from Magic's sky130A figures of 8.42 aF/um2 of area and
+# 36.68 aF/um of each edge.
 set route_um 60.0
-set spine_width 1.0
+set route_width 0.5
+set route_ff [expr {($route_um * $route_width * 8.42 + 2 * $route_um * 36.68) * 1e-3}]
 
-proc wire_ff {length width} {
-    global area_af edge_af
-    expr {($length * $width * $area_af + 2 * $length * $edge_af) * 1e-3}
-}
-
-set slots_ff [expr {$total * [wire_ff $slot $strap]}]
-set spine_ff [wire_ff [expr {$rows * $pitch}] $spine_width]
-set route_ff [wire_ff $route_um $strap]
-puts "* top-plate route: [format "%.1f fF of slots, %.1f fF of spine, %.1f fF to the switch and comparator" $slots_ff $spine_ff $route_ff]"
-puts [format "cw_top_slots top vss %.2ff" $slots_ff]
-puts [format "cw_top_spine top vss %.2ff" $spine_ff]
+puts [format "* top plate: %.1f fF of straps and spine, drawn and extracted (make cdac-array)" $drawn_ff]
+puts [format "* top plate: %.1f fF of route to the switch and comparator, estimated" $route_ff]
+puts [format "cw_top_array top vss %.3ff" $drawn_ff]
 puts [format "cw_top_route top vss %.2ff" $route_ff]
 puts ".ends cdac"
