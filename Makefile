@@ -61,7 +61,7 @@ spice/cdac.spice: spice/cdac.tcl
 # that this extraction prints.
 cdac-array: build/cdac_array/top_to_ground.txt
 
-build/cdac_array/top_to_ground.txt: layout/cdac_array.tcl spice/cdac.tcl
+build/cdac_array/top_to_ground.txt: layout/cdac_array.tcl layout/cdac_extraction.tcl spice/cdac.tcl
 	@rm -rf build/cdac_array && mkdir -p build/cdac_array
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac_array.tcl </dev/null >build/cdac_array/magic.log 2>&1 \
 	  || { tail -20 build/cdac_array/magic.log; exit 1; }

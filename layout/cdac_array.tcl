@@ -23,6 +23,7 @@ foreach {node count} {0 8 1 8 2 4 3 4 4 2 5 2 6 1 7 1} {
 }
 lappend rows {b8 8 b9 8} {b10 4 b11 4 b12 2 b13 2 b14 1 b15 1 b16 1}
 
+source [file join [file dirname [info script]] cdac_extraction.tcl]
 set out_dir [file join [pwd] build cdac_array]
 file mkdir $out_dir
 drc off
@@ -152,7 +153,6 @@ if {![string is integer -strict $count] || $count != 0} {
 }
 
 # EXTRACTION
-# Capacitance only. Every node that is not a bottom plate or the top plate is the substrate.
 gds write [file join $out_dir cdac_array.gds]
 extract path $out_dir
 extract all
@@ -160,52 +160,15 @@ ext2spice cthresh 0
 ext2spice format ngspice
 ext2spice -p $out_dir -o [file join $out_dir cdac_array.spice]
 
-set channel [open [file join $out_dir cdac_array.spice]]
-set top_ground 0.0
-set top_bottom 0.0
-set bottom_ground 0.0
-set caps 0
-set units 0
-set nodes_seen {}
-while {[gets $channel line] >= 0} {
-    if {[regexp {^X\S*\s+top\s+(b[0-9]+)\s+sky130_fd_pr__cap_mim_m3_1 } $line -> node]} {
-        incr units
-        dict set nodes_seen $node 1
-        continue
-    }
-    if {![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([a-z]*)} $line -> one two value suffix]} {
-        continue
-    }
-    set scale [dict get {f 1.0 a 1e-3 p 1e3 "" 1e15} [string tolower $suffix]]
-    set femto [expr {$value * $scale}]
-    set nodes [lsort [list $one $two]]
-    set plate_count [llength [lsearch -all -regexp $nodes {^b[0-9]+$}]]
-    set top_count [llength [lsearch -all -exact $nodes top]]
-    if {$top_count && $plate_count} {
-        set top_bottom [expr {$top_bottom + $femto}]
-    } elseif {$top_count} {
-        set top_ground [expr {$top_ground + $femto}]
-    } elseif {$plate_count == 1} {
-        set bottom_ground [expr {$bottom_ground + $femto}]
-    }
-    incr caps
-}
-close $channel
-if {$caps == 0} {
-    puts stderr "cdac_array: no parasitic capacitors in the extraction"
-    exit 1
-}
-
-# Every unit must join the top plate and one of the 17 bottom plates, or the spine or a
-# plate is broken.
-if {$units != 511 || [dict size $nodes_seen] != 17} {
-    puts stderr "cdac_array: $units units between top and [dict size $nodes_seen] bottom plates, expected 511 and 17"
+if {[catch {cdac_extraction::figures [file join $out_dir cdac_array.spice] 511 17} figures]} {
+    puts stderr "cdac_array: $figures"
     exit 1
 }
 
 puts [format "cdac_array: %d units on %d plates, %.1f um by %.1f um" $placed $plates $width $height]
+set top_ground [dict get $figures top_to_ground_ff]
 puts [format "top_to_ground_ff = %.3f" $top_ground]
 puts [format "top_to_ground_unit_af = %.2f" [expr {$top_ground / 511 * 1000}]]
-puts [format "top_to_bottom_ff = %.3f" $top_bottom]
-puts [format "bottom_to_ground_unit_ff = %.3f" [expr {$bottom_ground / 511}]]
+puts [format "top_to_bottom_ff = %.3f" [dict get $figures top_to_bottom_ff]]
+puts [format "bottom_to_ground_unit_ff = %.3f" [expr {[dict get $figures bottom_to_ground_ff] / 511}]]
 quit -noprompt
