@@ -229,12 +229,14 @@ Review of the first circuit
      - Cp was printed but no row held it, and the top-plate route was estimated at
        0.02 fF a unit plus 5 fF.
      - gain error untested
-     - ``spice/cdac.tcl`` estimates the routed top plate from the kit's metal4 figures
-       (34.1 fF), and the project rows top_plate_parasitic_p and top_plate_parasitic_n
-       hold Cp within 2 Cu at ff_hot from the converter bench's cp figures.
-     - In place, failing: 2.913 Cu at ff_hot with nominal devices, listed in
-       ``signoff/pending``. The gain error that it leaves reads three inputs of
-       ``make sweep`` two codes low at ff_hot.
+     - ``spice/cdac.tcl`` takes the array's straps and spine from Magic's extraction of
+       the drawn array (``layout/cdac_array.tcl``, 10.6 fF) and estimates the route on to
+       the switch and comparator (4.65 fF). The project rows top_plate_parasitic_p and
+       top_plate_parasitic_n hold Cp within 2 Cu at ff_hot from the converter bench's cp
+       figures.
+     - In place, met: 1.864 to 1.921 Cu at ff_hot over three samples (``signoff sim``,
+       schematic with the extracted comparator); Design failures, "Top-plate parasitic
+       over 2 Cu at ff_hot".
    * - R18
      - The residual offset is measured in trim mode with the plates on the source, never
        in conversion on floating plates.

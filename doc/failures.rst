@@ -553,3 +553,73 @@ window for code -14 started about 3.5 mV below its trip point, past the end of i
 *Fix:* only a rising step predicts the next window; after a step back the window starts
 1 mV below the last trip point, as before the windows were predicted.
 
+
+Top-plate parasitic over 2 Cu at ff_hot
+---------------------------------------
+*Seen:* the CI run read Cp of 2.994 to 3.054 Cu at ff_hot over three samples, against the
+2 Cu of the project rows top_plate_parasitic_p and top_plate_parasitic_n.
+*Cause:* the top plate's route in ``spice/cdac.tcl`` was a hand estimate of 34.1 fF a side,
+most of it a metal4 strap over the slot between every unit's own metal3 plate and the next.
+We took the converter bench's AC deck with the netlist and header that
+``signoff sim signoff/demitra.toml converter --corner ff_hot --samples 0`` wrote, and ran
+it in a scratch folder with one part of the top plate taken off at a time (the comparator's
+inputs or the switch's output moved to a node of their own at 0.9 V). With nominal devices
+Cu is 16.61 fF and Cp was 50.27 fF (3.026 Cu), made of:
+
+=============================================================  ======
+Part of the P side's top plate                                     fF
+=============================================================  ======
+Route estimate (slots 22.2, spine 7.2, on to the switch 4.7)    34.07
+Switch MN10, junction of its top-plate diffusion (as 2.9 µm²)    4.61
+Switch MN10, gate overlap and the rest of the device             3.55
+Switch output wire estimate (cw_out)                             2.00
+Comparator input pair in reset                                   4.21
+Comparator wiring on inp, extracted                              1.81
+Everything else                                                  0.02
+=============================================================  ======
+
+*Fix:* the array is drawn and extracted, and the plates shield the top plate's metal4.
+``layout/cdac_array.tcl`` (``make cdac-array``, part of ``make all``) paints one side's 511
+units in rows of 16, each half-group on rows of its own, so that the units of one
+bottom-plate node share one metal3 plate at the 3.84 µm pitch of the old estimate. A
+0.6 µm metal4 strap runs along each row over a capm contact strip, and a 0.8 µm spine over
+the first column joins the rows. Capm must keep 1.34 µm from another node's metal3
+(capm.11), so rows and runs of different nodes sit further apart. The script fails on a
+Magic DRC error, or when the extraction does not join all 511 units to the top plate and
+the 17 bottom plates. It prints the top plate's capacitance to the substrate, which
+``spice/cdac.tcl`` types in, and ``make cdac-array`` fails when the two differ. The route
+on to the switch and the comparator is still the estimate of 60 µm of metal4 (4.65 fF).
+
+- The top plate's coupling to the bottom plates (360 fF a side in the extraction) only
+  adds to the units' own capacitance. It is left out of the netlist, which keeps Cu low
+  and the figure in units slightly pessimistic.
+- Magic leaves part of a strap's edge fringe on the substrate even over a continuous
+  plate (about 40 % for one strap over a wide plate in a small test layout), so its
+  figure is likely pessimistic. It was not compared with a field solver.
+- The rows keep each half-group together instead of on a common centroid. A gradient
+  across the array was not studied. A common-centroid floorplan would add gaps between
+  nodes and so raise Cp.
+
+Attempts, each on the ff_hot netlist with nominal devices, the rest of the circuit as in
+the CI run (comparator and trim array extracted, the switch a schematic):
+
+1. The array as first drawn, every plate 0.2 µm beyond its capm as the kit's generator
+   draws it, rows of different nodes at 4.54 µm: 14.94 fF from Magic, Cp 35.80 fF
+   (2.155 Cu) in the scratch AC deck. Still over.
+2. Plates of different nodes reach into the gap between them as far as capm.11 lets
+   them, leaving 0.4 µm of metal3 spacing (met3.3d), so their rows sit 5.28 µm apart, and
+   plates reach 2 µm beyond the array's outer units. The array is 69.4 µm by 139.0 µm,
+   and Magic gives 10.60 fF (20.7 aF a unit). The scratch AC deck read 31.45 fF
+   (1.893 Cu), and ``signoff sim signoff/demitra.toml converter --corner ff_hot
+   --samples 0`` read cp_p_units 1.893 and cp_n_units 1.886, with code error 1 LSB, trim
+   code 0 and a residual offset of +0.713 mV. Kept.
+
+With the three mismatch samples, ``signoff sim signoff/demitra.toml converter --corner
+ff_hot`` read cp_p_units 1.864 to 1.921 and cp_n_units 1.861 to 1.898, so both rows are met
+(worst 1.921 Cu, sample 2). The same run read code errors of 1 LSB and residual offsets of
++0.188 to +0.762 mV. The largest remaining parts are the switch (10.2 fF, of which MN10's
+junction is 4.6 fF) and the comparator's input (6.0 fF); neither was changed.
+
+Magic's DRC passes on the kept array, and the kit's KLayout deck (``sky130A_mr.drc`` with
+its front-end, back-end and grid checks, run once by hand on the GDS) found no error. No
+density check was run.

@@ -32,7 +32,7 @@ vinn --> bootstrap_switch --> topn ---+---> inn                                 
 | dac_driver | cells/dac_driver.sch | xschem leaf, sized by a parameter |
 | cdac_unit | cells/cdac_unit.sch | xschem leaf, one 3 µm × 3 µm cap_mim_m3_1 |
 | vref_decap | cells/vref_decap.sch | xschem leaf |
-| cdac | spice/cdac.spice, typed by spice/cdac.tcl | 511 unit instances a side and an estimate of the routed top plate |
+| cdac | spice/cdac.spice, typed by spice/cdac.tcl | 511 unit instances a side, the top plate's straps and spine from the drawn array, and an estimated route to the switch and comparator |
 | adc_core | spice/adc_core.spice | hand-written SPICE, kit nand2 SR latch and nor2 |
 | sar_logic | rtl/sar_logic.sv | SystemVerilog, run through d_cosim (rtl/sar_cosim.sv) |
 | logic bridges | spice/sar_digital.spice, timed by spice/logic_timing.lib | XSPICE bridges with each corner's Liberty figures, typed by spice/logic_timing.tcl |
@@ -85,6 +85,21 @@ extraction, and the decision bench on the extracted netlists. `signoff/demitra.t
 both layouts, so every bench of the converter simulates the extracted cells. Each Di node
 carries about 18 fF of extracted wiring (7.3 fF in the comparator, 10.7 fF in the trim
 array), and the trim unit (0.42 µm by 0.24 µm) is sized for it.
+
+One side's capacitor array is drawn by `layout/cdac_array.tcl` for its top-plate
+parasitic only. `make cdac-array`, part of `make all`, runs it into `build/cdac_array`.
+
+- The 511 units stand in rows of 16, and each half-group has rows of its own, so that the
+  units of one bottom-plate node share one metal3 plate at a 3.84 µm pitch. Capm keeps
+  1.34 µm from another node's metal3 (capm.11), so the plates of different nodes are
+  0.4 µm apart and their rows 5.28 µm. The array is 69.4 µm by 139.0 µm.
+- A 0.6 µm metal4 strap runs along each row over a capm contact strip, inside the plate,
+  and a 0.8 µm spine over the first column joins the rows. The route on to the switch and
+  the comparator is not drawn.
+- The script stops on a Magic DRC error, or when the extraction does not join all 511
+  units to the top plate and the 17 bottom plates. It prints the top plate's capacitance to the
+  substrate (10.60 fF a side), which `spice/cdac.tcl` types in, and the target fails when
+  the two differ. The array has no LVS and is not simulated as extracted.
 
 ## Results
 
@@ -186,6 +201,31 @@ decoupling. At tt the converter bench found trim code 0 (residual offset +0.388 
 +240.5 LSB, which read 768 at ss_cold with the first pull-up, now reads 752. The three
 codes two low at ff_hot come from the gain that Cp of 2.9 Cu leaves and the comparator's
 higher trip point in conversion mode, and are listed in `signoff/pending`.
+
+### Top plate
+
+The array's straps and spine now come from the drawn array (Layout) in place of the slot
+estimate, which cut them from 29.4 to 10.6 fF a side. `signoff sim signoff/demitra.toml
+converter --corner ff_hot` read Cp of 1.864 to 1.921 Cu on the P side and 1.861 to
+1.898 Cu on the N side over the three samples, which meets both rows. The same run read a
+code error of 1 LSB and residual offsets of +0.188 to +0.762 mV. With nominal devices the
+bench's AC deck reads:
+
+| Corner | Cu | Cp, P side | Cp, N side |
+|---|---|---|---|
+| tt | 19.846 fF | 30.55 fF, 1.539 Cu | 30.44 fF, 1.534 Cu |
+| ss_cold | 23.483 fF | 31.16 fF, 1.327 Cu | 31.04 fF, 1.322 Cu |
+| ff_hot | 16.614 fF | 31.45 fF, 1.893 Cu | 31.33 fF, 1.886 Cu |
+
+These replace the Cp figures in the tables above. The ff_hot row comes from a whole
+converter run with `--samples 0` (code error 1 LSB, trim code 0, residual offset
++0.713 mV), the tt and ss_cold rows from converter runs stopped once their AC deck had
+run. On the same netlists `signoff sim signoff/demitra.toml dac_settling` read 0.0032,
+0.0035 and 0.0046 LSB at tt, ss_cold and ff_hot, and `make sampling` passed with the
+same settling times and sampling-edge steps as before the change (within 0.01 mV). No
+other row was run again. The route on to the switch and the comparator is still an
+estimate (4.65 fF), and of the rest, the switch takes 10.2 fF and the comparator's input
+6.0 fF (Design failures, "Top-plate parasitic over 2 Cu at ff_hot").
 
 ## Use
 
@@ -290,5 +330,6 @@ block worked at every crossing, and every row that these benches print was met:
 | ff devices, high R and C, 27 C, 1.8 V | 1.977 ns | 52.65 / 53.30 mV | 2.15 mV | 0.001 LSB | 2 LSB (0, 0.738 mV) | 2.07 Cu |
 
 The code errors of 2 LSB come from the negative inputs, which read one or two codes low, as
-in the sweep at ff_hot. Cp is over 2 Cu at every crossing, as at the three corners, and is
-listed under its rows. Mismatch samples were not run at the crossings.
+in the sweep at ff_hot. The crossings ran with the old slot estimate of the top-plate
+route, so their Cp is over 2 Cu, and they were not run again on the drawn array. Mismatch
+samples were not run at the crossings.
