@@ -474,6 +474,8 @@ to 2 Cu at ff_hot, which keeps the steps within 0.2 % of ideal, and they are lis
 met. The estimate in ``spice/cdac.tcl`` counts every slot between bottom plates with the
 whole edge figure of the kit's metal4. A route drawn over the units' own bottom plates, with
 narrow slots, may come under the bound; that waits for the array's layout.
+With the drawn array (Cp 1.89 Cu, "Top-plate parasitic over 2 Cu at ff_hot") the same
+inputs at ff_hot read within one code, the negative ones one code low.
 
 
 Mirrored input pair in the first layout
@@ -619,6 +621,24 @@ ff_hot`` read cp_p_units 1.864 to 1.921 and cp_n_units 1.861 to 1.898, so both r
 (worst 1.921 Cu, sample 2). The same run read code errors of 1 LSB and residual offsets of
 +0.188 to +0.762 mV. The largest remaining parts are the switch (10.2 fF, of which MN10's
 junction is 4.6 fF) and the comparator's input (6.0 fF); neither was changed.
+
+The inputs of ``make sweep`` at ff_hot with nominal devices then read within one code:
+-381.5, -445.5 and -477.5 LSB, two codes low before, read 129, 65 and 33 against 130, 66
+and 34 (trim code 0, residual offset +0.713 mV). The ss_cold half of the sweep was not run
+again.
+
+Sweep stopped at the bench's time limit
+---------------------------------------
+*Seen:* ``signoff sim signoff/demitra.toml converter --corner ff_hot --samples 0`` with the
+sweep's 16 inputs (``CONVERTER_INPUTS``, as ``make sweep`` sets them) was stopped by
+signoff after the converter bench's 30 minutes, while other runs loaded the machine, and
+gave no codes. The six-input run beside it finished in about 27 minutes.
+*Cause:* the sweep converts ten inputs more than the bench, after the same trim search,
+and ``make sweep`` runs it through the same bench and its time limit.
+*Fix:* not made. The sweep at ff_hot was run once as ``tclsh benches/converter.tcl`` with
+the header and netlist that ``signoff sim`` had written and the bench's SIGNOFF_ variables
+set by hand. Its vote noise read 0.4141 mV against 0.4147 mV under ``signoff sim``, and its
+trim code, residual offset and Cp were those of the six-input run.
 
 Magic's DRC passes on the kept array, and the kit's KLayout deck (``sky130A_mr.drc`` with
 its front-end, back-end and grid checks, run once by hand on the GDS) found no error. No

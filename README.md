@@ -179,28 +179,32 @@ decoupling. At tt the converter bench found trim code 0 (residual offset +0.388 
 `make sweep` read these codes, all with trim code 0 (residual offset +0.238 mV at ss_cold,
 +0.537 mV at ff_hot):
 
-| Input (LSB) | Ideal | ss_cold | ff_hot |
-|---|---|---|---|
-| -2.5 | 509 | 509 (0) | 509 (0) |
-| +2.5 | 514 | 514 (0) | 514 (0) |
-| +253.5 | 765 | 765 (0) | 766 (+1) |
-| -253.5 | 258 | 257 (-1) | 257 (-1) |
-| +381.5 | 893 | 894 (+1) | 894 (+1) |
-| -381.5 | 130 | 129 (-1) | 128 (-2) |
-| +445.5 | 957 | 958 (+1) | 958 (+1) |
-| -445.5 | 66 | 65 (-1) | 64 (-2) |
-| +477.5 | 989 | 990 (+1) | 990 (+1) |
-| -477.5 | 34 | 33 (-1) | 32 (-2) |
-| +125.5 | 637 | 637 (0) | 637 (0) |
-| +61.5 | 573 | 573 (0) | 573 (0) |
-| +29.5 | 541 | 541 (0) | 541 (0) |
-| +189.5 | 701 | 701 (0) | 701 (0) |
-| +240.5 | 752 | 752 (0) | 753 (+1) |
-| -240.5 | 271 | 270 (-1) | 270 (-1) |
+| Input (LSB) | Ideal | ss_cold | ff_hot | ff_hot, drawn array |
+|---|---|---|---|---|
+| -2.5 | 509 | 509 (0) | 509 (0) | 509 (0) |
+| +2.5 | 514 | 514 (0) | 514 (0) | 514 (0) |
+| +253.5 | 765 | 765 (0) | 766 (+1) | 765 (0) |
+| -253.5 | 258 | 257 (-1) | 257 (-1) | 257 (-1) |
+| +381.5 | 893 | 894 (+1) | 894 (+1) | 893 (0) |
+| -381.5 | 130 | 129 (-1) | 128 (-2) | 129 (-1) |
+| +445.5 | 957 | 958 (+1) | 958 (+1) | 958 (+1) |
+| -445.5 | 66 | 65 (-1) | 64 (-2) | 65 (-1) |
+| +477.5 | 989 | 990 (+1) | 990 (+1) | 990 (+1) |
+| -477.5 | 34 | 33 (-1) | 32 (-2) | 33 (-1) |
+| +125.5 | 637 | 637 (0) | 637 (0) | 637 (0) |
+| +61.5 | 573 | 573 (0) | 573 (0) | 573 (0) |
+| +29.5 | 541 | 541 (0) | 541 (0) | 541 (0) |
+| +189.5 | 701 | 701 (0) | 701 (0) | 701 (0) |
+| +240.5 | 752 | 752 (0) | 753 (+1) | 752 (0) |
+| -240.5 | 271 | 270 (-1) | 270 (-1) | 270 (-1) |
 
 +240.5 LSB, which read 768 at ss_cold with the first pull-up, now reads 752. The three
-codes two low at ff_hot come from the gain that Cp of 2.9 Cu leaves and the comparator's
-higher trip point in conversion mode, and are listed in `signoff/pending`.
+codes two low at ff_hot came from the gain that Cp of 2.9 Cu left and the comparator's
+higher trip point in conversion mode. The last column is the ff_hot sweep again with the
+drawn array (Top plate, below), at trim code 0 and +0.713 mV of residual offset: every
+input is within one code. `signoff sim` stopped that sweep at the bench's 30 minutes while
+other runs loaded the machine, so it was run as `tclsh benches/converter.tcl` with the
+header and netlist that `signoff sim` had written. The ss_cold sweep was not run again.
 
 ### Top plate
 
@@ -221,9 +225,8 @@ These replace the Cp figures in the tables above. The ff_hot row comes from a wh
 converter run with `--samples 0` (code error 1 LSB, trim code 0, residual offset
 +0.713 mV), the tt and ss_cold rows from converter runs stopped once their AC deck had
 run. On the same netlists `signoff sim signoff/demitra.toml dac_settling` read 0.0032,
-0.0035 and 0.0046 LSB at tt, ss_cold and ff_hot, and `make sampling` passed with the
-same settling times and sampling-edge steps as before the change (within 0.01 mV). No
-other row was run again. The route on to the switch and the comparator is still an
+0.0035 and 0.0046 LSB at tt, ss_cold and ff_hot, and `make sampling` passed (Targets
+outside CI). No other row was run again. The route on to the switch and the comparator is still an
 estimate (4.65 fF), and of the rest, the switch takes 10.2 fF and the comparator's input
 6.0 fF (Design failures, "Top-plate parasitic over 2 Cu at ff_hot").
 
@@ -311,8 +314,8 @@ Each is run by hand and its result recorded here or in `doc/`.
 | Target | What it runs | Last result |
 |---|---|---|
 | `make stress` | the switch's voltage rule at ff_hot and ss_cold | rule broken at both, listed; MN10's gate to bulk reaches 2.55 and 2.58 V with no channel, every other excess is at most 0.12 V (Design failures, "Bootstrapped switch with ordered phases") |
-| `make sampling` | full-scale steps through the switch at ss_cold | within half an LSB after 54 ns rising and 65 ns falling of 156 ns; the sampling edge steps the top plate by -0.91 and -1.20 mV |
-| `make sweep` | inputs 2.5 LSB inside the first five thresholds, ss_cold and ff_hot | the table above; three inputs two codes low at ff_hot, listed |
+| `make sampling` | full-scale steps through the switch at ss_cold | within half an LSB after 46 ns rising and 42 ns falling of 156 ns; the sampling edge steps the top plate by -0.92 and -1.12 mV (with the drawn array; the slot estimate gave the same within 0.05 ns and 0.01 mV) |
+| `make sweep` | inputs 2.5 LSB inside the first five thresholds, ss_cold and ff_hot | the table above; with the drawn array every input is within one code at ff_hot, ss_cold not run again |
 | `make crossings` | each block's shortest bench at five crossings | the table below |
 | `make offset-budget` | the comparator's offset by stage | `doc/offset_budget.rst` |
 | `make step-compare` | trip points at two largest time steps | Design failures, "CI over its time" |
