@@ -616,16 +616,20 @@ the CI run (comparator and trim array extracted, the switch a schematic):
    --samples 0`` read cp_p_units 1.893 and cp_n_units 1.886, with code error 1 LSB, trim
    code 0 and a residual offset of +0.713 mV. Kept.
 
+Magic's DRC passes on the kept array, and the kit's KLayout deck (``sky130A_mr.drc`` with
+its front-end, back-end and grid checks, run once by hand on the GDS) found no error. No
+density check was run.
+
 With the three mismatch samples, ``signoff sim signoff/demitra.toml converter --corner
 ff_hot`` read cp_p_units 1.864 to 1.921 and cp_n_units 1.861 to 1.898, so both rows are met
 (worst 1.921 Cu, sample 2). The same run read code errors of 1 LSB and residual offsets of
 +0.188 to +0.762 mV. The largest remaining parts are the switch (10.2 fF, of which MN10's
 junction is 4.6 fF) and the comparator's input (6.0 fF); neither was changed.
 
-The inputs of ``make sweep`` at ff_hot with nominal devices then read within one code:
--381.5, -445.5 and -477.5 LSB, two codes low before, read 129, 65 and 33 against 130, 66
-and 34 (trim code 0, residual offset +0.713 mV). The ss_cold half of the sweep was not run
-again.
+The inputs of ``make sweep`` at ff_hot with nominal devices then read within one code
+(run as described in the next note): -381.5, -445.5 and -477.5 LSB, two codes low before,
+read 129, 65 and 33 against 130, 66 and 34 (trim code 0, residual offset +0.713 mV). The
+ss_cold half of the sweep was not run again.
 
 Sweep stopped at the bench's time limit
 ---------------------------------------
@@ -639,7 +643,3 @@ and ``make sweep`` runs it through the same bench and its time limit.
 the header and netlist that ``signoff sim`` had written and the bench's SIGNOFF_ variables
 set by hand. Its vote noise read 0.4141 mV against 0.4147 mV under ``signoff sim``, and its
 trim code, residual offset and Cp were those of the six-input run.
-
-Magic's DRC passes on the kept array, and the kit's KLayout deck (``sky130A_mr.drc`` with
-its front-end, back-end and grid checks, run once by hand on the GDS) found no error. No
-density check was run.
