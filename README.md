@@ -32,7 +32,7 @@ vinn --> bootstrap_switch --> topn ---+---> inn                                 
 | dac_driver | cells/dac_driver.sch | xschem leaf, sized by a parameter |
 | cdac_unit | cells/cdac_unit.sch | xschem leaf, one 3 µm × 3 µm cap_mim_m3_1 |
 | vref_decap | cells/vref_decap.sch | xschem leaf |
-| cdac | spice/cdac.spice, typed by spice/cdac.tcl | 511 unit instances a side and an estimate of the routed top plate |
+| cdac | spice/cdac.spice, typed by spice/cdac.tcl | 511 unit instances a side, the top plate's straps and spine from the drawn array, and an estimated route to the switch and comparator |
 | adc_core | spice/adc_core.spice | hand-written SPICE, kit nand2 SR latch and nor2 |
 | sar_logic | rtl/sar_logic.sv | SystemVerilog, run through d_cosim (rtl/sar_cosim.sv) |
 | logic bridges | spice/sar_digital.spice, timed by spice/logic_timing.lib | XSPICE bridges with each corner's Liberty figures, typed by spice/logic_timing.tcl |
@@ -86,6 +86,21 @@ both layouts, so every bench of the converter simulates the extracted cells. Eac
 carries about 21 fF of extracted wiring (7.3 fF in the comparator, 13.5 fF in the trim
 array). The trim unit is a native nfet_03v3_nvt of 0.42 µm by 0.5 µm, the kit's smallest,
 and the units sit 1.4 µm apart along the rows.
+
+One side's capacitor array is drawn by `layout/cdac_array.tcl` for its top-plate
+parasitic only. `make cdac-array`, part of `make all`, runs it into `build/cdac_array`.
+
+- The 511 units stand in rows of 16, and each half-group has rows of its own, so that the
+  units of one bottom-plate node share one metal3 plate at a 3.84 µm pitch. Capm keeps
+  1.34 µm from another node's metal3 (capm.11), so the plates of different nodes are
+  0.4 µm apart and their rows 5.28 µm. The array is 69.4 µm by 139.0 µm.
+- A 0.6 µm metal4 strap runs along each row over a capm contact strip, inside the plate,
+  and a 0.8 µm spine over the first column joins the rows. The route on to the switch and
+  the comparator is not drawn.
+- The script stops on a Magic DRC error, or when the extraction does not join all 511
+  units to the top plate and the 17 bottom plates. It prints the top plate's capacitance to the
+  substrate (10.60 fF a side), which `spice/cdac.tcl` types in, and the target fails when
+  the two differ. The array has no LVS and is not simulated as extracted.
 
 ## Results
 
@@ -165,28 +180,56 @@ decoupling. At tt the converter bench found trim code 0 (residual offset +0.388 
 `make sweep` read these codes, all with trim code 0 (residual offset +0.238 mV at ss_cold,
 +0.537 mV at ff_hot):
 
-| Input (LSB) | Ideal | ss_cold | ff_hot |
-|---|---|---|---|
-| -2.5 | 509 | 509 (0) | 509 (0) |
-| +2.5 | 514 | 514 (0) | 514 (0) |
-| +253.5 | 765 | 765 (0) | 766 (+1) |
-| -253.5 | 258 | 257 (-1) | 257 (-1) |
-| +381.5 | 893 | 894 (+1) | 894 (+1) |
-| -381.5 | 130 | 129 (-1) | 128 (-2) |
-| +445.5 | 957 | 958 (+1) | 958 (+1) |
-| -445.5 | 66 | 65 (-1) | 64 (-2) |
-| +477.5 | 989 | 990 (+1) | 990 (+1) |
-| -477.5 | 34 | 33 (-1) | 32 (-2) |
-| +125.5 | 637 | 637 (0) | 637 (0) |
-| +61.5 | 573 | 573 (0) | 573 (0) |
-| +29.5 | 541 | 541 (0) | 541 (0) |
-| +189.5 | 701 | 701 (0) | 701 (0) |
-| +240.5 | 752 | 752 (0) | 753 (+1) |
-| -240.5 | 271 | 270 (-1) | 270 (-1) |
+| Input (LSB) | Ideal | ss_cold | ff_hot | ff_hot, drawn array |
+|---|---|---|---|---|
+| -2.5 | 509 | 509 (0) | 509 (0) | 509 (0) |
+| +2.5 | 514 | 514 (0) | 514 (0) | 514 (0) |
+| +253.5 | 765 | 765 (0) | 766 (+1) | 765 (0) |
+| -253.5 | 258 | 257 (-1) | 257 (-1) | 257 (-1) |
+| +381.5 | 893 | 894 (+1) | 894 (+1) | 893 (0) |
+| -381.5 | 130 | 129 (-1) | 128 (-2) | 129 (-1) |
+| +445.5 | 957 | 958 (+1) | 958 (+1) | 958 (+1) |
+| -445.5 | 66 | 65 (-1) | 64 (-2) | 65 (-1) |
+| +477.5 | 989 | 990 (+1) | 990 (+1) | 990 (+1) |
+| -477.5 | 34 | 33 (-1) | 32 (-2) | 33 (-1) |
+| +125.5 | 637 | 637 (0) | 637 (0) | 637 (0) |
+| +61.5 | 573 | 573 (0) | 573 (0) | 573 (0) |
+| +29.5 | 541 | 541 (0) | 541 (0) | 541 (0) |
+| +189.5 | 701 | 701 (0) | 701 (0) | 701 (0) |
+| +240.5 | 752 | 752 (0) | 753 (+1) | 752 (0) |
+| -240.5 | 271 | 270 (-1) | 270 (-1) | 270 (-1) |
 
 +240.5 LSB, which read 768 at ss_cold with the first pull-up, now reads 752. The three
-codes two low at ff_hot come from the gain that Cp of 2.9 Cu leaves and the comparator's
-higher trip point in conversion mode, and are listed in `signoff/pending`.
+codes two low at ff_hot came from the gain that Cp of 2.9 Cu left and the comparator's
+higher trip point in conversion mode. The last column is the ff_hot sweep again with the
+drawn array (Top plate, below), at trim code 0 and +0.713 mV of residual offset: every
+input is within one code. `signoff sim` stopped that sweep at the bench's 30 minutes while
+other runs loaded the machine, so it was run as `tclsh benches/converter.tcl` with the
+header and netlist that `signoff sim` had written. The ss_cold sweep was not run again.
+
+### Top plate
+
+The array's straps and spine now come from the drawn array (Layout) in place of the slot
+estimate, which cut them from 29.4 to 10.6 fF a side. `signoff sim signoff/demitra.toml
+converter --corner ff_hot` read Cp of 1.864 to 1.921 Cu on the P side and 1.861 to
+1.898 Cu on the N side over the three samples, which meets both rows. The same run read a
+code error of 1 LSB and residual offsets of +0.188 to +0.762 mV. With nominal devices the
+bench's AC deck reads:
+
+| Corner | Cu | Cp, P side | Cp, N side |
+|---|---|---|---|
+| tt | 19.846 fF | 30.55 fF, 1.539 Cu | 30.44 fF, 1.534 Cu |
+| ss_cold | 23.483 fF | 31.16 fF, 1.327 Cu | 31.04 fF, 1.322 Cu |
+| ff_hot | 16.614 fF | 31.45 fF, 1.893 Cu | 31.33 fF, 1.886 Cu |
+
+These replace the Cp figures in the tables above. The ff_hot row comes from a whole
+converter run with `--samples 0` (code error 1 LSB, trim code 0, residual offset
++0.713 mV), the tt and ss_cold rows from converter runs stopped once their AC deck had
+run. On the same netlists `signoff sim signoff/demitra.toml dac_settling` read 0.0032,
+0.0035 and 0.0046 LSB at tt, ss_cold and ff_hot, and `make sampling` passed (Targets
+outside CI). No other row was run again. The route on to the switch and the comparator is still an
+estimate (4.65 fF), and of the rest, the switch takes 10.2 fF and the comparator's input
+6.0 fF (Design failures, "Top-plate parasitic over 2 Cu at ff_hot").
 
 ### Trim unit
 
@@ -299,8 +342,8 @@ Each is run by hand and its result recorded here or in `doc/`.
 | Target | What it runs | Last result |
 |---|---|---|
 | `make stress` | the switch's voltage rule at ff_hot and ss_cold | rule broken at both, listed; MN10's gate to bulk reaches 2.55 and 2.58 V with no channel, every other excess is at most 0.12 V (Design failures, "Bootstrapped switch with ordered phases") |
-| `make sampling` | full-scale steps through the switch at ss_cold | within half an LSB after 54 ns rising and 65 ns falling of 156 ns; the sampling edge steps the top plate by -0.91 and -1.20 mV |
-| `make sweep` | inputs 2.5 LSB inside the first five thresholds, ss_cold and ff_hot | the table above; three inputs two codes low at ff_hot, listed |
+| `make sampling` | full-scale steps through the switch at ss_cold | within half an LSB after 46 ns rising and 42 ns falling of 156 ns; the sampling edge steps the top plate by -0.92 and -1.12 mV (with the drawn array; the slot estimate gave the same within 0.05 ns and 0.01 mV) |
+| `make sweep` | inputs 2.5 LSB inside the first five thresholds, ss_cold and ff_hot | the table above; with the drawn array every input is within one code at ff_hot, ss_cold not run again |
 | `make crossings` | each block's shortest bench at five crossings | the table below |
 | `make offset-budget` | the comparator's offset by stage | `doc/offset_budget.rst` |
 | `make step-compare` | trip points at two largest time steps | Design failures, "CI over its time" |
@@ -318,5 +361,6 @@ block worked at every crossing, and every row that these benches print was met:
 | ff devices, high R and C, 27 C, 1.8 V | 1.977 ns | 52.65 / 53.30 mV | 2.15 mV | 0.001 LSB | 2 LSB (0, 0.738 mV) | 2.07 Cu |
 
 The code errors of 2 LSB come from the negative inputs, which read one or two codes low, as
-in the sweep at ff_hot. Cp is over 2 Cu at every crossing, as at the three corners, and is
-listed under its rows. Mismatch samples were not run at the crossings.
+in the sweep at ff_hot. The crossings ran with the old slot estimate of the top-plate
+route, so their Cp is over 2 Cu, and they were not run again on the drawn array. Mismatch
+samples were not run at the crossings.
