@@ -742,7 +742,10 @@ signoff after the converter bench's 30 minutes, while other runs loaded the mach
 gave no codes. The six-input run beside it finished in about 27 minutes.
 *Cause:* the sweep converts ten inputs more than the bench, after the same trim search,
 and ``make sweep`` runs it through the same bench and its time limit.
-*Fix:* not made. The sweep at ff_hot was run once as ``tclsh benches/converter.tcl`` with
-the header and netlist that ``signoff sim`` had written and the bench's SIGNOFF_ variables
-set by hand. Its vote noise read 0.4141 mV against 0.4147 mV under ``signoff sim``, and its
+*Fix:* the converter bench's limit is now 45 minutes a run, and the damped reference
+shortened every cycle (see "CI over its time again once the converter grew"). ``make
+sweep`` on the damped reference, before the drawn array, took 27 minutes at ss_cold and
+23 at ff_hot under ``signoff sim``. Before that, the sweep at ff_hot on the drawn array was
+run once as ``tclsh benches/converter.tcl`` with the header and netlist that ``signoff
+sim`` had written and the bench's SIGNOFF_ variables set by hand. Its vote noise read 0.4141 mV against 0.4147 mV under ``signoff sim``, and its
 trim code, residual offset and Cp were those of the six-input run.

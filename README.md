@@ -205,7 +205,7 @@ higher trip point in conversion mode. The last column is the ff_hot sweep again 
 drawn array (Top plate, below), at trim code 0 and +0.713 mV of residual offset: every
 input is within one code. `signoff sim` stopped that sweep at the bench's 30 minutes while
 other runs loaded the machine, so it was run as `tclsh benches/converter.tcl` with the
-header and netlist that `signoff sim` had written. The ss_cold sweep was not run again.
+header and netlist that `signoff sim` had written. The limit is now 45 minutes. The ss_cold sweep was not run again.
 
 ### Top plate
 
