@@ -247,6 +247,16 @@ a machine with 11 runs on 8 cores, 2.45 s a cycle against 3.4 s in the CI run, a
 converted the six inputs as before (code error 2 LSB, 46.31 uW). The converter's time
 limit is now 45 minutes a run, and the sign-off runs start beside the tests.
 
+The CI run on a clean clone of 7f9d75d (with the drawn array and the native trim unit as
+well) took 61 min 31 s. The converter's ten runs took 15 to 20 minutes each, 168.8
+single-thread minutes against 291 before, and all rows 373 against a budget of about 300.
+CI is still over its 50 minutes, for two reasons that remain. The sign-off starts the runs
+in the order of the rows, so the converter's runs wait for the trim bench's 48 and the
+last two wait for free cores, and its faults run after every row. And ngspice's own trtol
+of 1 for XSPICE devices keeps about 470 time points a cycle in the converter tester;
+``option xtrtol=7`` cut them by 40 % in a 32-cycle deck, but it loosens the time-step
+tolerance, so it was not adopted.
+
 Trim range short once Di is routed
 ----------------------------------
 The trim range at ss_cold was 27.65 mV with a 2 fF estimate on each Di node, but a route

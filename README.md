@@ -104,27 +104,27 @@ parasitic only. `make cdac-array`, part of `make all`, runs it into `build/cdac_
 
 ## Results
 
-Figures from the CI run of `.ci/run` on a clean clone of acbb0c6 (`signoff run
-signoff/demitra.toml`, the last step of `make test`). The comparator and trim array are
-simulated from Magic's extraction of the drawn cells (each run's `cells.spice` holds the
-extracted subcircuits), every other block from its schematic with junction areas and
-estimated wire loads. signoff's own table labels every figure of this kind-models
-configuration "schematic". None comes from the model, which is not built yet. A row with
-mismatch samples gives the range over its samples and corners.
+Figures from the CI run of `.ci/run` on a clean clone of 7f9d75d (`signoff run
+signoff/demitra.toml`, part of `make test`). The comparator and trim array are simulated
+from Magic's extraction of the drawn cells (each run's `cells.spice` holds the extracted
+subcircuits), every other block from its schematic with junction areas and estimated wire
+loads, and the top plate's straps from the drawn array. signoff's own table labels every
+figure of this kind-models configuration "schematic". None comes from the model, which is
+not built yet. A row with mismatch samples gives the range over its samples.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| offset_trimmed | trim.offset_after_mv, 16 samples | ±2 mV | -0.887 to 0.838 | -0.663 to 0.388 | -1.063 to 1.262 |
-| offset_untrimmed | trim.offset_before_mv, 1 sigma of 16 samples | datasheet, no limit | 5.066 | 4.952 | 5.383 |
-| trim_range_up | trimrange.range_up_mv | ≥ 25 mV | 48.45 | 29.85 | 62.05 |
-| trim_range_down | trimrange.range_down_mv | ≥ 25 mV | 48.90 | 30.20 | 62.60 |
-| trim_step_max | trimrange.step_max_mv | ≤ 3 mV | 1.90 | 1.15 | 2.50 |
-| trim_monotonic | trimrange.step_min_mv | ≥ 0 mV | 1.25 | 0.80 | 1.65 |
-| decision_time | decision.t_decide_ns | ≤ 4 ns | 2.340 | 3.364 | 1.844 |
-| noise (stretch) | noise.input_noise_mv, an estimate from .noise | ≤ 0.6 mV rms | 0.370 | 0.286 | 0.415 |
-| convert_typical | converter.code_error_lsb, nominal devices | ≤ 4 LSB | 2 | – | – |
-| convert | converter.code_error_lsb, 3 samples | ≤ 4 LSB | 2 | 1 | 2 |
-| power_analog | converter.power_uw | ≤ 200 µW | 46.21 | – | – |
+| offset_trimmed | trim.offset_after_mv, 16 samples | ±2 mV | -0.688 to 0.662 | -0.488 to 0.562 | -0.738 to 0.887 |
+| offset_untrimmed | trim.offset_before_mv, 1 sigma of 16 samples | datasheet, no limit | 5.084 | 4.974 | 5.386 |
+| trim_range_up | trimrange.range_up_mv | ≥ 25 mV | 37.75 | 30.95 | 41.45 |
+| trim_range_down | trimrange.range_down_mv | ≥ 25 mV | 38.30 | 31.50 | 42.30 |
+| trim_step_max | trimrange.step_max_mv | ≤ 3 mV | 1.50 | 1.25 | 1.60 |
+| trim_monotonic | trimrange.step_min_mv | ≥ 0 mV | 1.00 | 0.80 | 0.90 |
+| decision_time | decision.t_decide_ns | ≤ 4 ns | 2.328 | 3.375 | 1.840 |
+| noise (stretch) | noise.input_noise_mv, an estimate from .noise | ≤ 0.6 mV rms | 0.356 | 0.287 | 0.416 |
+| convert_typical | converter.code_error_lsb, nominal devices | ≤ 4 LSB | 1 | – | – |
+| convert | converter.code_error_lsb, 3 samples | ≤ 4 LSB | 1 | 1 | 1 |
+| power_analog | converter.power_uw | ≤ 200 µW | 46.28 | – | – |
 | model_agreement | converter.model_error_lsb | ≤ 1 LSB | not built | not built | not built |
 | sndr, sndr_stretch | model.sndr_db | ≥ 56 dB, stretch 59 dB | not built | not built | not built |
 | logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | not built | – | – |
@@ -134,135 +134,79 @@ The project's own rows, from the same run:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| converter_offset | converter.residual_offset_mv, 3 samples | ±2 mV | -0.213 to 0.338 | -0.362 to 0.512 | 0.188 to 0.762 |
-| dac_settling | dac_settling.error_lsb | ≤ 0.25 LSB | 0.0032 | 0.0035 | 0.0045 |
-| top_plate_parasitic_p, _n | converter.cp_p_units, cp_n_units, 3 samples | ≤ 2 Cu at ff_hot | – | – | 2.994 to 3.054, not met (listed) |
-| trim_step_target | trimrange.step_max_mv | ≤ 1.9 mV | 1.90 | 1.15 | 2.50, not met in that run (see Trim unit) |
+| converter_offset | converter.residual_offset_mv, 3 samples | ±2 mV | -0.712 to -0.012 | -0.062 to 0.463 | -0.538 to -0.163 |
+| dac_settling | dac_settling.error_lsb | ≤ 0.25 LSB | 0.0021 | 0.0044 | 0.0020 |
+| top_plate_parasitic_p, _n | converter.cp_p_units, cp_n_units, 3 samples | ≤ 2 Cu at ff_hot | – | – | 1.863 to 1.921, 1.861 to 1.898 |
+| trim_step_target | trimrange.step_max_mv | ≤ 1.9 mV | 1.50 | 1.25 | 1.60 |
 | comparator_memory | trim.hysteresis_after_mv, 16 samples | ±0.25 mV | -0.025 to 0.025 | -0.025 to 0.025 | -0.025 to 0.025 |
 
 `signoff run signoff/comparator.toml` in the same CI run judged the drawn cells alone:
 DRC, LVS and extraction passed, decision_time on the extracted cells with extracted kit
-cells read 2.389, 3.441 and 1.881 ns at tt, ss_cold and ff_hot, and the planted layout fault was caught
-(SIGNOFF PASS). The decision time at ss_cold meets the 4 ns row but not the 3 ns that the
-cycle budget aims at.
+cells read 2.378, 3.450 and 1.876 ns at tt, ss_cold and ff_hot, and the planted layout
+fault was caught (SIGNOFF PASS). The decision time at ss_cold meets the 4 ns row but not
+the 3 ns that the cycle budget aims at.
 
-At tt with nominal devices the converter read 973, 49, 768, 255, 563 and 459 against the ideal 972, 51, 767,
-256, 563 and 460, and its analog power of 46.21 µW split into 22.63 µW from vdd and
-23.58 µW of reference charge. The switch stress target breaks the switch's voltage
-rule at both corners, and both misses are listed in `signoff/pending` with their figures.
+At tt with nominal devices the converter trimmed itself to code -1 (residual offset
+-0.637 mV) and read 973, 51, 768, 256, 563 and 460 against the ideal 972, 51, 767, 256, 563
+and 460. Its analog power of 46.28 µW split into 22.70 µW from vdd and 23.58 µW of
+reference charge. The largest settling error at an evaluation edge was 0.0032 LSB and the
+worst vref droop 0.045 mV. The switch stress target breaks the switch's voltage rule at
+both corners, and both misses are listed in `signoff/pending` with their figures.
 
-### DAC, reference and top plate
+### Reference, top plate and trim unit
 
-After that run the DAC drivers' pull-up, the logic's bridge timing, the converter bench's
-reference path and input edges, the top-plate estimate and the reference decoupling
-changed (doc/failures.rst has the reasons). The figures below come from `signoff sim` runs
-of the changed design on the schematic netlists with nominal devices (`--samples 0`). The
-rows with mismatch samples and the rest of the tables above have not been run again on it.
+- vref reaches the drivers through the board's path (`benches/reference_board.spice`: the
+  buffer's 1.5 Ω, 100 nF of decoupling with its series resistance and inductance, and 2 nH
+  of bond wire). vref_decap is 25 pF with 10 Ω in series, which damps the tank that the
+  bond wire and the capacitor form (Design failures, "CI over its time again once the
+  converter grew").
+- The top plate's straps and spine come from the drawn array (Layout), 10.6 fF a side. The
+  route on to the switch and the comparator is still an estimate (4.65 fF), the switch
+  adds 10.2 fF and the comparator's input 6.0 fF (Design failures, "Top-plate parasitic
+  over 2 Cu at ff_hot"). With nominal devices the converter bench's AC deck read Cp of
+  1.539, 1.327 and 1.893 Cu on the P side at tt, ss_cold and ff_hot (`signoff sim`).
+- The trim unit is a native nfet_03v3_nvt, whose channel holds at every corner, so the
+  trim range spreads less between ss_cold and ff_hot and the largest step meets its
+  1.9 mV target (Design failures, "Largest trim step over its design target at ff_hot").
 
-| Row or figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| dac_settling (dac_settling.error_lsb) | ≤ 0.25 LSB | 0.002 | 0.003 | 0.005 |
-| dac_settling.vref_droop_mv | no row | 0.024 | 0.101 | 0.021 |
-| top_plate_parasitic_p, _n (converter.cp_p_units, cp_n_units) | ≤ 2 Cu at ff_hot | 2.394 | 2.049 | 2.913, not met (listed) |
-| converter.settling_error_lsb | no row | 0.0027 | 0.0021 | -0.0032 |
-| converter.vref_droop_mv | no row | 0.043 | 0.053 | 0.066 |
-| converter.code_error_lsb, six inputs or the sweep | ≤ 4 LSB | 1 (six inputs) | 1 (sweep) | 2 (sweep) |
-| converter.power_uw | ≤ 200 µW at tt | 29.92 | 34.30 | 30.45 |
+### Sweep
 
-The settling deck steps every group with both sides switching, from kit flip-flops, and
-takes about a minute a corner. With the first pull-up (the planted fault
-dac_pullup_vdd_well) it reads 26.5 LSB at ss_cold. The ss_cold and ff_hot converter
-figures come from `make sweep` (trim code 0 at both). The Cp figures do not depend on the
-decoupling. At tt the converter bench found trim code 0 (residual offset +0.388 mV) and read 973,
-50, 768, 255, 563 and 460 against 972, 51, 767, 256, 563 and 460. Its 29.92 µW split into
-6.33 µW from vdd and 23.59 µW of reference charge.
-
-`make sweep` read these codes, all with trim code 0 (residual offset +0.238 mV at ss_cold,
-+0.537 mV at ff_hot):
+`make sweep` converts inputs 2.5 LSB inside a threshold of one of the first five decisions,
+on the side that a late DAC step would cross, at ss_cold and ff_hot with nominal devices.
+It has not run on the head above. The first two columns come from 1c98b16 (damped
+reference, the top plate's estimate before the array was drawn, the 1.8 V trim unit), at
+trim code 0 and residual offsets of +0.537 and +0.713 mV. The last column comes from a run
+with the drawn array but the undamped reference and the 1.8 V unit, made as
+`tclsh benches/converter.tcl` with the header and netlist that `signoff sim` had written,
+because `signoff sim` stopped it at the bench's old 30-minute limit.
 
 | Input (LSB) | Ideal | ss_cold | ff_hot | ff_hot, drawn array |
 |---|---|---|---|---|
 | -2.5 | 509 | 509 (0) | 509 (0) | 509 (0) |
 | +2.5 | 514 | 514 (0) | 514 (0) | 514 (0) |
-| +253.5 | 765 | 765 (0) | 766 (+1) | 765 (0) |
+| +253.5 | 765 | 766 (+1) | 766 (+1) | 765 (0) |
 | -253.5 | 258 | 257 (-1) | 257 (-1) | 257 (-1) |
 | +381.5 | 893 | 894 (+1) | 894 (+1) | 893 (0) |
 | -381.5 | 130 | 129 (-1) | 128 (-2) | 129 (-1) |
-| +445.5 | 957 | 958 (+1) | 958 (+1) | 958 (+1) |
+| +445.5 | 957 | 958 (+1) | 959 (+2) | 958 (+1) |
 | -445.5 | 66 | 65 (-1) | 64 (-2) | 65 (-1) |
-| +477.5 | 989 | 990 (+1) | 990 (+1) | 990 (+1) |
+| +477.5 | 989 | 990 (+1) | 991 (+2) | 990 (+1) |
 | -477.5 | 34 | 33 (-1) | 32 (-2) | 33 (-1) |
 | +125.5 | 637 | 637 (0) | 637 (0) | 637 (0) |
 | +61.5 | 573 | 573 (0) | 573 (0) | 573 (0) |
 | +29.5 | 541 | 541 (0) | 541 (0) | 541 (0) |
-| +189.5 | 701 | 701 (0) | 701 (0) | 701 (0) |
+| +189.5 | 701 | 701 (0) | 702 (+1) | 701 (0) |
 | +240.5 | 752 | 752 (0) | 753 (+1) | 752 (0) |
 | -240.5 | 271 | 270 (-1) | 270 (-1) | 270 (-1) |
 
-+240.5 LSB, which read 768 at ss_cold with the first pull-up, now reads 752. The three
-codes two low at ff_hot came from the gain that Cp of 2.9 Cu left and the comparator's
-higher trip point in conversion mode. The last column is the ff_hot sweep again with the
-drawn array (Top plate, below), at trim code 0 and +0.713 mV of residual offset: every
-input is within one code. `signoff sim` stopped that sweep at the bench's 30 minutes while
-other runs loaded the machine, so it was run as `tclsh benches/converter.tcl` with the
-header and netlist that `signoff sim` had written. The limit is now 45 minutes. The ss_cold sweep was not run again.
-
-### Top plate
-
-The array's straps and spine now come from the drawn array (Layout) in place of the slot
-estimate, which cut them from 29.4 to 10.6 fF a side. `signoff sim signoff/demitra.toml
-converter --corner ff_hot` read Cp of 1.864 to 1.921 Cu on the P side and 1.861 to
-1.898 Cu on the N side over the three samples, which meets both rows. The same run read a
-code error of 1 LSB and residual offsets of +0.188 to +0.762 mV. With nominal devices the
-bench's AC deck reads:
-
-| Corner | Cu | Cp, P side | Cp, N side |
-|---|---|---|---|
-| tt | 19.846 fF | 30.55 fF, 1.539 Cu | 30.44 fF, 1.534 Cu |
-| ss_cold | 23.483 fF | 31.16 fF, 1.327 Cu | 31.04 fF, 1.322 Cu |
-| ff_hot | 16.614 fF | 31.45 fF, 1.893 Cu | 31.33 fF, 1.886 Cu |
-
-These replace the Cp figures in the tables above. The ff_hot row comes from a whole
-converter run with `--samples 0` (code error 1 LSB, trim code 0, residual offset
-+0.713 mV), the tt and ss_cold rows from converter runs stopped once their AC deck had
-run. On the same netlists `signoff sim signoff/demitra.toml dac_settling` read 0.0032,
-0.0035 and 0.0046 LSB at tt, ss_cold and ff_hot, and `make sampling` passed (Targets
-outside CI). No other row was run again. The route on to the switch and the comparator is still an
-estimate (4.65 fF), and of the rest, the switch takes 10.2 fF and the comparator's input
-6.0 fF (Design failures, "Top-plate parasitic over 2 Cu at ff_hot").
-
-### Trim unit
-
-After that run the trim unit became a native nfet_03v3_nvt of 0.42 µm by 0.5 µm in place of
-a 1.8 V nfet of 0.42 µm by 0.24 µm, so that the largest trim step meets its 1.9 mV target at
-ff_hot (Design failures, "Largest trim step over its design target at ff_hot"). The trim
-array grew from 1725 to 1978 µm², and `signoff run signoff/comparator.toml --only
-drc,lvs,pex` passed on both cells. The figures below come from `signoff sim` runs on the
-drawn and extracted cells with nominal devices, except offset_trimmed, which ran the first
-four mismatch samples at ff_hot.
-
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| trim_range_up / trim_range_down | ≥ 25 mV | 37.75 / 38.30 | 30.95 / 31.50 | 41.45 / 42.30 |
-| trim_step_max, trim_step_target | ≤ 3 mV, ≤ 1.9 mV | 1.50 | 1.25 | 1.60 |
-| trim_monotonic | ≥ 0 mV | 1.00 | 0.80 | 0.90 |
-| decision_time | ≤ 4 ns | 2.328 | 3.375 | 1.840 |
-| decision_time, `signoff/comparator.toml` | ≤ 4 ns | – | 3.450 | – |
-| offset_trimmed, 4 samples | ±2 mV | – | – | -0.663 to 0.887 |
-| noise (stretch), an estimate from .noise | ≤ 0.6 mV rms | 0.356 | 0.287 | 0.416 |
-
-The five cases of `tests/trim_sim.test` passed on the new cells. In `signoff run
-signoff/demitra.toml --only faults`, the planted fault trim_bit4_14_units read
-trim_monotonic at -1.35, -1.05 and -1.55 mV at tt, ss_cold and ff_hot, and
-dac_pullup_vdd_well read 26.49 LSB at ss_cold. That run was stopped before its clean
-rerun of every row, so it gave no verdict. The converter, the sweep, the crossings, the
-other trim samples and the whole sign-off have not been run on the new unit.
++240.5 LSB, which read 768 at ss_cold with the first pull-up, reads 752. The two-code
+errors at ff_hot came with a Cp of 3.0 Cu and went with the drawn array's 1.9 Cu.
 
 ## Use
 
 Two commands set up a fresh machine and run everything. The first builds the netlists, the
 layout and its extraction, and the logic, trims the converter at tt in trim mode and
-converts six DC inputs at code centres, then prints the codes. Its bench took 27 minutes in
+converts six DC inputs at code centres, then prints the codes. Its bench took 20 minutes in
 CI's sign-off run, where eight simulations shared the cores.
 
     make convert
@@ -284,7 +228,7 @@ not built yet.
 
 `.ci/run` installs the Debian packages that it calls, builds everything from source in a
 fresh `build/`, runs `make test`, prints `signoff/pending` and each bench's minutes, and
-passes with an empty HOME. `make test` runs three groups side by side:
+passes with an empty HOME. `make test` runs three groups and both sign-off runs side by side:
 
 - `tests/run.tcl`: tcltest cases of the measurements (trip points, chunked ramps, trim
   figures, code errors, top-plate parasitics, power, settling error, the Liberty lookup
@@ -301,39 +245,39 @@ passes with an empty HOME. `make test` runs three groups side by side:
   full-scale samples, judged against its voltage rule. Both corners break the rule and
   are listed; a run that cannot be judged fails even where its miss is listed.
 
-Then `signoff run` judges `signoff/comparator.toml` (DRC, LVS, extraction and the decision
+`signoff run` judges `signoff/comparator.toml` (DRC, LVS, extraction and the decision
 bench on the extracted cells, and the planted layout fault, one finger of M1 drawn with its
 drain on din) and `signoff/demitra.toml` (every row at every corner and sample, and the
 planted faults: the top trim bit with 14 units a side, which must fail trim_monotonic, and
 the DAC drivers' first pull-up, which must fail dac_settling).
 
-The CI run behind the figures above (`.ci/run` on a clean clone of acbb0c6, empty HOME)
-ended SIGNOFF PASS for the comparator. For the converter it ended SIGNOFF FAIL: every
-failing row stands in `signoff/pending` (the model, logic and flow rows, the Cp rows and
-the trim step target), but the planted fault trim_bit4_14_units was not caught. With the
-fault's step back between codes -16 and -15 at ff_hot, the next trim-range window was
-predicted from that negative step, started 3.5 mV short of its trip point and never
-tripped, so the run gave no figure. The window is now predicted from the last rising step
-only (Design failures, "Trim-range window predicted from a step back"). On a clean clone
-of the fix, `signoff run signoff/demitra.toml --only faults` read trim_monotonic with the
-fault at -1.60, -0.90 and -2.35 mV at tt, ss_cold and ff_hot, so the fault now fails the
-row; that run's verdict had not printed when this was written, and no whole CI run has
-been made on the fix. Its tests passed (115 cases, one listed miss), and the stress target's
-two misses were listed ones. The dac_pullup_vdd_well fault was caught. It took 87 min 27 s of wall time, over the 50 minutes
-that CI must keep to and far over its 30-minute aim (Design failures, "CI over its time
-again once the converter grew"). The tests, the logic test, the stress target and the
-comparator's sign-off took about 6 minutes together. Its benches, in single-thread minutes
-and from first start to last end with up to eight simulations at once:
+The CI run behind the figures above (`.ci/run` on a clean clone of 7f9d75d, empty HOME)
+ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter, whose open items
+are the model, logic and flow rows and the goal that needs the flow's power. All three
+planted faults were caught (the layout fault, trim_bit4_14_units and dac_pullup_vdd_well),
+the tests passed (120 cases, one listed miss), and the stress target's two misses were
+listed ones. It took 61 min 31 s of wall time, over the 50 minutes that CI must keep to
+and its 30-minute aim (Design failures, "CI over its time again once the converter grew").
+The tests, the logic test, the stress target and the comparator's sign-off ran beside the
+converter's sign-off and were done after about 8 minutes. The converter's ten runs could
+start only after the trim bench's 48, and the last two waited for free cores, so the
+sign-off's rows took 54 minutes and its faults 8 more. Its benches, in
+single-thread minutes and from first start to last end with up to eight simulations at
+once:
 
 ```
-converter       10 runs   265.8 single-thread min   54.9 min from first start to last end, longest run  28.5 min
-dac_settling     3 runs     4.6 single-thread min    3.2 min from first start to last end, longest run   1.7 min
-decision         3 runs     8.4 single-thread min    3.3 min from first start to last end, longest run   3.1 min
+build/signoff/comparator/spec
+decision         3 runs    17.6 single-thread min    6.0 min from first start to last end, longest run   6.0 min
+build/signoff/demitra/spec
+converter       10 runs   168.8 single-thread min   33.6 min from first start to last end, longest run  20.0 min
+dac_settling     3 runs     3.6 single-thread min    2.9 min from first start to last end, longest run   1.4 min
+decision         3 runs     8.3 single-thread min    3.4 min from first start to last end, longest run   2.8 min
 noise            3 runs     0.2 single-thread min    0.2 min from first start to last end, longest run   0.1 min
-trim            48 runs   138.1 single-thread min   18.8 min from first start to last end, longest run   3.7 min
-trimrange        3 runs    20.8 single-thread min    8.0 min from first start to last end, longest run   7.6 min
+trim            48 runs   153.4 single-thread min   20.2 min from first start to last end, longest run   6.7 min
+trimrange        3 runs    20.9 single-thread min    7.6 min from first start to last end, longest run   7.3 min
 ```
 
+The rows took 373 single-thread minutes together, against a budget of about 300.
 
 ### Targets outside CI
 
@@ -343,14 +287,16 @@ Each is run by hand and its result recorded here or in `doc/`.
 |---|---|---|
 | `make stress` | the switch's voltage rule at ff_hot and ss_cold | rule broken at both, listed; MN10's gate to bulk reaches 2.55 and 2.58 V with no channel, every other excess is at most 0.12 V (Design failures, "Bootstrapped switch with ordered phases") |
 | `make sampling` | full-scale steps through the switch at ss_cold | within half an LSB after 46 ns rising and 42 ns falling of 156 ns; the sampling edge steps the top plate by -0.92 and -1.12 mV (with the drawn array; the slot estimate gave the same within 0.05 ns and 0.01 mV) |
-| `make sweep` | inputs 2.5 LSB inside the first five thresholds, ss_cold and ff_hot | the table above; with the drawn array every input is within one code at ff_hot, ss_cold not run again |
+| `make sweep` | inputs 2.5 LSB inside the first five thresholds, ss_cold and ff_hot | the table above, not run on the head of the CI run; with the drawn array every input was within one code at ff_hot |
 | `make crossings` | each block's shortest bench at five crossings | the table below |
 | `make offset-budget` | the comparator's offset by stage | `doc/offset_budget.rst` |
 | `make step-compare` | trip points at two largest time steps | Design failures, "CI over its time" |
 
 `make crossings` ran on the drawn comparator and trim array, extracted, with nominal
-devices and the other blocks as schematics (the circuits of the CI run above). Every
-block worked at every crossing, and every row that these benches print was met:
+devices and the other blocks as schematics, on the design of acbb0c6 (the 1.8 V trim unit,
+the top plate's slot estimate and the undamped reference). They were not run again on the
+head above. Every block worked at every crossing, and every row that these benches print
+was met:
 
 | Crossing | decision_time | trim range up / down | largest step | DAC settling | converter code error (trim code, residual offset) | Cp |
 |---|---|---|---|---|---|---|
