@@ -1,5 +1,3 @@
-# Types cells/trim_array.sch: tclsh cells/trim_array.tcl
-
 source [file join [file dirname [info script]] schematic.tcl]
 
 set unit_model nfet_03v3_nvt

@@ -1,5 +1,3 @@
-# Writes the capacitor array of one side to standard output.
-
 set groups 8
 set nodes [expr {2*$groups + 1}]
 
