@@ -173,34 +173,32 @@ both corners, and both misses are listed in `signoff/pending` with their figures
 
 `make sweep` converts inputs 2.5 LSB inside a threshold of one of the first five decisions,
 on the side that a late DAC step would cross, at ss_cold and ff_hot with nominal devices.
-It has not run on the head above. The first two columns come from 1c98b16 (damped
-reference, the top plate's estimate before the array was drawn, the 1.8 V trim unit), at
-trim code 0 and residual offsets of +0.537 and +0.713 mV. The last column comes from a run
-with the drawn array but the undamped reference and the 1.8 V unit, made as
-`tclsh benches/converter.tcl` with the header and netlist that `signoff sim` had written,
-because `signoff sim` stopped it at the bench's old 30-minute limit.
+It ran on the circuits of the CI run above (head 69778ca, which differs from 7f9d75d in
+documents, comments and the pending list only). The converter trimmed itself to code 0 at ss_cold (residual
+offset +0.637 mV) and to code -1 at ff_hot (-0.738 mV), and every input read within one
+code:
 
-| Input (LSB) | Ideal | ss_cold | ff_hot | ff_hot, drawn array |
-|---|---|---|---|---|
-| -2.5 | 509 | 509 (0) | 509 (0) | 509 (0) |
-| +2.5 | 514 | 514 (0) | 514 (0) | 514 (0) |
-| +253.5 | 765 | 766 (+1) | 766 (+1) | 765 (0) |
-| -253.5 | 258 | 257 (-1) | 257 (-1) | 257 (-1) |
-| +381.5 | 893 | 894 (+1) | 894 (+1) | 893 (0) |
-| -381.5 | 130 | 129 (-1) | 128 (-2) | 129 (-1) |
-| +445.5 | 957 | 958 (+1) | 959 (+2) | 958 (+1) |
-| -445.5 | 66 | 65 (-1) | 64 (-2) | 65 (-1) |
-| +477.5 | 989 | 990 (+1) | 991 (+2) | 990 (+1) |
-| -477.5 | 34 | 33 (-1) | 32 (-2) | 33 (-1) |
-| +125.5 | 637 | 637 (0) | 637 (0) | 637 (0) |
-| +61.5 | 573 | 573 (0) | 573 (0) | 573 (0) |
-| +29.5 | 541 | 541 (0) | 541 (0) | 541 (0) |
-| +189.5 | 701 | 701 (0) | 702 (+1) | 701 (0) |
-| +240.5 | 752 | 752 (0) | 753 (+1) | 752 (0) |
-| -240.5 | 271 | 270 (-1) | 270 (-1) | 270 (-1) |
+| Input (LSB) | Ideal | ss_cold | ff_hot |
+|---|---|---|---|
+| -2.5 | 509 | 509 (0) | 509 (0) |
+| +2.5 | 514 | 514 (0) | 514 (0) |
+| +253.5 | 765 | 765 (0) | 766 (+1) |
+| -253.5 | 258 | 257 (-1) | 258 (0) |
+| +381.5 | 893 | 893 (0) | 894 (+1) |
+| -381.5 | 130 | 129 (-1) | 129 (-1) |
+| +445.5 | 957 | 957 (0) | 958 (+1) |
+| -445.5 | 66 | 65 (-1) | 65 (-1) |
+| +477.5 | 989 | 989 (0) | 990 (+1) |
+| -477.5 | 34 | 33 (-1) | 33 (-1) |
+| +125.5 | 637 | 637 (0) | 638 (+1) |
+| +61.5 | 573 | 573 (0) | 573 (0) |
+| +29.5 | 541 | 541 (0) | 541 (0) |
+| +189.5 | 701 | 701 (0) | 702 (+1) |
+| +240.5 | 752 | 752 (0) | 753 (+1) |
+| -240.5 | 271 | 270 (-1) | 271 (0) |
 
-+240.5 LSB, which read 768 at ss_cold with the first pull-up, reads 752. The two-code
-errors at ff_hot came with a Cp of 3.0 Cu and went with the drawn array's 1.9 Cu.
++240.5 LSB, which read 768 at ss_cold with the first pull-up, reads 752. Before the array
+was drawn, Cp of 3.0 Cu left -381.5, -445.5 and -477.5 LSB two codes low at ff_hot.
 
 ## Use
 
@@ -287,7 +285,7 @@ Each is run by hand and its result recorded here or in `doc/`.
 |---|---|---|
 | `make stress` | the switch's voltage rule at ff_hot and ss_cold | rule broken at both, listed; MN10's gate to bulk reaches 2.55 and 2.58 V with no channel, every other excess is at most 0.12 V (Design failures, "Bootstrapped switch with ordered phases") |
 | `make sampling` | full-scale steps through the switch at ss_cold | within half an LSB after 46 ns rising and 42 ns falling of 156 ns; the sampling edge steps the top plate by -0.92 and -1.12 mV (with the drawn array; the slot estimate gave the same within 0.05 ns and 0.01 mV) |
-| `make sweep` | inputs 2.5 LSB inside the first five thresholds, ss_cold and ff_hot | the table above, not run on the head of the CI run; with the drawn array every input was within one code at ff_hot |
+| `make sweep` | inputs 2.5 LSB inside the first five thresholds, ss_cold and ff_hot | the table above, every input within one code at both corners |
 | `make crossings` | each block's shortest bench at five crossings | the table below |
 | `make offset-budget` | the comparator's offset by stage | `doc/offset_budget.rst` |
 | `make step-compare` | trip points at two largest time steps | Design failures, "CI over its time" |
