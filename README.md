@@ -290,21 +290,16 @@ Each is run by hand and its result recorded here or in `doc/`.
 | `make offset-budget` | the comparator's offset by stage | `doc/offset_budget.rst` |
 | `make step-compare` | trip points at two largest time steps | Design failures, "CI over its time" |
 
-`make crossings` ran on the drawn comparator and trim array, extracted, with nominal
-devices and the other blocks as schematics, on the design of acbb0c6 (the 1.8 V trim unit,
-the top plate's slot estimate and the undamped reference). They were not run again on the
-head above. Every block worked at every crossing, and every row that these benches print
-was met:
+`make crossings` ran on the circuits of the CI run above (head 69778ca), with the drawn
+comparator and trim array extracted, nominal devices and the other blocks as schematics.
+Every block worked at every crossing, and every row that these benches print was met:
 
 | Crossing | decision_time | trim range up / down | largest step | DAC settling | converter code error (trim code, residual offset) | Cp |
 |---|---|---|---|---|---|---|
-| ss, -40 C, 1.62 V | 3.379 ns | 29.65 / 30.10 mV | 1.15 mV | 0.005 LSB | 2 LSB (-1, -0.587 mV) | 2.52 Cu |
-| ff, 85 C, 1.62 V | 2.074 ns | 55.15 / 56.00 mV | 2.20 mV | 0.002 LSB | 2 LSB (0, 1.037 mV) | 2.53 Cu |
-| ff, -40 C, 1.98 V | 1.971 ns | 46.35 / 46.70 mV | 1.85 mV | 0.002 LSB | 2 LSB (0, 0.488 mV) | 2.45 Cu |
-| ss devices, low R and C, 27 C, 1.8 V | 2.819 ns | 44.15 / 44.70 mV | 1.75 mV | 0.003 LSB | 2 LSB (0, 0.637 mV) | 3.01 Cu |
-| ff devices, high R and C, 27 C, 1.8 V | 1.977 ns | 52.65 / 53.30 mV | 2.15 mV | 0.001 LSB | 2 LSB (0, 0.738 mV) | 2.07 Cu |
+| ss, -40 C, 1.62 V | 3.388 ns | 30.85 / 31.30 mV | 1.25 mV | 0.004 LSB | 1 LSB (0, +0.637 mV) | 1.57 Cu |
+| ff, 85 C, 1.62 V | 2.087 ns | 37.95 / 38.90 mV | 1.50 mV | 0.002 LSB | 1 LSB (-1, -0.262 mV) | 1.58 Cu |
+| ff, -40 C, 1.98 V | 1.948 ns | 36.05 / 36.60 mV | 1.45 mV | 0.008 LSB | 1 LSB (0, +0.613 mV) | 1.50 Cu |
+| ss devices, low R and C, 27 C, 1.8 V | 2.797 ns | 36.45 / 37.00 mV | 1.45 mV | 0.002 LSB | 1 LSB (0, +0.738 mV) | 1.88 Cu |
+| ff devices, high R and C, 27 C, 1.8 V | 1.974 ns | 38.65 / 39.40 mV | 1.50 mV | 0.002 LSB | 1 LSB (-1, -0.613 mV) | 1.27 Cu |
 
-The code errors of 2 LSB come from the negative inputs, which read one or two codes low, as
-in the sweep at ff_hot. The crossings ran with the old slot estimate of the top-plate
-route, so their Cp is over 2 Cu, and they were not run again on the drawn array. Mismatch
-samples were not run at the crossings.
+Mismatch samples were not run at the crossings.
