@@ -16,7 +16,6 @@ C {sky130_fd_pr/res_generic_po.sym} -150 0 0 0 {name=R1 W=5 L=1 model=res_generi
 C {devices/lab_pin.sym} -150 -30 0 0 {name=l7 lab=vref}
 C {devices/lab_pin.sym} -150 30 0 0 {name=l8 lab=damp}
 T {10 ohm damps the tank of the bond wire and this capacitor (sqrt(L/C) near 10 ohm). The kit's quasi-static MOS model gives the capacitor no channel resistance, so without it the reference rings at 640 MHz.} -400 50 0 0 0.15 0.15 {}
-
 C {devices/capa.sym} 300 0 0 0 {name=cw_vref m=1 value=20f}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l5 lab=vref}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l6 lab=vss}
