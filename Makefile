@@ -248,25 +248,29 @@ sweep: all
 # side, then the sign-off of every configuration.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The sign-off runs start beside the tests, so that the cores the short tests leave idle
-# take the first sign-off runs. Every part runs to its end before make reports a failure.
+# The sign-off runs start beside the tests. The procedure tests and the stress target run
+# at the lowest priority (LOW), so that they take the cores that the sign-off leaves idle,
+# while its last converter runs wait for one another, rather than slow its first runs; they
+# have no time limit, and the sign-off's benches have. Every part runs to its end before
+# make reports a failure.
+LOW :=
 test: all
-	$(MAKE) --no-print-directory -k -j --output-sync=target test-procedures logic-test stress-check \
-	  $(addprefix signoff-run/,$(CONFIGS))
+	$(MAKE) --no-print-directory -k -j --output-sync=target LOW="nice -n 19" \
+	  test-procedures logic-test stress-check $(addprefix signoff-run/,$(CONFIGS))
 
 signoff-run/%:
 	@echo "== signoff run $*"
 	@signoff run $*
 
 test-procedures:
-	tclsh tests/run.tcl
+	$(LOW) tclsh tests/run.tcl
 
 # A judged miss of the switch's rule at a corner that signoff/pending lists as
 # stress:CORNER:switch_rule is a known miss. A stress run that could not be judged fails,
 # listed or not.
 stress-check:
 	@rm -rf build/stress
-	@$(MAKE) --no-print-directory stress || true
+	@$(LOW) $(MAKE) --no-print-directory stress || true
 	@for corner in $(STRESS_CORNERS); do \
 	  listed=$$(grep -c "^stress:$$corner:switch_rule " signoff/pending); \
 	  case "$$(cat build/stress/$$corner/verdict 2>/dev/null)" in \

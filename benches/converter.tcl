@@ -131,9 +131,10 @@ if {[catch {
     }
 
     # RESIDUAL OFFSET
-    # Chunks of ten, since each chunk ends on a cycle that only reads the decision in flight.
+    # A trimmed converter sits within a trim step, so the coarse ramp starts at 4 mV and
+    # widens to 60 mV only on a miss.
     converter_tester::set_code $code
-    set after [measure::offset_narrow_first converter_tester 10.0 60.0 10]
+    set after [measure::offset_narrow_first converter_tester 4.0 60.0]
 
     # CONVERSIONS
     converter_tester::set_code $code

@@ -25,10 +25,11 @@ if {[catch {
     }
 
     # RAMPS
-    # A trimmed part sits within a few millivolts and an untrimmed one within 20 mV (about
-    # six sigma), so the coarse ramps start there and widen to 60 mV only on a miss.
+    # A trimmed part sits within a trim step (under 2 mV) and an untrimmed one within 20 mV
+    # (about six sigma), so the coarse ramps start at 4 and 20 mV and widen to 60 mV only on
+    # a miss.
     comparator_tester::set_code $code
-    set after [measure::offset_narrow_first comparator_tester 10.0 60.0]
+    set after [measure::offset_narrow_first comparator_tester 4.0 60.0]
     comparator_tester::set_code 0
     set before [measure::offset_narrow_first comparator_tester 20.0 60.0]
     comparator_tester::stop

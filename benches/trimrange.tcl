@@ -11,22 +11,29 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
 
 set step_mv 0.1
 set window 50                          ;# 5 mV a code
-set below_mv 1.0
+set below_mv 0.5                       ;# a trim step is predicted from the last to within about 0.5 mV
 set back_mv 2.0
-set chunk 5                            ;# decisions a run; a window stops after the chunk that trips
+set chunk 3                            ;# decisions a run; a window stops after the chunk that trips
 
 if {[catch {
     comparator_tester::start [file join $env(SIGNOFF_DIR) trimrange] \
         $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_VDD)
 
     # COARSE START AT -31
+    # Code -31 trips the trim range below the offset, 30 to 45 mV down, so the coarse ramp
+    # starts at -60 mV, and at -150 mV when that start is already tripped.
     comparator_tester::set_code -31
-    set previous [measure::trip_chunked comparator_tester up -100.0 1.0 201 20]
+    if {[catch {measure::trip_chunked comparator_tester up -60.0 1.0 121 5} previous]} {
+        if {![string match "*starts already tripped*" $previous]} {
+            error "code -31: $previous"
+        }
+        set previous [measure::trip_chunked comparator_tester up -150.0 1.0 211 5]
+    }
 
     # ONE WINDOW A CODE
-    # Each window starts 1 mV below the trip point that the last rising step predicts. A window
-    # that starts already tripped moves down 2 mV at a time, up to eight times, so that a
-    # step back of up to 15 mV is still measured as a negative step.
+    # Each window starts 0.5 mV below the trip point that the last rising step predicts. A
+    # window that starts already tripped moves down 2 mV at a time, up to eight times, so
+    # that a step back of up to 15 mV is still measured as a negative step.
     set trips [dict create]
     set predicted 0.0
     for {set code -31} {$code <= 31} {incr code} {

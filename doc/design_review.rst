@@ -41,7 +41,7 @@ First review
      - A trim-range ramp that starts at the previous code's trip point can never show a
        lower trip point, so trim_monotonic cannot fail.
      - row cannot fail
-     - Each window starts 1 mV below the trip point that the last rising step predicts and runs
+     - Each window starts 0.5 mV below the trip point that the last rising step predicts and runs
        5 mV; a window that starts already tripped moves down 2 mV at a time, up to eight
        times, so a step back is measured as a negative step rather than lost.
      - In place: the [[fault]] ``trim_bit4_14_units`` (top bit with 14 units a side) must

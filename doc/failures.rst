@@ -257,6 +257,21 @@ of 1 for XSPICE devices keeps about 470 time points a cycle in the converter tes
 ``option xtrtol=7`` cut them by 40 % in a 32-cycle deck, but it loosens the time-step
 tolerance, so it was not adopted.
 
+The ramps then lost the cycles that carried no information. Each coarse ramp gives its
+trip point as the middle of a 1 mV step, so the rising fine ramp now starts 0.75 mV below
+it (5 to 25 low decisions before the trip) and the falling one 0.5 mV above the rising
+one's trip point, where both started 1.5 mV away. The coarse ramp of a trimmed part starts
+at 4 mV in place of 10 (a trimmed part sits within one trim step), trim-range windows start
+0.5 mV below the predicted trip point with chunks of three decisions, and the coarse ramp
+at code -31 starts at -60 mV. Runs of ``signoff sim`` at tt on the same netlists as the
+CI run of 7f9d75d printed the same figures to the last digit: the trim bench on samples 1
+and 2 (trim codes, both offsets, both hysteresis figures), trimrange with nominal devices
+(every code's trip point) and the converter with nominal devices (trim code, residual
+offset, the six codes, power). The trim bench took 292 and 307 cycles where it took 372
+and 387, trimrange 498 where it took 1,002, and the converter 504 where it took 568. The
+procedure tests and the stress target now run at the lowest priority beside the sign-off,
+so that they fill the cores left idle while the converter's last two runs finish.
+
 Trim range short once Di is routed
 ----------------------------------
 The trim range at ss_cold was 27.65 mV with a 2 fF estimate on each Di node, but a route

@@ -221,9 +221,9 @@ test chunked-direction {a direction other than up or down fails} -body {
     measure::trip_chunked model_tester sideways 1.0 0.1 50 10
 } -returnCodes error -match glob -result {*neither up nor down*}
 
-# Coarse ramp from -30 mV trips at decision 34 (4 mV), so with chunks of five it takes 35
-# decisions; the rising fine ramp from 2.0 mV trips at its 28th (3.35 mV) and takes 30; the
-# falling one from 4.825 mV trips at its 31st (3.325 mV) and takes 35.
+# Coarse ramp from -30 mV trips at decision 35 (4 mV), so with chunks of five it takes 35
+# decisions; the rising fine ramp from 2.75 mV trips at its 13th (3.35 mV) and takes 15; the
+# falling one from 3.825 mV trips at its 11th (3.325 mV) and takes 15.
 test offset-ramps-stop {the offset ramps stop after the chunk that trips} -body {
     set model_tester::trip 3.33
     set model_tester::hysteresis 0.0
@@ -231,7 +231,16 @@ test offset-ramps-stop {the offset ramps stop after the chunk that trips} -body 
     set count_tester::calls 0
     set result [measure::offset_by_ramps count_tester 30.0 5]
     list [near [dict get $result trip_mv] 3.3375 0.0001] $count_tester::calls
-} -result {1 100}
+} -result {1 65}
+
+test offset-ramps-negative-hysteresis {a falling trip point 0.8 mV above the rising one moves the falling window up} -body {
+    set model_tester::trip 3.3
+    set model_tester::hysteresis -0.8
+    set model_tester::last 0
+    set result [measure::offset_by_ramps model_tester 30.0]
+    set model_tester::hysteresis 0.0
+    list [near [dict get $result trip_mv] 3.3 0.051] [near [dict get $result hysteresis_mv] -0.8 0.051]
+} -result {1 1}
 
 test offset-narrow-wide {an offset outside the narrow window is found by the wide one} -body {
     set model_tester::trip -17.2

@@ -96,19 +96,21 @@ proc measure::trip_chunked {tester direction start_mv step_mv count chunk} {
     trip_$direction $inputs $decisions
 }
 
-# Coarse rising ramp at 1 mV a decision, then fine ramps at 0.05 mV a decision up and down
-# over +-1.5 mV around it, each stopped after the chunk of CHUNK decisions that trips. The
-# tester command is "ramp START_MV STEP_MV COUNT" and returns the decisions. Returns a dict
-# of trip_mv (mean of the fine ramps), hysteresis_mv and coarse_mv.
+# Coarse rising ramp at 1 mV a decision, then fine ramps at 0.05 mV a decision, the rising
+# one from 0.75 mV below the coarse trip point and the falling one from 0.5 mV above the
+# rising one's, each stopped after the chunk of CHUNK decisions that trips. The tester
+# command is "ramp START_MV STEP_MV COUNT" and returns the decisions. Returns a dict of
+# trip_mv (mean of the fine ramps), hysteresis_mv and coarse_mv.
 proc measure::offset_by_ramps {tester {limit_mv 60.0} {chunk 5}} {
     set count [expr {int(round(2 * $limit_mv)) + 1}]
     set coarse [trip_chunked $tester up [expr {-$limit_mv}] 1.0 $count $chunk]
 
-    # With input noise the coarse ramp can trip a millivolt or so early or late, so a fine
-    # window that starts already tripped, or never trips, moves by its half width. The
-    # falling window is centred on the rising one's trip point.
-    set up [fine_ramp $tester up [expr {$coarse - 1.5}] $chunk]
-    set down [fine_ramp $tester down [expr {$up + 1.5}] $chunk]
+    # The coarse trip point is the middle of a 1 mV step, so the rising fine ramp takes 5 to
+    # 25 low decisions before it trips, and the falling one about 10 high ones plus the
+    # hysteresis. A window that starts already tripped, or never trips (a coarse ramp
+    # thrown off by a noise burst, a hysteresis over 0.5 mV), moves by its half width.
+    set up [fine_ramp $tester up [expr {$coarse - 0.75}] $chunk]
+    set down [fine_ramp $tester down [expr {$up + 0.5}] $chunk]
     dict create trip_mv [expr {($up + $down) / 2.0}] hysteresis_mv [expr {$up - $down}] coarse_mv $coarse
 }
 
