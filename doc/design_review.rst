@@ -157,13 +157,14 @@ Review of the first circuit
        cycles that followed a trip, in trim-range windows that started a step early, in
        the converter's unused neighbour ramps and in trim tests run one after another.
      - no later work can land
-     - Every ramp stops after the chunk of decisions that trips, trim-range windows start
-       1 mV below the trip point that the last rising step predicts, the neighbour ramps are
+     - Every ramp stops after the chunk of decisions that trips, fine ramps start within a
+       millivolt of the coarse trip point, trim-range windows start 0.5 mV below the trip
+       point that the last rising step predicts, the neighbour ramps are
        gone, the testers' largest time step is 1 ns (compared on mismatch samples in
        Design failures, "CI over its time"), and the trim tests run case by case beside
        the logic test and the stress target. vref_decap carries a 10 Ω damping resistor,
        which took the converter tester from about 3.4 to 2.45 s a cycle, and the sign-off
-       runs start beside the tests.
+       runs start beside the tests, which run at the lowest priority.
      - In place: ``.ci/run`` prints its wall time and each bench's single-thread
        minutes; the README gives the last run's figures. ``make step-compare`` repeats
        the time-step comparison.
