@@ -5,7 +5,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CELLS := comparator trim_array bootstrap_switch dac_driver cdac_unit vref_decap
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists cdac cdac-array logic layout extracted picture logic-test convert sweep test test-procedures signoff stress \
+.PHONY: all netlists cdac cdac-array logic layout extracted picture logic-test convert sweep conversion-offset test test-procedures signoff stress \
   stress-corner stress-check sampling crossings offset-budget step-compare clean
 
 all: netlists cdac cdac-array logic layout extracted spice/logic_timing.lib
@@ -241,6 +241,26 @@ sweep: all
 	  echo "$$corner:"; \
 	  tclsh benches/print_codes.tcl build/sweep/$$corner/spec/converter/$$corner/command.log "$(SWEEP_INPUTS)" \
 	    || status=1; \
+	done; exit $$status
+
+# CONVERSION OFFSET
+# Outside CI: the converter trims itself in trim mode and measures its residual offset
+# there, then ramps whole conversions read by their first decision, so that the offset on
+# floating plates after the switch's charge injection is measured against the trim-mode
+# figure. Nominal devices at tt and ss_cold, side by side, about 35 minutes.
+OFFSET_CORNERS := tt ss_cold
+
+conversion-offset: all
+	@mkdir -p build/conversion_offset
+	for corner in $(OFFSET_CORNERS); do \
+	  CONVERTER_CONVERSION_OFFSET=1 signoff sim signoff/demitra.toml converter --corner $$corner \
+	    --samples 0 --out build/conversion_offset/$$corner >build/conversion_offset/$$corner.log 2>&1 & \
+	done; wait
+	@status=0; for corner in $(OFFSET_CORNERS); do \
+	  log=build/conversion_offset/$$corner/spec/converter/$$corner/command.log; \
+	  echo "$$corner:"; grep -E '^(trim_code|residual_offset_mv|conversion_offset_mv|residual_hysteresis_mv|conversion_hysteresis_mv) ' $$log \
+	    || { echo "  no figures in $$log"; status=1; }; \
+	  grep -q '^conversion_offset_mv ' $$log || status=1; \
 	done; exit $$status
 
 # TESTS

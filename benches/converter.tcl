@@ -142,6 +142,11 @@ if {[catch {
     set codes [dict get $conversions codes]
     set power [converter_tester::power_uw [dict get $conversions from] [dict get $conversions to]]
     set edges [converter_tester::evaluation_figures [dict get $conversions starts]]
+
+    # make conversion-offset also ramps the first decision of whole conversions.
+    if {[info exists env(CONVERTER_CONVERSION_OFFSET)]} {
+        set conversion [measure::offset_narrow_first converter_tester::first_decision 4.0 60.0]
+    }
     converter_tester::stop
 } message]} {
     puts stderr "converter: $message"
@@ -150,6 +155,10 @@ if {[catch {
 
 puts [format "residual_offset_mv = %.3f" [dict get $after trip_mv]]
 puts [format "residual_hysteresis_mv = %.3f" [dict get $after hysteresis_mv]]
+if {[info exists conversion]} {
+    puts [format "conversion_offset_mv = %.3f" [dict get $conversion trip_mv]]
+    puts [format "conversion_hysteresis_mv = %.3f" [dict get $conversion hysteresis_mv]]
+}
 dict for {name value} $parasitics {
     puts [format "%s = %.3f" $name $value]
 }

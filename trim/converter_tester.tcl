@@ -13,6 +13,7 @@ namespace eval converter_tester {
     variable step 1n                   ;# as the comparator tester; 12% faster here, with the same figures at ss_cold
     variable simulator_options reltol=1e-5 ;# as the comparator tester: coarser steps leave a trip point that depends on the last decisions
     variable lsb [expr {2.4 / 1024}]
+    variable held 0.0                  ;# conversion input that vstep holds, V
 }
 
 # The deck runs in FOLDER, because d_cosim loads ./sar_cosim.so from the working folder.
@@ -24,6 +25,7 @@ proc converter_tester::start {folder header netlist vdd args} {
     variable step
     variable simulator_options
     set ::converter_tester::vdd $vdd
+    set ::converter_tester::held 0.0
     set options [dict merge {-noise_mv 0.0 -extra {} -corner {}} $args]
     if {[dict get $options -corner] eq {}} {
         error "converter_tester: no -corner, so the logic's bridges have no timing"
@@ -263,13 +265,13 @@ proc converter_tester::convert {inputs_lsb} {
     variable cycle
     variable lsb
     variable period
+    variable held
     pipe::send $session "alter vnoise_gain dc = 0"
     pipe::send $session "alter vtrim_mode dc = 0"
     pipe::send $session "alter vlevel dc = 0"
     set codes {}
     set starts {}
     set first $cycle
-    set held 0.0
     foreach input $inputs_lsb {
         set level [expr {$input * $lsb}]
         set now [expr {$cycle * $period - 0.5e-9}]
@@ -290,6 +292,27 @@ proc converter_tester::convert {inputs_lsb} {
         lappend codes $code
     }
     dict create codes $codes starts $starts from [expr {$first * $period}] to [expr {$cycle * $period}]
+}
+
+# FIRST DECISION IN CONVERSION MODE
+# A ramp of whole conversions, one a step, read by the first decision alone (data[9]), so
+# the comparator decides on the floating top plates after the switch's charge injection.
+namespace eval converter_tester::first_decision {}
+
+proc converter_tester::first_decision::ramp {start_mv step_mv count} {
+    if {![string is double -strict $start_mv] || ![string is double -strict $step_mv]
+            || ![string is integer -strict $count] || $count < 1} {
+        error "converter_tester: garbled ramp '$start_mv' '$step_mv' '$count'"
+    }
+    set inputs {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend inputs [expr {($start_mv + $i * $step_mv) * 1e-3 / $::converter_tester::lsb}]
+    }
+    set decisions {}
+    foreach code [dict get [converter_tester::convert $inputs] codes] {
+        lappend decisions [expr {$code >= 512 ? 1 : 0}]
+    }
+    return $decisions
 }
 
 # EVALUATION EDGES
