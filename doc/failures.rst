@@ -271,6 +271,8 @@ offset, the six codes, power). The trim bench took 292 and 307 cycles where it t
 and 387, trimrange 498 where it took 1,002, and the converter 504 where it took 568. The
 procedure tests and the stress target now run at the lowest priority beside the sign-off,
 so that they fill the cores left idle while the converter's last two runs finish.
+The CI run on a clean clone of 83c8192 then took 44 min 28 s, with 263 single-thread
+minutes in the rows, and printed the same figure in every row as the run of 7f9d75d.
 
 Trim range short once Di is routed
 ----------------------------------

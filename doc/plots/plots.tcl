@@ -1,0 +1,88 @@
+if {[llength $argv] != 2} {
+    puts stderr "usage: tclsh doc/plots/plots.tcl RUN_FOLDER OUT_FOLDER"
+    exit 2
+}
+lassign $argv run out
+set corners {tt ss_cold ff_hot}
+
+proc figures {log} {
+    if {![file exists $log]} {
+        error "plots: no $log"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set values [dict create]
+    foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc figure {values name log} {
+    if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
+        error "plots: no number for $name in $log"
+    }
+    dict get $values $name
+}
+
+proc gnuplot {script} {
+    set channel [open "| gnuplot 2>@1" w]
+    puts $channel $script
+    close $channel
+}
+
+set style {set terminal pngcairo size 640,400 font "sans,10"
+set grid
+set key top left}
+
+# TRIM TRANSFER CURVE
+set data [file join $out trim_transfer.dat]
+set channel [open $data w]
+foreach corner $corners {
+    set log [file join $run trimrange $corner command.log]
+    set values [figures $log]
+    puts $channel "# $corner"
+    for {set code -31} {$code <= 31} {incr code} {
+        puts $channel "$code [figure $values trip_code_[string map {- m} $code]_mv $log]"
+    }
+    puts $channel "\n"
+}
+close $channel
+gnuplot "$style
+set output '[file join $out trim_transfer.png]'
+set xlabel 'signed trim code'
+set ylabel 'trip point (mV)'
+plot '$data' index 0 with linespoints pt 7 ps 0.5 title 'tt', \
+     '' index 1 with linespoints pt 7 ps 0.5 title 'ss\\_cold', \
+     '' index 2 with linespoints pt 7 ps 0.5 title 'ff\\_hot'"
+
+# OFFSET BEFORE AND AFTER TRIM
+set data [file join $out offset_trim.dat]
+set channel [open $data w]
+set x 0
+foreach corner $corners {
+    puts $channel "# $corner"
+    set samples [glob -nocomplain -directory [file join $run trim] ${corner}_sample_*]
+    if {![llength $samples]} {
+        error "plots: no trim samples at $corner in $run"
+    }
+    foreach folder [lsort -dictionary $samples] {
+        set log [file join $folder command.log]
+        set values [figures $log]
+        incr x
+        puts $channel "$x [figure $values offset_before_mv $log] [figure $values offset_after_mv $log]"
+    }
+    incr x 2
+    puts $channel "\n"
+}
+close $channel
+gnuplot "$style
+set output '[file join $out offset_trim.png]'
+set xlabel 'mismatch sample (tt, ss\\_cold, ff\\_hot)'
+set ylabel 'comparator offset (mV)'
+set xtics format ''
+plot '$data' using 1:2 with points pt 6 title 'code 0 (untrimmed)', \
+     '' using 1:3 with points pt 7 title 'code found (trimmed)', \
+     2 with lines lt 0 lc rgb 'red' notitle, -2 with lines lt 0 lc rgb 'red' notitle"
+file delete [file join $out trim_transfer.dat] [file join $out offset_trim.dat]

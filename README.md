@@ -104,8 +104,9 @@ parasitic only. `make cdac-array`, part of `make all`, runs it into `build/cdac_
 
 ## Results
 
-Figures from the CI run of `.ci/run` on a clean clone of 7f9d75d (`signoff run
-signoff/demitra.toml`, part of `make test`). The comparator and trim array are simulated
+Figures from the CI run of `.ci/run` on a clean clone of 83c8192 (`signoff run
+signoff/demitra.toml`, part of `make test`). The run of 7f9d75d before it printed the same
+figures in every row. The comparator and trim array are simulated
 from Magic's extraction of the drawn cells (each run's `cells.spice` holds the extracted
 subcircuits), every other block from its schematic with junction areas and estimated wire
 loads, and the top plate's straps from the drawn array. signoff's own table labels every
@@ -204,14 +205,13 @@ was drawn, Cp of 3.0 Cu left -381.5, -445.5 and -477.5 LSB two codes low at ff_h
 
 Two commands set up a fresh machine and run everything. The first builds the netlists, the
 layout and its extraction, and the logic, trims the converter at tt in trim mode and
-converts six DC inputs at code centres, then prints the codes. Its bench took 20 minutes in
+converts six DC inputs at code centres, then prints the codes. Its bench took 16 minutes in
 CI's sign-off run, where eight simulations shared the cores.
 
     make convert
 
 The second runs the tests of the trim procedure and measurements, the logic's Icarus and
-d_cosim tests and the switch stress target side by side, then the sign-off of both
-configurations:
+d_cosim tests and the switch stress target beside the sign-off of both configurations:
 
     make test
 
@@ -249,33 +249,35 @@ drain on din) and `signoff/demitra.toml` (every row at every corner and sample, 
 planted faults: the top trim bit with 14 units a side, which must fail trim_monotonic, and
 the DAC drivers' first pull-up, which must fail dac_settling).
 
-The CI run behind the figures above (`.ci/run` on a clean clone of 7f9d75d, empty HOME)
-ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter, whose open items
-are the model, logic and flow rows and the goal that needs the flow's power. All three
-planted faults were caught (the layout fault, trim_bit4_14_units and dac_pullup_vdd_well),
-the tests passed (120 cases, one listed miss), and the stress target's two misses were
-listed ones. It took 61 min 31 s of wall time, over the 50 minutes that CI must keep to
-and its 30-minute aim (Design failures, "CI over its time again once the converter grew").
-The tests, the logic test, the stress target and the comparator's sign-off ran beside the
-converter's sign-off and were done after about 8 minutes. The converter's ten runs could
-start only after the trim bench's 48, and the last two waited for free cores, so the
-sign-off's rows took 54 minutes and its faults 8 more. Its benches, in
-single-thread minutes and from first start to last end with up to eight simulations at
-once:
+The CI run behind the figures above (`.ci/run` on a clean clone of 83c8192, empty HOME,
+on an otherwise idle 8-core machine) ended SIGNOFF PASS for the comparator and SIGNOFF
+OPEN for the converter, whose open items are the model, logic and flow rows and the goal
+that needs the flow's power. All three planted faults were caught (the layout fault,
+trim_bit4_14_units and dac_pullup_vdd_well), the tests passed (121 cases, one listed miss),
+and the stress target's two misses were listed ones. It took 44 min 28 s of wall time,
+within the 50 minutes that CI must keep to but over its 30-minute aim. The procedure tests
+and the stress target ran at the lowest priority, so the trim bench's 48 runs had the cores
+first and ended after 14 minutes. The converter's ten runs then took 27 minutes, the last
+two after the first of the eight before them had ended, and the faults 3.5 minutes more.
+Its benches, in single-thread minutes and from first start to last end with up to eight
+simulations at once:
 
 ```
 build/signoff/comparator/spec
-decision         3 runs    17.6 single-thread min    6.0 min from first start to last end, longest run   6.0 min
+decision         3 runs    10.0 single-thread min    3.5 min from first start to last end, longest run   3.5 min
 build/signoff/demitra/spec
-converter       10 runs   168.8 single-thread min   33.6 min from first start to last end, longest run  20.0 min
-dac_settling     3 runs     3.6 single-thread min    2.9 min from first start to last end, longest run   1.4 min
-decision         3 runs     8.3 single-thread min    3.4 min from first start to last end, longest run   2.8 min
+converter       10 runs   138.7 single-thread min   27.1 min from first start to last end, longest run  16.9 min
+dac_settling     3 runs     3.0 single-thread min    1.5 min from first start to last end, longest run   1.0 min
+decision         3 runs     7.1 single-thread min    2.5 min from first start to last end, longest run   2.4 min
 noise            3 runs     0.2 single-thread min    0.2 min from first start to last end, longest run   0.1 min
-trim            48 runs   153.4 single-thread min   20.2 min from first start to last end, longest run   6.7 min
-trimrange        3 runs    20.9 single-thread min    7.6 min from first start to last end, longest run   7.3 min
+trim            48 runs   104.2 single-thread min   14.0 min from first start to last end, longest run   3.4 min
+trimrange        3 runs     9.8 single-thread min    3.7 min from first start to last end, longest run   3.4 min
 ```
 
-The rows took 373 single-thread minutes together, against a budget of about 300.
+The rows took 263 single-thread minutes together, against a budget of about 300. The
+run before the ramps were shortened (7f9d75d) took 61 min 31 s and 373 single-thread
+minutes, with the same figures in every row (Design failures, "CI over its time again
+once the converter grew").
 
 ### Targets outside CI
 
