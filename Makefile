@@ -5,7 +5,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CELLS := comparator trim_array bootstrap_switch dac_driver cdac_unit vref_decap
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists cdac cdac-array logic layout extracted picture logic-test convert sweep conversion-offset test test-procedures signoff stress \
+.PHONY: all netlists cdac cdac-array logic layout extracted picture logic-test convert sweep conversion-offset plots test test-procedures signoff stress \
   stress-corner stress-check sampling crossings offset-budget step-compare clean
 
 all: netlists cdac cdac-array logic layout extracted spice/logic_timing.lib
@@ -242,6 +242,11 @@ sweep: all
 	  tclsh benches/print_codes.tcl build/sweep/$$corner/spec/converter/$$corner/command.log "$(SWEEP_INPUTS)" \
 	    || status=1; \
 	done; exit $$status
+
+# PLOTS
+# The datasheet's curves, drawn by gnuplot from the last sign-off run's folders.
+plots:
+	tclsh doc/plots/plots.tcl build/signoff/demitra/spec doc/plots
 
 # CONVERSION OFFSET
 # Outside CI: the converter trims itself in trim mode and measures its residual offset

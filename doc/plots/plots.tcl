@@ -53,6 +53,7 @@ gnuplot "$style
 set output '[file join $out trim_transfer.png]'
 set xlabel 'signed trim code'
 set ylabel 'trip point (mV)'
+set xrange \[-32:32\]
 plot '$data' index 0 with linespoints pt 7 ps 0.5 title 'tt', \
      '' index 1 with linespoints pt 7 ps 0.5 title 'ss\\_cold', \
      '' index 2 with linespoints pt 7 ps 0.5 title 'ff\\_hot'"

@@ -1,3 +1,5 @@
+package require csv
+
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh doc/plots/rows.tcl VALUES_CSV CONFIG_TOML"
     exit 2
@@ -5,7 +7,8 @@ if {[llength $argv] != 2} {
 lassign $argv values_file config
 
 # LIMITS
-# min and max of each [[spec]] row, from the configuration and the files it includes.
+# min and max of each [[spec]] row, from the configuration and the files it includes, and
+# the source that its about text names last in parentheses (extracted, transistors, model).
 proc limits {config} {
     set channel [open $config]
     set text [read $channel]
@@ -14,14 +17,16 @@ proc limits {config} {
     if {[regexp -line {^include\s*=\s*"([^"]+)"} $text -> included]} {
         set limits [limits $included]
     }
-    foreach block [lrange [regexp -all -inline {\[\[spec\]\][^\[]*} $text] 0 end] {
+    foreach block [regexp -all -inline {\[\[spec\]\].*?(?=\n\[\[|$)} $text] {
         if {![regexp -line {^name\s*=\s*"([^"]+)"} $block -> name]} continue
         set limit {}
         if {[regexp -line {^min\s*=\s*(\S+)} $block -> low]} {lappend limit "≥ $low"}
         if {[regexp -line {^max\s*=\s*(\S+)} $block -> high]} {lappend limit "≤ $high"}
         if {[regexp -line {^stretch\s*=\s*true} $block]} {lappend limit "stretch"}
         if {[regexp -line {^statistic\s*=\s*"(\w+)"} $block -> statistic]} {lappend limit $statistic}
-        dict set limits $name [join $limit ", "]
+        set source –
+        regexp -line {^about\s*=\s*".*\(([^()]+)\)"\s*$} $block -> source
+        dict set limits $name [list [join $limit ", "] $source]
     }
     return $limits
 }
@@ -35,7 +40,7 @@ if {$header ne "row,where,value,unit,netlist"} {
 }
 set rows [dict create]
 while {[gets $channel line] >= 0} {
-    set fields [split $line ,]
+    set fields [csv::split $line]
     if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
         error "rows: garbled line '$line' in $values_file"
     }
@@ -48,20 +53,19 @@ if {![dict size $rows]} {
 }
 
 # TABLE
-# Typical is the tt figure with nominal devices, or the median of the tt samples.
+# Typical is the tt figure with nominal devices (or the sigma of its samples), else the
+# median of the tt samples.
 puts "| Row | Min | Typ | Max | Unit | Limit | Source |"
 puts "|---|---|---|---|---|---|---|"
 dict for {row entries} $rows {
     set all {}
     set nominal {}
     set samples {}
-    set sources {}
     foreach entry $entries {
         lassign $entry where value unit netlist
         lappend all $value
-        if {$where eq "tt"} {lappend nominal $value}
-        if {[string match tt_sample_* $where] || [string match "tt sample*" $where]} {lappend samples $value}
-        if {$netlist ni $sources} {lappend sources $netlist}
+        if {$where eq "tt" || [string match "tt, sigma of *" $where]} {lappend nominal $value}
+        if {[string match "tt sample *" $where]} {lappend samples $value}
     }
     set all [lsort -real $all]
     if {[llength $nominal]} {
@@ -72,6 +76,9 @@ dict for {row entries} $rows {
     } else {
         set typical –
     }
-    set limit [expr {[dict exists $limits $row] ? [dict get $limits $row] : "–"}]
-    puts "| $row | [lindex $all 0] | $typical | [lindex $all end] | $unit | $limit | [join $sources {, }] |"
+    lassign [expr {[dict exists $limits $row] ? [dict get $limits $row] : {– –}}] limit source
+    set shown [lmap value [list [lindex $all 0] $typical [lindex $all end]] {
+        expr {[string is double -strict $value] ? [format %.4g $value] : $value}
+    }]
+    puts "| $row | [join $shown { | }] | $unit | $limit | $source |"
 }
