@@ -57,7 +57,7 @@ proc logic::simulate {folder name sources {plusargs {}}} {
     if {[catch {exec iverilog -g2012 -o $image {*}$sources >& $image.compile.log} message]} {
         error "$name: iverilog failed: $message"
     }
-    if {[catch {exec vvp -n $image {*}$plusargs >& $log} message options]} {
+    if {[catch {exec vvp -n $image {*}$plusargs >& $log} message]} {
         error "$name: vvp failed: $message (log in $log)"
     }
     set channel [open $log]
@@ -91,8 +91,12 @@ if {[info script] eq $argv0} {
     if {[catch {
         set reset [logic::reset_counts [logic::simulate $folder reset_tb \
             [list $rtl [file join $root benches logic reset_tb.sv]]]]
+        # The model runs with no noise or offset, and with a top-plate parasitic of one unit,
+        # which takes the place of the missing dummy, so that its transfer is the ideal one
+        # from which the bench computes its codes.
         set bench [logic::bench_counts [logic::simulate $folder model_tb \
-            [list [file join $root model demitra.sv] $rtl [file join $root benches logic model_tb.sv]]]]
+            [list [file join $root model demitra.sv] $rtl [file join $root benches logic model_tb.sv]] \
+            [list +params=[file join $root benches logic ideal.params]]]]
     } message]} {
         puts stderr "logic: $message"
         exit 1
