@@ -1,0 +1,242 @@
+// Real-number model of the Demitra converter's analog core, and the macro around it.
+`timescale 1ns / 1ps
+
+module demitra_analog (
+    input  logic        clk,
+    input  logic        sample,
+    input  logic        conv_en_b,
+    output logic        comp,
+    input  logic [16:0] dac_p,
+    input  logic [16:0] dac_n,
+    input  logic        trim_sign,
+    input  logic [4:0]  trim_mag
+);
+
+  real vin = 0.0;   // differential input in volts, set by the testbench as <instance>.vin
+
+  // PARAMETERS
+  // Nominal tt figures, replaced by the lines "name value" of the file given as +params=FILE.
+  real vdd_v = 1.8;
+  real vref_v = 1.2;
+  real vcm_v = 0.9;
+  real r_source_ohm = 200.0;
+  real ron0_ohm = 95.0;             // R_on at vcm
+  real ron1_ohm_per_v = 0.0;
+  real ron2_ohm_per_v2 = 30.0;
+  real cap_p_ff[0:16];
+  real cap_n_ff[0:16];
+  real cp_p_ff = 30.5;
+  real cp_n_ff = 30.5;
+  real offset0_mv = 0.0;            // input offset at code 0; the trip point is its negative
+  real step_up_mv[0:4];             // trip point rise of each bit with trim_sign = 1
+  real step_down_mv[0:4];           // trip point fall of each bit with trim_sign = 0
+  real noise_mv = 0.356;
+  integer seed = 1;
+  real t0_ns = 1.2;
+  real tau_latch_ns = 0.15;
+  real reset_ns = 0.3;              // clk rise to the comparator's reset, through the nor2
+
+  // STATE
+  real held_p = 0.9;                // top plates as sampled
+  real held_n = 0.9;
+  real tracked = 0.0;               // the input of the tracking stretch now running
+  real last_track = 0.0;
+  real total_p_ff;                  // each side's whole top-plate capacitance
+  real total_n_ff;
+  real start_p[0:16];               // bottom-plate levels when sample fell
+  real start_n[0:16];
+
+  initial begin
+    for (int i = 0; i < 16; i++) begin
+      cap_p_ff[i] = 19.8 * (128 >> (i / 2));
+      cap_n_ff[i] = cap_p_ff[i];
+    end
+    cap_p_ff[16] = 19.8;
+    cap_n_ff[16] = 19.8;
+    for (int k = 0; k < 5; k++) begin
+      step_up_mv[k] = 1.2 * (1 << k);
+      step_down_mv[k] = step_up_mv[k];
+    end
+    read_parameters();
+    total_p_ff = cp_p_ff;
+    total_n_ff = cp_n_ff;
+    for (int i = 0; i < 17; i++) begin
+      total_p_ff += cap_p_ff[i];
+      total_n_ff += cap_n_ff[i];
+      start_p[i] = (i % 2 == 0) ? vref_v : 0.0;
+      start_n[i] = start_p[i];
+    end
+  end
+
+  // PARAMETER FILE
+  // An unknown name or a line without a number stops the run, so that a fit that printed
+  // the wrong thing is never simulated with a default in its place.
+  task automatic read_parameters();
+    string file;
+    string name;
+    string line;
+    string rest;
+    real value;
+    integer fd;
+    integer found;
+    bit known;
+    if (!$value$plusargs("params=%s", file)) return;
+    fd = $fopen(file, "r");
+    if (fd == 0) $fatal(1, "demitra_analog: cannot open the parameter file %s", file);
+    while ($fgets(line, fd) > 0) begin
+      if (line == "\n" || line.len() == 0) continue;
+      found = $sscanf(line, "%s %f %s", name, value, rest);
+      if (found != 2) $fatal(1, "demitra_analog: garbled parameter line '%s' in %s", line, file);
+      known = 1'b1;
+      if (name == "vdd_v") vdd_v = value;
+      else if (name == "vref_v") vref_v = value;
+      else if (name == "vcm_v") vcm_v = value;
+      else if (name == "r_source_ohm") r_source_ohm = value;
+      else if (name == "ron0_ohm") ron0_ohm = value;
+      else if (name == "ron1_ohm_per_v") ron1_ohm_per_v = value;
+      else if (name == "ron2_ohm_per_v2") ron2_ohm_per_v2 = value;
+      else if (name == "cp_p_ff") cp_p_ff = value;
+      else if (name == "cp_n_ff") cp_n_ff = value;
+      else if (name == "offset0_mv") offset0_mv = value;
+      else if (name == "noise_mv") noise_mv = value;
+      else if (name == "seed") seed = $rtoi(value);
+      else if (name == "t0_ns") t0_ns = value;
+      else if (name == "tau_latch_ns") tau_latch_ns = value;
+      else if (name == "reset_ns") reset_ns = value;
+      else known = 1'b0;
+      for (int i = 0; i < 17; i++) begin
+        if (name == $sformatf("cap_p%0d_ff", i)) begin cap_p_ff[i] = value; known = 1'b1; end
+        if (name == $sformatf("cap_n%0d_ff", i)) begin cap_n_ff[i] = value; known = 1'b1; end
+      end
+      for (int k = 0; k < 5; k++) begin
+        if (name == $sformatf("step_up%0d_mv", k)) begin step_up_mv[k] = value; known = 1'b1; end
+        if (name == $sformatf("step_down%0d_mv", k)) begin step_down_mv[k] = value; known = 1'b1; end
+      end
+      if (!known) $fatal(1, "demitra_analog: unknown parameter '%s' in %s", name, file);
+    end
+    $fclose(fd);
+  endtask
+
+  // SAMPLING
+  // Each top plate follows its input through R_source + R_on(input) into the side's whole
+  // capacitance. The input holds between the testbench's updates, so each stretch is
+  // stepped exactly at every change of vin, and at the end of tracking.
+
+  function automatic real ron_ohm(input real level);
+    real x = level - vcm_v;
+    return ron0_ohm + ron1_ohm_per_v * x + ron2_ohm_per_v2 * x * x;
+  endfunction
+
+  task automatic track();
+    real dt = $realtime - last_track;
+    real level_p = vcm_v + tracked / 2.0;
+    real level_n = vcm_v - tracked / 2.0;
+    real tau_p = (r_source_ohm + ron_ohm(level_p)) * total_p_ff * 1e-6;   // ns
+    real tau_n = (r_source_ohm + ron_ohm(level_n)) * total_n_ff * 1e-6;
+    held_p = level_p + (held_p - level_p) * $exp(-dt / tau_p);
+    held_n = level_n + (held_n - level_n) * $exp(-dt / tau_n);
+    last_track = $realtime;
+  endtask
+
+  always begin
+    @(posedge sample);
+    last_track = $realtime;
+    tracked = vin;
+    while (sample) begin
+      @(vin or negedge sample);
+      track();
+      tracked = vin;
+    end
+    for (int i = 0; i < 17; i++) begin
+      start_p[i] = dac_p[i] ? 0.0 : vref_v;
+      start_n[i] = dac_n[i] ? 0.0 : vref_v;
+    end
+  end
+
+  // DAC
+  // In hold each bottom-plate step moves the top plate by its group's share of the whole
+  // side, Cp included.
+  function automatic real top_plate(input bit positive);
+    real shift = 0.0;
+    if (sample) return positive ? held_p : held_n;
+    for (int i = 0; i < 17; i++) begin
+      if (positive) shift += cap_p_ff[i] * ((dac_p[i] ? 0.0 : vref_v) - start_p[i]);
+      else          shift += cap_n_ff[i] * ((dac_n[i] ? 0.0 : vref_v) - start_n[i]);
+    end
+    return (positive ? held_p : held_n) + shift / (positive ? total_p_ff : total_n_ff);
+  endfunction
+
+  // COMPARATOR
+  function automatic real offset_mv();
+    real offset = offset0_mv;
+    for (int k = 0; k < 5; k++)
+      if (trim_mag[k]) offset -= trim_sign ? step_up_mv[k] : -step_down_mv[k];
+    return offset;
+  endfunction
+
+  function automatic real gaussian();
+    real u1 = (($random(seed) & 32'h7fffffff) + 1.0) / 2147483649.0;
+    real u2 = ($random(seed) & 32'h7fffffff) / 2147483648.0;
+    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+  endfunction
+
+  initial comp = 1'b0;
+  integer evaluation = 0;           // counts issues and resets, so a reset cancels a late decision
+  real overdrive_v;
+  real decide_ns;
+  bit decision;
+
+  // The SR latch keeps the old decision until the new one lands. A decision slower than
+  // the half cycle lands after the logic has taken comp. One still unresolved when the
+  // comparator resets is lost, and comp keeps its old value.
+  always @(negedge clk) begin
+    if (conv_en_b === 1'b0) begin
+      if (sample) track();
+      overdrive_v = top_plate(1'b1) - top_plate(1'b0) + offset_mv() * 1e-3;
+      if (noise_mv > 0.0) overdrive_v += noise_mv * 1e-3 * gaussian();
+      decision = overdrive_v > 0.0;
+      evaluation++;
+      if (overdrive_v != 0.0) begin
+        decide_ns = t0_ns + tau_latch_ns * $ln(vdd_v / (overdrive_v > 0.0 ? overdrive_v : -overdrive_v));
+        if (decide_ns < t0_ns) decide_ns = t0_ns;
+        land(evaluation, decision, decide_ns);
+      end
+    end
+  end
+
+  always @(posedge clk) begin
+    #(reset_ns);
+    evaluation++;
+  end
+
+  task automatic land(input integer issued, input bit value, input real delay_ns);
+    fork
+      begin
+        #(delay_ns);
+        if (evaluation == issued) comp = value;
+      end
+    join_none
+  endtask
+
+endmodule
+
+module demitra (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       trim_mode,
+    input  logic       trim_sign,
+    input  logic [4:0] trim_mag,
+    output logic [9:0] data,
+    output logic       valid
+);
+
+  logic        sample;
+  logic        conv_en_b;
+  logic        comp;
+  logic [16:0] dac_p;
+  logic [16:0] dac_n;
+
+  demitra_analog analog (.*);
+  sar_logic control (.*);
+
+endmodule
