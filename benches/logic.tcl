@@ -51,11 +51,14 @@ proc logic::reset_counts {text} {
 # SIMULATION
 # Compiles the sources into the run folder and returns the simulation's log. A failed
 # compile or a simulation that exits non-zero ($fatal included) is an error.
-proc logic::simulate {folder name sources {plusargs {}}} {
+proc logic::simulate {folder name top sources {plusargs {}}} {
     set image [file join $folder $name]
     set log [file join $folder $name.log]
-    if {[catch {exec iverilog -g2012 -o $image {*}$sources >& $image.compile.log} message]} {
-        error "$name: iverilog failed: $message"
+    if {[catch {exec iverilog -g2012 -s $top -o $image {*}$sources >& $image.compile.log} message]} {
+        set channel [open $image.compile.log]
+        set text [string trim [read $channel]]
+        close $channel
+        error "$name: iverilog failed: $message\n$text"
     }
     if {[catch {exec vvp -n $image {*}$plusargs >& $log} message]} {
         error "$name: vvp failed: $message (log in $log)"
@@ -89,12 +92,12 @@ if {[info script] eq $argv0} {
     set rtl [file join $root rtl sar_logic.sv]
 
     if {[catch {
-        set reset [logic::reset_counts [logic::simulate $folder reset_tb \
+        set reset [logic::reset_counts [logic::simulate $folder reset_tb sar_reset_tb \
             [list $rtl [file join $root benches logic reset_tb.sv]]]]
         # The model runs with no noise or offset, and with a top-plate parasitic of one unit,
         # which takes the place of the missing dummy, so that its transfer is the ideal one
         # from which the bench computes its codes.
-        set bench [logic::bench_counts [logic::simulate $folder model_tb \
+        set bench [logic::bench_counts [logic::simulate $folder model_tb demitra_logic_tb \
             [list [file join $root model demitra.sv] $rtl [file join $root benches logic model_tb.sv]] \
             [list +params=[file join $root benches logic ideal.params]]]]
     } message]} {

@@ -74,15 +74,15 @@ set folder [file join $root build tests logic_bench [pid]]
 file mkdir $folder
 
 test simulate-compile-error {a source that does not compile fails} -body {
-    logic::simulate $folder broken [list [file join $cases broken.sv]]
+    logic::simulate $folder broken broken [list [file join $cases broken.sv]]
 } -returnCodes error -match glob -result {broken: iverilog failed*}
 
 test simulate-fatal {a run that ends in \$fatal fails, whatever it printed} -body {
-    logic::simulate $folder fatal [list [file join $cases fatal.sv]]
+    logic::simulate $folder fatal fatal [list [file join $cases fatal.sv]]
 } -returnCodes error -match glob -result {fatal: vvp failed*}
 
 test simulate-missing {a missing source fails} -body {
-    logic::simulate $folder missing [list [file join $cases missing.sv]]
+    logic::simulate $folder missing missing [list [file join $cases missing.sv]]
 } -returnCodes error -match glob -result {missing: iverilog failed*}
 
 file delete -force $folder
