@@ -251,9 +251,11 @@ module demitra_logic_tb;
     trim_cycle(-40.5, 0);
 
     // Across the recharge cycle into the next frame, then trim mode left in the
-    // low phase of a deciding cycle, whose decision is dropped
+    // low phase of a deciding cycle. Its decision differs from the one shown, so
+    // data and valid both tell whether it was dropped.
     while (frame_cycle != 14) trim_cycle(-40.5);
-    trim_cycles(13);
+    trim_cycles(12);
+    trim_cycle(-40.5);
     trim_cycle(40.5);
     set_mode(1'b0);
     convert(255.5);
