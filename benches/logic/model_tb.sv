@@ -228,7 +228,7 @@ module demitra_logic_tb;
     for (int k = 0; k < 1024; k++)
       convert(k - 511.5);
 
-    // Trim mode entered in cycle 8 of a conversion, three whole frames
+    // Trim mode entered in cycle 7 of a conversion, three whole frames
     convert(100.5, 7);
     enter_trim();
     trim_cycles(48);

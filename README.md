@@ -246,8 +246,34 @@ passes with an empty HOME. `make test` runs three groups and both sign-off runs 
 `signoff run` judges `signoff/comparator.toml` (DRC, LVS, extraction and the decision
 bench on the extracted cells, and the planted layout fault, one finger of M1 drawn with its
 drain on din) and `signoff/demitra.toml` (every row at every corner and sample, and the
-planted faults: the top trim bit with 14 units a side, which must fail trim_monotonic, and
-the DAC drivers' first pull-up, which must fail dac_settling).
+planted faults: the top trim bit with 14 units a side, which must fail trim_monotonic, the
+DAC drivers' first pull-up, which must fail dac_settling, and the ninth decision's single
+unit switched on the wrong side, which must fail logic_bench).
+
+### Logic bench
+
+The logic bench (`benches/logic.tcl`) compiles two testbenches of the unchanged
+`rtl/sar_logic.sv` in Icarus, in its own run folder, and fails when either does not compile
+or exits non-zero.
+
+- The reset test (`benches/logic/reset_tb.sv`) asserts reset in each of the logic's 32
+  states (every cycle of a conversion and of a trim frame, the recharge cycle included),
+  in both clock phases and with a mode change pending. trim_mode and comp are unknown
+  while reset is held, and comp stays unknown until the comparator next fires. Every
+  output bit that is x or z from the assertion on counts towards reset_unknowns, and a
+  known output that differs from its reset value counts as a failure.
+- The logic bench (`benches/logic/model_tb.sv`) runs the logic against demitra_analog, the
+  real-number model, with no noise or offset and a top-plate parasitic of one unit, so that
+  its transfer is the ideal one from which the bench computes its codes. Every output is
+  checked in every cycle, including the DAC's inputs after each decision.
+
+| Sequence | What must hold |
+|---|---|
+| conversions at every code centre, at ±460.5, ±255.5, ±51.5 and ±0.5 LSB, and ±600 LSB | the ideal code in cycle 15, valid for that cycle only, each decision's half-groups and the single unit |
+| trim mode entered in cycle 7 of a conversion, three frames of random ±40.5 LSB inputs | sample low in frame cycle 0, decisions from cycle 2 on, each on data[0] one cycle later |
+| trim code changed in the high phase, and in the low phase after the decision | data[0] shows the old code's decision in flight, then the new code's |
+| trim mode left in the low phase of a deciding cycle | that decision is dropped, and the conversion that follows reads its code |
+| asynchronous reset in a conversion and in trim mode, trim mode high out of reset | reset values, then normal operation |
 
 The CI run behind the figures above (`.ci/run` on a clean clone of 7f9d75d, empty HOME)
 ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter, whose open items
