@@ -127,7 +127,7 @@ not built yet. A row with mismatch samples gives the range over its samples.
 | power_analog | converter.power_uw | ≤ 200 µW | 46.28 | – | – |
 | model_agreement | converter.model_error_lsb | ≤ 1 LSB | not built | not built | not built |
 | sndr, sndr_stretch | model.sndr_db | ≥ 56 dB, stretch 59 dB | not built | not built | not built |
-| logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | not built | – | – |
+| logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | not in this run (Logic bench) | – | – |
 | flow_setup, flow_hold, flow_route, power_logic | flow.* | see the specification | not built | – | – |
 
 The project's own rows, from the same run:
@@ -274,6 +274,13 @@ or exits non-zero.
 | trim code changed in the high phase, and in the low phase after the decision | data[0] shows the old code's decision in flight, then the new code's |
 | trim mode left in the low phase of a deciding cycle | that decision is dropped, and the conversion that follows reads its code |
 | asynchronous reset in a conversion and in trim mode, trim mode high out of reset | reset values, then normal operation |
+
+`signoff sim signoff/demitra.toml logic --corner tt` on 4b88c25 read failures 0 and
+reset_unknowns 0, so both rows were met. The logic bench made 100,668 checks over 1,038
+conversions and 122 trim decisions, and the reset test 14,612 checks in 131 resets. Both
+run on the model in Icarus and took about 1.3 s together. On a copy with the planted fault,
+the same command read failures 10,268 (logic_bench missed) with logic_reset still met. The
+logic rows have not been through `signoff run` yet.
 
 The CI run behind the figures above (`.ci/run` on a clean clone of 7f9d75d, empty HOME)
 ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter, whose open items
