@@ -774,3 +774,24 @@ sweep`` on the damped reference, before the drawn array, took 27 minutes at ss_c
 run once as ``tclsh benches/converter.tcl`` with the header and netlist that ``signoff
 sim`` had written and the bench's SIGNOFF_ variables set by hand. Its vote noise read 0.4141 mV against 0.4147 mV under ``signoff sim``, and its
 trim code, residual offset and Cp were those of the six-input run.
+
+Reset test read unknown outputs at power-up
+-------------------------------------------
+*Seen:* the first run of ``benches/logic/reset_tb.sv`` in Icarus counted 47 unknown bits,
+every output, at its power-up check 1 ns after time zero, and none after the first clock
+edge.
+*Cause:* the bench gave rst_n its low level as the declaration's initial value, which
+makes no event, so the flip-flops' ``negedge rst_n`` never fired before the first clock
+edge. The kit's reset flip-flops clear on the level, so this was the bench and not the
+logic.
+*Fix:* both logic benches drive rst_n from x to low in an assignment of its own at 0.5 ns.
+``rtl/sar_logic.sv`` is unchanged.
+
+DAC check of the logic bench widened before inverting
+-----------------------------------------------------
+*Seen:* the first run of ``benches/logic/model_tb.sv`` failed every DAC check, expecting
+``fffeaaaa`` where the logic drove ``0aaaa``.
+*Cause:* the expected driver inputs were written as ``~plates[33:17]`` in the argument of
+a 32-bit compare, so the 17-bit slice was widened to 32 bits before it was inverted.
+*Fix:* the bench inverts into 17-bit variables first. With that, the bench and the reset
+test found no fault in ``rtl/sar_logic.sv``.
