@@ -790,7 +790,7 @@ logic.
 DAC check of the logic bench widened before inverting
 -----------------------------------------------------
 *Seen:* the first run of ``benches/logic/model_tb.sv`` failed every DAC check, expecting
-``fffeaaaa`` where the logic drove ``0aaaa``.
+``fffeaaaa`` where the logic drove ``aaaa``.
 *Cause:* the expected driver inputs were written as ``~plates[33:17]`` in the argument of
 a 32-bit compare, so the 17-bit slice was widened to 32 bits before it was inverted.
 *Fix:* the bench inverts into 17-bit variables first. With that, the bench and the reset
