@@ -1,0 +1,189 @@
+# Demitra datasheet
+
+Demitra is a 10-bit, 2 MS/s differential SAR ADC hard macro on SKY130 for the baseband of a
+low-power radio receiver. Each input is sampled on the top plate of its own binary-weighted
+MIM array through a bootstrapped switch, and a three-stage dynamic latch takes one decision
+a clock cycle. The latch's offset is trimmed on the tester, through a six-bit signed code
+on pins, by MOS capacitors switched onto one of its Di nodes. Every figure below is taken
+with that trim array in place, and every offset by slow transient ramps.
+
+| Parameter | Value |
+|---|---|
+| Resolution | 10 bits, offset-binary output |
+| Conversion rate | 2 MS/s, 16 cycles of a 32 MHz clock |
+| Input | ±1.2 V differential around 0.9 V common mode (1 LSB = 2.34 mV) |
+| Reference | 1.2 V, external |
+| Supply and temperature | 1.62 to 1.98 V, -40 to 85 °C |
+| Comparator offset after trim | within ±2 mV at every corner and sample |
+| Analog power | 46.3 µW at 1.8 V, 27 °C |
+
+## Sources of the figures
+
+Unless a figure says otherwise it comes from the CI run of `.ci/run` on a clean clone of
+83c8192 (`signoff run signoff/demitra.toml` and `signoff run signoff/comparator.toml`).
+The comparator and trim array are simulated from Magic's extraction of the drawn cells in
+every bench, and every other block from its schematic with junction areas and estimated
+wire loads. "Extracted" marks a figure that depends mainly on the drawn cells,
+"transistors" a figure of the whole converter on transistors, and "model" a figure of the
+real-number model. Corners are tt (1.8 V, 27 °C), ss_cold (ss devices, high resistors and
+capacitors, 1.62 V, -40 °C) and ff_hot (ff devices, low resistors and capacitors, 1.98 V,
+85 °C). Rows with mismatch samples are judged on every fixed-seed sample.
+
+## Block diagram
+
+```
+             vref           vdd  vss              trim_sign trim_mag[4:0]
+              |              |    |                       |
+vinp --> bootstrap_switch --> topp ---+---> inp                    |
+              ^                       |                   v
+            sample          cdac P <- 17 dac_driver   comparator + trim_array --> SR latch --> comp
+                                      ^ dac_p[16:0]       ^ compclk = NOR(clk, conv_en_b)     |
+vinn --> bootstrap_switch --> topn ---+---> inn                                               v
+                            cdac N <- 17 dac_driver <- dac_n[16:0] <----------------- sar_logic
+                                                                   clk, rst_n, trim_mode ->  |
+                                                                            data[9:0], valid <+
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vinp, vinn | in | differential input, 0.9 V common mode |
+| vref | in | 1.2 V reference |
+| vdd, vss | supply | 1.62 to 1.98 V |
+| clk | in | 32 MHz |
+| rst_n | in | asynchronous reset, active low |
+| trim_mode | in | high for trim mode, one decision a cycle on data[0] |
+| trim_sign | in | sign of the trim code, high for a positive code |
+| trim_mag[4:0] | in | magnitude of the trim code, 0 to 31 |
+| data[9:0] | out | result, offset binary, code 512 starts at zero input |
+| valid | out | high for one cycle with each new result or trim decision |
+
+## Timing
+
+### Conversion
+
+One conversion takes 16 cycles of clk. The logic changes state on rising edges, and the
+comparator evaluates while clk is low.
+
+| Cycles | Sampling switch | Comparator | DAC |
+|---|---|---|---|
+| 0 to 4 | tracks the input (156 ns) | reset | starting state |
+| 5 to 14 | open | one decision a cycle, MSB first | settles while clk is high |
+| 15 | open | reset | back to its starting state, data and valid updated |
+
+The first decision is taken on the sampled input, and nine DAC steps follow. The DAC is
+switched in the merged-capacitor way without a common-mode reference, so the comparator's
+inputs stay at 0.9 V through the conversion.
+
+### Trim mode
+
+With trim_mode high the switch tracks, the DAC stays at its starting state and the
+comparator decides every cycle. The tester shorts vinp and vinn to the common mode. A
+decision taken in cycle n is shown on data[0] with valid high in cycle n+1, so a tester
+that changes the trim code must discard the decision in flight. Every 16 cycles the logic
+opens the switch for one cycle and idles the comparator for two, so that the bootstrapped
+switch recharges during a long trim search.
+
+The production trim procedure (`trim/trim.tcl`) takes the sign by a majority of 25
+decisions at code 0, searches the magnitude from its top bit down by majorities of 25,
+then votes at the code found and at its neighbour beyond the trip point and keeps the one
+whose share of high decisions is nearer one half.
+
+## Electrical characteristics
+
+Printed by `tclsh doc/plots/rows.tcl build/signoff/demitra/spec/values.csv
+signoff/demitra.toml` from the CI run of 83c8192. Minimum and maximum are over the three
+corners and every sample; typical is tt with nominal devices, or the median tt sample
+where the row has samples only.
+
+| Row | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|
+| offset_trimmed | -0.738 | -0.038 | 0.887 | mV | ≥ -2.0, ≤ 2.0 | extracted |
+| offset_untrimmed | 4.974 | 5.083 | 5.386 | mV | stretch, sigma | extracted |
+| trim_range_up | 30.95 | 37.75 | 41.45 | mV | ≥ 25.0 | extracted |
+| trim_range_down | 31.5 | 38.3 | 42.3 | mV | ≥ 25.0 | extracted |
+| trim_step_max | 1.25 | 1.5 | 1.6 | mV | ≤ 3.0 | extracted |
+| trim_monotonic | 0.8 | 1 | 1 | mV | ≥ 0.0 | extracted |
+| decision_time | 1.84 | 2.328 | 3.375 | ns | ≤ 4.0 | extracted |
+| noise | 0.2867 | 0.3561 | 0.4157 | mV rms | ≤ 0.6, stretch | transistors |
+| convert_typical | 1 | 1 | 1 | LSB | ≤ 4.0 | transistors |
+| convert | 1 | 1 | 1 | LSB | ≤ 4.0 | transistors |
+| power_analog | 46.28 | 46.28 | 46.28 | uW | ≤ 200.0 | transistors |
+| converter_offset | -0.712 | -0.112 | 0.462 | mV | ≥ -2.0, ≤ 2.0 | transistors |
+| dac_settling | 0.002005 | 0.002133 | 0.004437 | LSB | ≤ 0.25 | transistors |
+| top_plate_parasitic_p | 1.863 | – | 1.921 | Cu | ≤ 2.0 | schematic |
+| top_plate_parasitic_n | 1.861 | – | 1.898 | Cu | ≤ 2.0 | schematic |
+| trim_step_target | 1.25 | 1.5 | 1.6 | mV | ≤ 1.9 | transistors |
+| comparator_memory | -0.025 | -0.025 | 0.025 | mV | ≥ -0.25, ≤ 0.25 | transistors |
+
+offset_untrimmed gives the sigma over 16 samples at each corner. The noise figure is an
+estimate from .noise at the start of evaluation. The decision time is taken from the clk
+fall to comp, for a 1 mV input beyond the trip point at trim codes +31 and -31. The drawn
+comparator alone (`signoff run signoff/comparator.toml`, extracted kit cells as well) read
+2.378, 3.450 and 1.876 ns at tt, ss_cold and ff_hot.
+
+## Offset and trim
+
+![Comparator offset at code 0 and at the code found, 16 samples at each corner](plots/offset_trim.png)
+
+The trim bench runs the production procedure on the extracted comparator with its full trim
+load, then measures the trip point by slow ramps (a coarse ramp at 1 mV a decision, then
+fine ramps at 0.05 mV a decision up and down, noise off) at the code found and at code 0.
+Over 16 samples at each corner the untrimmed offset has a sigma of 5.08 mV at tt, 4.97 mV
+at ss_cold and 5.39 mV at ff_hot, and the trimmed offset lies between -0.738 and +0.887 mV.
+
+![Trip point against the signed trim code at each corner, nominal devices](plots/trim_transfer.png)
+
+The trip point rises with the signed code. Each step lies between 0.80 and 1.60 mV, so the
+range is at least 30.95 mV each way (ss_cold) and the residual after the neighbour vote
+is at most about half a step plus the voting error. The trim unit is a native
+nfet_03v3_nvt of 0.42 µm by 0.5 µm.
+
+The comparator's offset splits over its stages as below (`make offset-budget`, schematic
+of the drawn comparator, nominal devices, `doc/offset_budget.rst`). Each stage's own sigma
+is the plan's figure, divided by the gain ahead of it that a planted threshold shift gave.
+
+| Stage | Gain ahead (tt / ss_cold / ff_hot) | Referred sigma |
+|---|---|---|
+| Input pair | 1.00 | 4.89 mV |
+| Inverter pair | 10.2 / 11.5 / 10.9 | 1.18 / 1.04 / 1.10 mV |
+| Output latch | 205 / 296 / 182 | 0.10 / 0.07 / 0.11 mV |
+
+## Power
+
+At 1.8 V and 27 °C the converter drew 46.28 µW at 2 MS/s (CI run of 83c8192, transistors,
+nominal devices, six conversions): 22.70 µW from vdd and 23.58 µW of reference charge.
+
+## Corners and crossings
+
+`make crossings` ran each block's shortest bench at five crossings of process, supply and
+temperature (head 69778ca, the same circuits as the CI run, nominal devices, the drawn
+cells extracted). Every block worked and every row that these benches print was met.
+
+| Crossing | decision_time | trim range up / down | largest step | DAC settling | converter code error | Cp |
+|---|---|---|---|---|---|---|
+| ss, -40 °C, 1.62 V | 3.388 ns | 30.85 / 31.30 mV | 1.25 mV | 0.004 LSB | 1 LSB | 1.57 Cu |
+| ff, 85 °C, 1.62 V | 2.087 ns | 37.95 / 38.90 mV | 1.50 mV | 0.002 LSB | 1 LSB | 1.58 Cu |
+| ff, -40 °C, 1.98 V | 1.948 ns | 36.05 / 36.60 mV | 1.45 mV | 0.008 LSB | 1 LSB | 1.50 Cu |
+| ss devices, low R and C, 27 °C, 1.8 V | 2.797 ns | 36.45 / 37.00 mV | 1.45 mV | 0.002 LSB | 1 LSB | 1.88 Cu |
+| ff devices, high R and C, 27 °C, 1.8 V | 1.974 ns | 38.65 / 39.40 mV | 1.50 mV | 0.002 LSB | 1 LSB | 1.27 Cu |
+
+## Layout
+
+![The drawn comparator (left) and trim array (right)](comparator_layout.png)
+
+The comparator and its trim array are drawn by `layout/comparator.tcl` in Magic and pass
+DRC, LVS and extraction in `signoff run signoff/comparator.toml`. The input pair is one
+row of fingers with dummies at both ends and the tail in the middle, inside a p-tap ring,
+and the rest of the comparator is mirrored about the axis through the tail. Each bit's trim
+units are split evenly about the same axis. Each Di node carries about 21 fF of extracted
+wiring.
+
+## Known limits
+
+- The bootstrapped switch breaks its voltage rule at ff_hot and ss_cold in `make stress`:
+  the sampling device's gate to bulk reaches 2.55 and 2.58 V with no channel formed, and
+  every other excess is at most 0.12 V.
+- The decision time at ss_cold meets the 4 ns row but not the 3 ns that the cycle budget
+  aims at (3.375 ns), which leaves 0.4 ns less margin before the next rising edge.
