@@ -20,6 +20,10 @@ build/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build -N $*.spice $< >build/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
+# The layout takes its trim sizes from the same file, so a new size moves both.
+cells/trim_array.sch: cells/trim_array.tcl cells/trim_sizes.tcl cells/schematic.tcl
+	tclsh cells/trim_array.tcl
+
 # LAYOUT
 # Magic draws the comparator and the trim array into build/gds. Magic exits 0 after a
 # script error, so its log is read and both GDS files must exist.
@@ -28,7 +32,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/gds/comparator.gds
 
-build/gds/comparator.gds: layout/comparator.tcl
+build/gds/comparator.gds: layout/comparator.tcl layout/painting.tcl cells/trim_sizes.tcl
 	@rm -rf build/gds && mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl </dev/null >build/gds/magic.log 2>&1 \
 	  || { tail -20 build/gds/magic.log; exit 1; }
@@ -61,7 +65,7 @@ spice/cdac.spice: spice/cdac.tcl
 # that this extraction prints.
 cdac-array: build/cdac_array/top_to_ground.txt
 
-build/cdac_array/top_to_ground.txt: layout/cdac_array.tcl layout/cdac_extraction.tcl spice/cdac.tcl
+build/cdac_array/top_to_ground.txt: layout/cdac_array.tcl layout/cdac_extraction.tcl layout/painting.tcl spice/cdac.tcl
 	@rm -rf build/cdac_array && mkdir -p build/cdac_array
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac_array.tcl </dev/null >build/cdac_array/magic.log 2>&1 \
 	  || { tail -20 build/cdac_array/magic.log; exit 1; }

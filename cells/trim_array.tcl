@@ -1,8 +1,5 @@
 source [file join [file dirname [info script]] schematic.tcl]
-
-set unit_model nfet_03v3_nvt
-set unit_width 0.42
-set unit_length 0.5                      ;# the native device's shortest gate
+source [file join [file dirname [info script]] trim_sizes.tcl]
 
 schematic::begin cells/trim_array.tcl
 schematic::pins iopin {dip din}
@@ -10,18 +7,18 @@ schematic::pins ipin {sign mag4 mag3 mag2 mag1 mag0}
 schematic::pins iopin {vdd vss}
 
 # SIGN INVERTER
-schematic::mos pfet_01v8 Msign_p 0.84 0.15 {sign_bar sign vdd vdd} "decode, static"
-schematic::mos nfet_01v8 Msign_n 0.42 0.15 {sign_bar sign vss vss} "decode, static"
+schematic::mos pfet_01v8 Msign_p $sign_pfet_width 0.15 {sign_bar sign vdd vdd} "decode, static"
+schematic::mos nfet_01v8 Msign_n $sign_nfet_width 0.15 {sign_bar sign vss vss} "decode, static"
 
 # BIT DECODE
 # A unit is enabled when its control node is low. The nand stack carries the channel
 # charge of every unit of its bit, so the upper bits get wider nfets.
 for {set bit 4} {$bit >= 0} {incr bit -1} {
-    set stack [expr {$bit >= 3 ? 1.0 : 0.5}]
+    set stack [expr {$bit >= 3 ? $stack_width_high : $stack_width_low}]
     foreach side {p n} select {sign sign_bar} {
         set control enable_${side}$bit
-        schematic::mos pfet_01v8 Mpull_${side}${bit}a 0.84 0.15 [list $control $select vdd vdd] "decode, static"
-        schematic::mos pfet_01v8 Mpull_${side}${bit}b 0.84 0.15 [list $control mag$bit vdd vdd] "decode, static"
+        schematic::mos pfet_01v8 Mpull_${side}${bit}a $pull_width 0.15 [list $control $select vdd vdd] "decode, static"
+        schematic::mos pfet_01v8 Mpull_${side}${bit}b $pull_width 0.15 [list $control mag$bit vdd vdd] "decode, static"
         schematic::mos nfet_01v8 Mstack_${side}${bit}a $stack 0.15 [list $control $select stack_${side}$bit vss] "carries unit channel charge"
         schematic::mos nfet_01v8 Mstack_${side}${bit}b $stack 0.15 [list stack_${side}$bit mag$bit vss vss] "carries unit channel charge"
     }

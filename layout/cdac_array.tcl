@@ -24,25 +24,13 @@ foreach {node count} {0 8 1 8 2 4 3 4 4 2 5 2 6 1 7 1} {
 lappend rows {b8 8 b9 8} {b10 4 b11 4 b12 2 b13 2 b14 1 b15 1 b16 1}
 
 source [file join [file dirname [info script]] cdac_extraction.tcl]
+source [file join [file dirname [info script]] painting.tcl]
 set out_dir [file join [pwd] build cdac_array]
 file mkdir $out_dir
-drc off
 drc style drc(full)
-units internal
 snap internal
 
 # PAINTING
-# Magic keeps 200 internal units to the micron in this kit.
-proc internal {value} {
-    return [expr {int(round($value * 200))}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [internal [expr {min($x0, $x1)}]] [internal [expr {min($y0, $y1)}]] \
-        [internal [expr {max($x0, $x1)}]] [internal [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
 # The kit's generator puts a metal4 contact to the bottom plate beside every unit, which
 # leaves no room at the shared-plate pitch, so the units are painted here. The capm contact
 # is a strip under the row's strap, so that the top plate's metal4 stays well inside the
@@ -160,7 +148,7 @@ ext2spice cthresh 0
 ext2spice format ngspice
 ext2spice -p $out_dir -o [file join $out_dir cdac_array.spice]
 
-if {[catch {cdac_extraction::figures [file join $out_dir cdac_array.spice] 511 17} figures]} {
+if {[catch {cdac_extraction::figures [file join $out_dir cdac_array.spice] $placed 17} figures]} {
     puts stderr "cdac_array: $figures"
     exit 1
 }
@@ -168,7 +156,7 @@ if {[catch {cdac_extraction::figures [file join $out_dir cdac_array.spice] 511 1
 puts [format "cdac_array: %d units on %d plates, %.1f um by %.1f um" $placed $plates $width $height]
 set top_ground [dict get $figures top_to_ground_ff]
 puts [format "top_to_ground_ff = %.3f" $top_ground]
-puts [format "top_to_ground_unit_af = %.2f" [expr {$top_ground / 511 * 1000}]]
+puts [format "top_to_ground_unit_af = %.2f" [expr {$top_ground / $placed * 1000}]]
 puts [format "top_to_bottom_ff = %.3f" [dict get $figures top_to_bottom_ff]]
-puts [format "bottom_to_ground_unit_ff = %.3f" [expr {[dict get $figures bottom_to_ground_ff] / 511}]]
+puts [format "bottom_to_ground_unit_ff = %.3f" [expr {[dict get $figures bottom_to_ground_ff] / $placed}]]
 quit -noprompt

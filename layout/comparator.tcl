@@ -1,14 +1,5 @@
-# SIZES
-# The trim unit may be resized for the extracted Di load, so it and the decode sizes
-# are set here only.
-set unit_model nfet_03v3_nvt
-set unit_width 0.42
-set unit_length 0.5
-set pull_width 0.84            ;# decode pull-ups
-set stack_width_high 1.0       ;# decode stacks of bits 3 and 4
-set stack_width_low 0.5        ;# decode stacks of bits 0 to 2
-set sign_pfet_width 0.84
-set sign_nfet_width 0.42
+source [file join [file dirname [info script]] .. cells trim_sizes.tcl]
+source [file join [file dirname [info script]] painting.tcl]
 
 # Magic's gate layer of each kit device
 set gate_layers {nfet_01v8 nfet pfet_01v8 pfet nfet_03v3_nvt nnfet}
@@ -18,21 +9,8 @@ set track_pitch 0.6
 set device_gap 0.8
 set out_dir [file join [pwd] build gds]
 file mkdir $out_dir
-drc off
-units internal
 
 # PAINTING
-# Magic keeps 200 internal units to the micron in this kit.
-proc internal {value} {
-    return [expr {int(round($value * 200))}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [internal [expr {min($x0, $x1)}]] [internal [expr {min($y0, $y1)}]] \
-        [internal [expr {max($x0, $x1)}]] [internal [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
 proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }

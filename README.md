@@ -85,7 +85,8 @@ extraction, and the decision bench on the extracted netlists. `signoff/demitra.t
 both layouts, so every bench of the converter simulates the extracted cells. Each Di node
 carries about 21 fF of extracted wiring (7.3 fF in the comparator, 13.5 fF in the trim
 array). The trim unit is a native nfet_03v3_nvt of 0.42 µm by 0.5 µm, the kit's smallest,
-and the units sit 1.4 µm apart along the rows.
+and the units sit 1.4 µm apart along the rows. Its size and the decode sizes are set once,
+in `cells/trim_sizes.tcl`, which both the schematic's script and the layout script read.
 
 One side's capacitor array is drawn by `layout/cdac_array.tcl` for its top-plate
 parasitic only. `make cdac-array`, part of `make all`, runs it into `build/cdac_array`.
