@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] pipe.tcl]
+source [file join [file dirname [info script]] testers.tcl]
 
 namespace eval comparator_tester {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -34,7 +35,7 @@ proc comparator_tester::start {folder header netlist vdd args} {
     puts $channel ".include $netlist"
     puts $channel ".include [file join $root benches comparator_fixture.spice]"
     puts $channel [string map [list @PERIOD@ $period @PLANTED@ [dict get $options -planted_mv] \
-        @NOISE@ [expr {[dict get $options -noise_mv] * 1e-3}]] {
+        @NOISE@ [expr {[dict get $options -noise_mv] * 1e-3}] @TRIM_PINS@ [testers::trim_sources sign mag]] {
 * SUPPLY
 vsupply vdd 0 {vdd}
 
@@ -57,18 +58,7 @@ bsource_n inn_drv 0 v = {vcm} - v(difference) / 2
 vclock clk_drv 0 pulse({vdd} 0 {@PERIOD@/2} 100p 100p {@PERIOD@/2-100p} @PERIOD@)
 
 * TRIM PINS
-vsign sign_drv 0 dc 0
-vmag4 mag4_drv 0 dc 0
-vmag3 mag3_drv 0 dc 0
-vmag2 mag2_drv 0 dc 0
-vmag1 mag1_drv 0 dc 0
-vmag0 mag0_drv 0 dc 0
-rsign sign_drv sign 1k
-rmag4 mag4_drv mag4 1k
-rmag3 mag3_drv mag3 1k
-rmag2 mag2_drv mag2 1k
-rmag1 mag1_drv mag1 1k
-rmag0 mag0_drv mag0 1k
+@TRIM_PINS@
 
 xbench inp_drv inn_drv clk_drv comp sign mag4 mag3 mag2 mag1 mag0 vdd 0 comparator_fixture
 }]
@@ -94,14 +84,7 @@ xbench inp_drv inn_drv clk_drv comp sign mag4 mag3 mag2 mag1 mag0 vdd 0 comparat
 proc comparator_tester::set_code {code} {
     variable session
     variable vdd
-    if {![string is integer -strict $code] || $code < -31 || $code > 31} {
-        error "comparator_tester: code '$code' out of -31..31"
-    }
-    set magnitude [expr {abs($code)}]
-    pipe::send $session "alter vsign dc = [expr {$code > 0 ? $vdd : 0}]"
-    for {set bit 0} {$bit < 5} {incr bit} {
-        pipe::send $session "alter vmag$bit dc = [expr {($magnitude >> $bit) & 1 ? $vdd : 0}]"
-    }
+    testers::set_code comparator_tester $session $vdd $code
 }
 
 # Runs COUNT cycles and reads each decision just before the rising edge that ends its cycle.
@@ -112,12 +95,7 @@ proc comparator_tester::run {count} {
     variable vdd
     set first $cycle
     set last [expr {$cycle + $count}]
-    pipe::send $session "delete all"
-    pipe::send $session "stop when time > [expr {$last * $period + 0.5e-9}]"
-    set reply [pipe::send $session "resume"]
-    if {![string match "*condition met*" [join $reply]]} {
-        error "comparator_tester: the transient did not reach cycle $last: [join $reply { | }]"
-    }
+    testers::resume_until comparator_tester $session [expr {$last * $period + 0.5e-9}] $last
     set decisions {}
     for {set index $first} {$index < $last} {incr index} {
         set time [expr {($index + 1) * $period - 0.3e-9}]

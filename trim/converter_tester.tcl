@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] pipe.tcl]
+source [file join [file dirname [info script]] testers.tcl]
 
 namespace eval converter_tester {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -50,7 +51,7 @@ proc converter_tester::start {folder header netlist vdd args} {
         puts $channel ".include [file join $root spice $part.spice]"
     }
     puts $channel [string map [list @PERIOD@ $period \
-        @NOISE@ [expr {[dict get $options -noise_mv] * 1e-3}]] {
+        @NOISE@ [expr {[dict get $options -noise_mv] * 1e-3}] @TRIM_PINS@ [testers::trim_sources trim_sign trim_mag]] {
 * SUPPLIES
 * The logic's input flip-flop has its own supply, so that the analog power leaves it out.
 vsupply vdd 0 {vdd}
@@ -78,18 +79,7 @@ vreset rst_n 0 pwl(0 0 {1.5*@PERIOD@} 0 {1.5*@PERIOD@+100p} {vdd})
 vtrim_mode trim_mode 0 dc {vdd}
 
 * TRIM PINS
-vsign sign_drv 0 dc 0
-vmag4 mag4_drv 0 dc 0
-vmag3 mag3_drv 0 dc 0
-vmag2 mag2_drv 0 dc 0
-vmag1 mag1_drv 0 dc 0
-vmag0 mag0_drv 0 dc 0
-rsign sign_drv trim_sign 1k
-rmag4 mag4_drv trim_mag4 1k
-rmag3 mag3_drv trim_mag3 1k
-rmag2 mag2_drv trim_mag2 1k
-rmag1 mag1_drv trim_mag1 1k
-rmag0 mag0_drv trim_mag0 1k
+@TRIM_PINS@
 
 * CONVERTER
 xcore vinp vinn vref vdd 0 clk sample conv_en_b comp dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_p5
@@ -128,17 +118,11 @@ cw_comp comp 0 10f
     # after it, so cycle 2 is the first with frame count 0.
     pipe::send $session "stop when time > [expr {4 * $period - 0.5e-9}]"
     set reply [pipe::send $session "tran $step 10m"]
-    check_reached $reply 4
+    testers::check_reached converter_tester $reply 4
     set cycle 4
     find_phase 2 4
     variable code_cycle
     set code_cycle $cycle
-}
-
-proc converter_tester::check_reached {reply last} {
-    if {![string match "*condition met*" [join $reply]]} {
-        error "converter_tester: the transient did not reach cycle $last: [join $reply { | }]"
-    }
 }
 
 proc converter_tester::level {name index} {
@@ -168,9 +152,7 @@ proc converter_tester::run {count} {
     variable period
     variable cycle
     set last [expr {$cycle + $count}]
-    pipe::send $session "delete all"
-    pipe::send $session "stop when time > [expr {$last * $period - 0.5e-9}]"
-    check_reached [pipe::send $session "resume"] $last
+    testers::resume_until converter_tester $session [expr {$last * $period - 0.5e-9}] $last
     set cycle $last
 }
 
@@ -192,14 +174,7 @@ proc converter_tester::set_code {code} {
     variable vdd
     variable cycle
     variable code_cycle
-    if {![string is integer -strict $code] || $code < -31 || $code > 31} {
-        error "converter_tester: code '$code' out of -31..31"
-    }
-    set magnitude [expr {abs($code)}]
-    pipe::send $session "alter vsign dc = [expr {$code > 0 ? $vdd : 0}]"
-    for {set bit 0} {$bit < 5} {incr bit} {
-        pipe::send $session "alter vmag$bit dc = [expr {($magnitude >> $bit) & 1 ? $vdd : 0}]"
-    }
+    testers::set_code converter_tester $session $vdd $code
     set code_cycle $cycle
 }
 
