@@ -92,13 +92,15 @@ build/sar_cosim.so: rtl/sar_cosim.sv rtl/sar_logic.sv
 	@test -f build/logic/.so || { echo "vlnggen left no library"; exit 1; }
 	mv build/logic/.so $@
 
-# The self-checking bench in Icarus, then the library in ngspice with a
-# behavioural DAC and comparator.
+# The logic bench and its reset test in Icarus, as the sign-off runs them, then the
+# library in ngspice with a behavioural DAC and comparator.
 logic-test: build/sar_cosim.so
-	@mkdir -p build/logic_test
-	iverilog -g2012 -o build/logic_test/sar_logic_tb rtl/sar_logic.sv tests/logic/sar_logic_tb.sv
-	vvp -n build/logic_test/sar_logic_tb | tee build/logic_test/iverilog.log
-	@grep -q '^logic bench pass' build/logic_test/iverilog.log || { echo "logic bench failed"; exit 1; }
+	@rm -rf build/logic_test && mkdir -p build/logic_test/bench
+	SIGNOFF_DIR=$(CURDIR)/build/logic_test/bench tclsh benches/logic.tcl >build/logic_test/bench.log 2>&1 \
+	  || { cat build/logic_test/bench.log; echo "logic bench could not run"; exit 1; }
+	@cat build/logic_test/bench.log
+	@grep -q '^failures = 0$$' build/logic_test/bench.log && grep -q '^reset_unknowns = 0$$' build/logic_test/bench.log \
+	  || { echo "logic bench failed"; exit 1; }
 	cd build/logic_test && ln -sf ../sar_cosim.so sar_cosim.so \
 	  && ngspice -b ../../tests/logic/cosim_smoke.cir >cosim_smoke.log 2>&1 || true
 	grep '^smoke' build/logic_test/cosim_smoke.log

@@ -28,12 +28,14 @@ with ``stop when``, ``alter`` and ``resume`` (``trim/converter_tester.tcl``).
 
 Unknown-output check in the logic bench
 ---------------------------------------
-*Seen:* the first form of the check on unknown outputs in ``tests/logic/sar_logic_tb.sv``
-gave failures that did not match the outputs that the bench printed.
+*Seen:* the first form of the check on unknown outputs in the first logic bench
+(``tests/logic/sar_logic_tb.sv``, since replaced by the bench around the model) gave
+failures that did not match the outputs that the bench printed.
 *Cause:* the first form relied on ``$isunknown``, which did not give the expected answer
 under this Icarus version.
-*Fix:* the bench reduces all outputs with XOR and compares the result with ``1'bx`` using
-``===``, which is what it does now.
+*Fix:* that bench reduced all outputs with XOR and compared the result with ``1'bx`` using
+``===``. The reset test that replaced it counts unknown bits with ``$countbits``, and
+the logic bench compares every output with ``!==``, which an unknown bit fails.
 
 Fine offset ramps lost after a noisy coarse ramp
 ------------------------------------------------

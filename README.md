@@ -238,8 +238,8 @@ passes with an empty HOME. `make test` runs three groups and both sign-off runs 
   fixtures with known answers. The five trim cases run as processes of their own. A
   failing case that `signoff/pending` lists is a listed miss; one case is (a unanimous
   pair on a model with memory). A listed miss that passes fails the run.
-- `make logic-test`: the Icarus bench of the SAR logic, then a d_cosim smoke run of three
-  conversions through the logic built by vlnggen.
+- `make logic-test`: the logic bench and its reset test in Icarus (Logic bench), then a
+  d_cosim smoke run of three conversions through the logic built by vlnggen.
 - `make stress-check`: the bootstrapped switch at ff_hot and ss_cold with alternating
   full-scale samples, judged against its voltage rule. Both corners break the rule and
   are listed; a run that cannot be judged fails even where its miss is listed.
