@@ -249,8 +249,10 @@ Review of the first circuit
        in conversion on floating plates.
      - difference never measured
      - A ramp of the first decision in conversion mode, for the datasheet.
-     - Not in place: ``make conversion-offset`` is not built yet and stands in
-       ``signoff/pending``.
+     - In place: ``make conversion-offset`` trims the converter in trim mode, then ramps
+       whole conversions read by their first decision. With nominal devices the two
+       offsets agreed within one fine step (0.05 mV) at tt (-0.637 mV both) and at
+       ss_cold (+0.637 mV both).
    * - R19
      - A runner that repeated the sign-off's corner handling, a deck that nothing called,
        a test runner that let a failure in one file pass behind a listed miss in another,

@@ -86,4 +86,41 @@ set xtics format ''
 plot '$data' using 1:2 with points pt 6 title 'code 0 (untrimmed)', \
      '' using 1:3 with points pt 7 title 'code found (trimmed)', \
      2 with lines lt 0 lc rgb 'red' notitle, -2 with lines lt 0 lc rgb 'red' notitle"
-file delete [file join $out trim_transfer.dat] [file join $out offset_trim.dat]
+
+# DECISION TIME AGAINST INPUT
+# From the model bench's fit of the extracted comparator, first sample at each corner.
+set data [file join $out decision_time.dat]
+set channel [open $data w]
+foreach corner $corners {
+    set folders [lsort -dictionary [glob -nocomplain -directory [file join $run model] ${corner}*]]
+    if {![llength $folders]} {
+        error "plots: no model run at $corner in $run"
+    }
+    set log [file join [lindex $folders 0] command.log]
+    set values [figures $log]
+    set points [lsort -real -index 0 [lmap name [dict keys $values] {
+        if {![regexp {^decision_([0-9.]+)mv_ns$} $name -> overdrive]} continue
+        list $overdrive [figure $values $name $log]
+    }]]
+    if {[llength $points] < 4} {
+        error "plots: [llength $points] decision times in $log, where four or more were expected"
+    }
+    puts $channel "# $corner [file tail [lindex $folders 0]]"
+    foreach point $points {
+        puts $channel [join $point]
+    }
+    puts $channel "\n"
+}
+close $channel
+gnuplot "$style
+set output '[file join $out decision_time.png]'
+set logscale x
+set xlabel 'differential input beyond the trip point (mV)'
+set ylabel 'clk fall to comp (ns)'
+set key top right
+plot '$data' index 0 with linespoints pt 7 title 'tt', \
+     '' index 1 with linespoints pt 7 title 'ss\\_cold', \
+     '' index 2 with linespoints pt 7 title 'ff\\_hot'"
+
+file delete [file join $out trim_transfer.dat] [file join $out offset_trim.dat] \
+    [file join $out decision_time.dat]

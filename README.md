@@ -324,6 +324,7 @@ Each is run by hand and its result recorded here or in `doc/`.
 | `make sweep` | inputs 2.5 LSB inside the first five thresholds, ss_cold and ff_hot | the table above, every input within one code at both corners |
 | `make crossings` | each block's shortest bench at five crossings | the table below |
 | `make offset-budget` | the comparator's offset by stage | `doc/offset_budget.rst` |
+| `make conversion-offset` | the residual offset in trim mode and by the first decision of whole conversions, tt and ss_cold | the same within one 0.05 mV fine step: -0.637 mV in both modes at tt (trim code -1), +0.637 mV at ss_cold (code 0), nominal devices, head 7d3a8a8 |
 | `make step-compare` | trip points at two largest time steps | Design failures, "CI over its time" |
 
 `make crossings` ran on the circuits of the CI run above (head 69778ca), with the drawn

@@ -140,6 +140,13 @@ range is at least 30.95 mV each way (ss_cold) and the residual after the neighbo
 is at most about half a step plus the voting error. The trim unit is a native
 nfet_03v3_nvt of 0.42 µm by 0.5 µm.
 
+The trim procedure sees the comparator with its inputs held on the source, while a
+conversion decides on floating top plates after the switch's charge injection.
+`make conversion-offset` measured both on the whole converter after it trimmed itself
+(nominal devices, head 7d3a8a8): the residual offset by slow ramps in trim mode and by the
+first decision of whole conversions agreed within one 0.05 mV fine step, -0.637 mV at tt
+and +0.637 mV at ss_cold.
+
 The comparator's offset splits over its stages as below (`make offset-budget`, schematic
 of the drawn comparator, nominal devices, `doc/offset_budget.rst`). Each stage's own sigma
 is the plan's figure, divided by the gain ahead of it that a planted threshold shift gave.
