@@ -5,7 +5,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CELLS := comparator trim_array bootstrap_switch dac_driver cdac_unit vref_decap
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists cdac cdac-array logic layout extracted picture logic-test convert sweep test test-procedures signoff stress \
+.PHONY: all netlists cdac cdac-array logic layout extracted picture logic-test flow convert sweep test test-procedures signoff stress \
   stress-corner stress-check sampling crossings offset-budget step-compare clean
 
 all: netlists cdac cdac-array logic layout extracted spice/logic_timing.lib
@@ -99,6 +99,11 @@ logic-test: build/sar_cosim.so
 	  && ngspice -b ../../tests/logic/cosim_smoke.cir >cosim_smoke.log 2>&1 || true
 	grep '^smoke' build/logic_test/cosim_smoke.log
 	@test "$$(grep -c '^smoke conversion .* pass$$' build/logic_test/cosim_smoke.log)" = 3 || { echo "cosim smoke test failed"; exit 1; }
+
+# FLOW
+# The stock OpenROAD flow on the logic into build/flow, with the figures that its bench prints
+flow:
+	tclsh benches/flow.tcl
 
 # CORNER HEADERS
 # The kit's section of a process corner with the corner's resistor and capacitor models
