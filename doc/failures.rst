@@ -774,3 +774,59 @@ sweep`` on the damped reference, before the drawn array, took 27 minutes at ss_c
 run once as ``tclsh benches/converter.tcl`` with the header and netlist that ``signoff
 sim`` had written and the bench's SIGNOFF_ variables set by hand. Its vote noise read 0.4141 mV against 0.4147 mV under ``signoff sim``, and its
 trim code, residual offset and Cp were those of the six-input run.
+
+DAC lines late at the slow corner
+---------------------------------
+*Seen:* ``signoff sim signoff/demitra.toml flow --corner tt`` with the stock clock tree read
+a setup slack of -1.4505 ns at the slow corner (ss_n40C_1v60, the max.calibre extraction,
+5% derate). The path runs from clk at the pin through two clkbuf_16 levels (0.81 ns) and a
+dfstp_1 (plate_n[16], set at reset, 1.40 ns), then an inverter and the port's buffer to
+dac_n[16] at 2.65 ns, against 1.2 ns.
+*Cause:* the budget. The architecture gives 2 ns from clk rise to a new DAC state, and the
+size-8 dac_driver takes 0.67 ns of it at ss_cold before its 128-unit half has moved 10% of
+its swing (a scratch deck on the driver's schematic with the dfxtp_1 edge of
+``spice/logic_timing.lib``). That leaves the logic 1.3 ns, less 0.1 ns of uncertainty. From
+the ss_n40C_1v60 Liberty, the fastest flip-flop with asynchronous reset needs 1.08 ns from
+clock to Q into the line's 50 fF (dfrtp_2), and one with asynchronous set rises in 1.6 to
+1.9 ns. A buffer that clocks the 61 flip-flops adds at least 0.44 ns (clkbuf_16 into
+0.15 pF). With the derate the earliest arrival is about 1.7 ns. Even a dfxtp_4 without reset
+(0.97 ns) on an ideal clock would leave 0.18 ns for the whole tree.
+
+Attempts, each the flow and ``flow/report.tcl`` into ``build/`` with the make variables
+overridden on the command line:
+
+=============================================================  ===============  ===========
+Attempt                                                        Setup, slow      Power, tt
+=============================================================  ===============  ===========
+1. Stock clock tree of clkbuf_16                               -1.4505 ns       178.74 µW
+2. Tree of clkbuf_8 (kept)                                     -1.4419 ns       149.71 µW
+2a. Tree of clkbuf_4                                           -1.5928 ns       140.28 µW
+2b. clkbuf_8 with clusters of up to 40 sinks and 200 µm        -1.4419 ns       149.71 µW
+3. DAC lines straight from flip-flops, clkbuf_8                -1.4919 ns       181.17 µW
+=============================================================  ===============  ===========
+
+Attempt 3 ran on a scratch copy of ``rtl/sar_logic.sv`` whose DAC lines are flip-flops that
+reset to the lines' starting levels, so the inverters went. The Icarus logic bench passed on
+it (65,677 checks). Half of those flip-flops reset high, and the flow made them dfstp_4
+cells whose rising output took 1.58 ns, so the copy was dropped and the RTL is unchanged.
+
+flow_setup stays listed as unmet with -1.4419 ns. It can be met only by a new split of the
+cycle: the routed logic reaches the drivers 2.64 ns after clk at ss_cold, the driver starts
+the plate 0.67 ns later, and ``benches/dac_settling.sp`` read 0.0044 LSB against 0.25 LSB at ss_cold
+over the whole half cycle (CI run on 7f9d75d). Such a split changes the architecture's budget
+and waits for a review. Note also that the converter's bridges put the DAC lines at vdd/2
+about 2.3 ns after clk at ss_cold (0.20 ns input buffer, 1.33 ns clock-to-Q, half of a
+1.61 ns ramp), about 0.3 ns earlier than the routed logic. No bench was run with the later
+lines.
+
+Clock tree over the power goal
+------------------------------
+*Seen:* the same run read power_logic as 178.74 µW, so the goal power_total_uw came to
+225.02 µW with the converter's 46.28 µW, against 200 µW.
+*Cause:* the stock tree clocked the 61 flip-flops through nine clkbuf_16 cells. The clock
+group of the report took 91.8 µW, 61.0 µW of it internal to the buffers.
+*Fix:* CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_8 in ``flow/config.mk``. ``signoff sim
+signoff/demitra.toml flow --corner tt`` then read 149.71 µW (clock group 62.9 µW), and the
+goal 195.99 µW. A tree of clkbuf_4 reads 140.28 µW but costs 0.15 ns more setup slack at
+the slow corner (attempt 2a above). The flip-flops' own 80 µW, about 1.3 µW each at the
+clock's toggling, is what the architecture's budget expected.

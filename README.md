@@ -35,6 +35,7 @@ vinn --> bootstrap_switch --> topn ---+---> inn                                 
 | cdac | spice/cdac.spice, typed by spice/cdac.tcl | 511 unit instances a side, the top plate's straps and spine from the drawn array, and an estimated route to the switch and comparator |
 | adc_core | spice/adc_core.spice | hand-written SPICE, kit nand2 SR latch and nor2 |
 | sar_logic | rtl/sar_logic.sv | SystemVerilog, run through d_cosim (rtl/sar_cosim.sv) |
+| logic flow | flow/config.mk, flow/constraint.sdc, flow/run.tcl, flow/report.tcl | the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) on sar_logic |
 | logic bridges | spice/sar_digital.spice, timed by spice/logic_timing.lib | XSPICE bridges with each corner's Liberty figures, typed by spice/logic_timing.tcl |
 | trim procedure | trim/trim.tcl | Tcl, with a comparator tester and a converter tester |
 
@@ -102,6 +103,68 @@ parasitic only. `make cdac-array`, part of `make all`, runs it into `build/cdac_
   substrate (10.60 fF a side), which `spice/cdac.tcl` types in, and the target fails when
   the two differ. The array has no LVS and is not simulated as extracted.
 
+## Logic flow
+
+The SAR logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts under
+`$FLOW_HOME`, platform sky130hd) from `flow/config.mk` and `flow/constraint.sdc`. Yosys reads
+the SystemVerilog through read_slang. `flow/run.tcl` runs the flow into a run folder with
+two cores, then `flow/report.tcl` reads the routed database in one OpenROAD session, extracts
+it with OpenRCX once for each corner, and writes the timing and power reports that
+`benches/flow.tcl` reads. The bench is the flow row's command in `signoff/demitra.toml`,
+and `make flow` runs it into `build/flow`.
+
+The clock is 32 MHz (31.25 ns). Every port budget counts from clk at the macro's pin,
+because the comparator's decision time is measured from there, so the clock tree's latency
+counts against the logic. The SDC derates every cell and net by 5%, early and late, and adds
+0.1 ns of clock uncertainty.
+
+| Port | Budget from clk at the pin | Load or driver |
+|---|---|---|
+| comp | arrives 4 ns after clk falls (the decision_time row) | kit nand2_1 of the SR latch |
+| trim_mode, rst_n | arrive up to half a cycle after clk rises, and as early as the edge | buf_4 |
+| dac_p, dac_n | reach the drivers within 1.3 ns of clk rising | 50 fF |
+| sample, conv_en_b | settle 1 ns before clk falls, so that compclk never glitches | 12 fF, 6 fF |
+| data, valid | settle half a cycle before the next rise | 10 fF |
+
+The DAC lines get what is left of the architecture's 2 ns from clk rise to a new DAC state
+once the size-8 dac_driver has taken its share. At ss_cold its 128-unit half moves 10% of
+its swing 0.67 ns after the input crosses vdd/2 (a scratch deck on the driver's schematic
+with the dfxtp_1 edge of `spice/logic_timing.lib`), and the rest of the motion belongs to
+the DAC's settling.
+
+| Corner | Liberty | OpenRCX rules | Judged |
+|---|---|---|---|
+| slow | ss_n40C_1v60 | max.calibre | setup and hold |
+| fast | ff_n40C_1v95 | min.calibre | setup and hold |
+| typical | tt_025C_1v80 | nom.calibre | power |
+
+The flow repairs the slow and fast corners together (CORNERS = slow fast). The kit has no
+Liberty at 1.62 or 1.98 V, so the nearest, 1.60 and 1.95 V, stand in. At 1.60 V a
+flip-flop's clock-to-Q is slower at -40 C than at 100 C, which makes the cold library the
+slow corner. Power is OpenSTA's report_power at the typical corner with comp switching 0.5
+times a cycle (one random decision), trim_mode and rst_n held, and every other net's
+activity propagated from these and the clock. The clock tree is built from clkbuf_8 cells
+(Design failures, "Clock tree over the power goal").
+
+`signoff sim signoff/demitra.toml flow --corner tt` on this branch's last flow settings
+printed these figures, all from the routed logic as OpenRCX extracted it:
+
+| Row | Figure | Limit | Result |
+|---|---|---|---|
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | -1.4419, missed at the slow corner |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | 0.1774 |
+| flow_route | flow.route_violations | 0 | 0 |
+| power_logic | flow.power_uw | ≤ 200 µW | 149.71 |
+
+The worst setup path runs from clk through two clkbuf_8 levels (0.83 ns) and a dfstp_1
+(1.39 ns) to dac_p[16] at 2.64 ns, against 1.2 ns. No flip-flop of the library meets that
+budget at ss_cold, so the row stays open (Design failures, "DAC lines late at the slow
+corner"). At the fast corner the same DAC line meets its budget by 0.45 ns, and the worst
+hold slack is trim_mode into its first flip-flop. With the converter's 46.28 µW (CI run on 7f9d75d) the power
+goal reads 195.99 µW against 200 µW. One run of the flow and its reports took 1.6 min of
+wall time and 2.1 min of CPU time, with the machine otherwise nearly idle. The flow's own
+`make lvs` fails as installed and was not run, and no DRC was run on the logic's GDS.
+
 ## Results
 
 Figures from the CI run of `.ci/run` on a clean clone of 7f9d75d (`signoff run
@@ -128,7 +191,7 @@ not built yet. A row with mismatch samples gives the range over its samples.
 | model_agreement | converter.model_error_lsb | ≤ 1 LSB | not built | not built | not built |
 | sndr, sndr_stretch | model.sndr_db | ≥ 56 dB, stretch 59 dB | not built | not built | not built |
 | logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | not built | – | – |
-| flow_setup, flow_hold, flow_route, power_logic | flow.* | see the specification | not built | – | – |
+| flow_setup, flow_hold, flow_route, power_logic | flow.* | see the specification | not in this run (Logic flow) | – | – |
 
 The project's own rows, from the same run:
 
@@ -217,8 +280,9 @@ configurations:
 
 The project needs `signoff`, the sign-off command installed on the machine, besides
 ngspice with d_cosim and vlnggen, xschem, Icarus Verilog, Verilator, Magic, netgen,
-KLayout and tclsh with tcllib, and the SKY130 PDK under `PDK_ROOT`. The sign-off run's last
-line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+KLayout, OpenROAD-flow-scripts under `FLOW_HOME` (/opt/orfs/flow when unset) with OpenROAD
+and a Yosys that has read_slang, tclsh with tcllib, and the SKY130 PDK under `PDK_ROOT`.
+The sign-off run's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 item that failed stands in `signoff/pending`, which lists every row not met and every part
 not built yet.
 
@@ -229,14 +293,15 @@ fresh `build/`, runs `make test`, prints `signoff/pending` and each bench's minu
 passes with an empty HOME. `make test` runs three groups and both sign-off runs side by side:
 
 - `tests/run.tcl`: tcltest cases of the measurements (trip points, chunked ramps, trim
-  figures, code errors, top-plate parasitics, power, settling error, the Liberty lookup
-  of the logic's bridges), the noise bench on a resistor of known noise, the test runner
-  itself, the stress judge, the trim procedure on a model comparator, the trim procedure
-  on the extracted comparator with planted offsets of +9 and -14 mV, 0.9 of a measured
-  step, an offset beyond the range and a stuck output, and the decision bench on stand-in
-  fixtures with known answers. The five trim cases run as processes of their own. A
-  failing case that `signoff/pending` lists is a listed miss; one case is (a unanimous
-  pair on a model with memory). A listed miss that passes fails the run.
+  figures, code errors, top-plate parasitics, power, settling error, the Liberty lookup of
+  the logic's bridges, the flow's timing, routing and power reports), the noise bench on a
+  resistor of known noise, the test runner itself, the stress judge, the trim procedure on
+  a model comparator, the trim procedure on the extracted comparator with planted offsets
+  of +9 and -14 mV, 0.9 of a measured step, an offset beyond the range and a stuck output,
+  and the decision bench on stand-in fixtures with known answers. The five trim cases run
+  as processes of their own. A failing case that `signoff/pending` lists is a listed miss;
+  one case is (a unanimous pair on a model with memory). A listed miss that passes fails
+  the run.
 - `make logic-test`: the Icarus bench of the SAR logic, then a d_cosim smoke run of three
   conversions through the logic built by vlnggen.
 - `make stress-check`: the bootstrapped switch at ff_hot and ss_cold with alternating
@@ -288,6 +353,7 @@ Each is run by hand and its result recorded here or in `doc/`.
 | `make sweep` | inputs 2.5 LSB inside the first five thresholds, ss_cold and ff_hot | the table above, every input within one code at both corners |
 | `make crossings` | each block's shortest bench at five crossings | the table below |
 | `make offset-budget` | the comparator's offset by stage | `doc/offset_budget.rst` |
+| `make flow` | the stock OpenROAD flow on the logic and the flow bench's figures, into build/flow | Logic flow, setup slack missed at the slow corner |
 | `make step-compare` | trip points at two largest time steps | Design failures, "CI over its time" |
 
 `make crossings` ran on the circuits of the CI run above (head 69778ca), with the drawn
