@@ -116,7 +116,8 @@ and `make flow` runs it into `build/flow`.
 The clock is 32 MHz (31.25 ns). Every port budget counts from clk at the macro's pin,
 because the comparator's decision time is measured from there, so the clock tree's latency
 counts against the logic. The SDC derates every cell and net by 5%, early and late, and adds
-0.1 ns of clock uncertainty.
+0.1 ns of clock uncertainty. No budget follows the tree's mean arrival, so the SDC needs no
+second reading after clock tree synthesis and the flow's own repair after the tree stays on.
 
 | Port | Budget from clk at the pin | Load or driver |
 |---|---|---|
@@ -129,8 +130,9 @@ counts against the logic. The SDC derates every cell and net by 5%, early and la
 The DAC lines get what is left of the architecture's 2 ns from clk rise to a new DAC state
 once the size-8 dac_driver has taken its share. At ss_cold its 128-unit half moves 10% of
 its swing 0.67 ns after the input crosses vdd/2 (a scratch deck on the driver's schematic
-with the dfxtp_1 edge of `spice/logic_timing.lib`), and the rest of the motion belongs to
-the DAC's settling.
+driving 128 cdac_units with grounded top plates from an ideal 1.2 V reference, with the
+dfxtp_1 edge of `spice/logic_timing.lib`), and the rest of the motion belongs to the DAC's
+settling.
 
 | Corner | Liberty | OpenRCX rules | Judged |
 |---|---|---|---|
@@ -146,8 +148,8 @@ times a cycle (one random decision), trim_mode and rst_n held, and every other n
 activity propagated from these and the clock. The clock tree is built from clkbuf_8 cells
 (Design failures, "Clock tree over the power goal").
 
-`signoff sim signoff/demitra.toml flow --corner tt` on this branch's last flow settings
-printed these figures, all from the routed logic as OpenRCX extracted it:
+`signoff sim signoff/demitra.toml flow --corner tt` with these settings printed these
+figures, all from the routed logic as OpenRCX extracted it:
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
@@ -157,13 +159,15 @@ printed these figures, all from the routed logic as OpenRCX extracted it:
 | power_logic | flow.power_uw | ≤ 200 µW | 149.71 |
 
 The worst setup path runs from clk through two clkbuf_8 levels (0.83 ns) and a dfstp_1
-(1.39 ns) to dac_p[16] at 2.64 ns, against 1.2 ns. No flip-flop of the library meets that
-budget at ss_cold, so the row stays open (Design failures, "DAC lines late at the slow
-corner"). At the fast corner the same DAC line meets its budget by 0.45 ns, and the worst
-hold slack is trim_mode into its first flip-flop. With the converter's 46.28 µW (CI run on 7f9d75d) the power
-goal reads 195.99 µW against 200 µW. One run of the flow and its reports took 1.6 min of
-wall time and 2.1 min of CPU time, with the machine otherwise nearly idle. The flow's own
-`make lvs` fails as installed and was not run, and no DRC was run on the logic's GDS.
+(1.39 ns) to dac_p[16] at 2.64 ns, against 1.2 ns. No flip-flop of the library, with the
+clock buffer that it needs, meets that budget at ss_cold, so the row stays open (Design
+failures, "DAC lines late at the slow corner"). At the fast corner the same DAC line meets
+its budget by 0.45 ns, and the worst hold slack is trim_mode into its first flip-flop. With
+the converter's 46.28 µW (CI run on 7f9d75d) the power goal reads 195.99 µW against
+200 µW. One run of the flow and its reports took 1.6 min of wall time and 2.1 min of CPU
+time, under `signoff sim` and again with an empty HOME as `tclsh benches/flow.tcl`, which
+printed the same figures. The flow's own `make lvs` fails as installed and was not run, and no DRC was
+run on the logic's GDS.
 
 ## Results
 
