@@ -57,6 +57,25 @@ proc flow::route_violations {path} {
     return $count
 }
 
+# Violations that detailed routing counted in its last iteration, from its log. A log that
+# never reached the end of routing, or whose count is no number, is an error.
+proc flow::route_log_violations {path} {
+    set text [read_file $path]
+    set end [string first {[INFO DRT-0198] Complete detail routing.} $text]
+    if {$end < 0} {
+        error "flow: detailed routing never completed in $path"
+    }
+    set counts [regexp -all -inline -line {Number of violations = (.*)$} [string range $text 0 $end]]
+    if {![llength $counts]} {
+        error "flow: no violation count in $path"
+    }
+    set count [string trimright [lindex $counts end] .]
+    if {![string is integer -strict $count] || $count < 0} {
+        error "flow: garbled violation count '$count' in $path"
+    }
+    return $count
+}
+
 # Total power of an OpenSTA report_power report, in uW
 proc flow::power_uw {path} {
     set text [read_file $path]
@@ -102,6 +121,10 @@ if {[info script] eq $::argv0} {
         set setup [flow::worst_slack [lmap corner {slow fast} {file join $figures setup_$corner.rpt}]]
         set hold [flow::worst_slack [lmap corner {slow fast} {file join $figures hold_$corner.rpt}]]
         set violations [flow::route_violations [file join $reports 5_route_drc.rpt]]
+        set counted [flow::route_log_violations [file join $work logs sky130hd sar_logic base 5_2_route.log]]
+        if {$counted != $violations} {
+            error "flow: detailed routing counted $counted violations and reported $violations"
+        }
         set power [flow::power_uw [file join $figures power_typical.rpt]]
     } message]} {
         puts stderr $message

@@ -84,6 +84,22 @@ test route-missing {no report} -body {
     flow::route_violations [case route_absent.rpt]
 } -returnCodes error -match glob -result {flow: no report *}
 
+test route-log-flow {the flow's own routing log, down to no violation} -body {
+    flow::route_log_violations [fixture route.log]
+} -result 0
+
+test route-log-three {the last iteration's count, not an earlier one} -body {
+    flow::route_log_violations [case route_log_three.log]
+} -result 3
+
+test route-log-unfinished {routing that never completed} -body {
+    flow::route_log_violations [case route_log_unfinished.log]
+} -returnCodes error -match glob -result {*never completed*}
+
+test route-log-garbled {a count that is no number} -body {
+    flow::route_log_violations [case route_log_garbled.log]
+} -returnCodes error -match glob -result {*garbled violation count 'none'*}
+
 # POWER
 test power-known {total of a typed report, in uW} -body {
     format %.3f [flow::power_uw [case power_known.rpt]]
