@@ -85,19 +85,19 @@ test route-missing {no report} -body {
 } -returnCodes error -match glob -result {flow: no report *}
 
 test route-log-flow {the flow's own routing log, down to no violation} -body {
-    flow::route_log_violations [fixture route.log]
+    flow::route_log_violations [fixture route_log.txt]
 } -result 0
 
 test route-log-three {the last iteration's count, not an earlier one} -body {
-    flow::route_log_violations [case route_log_three.log]
+    flow::route_log_violations [case route_log_three.txt]
 } -result 3
 
 test route-log-unfinished {routing that never completed} -body {
-    flow::route_log_violations [case route_log_unfinished.log]
+    flow::route_log_violations [case route_log_unfinished.txt]
 } -returnCodes error -match glob -result {*never completed*}
 
 test route-log-garbled {a count that is no number} -body {
-    flow::route_log_violations [case route_log_garbled.log]
+    flow::route_log_violations [case route_log_garbled.txt]
 } -returnCodes error -match glob -result {*garbled violation count 'none'*}
 
 # POWER
