@@ -111,7 +111,9 @@ the SystemVerilog through read_slang. `flow/run.tcl` runs the flow into a run fo
 two cores, then `flow/report.tcl` reads the routed database in one OpenROAD session, extracts
 it with OpenRCX once for each corner, and writes the timing and power reports that
 `benches/flow.tcl` reads. The bench is the flow row's command in `signoff/demitra.toml`,
-and `make flow` runs it into `build/flow`.
+and `make flow` runs it into `build/flow`. It fails when the flow or a report fails, when
+check_setup finds an unconstrained or unclocked endpoint, and when detailed routing's report
+and the last count in its log disagree.
 
 The clock is 32 MHz (31.25 ns). Every port budget counts from clk at the macro's pin,
 because the comparator's decision time is measured from there, so the clock tree's latency
