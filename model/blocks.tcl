@@ -1,0 +1,226 @@
+source [file join [file dirname [info script]] fit.tcl]
+source [file join [file dirname [info script]] .. trim measure.tcl]
+
+# Block simulations that the model's parameters are fitted from. Each writes its deck and
+# log in a folder of its own and fails when a figure is missing from the log.
+namespace eval blocks {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable period 31.25e-9
+}
+
+proc blocks::run_deck {deck expected} {
+    if {[catch {exec ngspice -b $deck 2>@1} output]} {
+        if {![regexp "(?n)^\\s*$expected\\s*=" $output]} {
+            error "blocks: [file tail $deck] failed: [string range $output end-600 end]"
+        }
+    }
+    set log [open [file rootname $deck].log w]
+    puts $log $output
+    close $log
+    return $output
+}
+
+proc blocks::figure {output name} {
+    if {![regexp "(?n)^\\s*$name\\s*=\\s*(\\S+)" $output -> value] || ![fit::finite $value]} {
+        error "blocks: no $name in the deck's output"
+    }
+    return $value
+}
+
+# CAPACITOR ARRAYS
+# An AC deck on the converter's own core, with the top plates brought out as ports and
+# held near vcm through 1 TOhm, the switches open and the comparator in reset. A current
+# probe gives each side's whole top-plate capacitance. Then vref carries the AC swing, and
+# each bottom-plate node in turn is the only one at vref, so the top plate's share of the
+# swing is that node's capacitance over the whole.
+proc blocks::array {folder header netlist vdd} {
+    variable root
+    file mkdir $folder
+    set source [open [file join $root spice adc_core.spice]]
+    set core [read $source]
+    close $source
+    if {![regsub {(?n)^\.subckt adc_core } $core {.subckt adc_core topp topn } core]} {
+        error "blocks: no .subckt adc_core line in spice/adc_core.spice"
+    }
+    set channel [open [file join $folder adc_core_probed.spice] w]
+    puts -nonewline $channel $core
+    close $channel
+
+    set pins {}
+    for {set i 0} {$i < 17} {incr i} {lappend pins dac_p$i}
+    for {set i 0} {$i < 17} {incr i} {lappend pins dac_n$i}
+    set deck [file join $folder array.cir]
+    set channel [open $deck w]
+    puts $channel "* array capacitances"
+    puts $channel ".include $header"
+    puts $channel ".include $netlist"
+    puts $channel ".include [file join $root spice cdac.spice]"
+    puts $channel ".include [file join $folder adc_core_probed.spice]"
+    puts $channel {
+vsupply vdd 0 {vdd}
+vreference vref 0 dc {vref} ac 0
+vcommon vcm 0 {vcm}
+vclock clk 0 {vdd}
+vsample sample 0 0
+venable conv_en_b 0 {vdd}
+vtrim trim_sign 0 0
+rhold_p topp vcm 1T
+rhold_n topn vcm 1T
+iprobe_p 0 topp dc 0 ac 0
+iprobe_n 0 topn dc 0 ac 0
+}
+    # Every driver input high puts every bottom plate at vss.
+    foreach pin $pins {
+        puts $channel "v$pin $pin 0 {vdd}"
+    }
+    puts $channel "xcore topp topn vcm vcm vref vdd 0 clk sample conv_en_b comp [join $pins] trim_sign 0 0 0 0 0 adc_core"
+    puts $channel ".control\nset num_threads=1"
+    foreach side {p n} {
+        puts $channel "alter iprobe_$side acmag=1"
+        puts $channel "ac lin 1 1meg 1meg"
+        puts $channel "let total_$side = 1/(2*pi*1e6*mag(v(top$side)))"
+        puts $channel "print total_$side"
+        puts $channel "alter iprobe_$side acmag=0"
+    }
+    puts $channel "alter vreference acmag=1"
+    for {set node 0} {$node < 17} {incr node} {
+        puts $channel "alter vdac_p$node dc=0"
+        puts $channel "alter vdac_n$node dc=0"
+        puts $channel "ac lin 1 1meg 1meg"
+        puts $channel "let gain_p$node = mag(v(topp))"
+        puts $channel "let gain_n$node = mag(v(topn))"
+        puts $channel "print gain_p$node gain_n$node"
+        puts $channel "alter vdac_p$node dc=$vdd"
+        puts $channel "alter vdac_n$node dc=$vdd"
+    }
+    puts $channel ".endc\n.end"
+    close $channel
+
+    set output [run_deck $deck gain_n16]
+    set gains_p {}
+    set gains_n {}
+    for {set node 0} {$node < 17} {incr node} {
+        lappend gains_p [figure $output gain_p$node]
+        lappend gains_n [figure $output gain_n$node]
+    }
+    fit::capacitances [figure $output total_p] [figure $output total_n] $gains_p $gains_n
+}
+
+# SWITCH
+# One bootstrapped switch tracks a 10 mV/ns ramp into a kit MIM of about Ct, after a hold
+# phase that charges its boost capacitor. The ramp's current through the switch and the
+# drop across it give R_on where the input crosses each level.
+proc blocks::switch {folder header netlist vcm} {
+    variable root
+    file mkdir $folder
+    set levels [lmap offset {-0.6 -0.3 0.0 0.3 0.6} {expr {$vcm + $offset}}]
+    set low [expr {$vcm - 0.65}]
+    set high [expr {$vcm + 0.65}]
+    set deck [file join $folder switch.cir]
+    set channel [open $deck w]
+    puts $channel "* switch on-resistance"
+    puts $channel ".include $header"
+    puts $channel ".include $netlist"
+    puts $channel [string map [list @LOW@ $low @HIGH@ $high] {
+vsupply vdd 0 {vdd}
+vinput source 0 pwl(0 @LOW@ 260n @LOW@ 390n @HIGH@ 420n @HIGH@)
+rsource source in 200
+vsample sample_drv 0 pwl(0 0 200n 0 200.1n {vdd} 430n {vdd} 430.1n 0)
+rsample sample_drv sample 500
+xswitch in switched sample vdd 0 bootstrap_switch
+vsense switched top 0
+xload top 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
+.ic v(top)=@LOW@
+}]
+    puts $channel ".control\nset num_threads=1"
+    # A drop of about 10 mV is read against levels near 1 V, so the tolerances are tight.
+    puts $channel "option reltol=1e-6 vntol=1e-9 abstol=1e-14"
+    puts $channel "save v(in) v(top) i(vsense)"
+    puts $channel "tran 0.1n 425n 0 0.1n"
+    puts $channel "let drop = v(in) - v(top)"
+    set index 0
+    foreach level $levels {
+        puts $channel "meas tran crossing_$index when v(in)=$level rise=1 from=260n"
+        puts $channel "meas tran drop_$index find drop at=crossing_$index"
+        puts $channel "meas tran current_$index find i(vsense) at=crossing_$index"
+        puts $channel "let ron_$index = drop_$index / current_$index"
+        puts $channel "print ron_$index"
+        incr index
+    }
+    puts $channel ".endc\n.end"
+    close $channel
+
+    set output [run_deck $deck ron_4]
+    set resistances {}
+    for {set index 0} {$index < [llength $levels]} {incr index} {
+        lappend resistances [figure $output ron_$index]
+    }
+    dict create levels $levels ron_ohm $resistances
+}
+
+# COMPARATOR
+# On the comparator tester, with the noise off: the trip point at code 0 by the offset
+# ramps, the decision time at five overdrives about it, and the trip point at the codes
+# that set one trim bit of either sign, each by a rising ramp of 0.1 mV a decision that
+# starts just below the trip point that the last step predicts.
+proc blocks::comparator {folder header netlist vdd} {
+    variable period
+    comparator_tester::start $folder $header $netlist $vdd -save v(xbench.clk)
+    comparator_tester::set_code 0
+    set offset [measure::offset_narrow_first comparator_tester 20.0 60.0]
+    set zero [dict get $offset trip_mv]
+    set trips [dict create 0 $zero]
+
+    # DECISION TIME
+    # Below, above and below the trip point, so that comp rises and falls from the opposite
+    # state. Each decision's time runs from clk at vdd/2 to comp at vdd/2.
+    set overdrives {1.0 2.0 4.0 8.0 16.0}
+    set times {}
+    set half [expr {$vdd / 2}]
+    foreach overdrive $overdrives {
+        set edges {}
+        foreach sign {-1 1 -1} edge {{} rise fall} {
+            set cycle $comparator_tester::cycle
+            set decision [comparator_tester::ramp [expr {$zero + $sign * $overdrive}] 0.0 1]
+            if {$decision != ($sign > 0 ? 1 : 0)} {
+                error "blocks: decision $decision at [expr {$sign * $overdrive}] mV from the trip point"
+            }
+            if {$edge eq {}} continue
+            set from [expr {($cycle + 0.25) * $period}]
+            set name delay_[llength $times]_$edge
+            set reply [pipe::send $comparator_tester::session \
+                "meas tran $name trig v(xbench.clk) val=$half fall=1 td=$from targ v(comp) val=$half $edge=1 td=$from"]
+            set delay [pipe::value $reply $name]
+            if {$delay <= 0 || $delay >= $period / 2} {
+                error "blocks: a decision time of $delay s at $overdrive mV"
+            }
+            lappend edges $delay
+        }
+        lappend times [expr {([lindex $edges 0] + [lindex $edges 1]) / 2 * 1e9}]
+    }
+
+    # TRIM BITS
+    set window 50
+    foreach sign {1 -1} {
+        set step 1.2                   ;# tt's bit 0, only a start for the first window
+        for {set bit 0} {$bit < 5} {incr bit} {
+            set code [expr {$sign * (1 << $bit)}]
+            comparator_tester::set_code $code
+            set start [expr {$zero + $sign * $step - 0.8}]
+            for {set try 0} {1} {incr try} {
+                if {![catch {measure::trip_chunked comparator_tester up $start 0.1 $window 3} trip]} {
+                    break
+                }
+                if {$try == 4 || ![string match "*starts already tripped*" $trip]} {
+                    error "blocks: code $code: $trip"
+                }
+                set start [expr {$start - 2.0}]
+            }
+            dict set trips $code $trip
+            set step [expr {2 * $sign * ($trip - $zero)}]
+        }
+    }
+    comparator_tester::stop
+    dict create trips $trips overdrives_mv $overdrives times_ns $times \
+        hysteresis_mv [dict get $offset hysteresis_mv]
+}

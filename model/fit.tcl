@@ -1,0 +1,188 @@
+namespace eval fit {
+    variable nodes 17
+    variable bits 5
+}
+
+proc fit::finite {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
+proc fit::check_points {xs ys least} {
+    if {[llength $xs] != [llength $ys]} {
+        error "fit: [llength $xs] abscissae and [llength $ys] values"
+    }
+    if {[llength $xs] < $least} {
+        error "fit: [llength $xs] points, at least $least are needed"
+    }
+    foreach x $xs y $ys {
+        if {![finite $x] || ![finite $y]} {
+            error "fit: garbled point '$x' '$y'"
+        }
+    }
+}
+
+# LEAST SQUARES
+# Coefficients c0 c1 ... of c0 + c1 x + c2 x^2 ..., from the normal equations by Gaussian
+# elimination with partial pivoting. The degrees here are low and x is centred by the
+# caller, so the normal equations stay well conditioned.
+proc fit::polynomial {xs ys degree} {
+    set size [expr {$degree + 1}]
+    check_points $xs $ys $size
+    if {[llength [lsort -unique -real $xs]] < $size} {
+        error "fit: [llength [lsort -unique -real $xs]] distinct abscissae for degree $degree"
+    }
+    set matrix {}
+    for {set row 0} {$row < $size} {incr row} {
+        set line {}
+        for {set column 0} {$column < $size} {incr column} {
+            set sum 0.0
+            foreach x $xs {
+                set sum [expr {$sum + pow($x, $row + $column)}]
+            }
+            lappend line $sum
+        }
+        set sum 0.0
+        foreach x $xs y $ys {
+            set sum [expr {$sum + $y * pow($x, $row)}]
+        }
+        lappend line $sum
+        lappend matrix $line
+    }
+
+    # ELIMINATION
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row $pivot} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} {
+                set best $row
+            }
+        }
+        if {abs([lindex $matrix $best $pivot]) < 1e-300} {
+            error "fit: the points do not fix a polynomial of degree $degree"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $best]
+        lset matrix $best $swap
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $pivot} continue
+            set factor [expr {[lindex $matrix $row $pivot] / [lindex $matrix $pivot $pivot]}]
+            for {set column $pivot} {$column <= $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - $factor * [lindex $matrix $pivot $column]}]
+            }
+        }
+    }
+    set coefficients {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend coefficients [expr {[lindex $matrix $row $size] / [lindex $matrix $row $row]}]
+    }
+    return $coefficients
+}
+
+# DECISION TIME
+# t = t0 + tau_latch ln(vdd / overdrive), a straight line in ln(vdd / overdrive).
+proc fit::decision_time {overdrives_mv times_ns vdd} {
+    check_points $overdrives_mv $times_ns 4
+    if {![finite $vdd] || $vdd <= 0} {
+        error "fit: garbled supply '$vdd'"
+    }
+    set xs {}
+    foreach overdrive $overdrives_mv time $times_ns {
+        if {$overdrive <= 0 || $time <= 0} {
+            error "fit: an overdrive or a decision time that is not positive ($overdrive mV, $time ns)"
+        }
+        lappend xs [expr {log($vdd / ($overdrive * 1e-3))}]
+    }
+    lassign [polynomial $xs $times_ns 1] t0 tau
+    if {$tau <= 0} {
+        error "fit: the decision time does not grow as the overdrive falls (tau_latch $tau ns)"
+    }
+    dict create t0_ns $t0 tau_latch_ns $tau
+}
+
+# SWITCH
+# R_on = ron0 + ron1 (v - vcm) + ron2 (v - vcm)^2 over the input levels.
+proc fit::switch_resistance {levels_v ron_ohm vcm} {
+    check_points $levels_v $ron_ohm 5
+    foreach value $ron_ohm {
+        if {$value <= 0} {
+            error "fit: an on-resistance that is not positive ($value ohm)"
+        }
+    }
+    set xs [lmap level $levels_v {expr {$level - $vcm}}]
+    lassign [polynomial $xs $ron_ohm 2] ron0 ron1 ron2
+    dict create ron0_ohm $ron0 ron1_ohm_per_v $ron1 ron2_ohm_per_v2 $ron2
+}
+
+# CAPACITOR ARRAY
+# Each side's whole top-plate capacitance (F) and the share of a swing on each bottom-plate
+# node that reaches the top plate. Every node's capacitance is its share of the whole, and
+# the parasitic is what the nodes leave.
+proc fit::capacitances {total_p total_n gains_p gains_n} {
+    variable nodes
+    set figures [dict create]
+    foreach side {p n} total [list $total_p $total_n] gains [list $gains_p $gains_n] {
+        if {![finite $total] || $total <= 0} {
+            error "fit: garbled total capacitance '$total' on side $side"
+        }
+        if {[llength $gains] != $nodes} {
+            error "fit: [llength $gains] coupling gains on side $side, expected $nodes"
+        }
+        set sum 0.0
+        for {set node 0} {$node < $nodes} {incr node} {
+            set gain [lindex $gains $node]
+            if {![finite $gain] || $gain <= 0 || $gain >= 1} {
+                error "fit: coupling gain '$gain' of node $node on side $side is not between 0 and 1"
+            }
+            set capacitance [expr {$gain * $total * 1e15}]
+            dict set figures cap_$side${node}_ff $capacitance
+            set sum [expr {$sum + $capacitance}]
+        }
+        set parasitic [expr {$total * 1e15 - $sum}]
+        if {$parasitic < 0} {
+            error "fit: the nodes of side $side add up to more than the whole top plate ($sum fF of [expr {$total * 1e15}])"
+        }
+        dict set figures cp_${side}_ff $parasitic
+    }
+    return $figures
+}
+
+# TRIM
+# Trip points (mV) at code 0 and at the codes that set one bit of either sign. The model's
+# offset is the trip point's negative, and each step is how far its bit moves the trip point.
+proc fit::trim_steps {trips} {
+    variable bits
+    set codes {0}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend codes [expr {1 << $bit}] [expr {-(1 << $bit)}]
+    }
+    foreach code $codes {
+        if {![dict exists $trips $code]} {
+            error "fit: no trip point at code $code"
+        }
+        if {![finite [dict get $trips $code]]} {
+            error "fit: garbled trip point '[dict get $trips $code]' at code $code"
+        }
+    }
+    set zero [dict get $trips 0]
+    set figures [dict create offset0_mv [expr {-$zero}]]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        dict set figures step_up${bit}_mv [expr {[dict get $trips [expr {1 << $bit}]] - $zero}]
+        dict set figures step_down${bit}_mv [expr {$zero - [dict get $trips [expr {-(1 << $bit)}]]}]
+    }
+    return $figures
+}
+
+# PARAMETER FILE
+# The model reads "name value" lines and stops on a name that it does not know.
+proc fit::write_parameters {file figures} {
+    set channel [open $file w]
+    dict for {name value} $figures {
+        if {![regexp {^[a-z][a-z0-9_]*$} $name] || ![finite $value]} {
+            close $channel
+            error "fit: garbled parameter '$name' '$value'"
+        }
+        puts $channel "$name $value"
+    }
+    close $channel
+    return $file
+}
