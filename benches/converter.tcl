@@ -3,8 +3,10 @@ source [file join $root trim trim.tcl]
 source [file join $root trim converter_tester.tcl]
 source [file join $root trim measure.tcl]
 source [file join $root trim noise.tcl]
+source [file join $root model blocks.tcl]
+source [file join $root model tester.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_VREF SIGNOFF_VCM} {
     if {![info exists env($name)]} {
         puts stderr "converter: $name is not set"
         exit 1
@@ -143,6 +145,23 @@ if {[catch {
     set power [converter_tester::power_uw [dict get $conversions from] [dict get $conversions to]]
     set edges [converter_tester::evaluation_figures [dict get $conversions starts]]
     converter_tester::stop
+
+    # MODEL WITH THIS NETLIST'S DC FIGURES
+    # The residual offset was ramped at the code found, so the model runs at code 0 with
+    # that offset. The array and the switch come from decks on the same cells. Noise is off,
+    # and the decision time keeps the model's own figures, since no input sits near a
+    # threshold.
+    set model [dict create vdd_v $vdd vref_v $env(SIGNOFF_VREF) vcm_v $env(SIGNOFF_VCM) \
+        r_source_ohm 200.0 noise_mv 0.0 offset0_mv [expr {-[dict get $after trip_mv]}]]
+    set model [dict merge $model [blocks::array [file join $folder model_array] \
+        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd]]
+    set switch [blocks::switch [file join $folder model_switch] \
+        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_VCM)]
+    set model [dict merge $model \
+        [fit::switch_resistance [dict get $switch levels] [dict get $switch ron_ohm] $env(SIGNOFF_VCM)]]
+    model_tester::start [file join $folder model] $model
+    set model_codes [model_tester::convert [lmap input $inputs {expr {$input * 2.0 * $env(SIGNOFF_VREF) / 1024}}]]
+    set model_error [fit::agreement $model_codes $codes]
 } message]} {
     puts stderr "converter: $message"
     exit 1
@@ -159,6 +178,13 @@ foreach input $inputs code $codes {
     puts [format "ideal_%s = %d" [string map {- m . _} $input] $ideal]
 }
 puts [format "code_error_lsb = %d" [measure::code_error $inputs $codes]]
+foreach input $inputs code $model_codes {
+    puts [format "model_code_%s = %d" [string map {- m . _} $input] $code]
+}
+foreach name {cp_p_ff cp_n_ff ron0_ohm} {
+    puts [format "model_%s = %.3f" $name [dict get $model $name]]
+}
+puts [format "model_error_lsb = %d" $model_error]
 puts [format "settling_error_lsb = %.4f" [dict get $edges settling_error_lsb]]
 puts [format "vref_droop_mv = %.4f" [dict get $edges vref_droop_mv]]
 puts [format "supply_uw = %.2f" [dict get $power supply_uw]]

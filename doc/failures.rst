@@ -774,3 +774,31 @@ sweep`` on the damped reference, before the drawn array, took 27 minutes at ss_c
 run once as ``tclsh benches/converter.tcl`` with the header and netlist that ``signoff
 sim`` had written and the bench's SIGNOFF_ variables set by hand. Its vote noise read 0.4141 mV against 0.4147 mV under ``signoff sim``, and its
 trim code, residual offset and Cp were those of the six-input run.
+
+Strings compared in a case statement under Icarus
+-------------------------------------------------
+*Seen:* the first model testbench stopped in vvp with "%cmp/u operand width mismatch" as
+it read its +mode plusarg.
+*Cause:* Icarus 13 compiles a case statement on a string variable into a compare of bit
+vectors of different widths.
+*Fix:* the model and its testbench compare strings with ``==`` in if-else chains.
+
+Model tone run slow with a fixed tracking step
+----------------------------------------------
+*Seen:* the first model took 12.9 s in Icarus for the 2,048 conversions of the tone, with
+its nominal parameters.
+*Cause:* both top plates were stepped every nanosecond of every track phase, each step
+summing the side's 17 capacitances, and the testbench moved the tone every half
+nanosecond.
+*Fix:* each side's whole capacitance is summed once after the parameters are read, and the
+top plates are stepped exactly at each change of ``vin`` and at the end of tracking, with
+the input held between changes. The testbench moves the tone every nanosecond while the
+plates track. The same run takes 3.1 s.
+
+SNDR that picked DC as the largest bin
+--------------------------------------
+*Seen:* the first trial of ``spectrum::sndr_db`` on a good model record failed with "the
+largest bin is 0".
+*Cause:* the search for the largest bin began at DC, which holds the mid-scale code.
+*Fix:* it begins at bin 1, and ``tests/model_spectrum.test`` runs records whose tone and
+spur lie either way round.

@@ -220,7 +220,8 @@ proc blocks::comparator {folder header netlist vdd} {
             set step [expr {2 * $sign * ($trip - $zero)}]
         }
     }
+    set cycles $comparator_tester::cycle
     comparator_tester::stop
     dict create trips $trips overdrives_mv $overdrives times_ns $times \
-        hysteresis_mv [dict get $offset hysteresis_mv]
+        hysteresis_mv [dict get $offset hysteresis_mv] cycles $cycles
 }

@@ -186,3 +186,21 @@ proc fit::write_parameters {file figures} {
     close $channel
     return $file
 }
+
+# AGREEMENT
+# Largest |model code - transistor code| over the same inputs.
+proc fit::agreement {model_codes transistor_codes} {
+    if {[llength $model_codes] == 0 || [llength $model_codes] != [llength $transistor_codes]} {
+        error "fit: [llength $model_codes] model codes and [llength $transistor_codes] transistor codes"
+    }
+    set worst 0
+    foreach model $model_codes transistor $transistor_codes {
+        foreach code [list $model $transistor] {
+            if {![string is integer -strict $code] || $code < 0 || $code > 1023} {
+                error "fit: garbled code '$code'"
+            }
+        }
+        set worst [expr {max($worst, abs($model - $transistor))}]
+    }
+    return $worst
+}

@@ -178,6 +178,31 @@ test trim-garbled {a garbled trip point fails} -body {
     fit::trim_steps $trips
 } -returnCodes error -match glob -result {*garbled trip point*}
 
+# AGREEMENT
+test agreement-first {the largest difference is found when it comes first} -body {
+    fit::agreement {975 51 767} {972 51 768}
+} -result 3
+
+test agreement-last {the largest difference is found when it comes last} -body {
+    fit::agreement {972 51 767} {973 51 765}
+} -result 2
+
+test agreement-sign {a model code below the transistor's counts as much as one above} -body {
+    list [fit::agreement {460 563} {462 563}] [fit::agreement {462 563} {460 563}]
+} -result {2 2}
+
+test agreement-missing {fewer model codes than transistor codes fail} -body {
+    fit::agreement {972 51} {972 51 767}
+} -returnCodes error -match glob -result {*2 model codes and 3 transistor codes*}
+
+test agreement-garbled {a garbled code fails} -body {
+    fit::agreement {972 x} {972 51}
+} -returnCodes error -match glob -result {*garbled code 'x'*}
+
+test agreement-range {a code beyond 1023 fails} -body {
+    fit::agreement {972 1024} {972 51}
+} -returnCodes error -match glob -result {*garbled code '1024'*}
+
 # PARAMETER FILE
 test parameters-written {names and values go one a line} -body {
     set file [file join $::folder written.params]
