@@ -67,6 +67,8 @@ dict for {name value} $parameters {
         puts [format "%s = %.6g" $name $value]
     }
 }
+puts "comparator_cycles = [dict get $comparator cycles]"
+puts "model_calls = $model_tester::calls"
 puts "trim_code = $code"
 puts "tone_bin = $bin"
 puts [format "sndr_db = %.2f" $sndr]
