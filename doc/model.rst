@@ -80,7 +80,10 @@ its own corner and sample, runs the production trim procedure on the model throu
 ``model_tester`` (the same set_code and decisions interface as the transistor testers),
 then converts 2,048 samples of a coherent tone at bin 1,023 (999 kHz) at -1 dBFS with
 noise on. The FFT is tcllib's ``math::fourier`` with no window, and the SNDR counts every
-bin but DC and the tone.
+bin but DC and the tone. A run takes 191 to 208 cycles of the comparator tester, 15 of
+them for the decision times, and 1.3 to 1.5 single-thread minutes under ``signoff sim``.
+The AC deck, the switch deck and the noise deck take a few seconds each, and the trim
+search and the tone take about 4 s in Icarus.
 
 The converter bench fits the model's DC figures from its own netlist and process: the
 residual offset that it ramped at the code found (the model then runs at code 0 with that

@@ -1,0 +1,61 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root trim spice.tcl]
+source [file join $root model blocks.tcl]
+
+set folder [file join $root build tests model_blocks [pid]]
+file mkdir $folder
+set channel [open [file join $folder .spiceinit] w]
+puts $channel "set num_threads=1\nset ngbehavior=hsa"
+close $channel
+set env(SPICE_USERINIT_DIR) $folder
+
+proc near {a b tolerance} {expr {abs($a - $b) <= $tolerance}}
+
+# The top plate's own wiring as spice/cdac.spice types it, in fF.
+proc top_wiring_ff {} {
+    global root
+    set channel [open [file join $root spice cdac.spice]]
+    set total 0.0
+    foreach {-> value} [regexp -all -inline -line {^cw_top_\w+ top vss ([0-9.]+)f$} [read $channel]] {
+        set total [expr {$total + $value}]
+    }
+    close $channel
+    return $total
+}
+
+test blocks-array-known {units of 20 fF and a known parasitic come back from the AC deck} -body {
+    set header [file join $folder array_header.spice]
+    set channel [open $header w]
+    puts $channel ".param vdd=1.8 vref=1.2 vcm=0.9"
+    close $channel
+    set figures [blocks::array [file join $folder array] $header \
+        [file join $root tests cases model_array_known.spice] 1.8]
+    set parasitic [expr {[top_wiring_ff] + 2.0 + 6.0}]
+    list [near [dict get $figures cap_p0_ff] 2560.0 0.01] [near [dict get $figures cap_n3_ff] 1280.0 0.01] \
+        [near [dict get $figures cap_p14_ff] 20.0 0.001] [near [dict get $figures cap_n16_ff] 20.0 0.001] \
+        [near [dict get $figures cp_p_ff] $parasitic 0.01] [near [dict get $figures cp_n_ff] $parasitic 0.01]
+} -result {1 1 1 1 1 1}
+
+test blocks-switch-known {a resistance that rises 50 ohm a volt from 100 ohm at vcm comes back} -body {
+    set header [spice::header [file join $folder switch_header.spice] tt]
+    set netlist [file join $folder switch_netlist.spice]
+    set channel [open $netlist w]
+    puts $channel ".include [file join $root tests cases model_switch_known.spice]"
+    close $channel
+    set measured [blocks::switch [file join $folder switch] $header $netlist 0.9]
+    set figures [fit::switch_resistance [dict get $measured levels] [dict get $measured ron_ohm] 0.9]
+    list [near [dict get $figures ron0_ohm] 100.0 0.5] [near [dict get $figures ron1_ohm_per_v] 50.0 1.0] \
+        [near [dict get $figures ron2_ohm_per_v2] 0.0 2.0]
+} -result {1 1 1}
+
+test blocks-switch-missing {a netlist without the switch fails} -body {
+    set header [spice::header [file join $folder missing_header.spice] tt]
+    set netlist [file join $folder empty.spice]
+    close [open $netlist w]
+    blocks::switch [file join $folder missing] $header $netlist 0.9
+} -returnCodes error -match glob -result {*switch.cir failed*}
+
+cleanupTests

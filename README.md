@@ -37,6 +37,7 @@ vinn --> bootstrap_switch --> topn ---+---> inn                                 
 | sar_logic | rtl/sar_logic.sv | SystemVerilog, run through d_cosim (rtl/sar_cosim.sv) |
 | logic bridges | spice/sar_digital.spice, timed by spice/logic_timing.lib | XSPICE bridges with each corner's Liberty figures, typed by spice/logic_timing.tcl |
 | trim procedure | trim/trim.tcl | Tcl, with a comparator tester and a converter tester |
+| model | model/demitra.sv, fitted by model/fit.tcl and model/blocks.tcl | real-number SystemVerilog in Icarus around the unchanged sar_logic (`doc/model.rst`) |
 
 Files typed by a script say so in their first lines and are committed beside the script.
 
@@ -109,8 +110,9 @@ signoff/demitra.toml`, part of `make test`). The comparator and trim array are s
 from Magic's extraction of the drawn cells (each run's `cells.spice` holds the extracted
 subcircuits), every other block from its schematic with junction areas and estimated wire
 loads, and the top plate's straps from the drawn array. signoff's own table labels every
-figure of this kind-models configuration "schematic". None comes from the model, which is
-not built yet. A row with mismatch samples gives the range over its samples.
+figure of this kind-models configuration "schematic". The model was added after this run,
+and its figures are under "Model" below. A row with mismatch samples gives the range over
+its samples.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -125,8 +127,8 @@ not built yet. A row with mismatch samples gives the range over its samples.
 | convert_typical | converter.code_error_lsb, nominal devices | ≤ 4 LSB | 1 | – | – |
 | convert | converter.code_error_lsb, 3 samples | ≤ 4 LSB | 1 | 1 | 1 |
 | power_analog | converter.power_uw | ≤ 200 µW | 46.28 | – | – |
-| model_agreement | converter.model_error_lsb | ≤ 1 LSB | not built | not built | not built |
-| sndr, sndr_stretch | model.sndr_db | ≥ 56 dB, stretch 59 dB | not built | not built | not built |
+| model_agreement | converter.model_error_lsb | ≤ 1 LSB | not in this run | not in this run | not in this run |
+| sndr, sndr_stretch | model.sndr_db | ≥ 56 dB, stretch 59 dB | not in this run | not in this run | not in this run |
 | logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | not built | – | – |
 | flow_setup, flow_hold, flow_route, power_logic | flow.* | see the specification | not built | – | – |
 
@@ -152,6 +154,46 @@ and 460. Its analog power of 46.28 µW split into 22.70 µW from vdd and 23.58 �
 reference charge. The largest settling error at an evaluation edge was 0.0032 LSB and the
 worst vref droop 0.045 mV. The switch stress target breaks the switch's voltage rule at
 both corners, and both misses are listed in `signoff/pending` with their figures.
+
+### Model
+
+The model's figures come from `signoff sim signoff/demitra.toml model --corner C` on the
+circuits of the CI run above. The SNDR is the model's own figure (model, not transistors),
+and every parameter behind it was fitted in the same run from transistor decks at that
+corner and sample (`doc/model.rst`), with the comparator and trim array extracted and the
+other blocks as schematics. The first table is with nominal devices (`--samples 0`).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model.sndr_db (≥ 56 dB, stretch 59 dB) | 60.00 | 60.25 | 59.73 |
+| trim code found on the model | 0 | 0 | 0 |
+| offset0_mv | -0.788 | -0.638 | -0.838 |
+| step_up0_mv, step_down0_mv | 0.95, 1.45 | 0.85, 1.15 | 0.95, 1.55 |
+| step_up4_mv, step_down4_mv | 20.65, 21.25 | 17.15, 17.55 | 22.45, 23.25 |
+| t0_ns, tau_latch_ns | 1.715, 0.054 | 2.505, 0.075 | 1.400, 0.038 |
+| noise_mv (an estimate from .noise) | 0.356 | 0.287 | 0.416 |
+| one unit (cap_p16_ff), cp_p_ff, cp_n_ff | 19.85, 30.57, 30.45 | 23.48, 31.19, 31.08 | 16.61, 31.46, 31.34 |
+| ron0_ohm, ron1_ohm_per_v, ron2_ohm_per_v2 | 103.6, 9.0, -3.7 | 109.2, 15.5, -3.8 | 108.4, 6.1, -3.6 |
+| comparator tester cycles | 202 | 191 | 202 |
+| single-thread minutes | 1.4 | 1.4 | 1.3 |
+
+With three mismatch samples (`--samples 3 -j 2`) sndr read 59.78 to 59.97 dB at tt,
+60.30 to 60.34 dB at ss_cold and 59.52 to 59.65 dB at ff_hot, so both sndr rows were met
+on every sample at every corner. The model trimmed itself to codes -1, -2 and 5 at tt,
+-2, -3 and 6 at ss_cold, and -2, -2 and 5 at ff_hot.
+
+`signoff sim signoff/demitra.toml converter --corner tt --samples 0` fitted the model's DC
+figures from its own netlist and process. The converter trimmed itself to code -1
+(residual offset -0.637 mV) and read 973, 51, 768, 256, 563 and 460, and the model with
+that offset, the array's capacitances and the switch's R_on read the same six codes, so
+model_error_lsb is 0. The model's part of that bench (the array and switch decks, and the
+model's compile and run in Icarus) took 3 s of its 15.8 minutes. model_agreement was not run at ss_cold or
+ff_hot, nor on mismatch samples.
+
+The planted fault array_small_groups_swapped, applied to a copy of the project, made the
+model bench fit 19.85 fF on the P array's nodes 12 and 13 and 39.69 fF on nodes 14 and 15
+at tt, and read sndr of 48.51, 48.55 and 48.54 dB at tt, ss_cold and ff_hot with nominal
+devices (`signoff sim` on the copy), each under the 56 dB row.
 
 ### Reference, top plate and trim unit
 
@@ -233,8 +275,11 @@ passes with an empty HOME. `make test` runs three groups and both sign-off runs 
   of the logic's bridges), the noise bench on a resistor of known noise, the test runner
   itself, the stress judge, the trim procedure on a model comparator, the trim procedure
   on the extracted comparator with planted offsets of +9 and -14 mV, 0.9 of a measured
-  step, an offset beyond the range and a stuck output, and the decision bench on stand-in
-  fixtures with known answers. The five trim cases run as processes of their own. A
+  step, an offset beyond the range and a stuck output, the decision bench on stand-in
+  fixtures with known answers, the model's fits and SNDR measurement on known records, its
+  array and switch decks on stand-ins of known capacitance and resistance, and the model
+  itself in Icarus (the trim procedure on planted offsets and steps, codes at
+  known inputs and capacitances, late and lost decisions, a garbled parameter). The five trim cases run as processes of their own. A
   failing case that `signoff/pending` lists is a listed miss; one case is (a unanimous
   pair on a model with memory). A listed miss that passes fails the run.
 - `make logic-test`: the Icarus bench of the SAR logic, then a d_cosim smoke run of three
@@ -246,8 +291,9 @@ passes with an empty HOME. `make test` runs three groups and both sign-off runs 
 `signoff run` judges `signoff/comparator.toml` (DRC, LVS, extraction and the decision
 bench on the extracted cells, and the planted layout fault, one finger of M1 drawn with its
 drain on din) and `signoff/demitra.toml` (every row at every corner and sample, and the
-planted faults: the top trim bit with 14 units a side, which must fail trim_monotonic, and
-the DAC drivers' first pull-up, which must fail dac_settling).
+planted faults: the top trim bit with 14 units a side, which must fail trim_monotonic, the
+DAC drivers' first pull-up, which must fail dac_settling, and the P array's two smallest
+groups swapped in the core's port list, which must fail sndr through the model's fits).
 
 The CI run behind the figures above (`.ci/run` on a clean clone of 7f9d75d, empty HOME)
 ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter, whose open items
