@@ -20,9 +20,9 @@ module demitra_analog (
   real vref_v = 1.2;
   real vcm_v = 0.9;
   real r_source_ohm = 200.0;
-  real ron0_ohm = 95.0;             // R_on at vcm
-  real ron1_ohm_per_v = 0.0;
-  real ron2_ohm_per_v2 = 30.0;
+  real ron0_ohm = 103.6;            // R_on at vcm
+  real ron1_ohm_per_v = 9.0;
+  real ron2_ohm_per_v2 = -3.7;
   real cap_p_ff[0:16];
   real cap_n_ff[0:16];
   real cp_p_ff = 30.5;
