@@ -802,3 +802,15 @@ largest bin is 0".
 *Cause:* the search for the largest bin began at DC, which holds the mid-scale code.
 *Fix:* it begins at bin 1, and ``tests/model_spectrum.test`` runs records whose tone and
 spur lie either way round.
+
+Ideal switches that read open in the array deck's test
+------------------------------------------------------
+*Seen:* the first stand-in drivers of ``tests/model_blocks.test``, two ngspice ``sw``
+switches each, left every bottom plate floating in the AC runs, so the deck read the top
+plate's whole capacitance as its parasitic alone (23.2 fF) although the operating point
+had each plate on its rail.
+*Cause:* the switches' state from the operating point did not carry into the AC
+analysis.
+*Fix:* each stand-in driver is a B source that gives vref with its input low and 0 with it
+high, and the test reads back its 20 fF units and the known parasitic. The kit's drivers
+in the real deck are transistors and were not affected.
