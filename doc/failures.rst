@@ -809,8 +809,8 @@ Ideal switches that read open in the array deck's test
 switches each, left every bottom plate floating in the AC runs, so the deck read the top
 plate's whole capacitance as its parasitic alone (23.2 fF) although the operating point
 had each plate on its rail.
-*Cause:* the switches' state from the operating point did not carry into the AC
-analysis.
+*Cause:* the switches were open in the AC analysis although the operating point had them
+closed. Why ngspice does so was not looked into.
 *Fix:* each stand-in driver is a B source that gives vref with its input low and 0 with it
 high, and the test reads back its 20 fF units and the known parasitic. The kit's drivers
 in the real deck are transistors and were not affected.
