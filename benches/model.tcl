@@ -34,7 +34,12 @@ if {[catch {
     set switch [blocks::switch [file join $folder switch] $header $netlist $vcm]
     set parameters [dict merge $parameters \
         [fit::switch_resistance [dict get $switch levels] [dict get $switch ron_ohm] $vcm]]
-    dict set parameters seed [expr {[info exists env(SIGNOFF_SEED)] && [string is integer -strict $env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : 1}]
+
+    # The model's noise follows the sample's seed, and nominal devices take seed 1.
+    dict set parameters seed 1
+    if {[info exists env(SIGNOFF_SEED)] && [string is integer -strict $env(SIGNOFF_SEED)]} {
+        dict set parameters seed $env(SIGNOFF_SEED)
+    }
 
     # TRIM ON THE MODEL
     model_tester::start [file join $folder model] $parameters
@@ -70,5 +75,8 @@ dict for {name value} $parameters {
 puts "comparator_cycles = [dict get $comparator cycles]"
 puts "model_calls = $model_tester::calls"
 puts "trim_code = $code"
+dict for {voted share} [dict get $result shares] {
+    puts [format "share_code_%s = %.3f" [string map {- m} $voted] $share]
+}
 puts "tone_bin = $bin"
 puts [format "sndr_db = %.2f" $sndr]
