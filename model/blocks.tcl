@@ -1,13 +1,13 @@
 source [file join [file dirname [info script]] fit.tcl]
 source [file join [file dirname [info script]] .. trim measure.tcl]
 
-# Block simulations that the model's parameters are fitted from. Each writes its deck and
-# log in a folder of its own and fails when a figure is missing from the log.
 namespace eval blocks {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable period 31.25e-9
 }
 
+# Runs a deck in batch and keeps its log beside it. A deck that stops before it prints
+# EXPECTED fails.
 proc blocks::run_deck {deck expected} {
     if {[catch {exec ngspice -b $deck 2>@1} output]} {
         if {![regexp "(?n)^\\s*$expected\\s*=" $output]} {
