@@ -820,7 +820,7 @@ clock to Q into the line's 50 fF (dfrtp_2), and one with asynchronous set rises 
 Attempts, each the flow and ``flow/report.tcl`` into ``build/`` with the make variables
 overridden on the command line:
 
-=============================================================  ===============  ===========
+=============================================================  ===============  ====
 Attempt                                                        Setup, slow      Power, tt
 =============================================================  ===============  ===========
 1. Stock clock tree of clkbuf_16                               -1.4505 ns       178.74 µW
@@ -855,3 +855,43 @@ signoff/demitra.toml flow --corner tt`` then read 149.71 µW (clock group 62.9 �
 goal 195.99 µW. A tree of clkbuf_4 reads 140.28 µW but costs 0.15 ns more setup slack at
 the slow corner (attempt 2a above). The flip-flops' own 80 µW, about 1.3 µW each at the
 clock's toggling, is what the architecture's budget expected.
+=======
+Strings compared in a case statement under Icarus
+-------------------------------------------------
+*Seen:* the first model testbench stopped in vvp with "%cmp/u operand width mismatch" as
+it read its +mode plusarg.
+*Cause:* Icarus 13 compiles a case statement on a string variable into a compare of bit
+vectors of different widths.
+*Fix:* the model and its testbench compare strings with ``==`` in if-else chains.
+
+Model tone run slow with a fixed tracking step
+----------------------------------------------
+*Seen:* the first model took 12.9 s in Icarus for the 2,048 conversions of the tone, with
+its nominal parameters.
+*Cause:* both top plates were stepped every nanosecond of every track phase, each step
+summing the side's 17 capacitances, and the testbench moved the tone every half
+nanosecond.
+*Fix:* each side's whole capacitance is summed once after the parameters are read, and the
+top plates are stepped exactly at each change of ``vin`` and at the end of tracking, with
+the input held between changes. The testbench moves the tone every nanosecond while the
+plates track. The same run takes 3.1 s.
+
+SNDR that picked DC as the largest bin
+--------------------------------------
+*Seen:* the first trial of ``spectrum::sndr_db`` on a good model record failed with "the
+largest bin is 0".
+*Cause:* the search for the largest bin began at DC, which holds the mid-scale code.
+*Fix:* it begins at bin 1, and ``tests/model_spectrum.test`` runs records whose tone and
+spur lie either way round.
+
+Ideal switches that read open in the array deck's test
+------------------------------------------------------
+*Seen:* the first stand-in drivers of ``tests/model_blocks.test``, two ngspice ``sw``
+switches each, left every bottom plate floating in the AC runs, so the deck read the top
+plate's whole capacitance as its parasitic alone (23.2 fF) although the operating point
+had each plate on its rail.
+*Cause:* the switches were open in the AC analysis although the operating point had them
+closed. Why ngspice does so was not looked into.
+*Fix:* each stand-in driver is a B source that gives vref with its input low and 0 with it
+high, and the test reads back its 20 fF units and the known parasitic. The kit's drivers
+in the real deck are transistors and were not affected.
