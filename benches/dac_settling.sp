@@ -20,6 +20,11 @@ rsource_p inp_drv vinp 200
 rsource_n inn_drv vinn 200
 vclock clk_drv 0 pulse({vdd} 0 {period/2} 100p 100p {period/2-100p} {period})
 rclock clk_drv clk 200
+
+* The flip-flops' clock comes 5 ns late, so that the DAC lines reach vdd/2 about 6 ns after
+* clk rises (0.98 ns clock to Q at ss_cold), the latest that the logic's flow allows them.
+vclock_logic clk_logic_drv 0 pulse({vdd} 0 {period/2+5n} 100p 100p {period/2-100p} {period})
+rclock_logic clk_logic_drv clk_logic 200
 vsample sample_drv 0 pwl(0 {vdd} {2*period} {vdd} {2*period+100p} 0)
 rsample sample_drv sample 200
 venable enable_drv 0 pwl(0 {vdd} {2*period} {vdd} {2*period+100p} 0)
@@ -58,40 +63,40 @@ vd_p16 d_p16 0 pwl(0 0 {19*period-setup} 0 {19*period-setup+100p} {vdd})
 * FLIP-FLOPS
 * A flip-flop for every bottom-plate input, as the logic has. The idle ones hold their
 * starting level: A halves and the single unit at vref (input low), B halves at vss.
-xflop_p0 clk d_p0 0 0 vdd_logic vdd_logic dac_p0 sky130_fd_sc_hd__dfxtp_1
-xflop_p1 clk held_high 0 0 vdd_logic vdd_logic dac_p1 sky130_fd_sc_hd__dfxtp_1
-xflop_p2 clk held_low 0 0 vdd_logic vdd_logic dac_p2 sky130_fd_sc_hd__dfxtp_1
-xflop_p3 clk d_p3 0 0 vdd_logic vdd_logic dac_p3 sky130_fd_sc_hd__dfxtp_1
-xflop_p4 clk d_p4 0 0 vdd_logic vdd_logic dac_p4 sky130_fd_sc_hd__dfxtp_1
-xflop_p5 clk held_high 0 0 vdd_logic vdd_logic dac_p5 sky130_fd_sc_hd__dfxtp_1
-xflop_p6 clk held_low 0 0 vdd_logic vdd_logic dac_p6 sky130_fd_sc_hd__dfxtp_1
-xflop_p7 clk d_p7 0 0 vdd_logic vdd_logic dac_p7 sky130_fd_sc_hd__dfxtp_1
-xflop_p8 clk d_p8 0 0 vdd_logic vdd_logic dac_p8 sky130_fd_sc_hd__dfxtp_1
-xflop_p9 clk held_high 0 0 vdd_logic vdd_logic dac_p9 sky130_fd_sc_hd__dfxtp_1
-xflop_p10 clk held_low 0 0 vdd_logic vdd_logic dac_p10 sky130_fd_sc_hd__dfxtp_1
-xflop_p11 clk d_p11 0 0 vdd_logic vdd_logic dac_p11 sky130_fd_sc_hd__dfxtp_1
-xflop_p12 clk d_p12 0 0 vdd_logic vdd_logic dac_p12 sky130_fd_sc_hd__dfxtp_1
-xflop_p13 clk held_high 0 0 vdd_logic vdd_logic dac_p13 sky130_fd_sc_hd__dfxtp_1
-xflop_p14 clk held_low 0 0 vdd_logic vdd_logic dac_p14 sky130_fd_sc_hd__dfxtp_1
-xflop_p15 clk d_p15 0 0 vdd_logic vdd_logic dac_p15 sky130_fd_sc_hd__dfxtp_1
-xflop_p16 clk d_p16 0 0 vdd_logic vdd_logic dac_p16 sky130_fd_sc_hd__dfxtp_1
-xflop_n0 clk held_low 0 0 vdd_logic vdd_logic dac_n0 sky130_fd_sc_hd__dfxtp_1
-xflop_n1 clk d_n1 0 0 vdd_logic vdd_logic dac_n1 sky130_fd_sc_hd__dfxtp_1
-xflop_n2 clk d_n2 0 0 vdd_logic vdd_logic dac_n2 sky130_fd_sc_hd__dfxtp_1
-xflop_n3 clk held_high 0 0 vdd_logic vdd_logic dac_n3 sky130_fd_sc_hd__dfxtp_1
-xflop_n4 clk held_low 0 0 vdd_logic vdd_logic dac_n4 sky130_fd_sc_hd__dfxtp_1
-xflop_n5 clk d_n5 0 0 vdd_logic vdd_logic dac_n5 sky130_fd_sc_hd__dfxtp_1
-xflop_n6 clk d_n6 0 0 vdd_logic vdd_logic dac_n6 sky130_fd_sc_hd__dfxtp_1
-xflop_n7 clk held_high 0 0 vdd_logic vdd_logic dac_n7 sky130_fd_sc_hd__dfxtp_1
-xflop_n8 clk held_low 0 0 vdd_logic vdd_logic dac_n8 sky130_fd_sc_hd__dfxtp_1
-xflop_n9 clk d_n9 0 0 vdd_logic vdd_logic dac_n9 sky130_fd_sc_hd__dfxtp_1
-xflop_n10 clk d_n10 0 0 vdd_logic vdd_logic dac_n10 sky130_fd_sc_hd__dfxtp_1
-xflop_n11 clk held_high 0 0 vdd_logic vdd_logic dac_n11 sky130_fd_sc_hd__dfxtp_1
-xflop_n12 clk held_low 0 0 vdd_logic vdd_logic dac_n12 sky130_fd_sc_hd__dfxtp_1
-xflop_n13 clk d_n13 0 0 vdd_logic vdd_logic dac_n13 sky130_fd_sc_hd__dfxtp_1
-xflop_n14 clk d_n14 0 0 vdd_logic vdd_logic dac_n14 sky130_fd_sc_hd__dfxtp_1
-xflop_n15 clk held_high 0 0 vdd_logic vdd_logic dac_n15 sky130_fd_sc_hd__dfxtp_1
-xflop_n16 clk held_low 0 0 vdd_logic vdd_logic dac_n16 sky130_fd_sc_hd__dfxtp_1
+xflop_p0 clk_logic d_p0 0 0 vdd_logic vdd_logic dac_p0 sky130_fd_sc_hd__dfxtp_1
+xflop_p1 clk_logic held_high 0 0 vdd_logic vdd_logic dac_p1 sky130_fd_sc_hd__dfxtp_1
+xflop_p2 clk_logic held_low 0 0 vdd_logic vdd_logic dac_p2 sky130_fd_sc_hd__dfxtp_1
+xflop_p3 clk_logic d_p3 0 0 vdd_logic vdd_logic dac_p3 sky130_fd_sc_hd__dfxtp_1
+xflop_p4 clk_logic d_p4 0 0 vdd_logic vdd_logic dac_p4 sky130_fd_sc_hd__dfxtp_1
+xflop_p5 clk_logic held_high 0 0 vdd_logic vdd_logic dac_p5 sky130_fd_sc_hd__dfxtp_1
+xflop_p6 clk_logic held_low 0 0 vdd_logic vdd_logic dac_p6 sky130_fd_sc_hd__dfxtp_1
+xflop_p7 clk_logic d_p7 0 0 vdd_logic vdd_logic dac_p7 sky130_fd_sc_hd__dfxtp_1
+xflop_p8 clk_logic d_p8 0 0 vdd_logic vdd_logic dac_p8 sky130_fd_sc_hd__dfxtp_1
+xflop_p9 clk_logic held_high 0 0 vdd_logic vdd_logic dac_p9 sky130_fd_sc_hd__dfxtp_1
+xflop_p10 clk_logic held_low 0 0 vdd_logic vdd_logic dac_p10 sky130_fd_sc_hd__dfxtp_1
+xflop_p11 clk_logic d_p11 0 0 vdd_logic vdd_logic dac_p11 sky130_fd_sc_hd__dfxtp_1
+xflop_p12 clk_logic d_p12 0 0 vdd_logic vdd_logic dac_p12 sky130_fd_sc_hd__dfxtp_1
+xflop_p13 clk_logic held_high 0 0 vdd_logic vdd_logic dac_p13 sky130_fd_sc_hd__dfxtp_1
+xflop_p14 clk_logic held_low 0 0 vdd_logic vdd_logic dac_p14 sky130_fd_sc_hd__dfxtp_1
+xflop_p15 clk_logic d_p15 0 0 vdd_logic vdd_logic dac_p15 sky130_fd_sc_hd__dfxtp_1
+xflop_p16 clk_logic d_p16 0 0 vdd_logic vdd_logic dac_p16 sky130_fd_sc_hd__dfxtp_1
+xflop_n0 clk_logic held_low 0 0 vdd_logic vdd_logic dac_n0 sky130_fd_sc_hd__dfxtp_1
+xflop_n1 clk_logic d_n1 0 0 vdd_logic vdd_logic dac_n1 sky130_fd_sc_hd__dfxtp_1
+xflop_n2 clk_logic d_n2 0 0 vdd_logic vdd_logic dac_n2 sky130_fd_sc_hd__dfxtp_1
+xflop_n3 clk_logic held_high 0 0 vdd_logic vdd_logic dac_n3 sky130_fd_sc_hd__dfxtp_1
+xflop_n4 clk_logic held_low 0 0 vdd_logic vdd_logic dac_n4 sky130_fd_sc_hd__dfxtp_1
+xflop_n5 clk_logic d_n5 0 0 vdd_logic vdd_logic dac_n5 sky130_fd_sc_hd__dfxtp_1
+xflop_n6 clk_logic d_n6 0 0 vdd_logic vdd_logic dac_n6 sky130_fd_sc_hd__dfxtp_1
+xflop_n7 clk_logic held_high 0 0 vdd_logic vdd_logic dac_n7 sky130_fd_sc_hd__dfxtp_1
+xflop_n8 clk_logic held_low 0 0 vdd_logic vdd_logic dac_n8 sky130_fd_sc_hd__dfxtp_1
+xflop_n9 clk_logic d_n9 0 0 vdd_logic vdd_logic dac_n9 sky130_fd_sc_hd__dfxtp_1
+xflop_n10 clk_logic d_n10 0 0 vdd_logic vdd_logic dac_n10 sky130_fd_sc_hd__dfxtp_1
+xflop_n11 clk_logic held_high 0 0 vdd_logic vdd_logic dac_n11 sky130_fd_sc_hd__dfxtp_1
+xflop_n12 clk_logic held_low 0 0 vdd_logic vdd_logic dac_n12 sky130_fd_sc_hd__dfxtp_1
+xflop_n13 clk_logic d_n13 0 0 vdd_logic vdd_logic dac_n13 sky130_fd_sc_hd__dfxtp_1
+xflop_n14 clk_logic d_n14 0 0 vdd_logic vdd_logic dac_n14 sky130_fd_sc_hd__dfxtp_1
+xflop_n15 clk_logic held_high 0 0 vdd_logic vdd_logic dac_n15 sky130_fd_sc_hd__dfxtp_1
+xflop_n16 clk_logic held_low 0 0 vdd_logic vdd_logic dac_n16 sky130_fd_sc_hd__dfxtp_1
 
 * CONVERTER CORE
 xcore vinp vinn vref vdd 0 clk sample conv_en_b comp dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_p5

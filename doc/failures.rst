@@ -844,6 +844,32 @@ about 2.3 ns after clk at ss_cold (0.20 ns input buffer, 1.33 ns clock-to-Q, hal
 1.61 ns ramp), about 0.3 ns earlier than the routed logic. No bench was run with the later
 lines.
 
+*Fix:* the cycle was split again from a measurement. Scratch copies of the DAC settling
+deck at ss_cold (``signoff sim``'s ``run.sp``, nominal devices) clocked the 34 flip-flops
+late by D while the comparator's clock stayed put. The kit's dfxtp_1 reaches vdd/2 0.98 ns
+after clk there, and the largest step error at the evaluation edge was:
+
+====  ================================  ==========
+D     DAC lines at vdd/2 after clk       Error
+====  ================================  ==========
+0     1.0 ns                             0.0043 LSB
+2     3.0 ns                             0.0048 LSB
+4     5.0 ns                             0.0054 LSB
+6     7.0 ns                             0.0050 LSB
+8     9.0 ns                             0.0109 LSB
+10    11.0 ns                            0.134 LSB
+12    13.0 ns                            1.34 LSB
+====  ================================  ==========
+
+The DAC lines now get 6 ns from clk rising (``flow/constraint.sdc``), 5 ns short of where
+the error passes 0.13 LSB, and ``benches/dac_settling.sp`` clocks its flip-flops 5 ns late
+so that its lines arrive at that budget in every sign-off run. It then read 0.0056,
+0.0055 and 0.0054 LSB at tt, ss_cold and ff_hot, and the flow 2.8296 ns of setup slack,
+0.1821 ns of hold slack, no routing violation and 142.16 µW (``signoff sim``, merged
+design). The converter bench's bridges still put the lines about 2.3 ns after clk at
+ss_cold, so it does not see the routed logic's 3.1 ns; the settling bench covers that
+difference.
+
 Clock tree over the power goal
 ------------------------------
 *Seen:* the same run read power_logic as 178.74 µW, so the goal power_total_uw came to

@@ -32,11 +32,12 @@ set_input_delay -clock clk -max $half [get_ports {trim_mode rst_n}]
 set_input_delay -clock clk -min 0.0 [get_ports {trim_mode rst_n}]
 
 # OUTPUTS
-# A bottom plate must start moving within 2 ns of clk rising. At ss_cold the size-8
-# dac_driver takes 0.67 ns from its input at vdd/2 until its 128-unit half has moved 10% of
-# its swing, and the rest of the motion is DAC settling. The logic gets the remaining 1.3 ns.
-set driver_share 0.7
-set_output_delay -clock clk -max [expr {$period - 2.0 + $driver_share}] [get_ports {dac_p[*] dac_n[*]}]
+# The DAC lines get 6 ns from clk rising. At ss_cold the DAC settling bench, with its
+# flip-flops clocked 8 ns late so that the lines reached vdd/2 9 ns after clk, still left
+# every step within 0.011 LSB of its final value at the evaluation edge, and the bench in
+# the sign-off clocks them 5 ns late, at this limit.
+set dac_lines 6.0
+set_output_delay -clock clk -max [expr {$period - $dac_lines}] [get_ports {dac_p[*] dac_n[*]}]
 set_output_delay -clock clk -min 0.0 [get_ports {dac_p[*] dac_n[*]}]
 
 # sample and conv_en_b must settle 1 ns ahead of the falling edge, so that compclk, the nor2

@@ -127,16 +127,16 @@ second reading after clock tree synthesis and the flow's own repair after the tr
 |---|---|---|
 | comp | arrives 4 ns after clk falls (the decision_time row) | kit nand2_1 of the SR latch |
 | trim_mode, rst_n | arrive up to half a cycle after clk rises, and as early as the edge | buf_4 |
-| dac_p, dac_n | reach the drivers within 1.3 ns of clk rising | 50 fF |
+| dac_p, dac_n | reach the drivers within 6 ns of clk rising | 50 fF |
 | sample, conv_en_b | settle 1 ns before clk falls, so that compclk never glitches | 12 fF, 6 fF |
 | data, valid | settle half a cycle before the next rise | 10 fF |
 
-The DAC lines get what is left of the architecture's 2 ns from clk rise to a new DAC state
-once the size-8 dac_driver has taken its share. At ss_cold its 128-unit half moves 10% of
-its swing 0.67 ns after the input crosses vdd/2 (a scratch deck on the driver's schematic
-driving 128 cdac_units with grounded top plates from an ideal 1.2 V reference, with the
-dfxtp_1 edge of `spice/logic_timing.lib`), and the rest of the motion belongs to the DAC's
-settling.
+The DAC lines' 6 ns come from the DAC settling bench at ss_cold. With its flip-flops
+clocked late, so that the lines reached vdd/2 up to 9 ns after clk rose, every step still
+settled within 0.011 LSB of its final value by the evaluation edge; at 11 ns it was
+0.13 LSB and at 13 ns 1.3 LSB. The bench in the sign-off clocks its flip-flops 5 ns late,
+so that its lines arrive at this budget (Design failures, "DAC lines late at the slow
+corner").
 
 | Corner | Liberty | OpenRCX rules | Judged |
 |---|---|---|---|
@@ -159,20 +159,18 @@ figures, all from the routed logic as OpenRCX extracted it:
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
-| flow_setup | flow.setup_slack_ns | ≥ 0 ns | -1.4419, missed at the slow corner |
-| flow_hold | flow.hold_slack_ns | ≥ 0 ns | 0.1774 |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | 2.8296 |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | 0.1821 |
 | flow_route | flow.route_violations | 0 | 0 |
-| power_logic | flow.power_uw | ≤ 200 µW | 149.71 |
+| power_logic | flow.power_uw | ≤ 200 µW | 142.16 |
 
-The worst setup path runs from clk through two clkbuf_8 levels (0.83 ns) and a dfstp_1
-(1.39 ns) to dac_p[16] at 2.64 ns, against 1.2 ns. No flip-flop of the library, with the
-clock buffer that it needs, meets that budget at ss_cold, so the row stays open (Design
-failures, "DAC lines late at the slow corner"). At the fast corner the same DAC line meets
-its budget by 0.45 ns, and the worst hold slack is trim_mode into its first flip-flop. With
-the converter's 46.28 µW (CI run on 7f9d75d) the power goal reads 195.99 µW against
-200 µW. One run of the flow and its reports took 1.6 min of wall time and 2.1 min of CPU
-time, under `signoff sim` and again with an empty HOME as `tclsh benches/flow.tcl`, which
-printed the same figures. The flow's own `make lvs` fails as installed and was not run, and no DRC was
+The worst setup path runs from clk through two clkbuf_8 levels (0.83 ns), a dfstp_1
+(1.33 ns), an inverter and the port's buffer to dac_n[14] at 3.07 ns, against 5.9 ns. The
+worst hold slack is trim_mode into its first flip-flop. With the converter's 46.28 µW (CI
+run on 83c8192) the power goal reads 188.44 µW against 200 µW. One run of the flow and
+its reports took 1.5 min of wall time and 2.0 min of CPU time under `signoff sim`. The
+figures above come from that run on the merged design; the first run, with the DAC lines'
+budget at 1.3 ns, missed setup by 1.4419 ns. The flow's own `make lvs` fails as installed and was not run, and no DRC was
 run on the logic's GDS.
 
 ## Results
@@ -446,7 +444,7 @@ Each is run by hand and its result recorded here or in `doc/`.
 | `make crossings` | each block's shortest bench at five crossings | the table below |
 | `make offset-budget` | the comparator's offset by stage | `doc/offset_budget.rst` |
 | `make conversion-offset` | the residual offset in trim mode and by the first decision of whole conversions, tt and ss_cold | the same within one 0.05 mV fine step: -0.637 mV in both modes at tt (trim code -1), +0.637 mV at ss_cold (code 0), nominal devices, head 7d3a8a8 |
-| `make flow` | the stock OpenROAD flow on the logic and the flow bench's figures, into build/flow | Logic flow, setup slack missed at the slow corner |
+| `make flow` | the stock OpenROAD flow on the logic and the flow bench's figures, into build/flow | Logic flow, every row met |
 | `make step-compare` | trip points at two largest time steps | Design failures, "CI over its time" |
 
 `make crossings` ran on the circuits of the CI run above (head 69778ca), with the drawn
