@@ -52,6 +52,11 @@ if {[catch {
     model_tester::set_code $code
     set codes [model_tester::tone $conversions $bin $amplitude]
     set sndr [spectrum::sndr_db $codes $bin]
+
+    # The record stays in the run folder for the datasheet's spectrum (make plots).
+    set channel [open [file join $folder tone_codes.txt] w]
+    puts $channel [join $codes \n]
+    close $channel
 } message]} {
     puts stderr "model: $message"
     exit 1

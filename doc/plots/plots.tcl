@@ -122,5 +122,42 @@ plot '$data' index 0 with linespoints pt 7 title 'tt', \
      '' index 1 with linespoints pt 7 title 'ss\\_cold', \
      '' index 2 with linespoints pt 7 title 'ff\\_hot'"
 
-file delete [file join $out trim_transfer.dat] [file join $out offset_trim.dat] \
-    [file join $out decision_time.dat]
+# SPECTRUM
+# The model bench's tone record at tt, first sample, in dB against full scale.
+package require math::fourier
+set folders [lsort -dictionary [glob -nocomplain -directory [file join $run model] tt*]]
+set record [file join [lindex $folders 0] tone_codes.txt]
+if {![llength $folders] || ![file exists $record]} {
+    error "plots: no tone record of the model bench at tt in $run"
+}
+set channel [open $record]
+set codes [string trim [read $channel]]
+close $channel
+set count [llength $codes]
+if {$count < 16 || ($count & ($count - 1)) != 0 || [lsearch -not -regexp $codes {^\d+$}] >= 0} {
+    error "plots: $record does not hold a power-of-two record of codes"
+}
+set full [expr {pow(512.0 * $count / 2, 2)}]
+set data [file join $out spectrum.dat]
+set channel [open $data w]
+set bin 0
+foreach value [lrange [math::fourier::dft $codes] 0 [expr {$count / 2}]] {
+    lassign $value real imaginary
+    set power [expr {($real * $real + $imaginary * $imaginary) / $full}]
+    if {$bin > 0} {
+        puts $channel "[expr {double($bin) / $count}] [expr {10 * log10(max($power, 1e-30))}]"
+    }
+    incr bin
+}
+close $channel
+gnuplot "$style
+set output '[file join $out spectrum.png]'
+set xlabel 'frequency / sample rate'
+set ylabel 'power (dBFS)'
+set yrange \[-140:5\]
+set key off
+plot '$data' with lines lc rgb '#1f5fa8'"
+
+foreach name {trim_transfer offset_trim decision_time spectrum} {
+    file delete [file join $out $name.dat]
+}
