@@ -3,6 +3,7 @@ if {[llength $argv] != 2} {
     exit 2
 }
 lassign $argv run out
+file mkdir $out
 set corners {tt ss_cold ff_hot}
 
 proc figures {log} {
