@@ -22,6 +22,9 @@ vinn --> bootstrap_switch --> topn ---+---> inn                                 
                                                                             data[9:0], valid <+
 ```
 
+The datasheet is `doc/datasheet.md`, and the real-number model is described in
+`doc/model.rst`.
+
 ## Blocks
 
 | Block | Source | Form |
@@ -446,6 +449,7 @@ Each is run by hand and its result recorded here or in `doc/`.
 | `make conversion-offset` | the residual offset in trim mode and by the first decision of whole conversions, tt and ss_cold | the same within one 0.05 mV fine step: -0.637 mV in both modes at tt (trim code -1), +0.637 mV at ss_cold (code 0), nominal devices, head 7d3a8a8 |
 | `make flow` | the stock OpenROAD flow on the logic and the flow bench's figures, into build/flow | Logic flow, every row met |
 | `make step-compare` | trip points at two largest time steps | Design failures, "CI over its time" |
+| `make plots` | the datasheet's curves from the last sign-off run's folders, with gnuplot | `doc/plots/*.png` |
 
 `make crossings` ran on the circuits of the CI run above (head 69778ca), with the drawn
 comparator and trim array extracted, nominal devices and the other blocks as schematics.
