@@ -334,9 +334,10 @@ The project needs `signoff`, the sign-off command installed on the machine, besi
 ngspice with d_cosim and vlnggen, xschem, Icarus Verilog, Verilator, Magic, netgen,
 KLayout, OpenROAD-flow-scripts under `FLOW_HOME` (/opt/orfs/flow when unset) with OpenROAD
 and a Yosys that has read_slang, tclsh with tcllib, and the SKY130 PDK under `PDK_ROOT`.
-The sign-off run's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-item that failed stands in `signoff/pending`, which lists every row not met and every part
-not built yet.
+`make plots` needs gnuplot (Debian's gnuplot-nox), which CI does not call. The sign-off
+run's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every item that failed stands in `signoff/pending`, which lists every row not met and
+every part not built yet.
 
 ## Verification
 

@@ -157,10 +157,61 @@ is the plan's figure, divided by the gain ahead of it that a planted threshold s
 | Inverter pair | 10.2 / 11.5 / 10.9 | 1.18 / 1.04 / 1.10 mV |
 | Output latch | 205 / 296 / 182 | 0.10 / 0.07 / 0.11 mV |
 
+## Decision time
+
+![Clock fall to comp against the input beyond the trip point, first sample at each corner](plots/decision_time.png)
+
+The model bench times the extracted comparator at its trim code 0, from the clk fall to
+comp after the SR latch, at 1, 2, 4, 8 and 16 mV beyond its trip point on both edges. The
+decision time grows as the input shrinks, by about 0.05 ns for each halving at tt. The
+decision_time row, at trim codes +31 and -31 with 1 mV, reads 0.2 to 0.3 ns more, because
+the full trim load slows the Di nodes.
+
+## Dynamic performance
+
+![Model output spectrum, 2,048 conversions of a -1 dBFS tone at 0.4995 of the sample rate, tt](plots/spectrum.png)
+
+The SNDR comes from the real-number model (`model/demitra.sv`, `doc/model.rst`), whose
+every parameter the model bench fits from transistor decks at the same corner and sample:
+offset and each trim bit's step by slow ramps on the extracted comparator, decision time at
+five inputs, noise from .noise, each bottom-plate node's capacitance and Cp from an AC deck
+on the converter's core, and the switch's on-resistance at five input levels. The bench
+then runs the production trim procedure on the model and converts 2,048 samples of a
+coherent tone at bin 1023 at -1 dBFS, with noise on.
+
+@SNDR@
+
+With its noise off, the model's codes agree with the transistors' on the six DC inputs
+(model_agreement, fitted in the converter bench from its own netlist) @AGREEMENT@
+
+## Logic
+
+| Row | Figure | Limit | Result | Source |
+|---|---|---|---|---|
+| logic_bench | logic.failures | 0 | @LOGIC@ | Icarus, RTL against the model |
+| logic_reset | logic.reset_unknowns | 0 | @RESET@ | Icarus, RTL |
+| flow_setup | flow.setup_slack_ns, slow and fast, 5% derate | ≥ 0 ns | @SETUP@ | routed logic |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | @HOLD@ | routed logic |
+| flow_route | flow.route_violations | 0 | @ROUTE@ | routed logic |
+| power_logic | flow.power_uw, typical corner, 32 MHz | ≤ 200 µW | @PLOGIC@ | routed logic |
+
+The logic bench checks every output of the unchanged RTL in every cycle against the model
+with ideal parameters, over every code centre, trim mode with its recharge cycle, trim code
+changes with a decision in flight and resets in every state. The flow is the kit's stock
+OpenROAD flow on sky130_fd_sc_hd at 32 MHz, with comp arriving 4 ns after the falling clock
+edge and the DAC lines due 6 ns after the rising edge, a budget set from the DAC settling
+bench at ss_cold.
+
 ## Power
 
-At 1.8 V and 27 °C the converter drew 46.28 µW at 2 MS/s (CI run of 83c8192, transistors,
-nominal devices, six conversions): 22.70 µW from vdd and 23.58 µW of reference charge.
+At 1.8 V and 27 °C, 2 MS/s:
+
+| Part | Power | Source |
+|---|---|---|
+| Analog supply (comparator, trim array, switches, drivers) | 22.70 µW | transistors, nominal devices, six conversions |
+| Reference charge | 23.58 µW | the same run |
+| Logic | @PLOGIC@ µW | OpenROAD's report at the typical corner, routed logic |
+| Total | @PTOTAL@ µW | limit 200 µW |
 
 ## Corners and crossings
 
