@@ -921,3 +921,15 @@ closed. Why ngspice does so was not looked into.
 *Fix:* each stand-in driver is a B source that gives vref with its input low and 0 with it
 high, and the test reads back its 20 fF units and the known parasitic. The kit's drivers
 in the real deck are transistors and were not affected.
+
+Flow out of order under make test
+---------------------------------
+*Seen:* the CI run on a clean clone of 7b73fb6 ended SIGNOFF FAIL: the flow bench exited
+after 18 seconds, and the flow's log began "No rule to make target ...2_1_floorplan.sdc".
+The same bench had passed under ``signoff sim``.
+*Cause:* ``make test`` runs the sign-off under ``make -k -j``, and ``flow/run.tcl`` called
+the stock flow's make with the caller's MAKEFLAGS in its environment, so the flow took the
+jobserver and ran its steps in parallel, out of their order.
+*Fix:* ``flow/run.tcl`` drops MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it
+starts the flow. Under a ``make -k -j`` of its own the bench then printed the figures that
+``signoff sim`` gave (2.8296 ns setup, 0.1821 ns hold, no routing violation, 142.155 µW).

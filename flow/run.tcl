@@ -22,6 +22,11 @@ file mkdir [file join $work figures]
 set start [clock milliseconds]
 
 # STOCK FLOW
+# Under make -j (make test) the flow would inherit the jobserver and run its own steps out
+# of order, so it starts with none of the calling make's flags.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
+    unset -nocomplain env($name)
+}
 if {[catch {exec make -C $flow_home DESIGN_CONFIG=[file join $root flow config.mk] \
         WORK_HOME=$work NUM_CORES=2 >& [file join $work flow.log]}]} {
     puts stderr "flow: the stock flow stopped, see [file join $work flow.log]"

@@ -163,7 +163,7 @@ is the plan's figure, divided by the gain ahead of it that a planted threshold s
 
 The model bench times the extracted comparator at its trim code 0, from the clk fall to
 comp after the SR latch, at 1, 2, 4, 8 and 16 mV beyond its trip point on both edges. The
-decision time grows as the input shrinks, by about 0.05 ns for each halving at tt. The
+decision time grows as the input shrinks, by about 0.04 ns for each halving at tt. The
 decision_time row, at trim codes +31 and -31 with 1 mV, reads 0.2 to 0.3 ns more, because
 the full trim load slows the Di nodes.
 
@@ -179,23 +179,36 @@ on the converter's core, and the switch's on-resistance at five input levels. Th
 then runs the production trim procedure on the model and converts 2,048 samples of a
 coherent tone at bin 1023 at -1 dBFS, with noise on.
 
-@SNDR@
+| Corner | SNDR, 3 samples | Limit |
+|---|---|---|
+| tt | 59.78 to 59.97 dB | 56 dB, stretch 59 dB |
+| ss_cold | 60.30 to 60.34 dB | 56 dB, stretch 59 dB |
+| ff_hot | 59.52 to 59.65 dB | 56 dB, stretch 59 dB |
+
+These figures come from `signoff sim signoff/demitra.toml model --samples 3` at each corner
+on the model's first complete version, and the spectrum from a run at tt with nominal
+devices (60.00 dB).
 
 With its noise off, the model's codes agree with the transistors' on the six DC inputs
-(model_agreement, fitted in the converter bench from its own netlist) @AGREEMENT@
+(model_agreement, fitted in the converter bench from its own netlist) within one code at
+every corner and sample: the largest difference was 0 or 1 LSB in each of the nine sample
+runs and the three nominal ones of `signoff sim signoff/demitra.toml converter --samples 3`
+on the merged design. The model reads one code high on some negative inputs at ss_cold and
+ff_hot, where the transistors read low (`doc/model.rst`).
 
 ## Logic
 
 | Row | Figure | Limit | Result | Source |
 |---|---|---|---|---|
-| logic_bench | logic.failures | 0 | @LOGIC@ | Icarus, RTL against the model |
-| logic_reset | logic.reset_unknowns | 0 | @RESET@ | Icarus, RTL |
-| flow_setup | flow.setup_slack_ns, slow and fast, 5% derate | ≥ 0 ns | @SETUP@ | routed logic |
-| flow_hold | flow.hold_slack_ns | ≥ 0 ns | @HOLD@ | routed logic |
-| flow_route | flow.route_violations | 0 | @ROUTE@ | routed logic |
-| power_logic | flow.power_uw, typical corner, 32 MHz | ≤ 200 µW | @PLOGIC@ | routed logic |
+| logic_bench | logic.failures | 0 | 0 | Icarus, RTL against the model |
+| logic_reset | logic.reset_unknowns | 0 | 0 | Icarus, RTL |
+| flow_setup | flow.setup_slack_ns, slow and fast, 5% derate | ≥ 0 ns | 2.8296 ns | routed logic |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | 0.1821 ns | routed logic |
+| flow_route | flow.route_violations | 0 | 0 | routed logic |
+| power_logic | flow.power_uw, typical corner, 32 MHz | ≤ 200 µW | 142.16 | routed logic |
 
-The logic bench checks every output of the unchanged RTL in every cycle against the model
+The logic figures come from `make logic-test` and the flow figures from `signoff sim
+signoff/demitra.toml flow` on the merged design. The logic bench checks every output of the unchanged RTL in every cycle against the model
 with ideal parameters, over every code centre, trim mode with its recharge cycle, trim code
 changes with a decision in flight and resets in every state. The flow is the kit's stock
 OpenROAD flow on sky130_fd_sc_hd at 32 MHz, with comp arriving 4 ns after the falling clock
@@ -210,8 +223,8 @@ At 1.8 V and 27 °C, 2 MS/s:
 |---|---|---|
 | Analog supply (comparator, trim array, switches, drivers) | 22.70 µW | transistors, nominal devices, six conversions |
 | Reference charge | 23.58 µW | the same run |
-| Logic | @PLOGIC@ µW | OpenROAD's report at the typical corner, routed logic |
-| Total | @PTOTAL@ µW | limit 200 µW |
+| Logic | 142.16 µW | OpenROAD's report at the typical corner, routed logic, comp switching once every two cycles |
+| Total | 188.44 µW | limit 200 µW |
 
 ## Corners and crossings
 
