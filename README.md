@@ -178,20 +178,20 @@ run on the logic's GDS.
 
 ## Results
 
-Figures from the CI run of `.ci/run` on a clean clone of 83c8192 (`signoff run
-signoff/demitra.toml`, part of `make test`). The run of 7f9d75d before it printed the same
-figures in every row. The comparator and trim array are simulated
+Figures from the CI run of `.ci/run` on a clean clone of c0280c4 (`signoff run
+signoff/demitra.toml`, part of `make test`). The comparator and trim array are simulated
 from Magic's extraction of the drawn cells (each run's `cells.spice` holds the extracted
 subcircuits), every other block from its schematic with junction areas and estimated wire
 loads, and the top plate's straps from the drawn array. signoff's own table labels every
-figure of this kind-models configuration "schematic". The model was added after this run,
-and its figures are under "Model" below. A row with mismatch samples gives the range over
-its samples.
+figure of this kind-models configuration "schematic". The SNDR is the real-number model's
+figure, with every parameter fitted in the same run from transistor decks at that corner
+and sample. The logic rows come from Icarus and the flow rows from the routed logic. A row
+with mismatch samples gives the range over its samples.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| offset_trimmed | trim.offset_after_mv, 16 samples | ±2 mV | -0.688 to 0.662 | -0.488 to 0.562 | -0.738 to 0.887 |
-| offset_untrimmed | trim.offset_before_mv, 1 sigma of 16 samples | datasheet, no limit | 5.084 | 4.974 | 5.386 |
+| offset_trimmed | trim.offset_after_mv, 16 samples | ±2 mV | -0.688 to 0.663 | -0.487 to 0.562 | -0.738 to 0.887 |
+| offset_untrimmed | trim.offset_before_mv, 1 sigma of 16 samples | datasheet, no limit | 5.083 | 4.974 | 5.386 |
 | trim_range_up | trimrange.range_up_mv | ≥ 25 mV | 37.75 | 30.95 | 41.45 |
 | trim_range_down | trimrange.range_down_mv | ≥ 25 mV | 38.30 | 31.50 | 42.30 |
 | trim_step_max | trimrange.step_max_mv | ≤ 3 mV | 1.50 | 1.25 | 1.60 |
@@ -200,18 +200,23 @@ its samples.
 | noise (stretch) | noise.input_noise_mv, an estimate from .noise | ≤ 0.6 mV rms | 0.356 | 0.287 | 0.416 |
 | convert_typical | converter.code_error_lsb, nominal devices | ≤ 4 LSB | 1 | – | – |
 | convert | converter.code_error_lsb, 3 samples | ≤ 4 LSB | 1 | 1 | 1 |
+| model_agreement | converter.model_error_lsb, 3 samples | ≤ 1 LSB | 0 to 1 | 1 | 0 to 1 |
 | power_analog | converter.power_uw | ≤ 200 µW | 46.28 | – | – |
-| model_agreement | converter.model_error_lsb | ≤ 1 LSB | not in this run | not in this run | not in this run |
-| sndr, sndr_stretch | model.sndr_db | ≥ 56 dB, stretch 59 dB | not in this run | not in this run | not in this run |
-| logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | not in this run (Logic bench) | – | – |
-| flow_setup, flow_hold, flow_route, power_logic | flow.* | see the specification | not in this run (Logic flow) | – | – |
+| sndr, sndr_stretch | model.sndr_db, 3 samples | ≥ 56 dB, stretch 59 dB | 59.78 to 59.97 | 60.30 to 60.34 | 59.52 to 59.65 |
+| logic_bench | logic.failures | 0 | 0 | – | – |
+| logic_reset | logic.reset_unknowns | 0 | 0 | – | – |
+| flow_setup | flow.setup_slack_ns, slow and fast corners | ≥ 0 ns | 2.8296 | – | – |
+| flow_hold | flow.hold_slack_ns, slow and fast corners | ≥ 0 ns | 0.1821 | – | – |
+| flow_route | flow.route_violations | 0 | 0 | – | – |
+| power_logic | flow.power_uw | ≤ 200 µW | 142.16 | – | – |
+| power_total_uw (goal) | power_analog + power_logic | ≤ 200 µW | 188.44 | – | – |
 
 The project's own rows, from the same run:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| converter_offset | converter.residual_offset_mv, 3 samples | ±2 mV | -0.712 to -0.012 | -0.062 to 0.463 | -0.538 to -0.163 |
-| dac_settling | dac_settling.error_lsb | ≤ 0.25 LSB | 0.0021 | 0.0044 | 0.0020 |
+| converter_offset | converter.residual_offset_mv, 3 samples | ±2 mV | -0.712 to -0.013 | -0.062 to 0.462 | -0.538 to -0.162 |
+| dac_settling | dac_settling.error_lsb, DAC lines 6 ns after clk | ≤ 0.25 LSB | 0.0056 | 0.0055 | 0.0054 |
 | top_plate_parasitic_p, _n | converter.cp_p_units, cp_n_units, 3 samples | ≤ 2 Cu at ff_hot | – | – | 1.863 to 1.921, 1.861 to 1.898 |
 | trim_step_target | trimrange.step_max_mv | ≤ 1.9 mV | 1.50 | 1.25 | 1.60 |
 | comparator_memory | trim.hysteresis_after_mv, 16 samples | ±0.25 mV | -0.025 to 0.025 | -0.025 to 0.025 | -0.025 to 0.025 |
@@ -231,8 +236,8 @@ both corners, and both misses are listed in `signoff/pending` with their figures
 
 ### Model
 
-The model's figures come from `signoff sim signoff/demitra.toml model --corner C` on the
-circuits of the CI run above. The SNDR is the model's own figure (model, not transistors),
+The model's figures below come from `signoff sim signoff/demitra.toml model --corner C` on
+the same circuits; the CI run above printed the same SNDR on every sample. The SNDR is the model's own figure (model, not transistors),
 and every parameter behind it was fitted in the same run from transistor decks at that
 corner and sample (`doc/model.rst`), with the comparator and trim array extracted and the
 other blocks as schematics. The first table is with nominal devices (`--samples 0`).
@@ -261,8 +266,8 @@ figures from its own netlist and process. The converter trimmed itself to code -
 (residual offset -0.637 mV) and read 973, 51, 768, 256, 563 and 460, and the model with
 that offset, the array's capacitances and the switch's R_on read the same six codes, so
 model_error_lsb is 0. The model's part of that bench (the array and switch decks, and the
-model's compile and run in Icarus) took 3 s of its 15.8 minutes. model_agreement was not run at ss_cold or
-ff_hot, nor on mismatch samples.
+model's compile and run in Icarus) took 3 s of its 15.8 minutes. In the CI run
+model_agreement read 0 or 1 LSB on every sample at every corner.
 
 The planted fault array_small_groups_swapped, applied to a copy of the project, made the
 model bench fit 19.85 fF on the P array's nodes 12 and 13 and 39.69 fF on nodes 14 and 15

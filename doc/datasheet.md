@@ -15,17 +15,18 @@ with that trim array in place, and every offset by slow transient ramps.
 | Reference | 1.2 V, external |
 | Supply and temperature | 1.62 to 1.98 V, -40 to 85 °C |
 | Comparator offset after trim | within ±2 mV at every corner and sample |
-| Analog power | 46.3 µW at 1.8 V, 27 °C |
+| SNDR, -1 dBFS near Nyquist | 59.5 dB or more at every corner and sample (model) |
+| Power | 188 µW at 1.8 V, 27 °C (46 µW analog and reference, 142 µW logic) |
 
 ## Sources of the figures
 
 Unless a figure says otherwise it comes from the CI run of `.ci/run` on a clean clone of
-83c8192 (`signoff run signoff/demitra.toml` and `signoff run signoff/comparator.toml`).
+c0280c4 (`signoff run signoff/demitra.toml` and `signoff run signoff/comparator.toml`).
 The comparator and trim array are simulated from Magic's extraction of the drawn cells in
 every bench, and every other block from its schematic with junction areas and estimated
 wire loads. "Extracted" marks a figure that depends mainly on the drawn cells,
-"transistors" a figure of the whole converter on transistors, and "model" a figure of the
-real-number model. Corners are tt (1.8 V, 27 °C), ss_cold (ss devices, high resistors and
+"transistors" a figure of the whole converter on transistors, "model" a figure of the
+real-number model, and "flow" a figure of the logic as OpenROAD routed and timed it. Corners are tt (1.8 V, 27 °C), ss_cold (ss devices, high resistors and
 capacitors, 1.62 V, -40 °C) and ff_hot (ff devices, low resistors and capacitors, 1.98 V,
 85 °C). Rows with mismatch samples are judged on every fixed-seed sample.
 
@@ -93,7 +94,7 @@ whose share of high decisions is nearer one half.
 ## Electrical characteristics
 
 Printed by `tclsh doc/plots/rows.tcl build/signoff/demitra/spec/values.csv
-signoff/demitra.toml` from the CI run of 83c8192. Minimum and maximum are over the three
+signoff/demitra.toml` from the CI run of c0280c4. Minimum and maximum are over the three
 corners and every sample; typical is tt with nominal devices, or the median tt sample
 where the row has samples only.
 
@@ -109,9 +110,18 @@ where the row has samples only.
 | noise | 0.2867 | 0.3561 | 0.4157 | mV rms | ≤ 0.6, stretch | transistors |
 | convert_typical | 1 | 1 | 1 | LSB | ≤ 4.0 | transistors |
 | convert | 1 | 1 | 1 | LSB | ≤ 4.0 | transistors |
+| model_agreement | 0 | 1 | 1 | LSB | ≤ 1.0 | model against transistors |
 | power_analog | 46.28 | 46.28 | 46.28 | uW | ≤ 200.0 | transistors |
+| sndr | 59.52 | 59.81 | 60.34 | dB | ≥ 56.0 | model |
+| sndr_stretch | 59.52 | 59.81 | 60.34 | dB | ≥ 59.0, stretch | model |
+| logic_bench | 0 | 0 | 0 | count | ≤ 0.0 | – |
+| logic_reset | 0 | 0 | 0 | count | ≤ 0.0 | – |
+| flow_setup | 2.83 | 2.83 | 2.83 | ns | ≥ 0.0 | flow |
+| flow_hold | 0.1821 | 0.1821 | 0.1821 | ns | ≥ 0.0 | flow |
+| flow_route | 0 | 0 | 0 | count | ≤ 0.0 | flow |
+| power_logic | 142.2 | 142.2 | 142.2 | uW | ≤ 200.0 | flow |
 | converter_offset | -0.712 | -0.112 | 0.462 | mV | ≥ -2.0, ≤ 2.0 | transistors |
-| dac_settling | 0.002005 | 0.002133 | 0.004437 | LSB | ≤ 0.25 | transistors |
+| dac_settling | 0.005376 | 0.005589 | 0.005589 | LSB | ≤ 0.25 | transistors |
 | top_plate_parasitic_p | 1.863 | – | 1.921 | Cu | ≤ 2.0 | schematic |
 | top_plate_parasitic_n | 1.861 | – | 1.898 | Cu | ≤ 2.0 | schematic |
 | trim_step_target | 1.25 | 1.5 | 1.6 | mV | ≤ 1.9 | transistors |
@@ -185,15 +195,13 @@ coherent tone at bin 1023 at -1 dBFS, with noise on.
 | ss_cold | 60.30 to 60.34 dB | 56 dB, stretch 59 dB |
 | ff_hot | 59.52 to 59.65 dB | 56 dB, stretch 59 dB |
 
-These figures come from `signoff sim signoff/demitra.toml model --samples 3` at each corner
-on the model's first complete version, and the spectrum from a run at tt with nominal
-devices (60.00 dB).
+The spectrum is the record of the first sample at tt (59.97 dB), drawn by `make plots`
+from the same run.
 
 With its noise off, the model's codes agree with the transistors' on the six DC inputs
 (model_agreement, fitted in the converter bench from its own netlist) within one code at
 every corner and sample: the largest difference was 0 or 1 LSB in each of the nine sample
-runs and the three nominal ones of `signoff sim signoff/demitra.toml converter --samples 3`
-on the merged design. The model reads one code high on some negative inputs at ss_cold and
+runs. The model reads one code high on some negative inputs at ss_cold and
 ff_hot, where the transistors read low (`doc/model.rst`).
 
 ## Logic
@@ -207,8 +215,7 @@ ff_hot, where the transistors read low (`doc/model.rst`).
 | flow_route | flow.route_violations | 0 | 0 | routed logic |
 | power_logic | flow.power_uw, typical corner, 32 MHz | ≤ 200 µW | 142.16 | routed logic |
 
-The logic figures come from `make logic-test` and the flow figures from `signoff sim
-signoff/demitra.toml flow` on the merged design. The logic bench checks every output of the unchanged RTL in every cycle against the model
+The logic bench checks every output of the unchanged RTL in every cycle against the model
 with ideal parameters, over every code centre, trim mode with its recharge cycle, trim code
 changes with a decision in flight and resets in every state. The flow is the kit's stock
 OpenROAD flow on sky130_fd_sc_hd at 32 MHz, with comp arriving 4 ns after the falling clock
@@ -221,7 +228,7 @@ At 1.8 V and 27 °C, 2 MS/s:
 
 | Part | Power | Source |
 |---|---|---|
-| Analog supply (comparator, trim array, switches, drivers) | 22.70 µW | transistors, nominal devices, six conversions |
+| Analog supply (comparator, trim array, switches, drivers) | 22.70 µW | transistors, nominal devices, six conversions, CI run of c0280c4 |
 | Reference charge | 23.58 µW | the same run |
 | Logic | 142.16 µW | OpenROAD's report at the typical corner, routed logic, comp switching once every two cycles |
 | Total | 188.44 µW | limit 200 µW |
