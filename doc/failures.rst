@@ -275,6 +275,9 @@ procedure tests and the stress target now run at the lowest priority beside the 
 so that they fill the cores left idle while the converter's last two runs finish.
 The CI run on a clean clone of 83c8192 then took 44 min 28 s, with 263 single-thread
 minutes in the rows, and printed the same figure in every row as the run of 7f9d75d.
+With the model, the logic bench and the flow added, the CI run on a clean clone of
+c0280c4 took 45 min 57 s and 264 single-thread minutes in the rows; their runs took the
+cores that the converter's last two runs leave idle.
 
 Trim range short once Di is routed
 ----------------------------------

@@ -408,38 +408,44 @@ or exits non-zero.
 reset_unknowns 0, so both rows were met. The logic bench made 100,668 checks over 1,038
 conversions and 122 trim decisions, and the reset test 14,612 checks in 131 resets. Both
 run on the model in Icarus and took about 1.3 s together. On a copy with the planted fault,
-the same command read failures 10,268 (logic_bench missed) with logic_reset still met. The
-logic rows have not been through `signoff run` yet.
+the same command read failures 10,268 (logic_bench missed) with logic_reset still met. In
+the CI run both rows read 0 and the planted logic fault was caught.
 
-The CI run behind the figures above (`.ci/run` on a clean clone of 83c8192, empty HOME,
-on an otherwise idle 8-core machine) ended SIGNOFF PASS for the comparator and SIGNOFF
-OPEN for the converter, whose open items are the model, logic and flow rows and the goal
-that needs the flow's power. All three planted faults were caught (the layout fault,
-trim_bit4_14_units and dac_pullup_vdd_well), the tests passed (121 cases, one listed miss),
-and the stress target's two misses were listed ones. It took 44 min 28 s of wall time,
-within the 50 minutes that CI must keep to but over its 30-minute aim. The procedure tests
-and the stress target ran at the lowest priority, so the trim bench's 48 runs had the cores
-first and ended after 14 minutes. The converter's ten runs then took 27 minutes, the last
-two after the first of the eight before them had ended, and the faults 3.5 minutes more.
-Its benches, in single-thread minutes and from first start to last end with up to eight
+### CI run
+
+The CI run behind the figures above (`.ci/run` on a clean clone of c0280c4, empty HOME,
+on an otherwise idle 8-core machine) ended SIGNOFF PASS for both configurations. All five
+planted faults were caught (the layout fault, trim_bit4_14_units, dac_pullup_vdd_well,
+logic_single_unit_side and array_small_groups_swapped), the tests passed (248 cases, one
+listed miss), and the stress target's two misses were listed ones. It took 45 min 57 s of
+wall time, within the 50 minutes that CI must keep to but over its 30-minute aim. The
+procedure tests and the stress target ran at the lowest priority, so the trim bench's 48
+runs had the cores first and ended after 13.4 minutes. The converter's ten runs then took
+26 minutes, the last two after the first of the eight before them had ended, with the
+model, logic and flow runs beside those two, and the faults 6.7 minutes more. Its
+benches, in single-thread minutes and from first start to last end with up to eight
 simulations at once:
 
 ```
 build/signoff/comparator/spec
-decision         3 runs    10.0 single-thread min    3.5 min from first start to last end, longest run   3.5 min
+decision         3 runs     9.6 single-thread min    3.2 min from first start to last end, longest run   3.2 min
 build/signoff/demitra/spec
-converter       10 runs   138.7 single-thread min   27.1 min from first start to last end, longest run  16.9 min
-dac_settling     3 runs     3.0 single-thread min    1.5 min from first start to last end, longest run   1.0 min
-decision         3 runs     7.1 single-thread min    2.5 min from first start to last end, longest run   2.4 min
+converter       10 runs   130.4 single-thread min   26.0 min from first start to last end, longest run  15.5 min
+dac_settling     3 runs     3.3 single-thread min    1.2 min from first start to last end, longest run   1.1 min
+decision         3 runs     7.1 single-thread min    2.6 min from first start to last end, longest run   2.4 min
+flow             1 runs     1.8 single-thread min    1.8 min from first start to last end, longest run   1.8 min
+logic            1 runs     0.0 single-thread min    0.0 min from first start to last end, longest run   0.0 min
+model            9 runs    12.1 single-thread min    3.9 min from first start to last end, longest run   1.4 min
 noise            3 runs     0.2 single-thread min    0.2 min from first start to last end, longest run   0.1 min
-trim            48 runs   104.2 single-thread min   14.0 min from first start to last end, longest run   3.4 min
-trimrange        3 runs     9.8 single-thread min    3.7 min from first start to last end, longest run   3.4 min
+trim            48 runs    99.1 single-thread min   13.4 min from first start to last end, longest run   3.4 min
+trimrange        3 runs     9.9 single-thread min    3.7 min from first start to last end, longest run   3.5 min
 ```
 
-The rows took 263 single-thread minutes together, against a budget of about 300. The
+The rows took 264 single-thread minutes together, against a budget of about 300. The
 run before the ramps were shortened (7f9d75d) took 61 min 31 s and 373 single-thread
-minutes, with the same figures in every row (Design failures, "CI over its time again
-once the converter grew").
+minutes (Design failures, "CI over its time again once the converter grew"). The CI run
+of 7b73fb6 before this one printed the same figure in every row but the flow's, whose
+bench failed under make test (Design failures, "Flow out of order under make test").
 
 ### Targets outside CI
 
