@@ -170,7 +170,7 @@ figures, all from the routed logic as OpenRCX extracted it:
 The worst setup path runs from clk through two clkbuf_8 levels (0.83 ns), a dfstp_1
 (1.33 ns), an inverter and the port's buffer to dac_n[14] at 3.07 ns, against 5.9 ns. The
 worst hold slack is trim_mode into its first flip-flop. With the converter's 46.28 µW (CI
-run on 83c8192) the power goal reads 188.44 µW against 200 µW. One run of the flow and
+run on c0280c4) the power goal reads 188.44 µW against 200 µW. One run of the flow and
 its reports took 1.5 min of wall time and 2.0 min of CPU time under `signoff sim`. The
 figures above come from that run on the merged design; the first run, with the DAC lines'
 budget at 1.3 ns, missed setup by 1.4419 ns. The flow's own `make lvs` fails as installed and was not run, and no DRC was
