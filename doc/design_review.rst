@@ -38,8 +38,8 @@ First review
        offset and trim step by slow ramps on data[0], and converts with the code found.
      - In place: the converter bench, with the project row converter_offset (±2 mV), and
        model_agreement, where the model runs with the residual offset that the same process
-       ramped (0 LSB at tt with nominal devices; the other corners and the samples were
-       not run).
+       ramped, at every corner on three mismatch samples in every CI run (README,
+       Results).
    * - R3
      - A trim-range ramp that starts at the previous code's trip point can never show a
        lower trip point, so trim_monotonic cannot fail.
@@ -84,10 +84,9 @@ First review
      - The fitting benches were not priced in CI time.
      - CI aim at risk
      - The converter takes its offset and step from its own trim run.
-     - In place: ``.ci/run`` prints its wall time and each bench's single-thread minutes.
-       CI runs longer than its 50-minute limit at present (see R10 and the README). The
-       model bench took 1.3 to 1.5 single-thread minutes a run under ``signoff sim``, and
-       its share of the converter bench 3 s.
+     - In place: ``.ci/run`` prints its wall time and each bench's single-thread minutes,
+       and the README gives the last CI run's wall time (``doc/verification.md``, CI run,
+       has each bench's minutes).
 
 Second review
 -------------

@@ -1,0 +1,220 @@
+# Verification
+
+`.ci/run` installs the Debian packages that it calls, builds everything from source in a
+fresh `build/`, runs `make test`, prints `signoff/pending` and each bench's minutes, and
+passes with an empty HOME. `make test` runs three groups and both sign-off runs side by side:
+
+- `tests/run.tcl`: tcltest cases of the measurements (trip points, chunked ramps, trim
+  figures, code errors, top-plate parasitics, power, settling error, the Liberty lookup of
+  the logic's bridges, the flow's timing, routing and power reports), the noise bench on a
+  resistor of known noise, the test runner itself, the stress judge, the trim procedure on
+  a model comparator, the trim procedure on the extracted comparator with planted offsets
+  of +9 and -14 mV, 0.9 of a measured step, an offset beyond the range and a stuck output,
+  the decision bench on stand-in fixtures with known answers, the model's fits and SNDR
+  measurement on known records, its array and switch decks on stand-ins of known
+  capacitance and resistance, and the model itself in Icarus (the trim procedure on planted
+  offsets and steps, codes at known inputs and capacitances, late and lost decisions, a
+  garbled parameter). The five trim cases run
+  as processes of their own. A failing case that `signoff/pending` lists is a listed miss;
+  one case is (a unanimous pair on a model with memory). A listed miss that passes fails
+  the run.
+- `make logic-test`: the logic bench and its reset test in Icarus (Logic bench), then a
+  d_cosim smoke run of three conversions through the logic built by vlnggen.
+- `make stress-check`: the bootstrapped switch at ff_hot and ss_cold with alternating
+  full-scale samples, judged against its voltage rule. Both corners break the rule and
+  are listed; a run that cannot be judged fails even where its miss is listed.
+
+`signoff run` judges `signoff/comparator.toml` (DRC, LVS, extraction and the decision
+bench on the extracted cells, and the planted layout fault, one finger of M1 drawn with its
+drain on din) and `signoff/demitra.toml` (every row at every corner and sample, and the
+planted faults: the top trim bit with 14 units a side, which must fail trim_monotonic, the
+DAC drivers' first pull-up, which must fail dac_settling, the ninth decision's single
+unit switched on the wrong side, which must fail logic_bench, and the P array's two
+smallest groups swapped in the core's port list, which must fail sndr through the model's
+fits).
+
+## Logic bench
+
+The logic bench (`benches/logic.tcl`) compiles two testbenches of the unchanged
+`rtl/sar_logic.sv` in Icarus, in its own run folder, and fails when either does not compile
+or exits non-zero.
+
+- The reset test (`benches/logic/reset_tb.sv`) asserts reset in each of the logic's 32
+  states (every cycle of a conversion and of a trim frame, the recharge cycle included),
+  in both clock phases and with a mode change pending. trim_mode and comp are unknown
+  while reset is held, and comp stays unknown until the comparator next fires. Every
+  output bit that is x or z from the assertion on counts towards reset_unknowns, and a
+  known output that differs from its reset value counts as a failure.
+- The logic bench (`benches/logic/model_tb.sv`) runs the logic against demitra_analog, the
+  real-number model, with no noise or offset and a top-plate parasitic of one unit, so that
+  its transfer is the ideal one from which the bench computes its codes. Every output is
+  checked in every cycle, including the DAC's inputs after each decision.
+
+| Sequence | What must hold |
+|---|---|
+| conversions at every code centre, at ±460.5, ±255.5, ±51.5 and ±0.5 LSB, and ±600 LSB | the ideal code in cycle 15, valid for that cycle only, each decision's half-groups and the single unit |
+| trim mode entered in cycle 7 of a conversion, three frames of random ±40.5 LSB inputs | sample low in frame cycle 0, decisions from cycle 2 on, each on data[0] one cycle later |
+| trim code changed in the high phase, and in the low phase after the decision | data[0] shows the old code's decision in flight, then the new code's |
+| trim mode left in the low phase of a deciding cycle | that decision is dropped, and the conversion that follows reads its code |
+| asynchronous reset in a conversion and in trim mode, trim mode high out of reset | reset values, then normal operation |
+
+`signoff sim signoff/demitra.toml logic --corner tt` on 4b88c25 read failures 0 and
+reset_unknowns 0, so both rows were met. The logic bench made 100,668 checks over 1,038
+conversions and 122 trim decisions, and the reset test 14,612 checks in 131 resets. Both
+run on the model in Icarus and took about 1.3 s together. On a copy with the planted fault,
+the same command read failures 10,268 (logic_bench missed) with logic_reset still met. In
+the CI run both rows read 0 and the planted logic fault was caught.
+
+## CI run
+
+The CI run behind the figures above (`.ci/run` on a clean clone of c0280c4, empty HOME,
+on an otherwise idle 8-core machine) ended SIGNOFF PASS for both configurations. All five
+planted faults were caught (the layout fault, trim_bit4_14_units, dac_pullup_vdd_well,
+logic_single_unit_side and array_small_groups_swapped), the tests passed (248 cases, one
+listed miss), and the stress target's two misses were listed ones. It took 45 min 57 s of
+wall time, within the 50 minutes that CI must keep to but over its 30-minute aim. The
+procedure tests and the stress target ran at the lowest priority, so the trim bench's 48
+runs had the cores first and ended after 13.4 minutes. The converter's ten runs then took
+26 minutes, the last two after the first of the eight before them had ended, with the
+model, logic and flow runs beside those two, and the faults 6.7 minutes more. Its
+benches, in single-thread minutes and from first start to last end with up to eight
+simulations at once:
+
+```
+build/signoff/comparator/spec
+decision         3 runs     9.6 single-thread min    3.2 min from first start to last end, longest run   3.2 min
+build/signoff/demitra/spec
+converter       10 runs   130.4 single-thread min   26.0 min from first start to last end, longest run  15.5 min
+dac_settling     3 runs     3.3 single-thread min    1.2 min from first start to last end, longest run   1.1 min
+decision         3 runs     7.1 single-thread min    2.6 min from first start to last end, longest run   2.4 min
+flow             1 runs     1.8 single-thread min    1.8 min from first start to last end, longest run   1.8 min
+logic            1 runs     0.0 single-thread min    0.0 min from first start to last end, longest run   0.0 min
+model            9 runs    12.1 single-thread min    3.9 min from first start to last end, longest run   1.4 min
+noise            3 runs     0.2 single-thread min    0.2 min from first start to last end, longest run   0.1 min
+trim            48 runs    99.1 single-thread min   13.4 min from first start to last end, longest run   3.4 min
+trimrange        3 runs     9.9 single-thread min    3.7 min from first start to last end, longest run   3.5 min
+```
+
+The rows took 264 single-thread minutes together, against a budget of about 300. The
+run before the ramps were shortened (7f9d75d) took 61 min 31 s and 373 single-thread
+minutes (Design failures, "CI over its time again once the converter grew"). The CI run
+of 7b73fb6 before this one printed the same figure in every row but the flow's, whose
+bench failed under make test (Design failures, "Flow out of order under make test").
+
+## Targets outside CI
+
+Each is run by hand and its result recorded here or in `doc/`.
+
+| Target | What it runs | Last result |
+|---|---|---|
+| `make stress` | the switch's voltage rule at ff_hot and ss_cold | rule broken at both, listed; MN10's gate to bulk reaches 2.55 and 2.58 V with no channel, every other excess is at most 0.12 V (Design failures, "Bootstrapped switch with ordered phases") |
+| `make sampling` | full-scale steps through the switch at ss_cold | within half an LSB after 46 ns rising and 42 ns falling of 156 ns; the sampling edge steps the top plate by -0.92 and -1.12 mV (with the drawn array; the slot estimate gave the same within 0.05 ns and 0.01 mV) |
+| `make sweep` | inputs 2.5 LSB inside the first five thresholds, ss_cold and ff_hot | the table above, every input within one code at both corners |
+| `make crossings` | each block's shortest bench at five crossings | the table below |
+| `make offset-budget` | the comparator's offset by stage | `doc/offset_budget.rst` |
+| `make conversion-offset` | the residual offset in trim mode and by the first decision of whole conversions, tt and ss_cold | the same within one 0.05 mV fine step: -0.637 mV in both modes at tt (trim code -1), +0.637 mV at ss_cold (code 0), nominal devices, head 7d3a8a8 |
+| `make flow` | the stock OpenROAD flow on the logic and the flow bench's figures, into build/flow | Logic flow, every row met |
+| `make step-compare` | trip points at two largest time steps | Design failures, "CI over its time" |
+| `make plots` | the datasheet's curves from the last sign-off run's folders, with gnuplot | `doc/plots/*.png` |
+
+`make crossings` ran on the circuits of the CI run above (head 69778ca), with the drawn
+comparator and trim array extracted, nominal devices and the other blocks as schematics.
+Every block worked at every crossing, and every row that these benches print was met:
+
+| Crossing | decision_time | trim range up / down | largest step | DAC settling | converter code error (trim code, residual offset) | Cp |
+|---|---|---|---|---|---|---|
+| ss, -40 C, 1.62 V | 3.388 ns | 30.85 / 31.30 mV | 1.25 mV | 0.004 LSB | 1 LSB (0, +0.637 mV) | 1.57 Cu |
+| ff, 85 C, 1.62 V | 2.087 ns | 37.95 / 38.90 mV | 1.50 mV | 0.002 LSB | 1 LSB (-1, -0.262 mV) | 1.58 Cu |
+| ff, -40 C, 1.98 V | 1.948 ns | 36.05 / 36.60 mV | 1.45 mV | 0.008 LSB | 1 LSB (0, +0.613 mV) | 1.50 Cu |
+| ss devices, low R and C, 27 C, 1.8 V | 2.797 ns | 36.45 / 37.00 mV | 1.45 mV | 0.002 LSB | 1 LSB (0, +0.738 mV) | 1.88 Cu |
+| ff devices, high R and C, 27 C, 1.8 V | 1.974 ns | 38.65 / 39.40 mV | 1.50 mV | 0.002 LSB | 1 LSB (-1, -0.613 mV) | 1.27 Cu |
+
+Mismatch samples were not run at the crossings.
+
+## Sweep
+
+`make sweep` converts inputs 2.5 LSB inside a threshold of one of the first five decisions,
+on the side that a late DAC step would cross, at ss_cold and ff_hot with nominal devices.
+It ran on the circuits of the CI run above (head 69778ca, which differs from 7f9d75d in
+documents, comments and the pending list only). The converter trimmed itself to code 0 at ss_cold (residual
+offset +0.637 mV) and to code -1 at ff_hot (-0.738 mV), and every input read within one
+code:
+
+| Input (LSB) | Ideal | ss_cold | ff_hot |
+|---|---|---|---|
+| -2.5 | 509 | 509 (0) | 509 (0) |
+| +2.5 | 514 | 514 (0) | 514 (0) |
+| +253.5 | 765 | 765 (0) | 766 (+1) |
+| -253.5 | 258 | 257 (-1) | 258 (0) |
+| +381.5 | 893 | 893 (0) | 894 (+1) |
+| -381.5 | 130 | 129 (-1) | 129 (-1) |
+| +445.5 | 957 | 957 (0) | 958 (+1) |
+| -445.5 | 66 | 65 (-1) | 65 (-1) |
+| +477.5 | 989 | 989 (0) | 990 (+1) |
+| -477.5 | 34 | 33 (-1) | 33 (-1) |
+| +125.5 | 637 | 637 (0) | 638 (+1) |
+| +61.5 | 573 | 573 (0) | 573 (0) |
+| +29.5 | 541 | 541 (0) | 541 (0) |
+| +189.5 | 701 | 701 (0) | 702 (+1) |
+| +240.5 | 752 | 752 (0) | 753 (+1) |
+| -240.5 | 271 | 270 (-1) | 271 (0) |
+
++240.5 LSB, which read 768 at ss_cold with the first pull-up, reads 752. Before the array
+was drawn, Cp of 3.0 Cu left -381.5, -445.5 and -477.5 LSB two codes low at ff_hot.
+
+## Model figures
+
+The model's figures below come from `signoff sim signoff/demitra.toml model --corner C` on
+the same circuits; the CI run above printed the same SNDR on every sample. The SNDR is the model's own figure (model, not transistors),
+and every parameter behind it was fitted in the same run from transistor decks at that
+corner and sample (`doc/model.rst`), with the comparator and trim array extracted and the
+other blocks as schematics. The first table is with nominal devices (`--samples 0`).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model.sndr_db (≥ 56 dB, stretch 59 dB) | 60.00 | 60.25 | 59.73 |
+| trim code found on the model | 0 | 0 | 0 |
+| offset0_mv | -0.788 | -0.638 | -0.838 |
+| step_up0_mv, step_down0_mv | 0.95, 1.45 | 0.85, 1.15 | 0.95, 1.55 |
+| step_up4_mv, step_down4_mv | 20.65, 21.25 | 17.15, 17.55 | 22.45, 23.25 |
+| t0_ns, tau_latch_ns | 1.715, 0.054 | 2.505, 0.075 | 1.400, 0.038 |
+| noise_mv (an estimate from .noise) | 0.356 | 0.287 | 0.416 |
+| one unit (cap_p16_ff), cp_p_ff, cp_n_ff | 19.85, 30.57, 30.45 | 23.48, 31.19, 31.08 | 16.61, 31.46, 31.34 |
+| ron0_ohm, ron1_ohm_per_v, ron2_ohm_per_v2 | 103.6, 9.0, -3.7 | 109.2, 15.5, -3.8 | 108.4, 6.1, -3.6 |
+| comparator tester cycles | 202 | 191 | 202 |
+| single-thread minutes | 1.4 | 1.4 | 1.3 |
+
+With three mismatch samples (`--samples 3 -j 2`) sndr read 59.78 to 59.97 dB at tt,
+60.30 to 60.34 dB at ss_cold and 59.52 to 59.65 dB at ff_hot, so both sndr rows were met
+on every sample at every corner. The model trimmed itself to codes -1, -2 and 5 at tt,
+-2, -3 and 6 at ss_cold, and -2, -2 and 5 at ff_hot.
+
+`signoff sim signoff/demitra.toml converter --corner tt --samples 0` fitted the model's DC
+figures from its own netlist and process. The converter trimmed itself to code -1
+(residual offset -0.637 mV) and read 973, 51, 768, 256, 563 and 460, and the model with
+that offset, the array's capacitances and the switch's R_on read the same six codes, so
+model_error_lsb is 0. The model's part of that bench (the array and switch decks, and the
+model's compile and run in Icarus) took 3 s of its 15.8 minutes. In the CI run
+model_agreement read 0 or 1 LSB on every sample at every corner.
+
+The planted fault array_small_groups_swapped, applied to a copy of the project, made the
+model bench fit 19.85 fF on the P array's nodes 12 and 13 and 39.69 fF on nodes 14 and 15
+at tt, and read sndr of 48.51, 48.55 and 48.54 dB at tt, ss_cold and ff_hot with nominal
+devices (`signoff sim` on the copy), each under the 56 dB row.
+
+## Reference, top plate and trim unit
+
+- vref reaches the drivers through the board's path (`benches/reference_board.spice`: the
+  buffer's 1.5 Ω, 100 nF of decoupling with its series resistance and inductance, and 2 nH
+  of bond wire). vref_decap is 25 pF with 10 Ω in series, which damps the tank that the
+  bond wire and the capacitor form (Design failures, "CI over its time again once the
+  converter grew").
+- The top plate's straps and spine come from the drawn array (Layout), 10.6 fF a side. The
+  route on to the switch and the comparator is still an estimate (4.65 fF), the switch
+  adds 10.2 fF and the comparator's input 6.0 fF (Design failures, "Top-plate parasitic
+  over 2 Cu at ff_hot"). With nominal devices the converter bench's AC deck read Cp of
+  1.539, 1.327 and 1.893 Cu on the P side at tt, ss_cold and ff_hot (`signoff sim`).
+- The trim unit is a native nfet_03v3_nvt, whose channel holds at every corner, so the
+  trim range spreads less between ss_cold and ff_hot and the largest step meets its
+  1.9 mV target (Design failures, "Largest trim step over its design target at ff_hot").
+
