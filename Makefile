@@ -25,20 +25,29 @@ cells/trim_array.sch: cells/trim_array.tcl cells/trim_sizes.tcl cells/schematic.
 	tclsh cells/trim_array.tcl
 
 # LAYOUT
-# Magic draws the comparator and the trim array into build/gds. Magic exits 0 after a
-# script error, so its log is read and both GDS files must exist.
+# Magic draws the comparator and the trim array, and the bootstrapped switch with its
+# extracted netlist, into build/gds. Magic exits 0 after a script error, so its log is
+# read and every file must exist.
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/gds/comparator.gds
+layout: build/gds/comparator.gds build/gds/bootstrap_switch.gds
 
 build/gds/comparator.gds: layout/comparator.tcl layout/painting.tcl cells/trim_sizes.tcl
-	@rm -rf build/gds && mkdir -p build/gds
+	@rm -f build/gds/comparator.gds build/gds/trim_array.gds && mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl </dev/null >build/gds/magic.log 2>&1 \
 	  || { tail -20 build/gds/magic.log; exit 1; }
 	@! grep -E '^Error|^layout of' build/gds/magic.log || { echo "layout: the script failed"; exit 1; }
 	@test -s build/gds/comparator.gds && test -s build/gds/trim_array.gds \
 	  || { tail -20 build/gds/magic.log; echo "layout: Magic wrote no GDS"; exit 1; }
+
+build/gds/bootstrap_switch.gds: layout/bootstrap_switch.tcl layout/painting.tcl
+	@rm -f $@ && mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bootstrap_switch.tcl </dev/null >build/gds/bootstrap_switch.log 2>&1 \
+	  || { tail -20 build/gds/bootstrap_switch.log; exit 1; }
+	@! grep -E -A8 '^Error|^layout of' build/gds/bootstrap_switch.log || { echo "layout: the switch's script failed"; exit 1; }
+	@test -s $@ && test -s build/gds/bootstrap_switch.spice \
+	  || { tail -20 build/gds/bootstrap_switch.log; echo "layout: Magic wrote no GDS or netlist of the switch"; exit 1; }
 
 # The drawn cells extracted by the sign-off's own extraction, for the tests and targets that
 # simulate them outside the sign-off

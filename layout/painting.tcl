@@ -33,10 +33,11 @@ proc via2 {x y} {
     square via2 $x $y 0.15
 }
 
-# Substrate or well tap strip with its contacts on li; a rail adds met1 over it.
+# Substrate or well tap strip (p, n, or mvn in a thick-oxide well) with its contacts on
+# li; a rail adds met1 over it.
 proc tap {kind x0 x1 y {rail 0}} {
-    set diffusion [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
-    set contact [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
+    set diffusion [dict get {p psubdiff n nsubdiff mvn mvnsubdiff} $kind]
+    set contact [dict get {p psubdiffcont n nsubdiffcont mvn mvnsubdiffcont} $kind]
     rect $diffusion $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
     rect locali [expr {$x0 + 0.1}] [expr {$y - 0.165}] [expr {$x1 - 0.1}] [expr {$y + 0.165}]
     rect $contact [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
@@ -143,11 +144,11 @@ proc tracks {} {
 # DEVICES
 # A kit device with its channel centred on x and its diffusion edge on y: the bottom
 # edge when the gate contact is on top (up), the top edge when it is below (down).
-proc device {name model width length x y facing} {
+proc device {name model width length x y facing {fingers 1}} {
     load $::cell
     box values 0 0 0 0
     set top [expr {$facing eq "up"}]
-    magic::gencell sky130::sky130_fd_pr__$model $name w $width l $length nf 1 guard 0 \
+    magic::gencell sky130::sky130_fd_pr__$model $name w $width l $length nf $fingers guard 0 \
         topc $top botc [expr {!$top}]
     select clear
 

@@ -1,0 +1,390 @@
+source [file join [file dirname [info script]] painting.tcl]
+
+# SIZES
+# Widths and lengths as in cells/bootstrap_switch.sch. A device wider than its row takes
+# parallel copies, which LVS merges.
+set sampling_width 2.5             ;# MN10, each of four fingers
+set sampling_length 0.15
+set boost_size 22                  ;# C1, ct over cb
+set bottom_size 22                 ;# Ccb, cb over vss
+set kick_size 7                    ;# Ck, kd over x
+
+# Phase logic, a column for each gate net: {gate nfet width length drain source pfet
+# width length drain source}, "-" where a column has no device of that kind
+set logic {
+    {sample MN2 0.5 0.15 sampleb vss MP1 1 0.15 sampleb vdd}
+    {sampleb MN3 0.42 0.15 s1 vss MP4 0.42 0.15 s1 vdd}
+    {s1 MN5 1 0.15 kd vss MP6 2 0.15 kd vdd}
+    {sample MN7 0.42 0.15 d1 vss MP8n 0.42 0.15 d1 vdd}
+    {d1 MN9n 0.42 0.15 sdel vss MP10 0.42 0.15 sdel vdd}
+    {sample MN11n 0.42 0.15 hold vss MP12 0.42 0.15 nor_mid vdd}
+    {sdel MN13 0.42 0.15 hold vss MP14 0.42 0.15 hold nor_mid}
+}
+
+# Thick pfets on the ct well: {name width gate left right}
+set thick {
+    {MP3 2 g vdd ct}
+    {MP8a 2 x ct g}
+    {MP8b 2 x g ct}
+    {MPx 1 g x ct}
+}
+
+# Nfets on the substrate: {name width length gate left right}
+set substrate {
+    {MN1 2 0.15 hold cb vss}
+    {MNw 0.42 0.15 hold vss well}
+}
+
+# Nfets in the isolated well, left of MN10: {name width length gate left right}
+set isolated {
+    {MN9 0.42 2 g cb in}
+    {MNd 1 0.15 x g cb}
+    {MN11 0.42 2 g cb x}
+    {MNws 0.42 0.15 g well in}
+}
+
+# Channel levels from the rows outward; nets on one level must not meet.
+set bottom_levels {in {sampleb cb} {s1 well} kd {d1 g} {sdel x} hold}
+set middle_levels {{sample g} sampleb s1 d1 sdel hold x}
+set top_levels {{sampleb ct} {s1 g} kd {d1 x} sdel hold nor_mid}
+
+# Trunks between channels: {net x channels}, x as a place name and an offset
+set trunk_list {}
+
+# GRID
+set track_pitch 0.6
+set device_gap 0.8
+set out_dir [file join [pwd] build gds]
+file mkdir $out_dir
+drc style drc(full)
+
+# PAINTING
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc widest {rows index} {
+    set widest 0
+    foreach row $rows {
+        set widest [expr {max($widest, [lindex $row $index])}]
+    }
+    return $widest
+}
+
+# A kit MIM with its capm's lower left corner on x y
+proc mim {name size x y} {
+    load $::cell
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size nx 1 ny 1
+    select clear
+    load $::cell
+    set child [instance list celldef $name]
+    load $child
+    select top cell
+    lassign [box values] left bottom
+    select clear
+    select area mimcap
+    lassign [select bbox] x0 y0
+    select clear
+    load $::cell
+    set dx [expr {[internal $x] - $x0 + $left}]
+    set dy [expr {[internal $y] - $y0 + $bottom}]
+    select cell $name
+    move [expr {$dx < 0 ? "w" : "e"}] [expr {abs($dx)}]
+    move [expr {$dy < 0 ? "s" : "n"}] [expr {abs($dy)}]
+    select clear
+}
+
+# The sampling device: four fingers with out on the two inner strips, so that the top
+# plate sees the smaller diffusion. The generator puts the gate contacts of fingers 0 and
+# 2 below the diffusion and of 1 and 3 above; both bars join on the left.
+proc sampler {x width length} {
+    device MN10 nfet_01v8 $width $length $x 0 up 4
+    set pitch [expr {$length + 0.33}]
+    set strips {}
+    for {set i 0} {$i < 5} {incr i} {
+        lappend strips [expr {$x + ($i - 2) * $pitch}]
+    }
+    set left [expr {[lindex $strips 0] - 0.55}]
+    rect metal1 $left -0.39 [expr {[lindex $strips 2] + $pitch / 2 + 0.145}] -0.16
+    rect metal1 $left [expr {$width + 0.16}] [expr {[lindex $strips 3] + $pitch / 2 + 0.145}] [expr {$width + 0.39}]
+    rect metal1 $left -0.39 [expr {$left + 0.23}] [expr {$width + 0.39}]
+    stub middle g [expr {$left + 0.115}] [expr {$width + 0.28}]
+
+    # Straps: in low on the strips, out high, two vias a strip
+    set in_y [expr {$width * 0.25}]
+    set out_y [expr {$width * 0.75}]
+    foreach i {0 1 2 3 4} {
+        set x [lindex $strips $i]
+        set y [expr {$i % 2 ? $out_y : $in_y}]
+        via1 $x [expr {$y - 0.2}]
+        via1 $x [expr {$y + 0.2}]
+        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.36}] [expr {$x + 0.16}] [expr {$y + 0.36}]
+    }
+    set right [expr {[lindex $strips 4] + 0.45}]
+    rect metal2 [expr {[lindex $strips 0] - 0.2}] [expr {$in_y - 0.36}] $right [expr {$in_y + 0.36}]
+    rect metal2 [expr {[lindex $strips 1] - 0.2}] [expr {$out_y - 0.36}] [expr {[lindex $strips 3] + 0.2}] \
+        [expr {$out_y + 0.36}]
+
+    # in drops to its track on met2 beside the device
+    set in_track $::level(bottom,in)
+    rect metal2 [expr {$right - 0.3}] [expr {$in_track - 0.16}] $right [expr {$in_y + 0.36}]
+    extend bottom in [expr {$right - 0.15}]
+    set ::sampler_pins [list in [lindex $strips 0] $in_y out [lindex $strips 2] $out_y]
+    incr ::placed
+}
+
+# FLOORPLAN
+# Left to right: the phase logic, the thick pfets on their ct well above the substrate
+# nfets, and the deep n-well with the isolated nfets and MN10. The ct well keeps the
+# 4.5 um that nwell.7 asks from the deep n-well. The MIMs sit above in one row.
+start bootstrap_switch
+
+set n_widest [expr {max([widest $logic 2], [widest $substrate 1], [widest $isolated 1], $sampling_width)}]
+set p_widest [expr {max([widest $logic 7], [widest $thick 1])}]
+set middle_base [expr {$n_widest + 1.1}]
+set middle_top [expr {$middle_base + ([llength $middle_levels] - 1) * $track_pitch}]
+set p_edge [expr {$middle_top + 1.2 + $p_widest}]
+set top_base [expr {$p_edge + 0.8}]
+set top_top [expr {$top_base + ([llength $top_levels] - 1) * $track_pitch}]
+set ct_tap_y [expr {$top_top + 0.75}]
+set vdd_rail [expr {$ct_tap_y + 1.0}]
+set bottom_base -1.7
+set vss_rail [expr {$bottom_base - [llength $bottom_levels] * $track_pitch}]
+
+channel bottom $bottom_base -$track_pitch $bottom_levels
+rail bottom vss $vss_rail
+channel middle $middle_base $track_pitch $middle_levels
+channel top $top_base $track_pitch $top_levels
+rail top vdd $vdd_rail
+
+# PHASE LOGIC
+set lengths {}
+foreach column $logic {
+    lappend lengths [expr {max([lindex $column 3], [lindex $column 8])}]
+}
+set logic_x [centres 0 $lengths]
+foreach column $logic x $logic_x {
+    lassign $column gate n_name n_width n_length n_drain n_source p_name p_width p_length p_drain p_source
+    if {$n_name ne "-"} {
+        mos $n_name nfet_01v8 $n_width $n_length $x 0 up $gate $n_source $n_drain bottom middle
+    }
+    if {$p_name ne "-"} {
+        mos $p_name pfet_01v8 $p_width $p_length $x $p_edge down $gate $p_source $p_drain top middle
+    }
+}
+set logic_end [expr {[lindex $logic_x end] + [lindex $lengths end] / 2.0 + 0.29}]
+set vdd_well_right [expr {$logic_end + 0.6}]
+
+# THICK PFETS AND SUBSTRATE NFETS
+set ct_well_left [expr {$vdd_well_right + 2.1}]
+set thick_x [centres [expr {$ct_well_left - 0.2}] [lrepeat [llength $thick] 0.5]]
+foreach device $thick x $thick_x {
+    lassign $device name width gate left right
+    mos $name pfet_g5v0d10v5 $width 0.5 $x $p_edge down $gate $left $right top middle
+    set thick_at($name) $x
+}
+set ct_well_right [expr {[lindex $thick_x end] + 0.25 + 0.29 + 0.6}]
+
+set lengths {}
+foreach device $substrate {
+    lappend lengths [lindex $device 2]
+}
+set substrate_x [centres $logic_end $lengths]
+foreach device $substrate x $substrate_x {
+    lassign $device name width length gate left right
+    mos $name nfet_01v8 $width $length $x 0 up $gate $left $right bottom middle
+}
+set substrate_end [expr {[lindex $substrate_x end] + [lindex $lengths end] / 2.0 + 0.29}]
+
+# DEEP N-WELL
+# The p-well tap ring sits 0.5 um outside the devices and 0.3 um inside the well ring.
+set deep_left [expr {max($ct_well_right + 4.6, $substrate_end + 1.2)}]
+set ring_left [expr {$deep_left + 1.03 + 0.3 + 0.5}]
+set lengths {}
+foreach device $isolated {
+    lappend lengths [lindex $device 2]
+}
+set isolated_x [centres [expr {$ring_left - 0.3}] $lengths]
+foreach device $isolated x $isolated_x {
+    lassign $device name width length gate left right
+    mos $name nfet_01v8 $width $length $x 0 up $gate $left $right bottom middle
+}
+set isolated_end [expr {[lindex $isolated_x end] + [lindex $lengths end] / 2.0 + 0.29}]
+set sampling_pitch [expr {$sampling_length + 0.33}]
+set sampling_x [expr {$isolated_end + 1.3 + 2 * $sampling_pitch}]
+sampler $sampling_x $sampling_width $sampling_length
+set ring_right [expr {$sampling_x + 2 * $sampling_pitch + 0.145 + 0.5}]
+set ring_bottom -0.63
+set ring_top [expr {$n_widest + 0.75}]
+ring $ring_left $ring_bottom $ring_right $ring_top
+tap_contact [expr {$ring_left - 0.25}] [expr {$ring_bottom - 0.25}]
+stub bottom well [expr {$ring_left - 0.25}] [expr {$ring_bottom - 0.25}]
+
+set margin [expr {0.5 + 0.3 + 1.03}]
+set deep_right [expr {$ring_right + $margin}]
+set deep_bottom [expr {$ring_bottom - $margin}]
+set deep_top [expr {$ring_top + $margin}]
+box values [internal $deep_left] [internal $deep_bottom] [internal $deep_right] [internal $deep_top]
+sky130::deep_nwell_draw
+load $::cell
+
+# WELLS, TAPS AND RAILS
+# The n-well over the deep n-well's top side carries vdd to its ring from the rail.
+set right_edge [expr {$deep_right + 0.4}]
+set p_logic [widest $logic 7]
+rect nwell 0 [expr {$p_edge - $p_logic - 0.6}] $vdd_well_right [expr {$vdd_rail + 0.7}]
+rect nwell [expr {$deep_left - 0.4}] [expr {$deep_top - 1.03}] $right_edge [expr {$vdd_rail + 0.7}]
+tap n 0.4 [expr {$vdd_well_right - 0.4}] $vdd_rail 1
+tap n [expr {$deep_left - 0.1}] [expr {$right_edge - 0.4}] $vdd_rail 1
+rect metal1 0 [expr {$vdd_rail - 0.25}] $right_edge [expr {$vdd_rail + 0.25}]
+tap p 0 $right_edge $vss_rail 1
+
+set p_thick [widest $thick 1]
+rect nwell $ct_well_left [expr {$p_edge - $p_thick - 0.6}] $ct_well_right [expr {$ct_tap_y + 0.6}]
+tap mvn [expr {$ct_well_left + 0.4}] [expr {$ct_well_right - 0.4}] $ct_tap_y
+set ct_strip [expr {$thick_at(MP3) + 0.395}]
+tap_contact $ct_strip $ct_tap_y
+stub top ct $ct_strip $ct_tap_y
+
+# MIMS
+# C1 over the thick pfets, Ccb beside it, Ck over the deep n-well near the x devices.
+# A plate of another net keeps 1.34 um of metal3 from a capm (capm.11), and the kit's
+# cell adds a bottom plate strap on metal4 at 1.16 um beyond its capm's right edge.
+set mim_y [expr {$vdd_rail + 2.5}]
+set pad_y [expr {$mim_y - 1.6}]
+set boost_x 1.0
+set bottom_x [expr {$boost_x + $boost_size + 1.66 + 1.4}]
+set kick_x [expr {$bottom_x + $bottom_size + 1.66 + 1.4}]
+mim C1 $boost_size $boost_x $mim_y
+mim Ccb $bottom_size $bottom_x $mim_y
+mim Ck $kick_size $kick_x $mim_y
+set strap_left [expr {$boost_x + $boost_size + 1.16}]
+rect metal4 $strap_left [expr {$mim_y + 2}] [expr {$bottom_x + 1.0}] [expr {$mim_y + 4}]
+
+# A trunk that goes on up into a plate: onto the metal3 bottom plate, or through a
+# via3 pad and metal4 onto the top plate
+proc riser {net x channels plate} {
+    trunk $net $x $channels
+    lassign [lindex $::trunks end] x low high
+    if {$plate eq "bottom"} {
+        set high [expr {$::mim_y + 0.5}]
+        rect metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+    } else {
+        set high $::pad_y
+        rect metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+        via3 $x $high
+        rect metal4 [expr {$x - 0.2}] $high [expr {$x + 0.2}] [expr {$::mim_y + 1.0}]
+    }
+    lset ::trunks end [list $x $low $high $net]
+}
+
+# TRUNKS
+foreach net {sampleb s1 d1 sdel} x [lrange $logic_x 0 3] {
+    trunk $net $x {bottom middle top}
+}
+trunk hold [lindex $logic_x 5] {bottom middle top}
+trunk g $thick_at(MP8a) {bottom middle top}
+riser ct [expr {$thick_at(MP8b) + 0.8}] {top} top
+riser cb [lindex $substrate_x 0] {bottom} bottom
+riser vss [expr {$bottom_x + 2.0}] {bottom} bottom
+riser kd [expr {$kick_x + 1.5}] {bottom top} top
+riser x [expr {$kick_x + 3.5}] {bottom middle top} bottom
+finish
+
+# PINS
+lassign $sampler_pins in_net in_x in_y out_net out_x out_y
+pin in metal2 $in_x $in_y
+pin out metal2 $out_x $out_y
+lassign $::extent(middle,sample) low high
+pin sample metal2 [expr {$low - 0.18}] $::level(middle,sample)
+pin vdd metal1 1.0 [expr {$vdd_rail + 0.2}]
+pin vss metal1 1.0 [expr {$vss_rail + 0.2}]
+
+# One label for each inner net, at the left end of its first track, so that benches can
+# probe it by its schematic name. A second label of one name would join two pieces by
+# name alone in the extracted netlist and hide an open.
+foreach net {sampleb s1 kd d1 sdel hold nor_mid ct cb g x well} {
+    foreach channel {bottom middle top} {
+        if {[info exists ::extent($channel,$net)]} {
+            lassign $::extent($channel,$net) low high
+            box values [internal [expr {$low - 0.18}]] [internal $::level($channel,$net)] \
+                [internal [expr {$low - 0.18}]] [internal $::level($channel,$net)]
+            label $net c metal2
+            break
+        }
+    }
+}
+
+# DRC
+# Magic's full rules here, so that a failure names its rule in the log; the sign-off runs
+# them again with the kit's KLayout deck.
+select top cell
+drc check
+drc catchup
+set count [drc list count total]
+if {![string is integer -strict $count] || $count != 0} {
+    puts stderr "layout of bootstrap_switch: $count DRC errors"
+    foreach {reason boxes} [drc listall why] {
+        puts stderr "  $reason: [llength $boxes], first at [lmap value [lindex $boxes 0] {expr {$value / 200.0}}]"
+    }
+    exit 1
+}
+
+# GDS
+gds write [file join $out_dir bootstrap_switch.gds]
+
+# EXTRACTION
+# Magic's tech has no device for the deep n-well's junctions and extracts them as plain
+# capacitance, so the netlist that the sign-off simulates is Magic's flat extraction
+# with the two well diodes added at their drawn sizes (um2 and um). The sign-off matches
+# it against the schematic, diodes included.
+flatten bootstrap_switch_flat
+load bootstrap_switch_flat
+select top cell
+cd $out_dir
+extract do local
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice format ngspice
+set flat_path [file join $out_dir bootstrap_switch_flat.spice]
+ext2spice -o $flat_path
+
+set inner_width [expr {$deep_right - $deep_left - 2 * 1.03}]
+set inner_height [expr {$deep_top - $deep_bottom - 2 * 1.03}]
+set deep_width [expr {$deep_right - $deep_left}]
+set deep_height [expr {$deep_top - $deep_bottom}]
+set diodes [list \
+    [format "Xpw2dn well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=%.4g perim=%.4g" \
+        [expr {$inner_width * $inner_height}] [expr {2 * ($inner_width + $inner_height)}]] \
+    [format "Xps2dn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=%.4g perim=%.4g" \
+        [expr {$deep_width * $deep_height}] [expr {2 * ($deep_width + $deep_height)}]]]
+puts "bootstrap_switch: [join $diodes {; }]"
+
+set channel [open $flat_path]
+set text [read $channel]
+close $channel
+set lines {}
+foreach line [split $text \n] {
+    if {[string match ".subckt bootstrap_switch_flat *" $line]} {
+        set line [string map {bootstrap_switch_flat bootstrap_switch} $line]
+    } elseif {[string match ".ends*" $line]} {
+        lappend lines {*}$diodes
+    }
+    lappend lines $line
+}
+if {[llength $lines] != [llength [split $text \n]] + 2} {
+    puts stderr "layout of bootstrap_switch: the extracted netlist has no .ends"
+    exit 1
+}
+set channel [open [file join $out_dir bootstrap_switch.spice] w]
+puts $channel "* bootstrap_switch, Magic's extraction of layout/bootstrap_switch.tcl with its well diodes"
+puts -nonewline $channel [join $lines \n]
+close $channel
+quit -noprompt
