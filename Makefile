@@ -41,7 +41,9 @@ build/gds/comparator.gds: layout/comparator.tcl layout/painting.tcl cells/trim_s
 	@test -s build/gds/comparator.gds && test -s build/gds/trim_array.gds \
 	  || { tail -20 build/gds/magic.log; echo "layout: Magic wrote no GDS"; exit 1; }
 
-build/gds/bootstrap_switch.gds: layout/bootstrap_switch.tcl layout/painting.tcl
+# The switch's script checks its isolated well against the schematic's netlist.
+build/gds/bootstrap_switch.gds: layout/bootstrap_switch.tcl layout/painting.tcl layout/switch_extraction.tcl \
+  build/bootstrap_switch.spice
 	@rm -f $@ && mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bootstrap_switch.tcl </dev/null >build/gds/bootstrap_switch.log 2>&1 \
 	  || { tail -20 build/gds/bootstrap_switch.log; exit 1; }

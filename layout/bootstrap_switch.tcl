@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] painting.tcl]
+source [file join [file dirname [info script]] switch_extraction.tcl]
 
 # SIZES
 # Widths and lengths as in cells/bootstrap_switch.sch. A device wider than its row takes
@@ -383,8 +384,22 @@ if {[llength $lines] != [llength [split $text \n]] + 2} {
     puts stderr "layout of bootstrap_switch: the extracted netlist has no .ends"
     exit 1
 }
-set channel [open [file join $out_dir bootstrap_switch.spice] w]
+set extracted [file join $out_dir bootstrap_switch.spice]
+set channel [open $extracted w]
 puts $channel "* bootstrap_switch, Magic's extraction of layout/bootstrap_switch.tcl with its well diodes"
 puts -nonewline $channel [join $lines \n]
 close $channel
+
+# WELL
+# The sign-off's LVS runs on Magic's extraction, which lacks the well diodes, so it cannot
+# match. This check stands in for the isolated well: the transistors on it must be the
+# schematic's, and it must be a node of its own.
+set schematic [file join [file dirname $out_dir] bootstrap_switch.spice]
+set differences [switch_extraction::net_differences $schematic $extracted bootstrap_switch well]
+if {[llength $differences]} {
+    puts stderr "layout of bootstrap_switch: the well differs from the schematic: [join $differences {; }]"
+    exit 1
+}
+set wiring [switch_extraction::wiring_ff $extracted bootstrap_switch {out g ct cb x in well}]
+puts "bootstrap_switch wiring (fF): [dict map {net value} $wiring {format %.2f $value}]"
 quit -noprompt
