@@ -63,7 +63,7 @@ build/extracted/comparator.spice: build/gds/comparator.gds $(NETLISTS)
 
 # The picture of the drawn core for the README, made by KLayout from the GDS
 picture: layout
-	$(PYTHON_EXE) layout/plot.py build/gds doc/comparator_layout.png
+	$(PYTHON_EXE) layout/plot.py build/gds doc/core_layout.png
 
 # CDAC
 cdac: spice/cdac.spice

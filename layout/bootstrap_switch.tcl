@@ -251,19 +251,17 @@ tap_contact $ct_strip $ct_tap_y
 stub top ct $ct_strip $ct_tap_y
 
 # MIMS
-# C1 over the thick pfets, Ccb beside it, Ck over the deep n-well near the x devices.
-# A plate of another net keeps 1.34 um of metal3 from a capm (capm.11), and the kit's
-# cell adds a bottom plate strap on metal4 at 1.16 um beyond its capm's right edge.
+# C1 over the thick pfets, Ck over the x devices, Ccb beyond. A plate of another net keeps
+# 1.34 um of metal3 from a capm (capm.11). Each plate is reached from below: a bottom plate
+# by its trunk on metal3, a top plate through a via3 pad and metal4.
 set mim_y [expr {$vdd_rail + 2.5}]
 set pad_y [expr {$mim_y - 1.6}]
 set boost_x 1.0
-set bottom_x [expr {$boost_x + $boost_size + 1.66 + 1.4}]
-set kick_x [expr {$bottom_x + $bottom_size + 1.66 + 1.4}]
+set kick_x [expr {$boost_x + $boost_size + 1.66 + 1.4}]
+set bottom_x [expr {$kick_x + $kick_size + 1.66 + 1.4}]
 mim C1 $boost_size $boost_x $mim_y
-mim Ccb $bottom_size $bottom_x $mim_y
 mim Ck $kick_size $kick_x $mim_y
-set strap_left [expr {$boost_x + $boost_size + 1.16}]
-rect metal4 $strap_left [expr {$mim_y + 2}] [expr {$bottom_x + 1.0}] [expr {$mim_y + 4}]
+mim Ccb $bottom_size $bottom_x $mim_y
 
 # A trunk that goes on up into a plate: onto the metal3 bottom plate, or through a
 # via3 pad and metal4 onto the top plate
@@ -290,9 +288,10 @@ trunk hold [lindex $logic_x 5] {bottom middle top}
 trunk g $thick_at(MP8a) {bottom middle top}
 riser ct [expr {$thick_at(MP8b) + 0.8}] {top} top
 riser cb [lindex $substrate_x 0] {bottom} bottom
-riser vss [expr {$bottom_x + 2.0}] {bottom} bottom
 riser kd [expr {$kick_x + 1.5}] {bottom top} top
 riser x [expr {$kick_x + 3.5}] {bottom middle top} bottom
+riser cb [expr {$bottom_x + 1.5}] {bottom} top
+riser vss [expr {$bottom_x + 3.5}] {bottom} bottom
 finish
 
 # PINS

@@ -10,11 +10,12 @@ gds_dir, png = sys.argv[1], sys.argv[2]
 layer_file = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 # CORE
-# Both cells side by side in one view, the comparator left of its trim array.
+# The drawn cells side by side in one view: the comparator, its trim array and the
+# bootstrapped switch.
 core = db.Layout()
 top = core.create_cell("core")
 x = 0
-for name in ("comparator", "trim_array"):
+for name in ("comparator", "trim_array", "bootstrap_switch"):
     part = db.Layout()
     part.read(os.path.join(gds_dir, name + ".gds"))
     source = part.cell(name)
@@ -37,7 +38,9 @@ view.cellview(index).cell_name = "core"
 view.load_layer_props(layer_file)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1200, 560)
+box = top.bbox()
+width = 1400
+view.save_image(png, width, int(width * box.height() / box.width()) + 40)
 
 # NOTE
 # A text chunk after the header marks the picture as generated.

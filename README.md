@@ -72,7 +72,7 @@ the kit's own device cells and draws every wire as a box, and it writes no GDS w
 of different nets come too close. `make picture` draws the picture below from the GDS
 through KLayout.
 
-![The drawn comparator (left) and trim array (right)](doc/comparator_layout.png)
+![The drawn comparator (left), trim array (middle) and bootstrapped switch (right)](doc/core_layout.png)
 
 - The input pair is one row of fingers: a dummy, M1a, M2a, the tail M0, M2b, M1b and a
   dummy, so that both sides have their centroid on the tail. A p-tap ring surrounds it.

@@ -249,7 +249,7 @@ cells extracted). Every block worked and every row that these benches print was 
 
 ## Layout
 
-![The drawn comparator (left) and trim array (right)](comparator_layout.png)
+![The drawn comparator (left), trim array (middle) and bootstrapped switch (right)](core_layout.png)
 
 The comparator and its trim array are drawn by `layout/comparator.tcl` in Magic and pass
 DRC, LVS and extraction in `signoff run signoff/comparator.toml`. The input pair is one
