@@ -2,55 +2,49 @@ source [file join [file dirname [info script]] painting.tcl]
 source [file join [file dirname [info script]] switch_extraction.tcl]
 
 # SIZES
-# Widths and lengths as in cells/bootstrap_switch.sch. A device wider than its row takes
-# parallel copies, which LVS merges.
+# Widths, lengths and nets as in cells/bootstrap_switch.sch
 set sampling_width 2.5             ;# MN10, each of four fingers
 set sampling_length 0.15
-set boost_size 22                  ;# C1, ct over cb
-set bottom_size 22                 ;# Ccb, cb over vss
-set kick_size 7                    ;# Ck, kd over x
 
 # Phase logic, a column for each gate net: {gate nfet width length drain source pfet
 # width length drain source}, "-" where a column has no device of that kind
 set logic {
-    {sample MN2 0.5 0.15 sampleb vss MP1 1 0.15 sampleb vdd}
-    {sampleb MN3 0.42 0.15 s1 vss MP4 0.42 0.15 s1 vdd}
-    {s1 MN5 1 0.15 kd vss MP6 2 0.15 kd vdd}
-    {sample MN7 0.42 0.15 d1 vss MP8n 0.42 0.15 d1 vdd}
-    {d1 MN9n 0.42 0.15 sdel vss MP10 0.42 0.15 sdel vdd}
-    {sample MN11n 0.42 0.15 hold vss MP12 0.42 0.15 nor_mid vdd}
-    {sdel MN13 0.42 0.15 hold vss MP14 0.42 0.15 hold nor_mid}
+    {sample MN21 1 0.15 kd vss MP20 2 0.15 kd vdd}
+    {kd MN23 0.42 0.15 d1 vss MP22 0.42 0.15 d1 vdd}
+    {d1 MN25 1 0.15 hold vss MP24 1 0.15 hold vdd}
 }
 
 # Thick pfets on the ct well: {name width gate left right}
 set thick {
     {MP3 2 g vdd ct}
-    {MP8a 2 x ct g}
-    {MP8b 2 x g ct}
-    {MPx 1 g x ct}
+    {MPx 2 g x ct}
+    {MP8 2 x g ct}
 }
 
 # Nfets on the substrate: {name width length gate left right}
 set substrate {
-    {MN1 2 0.15 hold cb vss}
-    {MNw 0.42 0.15 hold vss well}
+    {MN1 1 0.5 hold vss cb}
+    {MNw 1 0.15 hold vss well}
+    {MNs 0.42 0.15 kd vdd x}
 }
 
 # Nfets in the isolated well, left of MN10: {name width length gate left right}
 set isolated {
-    {MN9 0.42 2 g cb in}
-    {MNd 1 0.15 x g cb}
-    {MN11 0.42 2 g cb x}
-    {MNws 0.42 0.15 g well in}
+    {MN11 0.42 0.5 g cb x}
+    {MNd 1 0.15 x cb g}
+    {MN9 0.42 0.15 g cb in}
+    {MNws 0.42 0.5 g cb well}
 }
 
-# Channel levels from the rows outward; nets on one level must not meet.
-set bottom_levels {in {sampleb cb} {s1 well} kd {d1 g} {sdel x} hold}
-set middle_levels {{sample g} sampleb s1 d1 sdel hold x}
-set top_levels {{sampleb ct} {s1 g} kd {d1 x} sdel hold nor_mid}
+# MIMs: {name size top bottom}. The row above the core holds the first three, the column
+# right of the core the others, from the bottom up.
+set mim_row {{Cd 5 d1 vss} {C1 22 ct cb} {Ccb 22 cb vss}}
+set mim_column {{Cw 7 well vss} {Ck 7 x kd}}
 
-# Trunks between channels: {net x channels}, x as a place name and an offset
-set trunk_list {}
+# Channel levels from the rows outward; nets on one level must not meet.
+set bottom_levels {in cb well {kd x} {d1 g} {hold vdd}}
+set middle_levels {{sample g} kd {d1 x} hold}
+set top_levels {{kd ct} {d1 g} {hold x}}
 
 # GRID
 set track_pitch 0.6
@@ -251,47 +245,94 @@ tap_contact $ct_strip $ct_tap_y
 stub top ct $ct_strip $ct_tap_y
 
 # MIMS
-# C1 over the thick pfets, Ck over the x devices, Ccb beyond. A plate of another net keeps
-# 1.34 um of metal3 from a capm (capm.11). Each plate is reached from below: a bottom plate
-# by its trunk on metal3, a top plate through a via3 pad and metal4.
+# A plate of another net keeps 1.34 um of metal3 from a capm (capm.11). The kit's cell
+# reaches its bottom plate on metal4 too, by a strap 1.16 um beyond the capm's right edge.
+# The row's plates are reached from below, a bottom plate by its trunk on metal3 and a
+# top plate through a via3 pad and metal4. The column's top plates are reached from the
+# left and its bottom plates from the right, through pads and metal4.
 set mim_y [expr {$vdd_rail + 2.5}]
 set pad_y [expr {$mim_y - 1.6}]
-set boost_x 1.0
-set kick_x [expr {$boost_x + $boost_size + 1.66 + 1.4}]
-set bottom_x [expr {$kick_x + $kick_size + 1.66 + 1.4}]
-mim C1 $boost_size $boost_x $mim_y
-mim Ck $kick_size $kick_x $mim_y
-mim Ccb $bottom_size $bottom_x $mim_y
+set x 0.5
+foreach entry $mim_row {
+    lassign $entry name size
+    mim $name $size $x $mim_y
+    set mim_at($name) [list $x $mim_y $size]
+    set x [expr {$x + $size + 3.1}]
+}
+set column_x [expr {$right_edge + 3.2}]
+set y [expr {$vss_rail + 0.8}]
+foreach entry $mim_column {
+    lassign $entry name size
+    mim $name $size $column_x $y
+    set mim_at($name) [list $column_x $y $size]
+    set y [expr {$y + $size + 2.0}]
+}
 
-# A trunk that goes on up into a plate: onto the metal3 bottom plate, or through a
-# via3 pad and metal4 onto the top plate
-proc riser {net x channels plate} {
+# A trunk carried on to y, where it ends in a bottom plate, or in a via3 pad with metal4
+# on to a point in a plate
+proc link {net x channels y {target {}}} {
     trunk $net $x $channels
     lassign [lindex $::trunks end] x low high
-    if {$plate eq "bottom"} {
-        set high [expr {$::mim_y + 0.5}]
-        rect metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
-    } else {
-        set high $::pad_y
-        rect metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
-        via3 $x $high
-        rect metal4 [expr {$x - 0.2}] $high [expr {$x + 0.2}] [expr {$::mim_y + 1.0}]
+    set low [expr {min($low, $y)}]
+    set high [expr {max($high, $y)}]
+    rect metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+    if {[llength $target]} {
+        lassign $target to_x to_y
+        via3 $x $y
+        rect metal4 [expr {min($x, $to_x) - 0.2}] [expr {min($y, $to_y) - 0.2}] \
+            [expr {max($x, $to_x) + 0.2}] [expr {max($y, $to_y) + 0.2}]
     }
     lset ::trunks end [list $x $low $high $net]
 }
 
-# TRUNKS
-foreach net {sampleb s1 d1 sdel} x [lrange $logic_x 0 3] {
-    trunk $net $x {bottom middle top}
+# Places under a row MIM, and beside a column MIM: left of its capm or right of its strap
+proc under {name offset} {
+    lassign $::mim_at($name) x y size
+    return [expr {$x + $offset}]
 }
-trunk hold [lindex $logic_x 5] {bottom middle top}
-trunk g $thick_at(MP8a) {bottom middle top}
-riser ct [expr {$thick_at(MP8b) + 0.8}] {top} top
-riser cb [lindex $substrate_x 0] {bottom} bottom
-riser kd [expr {$kick_x + 1.5}] {bottom top} top
-riser x [expr {$kick_x + 3.5}] {bottom middle top} bottom
-riser cb [expr {$bottom_x + 1.5}] {bottom} top
-riser vss [expr {$bottom_x + 3.5}] {bottom} bottom
+
+proc beside {name side order} {
+    lassign $::mim_at($name) x y size
+    set middle [expr {$y + $size / 2.0}]
+    if {$side eq "left"} {
+        return [list [expr {$x - 1.6 - 0.75 * $order}] $middle [expr {$x + 1.0}]]
+    }
+    return [list [expr {$x + $size + 2.3 + 0.75 * $order}] $middle [expr {$x + $size + 1.4}]]
+}
+
+proc top_of {name} {
+    lassign $::mim_at($name) x y size
+    return [expr {$y + 1.0}]
+}
+
+# TRUNKS AND PLATES
+set cd_top [lindex $logic_x 1]
+trunk kd [lindex $logic_x 0] {bottom middle top}
+link d1 $cd_top {bottom middle top} $pad_y [list $cd_top [top_of Cd]]
+trunk hold [lindex $logic_x 2] {bottom middle top}
+link vss [under Cd -0.15] {bottom} [top_of Cd]
+trunk g $thick_at(MPx) {bottom middle top}
+link vdd [lindex $substrate_x 2] {bottom top} $vdd_rail
+link cb [expr {$deep_left - 1.5}] {bottom} [top_of C1]
+set ct_pad [expr {$thick_at(MP8) + 0.8}]
+link ct $ct_pad {top} $pad_y [list $ct_pad [top_of C1]]
+
+lassign [beside Cw left 0] link_x link_y plate_x
+link well $link_x {bottom} $link_y [list $plate_x $link_y]
+lassign [beside Cw right 0] link_x link_y plate_x
+link vss $link_x {bottom} $link_y [list $plate_x $link_y]
+lassign [beside Ck left 1] link_x link_y plate_x
+link x $link_x {bottom middle top} $link_y [list $plate_x $link_y]
+lassign [beside Ck right 1] link_x link_y plate_x
+link kd $link_x {middle} $link_y [list $plate_x $link_y]
+
+# Ccb's links rise right of the column.
+set ccb_top [expr {$column_x + [widest $mim_column 1] + 4.0}]
+link cb $ccb_top {bottom} $pad_y [list $ccb_top [top_of Ccb]]
+link vss [expr {$ccb_top + 0.75}] {bottom} [top_of Ccb]
+lassign $mim_at(Ccb) x y size
+set cell_right [expr {$x + $size + 1.66}]
+rect metal1 [expr {$right_edge - 0.5}] [expr {$vss_rail - 0.25}] $cell_right [expr {$vss_rail + 0.25}]
 finish
 
 # PINS
@@ -306,7 +347,7 @@ pin vss metal1 1.0 [expr {$vss_rail + 0.2}]
 # One label for each inner net, at the left end of its first track, so that benches can
 # probe it by its schematic name. A second label of one name would join two pieces by
 # name alone in the extracted netlist and hide an open.
-foreach net {sampleb s1 kd d1 sdel hold nor_mid ct cb g x well} {
+foreach net {kd d1 hold ct cb g x well} {
     foreach channel {bottom middle top} {
         if {[info exists ::extent($channel,$net)]} {
             lassign $::extent($channel,$net) low high
