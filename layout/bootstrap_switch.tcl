@@ -41,10 +41,11 @@ set isolated {
 set mim_row {{Cd 5 d1 vss} {C1 22 ct cb} {Ccb 22 cb vss}}
 set mim_column {{Cw 7 well vss} {Ck 7 x kd}}
 
-# Channel levels from the rows outward; nets on one level must not meet.
-set bottom_levels {in cb well {kd x} {d1 g} {hold vdd}}
-set middle_levels {{sample g} kd {d1 x} hold}
-set top_levels {{kd ct} {d1 g} {hold x}}
+# Channel levels from the rows outward; nets on one level must not meet. The boosted
+# gate g and the kicked node x keep a quieter track between them and kd.
+set bottom_levels {in cb {kd x} well {d1 g} {hold vdd}}
+set middle_levels {{sample g} hold {d1 x} kd}
+set top_levels {{d1 g} {kd ct} {hold x}}
 
 # GRID
 set track_pitch 0.6
@@ -312,6 +313,7 @@ link d1 $cd_top {bottom middle top} $pad_y [list $cd_top [top_of Cd]]
 trunk hold [lindex $logic_x 2] {bottom middle top}
 link vss [under Cd -0.15] {bottom} [top_of Cd]
 trunk g $thick_at(MPx) {bottom middle top}
+trunk x $thick_at(MP8) {bottom middle top}
 link vdd [lindex $substrate_x 2] {bottom top} $vdd_rail
 link cb [expr {$deep_left - 1.5}] {bottom} [top_of C1]
 set ct_pad [expr {$thick_at(MP8) + 0.8}]
@@ -322,7 +324,7 @@ link well $link_x {bottom} $link_y [list $plate_x $link_y]
 lassign [beside Cw right 0] link_x link_y plate_x
 link vss $link_x {bottom} $link_y [list $plate_x $link_y]
 lassign [beside Ck left 1] link_x link_y plate_x
-link x $link_x {bottom middle top} $link_y [list $plate_x $link_y]
+link x $link_x {middle} $link_y [list $plate_x $link_y]
 lassign [beside Ck right 1] link_x link_y plate_x
 link kd $link_x {middle} $link_y [list $plate_x $link_y]
 
