@@ -14,7 +14,7 @@ set logic {
     {d1 MN25 1 0.15 hold vss MP24 1 0.15 hold vdd}
 }
 
-# Thick pfets on the ct well: {name width gate left right}
+# Thick pfets on the ct well, all 0.5 um long: {name width gate left right}
 set thick {
     {MP3 2 g vdd ct}
     {MPx 2 g x ct}
@@ -36,10 +36,9 @@ set isolated {
     {MNws 0.42 0.5 g cb well}
 }
 
-# MIMs: {name size top bottom}. The row above the core holds the first three, the column
-# right of the core the others, from the bottom up.
-set mim_row {{Cd 5 d1 vss} {C1 22 ct cb} {Ccb 22 cb vss}}
-set mim_column {{Cw 7 well vss} {Ck 7 x kd}}
+# MIMs, {name size}: a row above the core, and a column right of it from the bottom up
+set mim_row {{Cd 5} {C1 22} {Ccb 22}}
+set mim_column {{Cw 7} {Ck 7}}
 
 # Channel levels from the rows outward; nets on one level must not meet. The boosted
 # gate g and the kicked node x keep a quieter track between them and kd.
