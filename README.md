@@ -93,6 +93,31 @@ array). The trim unit is a native nfet_03v3_nvt of 0.42 µm by 0.5 µm, the kit'
 and the units sit 1.4 µm apart along the rows. Its size and the decode sizes are set once,
 in `cells/trim_sizes.tcl`, which both the schematic's script and the layout script read.
 
+The bootstrapped switch is drawn by `layout/bootstrap_switch.tcl` with the same procedures
+(`layout/painting.tcl`) into `build/gds/bootstrap_switch.gds`, 57.5 µm by 42.7 µm (2456 µm²).
+
+- The phase logic stands on the left, the thick-oxide pfets MP3, MPx and MP8 on their own
+  n-well on ct in the middle, and the deep n-well on the right. The ct well keeps 4.5 µm
+  from the deep n-well (nwell.7) and 2 µm from the logic's well (nwell.8); the substrate
+  nfets MN1, MNw and MNs sit below it.
+- MN9, MN10, MN11, MNd and MNws stand in the isolated p-well, inside a p-tap ring on the
+  well node and the deep n-well's own n-well ring, which the vdd well above reaches.
+- MN10 is four fingers in|g|out|g|in with out on the two inner strips. Its in and out
+  straps run on metal2 across its strips and carry the in and out pins, so the top plate's
+  wiring ends at the device.
+- C1, Ccb and Cd stand in a row above the core, Cw and Ck in a column to its right. Every
+  plate is reached from below or beside on metal3 and metal4, 1.34 µm clear of any other
+  capm (capm.11).
+
+Magic extracts the deep n-well's junctions as plain capacitance, with no device, so the
+sign-off's LVS cannot match the schematic's pw2dn and ps2dn diodes. `make layout` therefore
+also writes `build/gds/bootstrap_switch.spice`: Magic's flat extraction with both diodes
+added at their drawn sizes. `signoff/bootstrap_switch.toml` names it as the switch's
+extracted netlist, which the sign-off matches against the whole schematic before any bench
+simulates it, and the layout script checks that the transistors on the well node are the
+schematic's and that the well is no port. Every inner net is labelled once, so benches can
+probe the extracted cell by its schematic names.
+
 One side's capacitor array is drawn by `layout/cdac_array.tcl` for its top-plate
 parasitic only. `make cdac-array`, part of `make all`, runs it into `build/cdac_array`.
 
