@@ -997,4 +997,6 @@ to 2.5 V within 10 ns.
 schematic fails in the same way with 10 fF from x and 12 fF from g to vss added.
 *Fix:* not yet. The tracks were reordered so that g and x keep a quiet track between them
 and kd (g to kd from 2.0 to 0.6 fF, x from 13 to 10 fF of other wiring). The margin has
-to come from the circuit.
+to come from the circuit: a scratch copy of the extracted netlist with Ck at 9 µm by 9 µm
+turned on in the same deck at tt, ss_cold and ff_hot (g at 2.33, 1.41 and 2.73 V 9 ns
+after sample rose), where 7 µm by 7 µm stayed off at all three.
