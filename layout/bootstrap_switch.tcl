@@ -250,15 +250,6 @@ stub top ct $ct_strip $ct_tap_y
 # The row's plates are reached from below, a bottom plate by its trunk on metal3 and a
 # top plate through a via3 pad and metal4. The column's top plates are reached from the
 # left and its bottom plates from the right, through pads and metal4.
-set mim_y [expr {$vdd_rail + 2.5}]
-set pad_y [expr {$mim_y - 1.6}]
-set x 0.5
-foreach entry $mim_row {
-    lassign $entry name size
-    mim $name $size $x $mim_y
-    set mim_at($name) [list $x $mim_y $size]
-    set x [expr {$x + $size + 3.1}]
-}
 set column_x [expr {$right_edge + 3.2}]
 set y [expr {$vss_rail + 0.8}]
 foreach entry $mim_column {
@@ -266,6 +257,15 @@ foreach entry $mim_column {
     mim $name $size $column_x $y
     set mim_at($name) [list $column_x $y $size]
     set y [expr {$y + $size + 2.0}]
+}
+set mim_y [expr {max($vdd_rail + 2.5, $y)}]
+set pad_y [expr {$mim_y - 1.6}]
+set x 0.5
+foreach entry $mim_row {
+    lassign $entry name size
+    mim $name $size $x $mim_y
+    set mim_at($name) [list $x $mim_y $size]
+    set x [expr {$x + $size + 3.1}]
 }
 
 # A trunk carried on to y, where it ends in a bottom plate, or in a via3 pad with metal4
