@@ -381,8 +381,9 @@ gds write [file join $out_dir bootstrap_switch.gds]
 # EXTRACTION
 # Magic's tech has no device for the deep n-well's junctions and extracts them as plain
 # capacitance, so the netlist that the sign-off simulates is Magic's flat extraction
-# with the two well diodes added at their drawn sizes (um2 and um). The sign-off matches
-# it against the schematic, diodes included.
+# with the two well diodes added at their drawn sizes (um2 and um): pw2dn the p-well
+# inside the ring's inner edge, ps2dn the deep n-well's outline. The sign-off matches it
+# against the schematic, diodes included.
 flatten bootstrap_switch_flat
 load bootstrap_switch_flat
 select top cell
