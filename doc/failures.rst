@@ -992,8 +992,8 @@ The extracted switch does not turn on
 *Seen:* a smoke run of the extracted switch at tt (200 Ω source at 1.2 V, 10 pF on out):
 x fell to 0.41 V when kd fell, MPx brought it back to vdd before MP8 could lift g, and g
 stayed at 0 V, so out never tracked. The schematic of the same run took x to 0.25 V and g
-to 2.5 V within 10 ns. The sampling bench of the switch's branch (641f4dd with its
-``benches/sampling.tcl``), run by ``signoff sim signoff/bootstrap_switch.toml sampling
+to 2.5 V within 10 ns. The sampling bench (``benches/sampling.tcl`` beside
+``benches/sampling_fit.tcl`` of 641f4dd), run by ``signoff sim signoff/bootstrap_switch.toml sampling
 --corner tt --samples 0``, stopped with "the best instant 2.01e-08 s lies at the edge of the
 search" on the extracted switch, and read 0.342 LSB with ``--schematic``.
 *Cause:* the drawn wiring, about 10 fF from x to nets other than kd and 12.8 fF on g. The
