@@ -23,7 +23,7 @@ set thick {
 
 # Nfets on the substrate: {name width length gate left right}
 set substrate {
-    {MN1 1 0.5 hold vss cb}
+    {MN1 1 2 hold vss cb}
     {MNw 1 0.15 hold vss well}
     {MNs 0.42 0.15 kd vdd x}
 }
@@ -132,9 +132,9 @@ proc sampler {x width length} {
 }
 
 # FLOORPLAN
-# Left to right: the phase logic, the thick pfets on their ct well above the substrate
-# nfets, and the deep n-well with the isolated nfets and MN10. The ct well keeps the
-# 4.5 um that nwell.7 asks from the deep n-well. The MIMs sit above in one row.
+# Left to right: the phase logic, the thick pfets on their ct well, the substrate nfets in
+# the 4.5 um that nwell.7 asks between the ct well and the deep n-well, and the deep
+# n-well with the isolated nfets and MN10. The MIMs sit above and to the right.
 start bootstrap_switch
 
 set n_widest [expr {max([widest $logic 2], [widest $substrate 1], [widest $isolated 1], $sampling_width)}]
@@ -174,6 +174,8 @@ set logic_end [expr {[lindex $logic_x end] + [lindex $lengths end] / 2.0 + 0.29}
 set vdd_well_right [expr {$logic_end + 0.6}]
 
 # THICK PFETS AND SUBSTRATE NFETS
+# The substrate nfets start beyond the ct well, so that no gate stub of theirs meets a
+# thick pfet's in the middle channel.
 set ct_well_left [expr {$vdd_well_right + 2.1}]
 set thick_x [centres [expr {$ct_well_left - 0.2}] [lrepeat [llength $thick] 0.5]]
 foreach device $thick x $thick_x {
@@ -187,7 +189,7 @@ set lengths {}
 foreach device $substrate {
     lappend lengths [lindex $device 2]
 }
-set substrate_x [centres $logic_end $lengths]
+set substrate_x [centres [expr {$ct_well_right - 0.5}] $lengths]
 foreach device $substrate x $substrate_x {
     lassign $device name width length gate left right
     mos $name nfet_01v8 $width $length $x 0 up $gate $left $right bottom middle
@@ -314,7 +316,7 @@ link vss [under Cd -0.15] {bottom} [top_of Cd]
 trunk g $thick_at(MPx) {bottom middle top}
 trunk x $thick_at(MP8) {bottom middle top}
 link vdd [lindex $substrate_x 2] {bottom top} $vdd_rail
-link cb [expr {$deep_left - 1.5}] {bottom} [top_of C1]
+link cb [expr {$deep_left - 0.6}] {bottom} [top_of C1]
 set ct_pad [expr {$thick_at(MP8) + 0.8}]
 link ct $ct_pad {top} $pad_y [list $ct_pad [top_of C1]]
 
