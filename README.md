@@ -97,9 +97,9 @@ The bootstrapped switch is drawn by `layout/bootstrap_switch.tcl` with the same 
 (`layout/painting.tcl`) into `build/gds/bootstrap_switch.gds`, 57.5 µm by 42.7 µm (2456 µm²).
 
 - The phase logic stands on the left, the thick-oxide pfets MP3, MPx and MP8 on their own
-  n-well on ct in the middle, and the deep n-well on the right. The ct well keeps 4.5 µm
-  from the deep n-well (nwell.7) and 2 µm from the logic's well (nwell.8); the substrate
-  nfets MN1, MNw and MNs sit below it.
+  n-well on ct in the middle, and the deep n-well on the right. The ct well keeps 2 µm
+  from the logic's well (nwell.8) and 4.5 µm from the deep n-well (nwell.7), and the
+  substrate nfets MN1, MNw and MNs fill that gap.
 - MN9, MN10, MN11, MNd and MNws stand in the isolated p-well, inside a p-tap ring on the
   well node and the deep n-well's own n-well ring, which the vdd well above reaches.
 - MN10 is four fingers in|g|out|g|in with out on the two inner strips. Its in and out
@@ -117,6 +117,17 @@ extracted netlist, which the sign-off matches against the whole schematic before
 simulates it, and the layout script checks that the transistors on the well node are the
 schematic's and that the well is no port. Every inner net is labelled once, so benches can
 probe the extracted cell by its schematic names.
+
+`signoff run signoff/bootstrap_switch.toml` on 3059854's schematic passed DRC (KLayout and
+Magic) and pex, with 228.4 fF of extracted wiring, and caught the planted fault; its LVS
+item fails on the two diodes alone. The layout script printed this wiring per net:
+
+| Net | out | in | g | x | ct | cb | well |
+|---|---|---|---|---|---|---|---|
+| Extracted wiring (fF) | 2.38 | 4.62 | 13.17 | 17.80 | 54.30 | 112.34 | 24.43 |
+
+Of out's 2.38 fF, 1.9 fF couples to in across MN10's own strips. ct and cb include the
+MIMs' fringe (43 fF between ct and cb), and x's include 7 fF to kd, Ck's fringe.
 
 One side's capacitor array is drawn by `layout/cdac_array.tcl` for its top-plate
 parasitic only. `make cdac-array`, part of `make all`, runs it into `build/cdac_array`.
