@@ -1002,4 +1002,7 @@ schematic fails in the same way with 10 fF from x and 12 fF from g to vss added.
 and kd (g to kd from 2.0 to 0.6 fF, x from 13 to 10 fF of other wiring). The margin has
 to come from the circuit: a scratch copy of the extracted netlist with Ck at 9 µm by 9 µm
 turned on in the same deck at tt, ss_cold and ff_hot (g at 2.33, 1.41 and 2.73 V 9 ns
-after sample rose), where 7 µm by 7 µm stayed off at all three.
+after sample rose), where 7 µm by 7 µm stayed off at all three. In a scratch copy of the
+project with Ck at 9 µm by 9 µm in both the schematic and the layout, the sampling bench
+read 0.377, 0.389 and 0.378 LSB at tt, ss_cold and ff_hot on the extracted switch
+(``signoff sim signoff/bootstrap_switch.toml sampling --samples 0``, nominal devices).
