@@ -71,7 +71,7 @@ The comparator, its trim array and the bootstrapped switch are drawn by short Ma
 `build/gds`, and every converter bench simulates them as extracted. `make picture` draws
 the picture below from the GDS through KLayout. `doc/layout.md` describes the drawing.
 
-![The drawn core](doc/comparator_layout.png)
+![The drawn comparator (left), trim array (middle) and bootstrapped switch (right)](doc/core_layout.png)
 
 ## Use
 
