@@ -51,6 +51,7 @@ xd16 dA b16 vref vdd vss dac_driver size=1
 
 * The first sample starts from the -90% level.
 .ic v(top)=0.36
+
 .option reltol=1e-4
 
 .control
@@ -60,15 +61,12 @@ set wr_vecnames
 
 * Every node of the switch is written, since the judge reads each device's terminals and
 * stops on a node with no wave.
-save v(vsrc) v(in) v(switched) v(top) v(sample) v(vdd) v(vss) v(xswitch.sampleb) v(xswitch.s1)
-+ v(xswitch.s1b) v(xswitch.sd) v(xswitch.sdb) v(xswitch.sd2) v(xswitch.nor_mid) v(xswitch.nb)
-+ v(xswitch.early) v(xswitch.hold) v(xswitch.hold_mid)
-+ v(xswitch.cb) v(xswitch.ct) v(xswitch.x) v(xswitch.g) v(xswitch.na)
+save v(vsrc) v(in) v(switched) v(top) v(sample) v(vdd) v(vss) v(xswitch.kd) v(xswitch.d1)
++ v(xswitch.hold) v(xswitch.cb) v(xswitch.ct) v(xswitch.x) v(xswitch.g) v(xswitch.well)
 tran 0.05n 3000n 0 0.1n
-wrdata stress.txt v(vsrc) v(in) v(switched) v(top) v(sample) v(vdd) v(vss) v(xswitch.sampleb)
-+ v(xswitch.s1) v(xswitch.s1b) v(xswitch.sd) v(xswitch.sdb) v(xswitch.sd2) v(xswitch.nor_mid)
-+ v(xswitch.nb) v(xswitch.early) v(xswitch.hold) v(xswitch.hold_mid)
-+ v(xswitch.cb) v(xswitch.ct) v(xswitch.x) v(xswitch.g) v(xswitch.na)
+wrdata stress.txt v(vsrc) v(in) v(switched) v(top) v(sample) v(vdd) v(vss) v(xswitch.kd)
++ v(xswitch.d1) v(xswitch.hold) v(xswitch.cb) v(xswitch.ct) v(xswitch.x) v(xswitch.g)
++ v(xswitch.well)
 
 * TRACKING AT THE END OF EACH SAMPLE
 foreach start 0 500 1000 1500 2000 2500

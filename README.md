@@ -31,7 +31,7 @@ The datasheet is `doc/datasheet.md`, and the real-number model is described in
 |---|---|---|
 | comparator | cells/comparator.sch, drawn by layout/comparator.tcl | xschem leaf, extracted in every bench |
 | trim_array | cells/trim_array.sch, typed by cells/trim_array.tcl, drawn by layout/comparator.tcl | xschem leaf, extracted in every bench |
-| bootstrap_switch | cells/bootstrap_switch.sch, typed by cells/bootstrap_switch.tcl | xschem leaf |
+| bootstrap_switch | cells/bootstrap_switch.sch | xschem leaf, drawn by hand |
 | dac_driver | cells/dac_driver.sch | xschem leaf, sized by a parameter |
 | cdac_unit | cells/cdac_unit.sch | xschem leaf, one 3 µm × 3 µm cap_mim_m3_1 |
 | vref_decap | cells/vref_decap.sch | xschem leaf |
