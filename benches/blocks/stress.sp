@@ -63,6 +63,11 @@ set wr_vecnames
 * stops on a node with no wave.
 save v(vsrc) v(in) v(switched) v(top) v(sample) v(vdd) v(vss) v(xswitch.kd) v(xswitch.d1)
 + v(xswitch.hold) v(xswitch.cb) v(xswitch.ct) v(xswitch.x) v(xswitch.g) v(xswitch.well)
+* The kit scales the well diodes' series resistance by an area that it takes in square
+* metres while ngspice takes square microns, which leaves about 1e-11 ohm. That node
+* stops the transient with a time step too small, so the resistance is set to zero.
+altermod xswitch.xdpw:diodeint rs=0
+altermod xswitch.xdps:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 tran 0.05n 3000n 0 0.1n
 wrdata stress.txt v(vsrc) v(in) v(switched) v(top) v(sample) v(vdd) v(vss) v(xswitch.kd)
 + v(xswitch.d1) v(xswitch.hold) v(xswitch.cb) v(xswitch.ct) v(xswitch.x) v(xswitch.g)
