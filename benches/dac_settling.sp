@@ -111,6 +111,12 @@ set num_threads=1
 * reltol=1e-4 halves the run and moved the error of the largest step by 0.007 LSB
 * against 1e-5 at ss_cold.
 save v(xcore.topp) v(xcore.topn) v(vref) v(vref_pin)
+* The kit's well diodes carry about 1e-11 ohm of series resistance under ngspice, which
+* stops the transient, so it is set to zero (spice/well_diodes.tcl).
+altermod xcore.xswitch_p.xdpw:diodeint rs=0
+altermod xcore.xswitch_n.xdpw:diodeint rs=0
+altermod xcore.xswitch_p.xdps:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+altermod xcore.xswitch_n.xdps:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 tran 50p 656.25n 0 200p
 let top = v(xcore.topp) - v(xcore.topn)
 let droop = v(vref_pin) - v(vref)

@@ -51,6 +51,10 @@ xd16 dA b16 vref vdd vss dac_driver size=1
 .control
 set num_threads=1
 save v(in) v(vsrc) v(top) i(vsense) v(xswitch.g)
+* The kit's well diodes carry about 1e-11 ohm of series resistance under ngspice, which
+* stops the transient, so it is set to zero (see the stress deck).
+altermod xswitch.xdpw:diodeint rs=0
+altermod xswitch.xdps:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 tran 0.1n 1600n
 let drop = v(in)-v(top)
 
