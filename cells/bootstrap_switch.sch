@@ -92,11 +92,11 @@ C {lab_pin.sym} -300 -100 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {about 1 pF: takes the gate's
 charge at track end with a rise
 of cb of some 50 mV} -500 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -180 -160 0 0 {name=MN1 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -180 -160 0 0 {name=MN1 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -200 -160 0 0 {name=l23 sig_type=std_logic lab=hold}
 C {lab_pin.sym} -160 -160 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -160 -130 0 1 {name=l25 sig_type=std_logic lab=vss}
-T {long: cb falls over a few ns,
+T {long: cb falls over some 60 ns,
 slow enough for x to follow ct} -220 -80 0 0 0.2 0.2 {}
 
 T {CONTROL NODE} 200 -520 0 0 0.4 0.4 {}

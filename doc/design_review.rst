@@ -177,14 +177,16 @@ Review of the first circuit
      - The switch's phases overlapped at both edges of sample, so MN5, MP4 and MN13 saw
        about 2.45 V and cb went to -0.47 V.
      - silicon reliability
-     - A phase chain orders the edges (``cells/bootstrap_switch.tcl``), with MN13, MP3
-       and MP8 thick oxide and MN10 thin. At track start C1 joins the gate before the
-       bottom plate is released, which departs from the plan's order (Design failures,
-       "Bottom plate below ground while C1 joins the gate").
-     - In place, failing: ``make stress`` at ff_hot and ss_cold, worst excess 0.12 V
-       besides MN10's gate to bulk, which no ordering can meet. Three attempts are in
-       Design failures, "Bootstrapped switch with ordered phases"; both corners are
-       listed. ``make sampling`` (ss_cold) passes its half-LSB settling check.
+     - The switch was redrawn by hand: the gate is pulled to cb by MNd when a kick
+       through Ck lifts x, MN10 and the devices on the boosted gate sit in an isolated
+       p-well that follows cb, and MP3, MP8 and MPx are thick oxide. At track start C1
+       joins the gate before the bottom plate is released (Design failures, "Sampling
+       instant that moved with the input").
+     - In place, failing: ``make stress`` at ff_hot and ss_cold breaks the rule only at
+       edges, at most 0.11 V over vdd and 0.13 V of forward bias, with MN10's gate to
+       bulk met (Design failures, "Redesigned switch under the stress judge"); both
+       corners are listed. ``make sampling`` (ss_cold) passes its half-LSB settling
+       check.
    * - R12
      - The stress judge let a junction sit 0.1 V forward and did not judge gate to bulk,
        and a crash of the stress run counted as its listed miss.

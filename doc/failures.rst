@@ -428,6 +428,163 @@ drivers' own supply. Charging the delay capacitors alone (about 0.7 pF a switch
 at 1.8 V and 2 MS/s) accounts for about 9 µW of the rise by estimate, so smaller delays
 are the first place to look.
 
+Sampling instant that moved with the input
+------------------------------------------
+*Seen:* the ordered switch opened at 183.5, 177.6 and 173.2 ns for inputs of 0.43, 0.9
+and 1.37 V with sample falling at 176 ns (Demitra design review, R31), and a tone near
+Nyquist through the transistor converter read errors of 3.7 LSB at tt and 16.8 LSB at
+ss_cold.
+*Cause:* the weak MN6 walked the boost capacitor's bottom plate down, and the gate
+followed ct through MP8 before MN7 pulled it to vss. The time for the gate to fall from
+the input plus vdd to the input plus a threshold grew with the input.
+*Fix:* the switch was redrawn by hand (``cells/bootstrap_switch.sch``). A kick of about
+0.85 vdd through Ck lifts x from cb, so MP8 lets go of the gate and MNd pulls it to cb,
+which sits at the input. The gate's swing and MNd's drive are both referred to the input,
+and MN10, MN9, MN11, MNd and MNws sit in an isolated p-well that follows cb in track, so
+no threshold moves with the body bias. Ccb (1 pF) takes the gate's charge, and hold
+(kd delayed by about 0.3 ns in Cd) pulls cb to vss only after the gate is down. A deck
+with five switches at DC inputs of 0.3 to 1.5 V timed the gate through the input plus
+0.6 V after sample fell: 162.2 to 162.9 ps at ff_hot, 192.6 to 193.4 ps at tt and 271.0
+to 272.5 ps at ss_cold (schematic, nominal devices).
+
+The sampling bench (``benches/sampling.tcl``, run on the schematic with nominal devices
+and the corner headers of ``make stress``, tt from the kit's own section) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - tone_error_lsb, -1 dBFS at 875 kHz, 16 samples
+     - 0.341
+     - 0.358
+     - 0.337
+   * - Sampling instant from sample's fall, 0.3 to 1.5 V, ns
+     - -2.960 to -2.967
+     - -3.252 to -3.262
+     - -2.620 to -2.624
+   * - Step that the opening switch leaves, 0.3 to 1.5 V, mV
+     - -1.59 to -2.23
+     - -1.22 to -1.82
+     - -2.06 to -2.73
+
+The instant counts the top plate's lag in track (about 3 ns), so it is negative, and it
+moves by 10 ps at most over the input range. ``make sampling`` (ss_cold, schematic)
+gives an on-resistance of 94.2 to 94.3 Ω from 0.3 to 1.5 V, flat since the well follows
+the input, full-scale steps within half an LSB after 43.7 ns rising and 36.3 ns falling,
+and top-plate steps of -1.56 and -1.03 mV at the sampling edge.
+
+Bottom plate stalled with the bulks on cb
+-----------------------------------------
+*Seen:* the design review's scratch copy of the ordered switch, with the bulks of MN5,
+MN9, MN10 and MN11 tied to cb, left cb at 0.57 V under a 1.44 V input, and tracking
+failed. A copy of the new switch with the well's devices and MN1 on a bulk at cb left cb
+at 0.87 V at tt and 0.94 V at ss_cold under the same input, with the input pulled 18 mV
+below its source (``make stress`` deck on that netlist).
+*Cause:* a bulk at cb faces every source and drain of its devices. MN1's source sits at
+vss, so once cb rose one junction drop above vss that junction carried MN9's whole
+current and cb went no higher.
+*Fix:* the well holds only devices whose terminals all stay at or above cb in track (MN9,
+MN10, MN11, MNd, MNws). The pull-downs to vss, MN1 and MNw, stand in the substrate, and
+the well is a node of its own, tied to cb by MNws in track and to vss by MNw in hold.
+
+Well diodes that stopped every transient
+----------------------------------------
+*Seen:* with the kit's pw2dn and ps2dn diodes in the schematic, ``make stress`` stopped
+at both corners with a time step too small, and a lone pw2dn diode of 60 µm² fed
+through 20 kΩ stopped the same way at every corner.
+*Cause:* the kit gives the diodes a series resistance of 900e-12, scaled by an area that
+ngspice reads in square microns, which leaves about 1.5e-11 Ω between the cathode and
+an internal node. A node that stiff beside a voltage source stops the solver. With
+``altermod`` setting the resistance to zero the lone diode ran.
+*Fix:* every deck that simulates the switch in a transient sets the two diodes' series
+resistance to zero (``spice/well_diodes.tcl`` writes the lines for a netlist and its
+instance paths, and the plain decks carry them). The junction capacitance is unchanged.
+
+Gate latch that started on
+--------------------------
+*Seen:* the first stress run of the new switch began with the gate at ct and x at cb in
+hold, so the first edge kicked x 1.5 V below cb.
+*Cause:* x and the gate form a latch through MP8, MNd, MPx and MN11, and the operating
+point may take either state.
+*Fix:* MNs (x to vdd, gate kd) conducts only while x sits below vdd less a threshold in
+hold, which sets the latch to hold at power-up. In track kd is low and MNs is off.
+
+Isolated well that led its devices
+----------------------------------
+*Seen:* ``make stress`` on the first cuts of the well. With the well on cb through an lvt
+nfet connected as a diode, the well trailed cb by 0.2 to 0.7 V, and MN10's gate sat
+1.80 V above it at ss_cold where the judge finds no channel. With MN9 1 µm long, cb
+trailed the top plate by more than 0.5 V after a full-scale step, which lost MN10's
+channel in the same way. The gate's fall at track end kicked the well to -0.31 V at
+ss_cold.
+*Cause:* every device in the well needs the well at or below its terminals and its gate
+within vdd of it, so the well must follow cb closely but never lead it, and cb must
+follow the input about as fast as the array does.
+*Fix:* MN9 at minimum length, so that cb follows the input with a time constant of a
+few ns. MNws, a boosted nfet 0.5 µm long, ties the well to cb in track, and Cw (about
+100 fF) holds the well against the gate's fall. MNw pulls the well to vss ahead of cb at
+track end, and MN1 (2 µm long) takes cb down over some 60 ns, so that x can follow ct.
+
+Redesigned switch under the stress judge
+----------------------------------------
+*Seen:* ``make stress`` on the redrawn switch (schematic). MN10's gate to bulk with no
+channel, 2.55 and 2.58 V before, is met at both corners, and the overvoltages of 0.1 to
+0.5 V are gone. What is left breaks the rule only at edges, by at most 0.11 V of
+|Vgs|, |Vgd| or |Vds| and 0.13 V of forward bias (worst figures over the rule's limit,
+in mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Miss
+     - ff_hot (vdd 1.98 V)
+     - ss_cold (vdd 1.62 V)
+   * - The phase logic's outputs overshoot their rails at each input edge (kd at the
+       edge of sample, which also lifts MNs's gate above vdd with no channel)
+     - 46 (MN21 |Vds|), forward 46 (MP20)
+     - 68 (MN21 |Vds|), forward 68 (MP20)
+   * - The same overshoot of kd, through Ck, lifts x above ct at track start (|Vgd| of
+       MP8, MPx, MN11)
+     - 39
+     - 60
+   * - x's fall at track start kicks the gate below cb, which sits at vss (|Vgs| of MP3,
+       forward bias of MNd)
+     - 112, forward 106
+     - 110, forward 103
+   * - x trails ct from above while MN1 takes cb down at track end (forward bias of MPx)
+     - 134
+     - 110
+   * - ct comes back to vdd from below while C1 recharges (forward bias of MP3, whose
+       n-well sits on ct)
+     - 94
+     - 65
+   * - cb trails a falling input from above at track start, and the well with it
+       (forward bias of MN9 and MN10)
+     - 50
+     - 47
+   * - The join at track start takes cb below vss through C1 (forward bias of MN1)
+     - 41
+     - 22
+
+Attempts on the worst of them, at ff_hot: MN1 at L 0.5, 1, 2 and 3 µm gave 204, 161,
+134 and 123 mV of forward bias at MPx, and L 2 µm was kept, since cb must still reach
+vss well inside the hold phase at ss_cold. MPx at W 4 µm undid the kick at track end
+(0.81 V over the rule on MNd). MP8 at W 1 µm and MNd at W 0.6 µm left the gate's kick
+at track start within 6 mV of the row above.
+
+*Cause:* every edge carries a node a little past the level that holds it, through the
+coupling of the devices it drives, and the judge fails any forward bias and any excess
+over vdd. Each row is such an overshoot or a trailing node. Meeting the rule needs a
+margin between each node and the rails of its domain: the phase logic on inner rails a
+little inside vdd and vss, x held in hold below ct rather than at it, cb in hold a
+little above vss, and MP3's n-well on a node that stays at or above both vdd and ct.
+
+*Fix:* not yet. Both corners are listed in ``signoff/pending`` with these figures.
+Tracking still settles: every sample of the stress deck ends within 0.01 mV.
+
 Largest trim step over its design target at ff_hot
 --------------------------------------------------
 The project row trim_step_target asks for a largest step of 1.9 mV, so that either code

@@ -453,8 +453,8 @@ Each is run by hand and its result recorded here or in `doc/`.
 
 | Target | What it runs | Last result |
 |---|---|---|
-| `make stress` | the switch's voltage rule at ff_hot and ss_cold | rule broken at both, listed; MN10's gate to bulk reaches 2.55 and 2.58 V with no channel, every other excess is at most 0.12 V (Design failures, "Bootstrapped switch with ordered phases") |
-| `make sampling` | full-scale steps through the switch at ss_cold | within half an LSB after 46 ns rising and 42 ns falling of 156 ns; the sampling edge steps the top plate by -0.92 and -1.12 mV (with the drawn array; the slot estimate gave the same within 0.05 ns and 0.01 mV) |
+| `make stress` | the switch's voltage rule at ff_hot and ss_cold | rule broken at both, listed, only at edges: at most 0.11 V over vdd and 0.13 V of forward bias; MN10's gate to bulk is met (Design failures, "Redesigned switch under the stress judge") |
+| `make sampling` | full-scale steps through the switch at ss_cold | within half an LSB after 43.7 ns rising and 36.3 ns falling of 156 ns; the sampling edge steps the top plate by -1.56 and -1.03 mV; on-resistance 94.2 to 94.3 Ω from 0.3 to 1.5 V (schematic of the redrawn switch) |
 | `make sweep` | inputs 2.5 LSB inside the first five thresholds, ss_cold and ff_hot | the table above, every input within one code at both corners |
 | `make crossings` | each block's shortest bench at five crossings | the table below |
 | `make offset-budget` | the comparator's offset by stage | `doc/offset_budget.rst` |
