@@ -442,13 +442,14 @@ the input plus vdd to the input plus a threshold grew with the input.
 which sits at the input. The gate's swing and MNd's drive are both referred to the input,
 and MN10, MN9, MN11, MNd and MNws sit in an isolated p-well that follows cb in track, so
 no threshold moves with the body bias. Ccb (1 pF) takes the gate's charge, and hold
-(kd delayed by about 0.3 ns in Cd) pulls cb to vss only after the gate is down. A deck
-with five switches at DC inputs of 0.3 to 1.5 V timed the gate through the input plus
-0.6 V after sample fell: 162.2 to 162.9 ps at ff_hot, 192.6 to 193.4 ps at tt and 271.0
-to 272.5 ps at ss_cold (schematic, nominal devices).
+(kd delayed by about 0.3 ns in Cd) pulls cb to vss only after the gate is down. A scratch
+deck with five switches at DC inputs of 0.3 to 1.5 V, each into 10 pF, timed the gate
+through the input plus 0.6 V from sample's fall: 164.2 to 165.2 ps at ff_hot, 195.7 to
+196.8 ps at tt and 277.3 to 279.6 ps at ss_cold (schematic, nominal devices).
 
-The sampling bench (``benches/sampling.tcl``, run on the schematic with nominal devices
-and the corner headers of ``make stress``, tt from the kit's own section) gives:
+The sampling bench (``benches/sampling.tcl``), run by ``signoff sim
+signoff/bootstrap_switch.toml sampling --schematic --samples 0`` at the three corners,
+gives:
 
 .. list-table::
    :header-rows: 1
