@@ -96,14 +96,14 @@ C {sky130_fd_pr/nfet_01v8.sym} -180 -160 0 0 {name=MN1 L=2 W=1 nf=1 mult=1 ad=0.
 C {lab_pin.sym} -200 -160 0 0 {name=l23 sig_type=std_logic lab=hold}
 C {lab_pin.sym} -160 -160 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -160 -130 0 1 {name=l25 sig_type=std_logic lab=vss}
-T {long: cb falls over some 60 ns,
+T {long: cb falls over some 30 ns,
 slow enough for x to follow ct} -220 -80 0 0 0.2 0.2 {}
 
 T {CONTROL NODE} 200 -520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=Ck model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -270 0 0 {name=l26 sig_type=std_logic lab=kd}
 T {about 100 fF, bottom plate on kd:
-each kd edge moves x by 0.85 vdd
+each kd edge moves x by 0.9 vdd
 whatever the level of cb} 180 -230 0 0 0.2 0.2 {}
 N 300 -370 300 -330 {lab=x}
 N 300 -370 440 -370 {lab=x}

@@ -438,7 +438,7 @@ ss_cold.
 followed ct through MP8 before MN7 pulled it to vss. The time for the gate to fall from
 the input plus vdd to the input plus a threshold grew with the input.
 *Fix:* the switch was redrawn by hand (``cells/bootstrap_switch.sch``). A kick of about
-0.85 vdd through Ck lifts x from cb, so MP8 lets go of the gate and MNd pulls it to cb,
+0.9 vdd through Ck lifts x from cb, so MP8 lets go of the gate and MNd pulls it to cb,
 which sits at the input. The gate's swing and MNd's drive are both referred to the input,
 and MN10, MN9, MN11, MNd and MNws sit in an isolated p-well that follows cb in track, so
 no threshold moves with the body bias. Ccb (1 pF) takes the gate's charge, and hold
@@ -527,7 +527,7 @@ follow the input about as fast as the array does.
 *Fix:* MN9 at minimum length, so that cb follows the input with a time constant of a
 few ns. MNws, a boosted nfet 0.5 µm long, ties the well to cb in track, and Cw (about
 100 fF) holds the well against the gate's fall. MNw pulls the well to vss ahead of cb at
-track end, and MN1 (2 µm long) takes cb down over some 60 ns, so that x can follow ct.
+track end, and MN1 (2 µm long) takes cb down over some 30 ns, so that x can follow ct.
 
 Redesigned switch under the stress judge
 ----------------------------------------
