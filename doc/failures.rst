@@ -475,7 +475,10 @@ The instant counts the top plate's lag in track (about 3 ns), so it is negative,
 moves by 10 ps at most over the input range. ``make sampling`` (ss_cold, schematic)
 gives an on-resistance of 94.2 to 94.3 Ω from 0.3 to 1.5 V, flat since the well follows
 the input, full-scale steps within half an LSB after 43.7 ns rising and 36.3 ns falling,
-and top-plate steps of -1.56 and -1.03 mV at the sampling edge.
+and top-plate steps of -1.56 and -1.03 mV at the sampling edge. ``signoff sim
+signoff/demitra.toml converter --corner tt --samples 0`` (schematic, nominal devices)
+found trim code 0 and read the six codes 972, 51, 767, 256, 563 and 460, each the ideal
+one, with 36.1 µW of analog power against 43.34 µW for the ordered switch.
 
 Bottom plate stalled with the bulks on cb
 -----------------------------------------
