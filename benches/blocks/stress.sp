@@ -51,7 +51,6 @@ xd16 dA b16 vref vdd vss dac_driver size=1
 
 * The first sample starts from the -90% level.
 .ic v(top)=0.36
-
 .option reltol=1e-4
 
 .control
