@@ -30,7 +30,7 @@ C {lab_pin.sym} -1180 -430 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1180 -400 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1180 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1180 -270 0 1 {name=l5 sig_type=std_logic lab=vss}
-T {drives Ck, 100 fF} -1300 -230 0 0 0.2 0.2 {}
+T {drives Ck, 165 fF} -1300 -230 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} -1000 -400 0 0 {name=MP22 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 -300 0 0 {name=MN23 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -100,9 +100,9 @@ T {long: cb falls over some 30 ns,
 slow enough for x to follow ct} -220 -80 0 0 0.2 0.2 {}
 
 T {CONTROL NODE} 200 -520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=Ck model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=Ck model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -270 0 0 {name=l26 sig_type=std_logic lab=kd}
-T {about 100 fF, bottom plate on kd:
+T {about 165 fF, bottom plate on kd, sized for x as drawn:
 each kd edge moves x by 0.9 vdd
 whatever the level of cb} 180 -230 0 0 0.2 0.2 {}
 N 300 -370 300 -330 {lab=x}
