@@ -406,9 +406,9 @@ set inner_height [expr {$deep_top - $deep_bottom - 2 * 1.03}]
 set deep_width [expr {$deep_right - $deep_left}]
 set deep_height [expr {$deep_top - $deep_bottom}]
 set diodes [list \
-    [format "Xpw2dn well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=%.4g perim=%.4g" \
+    [format "XDpw well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=%.4g perim=%.4g" \
         [expr {$inner_width * $inner_height}] [expr {2 * ($inner_width + $inner_height)}]] \
-    [format "Xps2dn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=%.4g perim=%.4g" \
+    [format "XDps vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=%.4g perim=%.4g" \
         [expr {$deep_width * $deep_height}] [expr {2 * ($deep_width + $deep_height)}]]]
 puts "bootstrap_switch: [join $diodes {; }]"
 
