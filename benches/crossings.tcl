@@ -21,6 +21,7 @@ set benches {
     decision    {deck benches/decision.sp}
     dac_settling {deck benches/dac_settling.sp}
     trimrange   {command benches/trimrange.tcl}
+    sampling    {command benches/sampling.tcl}
     converter   {command benches/converter.tcl}
 }
 set crossing [lindex $argv 0]
@@ -81,6 +82,8 @@ proc run_command {folder command header cells values} {
     set env(SIGNOFF_NETLIST) $cells
     set env(SIGNOFF_DIR) $folder
     set env(SIGNOFF_VDD) [dict get $values vdd]
+    set env(SIGNOFF_VREF) 1.2
+    set env(SIGNOFF_VCM) 0.9
     set env(SIGNOFF_TEMP) [dict get $values temp]
     set env(SIGNOFF_CORNER) [dict get $values logic]
     set failed [catch {exec sh -c "cd [list $root] && tclsh [list $command]" 2>@1} output]

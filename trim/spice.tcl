@@ -41,6 +41,8 @@ proc spice::netlist {file cells} {
     foreach cell $cells {
         if {$cell in {comparator trim_array}} {
             set path [file join $root build extracted $cell.spice]
+        } elseif {$cell eq "bootstrap_switch"} {
+            set path [file join $root build gds $cell.spice]
         } else {
             set path [file join $root build $cell.spice]
         }
