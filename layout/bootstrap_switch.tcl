@@ -9,21 +9,21 @@ set sampling_length 0.15
 # Phase logic, a column for each gate net: {gate nfet width length drain source pfet
 # width length drain source}, "-" where a column has no device of that kind
 set logic {
-    {sample MN21 1 0.15 kd vss MP20 2 0.15 kd vdd}
+    {sample MN21 0.42 0.15 kd vss MP20 2 0.15 kd vdd}
     {kd MN23 0.42 0.15 d1 vss MP22 0.42 0.15 d1 vdd}
     {d1 MN25 1 0.15 hold vss MP24 1 0.15 hold vdd}
 }
 
 # Thick pfets on the ct well, all 0.5 um long: {name width gate left right}
 set thick {
-    {MP3 2 g vdd ct}
+    {MP3 0.5 g vdd ct}
     {MPx 2 g x ct}
     {MP8 2 x g ct}
 }
 
 # Nfets on the substrate: {name width length gate left right}
 set substrate {
-    {MN1 1 2 hold vss cb}
+    {MN1 0.42 2 hold vss cb}
     {MNw 1 0.15 hold vss well}
     {MNs 0.42 0.15 kd vdd x}
 }
