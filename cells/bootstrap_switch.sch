@@ -32,8 +32,7 @@ C {lab_pin.sym} -1180 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1180 -270 0 1 {name=l5 sig_type=std_logic lab=vss}
 T {drives Ck, 165 fF. The pull-down is
 narrow so that kd and x fall slowly
-at track start, and MNd holds the gate
-at cb through most of x's fall} -1300 -230 0 0 0.2 0.2 {}
+at track start} -1300 -230 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} -1000 -400 0 0 {name=MP22 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 -300 0 0 {name=MN23 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -92,11 +91,12 @@ N -300 -220 -300 -190 {lab=cb}
 N -300 -190 -300 -160 {lab=cb}
 N -300 -190 -160 -190 {lab=cb}
 C {lab_pin.sym} -300 -190 0 0 {name=l21 sig_type=std_logic lab=cb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -130 0 0 {name=Ccb model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -130 0 0 {name=Ccb model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {lab_pin.sym} -300 -100 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {about 1 pF: takes the gate's
-charge at track end with a rise
-of cb of some 50 mV} -500 -80 0 0 0.2 0.2 {}
+T {about 1.5 pF: takes the gate's
+charge at track end with a rise of
+cb of some 40 mV, and holds cb near
+vss while C1 joins the gate} -500 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -180 -160 0 0 {name=MN1 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -200 -160 0 0 {name=l23 sig_type=std_logic lab=hold}
 C {lab_pin.sym} -160 -160 0 1 {name=l24 sig_type=std_logic lab=vss}
@@ -145,12 +145,14 @@ C {lab_pin.sym} 920 -420 0 1 {name=l39 sig_type=std_logic lab=ct}
 T {thick, n-well on ct: joins C1
 to the gate in track, its coupling
 from x kept small} 950 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -320 0 0 {name=MNd L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -320 0 0 {name=MNd L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -320 0 1 {name=l40 sig_type=std_logic lab=well}
 C {lab_pin.sym} 920 -290 0 1 {name=l41 sig_type=std_logic lab=cb}
 T {isolated well: takes the gate
 to cb in about 0.2 ns, with drive
-and swing referred to the input} 950 -300 0 0 0.2 0.2 {}
+and swing referred to the input.
+Wide, so that it holds the gate at
+cb through most of x's fall} 950 -300 0 0 0.2 0.2 {}
 N 880 -420 880 -370 {lab=x}
 N 880 -370 880 -320 {lab=x}
 N 820 -370 880 -370 {lab=x}

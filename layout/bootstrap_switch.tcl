@@ -31,13 +31,13 @@ set substrate {
 # Nfets in the isolated well, left of MN10: {name width length gate left right}
 set isolated {
     {MN11 0.42 0.5 g cb x}
-    {MNd 1 0.15 x cb g}
+    {MNd 2 0.15 x cb g}
     {MN9 0.42 0.15 g cb in}
     {MNws 0.42 0.5 g cb well}
 }
 
 # MIMs, {name size}: a row above the core, and a column right of it from the bottom up
-set mim_row {{Cd 5} {C1 22} {Ccb 22}}
+set mim_row {{Cd 5} {C1 22} {Ccb 27}}
 set mim_column {{Cw 7} {Ck 9}}
 
 # Channel levels from the rows outward; nets on one level must not meet. The boosted
