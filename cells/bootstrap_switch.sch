@@ -17,7 +17,7 @@ T {kd kicks x through Ck. hold is kd delayed by about 0.3 ns,
 so MN1 holds cb through the join at track start and pulls
 it down only once the gate is off at track end.} -1300 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1200 -400 0 0 {name=MP20 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -1200 -300 0 0 {name=MN21 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 -300 0 0 {name=MN21 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -1220 -400 -1220 -350 {lab=sample}
 N -1220 -350 -1220 -300 {lab=sample}
 N -1280 -350 -1220 -350 {lab=sample}
@@ -30,9 +30,9 @@ C {lab_pin.sym} -1180 -430 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1180 -400 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1180 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1180 -270 0 1 {name=l5 sig_type=std_logic lab=vss}
-T {drives Ck, 165 fF. The pull-down is
-narrow so that kd and x fall slowly
-at track start} -1300 -230 0 0 0.2 0.2 {}
+T {drives Ck, 165 fF. A narrower pull-down
+lets MPx hold x up as kd falls, and the
+drawn switch then fails to turn on} -1300 -230 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} -1000 -400 0 0 {name=MP22 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 -300 0 0 {name=MN23 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -91,18 +91,18 @@ N -300 -220 -300 -190 {lab=cb}
 N -300 -190 -300 -160 {lab=cb}
 N -300 -190 -160 -190 {lab=cb}
 C {lab_pin.sym} -300 -190 0 0 {name=l21 sig_type=std_logic lab=cb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -130 0 0 {name=Ccb model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -130 0 0 {name=Ccb model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} -300 -100 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {about 1.5 pF: takes the gate's
-charge at track end with a rise of
-cb of some 40 mV, and holds cb near
-vss while C1 joins the gate} -500 -80 0 0 0.2 0.2 {}
+T {about 1 pF: takes the gate's
+charge at track end with a rise
+of cb of some 50 mV} -500 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -180 -160 0 0 {name=MN1 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -200 -160 0 0 {name=l23 sig_type=std_logic lab=hold}
 C {lab_pin.sym} -160 -160 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -160 -130 0 1 {name=l25 sig_type=std_logic lab=vss}
-T {narrow and long: cb falls over some
-80 ns, slow enough for x to follow ct} -220 -80 0 0 0.2 0.2 {}
+T {narrow and long: cb falls below
+0.1 V some 100 ns after track end,
+slow enough for x to follow ct} -220 -80 0 0 0.2 0.2 {}
 
 T {CONTROL NODE} 200 -520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=Ck model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}

@@ -9,7 +9,7 @@ set sampling_length 0.15
 # Phase logic, a column for each gate net: {gate nfet width length drain source pfet
 # width length drain source}, "-" where a column has no device of that kind
 set logic {
-    {sample MN21 0.42 0.15 kd vss MP20 2 0.15 kd vdd}
+    {sample MN21 1 0.15 kd vss MP20 2 0.15 kd vdd}
     {kd MN23 0.42 0.15 d1 vss MP22 0.42 0.15 d1 vdd}
     {d1 MN25 1 0.15 hold vss MP24 1 0.15 hold vdd}
 }
@@ -37,7 +37,7 @@ set isolated {
 }
 
 # MIMs, {name size}: a row above the core, and a column right of it from the bottom up
-set mim_row {{Cd 5} {C1 22} {Ccb 27}}
+set mim_row {{Cd 5} {C1 22} {Ccb 22}}
 set mim_column {{Cw 7} {Ck 9}}
 
 # Channel levels from the rows outward; nets on one level must not meet. The boosted
