@@ -101,8 +101,8 @@ C {lab_pin.sym} -200 -160 0 0 {name=l23 sig_type=std_logic lab=hold}
 C {lab_pin.sym} -160 -160 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -160 -130 0 1 {name=l25 sig_type=std_logic lab=vss}
 T {narrow and long: cb falls below
-0.1 V some 100 ns after track end,
-slow enough for x to follow ct} -220 -80 0 0 0.2 0.2 {}
+0.1 V some 60 to 80 ns after track
+end, slow enough for x to follow ct} -220 -80 0 0 0.2 0.2 {}
 
 T {CONTROL NODE} 200 -520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=Ck model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}

@@ -182,10 +182,10 @@ Review of the first circuit
        joins the gate before the bottom plate is released (Design failures, "Sampling
        instant that moved with the input").
      - In place, failing: ``make stress`` at ff_hot and ss_cold breaks the rule only at
-       edges, at most 0.11 V over vdd and 0.13 V of forward bias, with MN10's gate to
-       bulk met (Design failures, "Redesigned switch under the stress judge"); both
-       corners are listed. ``make sampling`` (ss_cold) passes its half-LSB settling
-       check.
+       edges, at most 0.12 V over vdd and 0.11 V of forward bias after three recorded
+       attempts, with MN10's gate to bulk met (Design failures, "Switch under the stress
+       judge, attempts 2 and 3"); both corners are listed. ``make sampling`` (ss_cold)
+       passes its half-LSB settling check.
    * - R12
      - The stress judge let a junction sit 0.1 V forward and did not judge gate to bulk,
        and a crash of the stress run counted as its listed miss.

@@ -589,6 +589,133 @@ little above vss, and MP3's n-well on a node that stays at or above both vdd and
 *Fix:* not yet. Both corners are listed in ``signoff/pending`` with these figures.
 Tracking still settles: every sample of the stress deck ends within 0.01 mV.
 
+Switch under the stress judge, attempts 2 and 3
+-----------------------------------------------
+*Seen:* ``make stress`` had not been run since Ck went from 7 µm to 9 µm. The same deck and
+judge on the netlist of 342585c read a worse forward bias at MPx at track end (187 mV at
+ff_hot and 148 mV at ss_cold, against 134 and 110 mV with Ck at 7 µm), since x now carries
+more charge through MPx as ct falls. Each attempt below was made in the schematic and the
+layout, and run with ``make netlists && make stress``. The worst figures that the rule
+judges, in mV (|Vgs|, |Vgd|, |Vds|, gate to bulk with no channel, forward bias), schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - ff_hot (vdd 1980 mV)
+     - ss_cold (vdd 1620 mV)
+   * - Before, Ck 9 µm (342585c)
+     - 2095, 2075, 2075, 2025, 187
+     - 1731, 1720, 1720, 1687, 148
+   * - Attempt 2 (3a6c344), drawn switch does not turn on
+     - 2040, 2028, 2033, 2021, 96
+     - 1698, 1685, 1685, 1682, 83
+   * - Attempt 3 as first drawn (9f8e103), the same
+     - 2029, 2029, 2029, 2020, 90
+     - 1696, 1683, 1683, 1677, 72
+   * - Attempt 3 kept (dd5800c)
+     - 2094, 2070, 2070, 2023, 107
+     - 1743, 1729, 1729, 1682, 115
+
+2. MN21 from 1 µm to 0.42 µm wide, so that kd and x fall more slowly at track start and
+   MNd holds the gate at cb through more of x's fall. MP3 from 2 µm to 0.5 µm and MN1 from
+   1 µm to 0.42 µm wide. At track end MP3 turns on as soon as the gate reaches cb and takes
+   ct down into vdd, and that, more than MN1, set how fast ct fell and how far x trailed it.
+   On the schematic MP3's |Vgs| over vdd, which the gate's dip below cb sets, fell from 115
+   to 60 mV at ff_hot and from 111 to 78 mV at ss_cold, and MPx's forward bias from 187 to
+   92 mV and from 148 to 83 mV. The sampling bench on the schematic read 0.342 and
+   0.359 LSB at tt and ss_cold. The drawn switch, however, no longer turned on at ss_cold
+   and ff_hot (below).
+3. MNd from 1 µm to 2 µm wide, so that it holds the gate harder while x falls, and Ccb from
+   22 µm to 27 µm square, so that cb moves less when C1 gives the gate its charge. On the
+   schematic nine of the ten worst figures fell by 1 to 11 mV more, the sampling bench read
+   0.353 and 0.375 LSB at tt and ss_cold, and the rising full-scale step of
+   ``make sampling`` settled in 55.4 ns instead of 44.8 ns, since MN9 charges the larger
+   Ccb. ``signoff run signoff/bootstrap_switch.toml`` then stopped the sampling row at
+   ss_cold and ff_hot with "the best instant 2.01e-08 s lies at the edge of the search",
+   and passed it at tt. In
+   the stress deck on the extracted switch with MN21's width alone changed, the switch
+   tracked with MN21 at 1 µm and 0.7 µm (the gate at 1.40 and 0.75 V 9 ns after sample
+   rose, ss_cold) and not at 0.55 µm or 0.42 µm. A slower kd lets MPx pull x back to ct
+   before MP8 lifts the gate, the failure of "The extracted switch does not turn on". MN21
+   went back to 1 µm, since 0.7 µm leaves little margin, and with it the gate's dip came
+   back. Ccb went back to 22 µm, since with MN21 at 1 µm it moved no figure by more than
+   3 mV. The switch keeps MP3 at 0.5 µm, MN1 at 0.42 µm and MNd at 2 µm, which leave the
+   rule's forward bias 80 mV lower at ff_hot and 33 mV lower at ss_cold than before, and
+   MP3's |Vgs| 12 mV higher at ss_cold.
+
+Trials on edited copies of the netlist, in the same deck and judge, that were not adopted:
+
+- A 100 fF MIM from kd to vss slowed kd at ff_hot, but at ss_cold x was kicked 0.47 V below
+  cb and the rule broke by 0.65 V.
+- MN21 0.5 µm long: the switch no longer turned on at ff_hot. At 0.2 to 0.3 µm, MP3's
+  |Vgs| fell but kd's own undershoot below vss rose by as much.
+- MN1 4 µm long: cb stood 17 mV above vss at the end of hold at ss_cold, so C1 came short.
+- MPx at 1 µm and 0.5 µm read 160 and 267 mV of forward bias, at 3 µm MP3's forward bias
+  rose to 150 mV, and at 4 µm the switch stopped tracking.
+- MP3's n-well on a node picked by two thick pfets (MPa from ct, MPb from vdd with its gate
+  on ct), as the last note proposed, read 225 to 484 mV of forward bias. With MPa's gate on
+  vdd the node lags a rising ct while ct lies within a thick threshold above vdd, and with
+  MPa's gate on x it follows ct's dip below vdd at the join. At power-up neither device
+  conducts, and with all three thick pfets on the node it rested 0.2 V below vdd at
+  ss_cold.
+- A thin nfet from vdd to the gate, its gate on sample, charged the gate at track start
+  and removed the gate's dip, but it sees up to 3.5 V from gate to source when sample
+  falls before the gate does.
+- C1 at 27 µm square took 9 mV off the forward bias at ff_hot and added 17 mV to MP8's
+  |Vgs| there.
+
+What is left at dd5800c, in mV over the rule's limit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Miss
+     - ff_hot
+     - ss_cold
+   * - The gate's dip below cb as x falls at track start (|Vgs| of MP3, forward bias of MNd)
+     - 114, 107
+     - 123, 115
+   * - ct below vdd while C1 gives the gate its charge with cb held (forward bias of MP3,
+       whose n-well sits on ct)
+     - 93
+     - 55
+   * - x trails ct from above after track end (forward bias of MPx)
+     - 91
+     - 82
+   * - x's rise kicks the gate above ct at track end (forward bias of MP8)
+     - 68
+     - 70
+   * - kd passes its rails at sample's edges (|Vds| and forward bias of MN21 and MP20, gate to
+       bulk of MNs)
+     - 43
+     - 62
+   * - x passes ct or cb at track start (|Vgd| of MN11, MP8 and MPx)
+     - 54
+     - 55
+   * - cb below vss at the join (forward bias of MN1 and of the well's devices)
+     - 55
+     - 30
+   * - The input falls below the well after a falling step (forward bias of MN9 and MN10)
+     - 46
+     - 43
+
+*Cause:* each miss is a node carried past the level that holds it by the coupling of an
+edge, or a node that trails another through a device of finite drive. Sizing trades one
+against the next: a slower kd shrinks the gate's dip but stops the drawn switch turning on,
+and a stronger MPx keeps x at ct but lets the gate rise above ct. With the judge at 0 mV of
+forward bias, no resizing of this form reaches zero.
+
+*Fix:* not met. Both corners stay listed in ``signoff/pending`` with the figures of
+dd5800c. Tracking still settles within 0.01 mV in every sample of the stress deck. At
+dd5800c the sampling bench on the schematic (``signoff sim signoff/bootstrap_switch.toml
+sampling --schematic --samples 0``) read 0.342 and 0.359 LSB at tt and ss_cold, with the
+instant moving by 6 and 9 ps over 0.3 to 1.5 V, and ``signoff run
+signoff/bootstrap_switch.toml`` read 0.373, 0.388 and 0.374 LSB at tt, ss_cold and ff_hot on
+the extracted switch. ``make sampling`` (ss_cold, schematic) gives an on-resistance of 94.3
+to 94.4 Ω, full-scale steps within half an LSB after 44.6 ns rising and 36.2 ns falling,
+and top-plate steps of -1.46 and -1.02 mV at the sampling edge.
+
 Largest trim step over its design target at ff_hot
 --------------------------------------------------
 The project row trim_step_target asks for a largest step of 1.9 mV, so that either code

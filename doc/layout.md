@@ -30,7 +30,7 @@ in `cells/trim_sizes.tcl`, which both the schematic's script and the layout scri
 ## Bootstrapped switch
 
 The bootstrapped switch is drawn by `layout/bootstrap_switch.tcl` with the same procedures
-(`layout/painting.tcl`) into `build/gds/bootstrap_switch.gds`, 57.5 µm by 42.7 µm (2456 µm²).
+(`layout/painting.tcl`) into `build/gds/bootstrap_switch.gds`, 57.5 µm by 43.4 µm (2493 µm²).
 
 - The phase logic stands on the left, the thick-oxide pfets MP3, MPx and MP8 on their own
   n-well on ct in the middle, and the deep n-well on the right. The ct well keeps 2 µm
@@ -54,16 +54,18 @@ simulates it, and the layout script checks that the transistors on the well node
 schematic's and that the well is no port. Every inner net is labelled once, so benches can
 probe the extracted cell by its schematic names.
 
-`signoff run signoff/bootstrap_switch.toml` on 3059854's schematic passed DRC (KLayout and
-Magic) and pex, with 228.4 fF of extracted wiring, and caught the planted fault; its LVS
-item fails on the two diodes alone. The layout script printed this wiring per net:
+`signoff run signoff/bootstrap_switch.toml` on dd5800c passed DRC (KLayout and Magic) and
+pex, with 232.9 fF of extracted wiring, and caught the planted fault. Its sampling row read
+0.373, 0.388 and 0.374 LSB at tt, ss_cold and ff_hot on the extracted switch (nominal
+devices), and its LVS item fails on the two diodes alone. The layout script printed this
+wiring per net:
 
 | Net | out | in | g | x | ct | cb | well |
 |---|---|---|---|---|---|---|---|
-| Extracted wiring (fF) | 2.38 | 4.62 | 13.17 | 17.80 | 54.30 | 112.34 | 24.43 |
+| Extracted wiring (fF) | 2.38 | 4.61 | 13.41 | 20.98 | 54.19 | 112.76 | 24.48 |
 
 Of out's 2.38 fF, 1.9 fF couples to in across MN10's own strips. ct and cb include the
-MIMs' fringe (43 fF between ct and cb), and x's include 7 fF to kd, Ck's fringe.
+MIMs' fringe (43 fF between ct and cb), and x's include 10 fF to kd, Ck's fringe.
 
 ## Capacitor array
 
