@@ -634,7 +634,8 @@ judges, in mV (|Vgs|, |Vgd|, |Vds|, gate to bulk with no channel, forward bias),
    Ccb. ``signoff run signoff/bootstrap_switch.toml`` then stopped the sampling row at
    ss_cold and ff_hot with "the best instant 2.01e-08 s lies at the edge of the search",
    and passed it at tt. In
-   the stress deck on the extracted switch with MN21's width alone changed, the switch
+   the stress deck on the extracted switch (its altermod lines renamed to the extracted
+   diodes) with MN21's width alone changed, the switch
    tracked with MN21 at 1 µm and 0.7 µm (the gate at 1.40 and 0.75 V 9 ns after sample
    rose, ss_cold) and not at 0.55 µm or 0.42 µm. A slower kd lets MPx pull x back to ct
    before MP8 lifts the gate, the failure of "The extracted switch does not turn on". MN21
@@ -712,7 +713,10 @@ dd5800c the sampling bench on the schematic (``signoff sim signoff/bootstrap_swi
 sampling --schematic --samples 0``) read 0.342 and 0.359 LSB at tt and ss_cold, with the
 instant moving by 6 and 9 ps over 0.3 to 1.5 V, and ``signoff run
 signoff/bootstrap_switch.toml`` read 0.373, 0.388 and 0.374 LSB at tt, ss_cold and ff_hot on
-the extracted switch. ``make sampling`` (ss_cold, schematic) gives an on-resistance of 94.3
+the extracted switch. In the stress deck the extracted switch of dd5800c turns on a little
+more slowly at ss_cold than that of 342585c (the gate at 1.07 V against 1.31 V 9 ns after
+sample rose, 2.89 V against 2.91 V 40 ns after it), and every sample still ends within
+0.01 mV. ``make sampling`` (ss_cold, schematic) gives an on-resistance of 94.3
 to 94.4 Ω, full-scale steps within half an LSB after 44.6 ns rising and 36.2 ns falling,
 and top-plate steps of -1.46 and -1.02 mV at the sampling edge.
 
