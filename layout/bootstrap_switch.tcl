@@ -16,14 +16,14 @@ set logic {
 
 # Thick pfets on the ct well, all 0.5 um long: {name width gate left right}
 set thick {
-    {MP3 2 g vdd ct}
+    {MP3 0.5 g vdd ct}
     {MPx 2 g x ct}
     {MP8 2 x g ct}
 }
 
 # Nfets on the substrate: {name width length gate left right}
 set substrate {
-    {MN1 1 2 hold vss cb}
+    {MN1 0.42 2 hold vss cb}
     {MNw 1 0.15 hold vss well}
     {MNs 0.42 0.15 kd vdd x}
 }
@@ -31,7 +31,7 @@ set substrate {
 # Nfets in the isolated well, left of MN10: {name width length gate left right}
 set isolated {
     {MN11 0.42 0.5 g cb x}
-    {MNd 1 0.15 x cb g}
+    {MNd 2 0.15 x cb g}
     {MN9 0.42 0.15 g cb in}
     {MNws 0.42 0.5 g cb well}
 }
