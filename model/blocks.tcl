@@ -158,6 +158,134 @@ xload top 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
     dict create levels $levels ron_ohm $resistances
 }
 
+# SAMPLING INSTANT
+# The same switch and load see slow ramps, one a sample period, each crossing its level as
+# sample falls, rising then falling at each of five levels. The held value, read in hold,
+# gives the time at which the source ramp had it, taken from sample's fall at vdd/2 on the
+# switch pin. The mean of a level's rising and falling instants is its sampling instant, and
+# half their difference times the slope is the step that the opening switch leaves on the
+# top plate. The ramp's lag behind the source in track, (R_source + R_on) C, is read before
+# sample falls and returned apart, since the model's track already holds it.
+proc blocks::sampling_instant {folder header netlist vcm} {
+    file mkdir $folder
+    set levels [lmap offset {-0.6 -0.3 0.0 0.3 0.6} {expr {$vcm + $offset}}]
+
+    # About the steepest slope of a -1 dBFS tone near Nyquist on one side, so that a step
+    # of 1 mV moves each ramp's reading by only 0.3 ns.
+    set slope 3e6                      ;# V/s
+    set before 30e-9                   ;# ramp start before sample falls
+    set after 25e-9                    ;# ramp end after it
+    set first_rise 200e-9
+    set period 500e-9
+    set high 156e-9
+    set edge 0.1e-9
+
+    # RAMPS
+    # Each ramp k crosses its level at the middle of the source's falling edge. The input
+    # moves to the next ramp's start just after sample rises, while the switch tracks.
+    set ramps {}
+    foreach level $levels {
+        foreach direction {1 -1} {
+            set k [llength $ramps]
+            set crossing [expr {$first_rise + $k * $period + $edge + $high + $edge / 2}]
+            lappend ramps [dict create level $level direction $direction crossing $crossing \
+                start [expr {$level - $direction * $slope * $before}] \
+                end [expr {$level + $direction * $slope * $after}]]
+        }
+    }
+    set points [list 0 [dict get [lindex $ramps 0] start]]
+    foreach ramp $ramps next [lrange $ramps 1 end] {
+        set crossing [dict get $ramp crossing]
+        lappend points [expr {$crossing - $before}] [dict get $ramp start] \
+            [expr {$crossing + $after}] [dict get $ramp end]
+        if {$next eq {}} continue
+        set rise [expr {$crossing - $edge / 2 - $high - $edge + $period}]
+        lappend points [expr {$rise + 5e-9}] [dict get $ramp end] \
+            [expr {$rise + 15e-9}] [dict get $next start]
+    }
+    set stop [expr {[dict get [lindex $ramps end] crossing] + 100e-9}]
+    set edges [list 0 0]
+    for {set k 0} {$k < [llength $ramps]} {incr k} {
+        set rise [expr {$first_rise + $k * $period}]
+        foreach {time value} [list $rise 0 [expr {$rise + $edge}] "{vdd}" \
+                [expr {$rise + $edge + $high}] "{vdd}" [expr {$rise + 2 * $edge + $high}] 0] {
+            lappend edges [format %.6g $time] $value
+        }
+    }
+
+    set deck [file join $folder sampling_instant.cir]
+    set channel [open $deck w]
+    puts $channel "* switch sampling instant"
+    puts $channel ".include $header"
+    puts $channel ".include $netlist"
+    puts $channel [string map [list @POINTS@ [join [lmap value $points {format %.6g $value}]] \
+        @START@ [format %.6g [dict get [lindex $ramps 0] start]] @EDGES@ [join $edges]] {
+vsupply vdd 0 {vdd}
+vinput source 0 pwl(@POINTS@)
+rsource source in 200
+vsample sample_drv 0 pwl(@EDGES@)
+rsample sample_drv sample 500
+xswitch in top sample vdd 0 bootstrap_switch
+xload top 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
+.ic v(top)=@START@
+}]
+    puts $channel ".control\nset num_threads=1"
+    # The held value is read to about 10 uV, so reltol is tight. An abstol of 1e-14 as in
+    # the switch deck stopped the run on a time step too small at a later sample edge.
+    puts $channel "option reltol=1e-6 vntol=1e-9 abstol=1e-12"
+    puts $channel "save v(source) v(top) v(sample) v(vdd)"
+    puts $channel [format "tran 0.1n %.6g 0 0.1n" $stop]
+    puts $channel "let sample_level = v(sample) - v(vdd) / 2"
+    puts $channel "let drop = v(source) - v(top)"
+    set index 0
+    foreach ramp $ramps {
+        set crossing [dict get $ramp crossing]
+        puts $channel "meas tran fall_$index when sample_level=0 fall=[expr {$index + 1}]"
+        puts $channel [format "meas tran held_%d find v(top) at=%.6g" $index [expr {$crossing + 80e-9}]]
+        puts $channel [format "meas tran drop_%d find drop at=%.6g" $index [expr {$crossing - 10e-9}]]
+        puts $channel "print fall_$index held_$index drop_$index"
+        incr index
+    }
+    puts $channel ".endc\n.end"
+    close $channel
+
+    set output [run_deck $deck drop_[expr {[llength $ramps] - 1}]]
+    if {[regexp -nocase -line {^.*(measure|meas).*(fail|out of interval|not found).*$} $output line]} {
+        error "blocks: a measure of [file tail $deck] did not run: $line"
+    }
+
+    # INSTANTS
+    set readings {}
+    set index 0
+    foreach ramp $ramps {
+        dict with ramp {}
+        set fall [figure $output fall_$index]
+        set held [figure $output held_$index]
+        set drop [figure $output drop_$index]
+        set reached [expr {$crossing + ($held - $level) / ($direction * $slope)}]
+        # A switch that never opened holds the ramp's end, so the ends do not count.
+        if {$reached < $crossing - $before + 2e-9 || $reached > $crossing + $after - 2e-9} {
+            error [format "blocks: the held value %.4f V of ramp %d lies outside its ramp" $held $index]
+        }
+        if {abs($fall - $crossing) > 2e-9} {
+            error [format "blocks: sample fell at %.3f ns in ramp %d, where %.3f ns was expected" \
+                [expr {$fall * 1e9}] $index [expr {$crossing * 1e9}]]
+        }
+        lappend readings [expr {($reached - $fall) * 1e9}] [expr {$drop / ($direction * $slope) * 1e9}]
+        incr index
+    }
+    set instants {}
+    set steps {}
+    set lags {}
+    foreach {rising rising_lag falling falling_lag} $readings {
+        lappend instants [expr {($rising + $falling) / 2}]
+        lappend steps [expr {($rising - $falling) / 2 * 1e-9 * $slope * 1e3}]
+        lappend lags [expr {($rising_lag + $falling_lag) / 2}]
+    }
+    dict create levels $levels instant_ns $instants step_mv $steps lag_ns $lags \
+        slope_mv_per_ns [expr {$slope * 1e-6}]
+}
+
 # COMPARATOR
 # On the comparator tester, with the noise off: the trip point at code 0 by the offset
 # ramps, the decision time at five overdrives about it, and the trip point at the codes

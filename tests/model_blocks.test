@@ -58,4 +58,49 @@ test blocks-switch-missing {a netlist without the switch fails} -body {
     blocks::switch [file join $folder missing] $header $netlist 0.9
 } -returnCodes error -match glob -result {*switch.cir failed*}
 
+# The stand-in opens 6.93 + 2 (v - 0.9) ns after sample falls, and its 10 fF from a copy of
+# sample that falls 0.8 to 1.0 V after it opens leaves about -1 mV on 9.8 pF.
+proc sampling_netlist {name case} {
+    global folder root
+    set netlist [file join $folder $name.spice]
+    set channel [open $netlist w]
+    puts $channel ".include [file join $root tests cases $case]"
+    close $channel
+    return $netlist
+}
+
+test blocks-sampling-known {the stand-in's opening instant, its lag and its step come back} -body {
+    set header [spice::header [file join $folder sampling_header.spice] tt]
+    set measured [blocks::sampling_instant [file join $folder sampling] $header \
+        [sampling_netlist sampling_known model_sampling_known.spice] 0.9]
+    set result {}
+    foreach level [dict get $measured levels] instant [dict get $measured instant_ns] \
+            lag [dict get $measured lag_ns] {
+        set opening [expr {6.931 + 2.0 * ($level - 0.9)}]
+        lappend result [near [expr {$instant + $lag}] $opening 0.1] [near $lag 2.95 0.2]
+    }
+    lassign [dict get $measured step_mv] low - - - high
+    lappend result [expr {$low > -1.45 && $low < -1.05}] [expr {$high > -1.15 && $high < -0.75}] \
+        [expr {$low < $high}] [dict get $measured slope_mv_per_ns]
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 3.0}
+
+test blocks-sampling-stuck {a switch that never opens holds the ramp's end, which fails} -body {
+    set header [spice::header [file join $folder stuck_header.spice] tt]
+    blocks::sampling_instant [file join $folder stuck] $header \
+        [sampling_netlist sampling_stuck model_sampling_stuck.spice] 0.9
+} -returnCodes error -match glob -result {*outside its ramp*}
+
+test blocks-sampling-unmeasured {a sample pin that never falls leaves measures that did not run, which fails} -body {
+    set header [spice::header [file join $folder pinned_header.spice] tt]
+    blocks::sampling_instant [file join $folder pinned] $header \
+        [sampling_netlist sampling_pinned model_sampling_pinned.spice] 0.9
+} -returnCodes error -match glob -result {*did not run*}
+
+test blocks-sampling-missing {a netlist without the switch fails} -body {
+    set header [spice::header [file join $folder sampling_missing_header.spice] tt]
+    set netlist [file join $folder sampling_empty.spice]
+    close [open $netlist w]
+    blocks::sampling_instant [file join $folder sampling_missing] $header $netlist 0.9
+} -returnCodes error -match glob -result {*sampling_instant.cir failed*}
+
 cleanupTests
