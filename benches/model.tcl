@@ -22,6 +22,13 @@ set vcm $env(SIGNOFF_VCM)
 set conversions 2048
 set level_dbfs -1.0
 
+# The model's noise follows the sample's seed. A garbled seed stops the bench before its
+# fits, so that it never runs on another sample's noise.
+if {[catch {model_tester::sample_seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : {}}]} seed]} {
+    puts stderr "model: $seed"
+    exit 1
+}
+
 if {[catch {
     # FITS
     set parameters [dict create vdd_v $vdd vref_v $vref vcm_v $vcm r_source_ohm 200.0]
@@ -34,12 +41,7 @@ if {[catch {
     set switch [blocks::switch [file join $folder switch] $header $netlist $vcm]
     set parameters [dict merge $parameters \
         [fit::switch_resistance [dict get $switch levels] [dict get $switch ron_ohm] $vcm]]
-
-    # The model's noise follows the sample's seed, and nominal devices take seed 1.
-    dict set parameters seed 1
-    if {[info exists env(SIGNOFF_SEED)] && [string is integer -strict $env(SIGNOFF_SEED)]} {
-        dict set parameters seed $env(SIGNOFF_SEED)
-    }
+    dict set parameters seed $seed
 
     # TRIM ON THE MODEL
     model_tester::start [file join $folder model] $parameters

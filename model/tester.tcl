@@ -30,6 +30,17 @@ proc model_tester::start {work parameters} {
     }
 }
 
+# The sample's seed as the sign-off gives it, empty for nominal devices, which take seed 1.
+proc model_tester::sample_seed {value} {
+    if {$value eq {}} {
+        return 1
+    }
+    if {![string is integer -strict $value] || $value < 0} {
+        error "model_tester: the sample's seed '$value' is not a whole number"
+    }
+    return $value
+}
+
 proc model_tester::set_code {value} {
     variable code
     if {![string is integer -strict $value] || $value < -31 || $value > 31} {

@@ -19,6 +19,25 @@ proc volts {inputs} {
     lmap input $inputs {expr {$input * $::lsb}}
 }
 
+# SAMPLE SEED
+test seed-nominal {nominal devices, with an empty seed, take seed 1} -body {
+    list [model_tester::sample_seed {}] [model_tester::sample_seed 17]
+} -result {1 17}
+
+test seed-garbled {a seed that is not a whole number fails} -body {
+    model_tester::sample_seed 3x
+} -returnCodes error -match glob -result {*seed '3x' is not a whole number*}
+
+test seed-bench {the model bench stops on a garbled seed before it simulates} -body {
+    set bench [file join $folder seed_bench]
+    file mkdir $bench
+    set environment [list SIGNOFF_HEADER [file join $bench none.spice] SIGNOFF_NETLIST [file join $bench none.spice] \
+        SIGNOFF_DIR $bench SIGNOFF_VDD 1.8 SIGNOFF_VREF 1.2 SIGNOFF_VCM 0.9 SIGNOFF_SEED 1.5]
+    set failed [catch {exec env {*}[lmap {name value} $environment {string cat $name = $value}] \
+        tclsh [file join $root benches model.tcl] 2>@1} output]
+    list $failed [string match "*seed '1.5' is not a whole number*" $output] [glob -nocomplain -directory $bench *]
+} -result {1 1 {}}
+
 # TRIM PROCEDURE ON THE MODEL
 test tester-positive-trip {a trip point of +9 mV takes code -7 at 1.2 mV a step} -body {
     model_tester::start $folder {offset0_mv -9.0}
