@@ -6,7 +6,7 @@ CELLS := comparator trim_array bootstrap_switch dac_driver cdac_unit vref_decap
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
 .PHONY: all netlists cdac cdac-array logic layout extracted picture logic-test flow convert sweep conversion-offset plots test test-procedures signoff stress \
-  stress-corner stress-check sampling crossings offset-budget step-compare clean
+  stress-corner stress-check sampling crossings offset-budget step-compare tone clean
 
 all: netlists cdac cdac-array logic layout extracted spice/logic_timing.lib
 
@@ -277,6 +277,30 @@ conversion-offset: all
 	  echo "$$corner:"; grep -E '^(trim_code|residual_offset_mv|conversion_offset_mv|residual_hysteresis_mv|conversion_hysteresis_mv) ' $$log \
 	    || { echo "  no figures in $$log"; status=1; }; \
 	  grep -q '^conversion_offset_mv ' $$log || status=1; \
+	done; exit $$status
+
+# TONE
+# Outside CI: the converter with nominal devices trims itself in trim mode, then converts
+# 32 samples of a coherent tone near Nyquist at -1 dBFS. Each code is set against the
+# model's code on the same tone, with the figures fitted in the same run, and against the
+# tone sampled at one fitted instant. The corners run side by side, about 30 minutes at tt.
+TONE_CORNERS := tt ss_cold
+TONE_FIGURES := trim_code tone_model_error_lsb tone_fixed_model_error_lsb tone_instant_ns \
+  tone_instant_error_lsb tone_sndr_db model_tone_sndr_db fixed_model_tone_sndr_db
+
+tone: all
+	@rm -rf build/tone && mkdir -p build/tone
+	@status=0; runs=; for corner in $(TONE_CORNERS); do \
+	  CONVERTER_TONE=1 signoff sim signoff/demitra.toml converter --corner $$corner \
+	    --samples 0 --out build/tone/$$corner >build/tone/$$corner.log 2>&1 & runs="$$runs $$!"; done; \
+	for run in $$runs; do wait $$run || status=1; done; \
+	for corner in $(TONE_CORNERS); do \
+	  log=build/tone/$$corner/spec/converter/$$corner/command.log; \
+	  echo "$$corner:"; grep -E '^(sampling_instant_at|sampling_step_at|model_instant[0-9]|tone_(model|fixed|instant|sndr|offset)|model_tone|fixed_model)' $$log \
+	    || { echo "  no figures in $$log"; tail -5 build/tone/$$corner.log; status=1; }; \
+	  for figure in $(TONE_FIGURES); do \
+	    grep -q "^$$figure = " $$log 2>/dev/null || { echo "  no $$figure at $$corner"; status=1; }; \
+	  done; \
 	done; exit $$status
 
 # TESTS

@@ -5,6 +5,7 @@ source [file join $root trim measure.tcl]
 source [file join $root trim noise.tcl]
 source [file join $root model blocks.tcl]
 source [file join $root model tester.tcl]
+source [file join $root model sndr.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_VREF SIGNOFF_VCM} {
     if {![info exists env($name)]} {
@@ -27,6 +28,13 @@ if {[info exists env(CONVERTER_INPUTS)]} {
         exit 1
     }
 }
+
+# make tone converts a coherent tone near Nyquist at -1 dBFS instead of the DC inputs.
+set tone [info exists env(CONVERTER_TONE)]
+set tone_conversions 32
+set tone_bin [spectrum::near_nyquist_bin $tone_conversions]
+set tone_hz [expr {$tone_bin / ($tone_conversions * 16 * $converter_tester::period)}]
+set tone_amplitude [expr {$env(SIGNOFF_VREF) * pow(10, -1 / 20.0)}]
 
 # TOP-PLATE PARASITIC
 # An AC deck on the same cells, with the top plates brought out as ports. The DAC sits at
@@ -123,8 +131,12 @@ if {[catch {
     puts [format "vote_noise_mv = %.4f" $sigma]
 
     # TRIM IN TRIM MODE
+    set options [list -noise_mv $sigma -corner $env(SIGNOFF_CORNER)]
+    if {$tone} {
+        lappend options -tone_hz $tone_hz
+    }
     converter_tester::start [file join $folder tester] \
-        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd -noise_mv $sigma -corner $env(SIGNOFF_CORNER)
+        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd {*}$options
     set result [trim::search converter_tester]
     set code [dict get $result code]
     puts "trim_code = $code"
@@ -137,6 +149,11 @@ if {[catch {
     # widens to 60 mV only on a miss.
     converter_tester::set_code $code
     set after [measure::offset_narrow_first converter_tester 4.0 60.0]
+
+    if {$tone} {
+        source [file join $root benches tone.tcl]
+        exit 0
+    }
 
     # CONVERSIONS
     converter_tester::set_code $code

@@ -25,6 +25,7 @@ module model_tb;
   integer limit = 0;
   integer bin = 1;
   real amplitude = 0.0;
+  real phase = 0.0;
   real inputs[$];
   real frequency;
 
@@ -45,6 +46,8 @@ module model_tb;
       if (!$value$plusargs("conversions=%d", count) || count < 2) $fatal(1, "model_tb: no +conversions=N");
       if (!$value$plusargs("bin=%d", bin) || bin < 1 || 2 * bin >= count) $fatal(1, "model_tb: no +bin=M below N/2");
       if (!$value$plusargs("amplitude=%f", amplitude)) $fatal(1, "model_tb: no +amplitude=VOLTS");
+      if ($value$plusargs("phase=%f", phase) && (phase < -10.0 || phase > 10.0))
+        $fatal(1, "model_tb: phase %f out of -10..10 radians", phase);
       frequency = bin / (count * 16.0 * PERIOD);   // cycles per ns
     end else begin
       $fatal(1, "model_tb: unknown mode '%s'", mode);
@@ -71,20 +74,45 @@ module model_tb;
   endtask
 
   // INPUT
-  // Each DC input is applied as its conversion starts to track. The tone is updated every
-  // nanosecond while the top plates track, and the model holds it between updates.
+  // Each DC input is applied as its conversion starts to track.
   integer applied = 0;
 
   always @(posedge dut.sample)
     if (mode == "convert" && rst_n) begin
       dut.analog.vin = inputs[applied < count ? applied : count - 1];
       applied++;
-    end else if (mode == "tone") begin
-      while (dut.sample) begin
-        dut.analog.vin = amplitude * $sin(6.283185307179586 * frequency * $realtime);
-        #1;
+    end
+
+  // The tone has the phase PHASE at the first conversion's fall of sample. It is updated
+  // every 0.2 ns to its value in the middle of the step, so that the held input does not
+  // lag, while the top plates track and for 40 ns after, past every sampling instant.
+  localparam real STEP = 0.2;
+  real first_fall;
+
+  task automatic tone_step();
+    dut.analog.vin = amplitude * $sin(6.283185307179586 * frequency * ($realtime + STEP / 2 - first_fall) + phase);
+    #(STEP);
+  endtask
+
+  initial begin
+    @(posedge rst_n);
+    if (mode == "tone") begin
+      @(posedge dut.sample);
+      first_fall = $realtime + 5 * PERIOD;
+      forever begin
+        while (dut.sample) tone_step();
+        repeat (200) tone_step();
+        @(posedge dut.sample);
       end
     end
+  end
+
+  initial begin
+    @(posedge rst_n);
+    @(negedge dut.sample);
+    if (mode == "tone" && ($realtime - first_fall > 0.001 || first_fall - $realtime > 0.001))
+      $fatal(1, "model_tb: the first fall of sample came at %f ns, not %f ns", $realtime, first_fall);
+  end
 
   // RESULTS
   always @(negedge clk)

@@ -23,6 +23,8 @@ module demitra_analog (
   real ron0_ohm = 103.6;            // R_on at vcm
   real ron1_ohm_per_v = 9.0;
   real ron2_ohm_per_v2 = -3.7;
+  real instant_level_v[0:4];        // single-ended input less vcm at each fitted instant
+  real instant_ns[0:4];             // the switch's opening after the fall of sample
   real cap_p_ff[0:16];
   real cap_n_ff[0:16];
   real cp_p_ff = 30.5;
@@ -39,8 +41,12 @@ module demitra_analog (
   // STATE
   real held_p = 0.9;                // top plates as sampled
   real held_n = 0.9;
-  real tracked = 0.0;               // the input of the tracking stretch now running
-  real last_track = 0.0;
+  real stretch_ns[$];               // start of each stretch of the track
+  real stretch_p[$];                // top plates at its start
+  real stretch_n[$];
+  real input_p[$];                  // the inputs that it tracks
+  real input_n[$];
+  bit settled = 1'b1;               // both top plates past their sampling instants
   real total_p_ff;                  // each side's whole top-plate capacitance
   real total_n_ff;
   real start_p[0:16];               // bottom-plate levels when sample fell
@@ -56,6 +62,8 @@ module demitra_analog (
     for (int k = 0; k < 5; k++) begin
       step_up_mv[k] = 1.2 * (1 << k);
       step_down_mv[k] = step_up_mv[k];
+      instant_level_v[k] = 0.3 * (k - 2);
+      instant_ns[k] = 0.0;
     end
     read_parameters();
     total_p_ff = cp_p_ff;
@@ -111,46 +119,100 @@ module demitra_analog (
       for (int k = 0; k < 5; k++) begin
         if (name == $sformatf("step_up%0d_mv", k)) begin step_up_mv[k] = value; known = 1'b1; end
         if (name == $sformatf("step_down%0d_mv", k)) begin step_down_mv[k] = value; known = 1'b1; end
+        if (name == $sformatf("instant_level%0d_v", k)) begin instant_level_v[k] = value; known = 1'b1; end
+        if (name == $sformatf("instant%0d_ns", k)) begin instant_ns[k] = value; known = 1'b1; end
       end
       if (!known) $fatal(1, "demitra_analog: unknown parameter '%s' in %s", name, file);
     end
     $fclose(fd);
+    for (int k = 0; k < 4; k++)
+      if (instant_level_v[k + 1] <= instant_level_v[k])
+        $fatal(1, "demitra_analog: the instants' levels in %s do not rise", file);
   endtask
 
   // SAMPLING
   // Each top plate follows its input through R_source + R_on(input) into the side's whole
-  // capacitance. The input holds between the testbench's updates, so each stretch is
-  // stepped exactly at every change of vin, and at the end of tracking.
+  // capacitance, and keeps the value that it had at its own sampling instant, t_s(input)
+  // after the fall of sample. The input holds between the testbench's updates, so each
+  // stretch of the track is an exact exponential. The stretches are kept until sample rises
+  // again, so that an instant before the fall can be read back.
 
   function automatic real ron_ohm(input real level);
     real x = level - vcm_v;
     return ron0_ohm + ron1_ohm_per_v * x + ron2_ohm_per_v2 * x * x;
   endfunction
 
+  // t_s through the five fitted points, straight beyond the outer ones
+  function automatic real sampling_instant_ns(input real level);
+    real x = level - vcm_v;
+    int k = 0;
+    while (k < 3 && x > instant_level_v[k + 1]) k++;
+    return instant_ns[k] + (instant_ns[k + 1] - instant_ns[k]) * (x - instant_level_v[k])
+        / (instant_level_v[k + 1] - instant_level_v[k]);
+  endfunction
+
+  function automatic real plate_at(input bit positive, input real time_ns);
+    int k = stretch_ns.size() - 1;
+    real level;
+    real tau;
+    while (k > 0 && stretch_ns[k] > time_ns) k--;
+    if (stretch_ns[k] > time_ns) $fatal(1, "demitra_analog: a sampling instant before the track began");
+    level = positive ? input_p[k] : input_n[k];
+    tau = (r_source_ohm + ron_ohm(level)) * (positive ? total_p_ff : total_n_ff) * 1e-6;   // ns
+    return level + ((positive ? stretch_p[k] : stretch_n[k]) - level) * $exp(-(time_ns - stretch_ns[k]) / tau);
+  endfunction
+
+  // Closes the stretch now running and starts one on the present input.
   task automatic track();
-    real dt = $realtime - last_track;
-    real level_p = vcm_v + tracked / 2.0;
-    real level_n = vcm_v - tracked / 2.0;
-    real tau_p = (r_source_ohm + ron_ohm(level_p)) * total_p_ff * 1e-6;   // ns
-    real tau_n = (r_source_ohm + ron_ohm(level_n)) * total_n_ff * 1e-6;
-    held_p = level_p + (held_p - level_p) * $exp(-dt / tau_p);
-    held_n = level_n + (held_n - level_n) * $exp(-dt / tau_n);
-    last_track = $realtime;
+    if (stretch_ns.size() > 0) begin
+      held_p = plate_at(1'b1, $realtime);
+      held_n = plate_at(1'b0, $realtime);
+    end
+    stretch_ns.push_back($realtime);
+    stretch_p.push_back(held_p);
+    stretch_n.push_back(held_n);
+    input_p.push_back(vcm_v + vin / 2.0);
+    input_n.push_back(vcm_v - vin / 2.0);
   endtask
+
+  real opening_p;
+  real opening_n;
+  real latest;
 
   always begin
     @(posedge sample);
-    last_track = $realtime;
-    tracked = vin;
+    stretch_ns.delete();
+    stretch_p.delete();
+    stretch_n.delete();
+    input_p.delete();
+    input_n.delete();
+    track();
     while (sample) begin
       @(vin or negedge sample);
       track();
-      tracked = vin;
     end
     for (int i = 0; i < 17; i++) begin
       start_p[i] = dac_p[i] ? 0.0 : vref_v;
       start_n[i] = dac_n[i] ? 0.0 : vref_v;
     end
+
+    // The input goes on moving until the later of the two instants. A wait below the 1 ps
+    // time step would not advance, so the last fraction of a step is read off the stretch.
+    settled = 1'b0;
+    opening_p = $realtime + sampling_instant_ns(input_p[$]);
+    opening_n = $realtime + sampling_instant_ns(input_n[$]);
+    latest = opening_p > opening_n ? opening_p : opening_n;
+    while (latest - $realtime >= 0.001) begin
+      fork
+        @(vin);
+        #(latest - $realtime);
+      join_any
+      disable fork;
+      track();
+    end
+    held_p = plate_at(1'b1, opening_p);
+    held_n = plate_at(1'b0, opening_n);
+    settled = 1'b1;
   end
 
   // DAC
@@ -191,6 +253,7 @@ module demitra_analog (
   // comparator resets is lost, and comp keeps its old value.
   always @(negedge clk) begin
     if (conv_en_b === 1'b0) begin
+      if (!settled) $fatal(1, "demitra_analog: a decision before the top plates were sampled");
       if (sample) track();
       overdrive_v = top_plate(1'b1) - top_plate(1'b0) + offset_mv() * 1e-3;
       if (noise_mv > 0.0) overdrive_v += noise_mv * 1e-3 * gaussian();

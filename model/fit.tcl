@@ -113,6 +113,41 @@ proc fit::switch_resistance {levels_v ron_ohm vcm} {
     dict create ron0_ohm $ron0 ron1_ohm_per_v $ron1 ron2_ohm_per_v2 $ron2
 }
 
+# SAMPLING INSTANT
+# The switch's opening at each level is the instant that the ramps read plus their lag in
+# track, since the model's own track holds that lag. The model interpolates between the
+# five levels, taken from vcm.
+proc fit::sampling_instant {levels_v instant_ns lag_ns vcm} {
+    check_points $levels_v $instant_ns 5
+    check_points $levels_v $lag_ns 5
+    if {[llength $levels_v] != 5} {
+        error "fit: [llength $levels_v] sampling levels, the model takes 5"
+    }
+    if {![finite $vcm]} {
+        error "fit: garbled vcm '$vcm'"
+    }
+    set figures [dict create]
+    set last {}
+    set index 0
+    foreach level $levels_v instant $instant_ns lag $lag_ns {
+        if {$last ne {} && $level <= $last} {
+            error "fit: the sampling levels do not rise ($last then $level V)"
+        }
+        if {$lag <= 0} {
+            error "fit: a lag in track that is not positive ($lag ns)"
+        }
+        set opening [expr {$instant + $lag}]
+        if {abs($opening) >= 15.0} {
+            error "fit: the switch opens [format %.2f $opening] ns from the fall of sample, past the first decision"
+        }
+        dict set figures instant_level${index}_v [expr {$level - $vcm}]
+        dict set figures instant${index}_ns $opening
+        set last $level
+        incr index
+    }
+    return $figures
+}
+
 # CAPACITOR ARRAY
 # Each side's whole top-plate capacitance (F) and the share of a swing on each bottom-plate
 # node that reaches the top plate. Every node's capacitance is its share of the whole, and
@@ -203,4 +238,59 @@ proc fit::agreement {model_codes transistor_codes} {
         set worst [expr {max($worst, abs($model - $transistor))}]
     }
     return $worst
+}
+
+# TONE AT ONE INSTANT
+# The codes of a tone against the tone A sin(2 pi f t) sampled at one instant after each
+# conversion's fall of sample, with an offset. The instant and offset are those of least
+# squares, found on a 0.05 ns grid over 40 ns either side and then to 1 ps. Returns them
+# and each code's error (LSB), code centre less tone.
+proc fit::tone_instant {codes falls_s amplitude frequency lsb} {
+    if {[llength $codes] < 4 || [llength $codes] != [llength $falls_s]} {
+        error "fit: [llength $codes] codes and [llength $falls_s] sampling edges of a tone"
+    }
+    foreach value [list $amplitude $frequency $lsb] {
+        if {![finite $value] || $value <= 0} {
+            error "fit: garbled tone figure '$value'"
+        }
+    }
+    set centres {}
+    foreach code $codes fall $falls_s {
+        if {![string is integer -strict $code] || $code < 0 || $code > 1023} {
+            error "fit: garbled code '$code'"
+        }
+        if {![finite $fall]} {
+            error "fit: garbled sampling edge '$fall'"
+        }
+        lappend centres [expr {$code - 511.5}]
+    }
+    set best {}
+    foreach {from to step} {-40.0 40.0 0.05 0 0 0.001} {
+        if {$step == 0.001} {
+            set from [expr {[dict get $best instant_ns] - 0.05}]
+            set to [expr {[dict get $best instant_ns] + 0.05}]
+        }
+        for {set instant $from} {$instant <= $to + 1e-9} {set instant [expr {$instant + $step}]} {
+            set errors {}
+            foreach centre $centres fall $falls_s {
+                set tone [expr {$amplitude * sin(2 * acos(-1) * $frequency * ($fall + $instant * 1e-9)) / $lsb}]
+                lappend errors [expr {$centre - $tone}]
+            }
+            set offset [expr {[tcl::mathop::+ {*}$errors] / [llength $errors]}]
+            set squares 0.0
+            foreach error $errors {
+                set squares [expr {$squares + ($error - $offset) ** 2}]
+            }
+            if {$best eq {} || $squares < [dict get $best squares]} {
+                set best [dict create instant_ns $instant offset_lsb $offset squares $squares \
+                    errors_lsb [lmap error $errors {expr {$error - $offset}}]]
+            }
+        }
+    }
+    set worst 0.0
+    foreach error [dict get $best errors_lsb] {
+        set worst [expr {max($worst, abs($error))}]
+    }
+    dict set best worst_lsb $worst
+    dict remove $best squares
 }

@@ -105,9 +105,13 @@ proc model_tester::convert {inputs_v} {
     return $codes
 }
 
-# Codes of COUNT conversions of a tone of AMPLITUDE volts at BIN of the record.
-proc model_tester::tone {count bin amplitude} {
-    run code $count [list +mode=tone +conversions=$count +bin=$bin +amplitude=$amplitude]
+# Codes of COUNT conversions of a tone of AMPLITUDE volts at BIN of the record, with the
+# phase PHASE (radians) at the first conversion's fall of sample.
+proc model_tester::tone {count bin amplitude {phase 0.0}} {
+    if {![fit::finite $phase]} {
+        error "model_tester: garbled phase '$phase'"
+    }
+    run code $count [list +mode=tone +conversions=$count +bin=$bin +amplitude=$amplitude +phase=$phase]
 }
 
 proc model_tester::stop {} {}

@@ -103,6 +103,81 @@ test switch-negative {a negative resistance fails} -body {
     fit::switch_resistance {0.3 0.6 0.9 1.2 1.5} {90 91 -92 93 94} 0.9
 } -returnCodes error -match glob -result {*not positive*}
 
+# SAMPLING INSTANT
+test instant-known {each opening is the ramps' instant plus their lag, about vcm} -body {
+    set figures [fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {8.5 7.9 5.1 -2.0 -2.3} {2.9 2.95 3.0 3.0 3.05} 0.9]
+    near_all $figures {instant_level0_v -0.6 instant_level2_v 0.0 instant_level4_v 0.6
+        instant0_ns 11.4 instant2_ns 8.1 instant3_ns 1.0 instant4_ns 0.75} 1e-9
+} -result ok
+
+test instant-falling-levels {levels that do not rise fail} -body {
+    fit::sampling_instant {1.5 1.2 0.9 0.6 0.3} {0 0 0 0 0} {3 3 3 3 3} 0.9
+} -returnCodes error -match glob -result {*do not rise*}
+
+test instant-late {an opening 15 ns after the fall fails} -body {
+    fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {1 1 12.5 1 1} {3 3 3 3 3} 0.9
+} -returnCodes error -match glob -result {*past the first decision*}
+
+test instant-lag {a lag that is not positive fails} -body {
+    fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {1 1 1 1 1} {3 3 -3 3 3} 0.9
+} -returnCodes error -match glob -result {*not positive*}
+
+test instant-garbled {a garbled instant fails} -body {
+    fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {1 1 nan 1 1} {3 3 3 3 3} 0.9
+} -returnCodes error -match glob -result {*garbled*}
+
+# TONE AT ONE INSTANT
+# 32 conversions 500 ns apart of a 937.5 kHz tone of 1.07 V, LSB 2.34375 mV.
+proc tone_codes {instant_ns offset_lsb} {
+    set codes {}
+    set falls {}
+    for {set k 0} {$k < 32} {incr k} {
+        set fall [expr {1.234e-6 + $k * 500e-9}]
+        set tone [expr {1.07 * sin(2 * acos(-1) * 937.5e3 * ($fall + $instant_ns * 1e-9)) / 2.34375e-3}]
+        lappend codes [expr {int(floor($tone + $offset_lsb)) + 512}]
+        lappend falls $fall
+    }
+    list $codes $falls
+}
+
+test tone-known {the instant and offset of a quantized tone come back} -body {
+    lassign [tone_codes 3.0 2.25] codes falls
+    set figures [fit::tone_instant $codes $falls 1.07 937.5e3 2.34375e-3]
+    list [near [dict get $figures instant_ns] 3.0 0.1] [near [dict get $figures offset_lsb] 2.25 0.2] \
+        [expr {[dict get $figures worst_lsb] <= 0.6}] [llength [dict get $figures errors_lsb]]
+} -result {1 1 1 32}
+
+test tone-negative {an instant before the fall comes back with its sign} -body {
+    lassign [tone_codes -7.5 0.0] codes falls
+    near [dict get [fit::tone_instant $codes $falls 1.07 937.5e3 2.34375e-3] instant_ns] -7.5 0.1
+} -result 1
+
+test tone-worst-first {a code 4 LSB off is the worst when it comes first} -body {
+    lassign [tone_codes 3.0 0.0] codes falls
+    lset codes 0 [expr {[lindex $codes 0] + 4}]
+    set figures [fit::tone_instant $codes $falls 1.07 937.5e3 2.34375e-3]
+    list [expr {[dict get $figures worst_lsb] > 3.3 && [dict get $figures worst_lsb] < 4.5}] \
+        [expr {abs([lindex [dict get $figures errors_lsb] 0]) == [dict get $figures worst_lsb]}]
+} -result {1 1}
+
+test tone-worst-last {a code 4 LSB low is the worst when it comes last} -body {
+    lassign [tone_codes 3.0 0.0] codes falls
+    lset codes 31 [expr {[lindex $codes 31] - 4}]
+    set figures [fit::tone_instant $codes $falls 1.07 937.5e3 2.34375e-3]
+    list [expr {[dict get $figures worst_lsb] > 3.3 && [dict get $figures worst_lsb] < 4.5}] \
+        [expr {[lindex [dict get $figures errors_lsb] 31] < -3.3}]
+} -result {1 1}
+
+test tone-garbled {a garbled code fails} -body {
+    lassign [tone_codes 3.0 0.0] codes falls
+    fit::tone_instant [lreplace $codes 5 5 x] $falls 1.07 937.5e3 2.34375e-3
+} -returnCodes error -match glob -result {*garbled code 'x'*}
+
+test tone-missing {a missing sampling edge fails} -body {
+    lassign [tone_codes 3.0 0.0] codes falls
+    fit::tone_instant $codes [lrange $falls 1 end] 1.07 937.5e3 2.34375e-3
+} -returnCodes error -match glob -result {*32 codes and 31 sampling edges*}
+
 # CAPACITOR ARRAY
 # Units of 20 fF as the array is built, Cp of 30 fF on P and 25 fF on N.
 proc array_gains {unit parasitic} {

@@ -27,7 +27,7 @@ proc converter_tester::start {folder header netlist vdd args} {
     variable simulator_options
     set ::converter_tester::vdd $vdd
     set ::converter_tester::held 0.0
-    set options [dict merge {-noise_mv 0.0 -extra {} -corner {}} $args]
+    set options [dict merge {-noise_mv 0.0 -extra {} -corner {} -tone_hz {}} $args]
     if {[dict get $options -corner] eq {}} {
         error "converter_tester: no -corner, so the logic's bridges have no timing"
     }
@@ -50,7 +50,18 @@ proc converter_tester::start {folder header netlist vdd args} {
     foreach part {cdac adc_core sar_digital} {
         puts $channel ".include [file join $root spice $part.spice]"
     }
-    puts $channel [string map [list @PERIOD@ $period \
+    # make tone adds a sine to the input, scaled by vtone_gain, which starts at zero.
+    set tone_source {}
+    set tone_term {}
+    if {[dict get $options -tone_hz] ne {}} {
+        set frequency [dict get $options -tone_hz]
+        if {![string is double -strict $frequency] || $frequency <= 0} {
+            error "converter_tester: garbled tone frequency '$frequency'"
+        }
+        set tone_source "vtone_unit tone_unit 0 sin(0 1 $frequency 0 0 0)\nvtone_gain tone_gain 0 dc 0"
+        set tone_term { + v(tone_unit) * v(tone_gain)}
+    }
+    puts $channel [string map [list @PERIOD@ $period @TONE_SOURCE@ $tone_source @TONE_TERM@ $tone_term \
         @NOISE@ [expr {[dict get $options -noise_mv] * 1e-3}] @TRIM_PINS@ [testers::trim_sources trim_sign trim_mag]] {
 * SUPPLIES
 * The logic's input flip-flop has its own supply, so that the analog power leaves it out.
@@ -67,8 +78,9 @@ vlevel level input_step dc 0
 vstep input_step 0 pwl(0 0 1n 0)
 vnoise_unit noise_unit 0 dc 0 trrandom(2 @PERIOD@ {@PERIOD@/4} 1 0)
 vnoise_gain noise_gain 0 dc 0
-bsource_p vinp_drv 0 v = {vcm} + (v(level) + v(noise_unit) * v(noise_gain)) / 2
-bsource_n vinn_drv 0 v = {vcm} - (v(level) + v(noise_unit) * v(noise_gain)) / 2
+@TONE_SOURCE@
+bsource_p vinp_drv 0 v = {vcm} + (v(level) + v(noise_unit) * v(noise_gain)@TONE_TERM@) / 2
+bsource_n vinn_drv 0 v = {vcm} - (v(level) + v(noise_unit) * v(noise_gain)@TONE_TERM@) / 2
 rsource_p vinp_drv vinp 200
 rsource_n vinn_drv vinn 200
 
@@ -256,17 +268,57 @@ proc converter_tester::convert {inputs_lsb} {
         set start $cycle
         lappend starts $start
         run 16
-        set last [expr {$start + 15}]
-        if {![level valid $last] || [level valid [expr {$last - 1}]]} {
-            error "converter_tester: valid is not high in cycle 15 alone of the conversion from cycle $start"
-        }
-        set code 0
-        for {set bit 9} {$bit >= 0} {incr bit -1} {
-            set code [expr {2 * $code + [level data$bit $last]}]
-        }
-        lappend codes $code
+        lappend codes [code $start]
     }
     dict create codes $codes starts $starts from [expr {$first * $period}] to [expr {$cycle * $period}]
+}
+
+proc converter_tester::code {start} {
+    set last [expr {$start + 15}]
+    if {![level valid $last] || [level valid [expr {$last - 1}]]} {
+        error "converter_tester: valid is not high in cycle 15 alone of the conversion from cycle $start"
+    }
+    set code 0
+    for {set bit 9} {$bit >= 0} {incr bit -1} {
+        set code [expr {2 * $code + [level data$bit $last]}]
+    }
+    return $code
+}
+
+# TONE
+# COUNT conversions of the sine that start gave, AMPLITUDE volts differential. Returns the
+# codes and each conversion's fall of sample at vdd/2 on the switch pins (s).
+proc converter_tester::tone {count amplitude} {
+    variable session
+    variable cycle
+    variable period
+    variable vdd
+    variable held
+    pipe::send $session "alter vnoise_gain dc = 0"
+    pipe::send $session "alter vtrim_mode dc = 0"
+    pipe::send $session "alter vlevel dc = 0"
+    set now [expr {$cycle * $period - 0.5e-9}]
+    pipe::send $session [format "alter @vstep\[pwl\] = \[ 0 %.9g %.9e %.9g %.9e 0 \]" \
+        $held $now $held [expr {$now + 1e-9}]]
+    set held 0.0
+    pipe::send $session "alter vtone_gain dc = $amplitude"
+    set codes {}
+    set falls {}
+    for {set conversion 0} {$conversion < $count} {incr conversion} {
+        set start $cycle
+        run 16
+        lappend codes [code $start]
+        set name sample_fall_$conversion
+        set reply [pipe::send $session [format "meas tran %s when v(sample)=%.6g fall=1 td=%.9e" \
+            $name [expr {$vdd / 2}] [expr {($start + 1) * $period}]]]
+        set fall [pipe::value $reply $name]
+        if {$fall < ($start + 4) * $period || $fall > ($start + 6) * $period} {
+            error "converter_tester: sample fell at [expr {$fall * 1e9}] ns in the conversion from cycle $start"
+        }
+        lappend falls $fall
+    }
+    pipe::send $session "alter vtone_gain dc = 0"
+    dict create codes $codes falls $falls
 }
 
 # FIRST DECISION IN CONVERSION MODE

@@ -1,0 +1,83 @@
+# TONE THROUGH THE TRANSISTORS
+converter_tester::set_code $code
+set record [converter_tester::tone $tone_conversions $tone_amplitude]
+converter_tester::stop
+set codes [dict get $record codes]
+set falls [dict get $record falls]
+
+# The transistors' codes are written before the model runs, so that a failure there
+# leaves them in the run folder.
+set channel [open [file join $folder tone_transistors.txt] w]
+foreach value $codes fall $falls {
+    puts $channel [format "%d %.4f" $value [expr {$fall * 1e9}]]
+}
+close $channel
+
+# MODEL WITH THIS NETLIST'S FIGURES
+# As for the DC inputs, with the sampling instant added. The model's tone has the phase at
+# its first fall of sample that the transistors' tone had at theirs.
+set lsb [expr {2.0 * $env(SIGNOFF_VREF) / 1024}]
+set model [dict create vdd_v $vdd vref_v $env(SIGNOFF_VREF) vcm_v $env(SIGNOFF_VCM) \
+    r_source_ohm 200.0 noise_mv 0.0 offset0_mv [expr {-[dict get $after trip_mv]}]]
+set model [dict merge $model [blocks::array [file join $folder model_array] \
+    $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd]]
+set switch [blocks::switch [file join $folder model_switch] \
+    $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_VCM)]
+set model [dict merge $model \
+    [fit::switch_resistance [dict get $switch levels] [dict get $switch ron_ohm] $env(SIGNOFF_VCM)]]
+set sampling [blocks::sampling_instant [file join $folder model_sampling] \
+    $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_VCM)]
+set instants [fit::sampling_instant [dict get $sampling levels] [dict get $sampling instant_ns] \
+    [dict get $sampling lag_ns] $env(SIGNOFF_VCM)]
+
+set phase [expr {fmod(2 * acos(-1) * $tone_hz * [lindex $falls 0], 2 * acos(-1))}]
+model_tester::start [file join $folder model] [dict merge $model $instants]
+set model_codes [model_tester::tone $tone_conversions $tone_bin $tone_amplitude $phase]
+
+# The same model with its switches opening as sample falls, to show what t_s adds
+model_tester::start [file join $folder model_fixed] $model
+set fixed_codes [model_tester::tone $tone_conversions $tone_bin $tone_amplitude $phase]
+
+# FIGURES
+set fitted [fit::tone_instant $codes $falls $tone_amplitude $tone_hz $lsb]
+set channel [open [file join $folder tone_codes.txt] w]
+puts $channel "# conversion, sample fall (ns), transistors, model, model with fixed instant, error at one instant (LSB)"
+set index 0
+foreach value $codes fall $falls model_code $model_codes fixed_code $fixed_codes \
+        error [dict get $fitted errors_lsb] {
+    puts $channel [format "%2d %10.3f %4d %4d %4d %6.2f" $index [expr {$fall * 1e9}] \
+        $value $model_code $fixed_code $error]
+    incr index
+}
+close $channel
+
+puts "trim_code = $code"
+puts [format "residual_offset_mv = %.3f" [dict get $after trip_mv]]
+foreach level [dict get $sampling levels] instant [dict get $sampling instant_ns] \
+        lag [dict get $sampling lag_ns] step [dict get $sampling step_mv] {
+    set name [expr {round($level * 1000)}]
+    puts [format "sampling_instant_at_%d_mv_ns = %.3f" $name $instant]
+    puts [format "sampling_lag_at_%d_mv_ns = %.3f" $name $lag]
+    puts [format "sampling_step_at_%d_mv_mv = %.3f" $name $step]
+}
+dict for {name value} $instants {
+    puts [format "model_%s = %.4f" $name $value]
+}
+puts "tone_conversions = $tone_conversions"
+puts "tone_bin = $tone_bin"
+puts [format "tone_hz = %.1f" $tone_hz]
+puts [format "tone_amplitude_v = %.4f" $tone_amplitude]
+set index 0
+foreach value $codes model_code $model_codes {
+    puts [format "tone_code_%d = %d" $index $value]
+    puts [format "model_tone_code_%d = %d" $index $model_code]
+    incr index
+}
+puts [format "tone_model_error_lsb = %d" [fit::agreement $model_codes $codes]]
+puts [format "tone_fixed_model_error_lsb = %d" [fit::agreement $fixed_codes $codes]]
+puts [format "tone_instant_ns = %.3f" [dict get $fitted instant_ns]]
+puts [format "tone_offset_lsb = %.2f" [dict get $fitted offset_lsb]]
+puts [format "tone_instant_error_lsb = %.2f" [dict get $fitted worst_lsb]]
+puts [format "tone_sndr_db = %.2f" [spectrum::sndr_db $codes $tone_bin]]
+puts [format "model_tone_sndr_db = %.2f" [spectrum::sndr_db $model_codes $tone_bin]]
+puts [format "fixed_model_tone_sndr_db = %.2f" [spectrum::sndr_db $fixed_codes $tone_bin]]
