@@ -159,13 +159,13 @@ xload top 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
 }
 
 # SAMPLING INSTANT
-# The same switch and load see slow ramps, one a sample period, each crossing its level as
-# sample falls, rising then falling at each of five levels. The held value, read in hold,
-# gives the time at which the source ramp had it, taken from sample's fall at vdd/2 on the
-# switch pin. The mean of a level's rising and falling instants is its sampling instant, and
-# half their difference times the slope is the step that the opening switch leaves on the
-# top plate. The ramp's lag behind the source in track, (R_source + R_on) C, is read before
-# sample falls and returned apart, since the model's track already holds it.
+# The same switch and load see a slow ramp that crosses its level as sample falls, rising
+# and then falling at each of five levels, one transient each. The held value, read in
+# hold, gives the time at which the source ramp had it, taken from sample's fall at vdd/2
+# on the switch pin. The mean of a level's rising and falling instants is its sampling
+# instant, and half their difference times the slope is the step that the opening switch
+# leaves on the top plate. The ramp's lag behind the source in track, (R_source + R_on) C,
+# is read before sample falls and returned apart, since the model's track already holds it.
 proc blocks::sampling_instant {folder header netlist vcm} {
     file mkdir $folder
     set levels [lmap offset {-0.6 -0.3 0.0 0.3 0.6} {expr {$vcm + $offset}}]
@@ -175,41 +175,23 @@ proc blocks::sampling_instant {folder header netlist vcm} {
     set slope 3e6                      ;# V/s
     set before 30e-9                   ;# ramp start before sample falls
     set after 25e-9                    ;# ramp end after it
-    set first_rise 200e-9
-    set period 500e-9
+    set rise 200e-9                    ;# after a hold that charges the boost capacitor
     set high 156e-9
     set edge 0.1e-9
+    set crossing [expr {$rise + $edge + $high + $edge / 2}]
 
     # RAMPS
-    # Each ramp k crosses its level at the middle of the source's falling edge. The input
-    # moves to the next ramp's start just after sample rises, while the switch tracks.
+    # Each ramp crosses its level at the middle of the source's falling edge. One long
+    # transient through all ten stopped on a time step too small at a sample edge past
+    # 2 us, where a step of 1e-21 s is a few units of the time's last digit.
     set ramps {}
     foreach level $levels {
         foreach direction {1 -1} {
-            set k [llength $ramps]
-            set crossing [expr {$first_rise + $k * $period + $edge + $high + $edge / 2}]
-            lappend ramps [dict create level $level direction $direction crossing $crossing \
-                start [expr {$level - $direction * $slope * $before}] \
-                end [expr {$level + $direction * $slope * $after}]]
-        }
-    }
-    set points [list 0 [dict get [lindex $ramps 0] start]]
-    foreach ramp $ramps next [lrange $ramps 1 end] {
-        set crossing [dict get $ramp crossing]
-        lappend points [expr {$crossing - $before}] [dict get $ramp start] \
-            [expr {$crossing + $after}] [dict get $ramp end]
-        if {$next eq {}} continue
-        set rise [expr {$crossing - $edge / 2 - $high - $edge + $period}]
-        lappend points [expr {$rise + 5e-9}] [dict get $ramp end] \
-            [expr {$rise + 15e-9}] [dict get $next start]
-    }
-    set stop [expr {[dict get [lindex $ramps end] crossing] + 100e-9}]
-    set edges [list 0 0]
-    for {set k 0} {$k < [llength $ramps]} {incr k} {
-        set rise [expr {$first_rise + $k * $period}]
-        foreach {time value} [list $rise 0 [expr {$rise + $edge}] "{vdd}" \
-                [expr {$rise + $edge + $high}] "{vdd}" [expr {$rise + 2 * $edge + $high}] 0] {
-            lappend edges [format %.6g $time] $value
+            set start [expr {$level - $direction * $slope * $before}]
+            set end [expr {$level + $direction * $slope * $after}]
+            set points [list 0 $start [expr {$crossing - $before}] $start [expr {$crossing + $after}] $end]
+            lappend ramps [dict create level $level direction $direction \
+                points [join [lmap value $points {format %.9g $value}]]]
         }
     }
 
@@ -218,32 +200,33 @@ proc blocks::sampling_instant {folder header netlist vcm} {
     puts $channel "* switch sampling instant"
     puts $channel ".include $header"
     puts $channel ".include $netlist"
-    puts $channel [string map [list @POINTS@ [join [lmap value $points {format %.6g $value}]] \
-        @START@ [format %.6g [dict get [lindex $ramps 0] start]] @EDGES@ [join $edges]] {
+    puts $channel [string map [list @POINTS@ [dict get [lindex $ramps 0] points] \
+        @RISE@ $rise @TOP@ [expr {$rise + $edge}] @FALL@ [expr {$rise + $edge + $high}] \
+        @LOW@ [expr {$rise + 2 * $edge + $high}]] {
 vsupply vdd 0 {vdd}
 vinput source 0 pwl(@POINTS@)
 rsource source in 200
-vsample sample_drv 0 pwl(@EDGES@)
+vsample sample_drv 0 pwl(0 0 @RISE@ 0 @TOP@ {vdd} @FALL@ {vdd} @LOW@ 0)
 rsample sample_drv sample 500
 xswitch in top sample vdd 0 bootstrap_switch
 xload top 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
-.ic v(top)=@START@
 }]
     puts $channel ".control\nset num_threads=1"
     # The held value is read to about 10 uV, so reltol is tight. An abstol of 1e-14 as in
-    # the switch deck stopped the run on a time step too small at a later sample edge.
+    # the switch deck stopped a run on a time step too small at a sample edge.
     puts $channel "option reltol=1e-6 vntol=1e-9 abstol=1e-12"
     puts $channel "save v(source) v(top) v(sample) v(vdd)"
-    puts $channel [format "tran 0.1n %.6g 0 0.1n" $stop]
-    puts $channel "let sample_level = v(sample) - v(vdd) / 2"
-    puts $channel "let drop = v(source) - v(top)"
     set index 0
     foreach ramp $ramps {
-        set crossing [dict get $ramp crossing]
-        puts $channel "meas tran fall_$index when sample_level=0 fall=[expr {$index + 1}]"
+        puts $channel "alter @vinput\[pwl\] = \[ [dict get $ramp points] \]"
+        puts $channel [format "tran 0.1n %.6g 0 0.1n" [expr {$crossing + 100e-9}]]
+        puts $channel "let sample_level = v(sample) - v(vdd) / 2"
+        puts $channel "let drop = v(source) - v(top)"
+        puts $channel "meas tran fall_$index when sample_level=0 fall=1"
         puts $channel [format "meas tran held_%d find v(top) at=%.6g" $index [expr {$crossing + 80e-9}]]
         puts $channel [format "meas tran drop_%d find drop at=%.6g" $index [expr {$crossing - 10e-9}]]
         puts $channel "print fall_$index held_$index drop_$index"
+        puts $channel "destroy all"
         incr index
     }
     puts $channel ".endc\n.end"
@@ -258,7 +241,8 @@ xload top 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
     set readings {}
     set index 0
     foreach ramp $ramps {
-        dict with ramp {}
+        set level [dict get $ramp level]
+        set direction [dict get $ramp direction]
         set fall [figure $output fall_$index]
         set held [figure $output held_$index]
         set drop [figure $output drop_$index]
