@@ -102,7 +102,10 @@ logic-test: build/sar_cosim.so
 	@grep -q '^failures = 0$$' build/logic_test/bench.log && grep -q '^reset_unknowns = 0$$' build/logic_test/bench.log \
 	  || { echo "logic bench failed"; exit 1; }
 	cd build/logic_test && ln -sf ../sar_cosim.so sar_cosim.so \
-	  && ngspice -b ../../tests/logic/cosim_smoke.cir >cosim_smoke.log 2>&1 || true
+	  && ngspice -b ../../tests/logic/cosim_smoke.cir >cosim_smoke.log 2>&1 \
+	  || { tail -20 cosim_smoke.log; echo "cosim smoke test: ngspice stopped"; exit 1; }
+	@! grep -i -E '^error|error:|aborted|timestep too small|cannot|failed' build/logic_test/cosim_smoke.log \
+	  || { echo "cosim smoke test: the run has errors, see build/logic_test/cosim_smoke.log"; exit 1; }
 	grep '^smoke' build/logic_test/cosim_smoke.log
 	@test "$$(grep -c '^smoke conversion .* pass$$' build/logic_test/cosim_smoke.log)" = 3 || { echo "cosim smoke test failed"; exit 1; }
 
