@@ -884,7 +884,7 @@ signoff/demitra.toml flow --corner tt`` then read 149.71 µW (clock group 62.9 �
 goal 195.99 µW. A tree of clkbuf_4 reads 140.28 µW but costs 0.15 ns more setup slack at
 the slow corner (attempt 2a above). The flip-flops' own 80 µW, about 1.3 µW each at the
 clock's toggling, is what the architecture's budget expected.
-=======
+
 Strings compared in a case statement under Icarus
 -------------------------------------------------
 *Seen:* the first model testbench stopped in vvp with "%cmp/u operand width mismatch" as
