@@ -303,7 +303,7 @@ when it cannot read its waves or netlist. Every corner of ``make stress`` leaves
 (pass, rule or fail), and ``make stress-check``, which ``make test`` runs, lets only a
 judged miss that ``signoff/pending`` lists stand. Forward bias is judged at 0 V, and gate
 to bulk is judged wherever the gate is not 1.1 V beyond the nearer of drain and source.
-The judge's cases are in ``tests/stress_worst.test``. The target itself was checked by hand
+The judge's cases are in ``tests/stress_worst.test``. ``make stress-check`` itself was run
 with a stand-in ngspice on PATH that exits 1, and with one that writes a garbled wave
 file: both corners reported that they could not run, and ``make stress-check`` failed with
 both rows listed.
@@ -410,9 +410,9 @@ corners. ``make sampling`` (ss_cold, schematic) gives:
      - -1.21 and -1.07 mV
      - -0.91 and -1.20 mV
 
-The first switch's column comes from the same deck and corner header run by hand on its
-netlist. Both settle to 0 mV by the end of the 156 ns of tracking. Most of the rise in
-on-resistance is series resistance: MN10 now carries its source and drain squares (nrd and
+The first switch's column comes from the deck and ss_cold header of ``make sampling``, run
+in ngspice on that switch's netlist. Both settle to 0 mV by the end of the 156 ns of
+tracking. Most of the rise in on-resistance is series resistance: MN10 now carries its source and drain squares (nrd and
 nrs of 0.029, as every generated cell does), which the kit turns into about 26 Ω. With
 them at 0 the same deck gives 71 to 88 Ω. The rest comes from 40 mV less gate
 overdrive, 8 mV of which is cb lagging a rising input through the long MN9. The case is
@@ -464,10 +464,10 @@ capacitor added to dip moved the trip point at ss_cold by 5.5 mV, so a unit step
 0.85 fF of gate. The 1.8 V unit keeps its channel only while Di is above its threshold,
 which is highest at ss_cold, so the unit loses the largest share of its charge at the
 corner that sets the range. A native device keeps its channel down to a few tenths of a
-volt. In a C-V ramp of one unit run by hand (on less off, averaged over Di from 0.4 V to
+volt. In a C-V ramp of one unit in a deck of its own (on less off, averaged over Di from 0.4 V to
 vdd), the switched capacitance went from 0.45 fF at ss_cold to 0.52 fF at ff_hot for the
 1.8 V unit, and from 0.42 to 0.39 fF for the native one. With the CI's extracted units
-changed to the native device by hand, the trim range was 33.15 mV at ss_cold and
+changed to the native device in a copy of the netlist, the trim range was 33.15 mV at ss_cold and
 44.15 mV at ff_hot, a ratio of 1.33 against 2.08. The native unit's switched capacitance
 at ss_cold is close to the old unit's, so it needs no resizing. Its thick-oxide diffusion
 needs a unit pitch of 1.4 µm in place of 1.2 µm, so each Di node now carries 13.5 fF of
@@ -510,7 +510,7 @@ every corner and is no longer in ``signoff/pending``.
 The smallest step at every corner is the one from code 0 to +1 (0.90 mV at ff_hot, against
 1.55 mV on either side). Code 0 is set with the sign low, and at magnitude 0 the sign
 alone moves the trip point at ff_hot from 0.825 to 0.175 mV (the extracted cells, ramped
-by hand). Di couples to the enable nodes through the off units and the wiring, and at
+outside the benches). Di couples to the enable nodes through the off units and the wiring, and at
 magnitude 0 each enable node is held high by one pull-up or by two, as the sign selects.
 With 1 pF added on every enable node in a copy of the netlist, the shift fell to
 0.05 mV. The 1.8 V unit showed it too (2.10 mV against 2.45 mV at ff_hot). It shortens
@@ -752,7 +752,7 @@ the CI run (comparator and trim array extracted, the switch a schematic):
    code 0 and a residual offset of +0.713 mV. Kept.
 
 Magic's DRC passes on the kept array, and the kit's KLayout deck (``sky130A_mr.drc`` with
-its front-end, back-end and grid checks, run once by hand on the GDS) found no error. No
+its front-end, back-end and grid checks, run once on the GDS outside the make targets) found no error. No
 density check was run.
 
 With the three mismatch samples, ``signoff sim signoff/demitra.toml converter --corner
@@ -779,7 +779,7 @@ shortened every cycle (see "CI over its time again once the converter grew"). ``
 sweep`` on the damped reference, before the drawn array, took 27 minutes at ss_cold and
 23 at ff_hot under ``signoff sim``. Before that, the sweep at ff_hot on the drawn array was
 run once as ``tclsh benches/converter.tcl`` with the header and netlist that ``signoff
-sim`` had written and the bench's SIGNOFF_ variables set by hand. Its vote noise read 0.4141 mV against 0.4147 mV under ``signoff sim``, and its
+sim`` had written and the bench's SIGNOFF_ variables set in its environment. Its vote noise read 0.4141 mV against 0.4147 mV under ``signoff sim``, and its
 trim code, residual offset and Cp were those of the six-input run.
 
 Reset test read unknown outputs at power-up

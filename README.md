@@ -449,7 +449,7 @@ bench failed under make test (Design failures, "Flow out of order under make tes
 
 ### Targets outside CI
 
-Each is run by hand and its result recorded here or in `doc/`.
+Each is run on its own with make, outside CI, and its result is recorded here or in `doc/`.
 
 | Target | What it runs | Last result |
 |---|---|---|
