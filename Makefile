@@ -212,9 +212,9 @@ CROSSINGS := slow_cold fast_hot_low fast_cold_high ss_passive_low ff_passive_hig
 
 crossings: all
 	@mkdir -p build/crossings
-	@status=0; for crossing in $(CROSSINGS); do \
-	  tclsh benches/crossings.tcl $$crossing >build/crossings/$$crossing.txt 2>&1 & done; \
-	for job in $$(jobs -p); do wait $$job || status=1; done; \
+	@status=0; runs=; for crossing in $(CROSSINGS); do \
+	  tclsh benches/crossings.tcl $$crossing >build/crossings/$$crossing.txt 2>&1 & runs="$$runs $$!"; done; \
+	for run in $$runs; do wait $$run || status=1; done; \
 	cat $(patsubst %,build/crossings/%.txt,$(CROSSINGS)) | tee build/crossings/summary.txt; exit $$status
 
 offset-budget: netlists
