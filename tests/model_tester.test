@@ -15,6 +15,7 @@ set inputs {460.5 -460.5 255.5 -255.5 51.5 -51.5}
 proc ideal {args} {
     dict merge {noise_mv 0.0 cp_p_ff 19.8 cp_n_ff 19.8} $args
 }
+proc near {a b tolerance} {expr {abs($a - $b) <= $tolerance}}
 proc volts {inputs} {
     lmap input $inputs {expr {$input * $::lsb}}
 }
@@ -121,6 +122,39 @@ test tester-tone {an ideal model without noise gives an ideal quantizer's SNDR} 
     model_tester::start $folder [ideal]
     set codes [model_tester::tone 2048 1023 [expr {1.2 * pow(10, -1 / 20.0)}]]
     expr {abs([spectrum::sndr_db $codes 1023] - 60.96) < 0.5}
+} -result 1
+
+# SAMPLING INSTANT
+# 32 conversions of a 937.5 kHz tone at -1 dBFS, read against the tone at one fitted
+# instant after each of the model's falls of sample, 500 ns apart from the first.
+proc fitted_instant {instants} {
+    global folder
+    set parameters [ideal]
+    foreach level {-0.6 -0.3 0.0 0.3 0.6} instant $instants index {0 1 2 3 4} {
+        dict set parameters instant_level${index}_v $level
+        dict set parameters instant${index}_ns $instant
+    }
+    model_tester::start $folder $parameters
+    set amplitude [expr {1.2 * pow(10, -1 / 20.0)}]
+    set codes [model_tester::tone 32 15 $amplitude 0.7]
+    set falls [lmap k [lsearch -all $codes *] {expr {$k * 500e-9 + 0.7 / (2 * acos(-1) * 937.5e3)}}]
+    fit::tone_instant $codes $falls $amplitude 937.5e3 [expr {2.4 / 1024}]
+}
+
+test tester-instant-constant {a sampling instant 4 ns later moves the fitted instant by 4 ns} -body {
+    set early [fitted_instant {0 0 0 0 0}]
+    set late [fitted_instant {4 4 4 4 4}]
+    list [near [expr {[dict get $late instant_ns] - [dict get $early instant_ns]}] 4.0 0.15] \
+        [expr {[dict get $early worst_lsb] < 0.8 && [dict get $late worst_lsb] < 0.8}]
+} -result {1 1}
+
+test tester-instant-moving {an instant that moves by 6 ns across the range leaves codes LSBs off one instant} -body {
+    set moving [fitted_instant {6 1.5 0 1.5 6}]
+    expr {[dict get $moving worst_lsb] > 2.0}
+} -result 1
+
+test tester-instant-odd {an instant odd in the input cancels between the sides} -body {
+    expr {[dict get [fitted_instant {-3 -1.5 0 1.5 3}] worst_lsb] < 0.8}
 } -result 1
 
 # FAILURES
