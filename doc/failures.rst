@@ -936,3 +936,55 @@ jobserver and ran its steps in parallel, out of their order.
 *Fix:* ``flow/run.tcl`` drops MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it
 starts the flow. Under a ``make -k -j`` of its own the bench then printed the figures that
 ``signoff sim`` gave (2.8296 ns setup, 0.1821 ns hold, no routing violation, 142.155 µW).
+
+Sampling-instant deck stopped at a sample edge
+----------------------------------------------
+*Seen:* the first ``blocks::sampling_instant`` ran its ten ramps in one 4.96 µs transient,
+and ngspice stopped it with a time step too small at a sample edge past 2 µs on the first
+switch, at tt with nominal devices and again on one mismatch sample of the model bench.
+With abstol at 1e-14, as in the switch deck, it stopped even earlier.
+*Cause:* a time step of 1e-21 s, which the 0.1 ns largest step allows, is only a few units
+of the last digit of a time past 2 µs, so the steps that the sample edge needs cannot be
+taken there.
+*Fix:* each ramp is a transient of its own, 456 ns long, in the same ngspice run, with
+abstol at 1e-12. The instants moved by 0.04 ns at most against the long run.
+
+Model stuck short of a sampling instant
+---------------------------------------
+*Seen:* the first tone on the model with the first switch's fitted instants never ended
+and grew until vvp was killed.
+*Cause:* the model waited with ``#(latest - $realtime)`` for the later of the two sides'
+instants. A wait shorter than the 1 ps time step rounds to zero, so time never reached the
+instant and each pass queued another stretch.
+*Fix:* the wait stops within 1 ps of the instant, and the last fraction is read off the
+stretch that is running.
+
+Model SNDR with the first switch's moving instant
+-------------------------------------------------
+*Seen:* once the model held each side's input at its fitted t_s, ``signoff sim
+signoff/demitra.toml model --corner tt`` read 45.96 to 47.86 dB on three mismatch samples
+(schematic), against the sndr row's 56 dB.
+*Cause:* the first switch opens 11.4 ns after the fall of sample at 0.3 V, 8.1 ns at vcm
+and 0.7 ns at 1.5 V (ramps of 3 mV/ns, lag in track included, tt), because its turn-off
+walks the boosted gate down over about 10 ns (design review, R31). The part of t_s that
+is even in the input does not cancel between the two sides, so the differential instant
+moves by about 2 ns over the range.
+*Fix:* the switch redrawn with its turn-off referred to the input samples within 0.005 ns
+of one instant at all five levels at tt. With its schematic the same bench read 59.80 to
+59.97 dB.
+
+Parallel runs whose failure passed
+----------------------------------
+*Seen:* while ``make tone`` was written after ``make crossings``, a run that exited 1 was
+waited for with status 0.
+*Cause:* make runs recipes in dash, where ``$(jobs -p)`` runs in a subshell and lists no
+job, so the loop waited for nothing and kept status 0.
+*Fix:* both targets keep each run's process id and wait for each.
+
+Smoke run that exits 0 after a failed load
+------------------------------------------
+*Seen:* with its library missing, the cosim smoke deck of ``make logic-test`` exited 0.
+*Cause:* the deck ends its control block with ``exit 0``, and d_cosim's failure to load
+only prints a message.
+*Fix:* the target fails when ngspice exits non-zero or its log has an error line, an
+aborted run or a failed load, besides the three smoke conversions that must pass.
