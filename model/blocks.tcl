@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] fit.tcl]
 source [file join [file dirname [info script]] .. trim measure.tcl]
+source [file join [file dirname [info script]] .. spice well_diodes.tcl]
 
 namespace eval blocks {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -135,6 +136,7 @@ xload top 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
     puts $channel ".control\nset num_threads=1"
     # A drop of about 10 mV is read against levels near 1 V, so the tolerances are tight.
     puts $channel "option reltol=1e-6 vntol=1e-9 abstol=1e-14"
+    puts $channel [join [well_diodes::altermods $netlist xswitch] \n]
     puts $channel "save v(in) v(top) i(vsense)"
     puts $channel "tran 0.1n 425n 0 0.1n"
     puts $channel "let drop = v(in) - v(top)"
@@ -215,6 +217,7 @@ xload top 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
     # The held value is read to about 10 uV, so reltol is tight. An abstol of 1e-14 as in
     # the switch deck stopped a run on a time step too small at a sample edge.
     puts $channel "option reltol=1e-6 vntol=1e-9 abstol=1e-12"
+    puts $channel [join [well_diodes::altermods $netlist xswitch] \n]
     puts $channel "save v(source) v(top) v(sample) v(vdd)"
     set index 0
     foreach ramp $ramps {

@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] pipe.tcl]
 source [file join [file dirname [info script]] testers.tcl]
+source [file join [file dirname [info script]] .. spice well_diodes.tcl]
 
 namespace eval converter_tester {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -119,6 +120,9 @@ cw_comp comp 0 10f
         error $result
     }
     set session $result
+    foreach line [well_diodes::altermods $netlist {xcore.xswitch_p xcore.xswitch_n}] {
+        pipe::send $session $line
+    }
     pipe::send $session "save [evaluation_nodes]"
     pipe::send $session "save v(valid) v(sample) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(vref_pin) i(vsupply) i(vreference)"
     set ::converter_tester::noise [expr {[dict get $options -noise_mv] * 1e-3}]
