@@ -287,6 +287,8 @@ conversion-offset: all
 # 32 samples of a coherent tone near Nyquist at -1 dBFS. Each code is set against the
 # model's code on the same tone, with the figures fitted in the same run, and against the
 # tone sampled at one fitted instant. The corners run side by side, about 30 minutes at tt.
+# signoff sim exits 1 on every run, because the rows of the six DC inputs and the power
+# are not measured, so each run is judged by its own log and figures.
 TONE_CORNERS := tt ss_cold
 TONE_FIGURES := trim_code tone_model_error_lsb tone_fixed_model_error_lsb tone_instant_ns \
   tone_instant_error_lsb tone_sndr_db model_tone_sndr_db fixed_model_tone_sndr_db
@@ -296,10 +298,12 @@ tone: all
 	@status=0; runs=; for corner in $(TONE_CORNERS); do \
 	  CONVERTER_TONE=1 signoff sim signoff/demitra.toml converter --corner $$corner \
 	    --samples 0 --out build/tone/$$corner >build/tone/$$corner.log 2>&1 & runs="$$runs $$!"; done; \
-	for run in $$runs; do wait $$run || status=1; done; \
+	for run in $$runs; do wait $$run; done; \
 	for corner in $(TONE_CORNERS); do \
 	  log=build/tone/$$corner/spec/converter/$$corner/command.log; \
-	  echo "$$corner:"; grep -E '^(sampling_instant_at|sampling_step_at|model_instant[0-9]|tone_(model|fixed|instant|sndr|offset)|model_tone|fixed_model)' $$log \
+	  echo "$$corner:"; \
+	  ! grep -E 'exited with|had not finished|did not start|stopped early' build/tone/$$corner.log || status=1; \
+	  grep -E '^(sampling_instant_at|sampling_step_at|model_instant[0-9]|tone_(model|fixed|instant|sndr|offset)|model_tone|fixed_model)' $$log \
 	    || { echo "  no figures in $$log"; tail -5 build/tone/$$corner.log; status=1; }; \
 	  for figure in $(TONE_FIGURES); do \
 	    grep -q "^$$figure = " $$log 2>/dev/null || { echo "  no $$figure at $$corner"; status=1; }; \
