@@ -179,6 +179,18 @@ module demitra_analog (
   real opening_n;
   real latest;
 
+  // A decision before a side's sampling instant sees that side's plate still tracking.
+  task automatic settle_now();
+    track();
+    if (!sample && opening_p <= $realtime) held_p = plate_at(1'b1, opening_p);
+    if (!sample && opening_n <= $realtime) held_n = plate_at(1'b0, opening_n);
+  endtask
+
+  // The DAC's first step must find both plates sampled, since the model shifts only the
+  // held values.
+  always @(dac_p or dac_n)
+    if (!sample && !settled) $fatal(1, "demitra_analog: the DAC moved before the top plates were sampled");
+
   always begin
     @(posedge sample);
     stretch_ns.delete();
@@ -253,8 +265,7 @@ module demitra_analog (
   // comparator resets is lost, and comp keeps its old value.
   always @(negedge clk) begin
     if (conv_en_b === 1'b0) begin
-      if (!settled) $fatal(1, "demitra_analog: a decision before the top plates were sampled");
-      if (sample) track();
+      if (sample || !settled) settle_now();
       overdrive_v = top_plate(1'b1) - top_plate(1'b0) + offset_mv() * 1e-3;
       if (noise_mv > 0.0) overdrive_v += noise_mv * 1e-3 * gaussian();
       decision = overdrive_v > 0.0;

@@ -137,8 +137,8 @@ proc fit::sampling_instant {levels_v instant_ns lag_ns vcm} {
             error "fit: a lag in track that is not positive ($lag ns)"
         }
         set opening [expr {$instant + $lag}]
-        if {abs($opening) >= 15.0} {
-            error "fit: the switch opens [format %.2f $opening] ns from the fall of sample, past the first decision"
+        if {abs($opening) >= 30.0} {
+            error "fit: the switch opens [format %.2f $opening] ns from the fall of sample, past the DAC's first step"
         }
         dict set figures instant_level${index}_v [expr {$level - $vcm}]
         dict set figures instant${index}_ns $opening

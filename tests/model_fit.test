@@ -114,9 +114,9 @@ test instant-falling-levels {levels that do not rise fail} -body {
     fit::sampling_instant {1.5 1.2 0.9 0.6 0.3} {0 0 0 0 0} {3 3 3 3 3} 0.9
 } -returnCodes error -match glob -result {*do not rise*}
 
-test instant-late {an opening 15 ns after the fall fails} -body {
-    fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {1 1 12.5 1 1} {3 3 3 3 3} 0.9
-} -returnCodes error -match glob -result {*past the first decision*}
+test instant-late {an opening 30 ns after the fall fails} -body {
+    fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {1 1 27.5 1 1} {3 3 3 3 3} 0.9
+} -returnCodes error -match glob -result {*past the DAC's first step*}
 
 test instant-lag {a lag that is not positive fails} -body {
     fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {1 1 1 1 1} {3 3 -3 3 3} 0.9
