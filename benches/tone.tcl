@@ -51,7 +51,6 @@ foreach value $codes fall $falls model_code $model_codes fixed_code $fixed_codes
 }
 close $channel
 
-puts "trim_code = $code"
 puts [format "residual_offset_mv = %.3f" [dict get $after trip_mv]]
 foreach level [dict get $sampling levels] instant [dict get $sampling instant_ns] \
         lag [dict get $sampling lag_ns] step [dict get $sampling step_mv] {
