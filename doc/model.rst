@@ -13,9 +13,13 @@ Equations
 
 - **Sampling.** While sample is high each top plate follows its own input (vcm ± vin/2)
   through R_source + R_on(input) into the side's whole capacitance, so each held value is
-  the input's share (1 − e^(−t/τ)) plus the old held value's share e^(−t/τ). The input is
-  taken as held between the testbench's updates, and each stretch is stepped exactly.
-  R_on is a quadratic in the input's distance from vcm.
+  the input's share (1 − e^(−t/τ)) plus the old held value's share e^(−t/τ). R_on is a
+  quadratic in the input's distance from vcm. Each side keeps the value that its plate had
+  at its own sampling instant t_s(input) after the fall of sample, where t_s is
+  interpolated between five fitted levels, so that an instant that moves with the input
+  reaches the codes. The input is taken as held between the testbench's updates, and each
+  stretch is an exact exponential. The model reads an instant before the fall back from
+  the stretches of the track, and for a later one it follows the input until the instant.
 - **DAC.** In hold each bottom-plate node that has moved from its level at the sampling
   edge moves its top plate by its own capacitance over the side's whole capacitance,
   Cp included. The logic's merged-capacitor switching is the RTL's own.
@@ -29,7 +33,8 @@ Equations
   old value.
 
 The model leaves out kT/C noise (0.03 mV at Ct of 10 pF), charge injection, kickback,
-DAC settling, reference droop and the comparator's memory.
+DAC settling, reference droop and the comparator's memory. The sampling-instant deck
+measures the switch's step as it opens, which the model does not use yet.
 
 Parameters
 ----------
@@ -68,6 +73,12 @@ leaves out keep the nominal tt figures built into the model.
      - R_on about vcm
      - the bootstrapped switch tracking a 10 mV/ns ramp into a kit MIM, read at vcm and
        ±0.3 V and ±0.6 V from it
+   * - ``instant_level0_v`` .. ``instant_level4_v``, ``instant0_ns`` .. ``instant4_ns``
+     - the switch's opening after the fall of sample at five single-ended levels about
+       vcm, rising
+     - ``blocks::sampling_instant``: 3 mV/ns ramps through the switch into a kit MIM that
+       cross vcm and ±0.3 V and ±0.6 V from it as sample falls, rising and falling, read by
+       the held value, plus the ramp's lag in track
    * - ``r_source_ohm``, ``vdd_v``, ``vref_v``, ``vcm_v``, ``seed``, ``reset_ns``
      - bench and corner figures
      - the corner, the sample's seed, and 0.3 ns for the nor2
@@ -90,6 +101,120 @@ residual offset that it ramped at the code found (the model then runs at code 0 
 offset), and the array and switch from decks on the same cells. It converts the six DC
 inputs on the model with noise off and prints the largest code difference as
 ``model_error_lsb``.
+
+Sampling instant
+----------------
+
+``blocks::sampling_instant`` drives one bootstrapped switch from 200 Ω into a kit MIM of
+70 µm by 70 µm (about Ct), with sample through 500 Ω and 0.1 ns edges. Each of ten
+transients in one ngspice run holds for 200 ns to charge the boost capacitor, tracks for
+156 ns, and ramps the source at 3 mV/ns through one level as sample falls, rising or
+falling. The levels are vcm and ±0.3 V and ±0.6 V from it. The top plate's value 80 ns
+after the fall gives the time at which the source ramp had it, counted from sample's fall
+at vdd/2 on the switch pin. At each level:
+
+- the sampling instant is the mean of the rising and falling readings,
+- the step (the charge that the opening switch leaves) is half their difference times
+  the slope,
+- the lag is the drop from the source to the top plate 10 ns before the fall over the
+  slope, which is (R_source + R_on)·C.
+
+The slope is about the steepest of a -1 dBFS tone near Nyquist on one side, so a step of
+2 mV moves each reading by 0.7 ns, and the mean cancels it. The model's t_s at each level
+is the instant plus the lag, since the model's own track gives the lag. The deck takes
+12 s at tt. With nominal devices at tt, from the ``make tone`` runs below (schematics of
+the switches):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - First switch: instant, lag, step
+     - Redrawn switch: instant, lag, step
+   * - 0.3 V
+     - 8.480 ns, 2.920 ns, -2.30 mV
+     - -2.962 ns, 3.123 ns, -1.60 mV
+   * - 0.9 V
+     - 5.105 ns, 2.978 ns, -2.71 mV
+     - -2.964 ns, 3.125 ns, -1.94 mV
+   * - 1.5 V
+     - -2.300 ns, 3.017 ns, -1.85 mV
+     - -2.967 ns, 3.126 ns, -2.24 mV
+
+Because the two sides sample the input's two halves, only the part of t_s that is even in
+the input moves the differential instant. For the first switch t_s is 11.40, 10.86, 8.08,
+1.01 and 0.72 ns from 0.3 to 1.5 V, so the differential instant moves by about 2 ns over
+the range. At ss_cold it reaches 23.5 ns at 0.3 V, past the first decision, which then
+sees that side's plate still tracking. The redrawn switch keeps t_s within 0.002 ns of
+0.160 ns at tt and of 0.215 ns at ss_cold.
+
+Tone through the transistors
+----------------------------
+
+``make tone`` (outside CI) runs the converter bench with CONVERTER_TONE set at each corner
+of TONE_CORNERS (tt and ss_cold), with nominal devices. After the trim search in trim mode
+and the residual offset, the converter takes 32 conversions of a coherent tone at bin 15
+(937.5 kHz) at -1 dBFS, and the bench reads each conversion's fall of sample. The model
+then converts the same tone, with the tone's phase at its first fall of sample equal to
+the transistors', with the figures that the converter bench fits from the same netlist
+(residual offset, array, R_on and t_s) and noise off. The bench prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``tone_model_error_lsb``
+     - largest difference between a transistor code and the model's
+   * - ``tone_fixed_model_error_lsb``
+     - the same for the model with every instant at the fall of sample
+   * - ``tone_instant_ns``, ``tone_offset_lsb``
+     - the one instant after each fall and the offset that fit the transistor codes best
+   * - ``tone_instant_error_lsb``
+     - largest difference between a transistor code's centre and the tone at that instant
+   * - ``tone_sndr_db``, ``model_tone_sndr_db``, ``fixed_model_tone_sndr_db``
+     - SNDR of the 32 codes of the transistors, the model and the fixed-instant model
+
+The fixed-instant model differs from the transistors mostly by the constant part of the
+instant, so its code difference is large even where its SNDR is high. A run is about
+1,000 cycles of the converter tester: the first took 28 minutes at tt with three other
+simulations on the machine, and the redrawn switch's two corners 19 minutes side by side.
+The redrawn switch's runs were made from a copy of the project at d0bc8d4 with
+``cells/bootstrap_switch.sch`` of 0ed8d56 (MN1 2 µm long).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (nominal devices; switch, array and DAC on schematics, comparator and trim array extracted)
+     - Trim code
+     - Model against transistors
+     - Tone at one instant
+     - SNDR, 32 codes: transistors, model, fixed instant
+   * - a729d22, tt, first switch
+     - -1
+     - 3 LSB (fixed instant 20 LSB)
+     - 3.86 LSB at 2.962 ns
+     - 47.37, 47.09, 61.40 dB
+   * - d0bc8d4, tt, redrawn switch
+     - 0
+     - 2 LSB (fixed instant 2 LSB)
+     - 0.47 LSB at -3.552 ns
+     - 61.51, 60.47, 61.27 dB
+   * - d0bc8d4, ss_cold, redrawn switch
+     - 0
+     - 3 LSB (fixed instant 2 LSB)
+     - 0.63 LSB at -4.176 ns
+     - 61.41, 61.60, 62.04 dB
+
+The model with t_s follows the transistors code by code and in SNDR, and both miss the
+sndr row's 56 dB with the first switch. With the redrawn switch the transistors read
+within 0.63 LSB of one instant, and the model's remaining difference of 2 to 3 LSB is a
+constant offset of its instant. Fitted to one instant the same way, the model's codes
+sample 0.70 ns (tt) and 0.83 ns (ss_cold) after the transistors' with the redrawn switch,
+and 0.66 ns after with the first. An offset that is the same at every input moves no SNDR
+figure. Its cause is not traced. The deck drives sample with 0.1 ns edges through 500 Ω,
+while in the converter sample comes from the logic's bridges, so the two edges may cross
+the switch's own threshold at different times from their vdd/2 crossings.
 
 Agreement beyond the six inputs
 -------------------------------
