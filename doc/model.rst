@@ -93,8 +93,12 @@ then converts 2,048 samples of a coherent tone at bin 1,023 (999 kHz) at -1 dBFS
 noise on. The FFT is tcllib's ``math::fourier`` with no window, and the SNDR counts every
 bin but DC and the tone. A run takes 191 to 208 cycles of the comparator tester, 15 of
 them for the decision times, and 1.3 to 1.5 single-thread minutes under ``signoff sim``.
-The AC deck, the switch deck and the noise deck take a few seconds each, and the trim
-search and the tone take about 4 s in Icarus.
+The AC deck, the switch deck and the noise deck take a few seconds each, the
+sampling-instant deck 12 s at tt, and the trim search about 1 s in Icarus. The tone takes
+22 s, because the testbench moves it every 0.2 ns to its value in the middle of each
+step, so that the held input does not lag the tone by half a step (0.5 ns with the 1 ns
+steps taken at their start before). The cycle counts and minutes above predate the
+sampling instant.
 
 The converter bench fits the model's DC figures from its own netlist and process: the
 residual offset that it ramped at the code found (the model then runs at code 0 with that
