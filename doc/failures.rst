@@ -988,3 +988,14 @@ Smoke run that exits 0 after a failed load
 only prints a message.
 *Fix:* the target fails when ngspice exits non-zero or its log has an error line, an
 aborted run or a failed load, besides the three smoke conversions that must pass.
+
+Sampling instant past the first decision at ss_cold
+---------------------------------------------------
+*Seen:* ``signoff sim signoff/demitra.toml model --corner ss_cold`` stopped in all three
+samples: the first switch opened 23.54 ns after the fall of sample at 0.3 V, past the
+first decision 15.6 ns after it, which the fit refused.
+*Cause:* at ss_cold the first switch's turn-off is slow enough that the comparator's first
+decision still finds the low side's plate connected to its input.
+*Fix:* a decision before a side's sampling instant reads that side's plate as it tracks,
+and the fit refuses only an instant past the DAC's first step, 31 ns after the fall,
+since the model shifts only held values. The three samples then read 33.57 to 34.13 dB.
