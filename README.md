@@ -462,6 +462,7 @@ Each is run on its own with make, outside CI, and its result is recorded here or
 | `make flow` | the stock OpenROAD flow on the logic and the flow bench's figures, into build/flow | Logic flow, every row met |
 | `make step-compare` | trip points at two largest time steps | Design failures, "CI over its time" |
 | `make plots` | the datasheet's curves from the last sign-off run's folders, with gnuplot | `doc/plots/*.png` |
+| `make tone` | 32 conversions of a -1 dBFS tone near Nyquist through the trimmed converter, tt and ss_cold, against the model and against the tone at one fitted instant | first switch at tt (a729d22): 3.86 LSB from one instant, 47.37 dB; redrawn switch (d0bc8d4): 0.47 and 0.63 LSB, 61.51 and 61.41 dB at tt and ss_cold (`doc/model.rst`) |
 
 `make crossings` ran on the circuits of the CI run above (head 69778ca), with the drawn
 comparator and trim array extracted, nominal devices and the other blocks as schematics.
