@@ -198,6 +198,22 @@ coherent tone at bin 1023 at -1 dBFS, with noise on.
 The spectrum is the record of the first sample at tt (59.97 dB), drawn by `make plots`
 from the same run.
 
+The table comes from the CI run of c0280c4, whose model sampled exactly at the fall of
+sample. With the switch's own sampling instant in the model (`doc/model.rst`, "Sampling
+instant"), `signoff sim signoff/demitra.toml model` reads, on three samples at each
+corner:
+
+| Corner | First switch | Redrawn switch |
+|---|---|---|
+| tt | 45.96 to 47.86 dB | 59.80 to 59.97 dB |
+| ss_cold | 33.57 to 34.13 dB | 60.21 to 60.28 dB |
+| ff_hot | 49.32 to 49.72 dB | 59.43 to 59.64 dB |
+
+The first switch's runs are at a729d22 (tt), 59278bb (ss_cold) and 18011af (ff_hot). The
+redrawn switch's ran in a copy of 766067f with `cells/bootstrap_switch.sch` of 0ed8d56.
+Both are schematics. The first switch's turn-off moves its sampling instant with the
+input, which the transistors show too (`make tone`).
+
 With its noise off, the model's codes agree with the transistors' on the six DC inputs
 (model_agreement, fitted in the converter bench from its own netlist) within one code at
 every corner and sample: the largest difference was 0 or 1 LSB in each of the nine sample
