@@ -194,7 +194,7 @@ The redrawn switch's runs were made from a copy of the project at d0bc8d4 with
      - Model against transistors
      - Tone at one instant
      - SNDR, 32 codes: transistors, model, fixed instant
-   * - a729d22, tt, first switch
+   * - a729d22 and 8b66257 (the same figures), tt, first switch
      - -1
      - 3 LSB (fixed instant 20 LSB)
      - 3.86 LSB at 2.962 ns
