@@ -22,6 +22,13 @@ set vcm $env(SIGNOFF_VCM)
 set conversions 2048
 set level_dbfs -1.0
 
+# The model's noise follows the sample's seed. A garbled seed stops the bench before its
+# fits, so that it never runs on another sample's noise.
+if {[catch {model_tester::sample_seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : {}}]} seed]} {
+    puts stderr "model: $seed"
+    exit 1
+}
+
 if {[catch {
     # FITS
     set parameters [dict create vdd_v $vdd vref_v $vref vcm_v $vcm r_source_ohm 200.0]
@@ -34,12 +41,10 @@ if {[catch {
     set switch [blocks::switch [file join $folder switch] $header $netlist $vcm]
     set parameters [dict merge $parameters \
         [fit::switch_resistance [dict get $switch levels] [dict get $switch ron_ohm] $vcm]]
-
-    # The model's noise follows the sample's seed, and nominal devices take seed 1.
-    dict set parameters seed 1
-    if {[info exists env(SIGNOFF_SEED)] && [string is integer -strict $env(SIGNOFF_SEED)]} {
-        dict set parameters seed $env(SIGNOFF_SEED)
-    }
+    set sampling [blocks::sampling_instant [file join $folder sampling] $header $netlist $vcm]
+    set parameters [dict merge $parameters [fit::sampling_instant [dict get $sampling levels] \
+        [dict get $sampling instant_ns] [dict get $sampling lag_ns] $vcm]]
+    dict set parameters seed $seed
 
     # TRIM ON THE MODEL
     model_tester::start [file join $folder model] $parameters
@@ -71,6 +76,13 @@ foreach overdrive [dict get $comparator overdrives_mv] time [dict get $comparato
 }
 foreach level [dict get $switch levels] resistance [dict get $switch ron_ohm] {
     puts [format "ron_at_%d_mv_ohm = %.2f" [expr {round($level * 1000)}] $resistance]
+}
+foreach level [dict get $sampling levels] instant [dict get $sampling instant_ns] \
+        lag [dict get $sampling lag_ns] step [dict get $sampling step_mv] {
+    set name [expr {round($level * 1000)}]
+    puts [format "sampling_instant_at_%d_mv_ns = %.3f" $name $instant]
+    puts [format "sampling_lag_at_%d_mv_ns = %.3f" $name $lag]
+    puts [format "sampling_step_at_%d_mv_mv = %.3f" $name $step]
 }
 dict for {name value} $parameters {
     if {$name ni {seed vdd_v vref_v vcm_v}} {

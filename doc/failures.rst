@@ -303,7 +303,7 @@ when it cannot read its waves or netlist. Every corner of ``make stress`` leaves
 (pass, rule or fail), and ``make stress-check``, which ``make test`` runs, lets only a
 judged miss that ``signoff/pending`` lists stand. Forward bias is judged at 0 V, and gate
 to bulk is judged wherever the gate is not 1.1 V beyond the nearer of drain and source.
-The judge's cases are in ``tests/stress_worst.test``. The target itself was checked by hand
+The judge's cases are in ``tests/stress_worst.test``. ``make stress-check`` itself was run
 with a stand-in ngspice on PATH that exits 1, and with one that writes a garbled wave
 file: both corners reported that they could not run, and ``make stress-check`` failed with
 both rows listed.
@@ -410,9 +410,9 @@ corners. ``make sampling`` (ss_cold, schematic) gives:
      - -1.21 and -1.07 mV
      - -0.91 and -1.20 mV
 
-The first switch's column comes from the same deck and corner header run by hand on its
-netlist. Both settle to 0 mV by the end of the 156 ns of tracking. Most of the rise in
-on-resistance is series resistance: MN10 now carries its source and drain squares (nrd and
+The first switch's column comes from the deck and ss_cold header of ``make sampling``, run
+in ngspice on that switch's netlist. Both settle to 0 mV by the end of the 156 ns of
+tracking. Most of the rise in on-resistance is series resistance: MN10 now carries its source and drain squares (nrd and
 nrs of 0.029, as every generated cell does), which the kit turns into about 26 Ω. With
 them at 0 the same deck gives 71 to 88 Ω. The rest comes from 40 mV less gate
 overdrive, 8 mV of which is cb lagging a rising input through the long MN9. The case is
@@ -756,10 +756,10 @@ capacitor added to dip moved the trip point at ss_cold by 5.5 mV, so a unit step
 0.85 fF of gate. The 1.8 V unit keeps its channel only while Di is above its threshold,
 which is highest at ss_cold, so the unit loses the largest share of its charge at the
 corner that sets the range. A native device keeps its channel down to a few tenths of a
-volt. In a C-V ramp of one unit run by hand (on less off, averaged over Di from 0.4 V to
+volt. In a C-V ramp of one unit in a deck of its own (on less off, averaged over Di from 0.4 V to
 vdd), the switched capacitance went from 0.45 fF at ss_cold to 0.52 fF at ff_hot for the
 1.8 V unit, and from 0.42 to 0.39 fF for the native one. With the CI's extracted units
-changed to the native device by hand, the trim range was 33.15 mV at ss_cold and
+changed to the native device in a copy of the netlist, the trim range was 33.15 mV at ss_cold and
 44.15 mV at ff_hot, a ratio of 1.33 against 2.08. The native unit's switched capacitance
 at ss_cold is close to the old unit's, so it needs no resizing. Its thick-oxide diffusion
 needs a unit pitch of 1.4 µm in place of 1.2 µm, so each Di node now carries 13.5 fF of
@@ -802,7 +802,7 @@ every corner and is no longer in ``signoff/pending``.
 The smallest step at every corner is the one from code 0 to +1 (0.90 mV at ff_hot, against
 1.55 mV on either side). Code 0 is set with the sign low, and at magnitude 0 the sign
 alone moves the trip point at ff_hot from 0.825 to 0.175 mV (the extracted cells, ramped
-by hand). Di couples to the enable nodes through the off units and the wiring, and at
+outside the benches). Di couples to the enable nodes through the off units and the wiring, and at
 magnitude 0 each enable node is held high by one pull-up or by two, as the sign selects.
 With 1 pF added on every enable node in a copy of the netlist, the shift fell to
 0.05 mV. The 1.8 V unit showed it too (2.10 mV against 2.45 mV at ff_hot). It shortens
@@ -1044,7 +1044,7 @@ the CI run (comparator and trim array extracted, the switch a schematic):
    code 0 and a residual offset of +0.713 mV. Kept.
 
 Magic's DRC passes on the kept array, and the kit's KLayout deck (``sky130A_mr.drc`` with
-its front-end, back-end and grid checks, run once by hand on the GDS) found no error. No
+its front-end, back-end and grid checks, run once on the GDS outside the make targets) found no error. No
 density check was run.
 
 With the three mismatch samples, ``signoff sim signoff/demitra.toml converter --corner
@@ -1071,7 +1071,7 @@ shortened every cycle (see "CI over its time again once the converter grew"). ``
 sweep`` on the damped reference, before the drawn array, took 27 minutes at ss_cold and
 23 at ff_hot under ``signoff sim``. Before that, the sweep at ff_hot on the drawn array was
 run once as ``tclsh benches/converter.tcl`` with the header and netlist that ``signoff
-sim`` had written and the bench's SIGNOFF_ variables set by hand. Its vote noise read 0.4141 mV against 0.4147 mV under ``signoff sim``, and its
+sim`` had written and the bench's SIGNOFF_ variables set in its environment. Its vote noise read 0.4141 mV against 0.4147 mV under ``signoff sim``, and its
 trim code, residual offset and Cp were those of the six-input run.
 
 Reset test read unknown outputs at power-up
@@ -1176,7 +1176,7 @@ signoff/demitra.toml flow --corner tt`` then read 149.71 µW (clock group 62.9 �
 goal 195.99 µW. A tree of clkbuf_4 reads 140.28 µW but costs 0.15 ns more setup slack at
 the slow corner (attempt 2a above). The flip-flops' own 80 µW, about 1.3 µW each at the
 clock's toggling, is what the architecture's budget expected.
-=======
+
 Strings compared in a case statement under Icarus
 -------------------------------------------------
 *Seen:* the first model testbench stopped in vvp with "%cmp/u operand width mismatch" as
@@ -1298,3 +1298,66 @@ after sample rose), where 7 µm by 7 µm stayed off at all three. In a scratch c
 project with Ck at 9 µm by 9 µm in both the schematic and the layout, the sampling bench
 read 0.377, 0.389 and 0.378 LSB at tt, ss_cold and ff_hot on the extracted switch
 (``signoff sim signoff/bootstrap_switch.toml sampling --samples 0``, nominal devices).
+
+Sampling-instant deck stopped at a sample edge
+----------------------------------------------
+*Seen:* the first ``blocks::sampling_instant`` ran its ten ramps in one 4.96 µs transient,
+and ngspice stopped it with a time step too small at a sample edge past 2 µs on the first
+switch, at tt with nominal devices and again on one mismatch sample of the model bench.
+With abstol at 1e-14, as in the switch deck, it stopped even earlier.
+*Cause:* a time step of 1e-21 s, which the 0.1 ns largest step allows, is only a few units
+of the last digit of a time past 2 µs, so the steps that the sample edge needs cannot be
+taken there.
+*Fix:* each ramp is a transient of its own, 456 ns long, in the same ngspice run, with
+abstol at 1e-12. The instants moved by 0.04 ns at most against the long run.
+
+Model stuck short of a sampling instant
+---------------------------------------
+*Seen:* the first tone on the model with the first switch's fitted instants never ended
+and grew until vvp was killed.
+*Cause:* the model waited with ``#(latest - $realtime)`` for the later of the two sides'
+instants. A wait shorter than the 1 ps time step rounds to zero, so time never reached the
+instant and each pass queued another stretch.
+*Fix:* the wait stops within 1 ps of the instant, and the last fraction is read off the
+stretch that is running.
+
+Model SNDR with the first switch's moving instant
+-------------------------------------------------
+*Seen:* once the model held each side's input at its fitted t_s, ``signoff sim
+signoff/demitra.toml model --corner tt`` read 45.96 to 47.86 dB on three mismatch samples
+(schematic), against the sndr row's 56 dB.
+*Cause:* the first switch opens 11.4 ns after the fall of sample at 0.3 V, 8.1 ns at vcm
+and 0.7 ns at 1.5 V (ramps of 3 mV/ns, lag in track included, tt), because its turn-off
+walks the boosted gate down over about 10 ns (design review, R31). The part of t_s that
+is even in the input does not cancel between the two sides, so the differential instant
+moves by about 2 ns over the range.
+*Fix:* the switch redrawn with its turn-off referred to the input samples within 0.005 ns
+of one instant at all five levels at tt. With its schematic the same bench read 59.80 to
+59.97 dB.
+
+Parallel runs whose failure passed
+----------------------------------
+*Seen:* while ``make tone`` was written after ``make crossings``, a run that exited 1 was
+waited for with status 0.
+*Cause:* make runs recipes in dash, where ``$(jobs -p)`` runs in a subshell and lists no
+job, so the loop waited for nothing and kept status 0.
+*Fix:* both targets keep each run's process id and wait for each.
+
+Smoke run that exits 0 after a failed load
+------------------------------------------
+*Seen:* with its library missing, the cosim smoke deck of ``make logic-test`` exited 0.
+*Cause:* the deck ends its control block with ``exit 0``, and d_cosim's failure to load
+only prints a message.
+*Fix:* the target fails when ngspice exits non-zero or its log has an error line, an
+aborted run or a failed load, besides the three smoke conversions that must pass.
+
+Sampling instant past the first decision at ss_cold
+---------------------------------------------------
+*Seen:* ``signoff sim signoff/demitra.toml model --corner ss_cold`` stopped in all three
+samples: the first switch opened 23.54 ns after the fall of sample at 0.3 V, past the
+first decision 15.6 ns after it, which the fit refused.
+*Cause:* at ss_cold the first switch's turn-off is slow enough that the comparator's first
+decision still finds the low side's plate connected to its input.
+*Fix:* a decision before a side's sampling instant reads that side's plate as it tracks,
+and the fit refuses only an instant past the DAC's first step, 31 ns after the fall,
+since the model shifts only held values. The three samples then read 33.57 to 34.13 dB.

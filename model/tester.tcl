@@ -30,6 +30,17 @@ proc model_tester::start {work parameters} {
     }
 }
 
+# The sample's seed as the sign-off gives it, empty for nominal devices, which take seed 1.
+proc model_tester::sample_seed {value} {
+    if {$value eq {}} {
+        return 1
+    }
+    if {![string is integer -strict $value] || $value < 0} {
+        error "model_tester: the sample's seed '$value' is not a whole number"
+    }
+    return $value
+}
+
 proc model_tester::set_code {value} {
     variable code
     if {![string is integer -strict $value] || $value < -31 || $value > 31} {
@@ -94,9 +105,13 @@ proc model_tester::convert {inputs_v} {
     return $codes
 }
 
-# Codes of COUNT conversions of a tone of AMPLITUDE volts at BIN of the record.
-proc model_tester::tone {count bin amplitude} {
-    run code $count [list +mode=tone +conversions=$count +bin=$bin +amplitude=$amplitude]
+# Codes of COUNT conversions of a tone of AMPLITUDE volts at BIN of the record, with the
+# phase PHASE (radians) at the first conversion's fall of sample.
+proc model_tester::tone {count bin amplitude {phase 0.0}} {
+    if {![fit::finite $phase]} {
+        error "model_tester: garbled phase '$phase'"
+    }
+    run code $count [list +mode=tone +conversions=$count +bin=$bin +amplitude=$amplitude +phase=$phase]
 }
 
 proc model_tester::stop {} {}

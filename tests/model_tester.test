@@ -15,9 +15,29 @@ set inputs {460.5 -460.5 255.5 -255.5 51.5 -51.5}
 proc ideal {args} {
     dict merge {noise_mv 0.0 cp_p_ff 19.8 cp_n_ff 19.8} $args
 }
+proc near {a b tolerance} {expr {abs($a - $b) <= $tolerance}}
 proc volts {inputs} {
     lmap input $inputs {expr {$input * $::lsb}}
 }
+
+# SAMPLE SEED
+test seed-nominal {nominal devices, with an empty seed, take seed 1} -body {
+    list [model_tester::sample_seed {}] [model_tester::sample_seed 17]
+} -result {1 17}
+
+test seed-garbled {a seed that is not a whole number fails} -body {
+    model_tester::sample_seed 3x
+} -returnCodes error -match glob -result {*seed '3x' is not a whole number*}
+
+test seed-bench {the model bench stops on a garbled seed before it simulates} -body {
+    set bench [file join $folder seed_bench]
+    file mkdir $bench
+    set environment [list SIGNOFF_HEADER [file join $bench none.spice] SIGNOFF_NETLIST [file join $bench none.spice] \
+        SIGNOFF_DIR $bench SIGNOFF_VDD 1.8 SIGNOFF_VREF 1.2 SIGNOFF_VCM 0.9 SIGNOFF_SEED 1.5]
+    set failed [catch {exec env {*}[lmap {name value} $environment {string cat $name = $value}] \
+        tclsh [file join $root benches model.tcl] 2>@1} output]
+    list $failed [string match "*seed '1.5' is not a whole number*" $output] [glob -nocomplain -directory $bench *]
+} -result {1 1 {}}
 
 # TRIM PROCEDURE ON THE MODEL
 test tester-positive-trip {a trip point of +9 mV takes code -7 at 1.2 mV a step} -body {
@@ -102,6 +122,39 @@ test tester-tone {an ideal model without noise gives an ideal quantizer's SNDR} 
     model_tester::start $folder [ideal]
     set codes [model_tester::tone 2048 1023 [expr {1.2 * pow(10, -1 / 20.0)}]]
     expr {abs([spectrum::sndr_db $codes 1023] - 60.96) < 0.5}
+} -result 1
+
+# SAMPLING INSTANT
+# 32 conversions of a 937.5 kHz tone at -1 dBFS, read against the tone at one fitted
+# instant after each of the model's falls of sample, 500 ns apart from the first.
+proc fitted_instant {instants} {
+    global folder
+    set parameters [ideal]
+    foreach level {-0.6 -0.3 0.0 0.3 0.6} instant $instants index {0 1 2 3 4} {
+        dict set parameters instant_level${index}_v $level
+        dict set parameters instant${index}_ns $instant
+    }
+    model_tester::start $folder $parameters
+    set amplitude [expr {1.2 * pow(10, -1 / 20.0)}]
+    set codes [model_tester::tone 32 15 $amplitude 0.7]
+    set falls [lmap k [lsearch -all $codes *] {expr {$k * 500e-9 + 0.7 / (2 * acos(-1) * 937.5e3)}}]
+    fit::tone_instant $codes $falls $amplitude 937.5e3 [expr {2.4 / 1024}]
+}
+
+test tester-instant-constant {a sampling instant 4 ns later moves the fitted instant by 4 ns} -body {
+    set early [fitted_instant {0 0 0 0 0}]
+    set late [fitted_instant {4 4 4 4 4}]
+    list [near [expr {[dict get $late instant_ns] - [dict get $early instant_ns]}] 4.0 0.15] \
+        [expr {[dict get $early worst_lsb] < 0.8 && [dict get $late worst_lsb] < 0.8}]
+} -result {1 1}
+
+test tester-instant-moving {an instant that moves by 6 ns across the range leaves codes LSBs off one instant} -body {
+    set moving [fitted_instant {6 1.5 0 1.5 6}]
+    expr {[dict get $moving worst_lsb] > 2.0}
+} -result 1
+
+test tester-instant-odd {an instant odd in the input cancels between the sides} -body {
+    expr {[dict get [fitted_instant {-3 -1.5 0 1.5 3}] worst_lsb] < 0.8}
 } -result 1
 
 # FAILURES
