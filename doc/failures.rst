@@ -1115,7 +1115,7 @@ clock to Q into the line's 50 fF (dfrtp_2), and one with asynchronous set rises 
 Attempts, each the flow and ``flow/report.tcl`` into ``build/`` with the make variables
 overridden on the command line:
 
-=============================================================  ===============  ====
+=============================================================  ===============  ===========
 Attempt                                                        Setup, slow      Power, tt
 =============================================================  ===============  ===========
 1. Stock clock tree of clkbuf_16                               -1.4505 ns       178.74 µW

@@ -27,7 +27,7 @@ Equations
   v + offset(code) + n, with offset(code) = offset0 − Σ step_k·b_k. A set bit adds its up
   step to the trip point when trim_sign is 1 and takes its down step off when it is 0.
   n is Gaussian from a fixed seed.
-- **Decision time.** A decision lands on comp t0 + τ_latch·ln(vdd/|v|) after the clk fall.
+- **Decision time.** A decision lands on comp t0 + τ_latch·ln(vdd/\|v\|) after the clk fall.
   One that lands after the clk rise reaches the logic a cycle late, and one that has not
   landed when the comparator resets (reset_ns after the rise) is lost, so comp keeps its
   old value.
