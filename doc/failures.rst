@@ -341,7 +341,7 @@ Bootstrapped switch with ordered phases
 *Seen:* ``make stress`` at ff_hot and ss_cold after the edges were ordered (the phase
 chain in ``cells/bootstrap_switch.tcl``, MN13, MP3 and MP8 thick oxide, MP8 W 8 µm):
 the worst excesses over the rule fell from about 0.5 V to about 0.1 V, but the rule still
-breaks. Figures below are worst |Vgs|, |Vgd| and |Vds|, gate to bulk with no channel, and
+breaks. Figures below are worst \|Vgs\|, \|Vgd\| and \|Vds\|, gate to bulk with no channel, and
 junction forward bias, in volts, against vdd 1.98 V (ff_hot) and 1.62 V (ss_cold).
 
 .. list-table::
@@ -384,7 +384,7 @@ What is left:
   no ordering of the edges avoids it. The figure is about the top input plus the judge's
   1.1 V. Meeting the rule needs MN10 in an isolated p-well whose bulk follows the input,
   which changes the architecture.
-- Every remaining excess of |Vgs|, |Vgd| or |Vds| is below 0.12 V. Those of the phase
+- Every remaining excess of \|Vgs\|, \|Vgd\| or \|Vds\| is below 0.12 V. Those of the phase
   chain come from its own edges, whose coupling carries a node past its rail, and those of
   x and the gate from coupling through MP8. Any CMOS edge does this, so judged at 0 V of
   forward bias the rule cannot be met by this form either.
@@ -537,7 +537,7 @@ Redesigned switch under the stress judge
 *Seen:* ``make stress`` on the redrawn switch (schematic). MN10's gate to bulk with no
 channel, 2.55 and 2.58 V before, is met at both corners, and the overvoltages of 0.1 to
 0.5 V are gone. What is left breaks the rule only at edges, by at most 0.11 V of
-|Vgs|, |Vgd| or |Vds| and 0.13 V of forward bias (worst figures over the rule's limit,
+\|Vgs\|, \|Vgd\| or \|Vds\| and 0.13 V of forward bias (worst figures over the rule's limit,
 in mV).
 
 .. list-table::
@@ -548,13 +548,13 @@ in mV).
      - ss_cold (vdd 1.62 V)
    * - The phase logic's outputs overshoot their rails at each input edge (kd at the
        edge of sample, which also lifts MNs's gate above vdd with no channel)
-     - 46 (MN21 |Vds|), forward 46 (MP20)
-     - 68 (MN21 |Vds|), forward 68 (MP20)
-   * - The same overshoot of kd, through Ck, lifts x above ct at track start (|Vgd| of
+     - 46 (MN21 \|Vds\|), forward 46 (MP20)
+     - 68 (MN21 \|Vds\|), forward 68 (MP20)
+   * - The same overshoot of kd, through Ck, lifts x above ct at track start (\|Vgd\| of
        MP8, MPx, MN11)
      - 39
      - 60
-   * - x's fall at track start kicks the gate below cb, which sits at vss (|Vgs| of MP3,
+   * - x's fall at track start kicks the gate below cb, which sits at vss (\|Vgs\| of MP3,
        forward bias of MNd)
      - 112, forward 106
      - 110, forward 103
@@ -596,7 +596,7 @@ judge on the netlist of 342585c read a worse forward bias at MPx at track end (1
 ff_hot and 148 mV at ss_cold, against 134 and 110 mV with Ck at 7 µm), since x now carries
 more charge through MPx as ct falls. Each attempt below was made in the schematic and the
 layout, and run with ``make netlists && make stress``. The worst figures that the rule
-judges, in mV (|Vgs|, |Vgd|, |Vds|, gate to bulk with no channel, forward bias), schematic:
+judges, in mV (\|Vgs\|, \|Vgd\|, \|Vds\|, gate to bulk with no channel, forward bias), schematic:
 
 .. list-table::
    :header-rows: 1
@@ -621,7 +621,7 @@ judges, in mV (|Vgs|, |Vgd|, |Vds|, gate to bulk with no channel, forward bias),
    MNd holds the gate at cb through more of x's fall. MP3 from 2 µm to 0.5 µm and MN1 from
    1 µm to 0.42 µm wide. At track end MP3 turns on as soon as the gate reaches cb and takes
    ct down into vdd, and that, more than MN1, set how fast ct fell and how far x trailed it.
-   On the schematic MP3's |Vgs| over vdd, which the gate's dip below cb sets, fell from 115
+   On the schematic MP3's \|Vgs\| over vdd, which the gate's dip below cb sets, fell from 115
    to 60 mV at ff_hot and from 111 to 78 mV at ss_cold, and MPx's forward bias from 187 to
    92 mV and from 148 to 83 mV. The sampling bench on the schematic read 0.342 and
    0.359 LSB at tt and ss_cold. The drawn switch, however, no longer turned on at ss_cold
@@ -643,14 +643,14 @@ judges, in mV (|Vgs|, |Vgd|, |Vds|, gate to bulk with no channel, forward bias),
    back. Ccb went back to 22 µm, since with MN21 at 1 µm it moved no figure by more than
    3 mV. The switch keeps MP3 at 0.5 µm, MN1 at 0.42 µm and MNd at 2 µm, which leave the
    rule's forward bias 80 mV lower at ff_hot and 33 mV lower at ss_cold than before, and
-   MP3's |Vgs| 12 mV higher at ss_cold.
+   MP3's \|Vgs\| 12 mV higher at ss_cold.
 
 Trials on edited copies of the netlist, in the same deck and judge, that were not adopted:
 
 - A 100 fF MIM from kd to vss slowed kd at ff_hot, but at ss_cold x was kicked 0.47 V below
   cb and the rule broke by 0.65 V.
 - MN21 0.5 µm long: the switch no longer turned on at ff_hot. At 0.2 to 0.3 µm, MP3's
-  |Vgs| fell but kd's own undershoot below vss rose by as much.
+  \|Vgs\| fell but kd's own undershoot below vss rose by as much.
 - MN1 4 µm long: cb stood 17 mV above vss at the end of hold at ss_cold, so C1 came short.
 - MPx at 1 µm and 0.5 µm read 160 and 267 mV of forward bias, at 3 µm MP3's forward bias
   rose to 150 mV, and at 4 µm the switch stopped tracking.
@@ -664,7 +664,7 @@ Trials on edited copies of the netlist, in the same deck and judge, that were no
   and removed the gate's dip, but it sees up to 3.5 V from gate to source when sample
   falls before the gate does.
 - C1 at 27 µm square took 9 mV off the forward bias at ff_hot and added 17 mV to MP8's
-  |Vgs| there.
+  \|Vgs\| there.
 
 What is left at dd5800c, in mV over the rule's limit:
 
@@ -674,7 +674,7 @@ What is left at dd5800c, in mV over the rule's limit:
    * - Miss
      - ff_hot
      - ss_cold
-   * - The gate's dip below cb as x falls at track start (|Vgs| of MP3, forward bias of MNd)
+   * - The gate's dip below cb as x falls at track start (\|Vgs\| of MP3, forward bias of MNd)
      - 114, 107
      - 123, 115
    * - ct below vdd while C1 gives the gate its charge with cb held (forward bias of MP3,
@@ -687,11 +687,11 @@ What is left at dd5800c, in mV over the rule's limit:
    * - x's rise kicks the gate above ct at track end (forward bias of MP8)
      - 68
      - 70
-   * - kd passes its rails at sample's edges (|Vds| and forward bias of MN21 and MP20, gate to
+   * - kd passes its rails at sample's edges (\|Vds\| and forward bias of MN21 and MP20, gate to
        bulk of MNs)
      - 43
      - 62
-   * - x passes ct or cb at track start (|Vgd| of MN11, MP8 and MPx)
+   * - x passes ct or cb at track start (\|Vgd\| of MN11, MP8 and MPx)
      - 54
      - 55
    * - cb below vss at the join (forward bias of MN1 and of the well's devices)
@@ -1071,7 +1071,7 @@ shortened every cycle (see "CI over its time again once the converter grew"). ``
 sweep`` on the damped reference, before the drawn array, took 27 minutes at ss_cold and
 23 at ff_hot under ``signoff sim``. Before that, the sweep at ff_hot on the drawn array was
 run once as ``tclsh benches/converter.tcl`` with the header and netlist that ``signoff
-sim`` had written and the bench's SIGNOFF_ variables set in its environment. Its vote noise read 0.4141 mV against 0.4147 mV under ``signoff sim``, and its
+sim`` had written and the bench's ``SIGNOFF_`` variables set in its environment. Its vote noise read 0.4141 mV against 0.4147 mV under ``signoff sim``, and its
 trim code, residual offset and Cp were those of the six-input run.
 
 Reset test read unknown outputs at power-up
