@@ -1,8 +1,8 @@
 Design review
 =============
 
-The findings of the design review of the plan, and the cases of a second review, each
-with the test or run that covers it in this project and whether that test is in place.
+The findings of the design review of the plan and of the later reviews, each with the
+test or run that covers it in this project and whether that test is in place.
 "In place" means that the test or run exists and runs in CI or as a make target; its
 latest result is in the README's results table or in ``signoff/pending``.
 
@@ -140,9 +140,9 @@ Second review
      - The stress target alternates full-scale samples (±90 % and the full-scale pair)
        through the 200 Ω source at ff_hot and ss_cold, and fails on any broken rule or a
        sample that did not settle.
-     - In place, failing: the switch's edges are now ordered (R11 below), and the rule
-       still breaks by up to 0.12 V at both corners, besides the sampling device's gate
-       to bulk (listed in ``signoff/pending`` with the worst figures).
+     - In place, failing: the redrawn switch (R20 and R31 below) meets the sampling
+       device's gate to bulk, and the rule still breaks at edges by up to 0.12 V at both
+       corners (listed in ``signoff/pending`` with the worst figures).
 
 Review of the first circuit
 ---------------------------
@@ -270,3 +270,123 @@ Review of the first circuit
        wider ramp follows only a window that starts tripped or never trips.
      - In place: ``tests/runner.test`` on cases in ``tests/cases/runner``, and the
        offset-narrow cases of ``tests/measure.test``.
+
+Review of the signed-off converter
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in this project
+     - Test or run, and its status
+   * - R20
+     - With its bulk on vss, the sampling device's gate passes through the band between
+       vdd and the input plus a body-biased threshold with no channel at every edge with
+       the input high (2.55 V gate to bulk at ff_hot, 2.58 V at ss_cold), and no order of
+       the edges changes that.
+     - oxide overstress at both corners
+     - The sampling device and every nfet whose gate is the boosted gate stand in an
+       isolated p-well over a deep n-well at vdd. A small boosted switch ties the well to
+       the input level in track and an nfet ties it to vss in hold. The well's diodes are
+       in the schematic with their areas.
+     - In place, failing: ``make stress`` at ff_hot and ss_cold meets MN10's gate to bulk,
+       and still breaks the rule at edges by up to 0.12 V over vdd and 0.12 V of forward
+       bias after three recorded attempts (Design failures, "Redesigned switch under the
+       stress judge" and "Switch under the stress judge, attempts 2 and 3"); both corners
+       are listed in ``signoff/pending``. The well's diodes are not compared by LVS
+       (a 'tool:' row in ``signoff/pending``); ``make layout`` checks the well node.
+   * - R21
+     - Cp read 1.863 to 1.921 Cu at ff_hot against 2 Cu, with 6.7 fF of it an estimate,
+       and the sampling device was one 10 µm finger with 4.6 fF of drain on the top plate.
+     - gain-error row on an estimate
+     - The sampling device is drawn in fingers with the top plate on the inner strips, and
+       the converter simulates the drawn switch extracted. The array and its route are
+       drawn with the next piece of work.
+     - In place: the drawn switch's out node carries 2.38 fF of extracted wiring
+       (``doc/layout.md``), and the top_plate_parasitic rows read the extracted switch in
+       every CI run (README, Results). The array's route is still an estimate.
+   * - R22
+     - Each Di node carries 21 fF of extracted wiring, and the decision time at ss_cold
+       went from 1.80 ns on the schematic to 3.375 ns extracted, against the cycle
+       budget's 3 ns, with no row holding the miss.
+     - cycle margin lost, unlisted
+     - Not built yet: the Di load cut and a project row on decision.t_decide_ns at 3 ns.
+     - Not built yet, listed in ``signoff/pending``.
+   * - R23
+     - model_agreement cannot tell the fitted model from an ideal quantizer, since both
+       read within one code of the transistors on inputs at code centres.
+     - row cannot fail for a wrong model
+     - Not built yet: inputs a quarter of an LSB inside a threshold, with the ideal
+       quantizer's error printed beside the model's.
+     - Not built yet, listed in ``signoff/pending``.
+   * - R24
+     - The model's SNDR is quantization plus the noise estimate, with no sampling step,
+       kickback or moving sampling instant in it.
+     - SNDR claims more than it holds
+     - The held value is now the input at the sampling instant fitted against input from
+       the switch's ramps (``blocks::sampling_instant``). The sampling step and kickback
+       are not built yet.
+     - In place, in part: the model bench fits t_s at five levels at every corner and
+       sample, and sndr sees it (README, Results); ``make tone`` sets the transistors'
+       codes against the model's (``doc/model.rst``). Step and kickback are listed in
+       ``signoff/pending``.
+   * - R25
+     - The sign-off's models give the MIM unit 0.47 %·µm of mismatch, the kit's reference
+       model 2.8 %·µm, which takes the model's SNDR to 58.30 to 59.82 dB.
+     - datasheet rests on the smaller figure
+     - Not built yet: SNDR with the array drawn at the reference figure.
+     - Not built yet, listed in ``signoff/pending``.
+   * - R26
+     - The logic takes 142.2 of 188.4 µW, most of it in clock pins and the clock tree.
+     - efficiency far from the field
+     - Not built yet: clock gating per decision group and one result register.
+     - Not built yet, listed in ``signoff/pending``.
+   * - R27
+     - The RTL reset test in Icarus takes ``if (comp)`` with comp unknown as false, so a
+       register can stay known that silicon leaves unknown.
+     - reset test optimistic
+     - Not built yet: the reset test on the synthesised netlist with the kit's cell models.
+     - Not built yet, listed in ``signoff/pending``.
+   * - R28
+     - The DAC lines' budget moved from 2 to 6 ns, and ``make crossings`` ran before the
+       settling bench clocked its flip-flops late.
+     - plan and crossings out of date
+     - The cycle budget gives the lines 6 ns with the measurement behind it (Design
+       failures, "DAC lines late at the slow corner").
+     - In place: ``make crossings`` ran again on the drawn switch, with the settling
+       bench's late lines and the switch's sampling bench, and its table names the run
+       (``doc/verification.md``, Targets outside CI).
+   * - R29
+     - Every bench feeds vdd and vss as ideal sources, so supply and ground bounce are
+       never exercised.
+     - ground bounce untested
+     - Not built yet: vdd and vss through bond wires with the macro's own decoupling.
+     - Not built yet, listed in ``signoff/pending``.
+   * - R30
+     - The switch's schematic was typed by a general schematic writer, the documents
+       carried a merge marker, a machine path, stale statuses and a 31 KB README, the
+       cosim smoke run's status was ignored, CI did not check for g++, and a garbled seed
+       became seed 1.
+     - checks that pass without running
+     - The switch is drawn in xschem, the README keeps what a user needs and the run
+       narrative moved to ``doc/``, the smoke run's status is checked, ``.ci/run`` checks
+       for g++, and a garbled SIGNOFF_SEED fails the model bench.
+     - In place: reading; ``tests/model_tester.test`` fails the model bench on a garbled
+       seed, and ``make logic-test`` fails on the smoke run's status or its error lines.
+   * - R31
+     - The switch's turn-off walked the boosted gate down over about 10 ns, so the
+       sampling instant moved by 1.4 ns differentially at tt and about 10 ns at ss_cold,
+       and a tone near Nyquist read 3.7 LSB (tt) and 16.8 LSB (ss_cold) from the tone at
+       one instant.
+     - the converter misses 56 dB near Nyquist
+     - The turn-off is referred to the input: a kick from kd through Ck lifts x, MP8 lets
+       go of the gate and MNd pulls it to cb, which sits at the input, with MNd and MN10
+       in the well that follows cb. The instant moved by at most 10 ps over 0.3 to 1.5 V
+       on the schematic. The model's held value is the input at t_s(vin).
+     - In place: sampling_error (``signoff/bootstrap_switch.toml``) on the extracted switch
+       at every corner (README, Results), and ``make tone`` for the first and the redrawn
+       switch (``doc/model.rst``).
