@@ -68,6 +68,18 @@ proc widest {rows index} {
     return $widest
 }
 
+# A row of nfets from their table outward from the edge at start; returns the centres
+# and the row's right edge
+proc nfet_row {devices start} {
+    set lengths [lmap device $devices {lindex $device 2}]
+    set centres [centres $start $lengths]
+    foreach device $devices x $centres {
+        lassign $device name width length gate left right
+        mos $name nfet_01v8 $width $length $x 0 up $gate $left $right bottom middle
+    }
+    list $centres [expr {[lindex $centres end] + [lindex $lengths end] / 2.0 + 0.29}]
+}
+
 # A kit MIM with its capm's lower left corner on x y
 proc mim {name size x y} {
     load $::cell
@@ -185,31 +197,13 @@ foreach device $thick x $thick_x {
 }
 set ct_well_right [expr {[lindex $thick_x end] + 0.25 + 0.29 + 0.6}]
 
-set lengths {}
-foreach device $substrate {
-    lappend lengths [lindex $device 2]
-}
-set substrate_x [centres [expr {$ct_well_right - 0.5}] $lengths]
-foreach device $substrate x $substrate_x {
-    lassign $device name width length gate left right
-    mos $name nfet_01v8 $width $length $x 0 up $gate $left $right bottom middle
-}
-set substrate_end [expr {[lindex $substrate_x end] + [lindex $lengths end] / 2.0 + 0.29}]
+lassign [nfet_row $substrate [expr {$ct_well_right - 0.5}]] substrate_x substrate_end
 
 # DEEP N-WELL
 # The p-well tap ring sits 0.5 um outside the devices and 0.3 um inside the well ring.
 set deep_left [expr {max($ct_well_right + 4.6, $substrate_end + 1.2)}]
 set ring_left [expr {$deep_left + 1.03 + 0.3 + 0.5}]
-set lengths {}
-foreach device $isolated {
-    lappend lengths [lindex $device 2]
-}
-set isolated_x [centres [expr {$ring_left - 0.3}] $lengths]
-foreach device $isolated x $isolated_x {
-    lassign $device name width length gate left right
-    mos $name nfet_01v8 $width $length $x 0 up $gate $left $right bottom middle
-}
-set isolated_end [expr {[lindex $isolated_x end] + [lindex $lengths end] / 2.0 + 0.29}]
+lassign [nfet_row $isolated [expr {$ring_left - 0.3}]] isolated_x isolated_end
 set sampling_pitch [expr {$sampling_length + 0.33}]
 set sampling_x [expr {$isolated_end + 1.3 + 2 * $sampling_pitch}]
 sampler $sampling_x $sampling_width $sampling_length
