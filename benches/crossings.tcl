@@ -21,7 +21,7 @@ set benches {
     decision    {deck benches/decision.sp}
     dac_settling {deck benches/dac_settling.sp}
     trimrange   {command benches/trimrange.tcl}
-    sampling    {command benches/sampling.tcl}
+    sampling    {command benches/sampling.tcl cells bootstrap_switch}
     converter   {command benches/converter.tcl}
 }
 set crossing [lindex $argv 0]
@@ -101,13 +101,19 @@ foreach {crossing values} $crossings {
     foreach {bench spec} $benches {
         set work [file join $folder $bench]
         file mkdir $work
+        set bench_cells $cells_file
+        if {[dict exists $spec cells]} {
+            # The sampling bench includes its array's cells itself, as its configuration
+            # lists the switch alone.
+            set bench_cells [spice::netlist [file join $work cells.spice] [dict get $spec cells]]
+        }
         if {[dict exists $spec deck]} {
             if {![file exists [file join $root [dict get $spec deck]]]} {
                 error "crossings: no deck [dict get $spec deck]"
             }
-            lassign [run_deck $work [dict get $spec deck] $header $cells_file] failed output
+            lassign [run_deck $work [dict get $spec deck] $header $bench_cells] failed output
         } else {
-            lassign [run_command $work [dict get $spec command] $header $cells_file $values] failed output
+            lassign [run_command $work [dict get $spec command] $header $bench_cells $values] failed output
         }
         set log [open [file join $work output.log] w]
         puts $log $output
