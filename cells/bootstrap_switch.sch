@@ -30,7 +30,7 @@ C {lab_pin.sym} -1180 -430 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1180 -400 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1180 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1180 -270 0 1 {name=l5 sig_type=std_logic lab=vss}
-T {drives Ck, 165 fF. A narrower pull-down
+T {drives Ck, 240 fF. A narrower pull-down
 lets MPx hold x up as kd falls, and the
 drawn switch then fails to turn on} -1300 -230 0 0 0.2 0.2 {}
 
@@ -105,9 +105,9 @@ T {narrow and long: cb falls below
 end, slow enough for x to follow ct} -220 -80 0 0 0.2 0.2 {}
 
 T {CONTROL NODE} 200 -520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=Ck model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=Ck model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -270 0 0 {name=l26 sig_type=std_logic lab=kd}
-T {about 165 fF, bottom plate on kd, sized for x as drawn:
+T {about 240 fF, bottom plate on kd, sized for x as drawn:
 each kd edge moves x by 0.9 vdd
 whatever the level of cb} 180 -230 0 0 0.2 0.2 {}
 N 300 -370 300 -330 {lab=x}

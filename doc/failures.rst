@@ -1361,3 +1361,26 @@ decision still finds the low side's plate connected to its input.
 *Fix:* a decision before a side's sampling instant reads that side's plate as it tracks,
 and the fit refuses only an instant past the DAC's first step, 31 ns after the fall,
 since the model shifts only held values. The three samples then read 33.57 to 34.13 dB.
+
+Switch that stayed off at the slow crossing
+-------------------------------------------
+*Seen:* ``make crossings`` on the drawn switch with Ck at 9 µm: at ss, -40 C, 1.62 V with
+nominal capacitors the converter's trim search read 0 at every code, and the switch's
+sampling bench found no instant. The switch never turned on. The sign-off's ss_cold, whose
+capacitors are high, turned it on.
+
+*Cause:* at track start the kick through Ck takes x down from ct, and MPx (its gate still
+on the low gate) pulls x back up while MP8 lifts the gate. With nominal MIMs the kick is a
+smaller share of vdd, and at -40 C the thick pfets' threshold is highest, so MPx won the
+race.
+
+*Fix:* Ck at 11 µm (about 240 fF). Each of these turned the switch on at that crossing and
+at ss, -40 C, 1.62 V with high resistors and low capacitors (the sampling bench on the
+extracted switch, nominal devices, tone_error_lsb 0.396 and 0.423 LSB for Ck): Ck at
+11 µm, MP8 4 µm wide, MPx 1 µm long or 1 µm wide. Under ``make stress`` (schematic) Ck at
+11 µm moved the worst figures by at most 16 mV (ff_hot 2097, 2081, 2086, 2023 mV and
+117 mV of forward bias; ss_cold 1744, 1731, 1731, 1682 and 116 mV), MP8 at 4 µm read
+126 mV of forward bias at ss_cold, and MPx at 1 µm long 168 mV at ff_hot, so Ck at 11 µm
+was kept. At the other four crossings the sampling bench read 0.334 to 0.427 LSB, and
+``signoff run signoff/bootstrap_switch.toml`` read 0.376, 0.387 and 0.375 LSB at tt,
+ss_cold and ff_hot on the drawn switch.

@@ -38,7 +38,7 @@ set isolated {
 
 # MIMs, {name size}: a row above the core, and a column right of it from the bottom up
 set mim_row {{Cd 5} {C1 22} {Ccb 22}}
-set mim_column {{Cw 7} {Ck 9}}
+set mim_column {{Cw 7} {Ck 11}}
 
 # Channel levels from the rows outward; nets on one level must not meet. The boosted
 # gate g and the kicked node x keep a quieter track between them and kd.
