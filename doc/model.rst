@@ -189,7 +189,7 @@ The redrawn switch's runs were made from a copy of the project at d0bc8d4 with
 .. list-table::
    :header-rows: 1
 
-   * - Run (nominal devices; switch, array and DAC on schematics, comparator and trim array extracted)
+   * - Run (nominal devices; array and DAC on schematics, comparator and trim array extracted, the switch as the run says)
      - Trim code
      - Model against transistors
      - Tone at one instant
@@ -209,6 +209,20 @@ The redrawn switch's runs were made from a copy of the project at d0bc8d4 with
      - 3 LSB (fixed instant 2 LSB)
      - 0.63 LSB at -4.176 ns
      - 61.41, 61.60, 62.04 dB
+   * - 42670d4, tt, redrawn switch drawn and extracted (Ck 9 µm)
+     - -1
+     - 3 LSB (fixed instant 2 LSB)
+     - 0.87 LSB at -3.399 ns
+     - 60.17, 60.98, 61.13 dB
+   * - 42670d4, ss_cold, redrawn switch drawn and extracted (Ck 9 µm)
+     - -1
+     - 3 LSB (fixed instant 2 LSB)
+     - 0.77 LSB at -3.887 ns
+     - 60.73, 61.90, 60.90 dB
+
+The runs of 42670d4 simulate the drawn switch as extracted, as every converter bench now
+does, with Ck at 9 µm. Ck has since grown to 11 µm (Design failures, "Switch that stayed
+off at the slow crossing"); ``make tone`` was not run again after that change.
 
 The model with t_s follows the transistors code by code and in SNDR, and both miss the
 sndr row's 56 dB with the first switch. With the redrawn switch the transistors read

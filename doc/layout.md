@@ -30,7 +30,8 @@ in `cells/trim_sizes.tcl`, which both the schematic's script and the layout scri
 ## Bootstrapped switch
 
 The bootstrapped switch is drawn by `layout/bootstrap_switch.tcl` with the same procedures
-(`layout/painting.tcl`) into `build/gds/bootstrap_switch.gds`, 57.5 µm by 43.4 µm (2493 µm²).
+(`layout/painting.tcl`) into `build/gds/bootstrap_switch.gds`, 2608 µm² (`signoff run signoff/bootstrap_switch.toml` on
+590ecb1).
 
 - The phase logic stands on the left, the thick-oxide pfets MP3, MPx and MP8 on their own
   n-well on ct in the middle, and the deep n-well on the right. The ct well keeps 2 µm
@@ -57,12 +58,12 @@ probe the extracted cell by its schematic names.
 `signoff run signoff/bootstrap_switch.toml` on dd5800c passed DRC (KLayout and Magic) and
 pex, with 232.9 fF of extracted wiring, and caught the planted fault. Its sampling row read
 0.373, 0.388 and 0.374 LSB at tt, ss_cold and ff_hot on the extracted switch (nominal
-devices), and its LVS item fails on the two diodes alone. The layout script printed this
-wiring per net:
+devices), and its LVS item fails on the two diodes alone. On 590ecb1 (Ck at 11 µm) the layout
+script printed this wiring per net:
 
 | Net | out | in | g | x | ct | cb | well |
 |---|---|---|---|---|---|---|---|
-| Extracted wiring (fF) | 2.38 | 4.61 | 13.41 | 20.98 | 54.19 | 112.76 | 24.48 |
+| Extracted wiring (fF) | 2.38 | 4.61 | 13.40 | 24.86 | 54.35 | 113.30 | 24.48 |
 
 Of out's 2.38 fF, 1.9 fF couples to in across MN10's own strips. ct and cb include the
 MIMs' fringe (43 fF between ct and cb), and x's include 10 fF to kd, Ck's fringe.

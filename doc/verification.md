@@ -107,8 +107,8 @@ Each is run on its own with make, outside CI, and its result is recorded here or
 
 | Target | What it runs | Last result |
 |---|---|---|
-| `make stress` | the switch's voltage rule at ff_hot and ss_cold | rule broken at both, listed, only at edges after three attempts: at most 123 mV over vdd (MP3's gate to source at ss_cold) and 115 mV of forward bias (MNd at ss_cold); MN10's gate to bulk is met (Design failures, "Switch under the stress judge, attempts 2 and 3"; schematic, dd5800c) |
-| `make sampling` | full-scale steps through the switch at ss_cold | within half an LSB after 44.6 ns rising and 36.2 ns falling of 156 ns; the sampling edge steps the top plate by -1.46 and -1.02 mV; on-resistance 94.3 to 94.4 Ω from 0.3 to 1.5 V (schematic, dd5800c) |
+| `make stress` | the switch's voltage rule at ff_hot and ss_cold | rule broken at both, listed, only at edges after three attempts: at most 124 mV over vdd (MP3's gate to source at ss_cold) and 117 mV of forward bias (MPx at ff_hot); MN10's gate to bulk is met (Design failures, "Switch under the stress judge, attempts 2 and 3" and "Switch that stayed off at the slow crossing"; schematic, 590ecb1) |
+| `make sampling` | full-scale steps through the switch at ss_cold | within half an LSB after 46.2 ns rising and 36.1 ns falling of 156 ns; the sampling edge steps the top plate by -1.46 and -1.03 mV; on-resistance 94.4 Ω from 0.3 to 1.5 V (schematic, 590ecb1) |
 | `make sweep` | inputs 2.5 LSB inside the first five thresholds, ss_cold and ff_hot | the table above, every input within one code at both corners |
 | `make crossings` | each block's shortest bench at five crossings | the table below |
 | `make offset-budget` | the comparator's offset by stage | `doc/offset_budget.rst` |
