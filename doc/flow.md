@@ -40,9 +40,11 @@ corner").
 The flow repairs the slow and fast corners together (CORNERS = slow fast). The kit has no
 Liberty at 1.62 or 1.98 V, so the nearest, 1.60 and 1.95 V, stand in. At 1.60 V a
 flip-flop's clock-to-Q is slower at -40 C than at 100 C, which makes the cold library the
-slow corner. A scratch copy of `flow/report.tcl` with the 100 C libraries read the routed
-logic at -1.1077 ns of setup slack and 0.1787 ns of hold slack, so both cold libraries are
-the worse ones. Power is OpenSTA's report_power at the typical corner with comp switching 0.5
+slow corner. A scratch copy of `flow/report.tcl` with the 100 C libraries (ss_100C_1v60
+and ff_100C_1v95) read the routed logic of the CI run of 590ecb1 at 3.0303 ns of setup
+slack and 0.1820 ns of hold slack, against 2.8296 and 0.1821 ns with the cold ones. The
+cold slow library is therefore the worse for setup, and the two fast libraries give the
+same hold slack within 0.1 ps. Power is OpenSTA's report_power at the typical corner with comp switching 0.5
 times a cycle (one random decision), trim_mode and rst_n held, and every other net's
 activity propagated from these and the clock. The clock tree is built from clkbuf_8 cells
 (Design failures, "Clock tree over the power goal").
