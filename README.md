@@ -64,6 +64,16 @@ so a tester that changes the trim code must discard the decision in flight. Ever
 the logic takes sample low for one cycle and idles the comparator for two, so that the
 bootstrapped switch recharges during a long trim search.
 
+## Sampling
+
+Each input is sampled when sample falls. The switch's turn-off is referred to the input:
+a kick through a small MIM lifts its control node, the thick-oxide pfet that joins the
+boost capacitor to the gate lets go, and an nfet pulls the gate to the capacitor's bottom
+plate, which sits at the input. The sampling device and the nfets on the boosted gate
+stand in an isolated p-well that follows the input, so the instant moves by less than
+30 ps over the input range at every corner (Results). The model samples each side at its
+own fitted instant t_s(vin).
+
 ## Layout
 
 The comparator, its trim array and the bootstrapped switch are drawn by short Magic scripts
@@ -77,13 +87,13 @@ the picture below from the GDS through KLayout. `doc/layout.md` describes the dr
 
 Two commands set up a fresh machine and run everything. The first builds the netlists, the
 layout and its extraction, and the logic, trims the converter at tt in trim mode and
-converts six DC inputs at code centres, then prints the codes. Its bench took 16 minutes in
-CI's sign-off run, where eight simulations shared the cores.
+converts six DC inputs at code centres, then prints the codes. Its longest run took 11 minutes
+in the CI run of 590ecb1, where eight simulations shared the cores.
 
     make convert
 
 The second runs the tests of the trim procedure and measurements, the logic's Icarus and
-d_cosim tests and the switch stress target beside the sign-off of both configurations:
+d_cosim tests and the switch stress target beside the sign-off of every configuration:
 
     make test
 
@@ -98,61 +108,67 @@ every part not built yet.
 
 ## Results
 
-Figures from the CI run of `.ci/run` on a clean clone of c0280c4 (`signoff run
-signoff/demitra.toml`, part of `make test`). The comparator and trim array are simulated
-from Magic's extraction of the drawn cells (each run's `cells.spice` holds the extracted
-subcircuits), every other block from its schematic with junction areas and estimated wire
-loads, and the top plate's straps from the drawn array. signoff's own table labels every
-figure of this kind-models configuration "schematic". The SNDR is the real-number model's
-figure, with every parameter fitted in the same run from transistor decks at that corner
-and sample. The logic rows come from Icarus and the flow rows from the routed logic. A row
-with mismatch samples gives the range over its samples.
+Figures from the CI run of `.ci/run` on a clean clone of 590ecb1, with an empty HOME on an
+otherwise idle 8-core machine. It took 45 min 34 s of wall time and ended SIGNOFF PASS for
+`signoff/demitra.toml` and `signoff/comparator.toml`, and SIGNOFF OPEN for
+`signoff/bootstrap_switch.toml`, whose only open item is the LVS of the switch's well
+diodes, a limit of the tool listed in `signoff/pending`. Every planted fault was caught,
+and the tests read 297 passed with one listed miss.
+
+The comparator, the trim array and the bootstrapped switch are simulated as Magic
+extracted them ("extracted" below), the other blocks from their schematics with junction
+areas and estimated wire loads, and the top plate's straps from the drawn array. signoff's
+own table labels every figure of this kind-models configuration "schematic". SNDR is the
+real-number model's figure, with every parameter fitted in the same run from transistor
+decks at that corner and sample, the sampling instant against input included. Min and Max
+run over corners and mismatch samples, and Typ is tt (nominal devices or its first sample).
+The table is printed by `tclsh doc/plots/rows.tcl` from the run's `values.csv`.
+
+| Row | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|
+| offset_trimmed | -0.738 | -0.038 | 0.887 | mV | ≥ -2.0, ≤ 2.0 | extracted |
+| offset_untrimmed | 4.974 | 5.083 | 5.386 | mV | stretch, sigma | extracted |
+| trim_range_up | 30.95 | 37.75 | 41.45 | mV | ≥ 25.0 | extracted |
+| trim_range_down | 31.5 | 38.3 | 42.3 | mV | ≥ 25.0 | extracted |
+| trim_step_max | 1.25 | 1.5 | 1.6 | mV | ≤ 3.0 | extracted |
+| trim_monotonic | 0.8 | 1 | 1 | mV | ≥ 0.0 | extracted |
+| decision_time | 1.84 | 2.328 | 3.375 | ns | ≤ 4.0 | extracted |
+| noise | 0.2867 | 0.3561 | 0.4157 | mV rms | ≤ 0.6, stretch | transistors |
+| convert_typical | 0 | 0 | 0 | LSB | ≤ 4.0 | transistors |
+| convert | 0 | 0 | 1 | LSB | ≤ 4.0 | transistors |
+| model_agreement | 0 | 1 | 1 | LSB | ≤ 1.0 | model against transistors |
+| power_analog | 37.2 | 37.2 | 37.2 | uW | ≤ 200.0 | transistors |
+| sndr | 59.48 | 60.01 | 60.34 | dB | ≥ 56.0 | model |
+| sndr_stretch | 59.48 | 60.01 | 60.34 | dB | ≥ 59.0, stretch | model |
+| logic_bench | 0 | 0 | 0 | count | ≤ 0.0 | – |
+| logic_reset | 0 | 0 | 0 | count | ≤ 0.0 | – |
+| flow_setup | 2.83 | 2.83 | 2.83 | ns | ≥ 0.0 | flow |
+| flow_hold | 0.1821 | 0.1821 | 0.1821 | ns | ≥ 0.0 | flow |
+| flow_route | 0 | 0 | 0 | count | ≤ 0.0 | flow |
+| power_logic | 142.2 | 142.2 | 142.2 | uW | ≤ 200.0 | flow |
+| converter_offset | -0.288 | -0.137 | 0.438 | mV | ≥ -2.0, ≤ 2.0 | transistors |
+| dac_settling | 0.005419 | 0.005419 | 0.00576 | LSB | ≤ 0.25 | transistors |
+| top_plate_parasitic_p | 1.718 | – | 1.838 | Cu | ≤ 2.0 | extracted cells and schematic |
+| top_plate_parasitic_n | 1.733 | – | 1.819 | Cu | ≤ 2.0 | extracted cells and schematic |
+| trim_step_target | 1.25 | 1.5 | 1.6 | mV | ≤ 1.9 | transistors |
+| comparator_memory | -0.025 | -0.025 | 0.025 | mV | ≥ -0.25, ≤ 0.25 | transistors |
+
+`power_total_uw` (the goal, power_analog + power_logic) read 179.36 µW against 200 µW. At
+tt the converter trimmed itself to code -1 and read 972, 51, 767, 256, 563 and 460, every
+code ideal. Its 37.20 µW split into 13.61 µW from vdd and 23.59 µW of reference charge.
+
+The drawn switch alone (`signoff/bootstrap_switch.toml`, extracted, nominal devices):
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| offset_trimmed | trim.offset_after_mv, 16 samples | ±2 mV | -0.688 to 0.663 | -0.487 to 0.562 | -0.738 to 0.887 |
-| offset_untrimmed | trim.offset_before_mv, 1 sigma of 16 samples | datasheet, no limit | 5.083 | 4.974 | 5.386 |
-| trim_range_up | trimrange.range_up_mv | ≥ 25 mV | 37.75 | 30.95 | 41.45 |
-| trim_range_down | trimrange.range_down_mv | ≥ 25 mV | 38.30 | 31.50 | 42.30 |
-| trim_step_max | trimrange.step_max_mv | ≤ 3 mV | 1.50 | 1.25 | 1.60 |
-| trim_monotonic | trimrange.step_min_mv | ≥ 0 mV | 1.00 | 0.80 | 0.90 |
-| decision_time | decision.t_decide_ns | ≤ 4 ns | 2.328 | 3.375 | 1.840 |
-| noise (stretch) | noise.input_noise_mv, an estimate from .noise | ≤ 0.6 mV rms | 0.356 | 0.287 | 0.416 |
-| convert_typical | converter.code_error_lsb, nominal devices | ≤ 4 LSB | 1 | – | – |
-| convert | converter.code_error_lsb, 3 samples | ≤ 4 LSB | 1 | 1 | 1 |
-| model_agreement | converter.model_error_lsb, 3 samples | ≤ 1 LSB | 0 to 1 | 1 | 0 to 1 |
-| power_analog | converter.power_uw | ≤ 200 µW | 46.28 | – | – |
-| sndr, sndr_stretch | model.sndr_db, 3 samples | ≥ 56 dB, stretch 59 dB | 59.78 to 59.97 | 60.30 to 60.34 | 59.52 to 59.65 |
-| logic_bench | logic.failures | 0 | 0 | – | – |
-| logic_reset | logic.reset_unknowns | 0 | 0 | – | – |
-| flow_setup | flow.setup_slack_ns, slow and fast corners | ≥ 0 ns | 2.8296 | – | – |
-| flow_hold | flow.hold_slack_ns, slow and fast corners | ≥ 0 ns | 0.1821 | – | – |
-| flow_route | flow.route_violations | 0 | 0 | – | – |
-| power_logic | flow.power_uw | ≤ 200 µW | 142.16 | – | – |
-| power_total_uw (goal) | power_analog + power_logic | ≤ 200 µW | 188.44 | – | – |
+| sampling_error | sampling.tone_error_lsb | ≤ 0.5 LSB | 0.376 | 0.387 | 0.375 |
+| | sampling instant from 0.3 to 1.5 V, ns from sample's fall | – | -2.776 to -2.792 | -2.948 to -2.975 | -2.472 to -2.483 |
 
-The project's own rows, from the same run:
-
-| Row | Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| converter_offset | converter.residual_offset_mv, 3 samples | ±2 mV | -0.712 to -0.013 | -0.062 to 0.462 | -0.538 to -0.162 |
-| dac_settling | dac_settling.error_lsb, DAC lines 6 ns after clk | ≤ 0.25 LSB | 0.0056 | 0.0055 | 0.0054 |
-| top_plate_parasitic_p, _n | converter.cp_p_units, cp_n_units, 3 samples | ≤ 2 Cu at ff_hot | – | – | 1.863 to 1.921, 1.861 to 1.898 |
-| trim_step_target | trimrange.step_max_mv | ≤ 1.9 mV | 1.50 | 1.25 | 1.60 |
-| comparator_memory | trim.hysteresis_after_mv, 16 samples | ±0.25 mV | -0.025 to 0.025 | -0.025 to 0.025 | -0.025 to 0.025 |
-
-`signoff run signoff/comparator.toml` in the same CI run judged the drawn cells alone:
-DRC, LVS and extraction passed, decision_time on the extracted cells with extracted kit
-cells read 2.378, 3.450 and 1.876 ns at tt, ss_cold and ff_hot, and the planted layout
-fault was caught (SIGNOFF PASS). The decision time at ss_cold meets the 4 ns row but not
-the 3 ns that the cycle budget aims at.
-
-At tt with nominal devices the converter trimmed itself to code -1 (residual offset
--0.637 mV) and read 973, 51, 768, 256, 563 and 460 against the ideal 972, 51, 767, 256, 563
-and 460. Its analog power of 46.28 µW split into 22.70 µW from vdd and 23.58 µW of
-reference charge. The largest settling error at an evaluation edge was 0.0032 LSB and the
-worst vref droop 0.045 mV. The switch stress target breaks the switch's voltage rule at
-both corners, and both misses are listed in `signoff/pending` with their figures.
+The drawn comparator and trim array alone (`signoff/comparator.toml`) read decision_time
+of 2.378, 3.450 and 1.876 ns extracted, and their planted layout fault was caught. The
+switch's voltage rule (`make stress`) is still broken at edges by up to 0.12 V after three
+recorded attempts, and both corners are listed in `signoff/pending`. The decision time
+at ss_cold meets the 4 ns row but not the cycle budget's 3 ns, which is also listed.
 
 ## Documents
 

@@ -15,15 +15,16 @@ with that trim array in place, and every offset by slow transient ramps.
 | Reference | 1.2 V, external |
 | Supply and temperature | 1.62 to 1.98 V, -40 to 85 °C |
 | Comparator offset after trim | within ±2 mV at every corner and sample |
-| SNDR, -1 dBFS near Nyquist | 59.5 dB or more at every corner and sample (model) |
-| Power | 188 µW at 1.8 V, 27 °C (46 µW analog and reference, 142 µW logic) |
+| SNDR, -1 dBFS near Nyquist | 59.48 dB or more at every corner and sample (model, with the switch's sampling instant) |
+| Power | 179 µW at 1.8 V, 27 °C (37 µW analog and reference, 142 µW logic) |
 
 ## Sources of the figures
 
 Unless a figure says otherwise it comes from the CI run of `.ci/run` on a clean clone of
-c0280c4 (`signoff run signoff/demitra.toml` and `signoff run signoff/comparator.toml`).
-The comparator and trim array are simulated from Magic's extraction of the drawn cells in
-every bench, and every other block from its schematic with junction areas and estimated
+590ecb1 (`signoff run` of `signoff/demitra.toml`, `signoff/comparator.toml` and
+`signoff/bootstrap_switch.toml`). The comparator, the trim array and the bootstrapped
+switch are simulated from Magic's extraction of the drawn cells in every bench, and every
+other block from its schematic with junction areas and estimated
 wire loads. "Extracted" marks a figure that depends mainly on the drawn cells,
 "transistors" a figure of the whole converter on transistors, "model" a figure of the
 real-number model, and "flow" a figure of the logic as OpenROAD routed and timed it. Corners are tt (1.8 V, 27 °C), ss_cold (ss devices, high resistors and
@@ -94,7 +95,7 @@ whose share of high decisions is nearer one half.
 ## Electrical characteristics
 
 Printed by `tclsh doc/plots/rows.tcl build/signoff/demitra/spec/values.csv
-signoff/demitra.toml` from the CI run of c0280c4. Minimum and maximum are over the three
+signoff/demitra.toml` from the CI run of 590ecb1. Minimum and maximum are over the three
 corners and every sample; typical is tt with nominal devices, or the median tt sample
 where the row has samples only.
 
@@ -108,22 +109,22 @@ where the row has samples only.
 | trim_monotonic | 0.8 | 1 | 1 | mV | ≥ 0.0 | extracted |
 | decision_time | 1.84 | 2.328 | 3.375 | ns | ≤ 4.0 | extracted |
 | noise | 0.2867 | 0.3561 | 0.4157 | mV rms | ≤ 0.6, stretch | transistors |
-| convert_typical | 1 | 1 | 1 | LSB | ≤ 4.0 | transistors |
-| convert | 1 | 1 | 1 | LSB | ≤ 4.0 | transistors |
+| convert_typical | 0 | 0 | 0 | LSB | ≤ 4.0 | transistors |
+| convert | 0 | 0 | 1 | LSB | ≤ 4.0 | transistors |
 | model_agreement | 0 | 1 | 1 | LSB | ≤ 1.0 | model against transistors |
-| power_analog | 46.28 | 46.28 | 46.28 | uW | ≤ 200.0 | transistors |
-| sndr | 59.52 | 59.81 | 60.34 | dB | ≥ 56.0 | model |
-| sndr_stretch | 59.52 | 59.81 | 60.34 | dB | ≥ 59.0, stretch | model |
+| power_analog | 37.2 | 37.2 | 37.2 | uW | ≤ 200.0 | transistors |
+| sndr | 59.48 | 60.01 | 60.34 | dB | ≥ 56.0 | model |
+| sndr_stretch | 59.48 | 60.01 | 60.34 | dB | ≥ 59.0, stretch | model |
 | logic_bench | 0 | 0 | 0 | count | ≤ 0.0 | – |
 | logic_reset | 0 | 0 | 0 | count | ≤ 0.0 | – |
 | flow_setup | 2.83 | 2.83 | 2.83 | ns | ≥ 0.0 | flow |
 | flow_hold | 0.1821 | 0.1821 | 0.1821 | ns | ≥ 0.0 | flow |
 | flow_route | 0 | 0 | 0 | count | ≤ 0.0 | flow |
 | power_logic | 142.2 | 142.2 | 142.2 | uW | ≤ 200.0 | flow |
-| converter_offset | -0.712 | -0.112 | 0.462 | mV | ≥ -2.0, ≤ 2.0 | transistors |
-| dac_settling | 0.005376 | 0.005589 | 0.005589 | LSB | ≤ 0.25 | transistors |
-| top_plate_parasitic_p | 1.863 | – | 1.921 | Cu | ≤ 2.0 | schematic |
-| top_plate_parasitic_n | 1.861 | – | 1.898 | Cu | ≤ 2.0 | schematic |
+| converter_offset | -0.288 | -0.137 | 0.438 | mV | ≥ -2.0, ≤ 2.0 | transistors |
+| dac_settling | 0.005419 | 0.005419 | 0.00576 | LSB | ≤ 0.25 | transistors |
+| top_plate_parasitic_p | 1.718 | – | 1.838 | Cu | ≤ 2.0 | extracted cells and schematic |
+| top_plate_parasitic_n | 1.733 | – | 1.819 | Cu | ≤ 2.0 | extracted cells and schematic |
 | trim_step_target | 1.25 | 1.5 | 1.6 | mV | ≤ 1.9 | transistors |
 | comparator_memory | -0.025 | -0.025 | 0.025 | mV | ≥ -0.25, ≤ 0.25 | transistors |
 
@@ -191,17 +192,18 @@ coherent tone at bin 1023 at -1 dBFS, with noise on.
 
 | Corner | SNDR, 3 samples | Limit |
 |---|---|---|
-| tt | 59.78 to 59.97 dB | 56 dB, stretch 59 dB |
-| ss_cold | 60.30 to 60.34 dB | 56 dB, stretch 59 dB |
-| ff_hot | 59.52 to 59.65 dB | 56 dB, stretch 59 dB |
+| tt | 59.87 to 60.14 dB | 56 dB, stretch 59 dB |
+| ss_cold | 60.21 to 60.34 dB | 56 dB, stretch 59 dB |
+| ff_hot | 59.48 to 59.65 dB | 56 dB, stretch 59 dB |
 
-The spectrum is the record of the first sample at tt (59.97 dB), drawn by `make plots`
-from the same run.
-
-The table comes from the CI run of c0280c4, whose model sampled exactly at the fall of
-sample. With the switch's own sampling instant in the model (`doc/model.rst`, "Sampling
-instant"), `signoff sim signoff/demitra.toml model` reads, on three samples at each
-corner:
+The table comes from the CI run of 590ecb1, whose model samples each side at the instant
+t_s(vin) fitted from ramps through the drawn switch (`doc/model.rst`, "Sampling instant").
+It holds quantization, the noise estimate, the fitted capacitances, R_on and the sampling
+instant, and no sampling step or kickback yet. The spectrum is the record of the first
+sample at tt of the CI run of c0280c4 (59.97 dB, before the sampling instant was in the
+model), drawn by `make plots`. For the first switch and an earlier schematic of the
+redrawn one, `signoff sim signoff/demitra.toml model` with the sampling instant read, on
+three samples at each corner:
 
 | Corner | First switch | Redrawn switch |
 |---|---|---|
@@ -244,10 +246,10 @@ At 1.8 V and 27 °C, 2 MS/s:
 
 | Part | Power | Source |
 |---|---|---|
-| Analog supply (comparator, trim array, switches, drivers) | 22.70 µW | transistors, nominal devices, six conversions, CI run of c0280c4 |
-| Reference charge | 23.58 µW | the same run |
+| Analog supply (comparator, trim array, switches, drivers) | 13.61 µW | transistors, nominal devices, six conversions, CI run of 590ecb1 |
+| Reference charge | 23.59 µW | the same run |
 | Logic | 142.16 µW | OpenROAD's report at the typical corner, routed logic, comp switching once every two cycles |
-| Total | 188.44 µW | limit 200 µW |
+| Total | 179.36 µW | limit 200 µW |
 
 ## Corners and crossings
 
@@ -274,10 +276,19 @@ and the rest of the comparator is mirrored about the axis through the tail. Each
 units are split evenly about the same axis. Each Di node carries about 21 fF of extracted
 wiring.
 
+The bootstrapped switch is drawn by `layout/bootstrap_switch.tcl` (2608 µm²). Its sampling
+device is four fingers with the top plate on the two inner strips (2.38 fF of extracted
+wiring on out), inside an isolated p-well over a deep n-well at vdd, and its thick-oxide
+pfets share an n-well on the boost capacitor's top plate. It passes DRC and extraction in
+`signoff run signoff/bootstrap_switch.toml`, whose sampling row read 0.376, 0.387 and
+0.375 LSB at tt, ss_cold and ff_hot on the extracted switch (limit 0.5 LSB). LVS leaves
+the well's two junction diodes unmatched, since Magic extracts no device for them (listed
+in `signoff/pending`), and `make layout` checks the well node against the schematic.
+
 ## Known limits
 
-- The bootstrapped switch breaks its voltage rule at ff_hot and ss_cold in `make stress`:
-  the sampling device's gate to bulk reaches 2.55 and 2.58 V with no channel formed, and
-  every other excess is at most 0.12 V.
+- The bootstrapped switch breaks its voltage rule at ff_hot and ss_cold in `make stress`,
+  only at edges, by up to 0.12 V over vdd and 0.12 V of junction forward bias (schematic,
+  590ecb1). The sampling device's gate to bulk is met in its isolated well.
 - The decision time at ss_cold meets the 4 ns row but not the 3 ns that the cycle budget
   aims at (3.375 ns), which leaves 0.4 ns less margin before the next rising edge.

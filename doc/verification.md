@@ -2,7 +2,8 @@
 
 `.ci/run` installs the Debian packages that it calls, builds everything from source in a
 fresh `build/`, runs `make test`, prints `signoff/pending` and each bench's minutes, and
-passes with an empty HOME. `make test` runs three groups and both sign-off runs side by side:
+passes with an empty HOME. `make test` runs three groups and the sign-off of every
+configuration side by side:
 
 - `tests/run.tcl`: tcltest cases of the measurements (trip points, chunked ramps, trim
   figures, code errors, top-plate parasitics, power, settling error, the Liberty lookup of
@@ -14,8 +15,9 @@ passes with an empty HOME. `make test` runs three groups and both sign-off runs 
   measurement on known records, its array and switch decks on stand-ins of known
   capacitance and resistance, and the model itself in Icarus (the trim procedure on planted
   offsets and steps, codes at known inputs and capacitances, late and lost decisions, a
-  garbled parameter). The five trim cases run
-  as processes of their own. A failing case that `signoff/pending` lists is a listed miss;
+  garbled parameter, a sampling instant that is shifted, moves or cancels between the
+  sides), the sampling bench's one-instant fit, the well diodes' workaround and the drawn
+  switch's well check. The five trim cases run as processes of their own. A failing case that `signoff/pending` lists is a listed miss;
   one case is (a unanimous pair on a model with memory). A listed miss that passes fails
   the run.
 - `make logic-test`: the logic bench and its reset test in Icarus (Logic bench), then a
@@ -26,7 +28,9 @@ passes with an empty HOME. `make test` runs three groups and both sign-off runs 
 
 `signoff run` judges `signoff/comparator.toml` (DRC, LVS, extraction and the decision
 bench on the extracted cells, and the planted layout fault, one finger of M1 drawn with its
-drain on din) and `signoff/demitra.toml` (every row at every corner and sample, and the
+drain on din), `signoff/bootstrap_switch.toml` (DRC, LVS, extraction and the sampling bench
+on the extracted switch, and the planted layout fault, the isolated well's tap ring stubbed
+to vss, which `make layout`'s well check must report) and `signoff/demitra.toml` (every row at every corner and sample, and the
 planted faults: the top trim bit with 14 units a side, which must fail trim_monotonic, the
 DAC drivers' first pull-up, which must fail dac_settling, the ninth decision's single
 unit switched on the wrong side, which must fail logic_bench, and the P array's two
@@ -67,39 +71,36 @@ the CI run both rows read 0 and the planted logic fault was caught.
 
 ## CI run
 
-The CI run behind the figures above (`.ci/run` on a clean clone of c0280c4, empty HOME,
-on an otherwise idle 8-core machine) ended SIGNOFF PASS for both configurations. All five
-planted faults were caught (the layout fault, trim_bit4_14_units, dac_pullup_vdd_well,
-logic_single_unit_side and array_small_groups_swapped), the tests passed (248 cases, one
-listed miss), and the stress target's two misses were listed ones. It took 45 min 57 s of
-wall time, within the 50 minutes that CI must keep to but over its 30-minute aim. The
-procedure tests and the stress target ran at the lowest priority, so the trim bench's 48
-runs had the cores first and ended after 13.4 minutes. The converter's ten runs then took
-26 minutes, the last two after the first of the eight before them had ended, with the
-model, logic and flow runs beside those two, and the faults 6.7 minutes more. Its
-benches, in single-thread minutes and from first start to last end with up to eight
-simulations at once:
+The CI run behind the README's figures (`.ci/run` on a clean clone of 590ecb1, empty HOME,
+on an otherwise idle 8-core machine) took 45 min 34 s of wall time, within the 50 minutes
+that CI must keep to but over its 30-minute aim. It ended SIGNOFF PASS for demitra and
+comparator, and SIGNOFF OPEN for bootstrap_switch, whose one open item is the LVS of the
+well diodes (listed). All six planted faults were caught, the tests read 297 passed with
+one listed miss, and the stress target's two misses were listed ones. Its benches, in
+single-thread minutes and from first start to last end with up to eight simulations at
+once:
 
 ```
+build/signoff/bootstrap_switch/spec
+sampling         3 runs     6.1 single-thread min    2.2 min from first start to last end, longest run   2.2 min
 build/signoff/comparator/spec
-decision         3 runs     9.6 single-thread min    3.2 min from first start to last end, longest run   3.2 min
+decision         3 runs    11.1 single-thread min    3.7 min from first start to last end, longest run   3.7 min
 build/signoff/demitra/spec
-converter       10 runs   130.4 single-thread min   26.0 min from first start to last end, longest run  15.5 min
-dac_settling     3 runs     3.3 single-thread min    1.2 min from first start to last end, longest run   1.1 min
-decision         3 runs     7.1 single-thread min    2.6 min from first start to last end, longest run   2.4 min
+converter       10 runs   105.9 single-thread min   21.8 min from first start to last end, longest run  11.0 min
+dac_settling     3 runs     3.1 single-thread min    1.8 min from first start to last end, longest run   1.2 min
+decision         3 runs     7.6 single-thread min    2.8 min from first start to last end, longest run   2.6 min
 flow             1 runs     1.8 single-thread min    1.8 min from first start to last end, longest run   1.8 min
 logic            1 runs     0.0 single-thread min    0.0 min from first start to last end, longest run   0.0 min
-model            9 runs    12.1 single-thread min    3.9 min from first start to last end, longest run   1.4 min
-noise            3 runs     0.2 single-thread min    0.2 min from first start to last end, longest run   0.1 min
-trim            48 runs    99.1 single-thread min   13.4 min from first start to last end, longest run   3.4 min
-trimrange        3 runs     9.9 single-thread min    3.7 min from first start to last end, longest run   3.5 min
+model            9 runs    17.3 single-thread min    4.0 min from first start to last end, longest run   2.0 min
+noise            3 runs     0.1 single-thread min    0.1 min from first start to last end, longest run   0.1 min
+trim            48 runs   106.2 single-thread min   14.4 min from first start to last end, longest run   4.0 min
+trimrange        3 runs    10.2 single-thread min    3.8 min from first start to last end, longest run   3.6 min
 ```
 
-The rows took 264 single-thread minutes together, against a budget of about 300. The
-run before the ramps were shortened (7f9d75d) took 61 min 31 s and 373 single-thread
-minutes (Design failures, "CI over its time again once the converter grew"). The CI run
-of 7b73fb6 before this one printed the same figure in every row but the flow's, whose
-bench failed under make test (Design failures, "Flow out of order under make test").
+The rows took 269 single-thread minutes together, against a budget of about 300. The
+converter's runs are shorter than in the run of c0280c4 (105.9 against 130.4 minutes),
+with the drawn switch extracted in every conversion. The model's runs grew from 12.1 to
+17.3 minutes with the sampling-instant deck and a tone stepped every 0.2 ns.
 
 ## Targets outside CI
 
