@@ -219,10 +219,20 @@ The redrawn switch's runs were made from a copy of the project at d0bc8d4 with
      - 3 LSB (fixed instant 2 LSB)
      - 0.77 LSB at -3.887 ns
      - 60.73, 61.90, 60.90 dB
+   * - 590ecb1, tt, redrawn switch drawn and extracted (Ck 11 µm)
+     - -1
+     - 3 LSB (fixed instant 2 LSB)
+     - 0.88 LSB at -3.399 ns
+     - 60.17, 60.98, 61.13 dB
+   * - 590ecb1, ss_cold, redrawn switch drawn and extracted (Ck 11 µm)
+     - -1
+     - 3 LSB (fixed instant 2 LSB)
+     - 0.76 LSB at -3.886 ns
+     - 60.73, 61.90, 60.90 dB
 
-The runs of 42670d4 simulate the drawn switch as extracted, as every converter bench now
-does, with Ck at 9 µm. Ck has since grown to 11 µm (Design failures, "Switch that stayed
-off at the slow crossing"); ``make tone`` was not run again after that change.
+The runs of 42670d4 and 590ecb1 simulate the drawn switch as extracted, as every converter
+bench now does, with Ck at 9 µm and at 11 µm (Design failures, "Switch that stayed off at
+the slow crossing"). The larger Ck moved no figure by more than 0.01 LSB or 0.01 dB.
 
 The model with t_s follows the transistors code by code and in SNDR, and both miss the
 sndr row's 56 dB with the first switch. With the redrawn switch the transistors read
