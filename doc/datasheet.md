@@ -254,16 +254,17 @@ At 1.8 V and 27 °C, 2 MS/s:
 ## Corners and crossings
 
 `make crossings` ran each block's shortest bench at five crossings of process, supply and
-temperature (head 69778ca, the same circuits as the CI run, nominal devices, the drawn
-cells extracted). Every block worked and every row that these benches print was met.
+temperature (the circuits of the CI run of 590ecb1, nominal devices, the drawn cells
+extracted, the DAC lines at their 6 ns budget). Every block worked and every row that these
+benches print was met.
 
-| Crossing | decision_time | trim range up / down | largest step | DAC settling | converter code error | Cp |
-|---|---|---|---|---|---|---|
-| ss, -40 °C, 1.62 V | 3.388 ns | 30.85 / 31.30 mV | 1.25 mV | 0.004 LSB | 1 LSB | 1.57 Cu |
-| ff, 85 °C, 1.62 V | 2.087 ns | 37.95 / 38.90 mV | 1.50 mV | 0.002 LSB | 1 LSB | 1.58 Cu |
-| ff, -40 °C, 1.98 V | 1.948 ns | 36.05 / 36.60 mV | 1.45 mV | 0.008 LSB | 1 LSB | 1.50 Cu |
-| ss devices, low R and C, 27 °C, 1.8 V | 2.797 ns | 36.45 / 37.00 mV | 1.45 mV | 0.002 LSB | 1 LSB | 1.88 Cu |
-| ff devices, high R and C, 27 °C, 1.8 V | 1.974 ns | 38.65 / 39.40 mV | 1.50 mV | 0.002 LSB | 1 LSB | 1.27 Cu |
+| Crossing | decision_time | trim range up / down | largest step | DAC settling | sampling error | converter code error | Cp |
+|---|---|---|---|---|---|---|---|
+| ss, -40 °C, 1.62 V | 3.388 ns | 30.85 / 31.30 mV | 1.25 mV | 0.006 LSB | 0.400 LSB | 0 LSB | 1.54 Cu |
+| ff, 85 °C, 1.62 V | 2.087 ns | 37.95 / 38.90 mV | 1.50 mV | 0.005 LSB | 0.367 LSB | 0 LSB | 1.49 Cu |
+| ff, -40 °C, 1.98 V | 1.948 ns | 36.05 / 36.60 mV | 1.45 mV | 0.006 LSB | 0.334 LSB | 1 LSB | 1.49 Cu |
+| ss devices, low R and C, 27 °C, 1.8 V | 2.797 ns | 36.45 / 37.00 mV | 1.45 mV | 0.006 LSB | 0.427 LSB | 1 LSB | 1.84 Cu |
+| ff devices, high R and C, 27 °C, 1.8 V | 1.974 ns | 38.65 / 39.40 mV | 1.50 mV | 0.008 LSB | 0.345 LSB | 0 LSB | 1.26 Cu |
 
 ## Layout
 

@@ -119,17 +119,21 @@ Each is run on its own with make, outside CI, and its result is recorded here or
 | `make tone` | 32 conversions of a -1 dBFS tone near Nyquist through the trimmed converter, tt and ss_cold, against the model and against the tone at one fitted instant | first switch at tt (a729d22): 3.86 LSB from one instant, 47.37 dB; redrawn switch drawn and extracted (590ecb1): 0.88 and 0.76 LSB, 60.17 and 60.73 dB at tt and ss_cold (`doc/model.rst`) |
 | `make plots` | the datasheet's curves from the last sign-off run's folders, with gnuplot | `doc/plots/*.png` |
 
-`make crossings` ran on the circuits of the CI run above (head 69778ca), with the drawn
-comparator and trim array extracted, nominal devices and the other blocks as schematics.
-Every block worked at every crossing, and every row that these benches print was met:
+`make crossings` ran on the circuits of the CI run of 590ecb1, with the comparator, trim
+array and bootstrapped switch drawn and extracted, the settling bench's flip-flops clocked
+late so that the DAC lines arrive at their 6 ns budget, the switch's sampling bench added,
+nominal devices and the other blocks as schematics. Its first run, with Ck at 9 µm, found
+the switch off at ss, -40 C, 1.62 V (Design failures, "Switch that stayed off at the slow
+crossing"). With Ck at 11 µm every block worked at every crossing, and every row that these
+benches print was met:
 
-| Crossing | decision_time | trim range up / down | largest step | DAC settling | converter code error (trim code, residual offset) | Cp |
-|---|---|---|---|---|---|---|
-| ss, -40 C, 1.62 V | 3.388 ns | 30.85 / 31.30 mV | 1.25 mV | 0.004 LSB | 1 LSB (0, +0.637 mV) | 1.57 Cu |
-| ff, 85 C, 1.62 V | 2.087 ns | 37.95 / 38.90 mV | 1.50 mV | 0.002 LSB | 1 LSB (-1, -0.262 mV) | 1.58 Cu |
-| ff, -40 C, 1.98 V | 1.948 ns | 36.05 / 36.60 mV | 1.45 mV | 0.008 LSB | 1 LSB (0, +0.613 mV) | 1.50 Cu |
-| ss devices, low R and C, 27 C, 1.8 V | 2.797 ns | 36.45 / 37.00 mV | 1.45 mV | 0.002 LSB | 1 LSB (0, +0.738 mV) | 1.88 Cu |
-| ff devices, high R and C, 27 C, 1.8 V | 1.974 ns | 38.65 / 39.40 mV | 1.50 mV | 0.002 LSB | 1 LSB (-1, -0.613 mV) | 1.27 Cu |
+| Crossing | decision_time | trim range up / down | largest step | DAC settling | sampling error | converter code error (trim code, residual offset) | Cp |
+|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.62 V | 3.388 ns | 30.85 / 31.30 mV | 1.25 mV | 0.006 LSB | 0.400 LSB | 0 LSB (-1, -0.562 mV) | 1.54 Cu |
+| ff, 85 C, 1.62 V | 2.087 ns | 37.95 / 38.90 mV | 1.50 mV | 0.005 LSB | 0.367 LSB | 0 LSB (-1, -0.263 mV) | 1.49 Cu |
+| ff, -40 C, 1.98 V | 1.948 ns | 36.05 / 36.60 mV | 1.45 mV | 0.006 LSB | 0.334 LSB | 1 LSB (-1, -0.788 mV) | 1.49 Cu |
+| ss devices, low R and C, 27 C, 1.8 V | 2.797 ns | 36.45 / 37.00 mV | 1.45 mV | 0.006 LSB | 0.427 LSB | 1 LSB (-1, -0.663 mV) | 1.84 Cu |
+| ff devices, high R and C, 27 C, 1.8 V | 1.974 ns | 38.65 / 39.40 mV | 1.50 mV | 0.008 LSB | 0.345 LSB | 0 LSB (-1, -0.613 mV) | 1.26 Cu |
 
 Mismatch samples were not run at the crossings.
 
