@@ -170,17 +170,10 @@ if {[catch {
 
     # MODEL WITH THIS NETLIST'S DC FIGURES
     # The residual offset was ramped at the code found, so the model runs at code 0 with
-    # that offset. The array and the switch come from decks on the same cells. Noise is off,
-    # and the decision time keeps the model's own figures, since no input sits near a
-    # threshold.
-    set model [dict create vdd_v $vdd vref_v $env(SIGNOFF_VREF) vcm_v $env(SIGNOFF_VCM) \
-        r_source_ohm 200.0 noise_mv 0.0 offset0_mv [expr {-[dict get $after trip_mv]}]]
-    set model [dict merge $model [blocks::array [file join $folder model_array] \
-        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd]]
-    set switch [blocks::switch [file join $folder model_switch] \
-        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_VCM)]
-    set model [dict merge $model \
-        [fit::switch_resistance [dict get $switch levels] [dict get $switch ron_ohm] $env(SIGNOFF_VCM)]]
+    # that offset. The decision time keeps the model's own figures, since no input sits
+    # near a threshold.
+    set model [blocks::netlist_model $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd \
+        $env(SIGNOFF_VREF) $env(SIGNOFF_VCM) [dict get $after trip_mv]]
     model_tester::start [file join $folder model] $model
     set model_codes [model_tester::convert [lmap input $inputs {expr {$input * 2.0 * $env(SIGNOFF_VREF) / 1024}}]]
     set model_error [fit::agreement $model_codes $codes]

@@ -77,13 +77,7 @@ foreach overdrive [dict get $comparator overdrives_mv] time [dict get $comparato
 foreach level [dict get $switch levels] resistance [dict get $switch ron_ohm] {
     puts [format "ron_at_%d_mv_ohm = %.2f" [expr {round($level * 1000)}] $resistance]
 }
-foreach level [dict get $sampling levels] instant [dict get $sampling instant_ns] \
-        lag [dict get $sampling lag_ns] step [dict get $sampling step_mv] {
-    set name [expr {round($level * 1000)}]
-    puts [format "sampling_instant_at_%d_mv_ns = %.3f" $name $instant]
-    puts [format "sampling_lag_at_%d_mv_ns = %.3f" $name $lag]
-    puts [format "sampling_step_at_%d_mv_mv = %.3f" $name $step]
-}
+blocks::print_sampling $sampling
 dict for {name value} $parameters {
     if {$name ni {seed vdd_v vref_v vcm_v}} {
         puts [format "%s = %.6g" $name $value]

@@ -17,14 +17,8 @@ close $channel
 # As for the DC inputs, with the sampling instant added. The model's tone has the phase at
 # its first fall of sample that the transistors' tone had at theirs.
 set lsb [expr {2.0 * $env(SIGNOFF_VREF) / 1024}]
-set model [dict create vdd_v $vdd vref_v $env(SIGNOFF_VREF) vcm_v $env(SIGNOFF_VCM) \
-    r_source_ohm 200.0 noise_mv 0.0 offset0_mv [expr {-[dict get $after trip_mv]}]]
-set model [dict merge $model [blocks::array [file join $folder model_array] \
-    $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd]]
-set switch [blocks::switch [file join $folder model_switch] \
-    $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_VCM)]
-set model [dict merge $model \
-    [fit::switch_resistance [dict get $switch levels] [dict get $switch ron_ohm] $env(SIGNOFF_VCM)]]
+set model [blocks::netlist_model $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd \
+    $env(SIGNOFF_VREF) $env(SIGNOFF_VCM) [dict get $after trip_mv]]
 set sampling [blocks::sampling_instant [file join $folder model_sampling] \
     $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_VCM)]
 set instants [fit::sampling_instant [dict get $sampling levels] [dict get $sampling instant_ns] \
@@ -52,13 +46,7 @@ foreach value $codes fall $falls model_code $model_codes fixed_code $fixed_codes
 close $channel
 
 puts [format "residual_offset_mv = %.3f" [dict get $after trip_mv]]
-foreach level [dict get $sampling levels] instant [dict get $sampling instant_ns] \
-        lag [dict get $sampling lag_ns] step [dict get $sampling step_mv] {
-    set name [expr {round($level * 1000)}]
-    puts [format "sampling_instant_at_%d_mv_ns = %.3f" $name $instant]
-    puts [format "sampling_lag_at_%d_mv_ns = %.3f" $name $lag]
-    puts [format "sampling_step_at_%d_mv_mv = %.3f" $name $step]
-}
+blocks::print_sampling $sampling
 dict for {name value} $instants {
     puts [format "model_%s = %.4f" $name $value]
 }

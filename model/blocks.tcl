@@ -273,6 +273,29 @@ xload top 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
         slope_mv_per_ns [expr {$slope * 1e-6}]
 }
 
+# CONVERTER'S DC FIGURES
+# The model of one converter netlist with noise off and the residual offset that its own
+# process ramped, the array and the switch from decks on the same cells.
+proc blocks::netlist_model {folder header netlist vdd vref vcm offset_mv} {
+    set model [dict create vdd_v $vdd vref_v $vref vcm_v $vcm r_source_ohm 200.0 noise_mv 0.0 \
+        offset0_mv [expr {-$offset_mv}]]
+    set model [dict merge $model [blocks::array [file join $folder model_array] $header $netlist $vdd]]
+    set switch [blocks::switch [file join $folder model_switch] $header $netlist $vcm]
+    dict merge $model \
+        [fit::switch_resistance [dict get $switch levels] [dict get $switch ron_ohm] $vcm]
+}
+
+# Figures of blocks::sampling_instant, one line each
+proc blocks::print_sampling {sampling} {
+    foreach level [dict get $sampling levels] instant [dict get $sampling instant_ns] \
+            lag [dict get $sampling lag_ns] step [dict get $sampling step_mv] {
+        set name [expr {round($level * 1000)}]
+        puts [format "sampling_instant_at_%d_mv_ns = %.3f" $name $instant]
+        puts [format "sampling_lag_at_%d_mv_ns = %.3f" $name $lag]
+        puts [format "sampling_step_at_%d_mv_mv = %.3f" $name $step]
+    }
+}
+
 # COMPARATOR
 # On the comparator tester, with the noise off: the trip point at code 0 by the offset
 # ramps, the decision time at five overdrives about it, and the trip point at the codes
