@@ -86,22 +86,8 @@ proc mim {name size x y} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size nx 1 ny 1
     select clear
-    load $::cell
-    set child [instance list celldef $name]
-    load $child
-    select top cell
-    lassign [box values] left bottom
-    select clear
-    select area mimcap
-    lassign [select bbox] x0 y0
-    select clear
-    load $::cell
-    set dx [expr {[internal $x] - $x0 + $left}]
-    set dy [expr {[internal $y] - $y0 + $bottom}]
-    select cell $name
-    move [expr {$dx < 0 ? "w" : "e"}] [expr {abs($dx)}]
-    move [expr {$dy < 0 ? "s" : "n"}] [expr {abs($dy)}]
-    select clear
+    lassign [placed_box $name mimcap] x0 y0
+    move_instance $name [expr {[internal $x] - $x0}] [expr {[internal $y] - $y0}]
 }
 
 # The sampling device: four fingers with out on the two inner strips, so that the top

@@ -152,22 +152,32 @@ proc device {name model width length x y facing {fingers 1}} {
         topc $top botc [expr {!$top}]
     select clear
 
-    # The generator puts the device's corner on the box. The cell is loaded again before
-    # anything else, or the next device can land outside it, and the new device is then
-    # moved by its channel onto x and y.
+    # The generator puts the device's corner on the box. The new device is then moved by
+    # its channel onto x and y.
+    lassign [placed_box $name [dict get $::gate_layers $model]] x0 y0 x1 y1
+    set edge [expr {$facing eq "up" ? $y0 : $y1}]
+    move_instance $name [expr {[internal $x] - ($x0 + $x1) / 2}] [expr {[internal $y] - $edge}]
+}
+
+# Bounding box of one layer of a cell that gencell just placed, in the edit cell's internal
+# units less the instance's offset. The edit cell is loaded again before anything else, or
+# the next device can land outside it.
+proc placed_box {name layer} {
     load $::cell
     set child [instance list celldef $name]
     load $child
     select top cell
     lassign [box values] left bottom
     select clear
-    select area [dict get $::gate_layers $model]
+    select area $layer
     lassign [select bbox] x0 y0 x1 y1
     select clear
     load $::cell
-    set edge [expr {$facing eq "up" ? $y0 : $y1}]
-    set dx [expr {[internal $x] - ($x0 + $x1) / 2 + $left}]
-    set dy [expr {[internal $y] - $edge + $bottom}]
+    list [expr {$x0 - $left}] [expr {$y0 - $bottom}] [expr {$x1 - $left}] [expr {$y1 - $bottom}]
+}
+
+# Moves an instance of the edit cell by dx and dy internal units
+proc move_instance {name dx dy} {
     select cell $name
     move [expr {$dx < 0 ? "w" : "e"}] [expr {abs($dx)}]
     move [expr {$dy < 0 ? "s" : "n"}] [expr {abs($dy)}]
