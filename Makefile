@@ -5,10 +5,14 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CELLS := comparator trim_array bootstrap_switch dac_driver cdac_unit vref_decap
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists cdac cdac-array logic layout extracted picture logic-test flow convert sweep conversion-offset plots test test-procedures signoff stress \
+.PHONY: setup all netlists cdac cdac-array logic layout extracted picture logic-test flow convert sweep conversion-offset plots test test-procedures signoff stress \
   stress-corner stress-check sampling crossings offset-budget step-compare tone clean
 
 all: netlists cdac cdac-array logic layout extracted spice/logic_timing.lib
+
+# The Debian packages that the build and tests call, and a check of the machine's tools
+setup:
+	@bash tools/setup.sh
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -244,7 +248,7 @@ step-compare: netlists
 # CONVERT
 # The whole converter on transistors at tt: it trims itself in trim mode, then converts
 # the six DC inputs at code centres. One run took 23 minutes with every core busy.
-convert: all
+convert: setup all
 	@mkdir -p build
 	signoff sim signoff/demitra.toml converter --corner tt --samples 0 2>&1 | tee build/convert.log
 	@tclsh benches/print_codes.tcl build/signoff/demitra.sim.converter/spec/converter/tt/command.log
@@ -332,7 +336,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # have no time limit, and the sign-off's benches have. Every part runs to its end before
 # make reports a failure.
 LOW :=
-test: all
+test: setup all
 	$(MAKE) --no-print-directory -k -j --output-sync=target LOW="nice -n 19" \
 	  test-procedures logic-test stress-check $(addprefix signoff-run/,$(CONFIGS))
 
