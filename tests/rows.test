@@ -29,6 +29,10 @@ test rows-sigma {a sigma row takes its tt sigma as typical} -body {
     line [rows $cases/values.csv $cases/config.toml] spread
 } -result {| spread | 4 | 5 | 5 | mV | sigma | extracted |}
 
+test rows-estimate {a .noise row says that it is an estimate} -body {
+    line [rows $cases/values.csv $cases/config.toml] hiss
+} -result {| hiss | 0.35 | 0.35 | 0.35 | mV | ≤ 0.6 | .noise estimate, transistors |}
+
 test rows-garbled {a line that is not five fields with a number fails} -setup {
     set garbled [makeFile "row,where,value,unit,netlist\noffset,tt,fast,mV,schematic\n" garbled.csv]
 } -body {

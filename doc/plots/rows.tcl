@@ -8,7 +8,8 @@ lassign $argv values_file config
 
 # LIMITS
 # min and max of each [[spec]] row, from the configuration and the files it includes, and
-# the source that its about text names last in parentheses (extracted, transistors, model).
+# the source that its about text names last in parentheses (extracted, transistors, model),
+# with a .noise figure labelled as the estimate it is.
 proc limits {config} {
     set channel [open $config]
     set text [read $channel]
@@ -26,6 +27,9 @@ proc limits {config} {
         if {[regexp -line {^statistic\s*=\s*"(\w+)"} $block -> statistic]} {lappend limit $statistic}
         set source –
         regexp -line {^about\s*=\s*".*\(([^()]+)\)"\s*$} $block -> source
+        if {[regexp -line {^about\s*=\s*".*estimate from \.noise} $block]} {
+            set source ".noise estimate, $source"
+        }
         dict set limits $name [list [join $limit ", "] $source]
     }
     return $limits
