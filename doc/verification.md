@@ -141,8 +141,9 @@ Mismatch samples were not run at the crossings.
 
 `make sweep` converts inputs 2.5 LSB inside a threshold of one of the first five decisions,
 on the side that a late DAC step would cross, at ss_cold and ff_hot with nominal devices.
-It ran on the circuits of the CI run above (head 69778ca, which differs from 7f9d75d in
-documents, comments and the pending list only). The converter trimmed itself to code 0 at ss_cold (residual
+Its last run was on head 69778ca (which differs from 7f9d75d in documents, comments and
+the pending list only), with the first bootstrapped switch as a schematic, before the
+switch was redrawn and drawn, so its codes are not those of the current converter. The converter trimmed itself to code 0 at ss_cold (residual
 offset +0.637 mV) and to code -1 at ff_hot (-0.738 mV), and every input read within one
 code:
 
@@ -171,7 +172,10 @@ was drawn, Cp of 3.0 Cu left -381.5, -445.5 and -477.5 LSB two codes low at ff_h
 ## Model figures
 
 The model's figures below come from `signoff sim signoff/demitra.toml model --corner C` on
-the same circuits; the CI run above printed the same SNDR on every sample. The SNDR is the model's own figure (model, not transistors),
+the circuits of head 69778ca, with the first bootstrapped switch (its on-resistance is the
+103.6 Ω below; the redrawn switch reads about 94 Ω) and without the sampling instant in the
+model. They were not run again on the current switch, whose sndr figures from CI are in the
+README. The SNDR is the model's own figure (model, not transistors),
 and every parameter behind it was fitted in the same run from transistor decks at that
 corner and sample (`doc/model.rst`), with the comparator and trim array extracted and the
 other blocks as schematics. The first table is with nominal devices (`--samples 0`).
@@ -195,8 +199,8 @@ With three mismatch samples (`--samples 3 -j 2`) sndr read 59.78 to 59.97 dB at 
 on every sample at every corner. The model trimmed itself to codes -1, -2 and 5 at tt,
 -2, -3 and 6 at ss_cold, and -2, -2 and 5 at ff_hot.
 
-`signoff sim signoff/demitra.toml converter --corner tt --samples 0` fitted the model's DC
-figures from its own netlist and process. The converter trimmed itself to code -1
+`signoff sim signoff/demitra.toml converter --corner tt --samples 0` on the same head and
+first switch fitted the model's DC figures from its own netlist and process. The converter trimmed itself to code -1
 (residual offset -0.637 mV) and read 973, 51, 768, 256, 563 and 460, and the model with
 that offset, the array's capacitances and the switch's R_on read the same six codes, so
 model_error_lsb is 0. The model's part of that bench (the array and switch decks, and the
