@@ -249,10 +249,12 @@ Agreement beyond the six inputs
 
 The model was also run on the sixteen inputs of ``make sweep`` (2.5 LSB inside one of the
 first five thresholds) with the DC figures that the converter bench fits at ss_cold with
-nominal devices (residual offset +0.637 mV, array and switch decks on the same netlist,
-noise off), by a scratch script that calls ``blocks::array``, ``blocks::switch`` and
-``model_tester::convert`` as the converter bench does. Against the transistor codes of the
-sweep in the README, 14 inputs read the same code and two read one code higher on the model
+nominal devices (array and switch decks on the same netlist, noise off), by a script that
+called ``blocks::array``, ``blocks::switch`` and ``model_tester::convert`` as the converter
+bench does. That script was never committed, so this comparison cannot be rerun as it
+stands, and it belongs to the circuits of head 69778ca with the first switch. Against the
+transistor codes of that sweep (verification notes, Sweep), 14 inputs read the same code and
+two read one code higher on the model
 (-253.5 and -240.5 LSB: 258 against 257 and 271 against 270). The transistors read a code
 low on some negative inputs at ss_cold and ff_hot, which the model, with no charge
 injection or kickback, does not follow.
