@@ -27,21 +27,21 @@ The datasheet is `doc/datasheet.md`, and the real-number model is described in
 
 ## Blocks
 
-| Block | Source | Form |
-|---|---|---|
-| comparator | cells/comparator.sch, drawn by layout/comparator.tcl | xschem leaf, extracted in every bench |
-| trim_array | cells/trim_array.sch, typed by cells/trim_array.tcl, drawn by layout/comparator.tcl | xschem leaf, extracted in every bench |
-| bootstrap_switch | cells/bootstrap_switch.sch, drawn by layout/bootstrap_switch.tcl | xschem leaf |
-| dac_driver | cells/dac_driver.sch | xschem leaf, sized by a parameter |
-| cdac_unit | cells/cdac_unit.sch | xschem leaf, one 3 µm × 3 µm cap_mim_m3_1 |
-| vref_decap | cells/vref_decap.sch | xschem leaf |
-| cdac | spice/cdac.spice, typed by spice/cdac.tcl | 511 unit instances a side, the top plate's straps and spine from the drawn array, and an estimated route to the switch and comparator |
-| adc_core | spice/adc_core.spice | hand-written SPICE, kit nand2 SR latch and nor2 |
-| sar_logic | rtl/sar_logic.sv | SystemVerilog, run through d_cosim (rtl/sar_cosim.sv) |
-| logic flow | flow/config.mk, flow/constraint.sdc, flow/run.tcl, flow/report.tcl | the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) on sar_logic |
-| logic bridges | spice/sar_digital.spice, timed by spice/logic_timing.lib | XSPICE bridges with each corner's Liberty figures, typed by spice/logic_timing.tcl |
-| trim procedure | trim/trim.tcl | Tcl, with a comparator tester and a converter tester |
-| model | model/demitra.sv, fitted by model/fit.tcl and model/blocks.tcl | real-number SystemVerilog in Icarus around the unchanged sar_logic (`doc/model.rst`) |
+| Block | Source | Form | Benches (rows) |
+|---|---|---|---|
+| comparator | cells/comparator.sch, drawn by layout/comparator.tcl | xschem leaf, extracted in every bench | decision (decision_time), noise (noise), trim (offset_trimmed, offset_untrimmed, comparator_memory) |
+| trim_array | cells/trim_array.sch, typed by cells/trim_array.tcl, drawn by layout/comparator.tcl | xschem leaf, extracted in every bench | trimrange (trim_range_up, trim_range_down, trim_step_max, trim_monotonic, trim_step_target) |
+| bootstrap_switch | cells/bootstrap_switch.sch, drawn by layout/bootstrap_switch.tcl | xschem leaf, extracted in every bench | sampling (sampling_error), startup (switch_startup), `make stress` |
+| dac_driver | cells/dac_driver.sch | xschem leaf, sized by a parameter | dac_settling (dac_settling) |
+| cdac_unit | cells/cdac_unit.sch | xschem leaf, one 3 µm × 3 µm cap_mim_m3_1 | converter (top_plate_parasitic_p, _n) |
+| vref_decap | cells/vref_decap.sch | xschem leaf | dac_settling, converter |
+| cdac | spice/cdac.spice, typed by spice/cdac.tcl | 511 unit instances a side, the top plate's straps and spine from the drawn array, and an estimated route to the switch and comparator | converter, model |
+| adc_core | spice/adc_core.spice | hand-written SPICE, kit nand2 SR latch and nor2 | converter (convert_typical, convert, converter_offset, power_analog) |
+| sar_logic | rtl/sar_logic.sv | SystemVerilog, run through d_cosim (rtl/sar_cosim.sv) | logic (logic_bench, logic_reset), converter |
+| logic flow | flow/config.mk, flow/constraint.sdc, flow/run.tcl, flow/report.tcl | the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) on sar_logic | flow (flow_setup, flow_hold, flow_route, power_logic) |
+| logic bridges | spice/sar_digital.spice, timed by spice/logic_timing.lib | XSPICE bridges with each corner's Liberty figures, typed by spice/logic_timing.tcl | converter, dac_settling |
+| trim procedure | trim/trim.tcl | Tcl, with a comparator tester and a converter tester | trim, converter, `make test` |
+| model | model/demitra.sv, fitted by model/fit.tcl and model/blocks.tcl | real-number SystemVerilog in Icarus around the unchanged sar_logic (`doc/model.rst`) | model (sndr, sndr_stretch), converter (model_agreement) |
 
 Files typed by a script say so in their first lines and are committed beside the script.
 
@@ -85,7 +85,10 @@ the picture below from the GDS through KLayout. `doc/layout.md` describes the dr
 
 ## Use
 
-Two commands set up a fresh machine and run everything. The first builds the netlists, the
+Two commands set up a fresh machine and run everything. Each first runs `make setup`
+(`tools/setup.sh`), which installs the Debian packages that the build calls (tcl, tcllib,
+patch, git, g++) where they are missing and stops if a tool below is not on the machine.
+The first builds the netlists, the
 layout and its extraction, and the logic, trims the converter at tt in trim mode and
 converts six DC inputs at code centres, then prints the codes. Its longest run took 11 minutes
 in the CI run of 590ecb1, where eight simulations shared the cores.
