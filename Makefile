@@ -11,7 +11,7 @@ NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 all: netlists cdac cdac-array logic layout extracted spice/logic_timing.lib
 
 # NETLISTS
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/lvs/bootstrap_switch.spice
 
 # xschem reads and writes its own folder under HOME, so it gets one of its own.
 build/%.spice: cells/%.sch
@@ -19,6 +19,14 @@ build/%.spice: cells/%.sch
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build -N $*.spice $< >build/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# The LVS netlist leaves out the instances marked lvs_ignore=open (the switch's well diodes,
+# which Magic extracts as no device). The sign-off's LVS of the switch compares against it.
+build/lvs/%.spice: cells/%.sch
+	@mkdir -p build/lvs $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' -o build/lvs -N $*.spice $< >build/lvs/$*.xschem.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "LVS netlist of $* has no .subckt line"; exit 1; }
 
 # The layout takes its trim sizes from the same file, so a new size moves both.
 cells/trim_array.sch: cells/trim_array.tcl cells/trim_sizes.tcl cells/schematic.tcl

@@ -361,11 +361,6 @@ if {![string is integer -strict $count] || $count != 0} {
 gds write [file join $out_dir bootstrap_switch.gds]
 
 # EXTRACTION
-# Magic's tech has no device for the deep n-well's junctions and extracts them as plain
-# capacitance, so the netlist that the sign-off simulates is Magic's flat extraction
-# with the two well diodes added at their drawn sizes (um2 and um): pw2dn the p-well
-# inside the ring's inner edge, ps2dn the deep n-well's outline. The sign-off matches it
-# against the schematic, diodes included.
 flatten bootstrap_switch_flat
 load bootstrap_switch_flat
 select top cell
@@ -381,33 +376,68 @@ ext2spice format ngspice
 set flat_path [file join $out_dir bootstrap_switch_flat.spice]
 ext2spice -o $flat_path
 
-set inner_width [expr {$deep_right - $deep_left - 2 * 1.03}]
-set inner_height [expr {$deep_top - $deep_bottom - 2 * 1.03}]
-set deep_width [expr {$deep_right - $deep_left}]
-set deep_height [expr {$deep_top - $deep_bottom}]
+proc stop {message} {
+    puts stderr "layout of bootstrap_switch: $message"
+    exit 1
+}
+
+# DEEP N-WELL
+# No device touches the deep n-well, so LVS would pass it floating. Its node in the
+# extraction must be vdd and hold the whole drawn well. The p-well's node is checked
+# against the schematic's transistors further down.
+if {[catch {
+    set wells [switch_extraction::well_nodes [file join $out_dir bootstrap_switch_flat.ext] {pwell 0 dnwell 1}]
+    lassign [switch_extraction::only_node $wells dnwell] deep_node deep_area deep_perimeter
+    lassign [switch_extraction::only_node $wells pwell] well_node well_area well_perimeter
+} message]} {
+    stop $message
+}
+if {$deep_node ne "vdd"} {
+    stop "the deep n-well is on $deep_node, not vdd"
+}
+set drawn_deep [expr {($deep_right - $deep_left) * ($deep_top - $deep_bottom)}]
+set drawn_well [expr {($deep_right - $deep_left - 2 * 1.03) * ($deep_top - $deep_bottom - 2 * 1.03)}]
+if {abs($deep_area - $drawn_deep) > 1e-3 * $drawn_deep || abs($well_area - $drawn_well) > 1e-3 * $drawn_well} {
+    stop "the extraction's wells ([format %.4g $deep_area] and [format %.4g $well_area] um2) are not the drawn\
+        ones ([format %.4g $drawn_deep] and [format %.4g $drawn_well] um2)"
+}
+
+# WELL JUNCTIONS
+# Magic extracts the two junctions as capacitance at 120 aF/um2 of area, with no device:
+# the p-well's overlap of the deep n-well as a coupling between their nodes, and the deep
+# n-well's area in its node's capacitance to the substrate. The netlist that the benches
+# simulate takes both off and has the kit's diodes in their place, sized and connected as
+# extracted.
+set junction_ff_per_um2 0.12
+set substrate [dict get $wells substrate]
 set diodes [list \
-    [format "XDpw well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=%.4g perim=%.4g" \
-        [expr {$inner_width * $inner_height}] [expr {2 * ($inner_width + $inner_height)}]] \
-    [format "XDps vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=%.4g perim=%.4g" \
-        [expr {$deep_width * $deep_height}] [expr {2 * ($deep_width + $deep_height)}]]]
+    [format "XDpw %s %s sky130_fd_pr__model__parasitic__diode_pw2dn area=%.4g perim=%.4g" \
+        $well_node $deep_node $well_area $well_perimeter] \
+    [format "XDps %s %s sky130_fd_pr__model__parasitic__diode_ps2dn area=%.4g perim=%.4g" \
+        $substrate $deep_node $deep_area $deep_perimeter]]
 puts "bootstrap_switch: [join $diodes {; }]"
 
 set channel [open $flat_path]
-set text [read $channel]
+set lines [split [read $channel] \n]
 close $channel
-set lines {}
-foreach line [split $text \n] {
-    if {[string match ".subckt bootstrap_switch_flat *" $line]} {
-        set line [string map {bootstrap_switch_flat bootstrap_switch} $line]
-    } elseif {[string match ".ends*" $line]} {
-        lappend lines {*}$diodes
-    }
-    lappend lines $line
+set ends [lsearch -glob $lines .ends*]
+set top [lsearch -glob $lines ".subckt bootstrap_switch_flat *"]
+if {$ends < 0 || $top < 0} {
+    stop "the extracted netlist has no .subckt bootstrap_switch_flat or no .ends"
 }
-if {[llength $lines] != [llength [split $text \n]] + 2} {
-    puts stderr "layout of bootstrap_switch: the extracted netlist has no .ends"
-    exit 1
+lset lines $top [string map {bootstrap_switch_flat bootstrap_switch} [lindex $lines $top]]
+set lines [linsert $lines $ends {*}$diodes]
+set well_junction [expr {$junction_ff_per_um2 * $well_area}]
+set deep_junction [expr {$junction_ff_per_um2 * $deep_area}]
+if {[catch {
+    set lines [switch_extraction::less_capacitance $lines $well_node $deep_node $well_junction]
+    set lines [switch_extraction::less_capacitance $lines $deep_node $substrate $deep_junction]
+} message]} {
+    stop $message
 }
+puts [format "bootstrap_switch: junction capacitance taken off (fF): %s to %s %.2f, %s to %s %.2f" \
+    $well_node $deep_node $well_junction $deep_node $substrate $deep_junction]
+
 set extracted [file join $out_dir bootstrap_switch.spice]
 set channel [open $extracted w]
 puts $channel "* bootstrap_switch, Magic's extraction of layout/bootstrap_switch.tcl with its well diodes"
@@ -415,14 +445,14 @@ puts -nonewline $channel [join $lines \n]
 close $channel
 
 # WELL
-# The sign-off's LVS runs on Magic's extraction, which lacks the well diodes, so it cannot
-# match. This check stands in for the isolated well: the transistors on it must be the
-# schematic's, and it must be a node of its own.
+# The transistors on the isolated well must be the schematic's, and the well must be a
+# node of its own.
 set schematic [file join [file dirname $out_dir] bootstrap_switch.spice]
-set differences [switch_extraction::net_differences $schematic $extracted bootstrap_switch well]
+if {[catch {switch_extraction::net_differences $schematic $extracted bootstrap_switch well} differences]} {
+    stop $differences
+}
 if {[llength $differences]} {
-    puts stderr "layout of bootstrap_switch: the well differs from the schematic: [join $differences {; }]"
-    exit 1
+    stop "the well differs from the schematic: [join $differences {; }]"
 }
 set wiring [switch_extraction::wiring_ff $extracted bootstrap_switch {out g ct cb x in well}]
 puts "bootstrap_switch wiring (fF): [dict map {net value} $wiring {format %.2f $value}]"

@@ -58,4 +58,81 @@ test wiring-missing {a missing netlist fails} -body {
     switch_extraction::wiring_ff [case _none] switch {out}
 } -returnCodes error -match glob -result {*switch_extracted_none*}
 
+# WELL NODES
+# Classes as in the kit's extract style: pwell first, dnwell second
+set classes {pwell 0 dnwell 1}
+
+proc wells {name} {
+    switch_extraction::well_nodes [file join $::cases switch_wells$name.ext] $::classes
+}
+
+proc rounded {entry} {
+    lassign $entry node area perimeter
+    list $node [format %.4g $area] [format %.4g $perimeter]
+}
+
+test wells-on-vdd {the deep n-well on vdd and the p-well on well, in um2 and um} -body {
+    set found [wells ""]
+    list [dict get $found substrate] [rounded [switch_extraction::only_node $found dnwell]] \
+        [rounded [switch_extraction::only_node $found pwell]]
+} -result {vss {vdd 105.9 43.17} {well 65.68 34.93}}
+
+test wells-floating {a deep n-well without its tap is a node of its own} -body {
+    lindex [switch_extraction::only_node [wells _floating] dnwell] 0
+} -result {dw_4094_n492#}
+
+test wells-other-net {a deep n-well on another net names that net} -body {
+    lindex [switch_extraction::only_node [wells _on_ct] dnwell] 0
+} -result ct
+
+test wells-split {a deep n-well on two nodes fails} -body {
+    switch_extraction::only_node [wells _split] dnwell
+} -returnCodes error -match glob -result {*2 nodes hold dnwell, not one*}
+
+test wells-garbled {a node line short of a perimeter fails} -body {
+    wells _garbled
+} -returnCodes error -match glob -result {*garbled node line 'node "ct"*}
+
+test wells-no-scale {a file without its scale line fails} -body {
+    wells _no_scale
+} -returnCodes error -match glob -result {*before its scale*}
+
+test wells-no-class {a class past the file's last fails} -body {
+    switch_extraction::well_nodes [file join $cases switch_wells.ext] {pwell 0 dnwell 3}
+} -returnCodes error -match glob -result {*no resistance class 3 for dnwell*}
+
+test wells-missing {a missing file fails} -body {
+    wells _none
+} -returnCodes error -match glob -result {*switch_wells_none.ext*}
+
+# JUNCTION CAPACITANCE
+proc capacitors {} {
+    set channel [open [file join $::cases switch_capacitors.spice]]
+    set lines [split [read $channel] \n]
+    close $channel
+    return $lines
+}
+
+test less-known {the junction comes off the one capacitor between the nodes, named in either order} -body {
+    set lines [switch_extraction::less_capacitance [capacitors] well vdd 7.88134]
+    set lines [switch_extraction::less_capacitance $lines vdd vss 12.7079]
+    list [lindex $lines 1] [lindex $lines 3] [lindex $lines 2]
+} -result {{C0 vdd well 1.85067f} {C2 vss vdd 25.0008f} {C1 well out 0.1369f}}
+
+test less-units {a capacitor in aF is read in aF} -body {
+    lindex [switch_extraction::less_capacitance [capacitors] out in 0.05] 4
+} -result {C3 in out 0.2f}
+
+test less-too-much {more than the capacitor holds fails} -body {
+    switch_extraction::less_capacitance [capacitors] well vdd 10.0
+} -returnCodes error -match glob -result {*well to vdd has 9.732 fF, less than the 10 fF*}
+
+test less-absent {a pair with no capacitor fails} -body {
+    switch_extraction::less_capacitance [capacitors] well vss 1.0
+} -returnCodes error -match glob -result {*0 capacitors between well and vss, not one*}
+
+test less-twice {a pair with two capacitors fails} -body {
+    switch_extraction::less_capacitance [capacitors] in well 0.1
+} -returnCodes error -match glob -result {*2 capacitors between in and well, not one*}
+
 cleanupTests
