@@ -51,7 +51,6 @@ set track_pitch 0.6
 set device_gap 0.8
 set out_dir [file join [pwd] build gds]
 file mkdir $out_dir
-drc style drc(full)
 
 # PAINTING
 proc via3 {x y} {
@@ -342,23 +341,10 @@ foreach net {kd d1 hold ct cb g x well} {
     }
 }
 
-# DRC
-# Magic's full rules here, so that a failure names its rule in the log; the sign-off runs
-# them again with the kit's KLayout deck.
-select top cell
-drc check
-drc catchup
-set count [drc list count total]
-if {![string is integer -strict $count] || $count != 0} {
-    puts stderr "layout of bootstrap_switch: $count DRC errors"
-    foreach {reason boxes} [drc listall why] {
-        puts stderr "  $reason: [llength $boxes], first at [lmap value [lindex $boxes 0] {expr {$value / 200.0}}]"
-    }
-    exit 1
-}
-
-# GDS
-gds write [file join $out_dir bootstrap_switch.gds]
+# GDS AND DRC
+set gds_path [file join $out_dir bootstrap_switch.gds]
+gds write $gds_path
+drc_clean bootstrap_switch [list $gds_path]
 
 # EXTRACTION
 flatten bootstrap_switch_flat

@@ -27,7 +27,6 @@ source [file join [file dirname [info script]] cdac_extraction.tcl]
 source [file join [file dirname [info script]] painting.tcl]
 set out_dir [file join [pwd] build cdac_array]
 file mkdir $out_dir
-drc style drc(full)
 snap internal
 
 # PAINTING
@@ -127,21 +126,12 @@ if {$placed != 511} {
     exit 1
 }
 
-# DRC
-select top cell
-drc check
-drc catchup
-set count [drc list count total]
-if {![string is integer -strict $count] || $count != 0} {
-    puts stderr "cdac_array: DRC errors ($count)"
-    foreach {reason boxes} [drc listall why] {
-        puts stderr "  $reason: [llength $boxes]"
-    }
-    exit 1
-}
+# GDS AND DRC
+set gds_path [file join $out_dir cdac_array.gds]
+gds write $gds_path
+drc_clean cdac_array [list $gds_path]
 
 # EXTRACTION
-gds write [file join $out_dir cdac_array.gds]
 extract path $out_dir
 extract all
 ext2spice cthresh 0

@@ -204,10 +204,16 @@ foreach {net channel} {dip di din di sign gates mag4 gates mag3 gates mag2 gates
 pin vdd metal1 0 [expr {$vdd_rail + 0.2}]
 pin vss metal1 0 -6.6
 
-# GDS
-# Written only once both cells are complete, so that an error leaves no GDS at all.
+# GDS AND DRC
+# Written only once both cells are complete, and removed again if either has a DRC error,
+# so that an error leaves no GDS at all.
+set written {}
 foreach name {comparator trim_array} {
     load $name
-    gds write [file join $out_dir $name.gds]
+    lappend written [file join $out_dir $name.gds]
+    gds write [lindex $written end]
+}
+foreach name {comparator trim_array} {
+    drc_clean $name $written
 }
 quit -noprompt

@@ -290,6 +290,30 @@ proc start {name} {
     load $name
 }
 
+# Magic's full rules on a cell, so that a failure names its rule and first place in the
+# log. A count that is not a number fails too. The sign-off runs the rules again with the
+# kit's KLayout deck. Call it after gds write, which then loses the files listed in
+# written on a failure: a GDS written after a DRC check of the trim array lacked the
+# hvntm layer of its nfet_03v3_nvt cells.
+proc drc_clean {name {written {}}} {
+    load $name
+    drc style drc(full)
+    select top cell
+    drc check
+    drc catchup
+    set count [drc list count total]
+    if {[string is integer -strict $count] && $count == 0} {
+        return
+    }
+    file delete {*}$written
+    puts stderr "layout of $name: $count DRC errors"
+    foreach {reason boxes} [drc listall why] {
+        set first [lmap value [lindex $boxes 0] {expr {$value / 200.0}}]
+        puts stderr "  $reason: [llength $boxes], first at $first"
+    }
+    exit 1
+}
+
 proc finish {} {
     check
     tracks
