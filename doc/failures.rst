@@ -1384,3 +1384,60 @@ extracted switch, nominal devices, tone_error_lsb 0.396 and 0.423 LSB for Ck): C
 was kept. At the other four crossings the sampling bench read 0.334 to 0.427 LSB, and
 ``signoff run signoff/bootstrap_switch.toml`` read 0.376, 0.387 and 0.375 LSB at tt,
 ss_cold and ff_hot on the drawn switch.
+
+LVS netlist that the switch's extraction must also match
+--------------------------------------------------------
+*Seen:* with the switch's schematic in ``signoff/bootstrap_switch.toml`` set to the LVS
+netlist (the diodes marked ``lvs_ignore=open`` and left out), ``signoff run
+signoff/bootstrap_switch.toml --only lvs,pex`` passed LVS but ended pex in "error ...
+build/gds/bootstrap_switch.spice is not an extraction of this cell:
+model__parasitic__diode_ps2dn: 1 in the layout, 0 in the schematic", and ``signoff sim
+signoff/bootstrap_switch.toml sampling`` stopped on the same message before any run.
+*Cause:* the sign-off matches a cell's ``extracted`` netlist against the one schematic
+that its LVS also reads, by the same rules. A netlist that simulates the diodes and an
+LVS netlist without them cannot both be that schematic in one configuration.
+*Fix:* ``signoff/bootstrap_switch.toml`` judges the layout against the LVS netlist and
+names no extracted netlist, so its pex and sampling bench take Magic's own extraction, in
+which the junctions are Magic's area capacitance. ``signoff/demitra.toml`` keeps the
+schematic with the diodes and simulates ``build/gds/bootstrap_switch.spice``, which
+matches it. The diodes are therefore simulated in every converter bench but not in the
+switch's own sampling row.
+
+Deep n-well that floated unseen
+-------------------------------
+*Seen:* with the n-tap that ties the deep n-well to the vdd rail deleted, ``make layout``
+exited 0 and wrote the same diode lines as before (XDpw well vdd, XDps vss vdd).
+*Cause:* the layout script typed the diodes' nets by name, and no device touches the
+deep n-well, so neither LVS nor the well check could see it float. Magic named the
+floating node dw_4094_n492#.
+*Fix:* the script reads the node that holds the deep n-well's area from Magic's .ext file
+and fails unless it is vdd and holds the whole drawn well. The diodes take their nodes,
+areas and perimeters from the same file. The fault ``switch_deep_well_tap_deleted``
+deletes the tap.
+
+Well junctions counted twice
+----------------------------
+*Seen:* the switch's simulated netlist carried Magic's 9.73 fF between well and vdd and
+37.71 fF between vdd and vss beside the pw2dn and ps2dn diodes, and the schematic's
+diodes (60 µm², and 170 µm² with 52 µm) were not the drawn wells (65.68 µm² with
+34.93 µm, and 105.9 µm² with 43.17 µm).
+*Cause:* Magic's sky130A tech extracts both junctions as capacitance at 120 aF/µm² of
+area, 7.88 fF for the p-well's overlap of the deep n-well and 12.71 fF for the deep
+n-well's area in the vdd node's capacitance to the substrate. A copy of the layout with
+its metal, local interconnect and poly erased left exactly 7.88 fF between the two wells,
+so the other 1.85 fF is wiring over the well. The schematic's sizes were typed before the well was
+drawn.
+*Fix:* the layout script takes both junction terms off the capacitors in
+``build/gds/bootstrap_switch.spice`` and keeps the wiring, and the schematic's diodes take
+the drawn sizes, with their source noted beside them.
+
+GDS that lost its hvntm after a DRC check
+-----------------------------------------
+*Seen:* when the comparator's script got the shared DRC procedure, the trim array's GDS
+no longer matched the one written before (KLayout: 62 shapes of layer 125/20, hvntm,
+missing from the two nfet_03v3_nvt cells).
+*Cause:* a Magic DRC check of the trim array before ``gds write`` drops the hvntm layer
+that the GDS output generates for those cells. A check of the comparator alone, or the
+DRC style alone, changed nothing.
+*Fix:* every layout script writes its GDS first and then runs ``drc_clean``
+(``layout/painting.tcl``), which deletes the files written when the check fails.
