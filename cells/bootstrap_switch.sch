@@ -14,8 +14,11 @@ C {iopin.sym} -1380 -570 0 1 {name=p5 lab=vss}
 
 T {PHASE LOGIC} -1300 -520 0 0 0.4 0.4 {}
 T {kd kicks x through Ck. hold is kd delayed by about 0.3 ns,
-so MN1 holds cb through the join at track start and pulls
-it down only once the gate is off at track end.} -1300 -490 0 0 0.2 0.2 {}
+so MN1 pulls cb down only once the gate is off at track end.
+At track start MN1 holds cb at vss through the join, against
+the usual order: MNx needs cb held to take x down, and the
+charge that the gate draws from C1 would otherwise pull a
+floating cb below vss and forward-bias the well.} -1300 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1200 -400 0 0 {name=MP20 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1200 -300 0 0 {name=MN21 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -1220 -400 -1220 -350 {lab=sample}
@@ -107,9 +110,11 @@ end, slow enough for x to follow ct} -220 -80 0 0 0.2 0.2 {}
 T {CONTROL NODE} 200 -520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=Ck model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -270 0 0 {name=l26 sig_type=std_logic lab=kd}
-T {about 240 fF, bottom plate on kd, sized for x as drawn:
-each kd edge moves x by 0.9 vdd
-whatever the level of cb} 180 -230 0 0 0.2 0.2 {}
+T {about 240 fF, bottom plate on kd: each kd
+edge moves x by 0.9 vdd whatever the level
+of cb. The rising edge turns the gate off
+through MNd; the falling edge only speeds
+the turn-on, which MNx drives} 180 -230 0 0 0.2 0.2 {}
 N 300 -370 300 -330 {lab=x}
 N 300 -370 440 -370 {lab=x}
 N 440 -390 440 -370 {lab=x}
@@ -122,21 +127,29 @@ C {lab_pin.sym} 440 -420 0 1 {name=l30 sig_type=std_logic lab=ct}
 T {thick, n-well on ct: holds x
 at ct in hold, and takes it
 down with ct as cb falls} 470 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 -320 0 0 {name=MN11 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -320 0 0 {name=MN11 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 -320 0 0 {name=l31 sig_type=std_logic lab=g}
 C {lab_pin.sym} 440 -320 0 1 {name=l32 sig_type=std_logic lab=well}
 C {lab_pin.sym} 440 -290 0 1 {name=l33 sig_type=std_logic lab=cb}
 T {isolated well: holds x at cb in
-track, weak enough that the kick
-lifts x before the gate falls} 470 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 -140 0 0 {name=MNs L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 400 -140 0 0 {name=l34 sig_type=std_logic lab=kd}
+track. Weak enough that the kick lifts
+x before the gate falls, strong enough
+that x trails cb by less than the
+margin of the gate below cb + vdd, so
+MN11 and MNd stay within vdd} 470 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 -140 0 0 {name=MNx L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 400 -140 0 0 {name=l34 sig_type=std_logic lab=sample}
 C {lab_pin.sym} 440 -170 0 1 {name=l35 sig_type=std_logic lab=x}
 C {lab_pin.sym} 440 -140 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 -110 0 1 {name=l37 sig_type=std_logic lab=vdd}
-T {conducts only with x below vdd
-in hold, so that hold is the one
-state at power-up} 470 -130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 440 -110 0 1 {name=l37 sig_type=std_logic lab=cb}
+T {thick: takes x's kick to cb + vdd
+at track end. Drives x to cb at track
+start, with cb still held at vss by
+MN1, so the gate turns on whatever
+the kick; stronger than MPx, so it
+wins alone at a skewed corner and at
+power-up. Off above about vdd - 1 V,
+where MN11 takes over} 470 -130 0 0 0.2 0.2 {}
 
 T {BOOSTED GATE} 800 -520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -420 0 0 {name=MP8 L=0.5 W=2 nf=1 mult=1 ad=1 as=1 pd=5 ps=5 nrd=0.25 nrs=0.25 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -172,6 +185,18 @@ T {isolated well: charges cb and Ccb
 to the input in track, about as fast
 as the array follows the input} 1160 -250 0 0 0.2 0.2 {}
 
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1220 -140 0 0 {name=MNg L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1200 -140 0 0 {name=l63 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1240 -170 0 1 {name=l64 sig_type=std_logic lab=g}
+C {lab_pin.sym} 1240 -140 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1240 -110 0 1 {name=l66 sig_type=std_logic lab=vss}
+T {thick, weak: pulls the gate low in
+hold whatever x did at power-up, so
+MPx and MP3 then set x = ct = vdd.
+Far weaker than MNd, which sets the
+sampling edge, so the edge stays
+referred to the input} 1270 -130 0 0 0.2 0.2 {}
+
 T {SAMPLING DEVICE} 1500 -520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -320 0 0 {name=MN10 L=0.15 W=10 nf=4 mult=1 ad=1.45 as=2.175 pd=11.16 ps=16.74 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 -320 0 0 {name=l47 sig_type=std_logic lab=g}
@@ -181,7 +206,13 @@ C {lab_pin.sym} 1620 -290 0 1 {name=l50 sig_type=std_logic lab=in}
 T {thin oxide, isolated well, four
 fingers of 2.5 um with out on the
 two inner strips: the top plate
-gets the smaller drain area} 1500 -250 0 0 0.2 0.2 {}
+gets the smaller drain area.
+10 um gives about 94 ohm against a
+150 ohm budget, so the array lags a
+moving input less; the cost is more
+charge injection and top-plate
+diffusion, held by the sampling
+and Cp rows} 1500 -250 0 0 0.2 0.2 {}
 
 T {ISOLATED WELL} 800 -120 0 0 0.4 0.4 {}
 T {The p-well of MN9, MN10, MN11, MNd and MNws sits
