@@ -21,19 +21,21 @@ set thick {
     {MP8 2 x g ct}
 }
 
-# Nfets on the substrate: {name width length gate left right}
+# Nfets on the substrate, the thick ones nearest the ct well: {name model width length
+# gate left right}
 set substrate {
-    {MN1 0.42 2 hold vss cb}
-    {MNw 1 0.15 hold vss well}
-    {MNs 0.42 0.15 kd vdd x}
+    {MNx nfet_g5v0d10v5 2 0.5 sample x cb}
+    {MNg nfet_g5v0d10v5 0.42 1 hold g vss}
+    {MN1 nfet_01v8 0.42 2 hold vss cb}
+    {MNw nfet_01v8 1 0.15 hold vss well}
 }
 
-# Nfets in the isolated well, left of MN10: {name width length gate left right}
+# Nfets in the isolated well, left of MN10
 set isolated {
-    {MN11 0.42 0.5 g cb x}
-    {MNd 2 0.15 x cb g}
-    {MN9 0.42 0.15 g cb in}
-    {MNws 0.42 0.5 g cb well}
+    {MN11 nfet_01v8 0.42 0.3 g cb x}
+    {MNd nfet_01v8 2 0.15 x cb g}
+    {MN9 nfet_01v8 0.42 0.15 g cb in}
+    {MNws nfet_01v8 0.42 0.5 g cb well}
 }
 
 # MIMs, {name size}: a row above the core, and a column right of it from the bottom up
@@ -41,9 +43,10 @@ set mim_row {{Cd 5} {C1 22} {Ccb 22}}
 set mim_column {{Cw 7} {Ck 11}}
 
 # Channel levels from the rows outward; nets on one level must not meet. The boosted
-# gate g and the kicked node x keep a quieter track between them and kd.
-set bottom_levels {in cb {kd x} well {d1 g} {hold vdd}}
-set middle_levels {{sample g} hold {d1 x} kd}
+# gate g and the kicked node x keep a quieter track between them and kd. sample runs from
+# the logic to MNx across g's span, so it has the outer level to itself.
+set bottom_levels {in cb {kd x} well {d1 g} hold}
+set middle_levels {g hold {d1 x} kd sample}
 set top_levels {{d1 g} {kd ct} {hold x}}
 
 # GRID
@@ -70,11 +73,11 @@ proc widest {rows index} {
 # A row of nfets from their table outward from the edge at start; returns the centres
 # and the row's right edge
 proc nfet_row {devices start} {
-    set lengths [lmap device $devices {lindex $device 2}]
+    set lengths [lmap device $devices {lindex $device 3}]
     set centres [centres $start $lengths]
     foreach device $devices x $centres {
-        lassign $device name width length gate left right
-        mos $name nfet_01v8 $width $length $x 0 up $gate $left $right bottom middle
+        lassign $device name model width length gate left right
+        mos $name $model $width $length $x 0 up $gate $left $right bottom middle
     }
     list $centres [expr {[lindex $centres end] + [lindex $lengths end] / 2.0 + 0.29}]
 }
@@ -129,12 +132,13 @@ proc sampler {x width length} {
 }
 
 # FLOORPLAN
-# Left to right: the phase logic, the thick pfets on their ct well, the substrate nfets in
-# the 4.5 um that nwell.7 asks between the ct well and the deep n-well, and the deep
-# n-well with the isolated nfets and MN10. The MIMs sit above and to the right.
+# Left to right: the phase logic, the thick pfets on their ct well, the substrate nfets
+# (thick MNx and MNg, then MN1 and MNw), and the deep n-well with the isolated nfets and
+# MN10, at least the 4.5 um that nwell.7 asks from the ct well. The MIMs sit above and to
+# the right.
 start bootstrap_switch
 
-set n_widest [expr {max([widest $logic 2], [widest $substrate 1], [widest $isolated 1], $sampling_width)}]
+set n_widest [expr {max([widest $logic 2], [widest $substrate 2], [widest $isolated 2], $sampling_width)}]
 set p_widest [expr {max([widest $logic 7], [widest $thick 1])}]
 set middle_base [expr {$n_widest + 1.1}]
 set middle_top [expr {$middle_base + ([llength $middle_levels] - 1) * $track_pitch}]
@@ -294,7 +298,6 @@ trunk hold [lindex $logic_x 2] {bottom middle top}
 link vss [under Cd -0.15] {bottom} [top_of Cd]
 trunk g $thick_at(MPx) {bottom middle top}
 trunk x $thick_at(MP8) {bottom middle top}
-link vdd [lindex $substrate_x 2] {bottom top} $vdd_rail
 link cb [expr {$deep_left - 0.6}] {bottom} [top_of C1]
 set ct_pad [expr {$thick_at(MP8) + 0.8}]
 link ct $ct_pad {top} $pad_y [list $ct_pad [top_of C1]]
