@@ -30,43 +30,95 @@ in `cells/trim_sizes.tcl`, which both the schematic's script and the layout scri
 ## Bootstrapped switch
 
 The bootstrapped switch is drawn by `layout/bootstrap_switch.tcl` with the same procedures
-(`layout/painting.tcl`) into `build/gds/bootstrap_switch.gds`, 2608 µm² (`signoff run signoff/bootstrap_switch.toml` on
-590ecb1).
+(`layout/painting.tcl`) into `build/gds/bootstrap_switch.gds`, 2608 µm² (`signoff run
+signoff/bootstrap_switch.toml` on 99aa495).
 
 - The phase logic stands on the left, the thick-oxide pfets MP3, MPx and MP8 on their own
-  n-well on ct in the middle, and the deep n-well on the right. The ct well keeps 2 µm
-  from the logic's well (nwell.8) and 4.5 µm from the deep n-well (nwell.7), and the
-  substrate nfets MN1, MNw and MNs fill that gap.
+  n-well on ct next to it, then a row of substrate nfets, and the deep n-well on the
+  right. The ct well keeps 2 µm from the logic's well (nwell.8) and at least 4.5 µm from
+  the deep n-well (nwell.7).
+- The substrate row holds the thick nfets MNx and MNg nearest the ct well, then MN1 and
+  MNw. Magic's full rules pass with the kit's generated g5v0d10v5 cells at the usual
+  0.8 µm device gap.
 - MN9, MN10, MN11, MNd and MNws stand in the isolated p-well, inside a p-tap ring on the
-  well node and the deep n-well's own n-well ring, which the vdd well above reaches.
+  well node and the deep n-well's own n-well ring. The ring reaches vdd through the n-well
+  above it and one n-tap on the vdd rail.
 - MN10 is four fingers in|g|out|g|in with out on the two inner strips. Its in and out
   straps run on metal2 across its strips and carry the in and out pins, so the top plate's
   wiring ends at the device.
+- sample has the outer level of the middle channel, because it runs from the logic to
+  MNx across the span of g.
 - C1, Ccb and Cd stand in a row above the core, Cw and Ck in a column to its right. Every
   plate is reached from below or beside on metal3 and metal4, 1.34 µm clear of any other
   capm (capm.11).
 
-Magic extracts the deep n-well's junctions as plain capacitance, with no device, so the
-sign-off's LVS cannot match the schematic's pw2dn and ps2dn diodes. `make layout` therefore
-also writes `build/gds/bootstrap_switch.spice`: Magic's flat extraction with both diodes
-added at their drawn sizes. `signoff/bootstrap_switch.toml` names it as the switch's
-extracted netlist, which the sign-off matches against the whole schematic before any bench
-simulates it, and the layout script checks that the transistors on the well node are the
-schematic's and that the well is no port. Every inner net is labelled once, so benches can
-probe the extracted cell by its schematic names.
+Every inner net is labelled once, so benches can probe the extracted cell by its schematic
+names. Each layout script writes its GDS first and then runs Magic's full rules through
+`drc_clean` (`layout/painting.tcl`), which deletes the GDS again on an error. A check ahead
+of `gds write` dropped the hvntm layer from the trim array's nfet_03v3_nvt cells.
 
-`signoff run signoff/bootstrap_switch.toml` on dd5800c passed DRC (KLayout and Magic) and
-pex, with 232.9 fF of extracted wiring, and caught the planted fault. Its sampling row read
-0.373, 0.388 and 0.374 LSB at tt, ss_cold and ff_hot on the extracted switch (nominal
-devices), and its LVS item fails on the two diodes alone. On 590ecb1 (Ck at 11 µm) the layout
-script printed this wiring per net:
+### Well junctions
+
+Magic's sky130A tech has no device for the p-well to deep n-well junction or the substrate
+to deep n-well junction. It extracts both as capacitance at 120 aF/µm² of area. The
+schematic marks the diodes Dpw and Dps `lvs_ignore=open`, and `make netlists` writes an
+LVS netlist without them (`build/lvs/bootstrap_switch.spice`, xschem with `set lvs_ignore
+1`) beside the simulation netlist, which keeps them.
+
+`make layout` writes `build/gds/bootstrap_switch.spice` from Magic's flat extraction. The
+diodes are placed between the nodes that Magic's .ext file gives for the p-well, the deep
+n-well and the substrate, with those nodes' areas and perimeters. Magic's own junction
+terms, 120 aF/µm² of the p-well's area between well and vdd and of the deep n-well's area
+between vdd and vss, are taken off those two capacitors, and the wiring left in them
+stays. The script stops when:
+
+- the deep n-well's node is not vdd, or an extracted well differs from the drawn one by
+  more than 0.1 %;
+- the transistors on the well node are not the schematic's, or the well is a port;
+- Magic's DRC finds an error.
+
+The schematic's diode sizes are typed from the figures that the script prints. The
+sign-off compares a cell's own extracted netlist with the same schematic as its LVS, so
+the two configurations take different views of the switch:
+
+| Configuration | Switch's schematic | Netlist simulated | Well junctions in it |
+|---|---|---|---|
+| `signoff/bootstrap_switch.toml` | LVS netlist | Magic's extraction by the sign-off | Magic's area capacitance |
+| `signoff/demitra.toml` | simulation netlist | `build/gds/bootstrap_switch.spice` | kit diodes pw2dn and ps2dn |
+
+On 99aa495 the drawn wells are:
+
+| Junction | Layer | Drawn (µm) | Area (µm²) | Perimeter (µm) | Magic's term taken off (fF) |
+|---|---|---|---|---|---|
+| Dpw, well to vdd | p-well inside the ring | 11.785 by 5.48 | 64.58 | 34.53 | 7.75 |
+| Dps, vss to vdd | deep n-well | 13.845 by 7.54 | 104.4 | 42.77 | 12.53 |
+
+### Sign-off
+
+`signoff run signoff/bootstrap_switch.toml` checks DRC (KLayout and Magic), LVS against the
+LVS netlist, extraction and the sampling row on the extracted switch, and plants two
+faults that `make layout` must refuse:
+
+| Fault | Change | Message |
+|---|---|---|
+| `switch_well_tap_on_vss` | the p-well's tap ring stubbed to vss | the well differs from the schematic |
+| `switch_deep_well_tap_deleted` | the deep n-well's n-tap deleted | the deep n-well is on dw_..., not vdd |
+
+On 99aa495 (the circuit with MNx and MNg) the run ended SIGNOFF PASS: DRC, LVS and
+extraction passed, both faults were caught, and the sampling row read 0.373, 0.382 and
+0.374 LSB at tt, ss_cold and ff_hot (limit 0.5 LSB) on Magic's extraction of the switch,
+with nominal devices. On 753b8ca, the circuit before it, the same run also ended SIGNOFF
+PASS with 0.374, 0.385 and 0.373 LSB.
+
+On 99aa495 the layout script printed this wiring per net (well to vdd without Magic's
+junction term):
 
 | Net | out | in | g | x | ct | cb | well |
 |---|---|---|---|---|---|---|---|
-| Extracted wiring (fF) | 2.38 | 4.61 | 13.40 | 24.86 | 54.35 | 113.30 | 24.48 |
+| Extracted wiring (fF) | 2.38 | 4.61 | 14.76 | 26.07 | 54.32 | 114.17 | 15.93 |
 
 Of out's 2.38 fF, 1.9 fF couples to in across MN10's own strips. ct and cb include the
-MIMs' fringe (43 fF between ct and cb), and x's include 10 fF to kd, Ck's fringe.
+MIMs' fringe (43 fF between ct and cb), and x's include 14 fF to kd, Ck's fringe.
 
 ## Capacitor array
 

@@ -28,9 +28,10 @@ configuration side by side:
 
 `signoff run` judges `signoff/comparator.toml` (DRC, LVS, extraction and the decision
 bench on the extracted cells, and the planted layout fault, one finger of M1 drawn with its
-drain on din), `signoff/bootstrap_switch.toml` (DRC, LVS, extraction and the sampling bench
-on the extracted switch, and the planted layout fault, the isolated well's tap ring stubbed
-to vss, which `make layout`'s well check must report) and `signoff/demitra.toml` (every row at every corner and sample, and the
+drain on din), `signoff/bootstrap_switch.toml` (DRC, LVS against the LVS netlist without the well
+diodes, extraction and the sampling bench on the extracted switch, and two planted layout
+faults that `make layout` must report: the isolated well's tap ring stubbed to vss, and the
+deep n-well's tap deleted) and `signoff/demitra.toml` (every row at every corner and sample, and the
 planted faults: the top trim bit with 14 units a side, which must fail trim_monotonic, the
 DAC drivers' first pull-up, which must fail dac_settling, the ninth decision's single
 unit switched on the wrong side, which must fail logic_bench, and the P array's two
