@@ -23,7 +23,8 @@ through KLayout.
 extraction, and the decision bench on the extracted netlists. `signoff/demitra.toml` names
 both layouts, so every bench of the converter simulates the extracted cells. Each Di node
 carries about 21 fF of extracted wiring (7.3 fF in the comparator, 13.5 fF in the trim
-array). The trim unit is a native nfet_03v3_nvt of 0.42 µm by 0.5 µm, the kit's smallest,
+array), the sum of the capacitors on dip and on din in the netlists that `signoff extract
+signoff/comparator.toml comparator trim_array` wrote on 2cff702. The trim unit is a native nfet_03v3_nvt of 0.42 µm by 0.5 µm, the kit's smallest,
 and the units sit 1.4 µm apart along the rows. Its size and the decode sizes are set once,
 in `cells/trim_sizes.tcl`, which both the schematic's script and the layout script read.
 
@@ -134,6 +135,6 @@ parasitic only. `make cdac-array`, part of `make all`, runs it into `build/cdac_
   the comparator is not drawn.
 - The script stops on a Magic DRC error, or when the extraction does not join all 511
   units to the top plate and the 17 bottom plates. It prints the top plate's capacitance to the
-  substrate (10.60 fF a side), which `spice/cdac.tcl` types in, and the target fails when
-  the two differ. The array has no LVS and is not simulated as extracted.
+  substrate (10.60 fF a side, extracted by `make cdac-array` on 2cff702), which
+  `spice/cdac.tcl` types in, and the target fails when the two differ. The array has no LVS and is not simulated as extracted.
 
