@@ -49,7 +49,8 @@ build/gds/comparator.gds: layout/comparator.tcl layout/painting.tcl cells/trim_s
 	@test -s build/gds/comparator.gds && test -s build/gds/trim_array.gds \
 	  || { tail -20 build/gds/magic.log; echo "layout: Magic wrote no GDS"; exit 1; }
 
-# The switch's script checks its isolated well against the schematic's netlist.
+# The switch's script checks that its deep n-well is on vdd, and the transistors on its
+# isolated well against the schematic's netlist.
 build/gds/bootstrap_switch.gds: layout/bootstrap_switch.tcl layout/painting.tcl layout/switch_extraction.tcl \
   build/bootstrap_switch.spice
 	@rm -f $@ && mkdir -p build/gds
