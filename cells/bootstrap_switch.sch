@@ -108,35 +108,42 @@ T {narrow and long: cb falls below
 end, slow enough for x to follow ct} -220 -80 0 0 0.2 0.2 {}
 
 T {CONTROL NODE} 200 -520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=Ck model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=Ck model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -270 0 0 {name=l26 sig_type=std_logic lab=kd}
-T {about 240 fF, bottom plate on kd: each kd
-edge moves x by 0.9 vdd whatever the level
-of cb. The rising edge turns the gate off
-through MNd; the falling edge only speeds
-the turn-on, which MNx drives} 180 -230 0 0 0.2 0.2 {}
+T {about 130 fF, bottom plate on kd: each kd
+edge moves x by about 0.9 vdd whatever the
+level of cb. The rising edge turns the gate
+off through MNd; the falling edge only speeds
+the turn-on, which MNx drives. At 11 um the
+kick took x above ct after track end, and x
+trailed cb further in track, so MN11 and
+MNd stood over vdd} 180 -230 0 0 0.2 0.2 {}
 N 300 -370 300 -330 {lab=x}
 N 300 -370 440 -370 {lab=x}
 N 440 -390 440 -370 {lab=x}
 N 440 -370 440 -350 {lab=x}
 C {lab_pin.sym} 300 -370 0 0 {name=l27 sig_type=std_logic lab=x}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 -420 0 0 {name=MPx L=0.5 W=2 nf=1 mult=1 ad=1 as=1 pd=5 ps=5 nrd=0.25 nrs=0.25 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 -420 0 0 {name=MPx L=0.5 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.083 nrs=0.083 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 400 -420 0 0 {name=l28 sig_type=std_logic lab=g}
 C {lab_pin.sym} 440 -450 0 1 {name=l29 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 440 -420 0 1 {name=l30 sig_type=std_logic lab=ct}
 T {thick, n-well on ct: holds x
 at ct in hold, and takes it
-down with ct as cb falls} 470 -480 0 0 0.2 0.2 {}
+down with ct as cb falls. Wide,
+so that x trails ct closely
+and x - g stays within vdd} 470 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 -320 0 0 {name=MN11 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 -320 0 0 {name=l31 sig_type=std_logic lab=g}
 C {lab_pin.sym} 440 -320 0 1 {name=l32 sig_type=std_logic lab=well}
 C {lab_pin.sym} 440 -290 0 1 {name=l33 sig_type=std_logic lab=cb}
 T {isolated well: holds x at cb in
 track. Weak enough that the kick lifts
-x before the gate falls, strong enough
-that x trails cb by less than the
-margin of the gate below cb + vdd, so
-MN11 and MNd stay within vdd} 470 -300 0 0 0.2 0.2 {}
+x before the gate falls (at 0.84/0.15
+the gate took 4.5 ns to fall at
+ss_cold), strong enough that x trails
+cb by less than the gate's margin
+under cb + vdd, so MN11 and MNd stay
+within vdd} 470 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 -140 0 0 {name=MNx L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 400 -140 0 0 {name=l34 sig_type=std_logic lab=sample}
 C {lab_pin.sym} 440 -170 0 1 {name=l35 sig_type=std_logic lab=x}
@@ -146,10 +153,13 @@ T {thick: takes x's kick to cb + vdd
 at track end. Drives x to cb at track
 start, with cb still held at vss by
 MN1, so the gate turns on whatever
-the kick; stronger than MPx, so it
-wins alone at a skewed corner and at
-power-up. Off above about vdd - 1 V,
-where MN11 takes over} 470 -130 0 0 0.2 0.2 {}
+the kick: it wins alone against MPx
+at sf, -40 C with Ck cut to 1 um.
+Off above about vdd - 1 V, where MN11
+takes over. At 4 um it still conducted
+at low inputs as kd rose, and moved
+the sampling instant by 40 ps over
+the input} 470 -130 0 0 0.2 0.2 {}
 
 T {BOOSTED GATE} 800 -520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -420 0 0 {name=MP8 L=0.5 W=2 nf=1 mult=1 ad=1 as=1 pd=5 ps=5 nrd=0.25 nrs=0.25 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -177,25 +187,32 @@ N 1050 -370 1180 -370 {lab=g}
 N 1180 -370 1180 -320 {lab=g}
 N 1180 -320 1200 -320 {lab=g}
 C {lab_pin.sym} 1050 -370 0 0 {name=l43 sig_type=std_logic lab=g}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 -320 0 0 {name=MN9 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 -320 0 0 {name=MN9 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1240 -350 0 1 {name=l44 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1240 -320 0 1 {name=l45 sig_type=std_logic lab=well}
 C {lab_pin.sym} 1240 -290 0 1 {name=l46 sig_type=std_logic lab=cb}
 T {isolated well: charges cb and Ccb
-to the input in track, about as fast
-as the array follows the input} 1160 -250 0 0 0.2 0.2 {}
+to the input in track. 1 um, so the
+gate reaches the input plus 1 V sooner;
+at 2 um x and the well trail cb by
+more than the gate's margin, and at
+0.3 um long the tone error grew} 1160 -250 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1220 -140 0 0 {name=MNg L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1220 -140 0 0 {name=MNg L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1200 -140 0 0 {name=l63 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1240 -170 0 1 {name=l64 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1240 -140 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1240 -110 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {thick, weak: pulls the gate low in
-hold whatever x did at power-up, so
-MPx and MP3 then set x = ct = vdd.
-Far weaker than MNd, which sets the
-sampling edge, so the edge stays
-referred to the input} 1270 -130 0 0 0.2 0.2 {}
+hold at power-up, so that MPx and MP3
+then set x = ct = vdd. A state with x
+low in hold lasts until the first kick
+at track end. Long, so that MNd holds
+the gate within a millivolt of cb after
+track end and the edge stays referred
+to the input: at 1 um it dragged the
+gate 7 mV under cb, and MN11 and MNd
+stood over vdd through hold} 1270 -130 0 0 0.2 0.2 {}
 
 T {SAMPLING DEVICE} 1500 -520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -320 0 0 {name=MN10 L=0.15 W=10 nf=4 mult=1 ad=1.45 as=2.175 pd=11.16 ps=16.74 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -218,12 +235,14 @@ T {ISOLATED WELL} 800 -120 0 0 0.4 0.4 {}
 T {The p-well of MN9, MN10, MN11, MNd and MNws sits
 in a deep n-well on vdd. It follows cb in track
 and is pulled to vss first at track end.} 800 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 60 0 0 {name=MNws L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 60 0 0 {name=MNws L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 60 0 0 {name=l51 sig_type=std_logic lab=g}
 C {lab_pin.sym} 920 60 0 1 {name=l52 sig_type=std_logic lab=well}
 C {lab_pin.sym} 920 90 0 1 {name=l53 sig_type=std_logic lab=cb}
 T {boosted, weak: the well
-trails cb and x from below} 850 120 0 0 0.2 0.2 {}
+trails cb and x from below,
+by less than the gate's
+margin at 0.3 um long} 850 120 0 0 0.2 0.2 {}
 N 920 30 920 0 {lab=well}
 N 920 0 1020 0 {lab=well}
 N 1020 0 1120 0 {lab=well}
