@@ -263,14 +263,14 @@ C {lab_pin.sym} 1300 90 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {about 100 fF: keeps the
 gate's fall from pulling
 the well below vss} 1250 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1450 120 2 0 {name=Dpw model=model__parasitic__diode_pw2dn area=64.58 perim=34.53 spiceprefix=X lvs_ignore=open}
+C {sky130_fd_pr/diode.sym} 1450 120 2 0 {name=Dpw model=model__parasitic__diode_pw2dn area=63.49 perim=34.13 spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1450 150 0 0 {name=l59 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/diode.sym} 1600 120 2 0 {name=Dps model=model__parasitic__diode_ps2dn area=104.4 perim=42.77 spiceprefix=X lvs_ignore=open}
+C {sky130_fd_pr/diode.sym} 1600 120 2 0 {name=Dps model=model__parasitic__diode_ps2dn area=102.9 perim=42.37 spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1600 90 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1600 150 0 1 {name=l61 sig_type=std_logic lab=vdd}
 T {Dpw: the p-well inside the deep n-well's
-ring, 11.785 x 5.48 um. Dps: the deep
-n-well, 13.845 x 7.54 um. Both as Magic
+ring, 11.585 x 5.48 um. Dps: the deep
+n-well, 13.645 x 7.54 um. Both as Magic
 extracts layout/bootstrap_switch.tcl
 (make layout prints them). Magic has no
 device for these junctions, so both are

@@ -17,7 +17,7 @@ set logic {
 # Thick pfets on the ct well, all 0.5 um long: {name width gate left right}
 set thick {
     {MP3 0.5 g vdd ct}
-    {MPx 2 g x ct}
+    {MPx 6 g x ct}
     {MP8 2 x g ct}
 }
 
@@ -25,7 +25,7 @@ set thick {
 # gate left right}
 set substrate {
     {MNx nfet_g5v0d10v5 2 0.5 sample x cb}
-    {MNg nfet_g5v0d10v5 0.42 1 hold g vss}
+    {MNg nfet_g5v0d10v5 0.42 4 hold g vss}
     {MN1 nfet_01v8 0.42 2 hold vss cb}
     {MNw nfet_01v8 1 0.15 hold vss well}
 }
@@ -34,13 +34,13 @@ set substrate {
 set isolated {
     {MN11 nfet_01v8 0.42 0.3 g cb x}
     {MNd nfet_01v8 2 0.15 x cb g}
-    {MN9 nfet_01v8 0.42 0.15 g cb in}
-    {MNws nfet_01v8 0.42 0.5 g cb well}
+    {MN9 nfet_01v8 1 0.15 g cb in}
+    {MNws nfet_01v8 0.42 0.3 g cb well}
 }
 
 # MIMs, {name size}: a row above the core, and a column right of it from the bottom up
 set mim_row {{Cd 5} {C1 22} {Ccb 22}}
-set mim_column {{Cw 7} {Ck 11}}
+set mim_column {{Cw 7} {Ck 8}}
 
 # Channel levels from the rows outward; nets on one level must not meet. The boosted
 # gate g and the kicked node x keep a quieter track between them and kd. sample runs from
