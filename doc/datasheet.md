@@ -277,13 +277,13 @@ and the rest of the comparator is mirrored about the axis through the tail. Each
 units are split evenly about the same axis. Each Di node carries about 21 fF of extracted
 wiring.
 
-The bootstrapped switch is drawn by `layout/bootstrap_switch.tcl` (2608 µm²). Its sampling
+The bootstrapped switch is drawn by `layout/bootstrap_switch.tcl` (2720 µm²). Its sampling
 device is four fingers with the top plate on the two inner strips (2.38 fF of extracted
 wiring on out), inside an isolated p-well over a deep n-well at vdd, and its thick-oxide
-pfets share an n-well on the boost capacitor's top plate. On 99aa495 it passes DRC, LVS
+pfets share an n-well on the boost capacitor's top plate. On 55d050d it passes DRC, LVS
 and extraction in `signoff run signoff/bootstrap_switch.toml`, whose sampling row read
-0.373, 0.382 and 0.374 LSB at tt, ss_cold and ff_hot on the extracted switch (limit
-0.5 LSB). LVS compares the layout with a netlist that leaves out the well's two junction
+0.363, 0.389 and 0.366 LSB at tt, ss_cold and ff_hot on the extracted switch (limit
+0.5 LSB, nominal devices). LVS compares the layout with a netlist that leaves out the well's two junction
 diodes, which Magic extracts as capacitance, and `make layout` checks that the deep n-well
 is on vdd and that the well node's transistors are the schematic's.
 

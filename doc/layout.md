@@ -31,8 +31,8 @@ in `cells/trim_sizes.tcl`, which both the schematic's script and the layout scri
 ## Bootstrapped switch
 
 The bootstrapped switch is drawn by `layout/bootstrap_switch.tcl` with the same procedures
-(`layout/painting.tcl`) into `build/gds/bootstrap_switch.gds`, 2608 µm² (`signoff run
-signoff/bootstrap_switch.toml` on 99aa495).
+(`layout/painting.tcl`) into `build/gds/bootstrap_switch.gds`, 2720 µm² (`signoff run
+signoff/bootstrap_switch.toml` on 55d050d).
 
 - The phase logic stands on the left, the thick-oxide pfets MP3, MPx and MP8 on their own
   n-well on ct next to it, then a row of substrate nfets, and the deep n-well on the
@@ -87,12 +87,12 @@ the two configurations take different views of the switch:
 | `signoff/bootstrap_switch.toml` | LVS netlist | Magic's extraction by the sign-off | Magic's area capacitance |
 | `signoff/demitra.toml` | simulation netlist | `build/gds/bootstrap_switch.spice` | kit diodes pw2dn and ps2dn |
 
-On 99aa495 the drawn wells are:
+On 55d050d the drawn wells are:
 
 | Junction | Layer | Drawn (µm) | Area (µm²) | Perimeter (µm) | Magic's term taken off (fF) |
 |---|---|---|---|---|---|
-| Dpw, well to vdd | p-well inside the ring | 11.785 by 5.48 | 64.58 | 34.53 | 7.75 |
-| Dps, vss to vdd | deep n-well | 13.845 by 7.54 | 104.4 | 42.77 | 12.53 |
+| Dpw, well to vdd | p-well inside the ring | 11.585 by 5.48 | 63.49 | 34.13 | 7.62 |
+| Dps, vss to vdd | deep n-well | 13.645 by 7.54 | 102.9 | 42.37 | 12.35 |
 
 ### Sign-off
 
@@ -105,21 +105,22 @@ faults that `make layout` must refuse:
 | `switch_well_tap_on_vss` | the p-well's tap ring stubbed to vss | the well differs from the schematic |
 | `switch_deep_well_tap_deleted` | the deep n-well's n-tap deleted | the deep n-well is on dw_..., not vdd |
 
-On 99aa495 (the circuit with MNx and MNg) the run ended SIGNOFF PASS: DRC, LVS and
-extraction passed, both faults were caught, and the sampling row read 0.373, 0.382 and
-0.374 LSB at tt, ss_cold and ff_hot (limit 0.5 LSB) on Magic's extraction of the switch,
-with nominal devices. On 753b8ca, the circuit before it, the same run also ended SIGNOFF
-PASS with 0.374, 0.385 and 0.373 LSB.
+On 55d050d (the circuit with MNx and MNg, sized) the run ended SIGNOFF PASS: DRC, LVS and
+extraction passed (252.8 fF of wiring), both faults were caught, and the sampling row read
+0.363, 0.389 and 0.366 LSB at tt, ss_cold and ff_hot (limit 0.5 LSB) on Magic's extraction
+of the switch, with nominal devices. The same run ended SIGNOFF PASS on 99aa495 (MNx and
+MNg at their first sizes, 0.373, 0.382 and 0.374 LSB) and on 753b8ca (the circuit before
+them, 0.374, 0.385 and 0.373 LSB).
 
-On 99aa495 the layout script printed this wiring per net (well to vdd without Magic's
+On 55d050d the layout script printed this wiring per net (well to vdd without Magic's
 junction term):
 
 | Net | out | in | g | x | ct | cb | well |
 |---|---|---|---|---|---|---|---|
-| Extracted wiring (fF) | 2.38 | 4.61 | 14.76 | 26.07 | 54.32 | 114.17 | 15.93 |
+| Extracted wiring (fF) | 2.38 | 4.72 | 16.46 | 23.08 | 58.46 | 114.96 | 15.87 |
 
 Of out's 2.38 fF, 1.9 fF couples to in across MN10's own strips. ct and cb include the
-MIMs' fringe (43 fF between ct and cb), and x's include 14 fF to kd, Ck's fringe.
+MIMs' fringe (43 fF between ct and cb), and x's include 9.2 fF to kd, Ck's fringe.
 
 ## Capacitor array
 
