@@ -17,33 +17,36 @@ set logic {
 # Thick pfets on the ct well, all 0.5 um long: {name width gate left right}
 set thick {
     {MP3 0.5 g vdd ct}
-    {MPx 2 g x ct}
+    {MPx 6 g x ct}
     {MP8 2 x g ct}
 }
 
-# Nfets on the substrate: {name width length gate left right}
+# Nfets on the substrate, the thick ones nearest the ct well: {name model width length
+# gate left right}
 set substrate {
-    {MN1 0.42 2 hold vss cb}
-    {MNw 1 0.15 hold vss well}
-    {MNs 0.42 0.15 kd vdd x}
+    {MNx nfet_g5v0d10v5 2 0.5 sample x cb}
+    {MNg nfet_g5v0d10v5 0.42 4 hold g vss}
+    {MN1 nfet_01v8 0.42 2 hold vss cb}
+    {MNw nfet_01v8 1 0.15 hold vss well}
 }
 
-# Nfets in the isolated well, left of MN10: {name width length gate left right}
+# Nfets in the isolated well, left of MN10
 set isolated {
-    {MN11 0.42 0.5 g cb x}
-    {MNd 2 0.15 x cb g}
-    {MN9 0.42 0.15 g cb in}
-    {MNws 0.42 0.5 g cb well}
+    {MN11 nfet_01v8 0.42 0.3 g cb x}
+    {MNd nfet_01v8 2 0.15 x cb g}
+    {MN9 nfet_01v8 1 0.15 g cb in}
+    {MNws nfet_01v8 0.42 0.3 g cb well}
 }
 
 # MIMs, {name size}: a row above the core, and a column right of it from the bottom up
 set mim_row {{Cd 5} {C1 22} {Ccb 22}}
-set mim_column {{Cw 7} {Ck 11}}
+set mim_column {{Cw 7} {Ck 8}}
 
 # Channel levels from the rows outward; nets on one level must not meet. The boosted
-# gate g and the kicked node x keep a quieter track between them and kd.
-set bottom_levels {in cb {kd x} well {d1 g} {hold vdd}}
-set middle_levels {{sample g} hold {d1 x} kd}
+# gate g and the kicked node x keep a quieter track between them and kd. sample runs from
+# the logic to MNx across g's span, so it has the outer level to itself.
+set bottom_levels {in cb {kd x} well {d1 g} hold}
+set middle_levels {g hold {d1 x} kd sample}
 set top_levels {{d1 g} {kd ct} {hold x}}
 
 # GRID
@@ -51,7 +54,6 @@ set track_pitch 0.6
 set device_gap 0.8
 set out_dir [file join [pwd] build gds]
 file mkdir $out_dir
-drc style drc(full)
 
 # PAINTING
 proc via3 {x y} {
@@ -71,11 +73,11 @@ proc widest {rows index} {
 # A row of nfets from their table outward from the edge at start; returns the centres
 # and the row's right edge
 proc nfet_row {devices start} {
-    set lengths [lmap device $devices {lindex $device 2}]
+    set lengths [lmap device $devices {lindex $device 3}]
     set centres [centres $start $lengths]
     foreach device $devices x $centres {
-        lassign $device name width length gate left right
-        mos $name nfet_01v8 $width $length $x 0 up $gate $left $right bottom middle
+        lassign $device name model width length gate left right
+        mos $name $model $width $length $x 0 up $gate $left $right bottom middle
     }
     list $centres [expr {[lindex $centres end] + [lindex $lengths end] / 2.0 + 0.29}]
 }
@@ -130,12 +132,13 @@ proc sampler {x width length} {
 }
 
 # FLOORPLAN
-# Left to right: the phase logic, the thick pfets on their ct well, the substrate nfets in
-# the 4.5 um that nwell.7 asks between the ct well and the deep n-well, and the deep
-# n-well with the isolated nfets and MN10. The MIMs sit above and to the right.
+# Left to right: the phase logic, the thick pfets on their ct well, the substrate nfets
+# (thick MNx and MNg, then MN1 and MNw), and the deep n-well with the isolated nfets and
+# MN10, at least the 4.5 um that nwell.7 asks from the ct well. The MIMs sit above and to
+# the right.
 start bootstrap_switch
 
-set n_widest [expr {max([widest $logic 2], [widest $substrate 1], [widest $isolated 1], $sampling_width)}]
+set n_widest [expr {max([widest $logic 2], [widest $substrate 2], [widest $isolated 2], $sampling_width)}]
 set p_widest [expr {max([widest $logic 7], [widest $thick 1])}]
 set middle_base [expr {$n_widest + 1.1}]
 set middle_top [expr {$middle_base + ([llength $middle_levels] - 1) * $track_pitch}]
@@ -295,7 +298,6 @@ trunk hold [lindex $logic_x 2] {bottom middle top}
 link vss [under Cd -0.15] {bottom} [top_of Cd]
 trunk g $thick_at(MPx) {bottom middle top}
 trunk x $thick_at(MP8) {bottom middle top}
-link vdd [lindex $substrate_x 2] {bottom top} $vdd_rail
 link cb [expr {$deep_left - 0.6}] {bottom} [top_of C1]
 set ct_pad [expr {$thick_at(MP8) + 0.8}]
 link ct $ct_pad {top} $pad_y [list $ct_pad [top_of C1]]
@@ -342,30 +344,12 @@ foreach net {kd d1 hold ct cb g x well} {
     }
 }
 
-# DRC
-# Magic's full rules here, so that a failure names its rule in the log; the sign-off runs
-# them again with the kit's KLayout deck.
-select top cell
-drc check
-drc catchup
-set count [drc list count total]
-if {![string is integer -strict $count] || $count != 0} {
-    puts stderr "layout of bootstrap_switch: $count DRC errors"
-    foreach {reason boxes} [drc listall why] {
-        puts stderr "  $reason: [llength $boxes], first at [lmap value [lindex $boxes 0] {expr {$value / 200.0}}]"
-    }
-    exit 1
-}
-
-# GDS
-gds write [file join $out_dir bootstrap_switch.gds]
+# GDS AND DRC
+set gds_path [file join $out_dir bootstrap_switch.gds]
+gds write $gds_path
+drc_clean bootstrap_switch [list $gds_path]
 
 # EXTRACTION
-# Magic's tech has no device for the deep n-well's junctions and extracts them as plain
-# capacitance, so the netlist that the sign-off simulates is Magic's flat extraction
-# with the two well diodes added at their drawn sizes (um2 and um): pw2dn the p-well
-# inside the ring's inner edge, ps2dn the deep n-well's outline. The sign-off matches it
-# against the schematic, diodes included.
 flatten bootstrap_switch_flat
 load bootstrap_switch_flat
 select top cell
@@ -381,33 +365,68 @@ ext2spice format ngspice
 set flat_path [file join $out_dir bootstrap_switch_flat.spice]
 ext2spice -o $flat_path
 
-set inner_width [expr {$deep_right - $deep_left - 2 * 1.03}]
-set inner_height [expr {$deep_top - $deep_bottom - 2 * 1.03}]
-set deep_width [expr {$deep_right - $deep_left}]
-set deep_height [expr {$deep_top - $deep_bottom}]
+proc stop {message} {
+    puts stderr "layout of bootstrap_switch: $message"
+    exit 1
+}
+
+# DEEP N-WELL
+# No device touches the deep n-well, so LVS would pass it floating. Its node in the
+# extraction must be vdd and hold the whole drawn well. The p-well's node is checked
+# against the schematic's transistors further down.
+if {[catch {
+    set wells [switch_extraction::well_nodes [file join $out_dir bootstrap_switch_flat.ext] {pwell 0 dnwell 1}]
+    lassign [switch_extraction::only_node $wells dnwell] deep_node deep_area deep_perimeter
+    lassign [switch_extraction::only_node $wells pwell] well_node well_area well_perimeter
+} message]} {
+    stop $message
+}
+if {$deep_node ne "vdd"} {
+    stop "the deep n-well is on $deep_node, not vdd"
+}
+set drawn_deep [expr {($deep_right - $deep_left) * ($deep_top - $deep_bottom)}]
+set drawn_well [expr {($deep_right - $deep_left - 2 * 1.03) * ($deep_top - $deep_bottom - 2 * 1.03)}]
+if {abs($deep_area - $drawn_deep) > 1e-3 * $drawn_deep || abs($well_area - $drawn_well) > 1e-3 * $drawn_well} {
+    stop "the extraction's wells ([format %.4g $deep_area] and [format %.4g $well_area] um2) are not the drawn\
+        ones ([format %.4g $drawn_deep] and [format %.4g $drawn_well] um2)"
+}
+
+# WELL JUNCTIONS
+# Magic extracts the two junctions as capacitance at 120 aF/um2 of area, with no device:
+# the p-well's overlap of the deep n-well as a coupling between their nodes, and the deep
+# n-well's area in its node's capacitance to the substrate. The netlist that the benches
+# simulate takes both off and has the kit's diodes in their place, sized and connected as
+# extracted.
+set junction_ff_per_um2 0.12
+set substrate [dict get $wells substrate]
 set diodes [list \
-    [format "XDpw well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=%.4g perim=%.4g" \
-        [expr {$inner_width * $inner_height}] [expr {2 * ($inner_width + $inner_height)}]] \
-    [format "XDps vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=%.4g perim=%.4g" \
-        [expr {$deep_width * $deep_height}] [expr {2 * ($deep_width + $deep_height)}]]]
+    [format "XDpw %s %s sky130_fd_pr__model__parasitic__diode_pw2dn area=%.4g perim=%.4g" \
+        $well_node $deep_node $well_area $well_perimeter] \
+    [format "XDps %s %s sky130_fd_pr__model__parasitic__diode_ps2dn area=%.4g perim=%.4g" \
+        $substrate $deep_node $deep_area $deep_perimeter]]
 puts "bootstrap_switch: [join $diodes {; }]"
 
 set channel [open $flat_path]
-set text [read $channel]
+set lines [split [read $channel] \n]
 close $channel
-set lines {}
-foreach line [split $text \n] {
-    if {[string match ".subckt bootstrap_switch_flat *" $line]} {
-        set line [string map {bootstrap_switch_flat bootstrap_switch} $line]
-    } elseif {[string match ".ends*" $line]} {
-        lappend lines {*}$diodes
-    }
-    lappend lines $line
+set ends [lsearch -glob $lines .ends*]
+set top [lsearch -glob $lines ".subckt bootstrap_switch_flat *"]
+if {$ends < 0 || $top < 0} {
+    stop "the extracted netlist has no .subckt bootstrap_switch_flat or no .ends"
 }
-if {[llength $lines] != [llength [split $text \n]] + 2} {
-    puts stderr "layout of bootstrap_switch: the extracted netlist has no .ends"
-    exit 1
+lset lines $top [string map {bootstrap_switch_flat bootstrap_switch} [lindex $lines $top]]
+set lines [linsert $lines $ends {*}$diodes]
+set well_junction [expr {$junction_ff_per_um2 * $well_area}]
+set deep_junction [expr {$junction_ff_per_um2 * $deep_area}]
+if {[catch {
+    set lines [switch_extraction::less_capacitance $lines $well_node $deep_node $well_junction]
+    set lines [switch_extraction::less_capacitance $lines $deep_node $substrate $deep_junction]
+} message]} {
+    stop $message
 }
+puts [format "bootstrap_switch: junction capacitance taken off (fF): %s to %s %.2f, %s to %s %.2f" \
+    $well_node $deep_node $well_junction $deep_node $substrate $deep_junction]
+
 set extracted [file join $out_dir bootstrap_switch.spice]
 set channel [open $extracted w]
 puts $channel "* bootstrap_switch, Magic's extraction of layout/bootstrap_switch.tcl with its well diodes"
@@ -415,14 +434,14 @@ puts -nonewline $channel [join $lines \n]
 close $channel
 
 # WELL
-# The sign-off's LVS runs on Magic's extraction, which lacks the well diodes, so it cannot
-# match. This check stands in for the isolated well: the transistors on it must be the
-# schematic's, and it must be a node of its own.
+# The transistors on the isolated well must be the schematic's, and the well must be a
+# node of its own.
 set schematic [file join [file dirname $out_dir] bootstrap_switch.spice]
-set differences [switch_extraction::net_differences $schematic $extracted bootstrap_switch well]
+if {[catch {switch_extraction::net_differences $schematic $extracted bootstrap_switch well} differences]} {
+    stop $differences
+}
 if {[llength $differences]} {
-    puts stderr "layout of bootstrap_switch: the well differs from the schematic: [join $differences {; }]"
-    exit 1
+    stop "the well differs from the schematic: [join $differences {; }]"
 }
 set wiring [switch_extraction::wiring_ff $extracted bootstrap_switch {out g ct cb x in well}]
 puts "bootstrap_switch wiring (fF): [dict map {net value} $wiring {format %.2f $value}]"
