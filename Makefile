@@ -219,7 +219,7 @@ sampling: netlists cdac build/corners/ss_cold.spice
 # CROSSINGS AND OFFSET BUDGET
 # Outside CI. Each block's shortest bench at the crossings of the supply, temperature and
 # passive corners, and the comparator's offset split into its three stages.
-CROSSINGS := slow_cold fast_hot_low fast_cold_high ss_passive_low ff_passive_high
+CROSSINGS := slow_cold fast_hot_low fast_cold_high ss_passive_low ff_passive_high sf_cold_low fs_cold_low
 
 crossings: all
 	@mkdir -p build/crossings

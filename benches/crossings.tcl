@@ -1,5 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root trim spice.tcl]
+source [file join $root spice switch_copy.tcl]
 set kit $env(PDK_ROOT)/sky130A/libs.tech/combined
 set cells {comparator trim_array bootstrap_switch dac_driver cdac_unit vref_decap}
 
@@ -7,12 +8,16 @@ set cells {comparator trim_array bootstrap_switch dac_driver cdac_unit vref_deca
 # The corners that the supply and temperature ranges allow beside the three of the
 # sign-off, and passives against transistors.
 # The logic's bridges take the Liberty timing of the sign-off corner nearest in speed.
+# The skewed processes, cold with low capacitors, are where a kicked turn-on was lost, so
+# there the switch's benches also run with its kick capacitor cut to 0.7 of its area.
 set crossings {
     slow_cold       {fet ss res nom  cap nom  temp -40 vdd 1.62 logic ss_cold}
     fast_hot_low    {fet ff res nom  cap nom  temp 85  vdd 1.62 logic ff_hot}
     fast_cold_high  {fet ff res nom  cap nom  temp -40 vdd 1.98 logic ff_hot}
     ss_passive_low  {fet ss res low  cap low  temp 27  vdd 1.8  logic ss_cold}
     ff_passive_high {fet ff res high cap high temp 27  vdd 1.8  logic ff_hot}
+    sf_cold_low     {fet sf res low  cap low  temp -40 vdd 1.62 logic ss_cold small_ck 0.7}
+    fs_cold_low     {fet fs res low  cap low  temp -40 vdd 1.62 logic ss_cold small_ck 0.7}
 }
 
 # BENCHES
@@ -21,6 +26,7 @@ set benches {
     decision    {deck benches/decision.sp}
     dac_settling {deck benches/dac_settling.sp}
     trimrange   {command benches/trimrange.tcl}
+    turn_on     {command benches/turn_on.tcl cells bootstrap_switch}
     sampling    {command benches/sampling.tcl cells bootstrap_switch}
     converter   {command benches/converter.tcl}
 }
@@ -98,14 +104,26 @@ foreach {crossing values} $crossings {
     header $header $values
     set cells_file [file join $folder cells.spice]
     spice::netlist $cells_file $cells
+    set runs {}
     foreach {bench spec} $benches {
+        lappend runs $bench $spec
+        if {[dict exists $values small_ck] && [dict exists $spec cells]
+                && "bootstrap_switch" in [dict get $spec cells]} {
+            lappend runs ${bench}_small_ck [dict replace $spec small_ck [dict get $values small_ck]]
+        }
+    }
+    foreach {bench spec} $runs {
         set work [file join $folder $bench]
         file mkdir $work
         set bench_cells $cells_file
         if {[dict exists $spec cells]} {
-            # The sampling bench includes its array's cells itself, as its configuration
-            # lists the switch alone.
+            # The switch's benches include their array's cells themselves, as its
+            # configuration lists the switch alone.
             set bench_cells [spice::netlist [file join $work cells.spice] [dict get $spec cells]]
+        }
+        if {[dict exists $spec small_ck]} {
+            set bench_cells [switch_copy::shrink_ck $bench_cells [file join $work cells_small_ck.spice] \
+                [dict get $spec small_ck]]
         }
         if {[dict exists $spec deck]} {
             if {![file exists [file join $root [dict get $spec deck]]]} {
