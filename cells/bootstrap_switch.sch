@@ -123,16 +123,17 @@ N 300 -370 440 -370 {lab=x}
 N 440 -390 440 -370 {lab=x}
 N 440 -370 440 -350 {lab=x}
 C {lab_pin.sym} 300 -370 0 0 {name=l27 sig_type=std_logic lab=x}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 -420 0 0 {name=MPx L=0.5 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.083 nrs=0.083 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 -420 0 0 {name=MPx L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.25 nrs=0.25 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 400 -420 0 0 {name=l28 sig_type=std_logic lab=g}
 C {lab_pin.sym} 440 -450 0 1 {name=l29 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 440 -420 0 1 {name=l30 sig_type=std_logic lab=ct}
 T {thick, n-well on ct: holds x
 at ct in hold, and takes it
-down with ct as cb falls. Wide,
-so that x trails ct closely
-and x - g stays within vdd} 470 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 -320 0 0 {name=MN11 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+down with ct as cb falls. At
+6 um it fought MNx at track
+start and the extracted gate
+came up late at sf and fs} 470 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -320 0 0 {name=MN11 L=0.2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 -320 0 0 {name=l31 sig_type=std_logic lab=g}
 C {lab_pin.sym} 440 -320 0 1 {name=l32 sig_type=std_logic lab=well}
 C {lab_pin.sym} 440 -290 0 1 {name=l33 sig_type=std_logic lab=cb}
@@ -140,10 +141,9 @@ T {isolated well: holds x at cb in
 track. Weak enough that the kick lifts
 x before the gate falls (at 0.84/0.15
 the gate took 4.5 ns to fall at
-ss_cold), strong enough that x trails
-cb by less than the gate's margin
-under cb + vdd, so MN11 and MNd stay
-within vdd} 470 -300 0 0 0.2 0.2 {}
+ss_cold), and as strong as that allows,
+since x trails cb as cb charges and
+g - x then passes vdd for a few ns} 470 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 -140 0 0 {name=MNx L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 400 -140 0 0 {name=l34 sig_type=std_logic lab=sample}
 C {lab_pin.sym} 440 -170 0 1 {name=l35 sig_type=std_logic lab=x}
@@ -194,25 +194,24 @@ C {lab_pin.sym} 1240 -290 0 1 {name=l46 sig_type=std_logic lab=cb}
 T {isolated well: charges cb and Ccb
 to the input in track. 1 um, so the
 gate reaches the input plus 1 V sooner;
-at 2 um x and the well trail cb by
-more than the gate's margin, and at
-0.3 um long the tone error grew} 1160 -250 0 0 0.2 0.2 {}
+at 2 um x and the well trail cb further,
+and at 0.3 um long the tone error grew} 1160 -250 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1220 -140 0 0 {name=MNg L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1220 -140 0 0 {name=MNg L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1200 -140 0 0 {name=l63 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1240 -170 0 1 {name=l64 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1240 -140 0 1 {name=l65 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1240 -110 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {thick, weak: pulls the gate low in
-hold at power-up, so that MPx and MP3
-then set x = ct = vdd. A state with x
-low in hold lasts until the first kick
-at track end. Long, so that MNd holds
-the gate within a millivolt of cb after
-track end and the edge stays referred
-to the input: at 1 um it dragged the
-gate 7 mV under cb, and MN11 and MNd
-stood over vdd through hold} 1270 -130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1240 -110 0 1 {name=l66 sig_type=std_logic lab=cb}
+T {thick: ties the gate to cb in hold,
+so a state with x low and the gate up
+ends within the hold phase, whatever
+the kick did (at fs, -40 C, low caps
+and Ck cut by 30 % it did not), and
+MPx and MP3 then set x = ct = vdd.
+To cb rather than vss, so it never
+drags the gate under cb, where x - g
+would pass vdd; on hold rather than
+kd, so the edge stays MNd's alone} 1270 -130 0 0 0.2 0.2 {}
 
 T {SAMPLING DEVICE} 1500 -520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -320 0 0 {name=MN10 L=0.15 W=10 nf=4 mult=1 ad=1.45 as=2.175 pd=11.16 ps=16.74 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -235,14 +234,14 @@ T {ISOLATED WELL} 800 -120 0 0 0.4 0.4 {}
 T {The p-well of MN9, MN10, MN11, MNd and MNws sits
 in a deep n-well on vdd. It follows cb in track
 and is pulled to vss first at track end.} 800 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 60 0 0 {name=MNws L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 60 0 0 {name=MNws L=0.3 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 60 0 0 {name=l51 sig_type=std_logic lab=g}
 C {lab_pin.sym} 920 60 0 1 {name=l52 sig_type=std_logic lab=well}
 C {lab_pin.sym} 920 90 0 1 {name=l53 sig_type=std_logic lab=cb}
 T {boosted, weak: the well
 trails cb and x from below,
 by less than the gate's
-margin at 0.3 um long} 850 120 0 0 0.2 0.2 {}
+margin at this size} 850 120 0 0 0.2 0.2 {}
 N 920 30 920 0 {lab=well}
 N 920 0 1020 0 {lab=well}
 N 1020 0 1120 0 {lab=well}
