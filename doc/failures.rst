@@ -1441,3 +1441,66 @@ that the GDS output generates for those cells. A check of the comparator alone, 
 DRC style alone, changed nothing.
 *Fix:* every layout script writes its GDS first and then runs ``drc_clean``
 (``layout/painting.tcl``), which deletes the files written when the check fails.
+
+Turn-off kick drained by a strong MN11
+--------------------------------------
+*Seen:* with x driven to cb at track start (MNx) and MN11 widened to 0.84/0.15 µm, so that
+x would follow cb closely in track, the gate fell from 90 to 10 % in 4.5 ns at ss_cold and
+18.6 ns at ff_hot after sample fell (schematic, one switch into a 10 pF MIM, 1.5 V input),
+against 80 and 54 ps before. At 1.26 and 1.5 µm it took 6.9 to 16.5 ns.
+*Cause:* MN11's gate is the boosted gate, so it is fully on while kd rises and carries
+x's kick into cb before MNd can pull the gate down.
+*Fix:* MN11 stays weak (0.42/0.2 µm). The lag of x behind cb in track, which MN11 was
+widened for, is cut instead by a smaller Ck (8 µm), whose charge MN11 has to move.
+
+Gate dragged under cb after track end
+-------------------------------------
+*Seen:* ``make stress`` on 061d6ff at ss_cold: MN11 and MNd at 1.71 V against vdd 1.62 V
+for up to 340 ns of a sample, all in hold after a 1.44 V sample.
+*Cause:* MNg pulled the gate towards vss while MNd held it at cb, so the gate sat 7 mV
+under cb, and x, kicked to about cb + vdd and 0.1 V above ct with Ck at 11 µm, stood
+more than vdd above the gate while cb discharged.
+*Fix:* Ck 8 µm, so that the kick leaves x at ct, and MNg from the gate to cb rather than
+to vss, so that it never takes the gate under cb.
+
+Slower bottom plate that raised the tone error
+----------------------------------------------
+*Seen:* ``signoff sim signoff/bootstrap_switch.toml sampling --corner ss_cold --schematic
+--samples 0``: 0.370 LSB with MN9 0.3 µm long, against 0.363 LSB before, and 0.351 against
+0.345 LSB at tt.
+*Cause:* MN9 charges cb from the input. Slower, it lets cb trail a moving input, so the
+gate's drive above the input varies over the tone.
+*Fix:* MN9 at 0.15 µm long and 1 µm wide (0.329, 0.344 and 0.323 LSB at tt, ss_cold and
+ff_hot on c141f33).
+
+Wide MNx that spread the sampling instant
+-----------------------------------------
+*Seen:* the sampling bench's instants over 0.3 to 1.5 V spread by 43 ps at tt with MNx
+4 µm wide, against 6 ps on 5e44e29 (schematic).
+*Cause:* not traced in full. MNx still conducts at low inputs while kd rises, since its
+gate is sample itself, and takes part of the kick into cb.
+*Fix:* MNx at 2 µm (6 ps at tt on c141f33).
+
+Extracted turn-on lost to MPx at the skewed crossings
+-----------------------------------------------------
+*Seen:* ``tclsh benches/crossings.tcl fs_cold_low turn_on`` on the drawing of 6d833fb
+(MPx 6 µm, MNg to vss 4 µm long): the gate 0.44 V above a 0.36 V input 5 ns after sample
+rose, and with Ck cut to 0.7 of its area 0.59 V below it. sf read 0.85 and 0.80 V. The
+schematic read 1.44 V at fs.
+*Cause:* at track start the gate is still low, so MPx, 6 µm wide, holds x up against
+MNx while the smaller extracted kick leaves x half way. With Ck cut, the kick at track end
+also failed to turn the switch off at fs, and MNg could not pull the gate down against
+MP8 in hold, so x stayed low and C1 drained from one sample to the next.
+*Fix:* MPx back to 2 µm, and MNg from the gate to cb, 1 µm long. The same extraction
+with c141f33's sizes edited into its devices read 1.45 and 1.30 V at 0.36 V (fs, sf), and
+1.44 and 1.30 V with Ck cut.
+
+Gate late at the top of the input range
+---------------------------------------
+*Seen:* the turn-on bench at ss_cold on c141f33's schematic: the gate 0.77 V above a
+1.44 V input 5 ns after sample rose, against 1 V required (1.48 V above a 0.36 V input).
+*Cause:* the gate rides on cb, which MN9 charges from the input over about 10 ns. With
+MN9 at 2 µm (6d833fb's other sizes) cb charged in time, but x and the well trailed it
+further, and ``make stress`` at ss_cold put MN11 and MNd over vdd for 2.1 ns and MNws for
+5.1 ns of a sample.
+*Fix:* none yet. The crossings record it as a miss.
