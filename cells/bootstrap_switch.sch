@@ -108,16 +108,16 @@ T {narrow and long: cb falls below
 end, slow enough for x to follow ct} -220 -80 0 0 0.2 0.2 {}
 
 T {CONTROL NODE} 200 -520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=Ck model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=Ck model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -270 0 0 {name=l26 sig_type=std_logic lab=kd}
-T {about 130 fF, bottom plate on kd: each kd
-edge moves x by about 0.9 vdd whatever the
+T {about 100 fF, bottom plate on kd: each kd
+edge moves x by most of vdd whatever the
 level of cb. The rising edge turns the gate
 off through MNd; the falling edge only speeds
-the turn-on, which MNx drives. At 11 um the
-kick took x above ct after track end, and x
-trailed cb further in track, so MN11 and
-MNd stood over vdd} 180 -230 0 0 0.2 0.2 {}
+the turn-on, which MNx drives. At 8 um and
+more the kick took x above ct after track
+end, and x trailed cb further in track, so
+MN11 and MNd stood over vdd} 180 -230 0 0 0.2 0.2 {}
 N 300 -370 300 -330 {lab=x}
 N 300 -370 440 -370 {lab=x}
 N 440 -390 440 -370 {lab=x}
