@@ -1451,7 +1451,7 @@ against 80 and 54 ps before. At 1.26 and 1.5 µm it took 6.9 to 16.5 ns.
 *Cause:* MN11's gate is the boosted gate, so it is fully on while kd rises and carries
 x's kick into cb before MNd can pull the gate down.
 *Fix:* MN11 stays weak (0.42/0.2 µm). The lag of x behind cb in track, which MN11 was
-widened for, is cut instead by a smaller Ck (8 µm), whose charge MN11 has to move.
+widened for, is cut instead by a smaller Ck (7 µm), whose charge MN11 has to move.
 
 Gate dragged under cb after track end
 -------------------------------------
@@ -1460,8 +1460,9 @@ for up to 340 ns of a sample, all in hold after a 1.44 V sample.
 *Cause:* MNg pulled the gate towards vss while MNd held it at cb, so the gate sat 7 mV
 under cb, and x, kicked to about cb + vdd and 0.1 V above ct with Ck at 11 µm, stood
 more than vdd above the gate while cb discharged.
-*Fix:* Ck 8 µm, so that the kick leaves x at ct, and MNg from the gate to cb rather than
-to vss, so that it never takes the gate under cb.
+*Fix:* Ck 7 µm, so that the kick leaves x at ct, and MNg from the gate to cb rather than
+to vss, so that it never takes the gate under cb. On d28db51 MN11 and MNd pass vdd for
+0.07 ns of a sample at ss_cold and 0.05 ns at ff_hot, at the sampling edges.
 
 Slower bottom plate that raised the tone error
 ----------------------------------------------
@@ -1470,8 +1471,8 @@ Slower bottom plate that raised the tone error
 0.345 LSB at tt.
 *Cause:* MN9 charges cb from the input. Slower, it lets cb trail a moving input, so the
 gate's drive above the input varies over the tone.
-*Fix:* MN9 at 0.15 µm long and 1 µm wide (0.329, 0.344 and 0.323 LSB at tt, ss_cold and
-ff_hot on c141f33).
+*Fix:* MN9 at 0.15 µm long and 1 µm wide (0.328, 0.344 and 0.323 LSB at tt, ss_cold and
+ff_hot on d28db51).
 
 Wide MNx that spread the sampling instant
 -----------------------------------------
@@ -1479,7 +1480,7 @@ Wide MNx that spread the sampling instant
 4 µm wide, against 6 ps on 5e44e29 (schematic).
 *Cause:* not traced in full. MNx still conducts at low inputs while kd rises, since its
 gate is sample itself, and takes part of the kick into cb.
-*Fix:* MNx at 2 µm (6 ps at tt on c141f33).
+*Fix:* MNx at 2 µm (6 ps at tt on d28db51).
 
 Extracted turn-on lost to MPx at the skewed crossings
 -----------------------------------------------------
@@ -1497,8 +1498,8 @@ with c141f33's sizes edited into its devices read 1.45 and 1.30 V at 0.36 V (fs,
 
 Gate late at the top of the input range
 ---------------------------------------
-*Seen:* the turn-on bench at ss_cold on c141f33's schematic: the gate 0.77 V above a
-1.44 V input 5 ns after sample rose, against 1 V required (1.48 V above a 0.36 V input).
+*Seen:* the turn-on bench at ss_cold on d28db51's schematic: the gate 0.78 V above a
+1.44 V input 5 ns after sample rose, against 1 V required (1.49 V above a 0.36 V input).
 *Cause:* the gate rides on cb, which MN9 charges from the input over about 10 ns. With
 MN9 at 2 µm (6d833fb's other sizes) cb charged in time, but x and the well trailed it
 further, and ``make stress`` at ss_cold put MN11 and MNd over vdd for 2.1 ns and MNws for
