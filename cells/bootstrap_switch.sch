@@ -19,7 +19,7 @@ At track start MN1 holds cb at vss through the join, against
 the usual order: MNx needs cb held to take x down, and the
 charge that the gate draws from C1 would otherwise pull a
 floating cb below vss and forward-bias the well.} -1300 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1200 -400 0 0 {name=MP20 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1200 -400 0 0 {name=MP20 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1200 -300 0 0 {name=MN21 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -1220 -400 -1220 -350 {lab=sample}
 N -1220 -350 -1220 -300 {lab=sample}
@@ -33,9 +33,11 @@ C {lab_pin.sym} -1180 -430 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1180 -400 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1180 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1180 -270 0 1 {name=l5 sig_type=std_logic lab=vss}
-T {drives Ck, 240 fF. A narrower pull-down
-lets MPx hold x up as kd falls, and the
-drawn switch then fails to turn on} -1300 -230 0 0 0.2 0.2 {}
+T {drives Ck. A narrower pull-down lets MPx
+hold x up as kd falls. MP20 at 4 um: at 2 um
+kd rose so slowly on the extraction that MN11
+took the kick and the gate stayed up at ss,
+sf and fs, -40 C} -1300 -230 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} -1000 -400 0 0 {name=MP22 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 -300 0 0 {name=MN23 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -108,31 +110,34 @@ T {narrow and long: cb falls below
 end, slow enough for x to follow ct} -220 -80 0 0 0.2 0.2 {}
 
 T {CONTROL NODE} 200 -520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=Ck model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=Ck model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -270 0 0 {name=l26 sig_type=std_logic lab=kd}
-T {about 100 fF, bottom plate on kd: each kd
+T {about 130 fF, bottom plate on kd: each kd
 edge moves x by most of vdd whatever the
 level of cb. The rising edge turns the gate
 off through MNd; the falling edge only speeds
-the turn-on, which MNx drives. At 8 um and
-more the kick took x above ct after track
-end, and x trailed cb further in track, so
-MN11 and MNd stood over vdd} 180 -230 0 0 0.2 0.2 {}
+the turn-on, which MNx drives. 8 um is the
+least with which the extracted switch, its Ck
+cut by 30 %, still turns off at sf, -40 C.
+At 11 um the kick took x above ct after
+track end, so MN11 and MNd stood over vdd} 180 -230 0 0 0.2 0.2 {}
 N 300 -370 300 -330 {lab=x}
 N 300 -370 440 -370 {lab=x}
 N 440 -390 440 -370 {lab=x}
 N 440 -370 440 -350 {lab=x}
 C {lab_pin.sym} 300 -370 0 0 {name=l27 sig_type=std_logic lab=x}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 -420 0 0 {name=MPx L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.25 nrs=0.25 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 -420 0 0 {name=MPx L=0.5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.167 nrs=0.167 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 400 -420 0 0 {name=l28 sig_type=std_logic lab=g}
 C {lab_pin.sym} 440 -450 0 1 {name=l29 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 440 -420 0 1 {name=l30 sig_type=std_logic lab=ct}
 T {thick, n-well on ct: holds x
 at ct in hold, and takes it
-down with ct as cb falls. At
-6 um it fought MNx at track
-start and the extracted gate
-came up late at sf and fs} 470 -480 0 0 0.2 0.2 {}
+down with ct after the kick.
+3 um: narrower, x stays above
+ct after track end; at 6 um
+it fought MNx at track start
+and the extracted gate came
+up late at sf and fs} 470 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 -320 0 0 {name=MN11 L=0.2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 -320 0 0 {name=l31 sig_type=std_logic lab=g}
 C {lab_pin.sym} 440 -320 0 1 {name=l32 sig_type=std_logic lab=well}
