@@ -1450,8 +1450,8 @@ x would follow cb closely in track, the gate fell from 90 to 10 % in 4.5 ns at s
 against 80 and 54 ps before. At 1.26 and 1.5 µm it took 6.9 to 16.5 ns.
 *Cause:* MN11's gate is the boosted gate, so it is fully on while kd rises and carries
 x's kick into cb before MNd can pull the gate down.
-*Fix:* MN11 stays weak (0.42/0.2 µm). The lag of x behind cb in track, which MN11 was
-widened for, is cut instead by a smaller Ck (7 µm), whose charge MN11 has to move.
+*Fix:* MN11 stays weak (0.42/0.2 µm), and the kick is made faster instead (MP20 4 µm).
+x still trails cb as cb charges at the top of the input range (next note).
 
 Gate dragged under cb after track end
 -------------------------------------
@@ -1460,9 +1460,13 @@ for up to 340 ns of a sample, all in hold after a 1.44 V sample.
 *Cause:* MNg pulled the gate towards vss while MNd held it at cb, so the gate sat 7 mV
 under cb, and x, kicked to about cb + vdd and 0.1 V above ct with Ck at 11 µm, stood
 more than vdd above the gate while cb discharged.
-*Fix:* Ck 7 µm, so that the kick leaves x at ct, and MNg from the gate to cb rather than
-to vss, so that it never takes the gate under cb. On d28db51 MN11 and MNd pass vdd for
-0.07 ns of a sample at ss_cold and 0.05 ns at ff_hot, at the sampling edges.
+*Fix:* MNg from the gate to cb rather than to vss, so that it never takes the gate under
+cb, and MPx at 3 µm, which takes x down to ct soon after the kick. Ck at 7 µm removed the
+rest (MN11 and MNd over vdd for 0.07 ns of a sample, d28db51) but lost the turn-off on the
+extraction (a later note), so Ck is back at 8 µm. On 199d053 MN11 and MNd pass vdd by up
+to 92 mV for 1.5 ns of a sample at ss_cold (2.4 ns counting excursions under 5 mV), half
+as x trails cb at track start and half as x stands above ct after track end, and for less
+than 1 ns at ff_hot (``make stress``, durations from the waves, schematic).
 
 Slower bottom plate that raised the tone error
 ----------------------------------------------
@@ -1471,8 +1475,8 @@ Slower bottom plate that raised the tone error
 0.345 LSB at tt.
 *Cause:* MN9 charges cb from the input. Slower, it lets cb trail a moving input, so the
 gate's drive above the input varies over the tone.
-*Fix:* MN9 at 0.15 µm long and 1 µm wide (0.328, 0.344 and 0.323 LSB at tt, ss_cold and
-ff_hot on d28db51).
+*Fix:* MN9 at 0.15 µm long and 1 µm wide (0.330, 0.345 and 0.326 LSB at tt, ss_cold and
+ff_hot on 199d053).
 
 Wide MNx that spread the sampling instant
 -----------------------------------------
@@ -1480,7 +1484,7 @@ Wide MNx that spread the sampling instant
 4 µm wide, against 6 ps on 5e44e29 (schematic).
 *Cause:* not traced in full. MNx still conducts at low inputs while kd rises, since its
 gate is sample itself, and takes part of the kick into cb.
-*Fix:* MNx at 2 µm (6 ps at tt on d28db51).
+*Fix:* MNx at 2 µm (4 ps at tt on 199d053).
 
 Extracted turn-on lost to MPx at the skewed crossings
 -----------------------------------------------------
@@ -1492,16 +1496,29 @@ schematic read 1.44 V at fs.
 MNx while the smaller extracted kick leaves x half way. With Ck cut, the kick at track end
 also failed to turn the switch off at fs, and MNg could not pull the gate down against
 MP8 in hold, so x stayed low and C1 drained from one sample to the next.
-*Fix:* MPx back to 2 µm, and MNg from the gate to cb, 1 µm long. The same extraction
-with c141f33's sizes edited into its devices read 1.45 and 1.30 V at 0.36 V (fs, sf), and
-1.44 and 1.30 V with Ck cut.
+*Fix:* MPx narrower (3 µm on 199d053), and MNg from the gate to cb, 1 µm long. A trial
+drawing of 199d053 read 1.43 and 1.29 V at 0.36 V (fs, sf), the same with Ck cut.
 
 Gate late at the top of the input range
 ---------------------------------------
-*Seen:* the turn-on bench at ss_cold on d28db51's schematic: the gate 0.78 V above a
-1.44 V input 5 ns after sample rose, against 1 V required (1.49 V above a 0.36 V input).
+*Seen:* the turn-on bench on 199d053's schematic at ss_cold: the gate 0.73 V above a
+1.44 V input 5 ns after sample rose, against 1 V required (1.47 V above a 0.36 V input).
+A trial drawing of 199d053 read 0.71 V at fs and 0.45 V at sf, -40 C with low
+capacitors, and 0.90 V at sf with a 0.9 V input.
 *Cause:* the gate rides on cb, which MN9 charges from the input over about 10 ns. With
 MN9 at 2 µm (6d833fb's other sizes) cb charged in time, but x and the well trailed it
 further, and ``make stress`` at ss_cold put MN11 and MNd over vdd for 2.1 ns and MNws for
 5.1 ns of a sample.
 *Fix:* none yet. The crossings record it as a miss.
+
+Turn-off lost on the extraction with Ck at 7 µm
+-----------------------------------------------
+*Seen:* a trial drawing of d28db51 (Ck 7 µm, MP20 2 µm), one switch at 1.44 V: at ss,
+-40 C the gate did not fall when sample fell and the held value was 28 mV low. At sf,
+-40 C with low capacitors and Ck cut by 30 %, ``tclsh benches/crossings.tcl sf_cold_low
+sampling`` stopped with "the best instant 2.01e-08 s lies at the edge of the search".
+*Cause:* on the extraction kd, driven by MP20 at 2 µm, rose over about 5 ns, and MN11
+carried the slow kick into cb before MNd could pull the gate down.
+*Fix:* MP20 at 4 µm (on the same extraction with MP20 edited, the gate fell in 163, 264
+and 332 ps at ss, fs and sf, -40 C) and Ck back at 8 µm, since with Ck at 7.5 µm the cut
+copy still failed at sf.
