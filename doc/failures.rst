@@ -1463,10 +1463,10 @@ more than vdd above the gate while cb discharged.
 *Fix:* MNg from the gate to cb rather than to vss, so that it never takes the gate under
 cb, and MPx at 3 µm, which takes x down to ct soon after the kick. Ck at 7 µm removed the
 rest (MN11 and MNd over vdd for 0.07 ns of a sample, d28db51) but lost the turn-off on the
-extraction (a later note), so Ck is back at 8 µm. On 199d053 MN11 and MNd pass vdd by up
-to 92 mV for 1.5 ns of a sample at ss_cold (2.4 ns counting excursions under 5 mV), half
-as x trails cb at track start and half as x stands above ct after track end, and for less
-than 1 ns at ff_hot (``make stress``, durations from the waves, schematic).
+extraction (a later note), so Ck is back at 8 µm. On 199d053 MN11 and MNd pass vdd by
+up to 8 mV for 2.4 ns of a sample at ss_cold (1.5 ns by more than 5 mV), as x trails cb at
+track start after a high input, and otherwise only at the sampling edges, and for less than
+1 ns at ff_hot (``make stress``, durations from the waves, schematic).
 
 Slower bottom plate that raised the tone error
 ----------------------------------------------
