@@ -138,6 +138,42 @@ benches print was met:
 
 Mismatch samples were not run at the crossings.
 
+### Switch turn-on at the skewed crossings
+
+`make crossings` has two more crossings for the switch: sf and fs devices at -40 C and
+1.62 V with low resistors and capacitors (`sf_cold_low`, `fs_cold_low`). At those two the
+switch's benches also run on a copy of the extracted netlist whose Ck has 0.7 of its area
+(8 µm square cut to 6.69 µm, `spice/switch_copy.tcl`). The turn-on bench
+(`benches/turn_on.tcl`, at every crossing) drives one switch at each of 0.36, 0.9 and
+1.44 V through 200 Ω into 10 pF and reads the gate less the input 5 ns after the second
+rise of sample. The check is that this reaches 1 V.
+
+We ran `tclsh benches/crossings.tcl sf_cold_low turn_on sampling` and the same at
+`fs_cold_low`, on the circuit of 199d053. Its drawing was not yet merged, so the extracted
+netlist came from a trial drawing: `layout/bootstrap_switch.tcl` of a74891e with the six
+sizes of 199d053 typed in, not committed, clean in `signoff run
+signoff/bootstrap_switch.toml --only lvs` against 199d053's schematic. The other five
+crossings and benches were not rerun.
+
+| Crossing | Ck | gate - input at 0.36 / 0.9 / 1.44 V | sampling error |
+|---|---|---|---|
+| sf, -40 C, 1.62 V, low R and C | 8 µm | 1.286 / 0.903 / 0.447 V | 0.351 LSB |
+| sf, -40 C, 1.62 V, low R and C | 0.7 of the area | 1.287 / 0.906 / 0.451 V | 0.461 LSB |
+| fs, -40 C, 1.62 V, low R and C | 8 µm | 1.431 / 1.136 / 0.707 V | 0.418 LSB |
+| fs, -40 C, 1.62 V, low R and C | 0.7 of the area | 1.430 / 1.135 / 0.705 V | 0.423 LSB |
+
+The switch turns on and off in every case, and the sampling error stays under the row's
+0.5 LSB with Ck cut. The gate misses 1 V at 1.44 V in all four and at 0.9 V at sf: it
+rides on cb, which MN9 charges from the input over about 10 ns (Design failures, "Gate
+late at the top of the input range"). The drawing of 55d050d, before MPx, MNg and MP20
+were changed, read 0.44 and 0.85 V at 0.36 V (fs, sf), -0.59 V at fs with Ck cut, and its
+sampling bench failed at sf and at fs with Ck cut (Design failures, "Extracted turn-on
+lost to MPx at the skewed crossings").
+
+On 199d053's schematic the same bench read 1.469 / 1.168 / 0.733 V at ss_cold, 1.517 /
+1.396 / 1.048 V at fs and 1.494 / 1.327 / 0.957 V at sf (both -40 C, 1.62 V, low R and C).
+Mismatch samples were not run.
+
 ## Sweep
 
 `make sweep` converts inputs 2.5 LSB inside a threshold of one of the first five decisions,
