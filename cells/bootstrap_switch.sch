@@ -164,7 +164,10 @@ Off above about vdd - 1 V, where MN11
 takes over. At 4 um it still conducted
 at low inputs as kd rose, and moved
 the sampling instant by 40 ps over
-the input} 470 -130 0 0 0.2 0.2 {}
+the input. It replaces the follower MNs
+from vdd, which lifted x only to kd less
+a threshold and left a middle state at
+fs, -40 C} 470 -130 0 0 0.2 0.2 {}
 
 T {BOOSTED GATE} 800 -520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -420 0 0 {name=MP8 L=0.5 W=2 nf=1 mult=1 ad=1 as=1 pd=5 ps=5 nrd=0.25 nrs=0.25 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}

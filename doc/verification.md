@@ -150,8 +150,8 @@ rise of sample. The check is that this reaches 1 V.
 
 We ran `tclsh benches/crossings.tcl sf_cold_low turn_on sampling` and the same at
 `fs_cold_low`, on the circuit of 199d053. Its drawing was not yet merged, so the extracted
-netlist came from a trial drawing: `layout/bootstrap_switch.tcl` of a74891e with the six
-sizes of 199d053 typed in, not committed, clean in `signoff run
+netlist came from a trial drawing: `layout/bootstrap_switch.tcl` of a74891e with the sizes
+of 199d053 and MNg's source on cb typed in, not committed, clean in `signoff run
 signoff/bootstrap_switch.toml --only lvs` against 199d053's schematic. The other five
 crossings and benches were not rerun.
 
