@@ -34,10 +34,10 @@ C {lab_pin.sym} -1180 -400 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1180 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1180 -270 0 1 {name=l5 sig_type=std_logic lab=vss}
 T {drives Ck. A narrower pull-down lets MPx
-hold x up as kd falls. MP20 at 4 um: at 2 um
-kd rose so slowly on the extraction that MN11
-took the kick and the gate stayed up at ss,
-sf and fs, -40 C} -1300 -230 0 0 0.2 0.2 {}
+hold x up as kd falls. MP20 at 4 um: at 2 um,
+with Ck at 7 um, kd rose so slowly on the
+extraction that MN11 took the kick, and the
+gate stayed up at ss and sf, -40 C} -1300 -230 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} -1000 -400 0 0 {name=MP22 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 -300 0 0 {name=MN23 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
