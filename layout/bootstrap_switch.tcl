@@ -9,7 +9,7 @@ set sampling_length 0.15
 # Phase logic, a column for each gate net: {gate nfet width length drain source pfet
 # width length drain source}, "-" where a column has no device of that kind
 set logic {
-    {sample MN21 1 0.15 kd vss MP20 2 0.15 kd vdd}
+    {sample MN21 1 0.15 kd vss MP20 4 0.15 kd vdd}
     {kd MN23 0.42 0.15 d1 vss MP22 0.42 0.15 d1 vdd}
     {d1 MN25 1 0.15 hold vss MP24 1 0.15 hold vdd}
 }
@@ -17,7 +17,7 @@ set logic {
 # Thick pfets on the ct well, all 0.5 um long: {name width gate left right}
 set thick {
     {MP3 0.5 g vdd ct}
-    {MPx 6 g x ct}
+    {MPx 3 g x ct}
     {MP8 2 x g ct}
 }
 
@@ -25,17 +25,17 @@ set thick {
 # gate left right}
 set substrate {
     {MNx nfet_g5v0d10v5 2 0.5 sample x cb}
-    {MNg nfet_g5v0d10v5 0.42 4 hold g vss}
+    {MNg nfet_g5v0d10v5 0.42 1 hold g cb}
     {MN1 nfet_01v8 0.42 2 hold vss cb}
     {MNw nfet_01v8 1 0.15 hold vss well}
 }
 
 # Nfets in the isolated well, left of MN10
 set isolated {
-    {MN11 nfet_01v8 0.42 0.3 g cb x}
+    {MN11 nfet_01v8 0.42 0.2 g cb x}
     {MNd nfet_01v8 2 0.15 x cb g}
     {MN9 nfet_01v8 1 0.15 g cb in}
-    {MNws nfet_01v8 0.42 0.3 g cb well}
+    {MNws nfet_01v8 0.84 0.3 g cb well}
 }
 
 # MIMs, {name size}: a row above the core, and a column right of it from the bottom up
