@@ -1496,14 +1496,14 @@ schematic read 1.44 V at fs.
 MNx while the smaller extracted kick leaves x half way. With Ck cut, the kick at track end
 also failed to turn the switch off at fs, and MNg could not pull the gate down against
 MP8 in hold, so x stayed low and C1 drained from one sample to the next.
-*Fix:* MPx narrower (3 µm on 199d053), and MNg from the gate to cb, 1 µm long. A trial
-drawing of 199d053 read 1.43 and 1.29 V at 0.36 V (fs, sf), the same with Ck cut.
+*Fix:* MPx narrower (3 µm on 199d053), and MNg from the gate to cb, 1 µm long. The
+drawing of a97f05d read 1.43 and 1.29 V at 0.36 V (fs, sf), the same with Ck cut.
 
 Gate late at the top of the input range
 ---------------------------------------
 *Seen:* the turn-on bench on 199d053's schematic at ss_cold: the gate 0.73 V above a
 1.44 V input 5 ns after sample rose, against 1 V required (1.47 V above a 0.36 V input).
-A trial drawing of 199d053 read 0.71 V at fs and 0.45 V at sf, -40 C with low
+The drawing of a97f05d read 0.71 V at fs and 0.45 V at sf, -40 C with low
 capacitors, and 0.90 V at sf with a 0.9 V input.
 *Cause:* the gate rides on cb, which MN9 charges from the input over about 10 ns. With
 MN9 at 2 µm (6d833fb's other sizes) cb charged in time, but x and the well trailed it

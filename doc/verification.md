@@ -149,11 +149,9 @@ switch's benches also run on a copy of the extracted netlist whose Ck has 0.7 of
 rise of sample. The check is that this reaches 1 V.
 
 We ran `tclsh benches/crossings.tcl sf_cold_low turn_on sampling` and the same at
-`fs_cold_low`, on the circuit of 199d053. Its drawing was not yet merged, so the extracted
-netlist came from a trial drawing: `layout/bootstrap_switch.tcl` of a74891e with the sizes
-of 199d053 and MNg's source on cb typed in, not committed, clean in `signoff run
-signoff/bootstrap_switch.toml --only lvs` against 199d053's schematic. The other five
-crossings and benches were not rerun.
+`fs_cold_low` on a97f05d, whose drawing of the switch is LVS clean against its schematic
+(`signoff run signoff/bootstrap_switch.toml --only lvs`). The other five crossings and
+benches were not rerun.
 
 | Crossing | Ck | gate - input at 0.36 / 0.9 / 1.44 V | sampling error |
 |---|---|---|---|
