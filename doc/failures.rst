@@ -1513,7 +1513,8 @@ further, and ``make stress`` at ss_cold put MN11 and MNd over vdd for 2.1 ns and
 
 Turn-off lost on the extraction with Ck at 7 µm
 -----------------------------------------------
-*Seen:* a trial drawing of d28db51 (Ck 7 µm, MP20 2 µm), one switch at 1.44 V: at ss,
+*Seen:* the layout script with d28db51's sizes typed in (Ck 7 µm, MP20 2 µm), run
+outside the tree, one switch at 1.44 V: at ss,
 -40 C the gate did not fall when sample fell and the held value was 28 mV low. At sf,
 -40 C with low capacitors and Ck cut by 30 %, ``tclsh benches/crossings.tcl sf_cold_low
 sampling`` stopped with "the best instant 2.01e-08 s lies at the edge of the search".
