@@ -6,7 +6,7 @@ CELLS := comparator trim_array bootstrap_switch dac_driver cdac_unit vref_decap
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
 .PHONY: all netlists cdac cdac-array logic layout extracted picture logic-test flow convert sweep conversion-offset plots test test-procedures signoff stress \
-  stress-corner stress-check sampling crossings offset-budget step-compare tone clean
+  stress-corner stress-check stress-ceilings sampling crossings offset-budget step-compare tone clean
 
 all: netlists cdac cdac-array logic layout extracted spice/logic_timing.lib
 
@@ -344,20 +344,43 @@ test-procedures:
 	$(LOW) tclsh tests/run.tcl
 
 # A judged miss of the switch's rule at a corner that signoff/pending lists as
-# stress:CORNER:switch_rule is a known miss. A stress run that could not be judged fails,
-# listed or not.
+# stress:CORNER:switch_rule is a known miss, as long as every figure and duration of it
+# stays within its ceiling in STRESS_CEILINGS. A stress run that could not be judged fails,
+# listed or not, and so does a ceiling with no miss under it.
+STRESS_CEILINGS := signoff/stress_ceilings
+
 stress-check:
 	@rm -rf build/stress
 	@$(LOW) $(MAKE) --no-print-directory stress || true
 	@for corner in $(STRESS_CORNERS); do \
 	  listed=$$(grep -c "^stress:$$corner:switch_rule " signoff/pending); \
 	  case "$$(cat build/stress/$$corner/verdict 2>/dev/null)" in \
-	  pass) if [ "$$listed" != 0 ]; then echo "stress ($$corner) passes but is listed in signoff/pending: remove its row"; exit 1; fi ;; \
-	  rule) if [ "$$listed" != 0 ]; then echo "stress ($$corner): a listed miss (signoff/pending)"; \
-	        else echo "stress ($$corner) broke the rule and is not listed in signoff/pending"; exit 1; fi ;; \
+	  pass) if [ "$$listed" != 0 ]; then echo "stress ($$corner) passes but is listed in signoff/pending: remove its row"; exit 1; fi; \
+	        tclsh benches/blocks/stress_ceiling.tcl $(STRESS_CEILINGS) $$corner build/stress/$$corner/judge.log \
+	          || { echo "stress ($$corner) passes but keeps ceilings in $(STRESS_CEILINGS)"; exit 1; } ;; \
+	  rule) if [ "$$listed" = 0 ]; then echo "stress ($$corner) broke the rule and is not listed in signoff/pending"; exit 1; fi; \
+	        tclsh benches/blocks/stress_ceiling.tcl $(STRESS_CEILINGS) $$corner build/stress/$$corner/judge.log \
+	          || { echo "stress ($$corner) FAIL: a listed miss passed its ceiling in $(STRESS_CEILINGS)"; exit 1; }; \
+	        echo "stress ($$corner): a listed miss within its ceilings (signoff/pending, $(STRESS_CEILINGS))" ;; \
 	  *) echo "stress ($$corner) failed: it could not run or a sample did not settle, which a listed miss does not cover"; \
 	     exit 1 ;; \
 	  esac; done
+
+# The ceilings of the last make stress, one line for each miss of a corner that
+# signoff/pending lists. Run it only to record a circuit's listed misses, and commit the
+# file with the run that it names.
+stress-ceilings:
+	@for corner in $(STRESS_CORNERS); do test -s build/stress/$$corner/judge.log \
+	  || { echo "stress-ceilings: no judge output at $$corner, run make stress first"; exit 1; }; done
+	@{ echo "# Ceilings of the switch's listed stress misses, written by make stress-ceilings from"; \
+	  echo "# make stress on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells || echo ' with local changes to cells/')."; \
+	  echo "# corner device quantity mV ns"; \
+	  for corner in $(STRESS_CORNERS); do \
+	    grep -q "^stress:$$corner:switch_rule " signoff/pending || continue; \
+	    sed -n "s/^broken = \([^ ]*\) \([^ ]*\) \([^ ]*\) mV over [^ ]* mV, \([^ ]*\) ns above .*/$$corner \1 \2 \3 \4/p" \
+	      build/stress/$$corner/judge.log; \
+	  done; } >$(STRESS_CEILINGS)
+	@grep -c -v '^#' $(STRESS_CEILINGS) | sed 's/^/stress-ceilings: lines written: /'
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
