@@ -314,7 +314,7 @@ tone: all
 	  log=build/tone/$$corner/spec/converter/$$corner/command.log; \
 	  echo "$$corner:"; \
 	  ! grep -E 'exited with|had not finished|did not start|stopped early' build/tone/$$corner.log || status=1; \
-	  grep -E '^(sampling_instant_at|sampling_step_at|model_instant[0-9]|tone_(model|fixed|instant|sndr|offset)|model_tone_sndr|fixed_model_tone_sndr)' $$log \
+	  grep -E '^(sampling_[pn]_(instant|step|move_after_first_decision)_at|model_instant_[pn][0-9]|tone_(model|fixed|instant|sndr|offset)|model_tone_sndr|fixed_model_tone_sndr)' $$log \
 	    || { echo "  no figures in $$log"; tail -5 build/tone/$$corner.log; status=1; }; \
 	  for figure in $(TONE_FIGURES); do \
 	    grep -q "^$$figure = " $$log 2>/dev/null || { echo "  no $$figure at $$corner"; status=1; }; \

@@ -36,96 +36,12 @@ set tone_bin [spectrum::near_nyquist_bin $tone_conversions]
 set tone_hz [expr {$tone_bin / ($tone_conversions * 16 * $converter_tester::period)}]
 set tone_amplitude [expr {$env(SIGNOFF_VREF) * pow(10, -1 / 20.0)}]
 
-# TOP-PLATE PARASITIC
-# An AC deck on the same cells, with the top plates brought out as ports. The DAC sits at
-# its starting state and the comparator in reset, so the input pair's gate is taken off
-# its evaluation bias. Cu comes from the charge that the vref-side halves couple to the top
-# plate, so it carries the array's own mismatch.
-proc top_plate_parasitics {folder header netlist} {
-    global root
-    set work [file join $folder parasitics]
-    file mkdir $work
-    set source [open [file join $root spice adc_core.spice]]
-    set core [read $source]
-    close $source
-    if {![regsub {(?n)^\.subckt adc_core } $core {.subckt adc_core topp topn } core]} {
-        error "converter: no .subckt adc_core line in spice/adc_core.spice"
-    }
-    set channel [open [file join $work adc_core_probed.spice] w]
-    puts -nonewline $channel $core
-    close $channel
-
-    set pins {}
-    for {set i 0} {$i < 17} {incr i} {lappend pins dac_p$i}
-    for {set i 0} {$i < 17} {incr i} {lappend pins dac_n$i}
-    set deck [file join $work parasitics.cir]
-    set channel [open $deck w]
-    puts $channel "* top-plate parasitics"
-    puts $channel ".include $header"
-    puts $channel ".include $netlist"
-    puts $channel ".include [file join $root spice cdac.spice]"
-    puts $channel ".include [file join $work adc_core_probed.spice]"
-    puts $channel {
-vsupply vdd 0 {vdd}
-vreference vref 0 dc {vref} ac 0
-vcommon vcm 0 {vcm}
-vclock clk 0 {vdd}
-vsample sample 0 0
-venable conv_en_b 0 {vdd}
-vtrim trim_sign 0 0
-rhold_p topp vcm 1T
-rhold_n topn vcm 1T
-iprobe_p 0 topp dc 0 ac 0
-iprobe_n 0 topn dc 0 ac 0
-}
-    # A halves and the single unit start at vref, which their drivers' inputs at 0 select.
-    foreach pin $pins {
-        regexp {(\d+)$} $pin -> bit
-        set level [expr {($bit % 2 == 0) ? 0 : "{vdd}"}]
-        puts $channel "v$pin $pin 0 $level"
-    }
-    puts $channel "xcore topp topn vcm vcm vref vdd 0 clk sample conv_en_b comp [join $pins] trim_sign 0 0 0 0 0 adc_core"
-    puts $channel {
-.control
-set num_threads=1
-alter iprobe_p acmag=1
-ac lin 1 1meg 1meg
-let total_p = 1/(2*pi*1e6*mag(v(topp)))
-print total_p
-alter iprobe_p acmag=0
-alter iprobe_n acmag=1
-ac lin 1 1meg 1meg
-let total_n = 1/(2*pi*1e6*mag(v(topn)))
-print total_n
-alter iprobe_n acmag=0
-alter vreference acmag=1
-ac lin 1 1meg 1meg
-let gain_p = mag(v(topp))
-let gain_n = mag(v(topn))
-print gain_p gain_n
-.endc
-.end
-}
-    close $channel
-    if {[catch {exec ngspice -b $deck 2>@1} output]} {
-        if {![regexp {gain_p\s*=} $output]} {
-            error "converter: the parasitics deck failed: [string range $output end-600 end]"
-        }
-    }
-    set log [open [file join $work parasitics.log] w]
-    puts $log $output
-    close $log
-    foreach name {total_p total_n gain_p gain_n} {
-        if {![regexp "(?n)^\\s*$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
-            error "converter: no $name in the parasitics deck's output"
-        }
-        set $name $value
-    }
-    measure::top_plate_parasitics $total_p $total_n $gain_p $gain_n
-}
-
 if {[catch {
-    set parasitics [top_plate_parasitics $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+    # TOP-PLATE PARASITICS
+    # The DAC sits at its starting state and the comparator in reset, so the input pair's
+    # gate is taken off its evaluation bias.
+    set parasitics [blocks::top_plate_parasitics [file join $folder parasitics] \
+        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd]
 
     set sigma [noise::sigma_mv [file join $folder noise] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
     puts [format "vote_noise_mv = %.4f" $sigma]

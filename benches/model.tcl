@@ -42,8 +42,7 @@ if {[catch {
     set parameters [dict merge $parameters \
         [fit::switch_resistance [dict get $switch levels] [dict get $switch ron_ohm] $vcm]]
     set sampling [blocks::sampling_instant [file join $folder sampling] $header $netlist $vcm]
-    set parameters [dict merge $parameters [fit::sampling_instant [dict get $sampling levels] \
-        [dict get $sampling instant_ns] [dict get $sampling lag_ns] $vcm]]
+    set parameters [dict merge $parameters [blocks::instant_parameters $sampling $vcm]]
     dict set parameters seed $seed
 
     # TRIM ON THE MODEL

@@ -1,6 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches sampling_fit.tcl]
-source [file join $root spice well_diodes.tcl]
+source [file join $root model blocks.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VCM} {
     if {![info exists env($name)]} {
@@ -105,86 +105,6 @@ rhigh db vdd 1k} $side $frequency $degrees [expr {-$side}] $frequency $degrees \
     close $channel
 }
 
-# INSTANT DECK
-# One switch a level, each into a MIM of Ct through 200 ohm, on a ramp of 3 mV/ns that
-# crosses its level as sample falls: rising in the first period, falling in the second.
-# The held value gives the time at which the source had it, which counts the lag of the
-# top plate in track. The mean of the two directions is the instant, and half their
-# difference times the slope is the step that the opening switch leaves.
-set levels [lmap offset {-0.6 -0.3 0.0 0.3 0.6} {expr {$vcm + $offset}}]
-set slope 3e6
-set before 30e-9
-set after 25e-9
-
-proc falls {} {
-    global first_rise period edge high
-    lmap k {0 1} {expr {$first_rise + $k * $period + $edge + $high + $edge / 2}}
-}
-
-proc instant_deck {path} {
-    global header netlist levels slope before after period edge first_rise high
-    lassign [falls] rise_fall fall_fall
-    set channel [open $path w]
-    puts $channel "* sampling instant of the bootstrapped switch at five levels"
-    puts $channel ".include $header"
-    puts $channel ".include $netlist"
-    puts $channel [format {
-vdd vdd 0 {vdd}
-vss vss 0 0
-vsample sampledrive 0 pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)} $first_rise $edge $edge $high $period]
-    set instances {}
-    foreach level $levels index {0 1 2 3 4} {
-        set points [list 0 [expr {$level - $slope * $before}] \
-            [expr {$rise_fall - $before}] [expr {$level - $slope * $before}] \
-            [expr {$rise_fall + $after}] [expr {$level + $slope * $after}] \
-            [expr {$first_rise + $period + 10e-9}] [expr {$level + $slope * $after}] \
-            [expr {$first_rise + $period + 20e-9}] [expr {$level + $slope * $before}] \
-            [expr {$fall_fall - $before}] [expr {$level + $slope * $before}] \
-            [expr {$fall_fall + $after}] [expr {$level - $slope * $after}]]
-        puts $channel "vramp$index src$index 0 pwl([join [lmap value $points {format %.6g $value}]])"
-        puts $channel "rsrc$index src$index in$index 200"
-        puts $channel "rsample$index sampledrive sample$index 500"
-        puts $channel "xs$index in$index top$index sample$index vdd vss bootstrap_switch"
-        puts $channel "xload$index top$index vss sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1"
-        puts $channel ".ic v(top$index)=[format %.6g [expr {$level - $slope * $before}]]"
-        lappend instances xs$index
-    }
-    puts $channel ".option reltol=1e-6 vntol=1e-9"
-    puts $channel ".control\nset num_threads=1"
-    puts $channel [join [well_diodes::altermods $netlist $instances] \n]
-    puts $channel [format "tran 0.05n %.6g 0 0.05n" [expr {$fall_fall + 100e-9}]]
-    foreach index {0 1 2 3 4} {
-        puts $channel [format "meas tran rise_%d find v(top%d) at=%.6g" $index $index [expr {$rise_fall + 80e-9}]]
-        puts $channel [format "meas tran fall_%d find v(top%d) at=%.6g" $index $index [expr {$fall_fall + 80e-9}]]
-    }
-    puts $channel ".endc\n.end"
-    close $channel
-}
-
-proc instants {output} {
-    global levels slope before after
-    set instants {}
-    set steps {}
-    foreach level $levels index {0 1 2 3 4} {
-        set reached {}
-        foreach direction {rise fall} sign {1 -1} {
-            if {![regexp "(?n)^${direction}_$index\\s*=\\s*(\\S+)" $output -> held]
-                    || ![string is double -strict $held]} {
-                error "sampling: no ${direction}_$index in the instant deck's output"
-            }
-            set time [expr {($held - $level) / ($sign * $slope)}]
-            if {$time < -$before + 2e-9 || $time > $after - 2e-9} {
-                error [format "sampling: the held value %.4f V at level %.2f V lies outside its ramp" $held $level]
-            }
-            lappend reached $time
-        }
-        lassign $reached rising falling
-        lappend instants [expr {($rising + $falling) / 2 * 1e9}]
-        lappend steps [expr {($rising - $falling) / 2 * $slope * 1e3}]
-    }
-    dict create instant_ns $instants step_mv $steps
-}
-
 if {[catch {
     file mkdir $folder
 
@@ -201,9 +121,8 @@ if {[catch {
     set worst [expr {abs([dict get $fit worst]) / $lsb}]
 
     # INSTANT AT FIVE LEVELS
-    set deck [file join $folder instant.cir]
-    instant_deck $deck
-    set instants [instants [run $deck]]
+    # The model's own deck, on the same switch and load
+    set instants [blocks::sampling_instant [file join $folder instant] $header $netlist $vcm $loads]
 } message]} {
     puts stderr $message
     exit 1
@@ -212,7 +131,6 @@ if {[catch {
 puts [format "tone_error_lsb = %.3f" $worst]
 puts [format "tone_instant_ns = %.3f" [expr {[dict get $fit instant] * 1e9}]]
 puts "tone_worst_sample = [dict get $fit worst_index]"
-foreach level $levels instant [dict get $instants instant_ns] step [dict get $instants step_mv] {
-    puts [format "instant_ns_at_%.0f_mv = %.3f" [expr {1000 * $level}] $instant]
-    puts [format "hold_step_mv_at_%.0f_mv = %.3f" [expr {1000 * $level}] $step]
-}
+# The held value's move after the sampling edge up to the first decision and after it,
+# printed for the record only
+blocks::print_sampling $instants

@@ -31,10 +31,13 @@ proc blocks::figure {output name} {
 # CAPACITOR ARRAYS
 # An AC deck on the converter's own core, with the top plates brought out as ports and
 # held near vcm through 1 TOhm, the switches open and the comparator in reset. A current
-# probe gives each side's whole top-plate capacitance. Then vref carries the AC swing, and
-# each bottom-plate node in turn is the only one at vref, so the top plate's share of the
-# swing is that node's capacitance over the whole.
-proc blocks::array {folder header netlist vdd} {
+# probe gives each side's whole top-plate capacitance, and vref then carries the AC swing.
+# The deck runs in two states of the DAC. At the starting state (the A halves and the
+# single unit at vref) it gives the converter's top-plate figures: the whole capacitance
+# and the share of the swing that the vref-side halves couple. With every bottom plate at
+# vss it gives the model's: the whole capacitance again, and each node's share with that
+# node alone at vref, which is its capacitance over the whole.
+proc blocks::array_deck {folder header netlist vdd} {
     variable root
     file mkdir $folder
     set source [open [file join $root spice adc_core.spice]]
@@ -70,12 +73,33 @@ rhold_n topn vcm 1T
 iprobe_p 0 topp dc 0 ac 0
 iprobe_n 0 topn dc 0 ac 0
 }
-    # Every driver input high puts every bottom plate at vss.
+    # A driver's input at 0 puts its bottom plate at vref, so the even nodes start there.
     foreach pin $pins {
-        puts $channel "v$pin $pin 0 {vdd}"
+        regexp {(\d+)$} $pin -> bit
+        puts $channel "v$pin $pin 0 [expr {$bit % 2 == 0 ? 0 : "{vdd}"}]"
     }
     puts $channel "xcore topp topn vcm vcm vref vdd 0 clk sample conv_en_b comp [join $pins] trim_sign 0 0 0 0 0 adc_core"
     puts $channel ".control\nset num_threads=1"
+
+    # STARTING STATE
+    foreach side {p n} {
+        puts $channel "alter iprobe_$side acmag=1"
+        puts $channel "ac lin 1 1meg 1meg"
+        puts $channel "let start_total_$side = 1/(2*pi*1e6*mag(v(top$side)))"
+        puts $channel "print start_total_$side"
+        puts $channel "alter iprobe_$side acmag=0"
+    }
+    puts $channel "alter vreference acmag=1"
+    puts $channel "ac lin 1 1meg 1meg"
+    puts $channel "let start_gain_p = mag(v(topp))"
+    puts $channel "let start_gain_n = mag(v(topn))"
+    puts $channel "print start_gain_p start_gain_n"
+    puts $channel "alter vreference acmag=0"
+
+    # EVERY PLATE AT VSS, THEN EACH NODE ALONE AT VREF
+    foreach pin $pins {
+        puts $channel "alter v$pin dc=$vdd"
+    }
     foreach side {p n} {
         puts $channel "alter iprobe_$side acmag=1"
         puts $channel "ac lin 1 1meg 1meg"
@@ -98,13 +122,33 @@ iprobe_n 0 topn dc 0 ac 0
     close $channel
 
     set output [run_deck $deck gain_n16]
-    set gains_p {}
-    set gains_n {}
-    for {set node 0} {$node < 17} {incr node} {
-        lappend gains_p [figure $output gain_p$node]
-        lappend gains_n [figure $output gain_n$node]
+    set figures [dict create]
+    foreach name {start_total_p start_total_n start_gain_p start_gain_n total_p total_n} {
+        dict set figures $name [figure $output $name]
     }
-    fit::capacitances [figure $output total_p] [figure $output total_n] $gains_p $gains_n
+    foreach side {p n} {
+        set gains {}
+        for {set node 0} {$node < 17} {incr node} {
+            lappend gains [figure $output gain_$side$node]
+        }
+        dict set figures gains_$side $gains
+    }
+    return $figures
+}
+
+# The model's capacitances from the deck
+proc blocks::array {folder header netlist vdd} {
+    set deck [blocks::array_deck $folder $header $netlist $vdd]
+    fit::capacitances [dict get $deck total_p] [dict get $deck total_n] \
+        [dict get $deck gains_p] [dict get $deck gains_n]
+}
+
+# The converter's top-plate parasitics from the deck. Cu comes from the charge that the
+# vref-side halves couple to the top plate, so it carries the array's own mismatch.
+proc blocks::top_plate_parasitics {folder header netlist vdd} {
+    set deck [blocks::array_deck $folder $header $netlist $vdd]
+    measure::top_plate_parasitics [dict get $deck start_total_p] [dict get $deck start_total_n] \
+        [dict get $deck start_gain_p] [dict get $deck start_gain_n]
 }
 
 # SWITCH
@@ -161,15 +205,27 @@ xload top 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
 }
 
 # SAMPLING INSTANT
-# The same switch and load see a slow ramp that crosses its level as sample falls, rising
-# and then falling at each of five levels, one transient each. The held value, read in
+# Both switches with the converter's load: each array with its DAC drivers at the starting
+# state, the reference through its bond and decoupling, and the comparator's input gate.
+# In track each driver's resistance carries its group's share of the charging current, and
+# the bottom plates relax after the switch opens, which moves the held value by the slope
+# times the sum of (C_g/C_total) R_g C_g; a bare MIM load leaves that out. Each side sees a
+# slow ramp that crosses its level as sample falls, the n side mirrored about vcm, so ten
+# transients give both sides five levels, rising and falling. The held value, read in
 # hold, gives the time at which the source ramp had it, taken from sample's fall at vdd/2
-# on the switch pin. The mean of a level's rising and falling instants is its sampling
+# on the switch pins. The mean of a level's rising and falling instants is its sampling
 # instant, and half their difference times the slope is the step that the opening switch
 # leaves on the top plate. The ramp's lag behind the source in track, (R_source + R_on) C,
-# is read before sample falls and returned apart, since the model's track already holds it.
-proc blocks::sampling_instant {folder header netlist vcm} {
+# is read before sample falls and returned apart, since the model's track already holds
+# it. The held value's move from 2 ns after the fall to the first decision, half a cycle
+# later, and from there to 150 ns after the fall, is returned as well.
+proc blocks::sampling_instant {folder header netlist vcm {loads {}}} {
+    variable root
+    variable period
     file mkdir $folder
+    if {![llength $loads]} {
+        set loads [list [file join $root spice cdac.spice]]
+    }
     set levels [lmap offset {-0.6 -0.3 0.0 0.3 0.6} {expr {$vcm + $offset}}]
 
     # About the steepest slope of a -1 dBFS tone near Nyquist on one side, so that a step
@@ -181,6 +237,10 @@ proc blocks::sampling_instant {folder header netlist vcm} {
     set high 156e-9
     set edge 0.1e-9
     set crossing [expr {$rise + $edge + $high + $edge / 2}]
+    set reading 80e-9                  ;# held value for the instant
+    set early 2e-9
+    set decision [expr {$period / 2}]
+    set last 150e-9
 
     # RAMPS
     # Each ramp crosses its level at the middle of the source's falling edge. One long
@@ -189,88 +249,154 @@ proc blocks::sampling_instant {folder header netlist vcm} {
     set ramps {}
     foreach level $levels {
         foreach direction {1 -1} {
-            set start [expr {$level - $direction * $slope * $before}]
-            set end [expr {$level + $direction * $slope * $after}]
-            set points [list 0 $start [expr {$crossing - $before}] $start [expr {$crossing + $after}] $end]
-            lappend ramps [dict create level $level direction $direction \
-                points [join [lmap value $points {format %.9g $value}]]]
+            set ramp [dict create level $level direction $direction]
+            foreach side {p n} sign {1 -1} {
+                set centre [expr {$vcm + $sign * ($level - $vcm)}]
+                set start [expr {$centre - $sign * $direction * $slope * $before}]
+                set end [expr {$centre + $sign * $direction * $slope * $after}]
+                set points [list 0 $start [expr {$crossing - $before}] $start [expr {$crossing + $after}] $end]
+                dict set ramp points_$side [join [lmap value $points {format %.9g $value}]]
+            }
+            lappend ramps $ramp
         }
     }
 
     set deck [file join $folder sampling_instant.cir]
     set channel [open $deck w]
-    puts $channel "* switch sampling instant"
+    puts $channel "* switch sampling instant with the converter's load"
     puts $channel ".include $header"
     puts $channel ".include $netlist"
-    puts $channel [string map [list @POINTS@ [dict get [lindex $ramps 0] points] \
+    foreach load $loads {
+        puts $channel ".include $load"
+    }
+    puts $channel [string map [list @POINTS_P@ [dict get [lindex $ramps 0] points_p] \
+        @POINTS_N@ [dict get [lindex $ramps 0] points_n] \
         @RISE@ $rise @TOP@ [expr {$rise + $edge}] @FALL@ [expr {$rise + $edge + $high}] \
         @LOW@ [expr {$rise + 2 * $edge + $high}]] {
-vsupply vdd 0 {vdd}
-vinput source 0 pwl(@POINTS@)
-rsource source in 200
+vdd vdd 0 {vdd}
+vss vss 0 0
+vrefsrc vrefpin 0 {vref}
+rref vrefpin vrefbond 1
+rbond vrefbond vref 0.5
+xdecap vref vss vref_decap
+
+vinput_p source_p 0 pwl(@POINTS_P@)
+vinput_n source_n 0 pwl(@POINTS_N@)
+rsource_p source_p in_p 200
+rsource_n source_n in_n 200
 vsample sample_drv 0 pwl(0 0 @RISE@ 0 @TOP@ {vdd} @FALL@ {vdd} @LOW@ 0)
 rsample sample_drv sample 500
-xswitch in top sample vdd 0 bootstrap_switch
-xload top 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
-}]
+xswp in_p top_p sample vdd vss bootstrap_switch
+xswn in_n top_n sample vdd vss bootstrap_switch
+
+* The even nodes start at vref, the odd ones at vss.
+rlow da vss 1k
+rhigh db vdd 1k}]
+    foreach side {p n} {
+        puts $channel "xarray_$side top_$side [join [lmap bit [lsearch -all [lrepeat 17 x] x] {string cat b$bit$side}]] vss cdac"
+        puts $channel "xinput_$side vss top_$side vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 nrd=0 nrs=0 sa=0 sb=0 sd=0"
+        foreach bit {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} size {8 8 4 4 2 2 1 1 1 1 1 1 1 1 1 1 1} {
+            puts $channel "xd$bit$side [expr {$bit % 2 ? "db" : "da"}] b$bit$side vref vdd vss dac_driver size=$size"
+        }
+    }
     puts $channel ".control\nset num_threads=1"
     # The held value is read to about 10 uV, so reltol is tight. An abstol of 1e-14 as in
     # the switch deck stopped a run on a time step too small at a sample edge.
     puts $channel "option reltol=1e-6 vntol=1e-9 abstol=1e-12"
-    puts $channel [join [well_diodes::altermods $netlist xswitch] \n]
-    puts $channel "save v(source) v(top) v(sample) v(vdd)"
+    puts $channel [join [well_diodes::altermods $netlist {xswp xswn}] \n]
+    puts $channel "save v(source_p) v(source_n) v(top_p) v(top_n) v(sample) v(vdd)"
     set index 0
     foreach ramp $ramps {
-        puts $channel "alter @vinput\[pwl\] = \[ [dict get $ramp points] \]"
-        puts $channel [format "tran 0.1n %.6g 0 0.1n" [expr {$crossing + 100e-9}]]
+        foreach side {p n} {
+            puts $channel "alter @vinput_$side\[pwl\] = \[ [dict get $ramp points_$side] \]"
+        }
+        puts $channel [format "tran 0.1n %.6g 0 0.1n" [expr {$crossing + $last + 10e-9}]]
         puts $channel "let sample_level = v(sample) - v(vdd) / 2"
-        puts $channel "let drop = v(source) - v(top)"
         puts $channel "meas tran fall_$index when sample_level=0 fall=1"
-        puts $channel [format "meas tran held_%d find v(top) at=%.6g" $index [expr {$crossing + 80e-9}]]
-        puts $channel [format "meas tran drop_%d find drop at=%.6g" $index [expr {$crossing - 10e-9}]]
-        puts $channel "print fall_$index held_$index drop_$index"
+        set names fall_$index
+        foreach side {p n} {
+            puts $channel "let drop_$side = v(source_$side) - v(top_$side)"
+            foreach name {held early first last} at [list $reading $early $decision $last] {
+                puts $channel [format "meas tran %s_%s_%d find v(top_%s) at=%.6g" $name $side $index $side \
+                    [expr {$crossing + $at}]]
+                lappend names ${name}_${side}_$index
+            }
+            puts $channel [format "meas tran drop_%s_%d find drop_%s at=%.6g" $side $index $side \
+                [expr {$crossing - 10e-9}]]
+            lappend names drop_${side}_$index
+        }
+        puts $channel "print [join $names]"
         puts $channel "destroy all"
         incr index
     }
     puts $channel ".endc\n.end"
     close $channel
 
-    set output [run_deck $deck drop_[expr {[llength $ramps] - 1}]]
+    set output [run_deck $deck drop_n_[expr {[llength $ramps] - 1}]]
     if {[regexp -nocase -line {^.*(measure|meas).*(fail|out of interval|not found).*$} $output line]} {
         error "blocks: a measure of [file tail $deck] did not run: $line"
     }
 
     # INSTANTS
-    set readings {}
+    # The n side's reading at level L comes from the ramp whose p side crossed 2 vcm - L.
+    set readings [dict create]
     set index 0
     foreach ramp $ramps {
-        set level [dict get $ramp level]
-        set direction [dict get $ramp direction]
         set fall [figure $output fall_$index]
-        set held [figure $output held_$index]
-        set drop [figure $output drop_$index]
-        set reached [expr {$crossing + ($held - $level) / ($direction * $slope)}]
-        # A switch that never opened holds the ramp's end, so the ends do not count.
-        if {$reached < $crossing - $before + 2e-9 || $reached > $crossing + $after - 2e-9} {
-            error [format "blocks: the held value %.4f V of ramp %d lies outside its ramp" $held $index]
-        }
         if {abs($fall - $crossing) > 2e-9} {
             error [format "blocks: sample fell at %.3f ns in ramp %d, where %.3f ns was expected" \
                 [expr {$fall * 1e9}] $index [expr {$crossing * 1e9}]]
         }
-        lappend readings [expr {($reached - $fall) * 1e9}] [expr {$drop / ($direction * $slope) * 1e9}]
+        foreach side {p n} sign {1 -1} {
+            set level [expr {$vcm + $sign * ([dict get $ramp level] - $vcm)}]
+            set direction [expr {$sign * [dict get $ramp direction]}]
+            set held [figure $output held_${side}_$index]
+            set reached [expr {$crossing + ($held - $level) / ($direction * $slope)}]
+            # A switch that never opened holds the ramp's end, so the ends do not count.
+            if {$reached < $crossing - $before + 2e-9 || $reached > $crossing + $after - 2e-9} {
+                error [format "blocks: the held value %.4f V of side %s in ramp %d lies outside its ramp" \
+                    $held $side $index]
+            }
+            set early_value [figure $output early_${side}_$index]
+            set first_value [figure $output first_${side}_$index]
+            set last_value [figure $output last_${side}_$index]
+            dict set readings $side [format %.6f $level] $direction [dict create \
+                instant [expr {($reached - $fall) * 1e9}] \
+                lag [expr {[figure $output drop_${side}_$index] / ($direction * $slope) * 1e9}] \
+                to_first [expr {($first_value - $early_value) * 1e3}] \
+                after_first [expr {($last_value - $first_value) * 1e3}]]
+        }
         incr index
     }
-    set instants {}
-    set steps {}
-    set lags {}
-    foreach {rising rising_lag falling falling_lag} $readings {
-        lappend instants [expr {($rising + $falling) / 2}]
-        lappend steps [expr {($rising - $falling) / 2 * 1e-9 * $slope * 1e3}]
-        lappend lags [expr {($rising_lag + $falling_lag) / 2}]
+    set result [dict create levels $levels slope_mv_per_ns [expr {$slope * 1e-6}]]
+    foreach side {p n} {
+        set figures [dict create instant_ns {} step_mv {} lag_ns {} move_to_first_mv {} move_after_first_mv {}]
+        foreach level $levels {
+            set rising [dict get $readings $side [format %.6f $level] 1]
+            set falling [dict get $readings $side [format %.6f $level] -1]
+            dict lappend figures instant_ns [expr {([dict get $rising instant] + [dict get $falling instant]) / 2}]
+            dict lappend figures step_mv \
+                [expr {([dict get $rising instant] - [dict get $falling instant]) / 2 * 1e-9 * $slope * 1e3}]
+            dict lappend figures lag_ns [expr {([dict get $rising lag] + [dict get $falling lag]) / 2}]
+            foreach name {to_first after_first} {
+                dict lappend figures move_${name}_mv \
+                    [expr {([dict get $rising $name] + [dict get $falling $name]) / 2}]
+            }
+        }
+        dict set result $side $figures
     }
-    dict create levels $levels instant_ns $instants step_mv $steps lag_ns $lags \
-        slope_mv_per_ns [expr {$slope * 1e-6}]
+    return $result
+}
+
+# Model parameters of both sides' instants
+proc blocks::instant_parameters {sampling vcm} {
+    set parameters [dict create]
+    foreach side {p n} {
+        set figures [dict get $sampling $side]
+        set parameters [dict merge $parameters [fit::sampling_instant [dict get $sampling levels] \
+            [dict get $figures instant_ns] [dict get $figures lag_ns] $vcm $side]]
+    }
+    return $parameters
 }
 
 # CONVERTER'S DC FIGURES
@@ -287,12 +413,18 @@ proc blocks::netlist_model {folder header netlist vdd vref vcm offset_mv} {
 
 # Figures of blocks::sampling_instant, one line each
 proc blocks::print_sampling {sampling} {
-    foreach level [dict get $sampling levels] instant [dict get $sampling instant_ns] \
-            lag [dict get $sampling lag_ns] step [dict get $sampling step_mv] {
-        set name [expr {round($level * 1000)}]
-        puts [format "sampling_instant_at_%d_mv_ns = %.3f" $name $instant]
-        puts [format "sampling_lag_at_%d_mv_ns = %.3f" $name $lag]
-        puts [format "sampling_step_at_%d_mv_mv = %.3f" $name $step]
+    foreach side {p n} {
+        set figures [dict get $sampling $side]
+        foreach level [dict get $sampling levels] instant [dict get $figures instant_ns] \
+                lag [dict get $figures lag_ns] step [dict get $figures step_mv] \
+                to_first [dict get $figures move_to_first_mv] after_first [dict get $figures move_after_first_mv] {
+            set name [expr {round($level * 1000)}]
+            puts [format "sampling_%s_instant_at_%d_mv_ns = %.3f" $side $name $instant]
+            puts [format "sampling_%s_lag_at_%d_mv_ns = %.3f" $side $name $lag]
+            puts [format "sampling_%s_step_at_%d_mv_mv = %.3f" $side $name $step]
+            puts [format "sampling_%s_move_to_first_decision_at_%d_mv_mv = %.3f" $side $name $to_first]
+            puts [format "sampling_%s_move_after_first_decision_at_%d_mv_mv = %.3f" $side $name $after_first]
+        }
     }
 }
 

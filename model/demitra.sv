@@ -24,7 +24,8 @@ module demitra_analog (
   real ron1_ohm_per_v = 9.0;
   real ron2_ohm_per_v2 = -3.7;
   real instant_level_v[0:4];        // single-ended input less vcm at each fitted instant
-  real instant_ns[0:4];             // the switch's opening after the fall of sample
+  real instant_p_ns[0:4];           // each side's switch opening after the fall of sample
+  real instant_n_ns[0:4];
   real cap_p_ff[0:16];
   real cap_n_ff[0:16];
   real cp_p_ff = 30.5;
@@ -63,7 +64,8 @@ module demitra_analog (
       step_up_mv[k] = 1.2 * (1 << k);
       step_down_mv[k] = step_up_mv[k];
       instant_level_v[k] = 0.3 * (k - 2);
-      instant_ns[k] = 0.0;
+      instant_p_ns[k] = 0.0;
+      instant_n_ns[k] = 0.0;
     end
     read_parameters();
     total_p_ff = cp_p_ff;
@@ -120,7 +122,8 @@ module demitra_analog (
         if (name == $sformatf("step_up%0d_mv", k)) begin step_up_mv[k] = value; known = 1'b1; end
         if (name == $sformatf("step_down%0d_mv", k)) begin step_down_mv[k] = value; known = 1'b1; end
         if (name == $sformatf("instant_level%0d_v", k)) begin instant_level_v[k] = value; known = 1'b1; end
-        if (name == $sformatf("instant%0d_ns", k)) begin instant_ns[k] = value; known = 1'b1; end
+        if (name == $sformatf("instant_p%0d_ns", k)) begin instant_p_ns[k] = value; known = 1'b1; end
+        if (name == $sformatf("instant_n%0d_ns", k)) begin instant_n_ns[k] = value; known = 1'b1; end
       end
       if (!known) $fatal(1, "demitra_analog: unknown parameter '%s' in %s", name, file);
     end
@@ -142,13 +145,16 @@ module demitra_analog (
     return ron0_ohm + ron1_ohm_per_v * x + ron2_ohm_per_v2 * x * x;
   endfunction
 
-  // t_s through the five fitted points, straight beyond the outer ones
-  function automatic real sampling_instant_ns(input real level);
+  // One side's t_s through its five fitted points, straight beyond the outer ones
+  function automatic real sampling_instant_ns(input bit positive, input real level);
     real x = level - vcm_v;
+    real low;
+    real high;
     int k = 0;
     while (k < 3 && x > instant_level_v[k + 1]) k++;
-    return instant_ns[k] + (instant_ns[k + 1] - instant_ns[k]) * (x - instant_level_v[k])
-        / (instant_level_v[k + 1] - instant_level_v[k]);
+    low = positive ? instant_p_ns[k] : instant_n_ns[k];
+    high = positive ? instant_p_ns[k + 1] : instant_n_ns[k + 1];
+    return low + (high - low) * (x - instant_level_v[k]) / (instant_level_v[k + 1] - instant_level_v[k]);
   endfunction
 
   function automatic real plate_at(input bit positive, input real time_ns);
@@ -211,8 +217,8 @@ module demitra_analog (
     // The input goes on moving until the later of the two instants. A wait below the 1 ps
     // time step would not advance, so the last fraction of a step is read off the stretch.
     settled = 1'b0;
-    opening_p = $realtime + sampling_instant_ns(input_p[$]);
-    opening_n = $realtime + sampling_instant_ns(input_n[$]);
+    opening_p = $realtime + sampling_instant_ns(1'b1, input_p[$]);
+    opening_n = $realtime + sampling_instant_ns(1'b0, input_n[$]);
     latest = opening_p > opening_n ? opening_p : opening_n;
     while (latest - $realtime >= 0.001) begin
       fork

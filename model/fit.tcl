@@ -114,10 +114,10 @@ proc fit::switch_resistance {levels_v ron_ohm vcm} {
 }
 
 # SAMPLING INSTANT
-# The switch's opening at each level is the instant that the ramps read plus their lag in
-# track, since the model's own track holds that lag. The model interpolates between the
-# five levels, taken from vcm.
-proc fit::sampling_instant {levels_v instant_ns lag_ns vcm} {
+# One side's switch opening at each level is the instant that the ramps read plus their
+# lag in track, since the model's own track holds that lag. The model interpolates between
+# the five levels, taken from vcm.
+proc fit::sampling_instant {levels_v instant_ns lag_ns vcm side} {
     check_points $levels_v $instant_ns 5
     check_points $levels_v $lag_ns 5
     if {[llength $levels_v] != 5} {
@@ -125,6 +125,9 @@ proc fit::sampling_instant {levels_v instant_ns lag_ns vcm} {
     }
     if {![finite $vcm]} {
         error "fit: garbled vcm '$vcm'"
+    }
+    if {$side ni {p n}} {
+        error "fit: no side '$side', the sides are p and n"
     }
     set figures [dict create]
     set last {}
@@ -141,7 +144,7 @@ proc fit::sampling_instant {levels_v instant_ns lag_ns vcm} {
             error "fit: the switch opens [format %.2f $opening] ns from the fall of sample, past the DAC's first step"
         }
         dict set figures instant_level${index}_v [expr {$level - $vcm}]
-        dict set figures instant${index}_ns $opening
+        dict set figures instant_$side${index}_ns $opening
         set last $level
         incr index
     }

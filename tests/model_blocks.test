@@ -59,41 +59,69 @@ test blocks-switch-missing {a netlist without the switch fails} -body {
 } -returnCodes error -match glob -result {*switch.cir failed*}
 
 # The stand-in opens 6.93 + 2 (v - 0.9) ns after sample falls, and its 10 fF from a copy of
-# sample that falls 0.8 to 1.0 V after it opens leaves about -1 mV on 9.8 pF.
-proc sampling_netlist {name case} {
+# sample that falls 0.8 to 1.0 V after it opens leaves about -1 mV on 10.3 pF. Its load is
+# tests/cases/model_sampling_load.spice, whose drivers move the held value by 0.61 ns of
+# the slope, or the same with ideal drivers. The load's own cells stand in for
+# spice/cdac.spice's units.
+proc sampling_netlist {name case {load model_sampling_load.spice}} {
     global folder root
     set netlist [file join $folder $name.spice]
     set channel [open $netlist w]
     puts $channel ".include [file join $root tests cases $case]"
+    puts $channel ".include [file join $root tests cases $load]"
     close $channel
     return $netlist
 }
 
-test blocks-sampling-known {the stand-in's opening instant, its lag and its step come back} -body {
-    set header [spice::header [file join $folder sampling_header.spice] tt]
-    set measured [blocks::sampling_instant [file join $folder sampling] $header \
-        [sampling_netlist sampling_known model_sampling_known.spice] 0.9]
-    set result {}
-    foreach level [dict get $measured levels] instant [dict get $measured instant_ns] \
-            lag [dict get $measured lag_ns] {
-        set opening [expr {6.931 + 2.0 * ($level - 0.9)}]
-        lappend result [near [expr {$instant + $lag}] $opening 0.1] [near $lag 2.95 0.2]
+proc sampling_run {name case {load model_sampling_load.spice}} {
+    global folder root
+    set header [spice::header [file join $folder ${name}_header.spice] tt]
+    blocks::sampling_instant [file join $folder $name] $header [sampling_netlist $name $case $load] 0.9 \
+        [list [file join $root spice cdac.spice]]
+}
+
+# Both sides' openings (instant plus lag) at the five levels
+proc openings {measured side} {
+    lmap instant [dict get $measured $side instant_ns] lag [dict get $measured $side lag_ns] {
+        expr {$instant + $lag}
     }
-    lassign [dict get $measured step_mv] low - - - high
-    lappend result [expr {$low > -1.45 && $low < -1.05}] [expr {$high > -1.15 && $high < -0.75}] \
-        [expr {$low < $high}] [dict get $measured slope_mv_per_ns]
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 3.0}
+}
+
+test blocks-sampling-known {each side's opening instant less the drivers' 0.61 ns, its lag and its step come back} -body {
+    set measured [sampling_run sampling model_sampling_known.spice]
+    set result {}
+    foreach side {p n} {
+        foreach level [dict get $measured levels] opening [openings $measured $side] \
+                lag [dict get $measured $side lag_ns] {
+            lappend result [near $opening [expr {6.931 + 2.0 * ($level - 0.9) - 0.61}] 0.1] [near $lag 3.08 0.15]
+        }
+        lassign [dict get $measured $side step_mv] low - - - high
+        lappend result [expr {$low > -1.45 && $low < -1.0}] [expr {$high > -1.15 && $high < -0.7}] \
+            [expr {$low < $high}]
+    }
+    lappend result [dict get $measured slope_mv_per_ns]
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 3.0}
+
+test blocks-sampling-drivers {ideal drivers open the switch 0.61 ns later on the held value} -body {
+    set loaded [sampling_run loaded model_sampling_known.spice]
+    set ideal [sampling_run ideal model_sampling_known.spice model_sampling_ideal_load.spice]
+    lmap with [openings $loaded p] without [openings $ideal p] {
+        near [expr {$without - $with}] 0.61 0.05
+    }
+} -result {1 1 1 1 1}
+
+test blocks-sampling-parameters {each side's openings become its own model parameters} -body {
+    set parameters [blocks::instant_parameters [dict create levels {0.3 0.6 0.9 1.2 1.5} \
+        p {instant_ns {1 1 1 1 1} lag_ns {3 3 3 3 3}} n {instant_ns {2 2 2 2 2} lag_ns {3 3 3 3 3}}] 0.9]
+    lmap name {instant_p0_ns instant_n4_ns instant_level4_v} {format %.3f [dict get $parameters $name]}
+} -result {4.000 5.000 0.600}
 
 test blocks-sampling-stuck {a switch that never opens holds the ramp's end, which fails} -body {
-    set header [spice::header [file join $folder stuck_header.spice] tt]
-    blocks::sampling_instant [file join $folder stuck] $header \
-        [sampling_netlist sampling_stuck model_sampling_stuck.spice] 0.9
+    sampling_run stuck model_sampling_stuck.spice
 } -returnCodes error -match glob -result {*outside its ramp*}
 
 test blocks-sampling-unmeasured {a sample pin that never falls leaves measures that did not run, which fails} -body {
-    set header [spice::header [file join $folder pinned_header.spice] tt]
-    blocks::sampling_instant [file join $folder pinned] $header \
-        [sampling_netlist sampling_pinned model_sampling_pinned.spice] 0.9
+    sampling_run pinned model_sampling_pinned.spice
 } -returnCodes error -match glob -result {*did not run*}
 
 test blocks-sampling-missing {a netlist without the switch fails} -body {

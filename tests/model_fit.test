@@ -105,25 +105,33 @@ test switch-negative {a negative resistance fails} -body {
 
 # SAMPLING INSTANT
 test instant-known {each opening is the ramps' instant plus their lag, about vcm} -body {
-    set figures [fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {8.5 7.9 5.1 -2.0 -2.3} {2.9 2.95 3.0 3.0 3.05} 0.9]
+    set figures [fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {8.5 7.9 5.1 -2.0 -2.3} {2.9 2.95 3.0 3.0 3.05} 0.9 p]
     near_all $figures {instant_level0_v -0.6 instant_level2_v 0.0 instant_level4_v 0.6
-        instant0_ns 11.4 instant2_ns 8.1 instant3_ns 1.0 instant4_ns 0.75} 1e-9
+        instant_p0_ns 11.4 instant_p2_ns 8.1 instant_p3_ns 1.0 instant_p4_ns 0.75} 1e-9
 } -result ok
 
+test instant-side {the n side's figures carry its own name} -body {
+    lsort [dict keys [fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {1 1 1 1 1} {3 3 3 3 3} 0.9 n]]
+} -result {instant_level0_v instant_level1_v instant_level2_v instant_level3_v instant_level4_v instant_n0_ns instant_n1_ns instant_n2_ns instant_n3_ns instant_n4_ns}
+
+test instant-no-side {a side other than p and n fails} -body {
+    fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {1 1 1 1 1} {3 3 3 3 3} 0.9 both
+} -returnCodes error -match glob -result {*no side 'both'*}
+
 test instant-falling-levels {levels that do not rise fail} -body {
-    fit::sampling_instant {1.5 1.2 0.9 0.6 0.3} {0 0 0 0 0} {3 3 3 3 3} 0.9
+    fit::sampling_instant {1.5 1.2 0.9 0.6 0.3} {0 0 0 0 0} {3 3 3 3 3} 0.9 p
 } -returnCodes error -match glob -result {*do not rise*}
 
 test instant-late {an opening 30 ns after the fall fails} -body {
-    fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {1 1 27.5 1 1} {3 3 3 3 3} 0.9
+    fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {1 1 27.5 1 1} {3 3 3 3 3} 0.9 p
 } -returnCodes error -match glob -result {*past the DAC's first step*}
 
 test instant-lag {a lag that is not positive fails} -body {
-    fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {1 1 1 1 1} {3 3 -3 3 3} 0.9
+    fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {1 1 1 1 1} {3 3 -3 3 3} 0.9 p
 } -returnCodes error -match glob -result {*not positive*}
 
 test instant-garbled {a garbled instant fails} -body {
-    fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {1 1 nan 1 1} {3 3 3 3 3} 0.9
+    fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {1 1 nan 1 1} {3 3 3 3 3} 0.9 p
 } -returnCodes error -match glob -result {*garbled*}
 
 # TONE AT ONE INSTANT

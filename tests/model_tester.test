@@ -127,12 +127,16 @@ test tester-tone {an ideal model without noise gives an ideal quantizer's SNDR} 
 # SAMPLING INSTANT
 # 32 conversions of a 937.5 kHz tone at -1 dBFS, read against the tone at one fitted
 # instant after each of the model's falls of sample, 500 ns apart from the first.
-proc fitted_instant {instants} {
+proc fitted_instant {instants {instants_n {}}} {
     global folder
+    if {![llength $instants_n]} {
+        set instants_n $instants
+    }
     set parameters [ideal]
-    foreach level {-0.6 -0.3 0.0 0.3 0.6} instant $instants index {0 1 2 3 4} {
+    foreach level {-0.6 -0.3 0.0 0.3 0.6} instant $instants instant_n $instants_n index {0 1 2 3 4} {
         dict set parameters instant_level${index}_v $level
-        dict set parameters instant${index}_ns $instant
+        dict set parameters instant_p${index}_ns $instant
+        dict set parameters instant_n${index}_ns $instant_n
     }
     model_tester::start $folder $parameters
     set amplitude [expr {1.2 * pow(10, -1 / 20.0)}]
@@ -147,6 +151,12 @@ test tester-instant-constant {a sampling instant 4 ns later moves the fitted ins
     list [near [expr {[dict get $late instant_ns] - [dict get $early instant_ns]}] 4.0 0.15] \
         [expr {[dict get $early worst_lsb] < 0.8 && [dict get $late worst_lsb] < 0.8}]
 } -result {1 1}
+
+test tester-instant-sides {a p side 4 ns late moves the differential instant by half of it} -body {
+    set early [fitted_instant {0 0 0 0 0}]
+    set late [fitted_instant {4 4 4 4 4} {0 0 0 0 0}]
+    near [expr {[dict get $late instant_ns] - [dict get $early instant_ns]}] 2.0 0.15
+} -result 1
 
 test tester-instant-moving {an instant that moves by 6 ns across the range leaves codes LSBs off one instant} -body {
     set moving [fitted_instant {6 1.5 0 1.5 6}]
