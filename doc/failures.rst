@@ -1384,3 +1384,79 @@ extracted switch, nominal devices, tone_error_lsb 0.396 and 0.423 LSB for Ck): C
 was kept. At the other four crossings the sampling bench read 0.334 to 0.427 LSB, and
 ``signoff run signoff/bootstrap_switch.toml`` read 0.376, 0.387 and 0.375 LSB at tt,
 ss_cold and ff_hot on the drawn switch.
+
+Stress judge of one kind
+------------------------
+*Seen:* ``make stress`` held every device of the switch to the corner's vdd. The thick
+g5v0d10v5 devices that carry the boosted nodes (MP3, MPx, MP8) read as the worst breaches
+(MP3's \|Vgs\| 2.10 V at ff_hot and 1.74 V at ss_cold), while the one lasting thin-oxide
+overstress sat among the edge figures.
+
+*Cause:* the judge had one limit for every device and printed no duration.
+
+*Fix:* each device is judged by its kind: the thin 01v8 devices against vdd, g5v0d10v5
+against the 5.0 V gate oxide and 10.5 V drain that its name gives, and forward bias
+against 0 V. A kind without a rating stops the judge. Each miss prints its longest stretch
+above its limit, and a forward bias its longest stretch above 50 mV. On the circuit of
+5e44e29 (schematic, ``make stress`` on 326155b) the thick devices meet their ratings and
+miss only on forward bias. The largest misses, in mV and ns a sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Miss
+     - ff_hot (vdd 1980 mV)
+     - ss_cold (vdd 1620 mV)
+   * - \|Vgd\| of the thin MN11 and MNd while x trails cb at track start
+     - 2081, 10.1 ns
+     - 1679, 37.7 ns
+   * - Forward bias of MPx
+     - 117, 19.7 ns above 50 mV
+     - 102, 39.8 ns
+   * - Forward bias of MP3
+     - 93, 23.0 ns
+     - 54, 0.6 ns
+   * - Forward bias of MNd
+     - 109, 0.2 ns
+     - 116, 0.1 ns
+   * - The phase logic's overshoot of kd and d1 (MN21 \|Vds\|, MN23 \|Vgs\|, MNs's gate to
+       bulk with no channel)
+     - 2023, 293 ns
+     - 1682, 258 ns
+
+The phase logic's stretches are long because kd settles back to vdd slowly from a fraction
+of a millivolt above it after each input edge. Its peak of 43 or 62 mV lasts well under a
+nanosecond.
+
+Listed stress miss without a bound
+----------------------------------
+*Seen:* ``make stress-check`` passed any miss of the rule at a corner that
+``signoff/pending`` listed, so a 3 V excursion across MN10 would have passed as a listed
+miss.
+
+*Cause:* the check read only the verdict, never the figures.
+
+*Fix:* every listed miss has a ceiling of its figure and duration in
+``signoff/stress_ceilings``, written by ``make stress-ceilings`` from the judge's output.
+``benches/blocks/stress_ceiling.tcl`` fails a listed corner whose miss passes its ceiling
+or has none, and a ceiling with no miss under it. The ceilings now hold the figures of the
+circuit of 5e44e29.
+
+Sampling instant measured into a bare MIM
+-----------------------------------------
+*Seen:* ``make tone`` read the model's codes 2 to 3 LSB from the transistors' at tt and
+ss_cold, a constant 0.7 to 0.8 ns offset of the model's instant whose cause had not been
+traced.
+
+*Cause:* ``blocks::sampling_instant`` loaded the switch with a kit MIM. In the converter
+each DAC driver's resistance carries its group's share of the tracking current, and the
+bottom plates relax after the switch opens, which moves the held value by the slope times
+the sum of (C_g/C_total)·R_g·C_g. With the schematic switch at tt the deck read an opening
+of 0.115 ns after the fall of sample with the MIM, and -0.412 ns with the converter's
+arrays and drivers.
+
+*Fix:* the deck drives both switches into their own arrays, with the drivers at the
+starting state, the reference through its bond and decoupling and the comparator's input
+gate, and each side keeps its own instant in the model. The sampling bench takes its
+instant from the same deck, and on the extracted switch the deck's instant now agrees with
+the one that its tone fits to within 0.01 ns at tt and 0.03 ns at ss_cold.

@@ -15,9 +15,9 @@ Equations
   through R_source + R_on(input) into the side's whole capacitance, so each held value is
   the input's share (1 − e^(−t/τ)) plus the old held value's share e^(−t/τ). R_on is a
   quadratic in the input's distance from vcm. Each side keeps the value that its plate had
-  at its own sampling instant t_s(input) after the fall of sample, where t_s is
-  interpolated between five fitted levels, so that an instant that moves with the input
-  reaches the codes. The input is taken as held between the testbench's updates, and each
+  at its own sampling instant t_s(input) after the fall of sample, where each side's t_s
+  is interpolated between its own five fitted levels, so that an instant that moves with
+  the input, or differs between the sides, reaches the codes. The input is taken as held between the testbench's updates, and each
   stretch is an exact exponential. The model reads an instant before the fall back from
   the stretches of the track, and for a later one it follows the input until the instant.
 - **DAC.** In hold each bottom-plate node that has moved from its level at the sampling
@@ -67,18 +67,21 @@ leaves out keep the nominal tt figures built into the model.
      - ``benches/noise.sp`` (an estimate from .noise)
    * - ``cap_p0_ff`` .. ``cap_n16_ff``, ``cp_p_ff``, ``cp_n_ff``
      - each bottom-plate node's capacitance and each top plate's parasitic
-     - AC deck on ``adc_core``: a probe current for the whole top plate, then the share of
-       a vref swing on each node alone
+     - ``blocks::array_deck`` on ``adc_core`` with every bottom plate at vss: a probe
+       current for the whole top plate, then the share of a vref swing on each node alone.
+       The converter bench's Cp figures come from the same deck at the DAC's starting
+       state
    * - ``ron0_ohm``, ``ron1_ohm_per_v``, ``ron2_ohm_per_v2``
      - R_on about vcm
      - the bootstrapped switch tracking a 10 mV/ns ramp into a kit MIM, read at vcm and
        ±0.3 V and ±0.6 V from it
-   * - ``instant_level0_v`` .. ``instant_level4_v``, ``instant0_ns`` .. ``instant4_ns``
-     - the switch's opening after the fall of sample at five single-ended levels about
-       vcm, rising
-     - ``blocks::sampling_instant``: 3 mV/ns ramps through the switch into a kit MIM that
-       cross vcm and ±0.3 V and ±0.6 V from it as sample falls, rising and falling, read by
-       the held value, plus the ramp's lag in track
+   * - ``instant_level0_v`` .. ``instant_level4_v``, ``instant_p0_ns`` .. ``instant_p4_ns``,
+       ``instant_n0_ns`` .. ``instant_n4_ns``
+     - each side's switch opening after the fall of sample at five single-ended levels
+       about vcm, rising
+     - ``blocks::sampling_instant``: 3 mV/ns ramps through both switches into their arrays
+       and DAC drivers that cross vcm and ±0.3 V and ±0.6 V from it as sample falls,
+       rising and falling, read by the held value, plus the ramp's lag in track
    * - ``r_source_ohm``, ``vdd_v``, ``vref_v``, ``vcm_v``, ``seed``, ``reset_ns``
      - bench and corner figures
      - the corner, the sample's seed, and 0.3 ns for the nor2
@@ -94,11 +97,15 @@ noise on. The FFT is tcllib's ``math::fourier`` with no window, and the SNDR cou
 bin but DC and the tone. A run takes 191 to 208 cycles of the comparator tester, 15 of
 them for the decision times, and 1.3 to 1.5 single-thread minutes under ``signoff sim``.
 The AC deck, the switch deck and the noise deck take a few seconds each, the
-sampling-instant deck 12 s at tt, and the trim search about 1 s in Icarus. The tone takes
+sampling-instant deck about 45 s at tt with the arrays as its load (12 s into a MIM
+before), and the trim search about 1 s in Icarus. The tone takes
 22 s, because the testbench moves it every 0.2 ns to its value in the middle of each
 step, so that the held input does not lag the tone by half a step (0.5 ns with the 1 ns
 steps taken at their start before). The cycle counts and minutes above predate the
-sampling instant.
+sampling instant. On 170eecb ``signoff sim signoff/demitra.toml model`` read an sndr of
+59.85 to 59.97 dB on the three mismatch samples at tt and 60.04 to 60.23 dB at ss_cold
+(extracted switch and comparator, schematic array), with each side's instant fitted on its
+own: at tt the two sides' openings differ by 15 ps on the first sample.
 
 The converter bench fits the model's DC figures from its own netlist and process: the
 residual offset that it ramped at the code found (the model then runs at code 0 with that
@@ -109,48 +116,69 @@ inputs on the model with noise off and prints the largest code difference as
 Sampling instant
 ----------------
 
-``blocks::sampling_instant`` drives one bootstrapped switch from 200 Ω into a kit MIM of
-70 µm by 70 µm (about Ct), with sample through 500 Ω and 0.1 ns edges. Each of ten
-transients in one ngspice run holds for 200 ns to charge the boost capacitor, tracks for
-156 ns, and ramps the source at 3 mV/ns through one level as sample falls, rising or
-falling. The levels are vcm and ±0.3 V and ±0.6 V from it. The top plate's value 80 ns
-after the fall gives the time at which the source ramp had it, counted from sample's fall
-at vdd/2 on the switch pin. At each level:
+``blocks::sampling_instant`` loads the two switches as the converter does. Each drives its
+own array from 200 Ω, with its 17 DAC drivers at the starting state, the reference through
+1.5 Ω and the decoupling cell, and a kit nfet of the comparator's input pair on the top
+plate. Sample comes through 500 Ω with 0.1 ns edges. Each of ten transients in one ngspice
+run holds for 200 ns to charge the boost capacitors, tracks for 156 ns, and ramps each
+source at 3 mV/ns through one level as sample falls, the n side mirrored about vcm, so that
+each side sees vcm and ±0.3 V and ±0.6 V from it, rising and falling. The top plate's value
+80 ns after the fall gives the time at which its source ramp had it, counted from sample's
+fall at vdd/2 on the switch pins. At each level and side:
 
 - the sampling instant is the mean of the rising and falling readings,
 - the step (the charge that the opening switch leaves) is half their difference times
   the slope,
 - the lag is the drop from the source to the top plate 10 ns before the fall over the
-  slope, which is (R_source + R_on)·C.
+  slope, which is (R_source + R_on)·C,
+- the held value's move from 2 ns after the fall to the first decision (half a cycle,
+  15.6 ns, after it), and from there to 150 ns after the fall, is printed for the record.
 
-The slope is about the steepest of a -1 dBFS tone near Nyquist on one side, so a step of
-2 mV moves each reading by 0.7 ns, and the mean cancels it. The model's t_s at each level
-is the instant plus the lag, since the model's own track gives the lag. The deck takes
-12 s at tt. With nominal devices at tt, from the ``make tone`` runs below (schematics of
-the switches):
+In track each driver's resistance carries its group's share of the charging current, and
+the bottom plates relax after the switch opens, so the held value lags by the slope times
+the sum of (C_g/C_total)·R_g·C_g on top of the top plate's own lag. A kit MIM as the load
+leaves that term out: with the schematic switch at tt the opening read 0.115 ns after the
+fall with a MIM and -0.412 ns with the arrays and drivers. The slope is about the steepest
+of a -1 dBFS tone near Nyquist on one side, so a step of 2 mV moves each reading by 0.7 ns,
+and the mean cancels it. The model's t_s at each level is the instant plus the lag, since
+the model's own track gives the lag. The deck takes 42 s at tt with the schematic switch.
+The sampling bench on the extracted switch (``signoff sim signoff/bootstrap_switch.toml
+sampling --samples 0`` on 170eecb) takes its instant from this deck:
 
 .. list-table::
    :header-rows: 1
 
    * - Input
-     - First switch: instant, lag, step
-     - Redrawn switch: instant, lag, step
+     - tt: instant, lag, step
+     - tt: move to and after the first decision
+     - ss_cold: instant, step
+     - ss_cold: move to and after the first decision
    * - 0.3 V
-     - 8.480 ns, 2.920 ns, -2.30 mV
-     - -2.962 ns, 3.123 ns, -1.60 mV
+     - -3.382 ns, 3.128 ns, -1.46 mV
+     - -0.032, -0.047 mV
+     - -3.861 ns, -1.03 mV
+     - 0.026, -0.041 mV
    * - 0.9 V
-     - 5.105 ns, 2.978 ns, -2.71 mV
-     - -2.964 ns, 3.125 ns, -1.94 mV
+     - -3.391 ns, 3.135 ns, -1.82 mV
+     - -0.084, -0.142 mV
+     - -3.874 ns, -1.35 mV
+     - 0.137, -0.141 mV
    * - 1.5 V
-     - -2.300 ns, 3.017 ns, -1.85 mV
-     - -2.967 ns, 3.126 ns, -2.24 mV
+     - -3.398 ns, 3.140 ns, -2.13 mV
+     - -0.151, -0.225 mV
+     - -3.887 ns, -1.63 mV
+     - -0.010, -0.219 mV
+
+The tone through both switches and arrays in the same bench fits one instant of -3.383 ns
+at tt and -3.888 ns at ss_cold, within 0.03 ns of the deck's. The held value still moves by
+up to 0.23 mV (0.1 LSB) after the first decision, which the model leaves out.
 
 Because the two sides sample the input's two halves, only the part of t_s that is even in
 the input moves the differential instant. For the first switch t_s is 11.40, 10.86, 8.08,
 1.01 and 0.72 ns from 0.3 to 1.5 V, so the differential instant moves by about 2 ns over
 the range. At ss_cold it reaches 23.5 ns at 0.3 V, past the first decision, which then
-sees that side's plate still tracking. The redrawn switch keeps t_s within 0.002 ns of
-0.160 ns at tt and of 0.215 ns at ss_cold.
+sees that side's plate still tracking. Into a MIM the redrawn switch kept t_s within
+0.002 ns of 0.160 ns at tt and of 0.215 ns at ss_cold (schematic).
 
 Tone through the transistors
 ----------------------------

@@ -23,8 +23,10 @@ configuration side by side:
 - `make logic-test`: the logic bench and its reset test in Icarus (Logic bench), then a
   d_cosim smoke run of three conversions through the logic built by vlnggen.
 - `make stress-check`: the bootstrapped switch at ff_hot and ss_cold with alternating
-  full-scale samples, judged against its voltage rule. Both corners break the rule and
-  are listed; a run that cannot be judged fails even where its miss is listed.
+  full-scale samples, each device judged against its own kind's rating. Both corners break
+  the rule and are listed, and every figure and duration of a listed miss must stay within
+  its ceiling in `signoff/stress_ceilings`; a run that cannot be judged fails even where
+  its miss is listed.
 
 `signoff run` judges `signoff/comparator.toml` (DRC, LVS, extraction and the decision
 bench on the extracted cells, and the planted layout fault, one finger of M1 drawn with its
@@ -108,7 +110,7 @@ Each is run on its own with make, outside CI, and its result is recorded here or
 
 | Target | What it runs | Last result |
 |---|---|---|
-| `make stress` | the switch's voltage rule at ff_hot and ss_cold | rule broken at both, listed, only at edges after three attempts: at most 124 mV over vdd (MP3's gate to source at ss_cold) and 117 mV of forward bias (MPx at ff_hot); MN10's gate to bulk is met (Design failures, "Switch under the stress judge, attempts 2 and 3" and "Switch that stayed off at the slow crossing"; schematic, 590ecb1) |
+| `make stress` | the switch's voltage rule at ff_hot and ss_cold, each device by its own kind | rule broken at both, listed, after three attempts. The thick devices (MP3, MPx, MP8) meet their 5.0 V and 10.5 V ratings and miss only on forward bias (MPx 117 mV at ff_hot, 19.7 ns above 50 mV a sample). The worst thin-oxide miss is \|Vgd\| of MN11 and MNd at track start, 2081 mV at ff_hot for 10.1 ns and 1679 mV at ss_cold for 37.7 ns a sample; the phase logic's overshoots (up to 43 and 62 mV) last through hold. Every figure is capped in `signoff/stress_ceilings` (Design failures, "Stress judge of one kind"; schematic, 326155b) |
 | `make sampling` | full-scale steps through the switch at ss_cold | within half an LSB after 46.2 ns rising and 36.1 ns falling of 156 ns; the sampling edge steps the top plate by -1.46 and -1.03 mV; on-resistance 94.4 Ω from 0.3 to 1.5 V (schematic, 590ecb1) |
 | `make sweep` | inputs 2.5 LSB inside the first five thresholds, ss_cold and ff_hot | the table above, every input within one code at both corners |
 | `make crossings` | each block's shortest bench at five crossings | the table below |
