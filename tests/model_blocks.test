@@ -39,6 +39,18 @@ test blocks-array-known {units of 20 fF and a known parasitic come back from the
         [near [dict get $figures cp_p_ff] $parasitic 0.01] [near [dict get $figures cp_n_ff] $parasitic 0.01]
 } -result {1 1 1 1 1 1}
 
+test blocks-parasitics-known {the converter's unit and parasitic come from the same deck at the starting state} -body {
+    set header [file join $folder parasitics_header.spice]
+    set channel [open $header w]
+    puts $channel ".param vdd=1.8 vref=1.2 vcm=0.9"
+    close $channel
+    set figures [blocks::top_plate_parasitics [file join $folder parasitics] $header \
+        [file join $root tests cases model_array_known.spice] 1.8]
+    set parasitic [expr {[top_wiring_ff] + 2.0 + 6.0}]
+    list [near [dict get $figures unit_cap_ff] 20.0 0.001] [near [dict get $figures cp_p_ff] $parasitic 0.01] \
+        [near [dict get $figures cp_n_ff] $parasitic 0.01]
+} -result {1 1 1}
+
 test blocks-switch-known {a resistance that rises 50 ohm a volt from 100 ohm at vcm comes back} -body {
     set header [spice::header [file join $folder switch_header.spice] tt]
     set netlist [file join $folder switch_netlist.spice]
