@@ -42,7 +42,7 @@ if {[catch {
     set parameters [dict merge $parameters \
         [fit::switch_resistance [dict get $switch levels] [dict get $switch ron_ohm] $vcm]]
     set sampling [blocks::sampling_instant [file join $folder sampling] $header $netlist $vcm]
-    set parameters [dict merge $parameters [blocks::instant_parameters $sampling $vcm]]
+    set parameters [dict merge $parameters [blocks::instant_parameters $sampling $vcm $parameters]]
     dict set parameters seed $seed
 
     # TRIM ON THE MODEL

@@ -21,7 +21,7 @@ set model [blocks::netlist_model $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLI
     $env(SIGNOFF_VREF) $env(SIGNOFF_VCM) [dict get $after trip_mv]]
 set sampling [blocks::sampling_instant [file join $folder model_sampling] \
     $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_VCM)]
-set instants [blocks::instant_parameters $sampling $env(SIGNOFF_VCM)]
+set instants [blocks::instant_parameters $sampling $env(SIGNOFF_VCM) $model]
 
 set phase [expr {fmod(2 * acos(-1) * $tone_hz * [lindex $falls 0], 2 * acos(-1))}]
 model_tester::start [file join $folder model] [dict merge $model $instants]

@@ -216,8 +216,8 @@ xload top 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
 # on the switch pins. The mean of a level's rising and falling instants is its sampling
 # instant, and half their difference times the slope is the step that the opening switch
 # leaves on the top plate. The ramp's lag behind the source in track, (R_source + R_on) C,
-# is read before sample falls and returned apart, since the model's track already holds
-# it. The held value's move from 2 ns after the fall to the first decision, half a cycle
+# is read before sample falls and returned for the record, since the model's track holds
+# its own. The held value's move from 2 ns after the fall to the first decision, half a cycle
 # later, and from there to 150 ns after the fall, is returned as well.
 proc blocks::sampling_instant {folder header netlist vcm {loads {}}} {
     variable root
@@ -388,15 +388,16 @@ rhigh db vdd 1k}]
     return $result
 }
 
-# Model parameters of both sides' instants
-proc blocks::instant_parameters {sampling vcm} {
-    set parameters [dict create]
+# Model parameters of both sides' instants, each opening the deck's instant plus the
+# model's own lag in track from the fitted switch and array in PARAMETERS
+proc blocks::instant_parameters {sampling vcm parameters} {
+    set instants [dict create]
     foreach side {p n} {
-        set figures [dict get $sampling $side]
-        set parameters [dict merge $parameters [fit::sampling_instant [dict get $sampling levels] \
-            [dict get $figures instant_ns] [dict get $figures lag_ns] $vcm $side]]
+        set lags [fit::track_lags $parameters [dict get $sampling levels] $vcm $side]
+        set instants [dict merge $instants [fit::sampling_instant [dict get $sampling levels] \
+            [dict get $sampling $side instant_ns] $lags $vcm $side]]
     }
-    return $parameters
+    return $instants
 }
 
 # CONVERTER'S DC FIGURES

@@ -114,9 +114,12 @@ proc fit::switch_resistance {levels_v ron_ohm vcm} {
 }
 
 # SAMPLING INSTANT
-# One side's switch opening at each level is the instant that the ramps read plus their
-# lag in track, since the model's own track holds that lag. The model interpolates between
-# the five levels, taken from vcm.
+# One side's switch opening at each level is the instant that the ramps read plus the
+# model's own lag in track at that level, so that the model holds the input that the
+# transistors held. The deck's lag is about 0.23 ns longer than the model's
+# (R_source + R_on) C_total at tt, because the source also charges about 1.2 pF on the
+# switch's input side (the boost network through MN9 in track), which the model's track
+# leaves out. The model interpolates between the five levels, taken from vcm.
 proc fit::sampling_instant {levels_v instant_ns lag_ns vcm side} {
     check_points $levels_v $instant_ns 5
     check_points $levels_v $lag_ns 5
@@ -149,6 +152,30 @@ proc fit::sampling_instant {levels_v instant_ns lag_ns vcm side} {
         incr index
     }
     return $figures
+}
+
+# The model's lag in track (ns) at each level of one side: (R_source + R_on(level)) times
+# the side's whole capacitance, from the model's parameters.
+proc fit::track_lags {parameters levels_v vcm side} {
+    set names [list r_source_ohm ron0_ohm ron1_ohm_per_v ron2_ohm_per_v2 cp_${side}_ff]
+    for {set node 0} {$node < 17} {incr node} {
+        lappend names cap_$side${node}_ff
+    }
+    foreach name $names {
+        if {![dict exists $parameters $name] || ![finite [dict get $parameters $name]]} {
+            error "fit: no $name for the lag in track"
+        }
+    }
+    set total [dict get $parameters cp_${side}_ff]
+    for {set node 0} {$node < 17} {incr node} {
+        set total [expr {$total + [dict get $parameters cap_$side${node}_ff]}]
+    }
+    lmap level $levels_v {
+        set x [expr {$level - $vcm}]
+        set ron [expr {[dict get $parameters ron0_ohm] + [dict get $parameters ron1_ohm_per_v] * $x
+            + [dict get $parameters ron2_ohm_per_v2] * $x * $x}]
+        expr {([dict get $parameters r_source_ohm] + $ron) * $total * 1e-6}
+    }
 }
 
 # CAPACITOR ARRAY

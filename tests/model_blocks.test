@@ -122,9 +122,17 @@ test blocks-sampling-drivers {ideal drivers open the switch 0.61 ns later on the
     }
 } -result {1 1 1 1 1}
 
-test blocks-sampling-parameters {each side's openings become its own model parameters} -body {
+# The model's lag in track is 300 ohm times 10 pF on either side, 3 ns, whatever the deck's.
+test blocks-sampling-parameters {each side's openings are its instants plus the model's own lag} -body {
+    set model [dict create r_source_ohm 200.0 ron0_ohm 100.0 ron1_ohm_per_v 0.0 ron2_ohm_per_v2 0.0 \
+        cp_p_ff 1500.0 cp_n_ff 1500.0]
+    for {set node 0} {$node < 17} {incr node} {
+        dict set model cap_p${node}_ff 500.0
+        dict set model cap_n${node}_ff 500.0
+    }
     set parameters [blocks::instant_parameters [dict create levels {0.3 0.6 0.9 1.2 1.5} \
-        p {instant_ns {1 1 1 1 1} lag_ns {3 3 3 3 3}} n {instant_ns {2 2 2 2 2} lag_ns {3 3 3 3 3}}] 0.9]
+        p {instant_ns {1 1 1 1 1} lag_ns {3.2 3.2 3.2 3.2 3.2}} n {instant_ns {2 2 2 2 2} lag_ns {9 9 9 9 9}}] \
+        0.9 $model]
     lmap name {instant_p0_ns instant_n4_ns instant_level4_v} {format %.3f [dict get $parameters $name]}
 } -result {4.000 5.000 0.600}
 

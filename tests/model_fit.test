@@ -118,6 +118,26 @@ test instant-no-side {a side other than p and n fails} -body {
     fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {1 1 1 1 1} {3 3 3 3 3} 0.9 both
 } -returnCodes error -match glob -result {*no side 'both'*}
 
+# 200 ohm and R_on of 100 + 10 x + 20 x^2 ohm into 17 nodes of 500 fF and 1.5 pF of Cp (10 pF)
+proc lag_parameters {} {
+    set parameters [dict create r_source_ohm 200.0 ron0_ohm 100.0 ron1_ohm_per_v 10.0 ron2_ohm_per_v2 20.0 \
+        cp_p_ff 1500.0 cp_n_ff 3500.0]
+    for {set node 0} {$node < 17} {incr node} {
+        dict set parameters cap_p${node}_ff 500.0
+        dict set parameters cap_n${node}_ff 500.0
+    }
+    return $parameters
+}
+
+test track-lags-known {the model's lag in track at each level of each side} -body {
+    list [lmap lag [fit::track_lags [lag_parameters] {0.3 0.9 1.5} 0.9 p] {format %.4f $lag}] \
+        [lmap lag [fit::track_lags [lag_parameters] {0.9} 0.9 n] {format %.4f $lag}]
+} -result {{3.0120 3.0000 3.1320} 3.6000}
+
+test track-lags-missing {a side without its parasitic fails} -body {
+    fit::track_lags [dict remove [lag_parameters] cp_n_ff] {0.9} 0.9 n
+} -returnCodes error -match glob -result {*no cp_n_ff*}
+
 test instant-falling-levels {levels that do not rise fail} -body {
     fit::sampling_instant {1.5 1.2 0.9 0.6 0.3} {0 0 0 0 0} {3 3 3 3 3} 0.9 p
 } -returnCodes error -match glob -result {*do not rise*}
