@@ -1460,3 +1460,19 @@ starting state, the reference through its bond and decoupling and the comparator
 gate, and each side keeps its own instant in the model. The sampling bench takes its
 instant from the same deck, and on the extracted switch the deck's instant now agrees with
 the one that its tone fits to within 0.01 ns at tt and 0.03 ns at ss_cold.
+
+Model's opening set by the deck's lag in track
+----------------------------------------------
+*Seen:* with the arrays and drivers as the instant deck's load, ``make tone`` on 170eecb
+read the model's codes within 2 LSB of the transistors' at tt and 1 LSB at ss_cold. Fitted
+to one instant, the model's codes still sampled 0.23 ns (tt) and 0.26 ns (ss_cold) after
+the transistors', down from 0.70 and 0.83 ns with the MIM load.
+
+*Cause:* the model's opening was the deck's instant plus the deck's lag in track, read
+from the source. The model's own track lags by (R_source + R_on)·C_total only, while the
+source also charges about 1.2 pF on the switch's input side (the boost network through MN9
+in track), so the deck's lag is 0.23 ns longer at tt and the model held the input 0.23 ns
+late.
+
+*Fix:* each opening is the deck's instant plus the model's own lag at that level, from its
+fitted R_on and array (``fit::track_lags``).

@@ -81,7 +81,7 @@ leaves out keep the nominal tt figures built into the model.
        about vcm, rising
      - ``blocks::sampling_instant``: 3 mV/ns ramps through both switches into their arrays
        and DAC drivers that cross vcm and ±0.3 V and ±0.6 V from it as sample falls,
-       rising and falling, read by the held value, plus the ramp's lag in track
+       rising and falling, read by the held value, plus the model's own lag in track
    * - ``r_source_ohm``, ``vdd_v``, ``vref_v``, ``vcm_v``, ``seed``, ``reset_ns``
      - bench and corner figures
      - the corner, the sample's seed, and 0.3 ns for the nor2
@@ -140,8 +140,12 @@ the sum of (C_g/C_total)·R_g·C_g on top of the top plate's own lag. A kit MIM 
 leaves that term out: with the schematic switch at tt the opening read 0.115 ns after the
 fall with a MIM and -0.412 ns with the arrays and drivers. The slope is about the steepest
 of a -1 dBFS tone near Nyquist on one side, so a step of 2 mV moves each reading by 0.7 ns,
-and the mean cancels it. The model's t_s at each level is the instant plus the lag, since
-the model's own track gives the lag. The deck takes 42 s at tt with the schematic switch.
+and the mean cancels it. The model's t_s at each level is the instant plus the model's own
+lag in track, (R_source + R_on)·C_total from its fitted switch and array, so that the model
+holds the input that the transistors held. The deck's lag is about 0.23 ns longer at tt,
+because the source also charges about 1.2 pF on the switch's input side (the boost network
+through MN9 in track): on the schematic at tt the source's resistor carried 34.2 µA on the
+3 mV/ns ramp and the switch 30.5 µA. The deck takes 42 s at tt with the schematic switch.
 The sampling bench on the extracted switch (``signoff sim signoff/bootstrap_switch.toml
 sampling --samples 0`` on 170eecb) takes its instant from this deck:
 
