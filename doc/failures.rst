@@ -1475,4 +1475,6 @@ in track), so the deck's lag is 0.23 ns longer at tt and the model held the inpu
 late.
 
 *Fix:* each opening is the deck's instant plus the model's own lag at that level, from its
-fitted R_on and array (``fit::track_lags``).
+fitted R_on and array (``fit::track_lags``). ``make tone`` on 47c6c91 then read the model's codes
+within 1 LSB of the transistors' at tt and ss_cold, and their fitted instants 0.035 and
+0.040 ns apart.

@@ -261,6 +261,28 @@ The redrawn switch's runs were made from a copy of the project at d0bc8d4 with
      - 3 LSB (fixed instant 2 LSB)
      - 0.76 LSB at -3.886 ns
      - 60.73, 61.90, 60.90 dB
+   * - 170eecb, tt, the switch of 170eecb drawn and extracted; instant deck loaded with
+       the arrays and drivers
+     - -1
+     - 2 LSB (fixed instant 2 LSB)
+     - 0.88 LSB at -3.399 ns
+     - 60.17, 61.70, 61.13 dB
+   * - 170eecb, ss_cold, the same
+     - -1
+     - 1 LSB (fixed instant 2 LSB)
+     - 0.77 LSB at -3.887 ns
+     - 60.73, 61.34, 60.90 dB
+   * - 47c6c91, tt, the switch of 47c6c91 drawn and extracted; each opening the deck's
+       instant plus the model's own lag
+     - -1
+     - 1 LSB (fixed instant 2 LSB)
+     - 0.88 LSB at -3.399 ns
+     - 60.17, 61.41, 61.13 dB
+   * - 47c6c91, ss_cold, the same
+     - -1
+     - 1 LSB (fixed instant 2 LSB)
+     - 0.77 LSB at -3.887 ns
+     - 60.73, 61.36, 60.90 dB
 
 The runs of 42670d4 and 590ecb1 simulate the drawn switch as extracted, as every converter
 bench now does, with Ck at 9 µm and at 11 µm (Design failures, "Switch that stayed off at
@@ -268,13 +290,24 @@ the slow crossing"). The larger Ck moved no figure by more than 0.01 LSB or 0.01
 
 The model with t_s follows the transistors code by code and in SNDR, and both miss the
 sndr row's 56 dB with the first switch. With the redrawn switch the transistors read
-within 0.63 LSB of one instant, and the model's remaining difference of 2 to 3 LSB is a
-constant offset of its instant. Fitted to one instant the same way, the model's codes
-sample 0.70 ns (tt) and 0.83 ns (ss_cold) after the transistors' with the redrawn switch,
-and 0.66 ns after with the first. An offset that is the same at every input moves no SNDR
-figure. Its cause is not traced. The deck drives sample with 0.1 ns edges through 500 Ω,
-while in the converter sample comes from the logic's bridges, so the two edges may cross
-the switch's own threshold at different times from their vdd/2 crossings.
+within 0.63 LSB of one instant, and up to 590ecb1 the model's difference of 2 to 3 LSB was
+a constant offset of its instant: fitted to one instant the same way, the model's codes
+sampled 0.70 ns (tt) and 0.83 ns (ss_cold) after the transistors'. Two causes were found
+(Design failures, "Sampling instant measured into a bare MIM" and "Model's opening set by
+the deck's lag in track"). Loading the instant deck with the arrays and drivers brought the
+offset to 0.23 and 0.26 ns on 170eecb, and opening the model's switch at the deck's instant
+plus the model's own lag brought it to 0.035 ns (tt) and 0.040 ns (ss_cold) on 47c6c91,
+where the model reads every code within 1 LSB of the transistors' at both corners. The
+switch of 170eecb and 47c6c91 is the one of 5e44e29. The remaining 1-LSB differences lean
+one way: the model reads low codes a code lower and high codes a code higher, as a model
+without the level-dependent hold step would.
+
+The transistors' first conversion of the tone is their worst against one instant (0.88 LSB
+at tt, 0.77 LSB at ss_cold); without it they read within 0.51 and 0.70 LSB. The tester
+leaves trim mode and switches the tone on at the start of that conversion's track, so the
+input steps by about 0.26 V a side as the switch starts to track. In a scratch run at tt
+with the tone switched on one conversion ahead of the record (tester of 170eecb otherwise),
+the transistors read within 0.51 LSB of one instant over all 32 conversions.
 
 Agreement beyond the six inputs
 -------------------------------
