@@ -1451,9 +1451,9 @@ traced.
 *Cause:* ``blocks::sampling_instant`` loaded the switch with a kit MIM. In the converter
 each DAC driver's resistance carries its group's share of the tracking current, and the
 bottom plates relax after the switch opens, which moves the held value by the slope times
-the sum of (C_g/C_total)·R_g·C_g. With the schematic switch at tt the deck read an opening
-of 0.115 ns after the fall of sample with the MIM, and -0.412 ns with the converter's
-arrays and drivers.
+the sum of (C_g/C_total)·R_g·C_g. At tt the MIM deck had read an opening of 0.160 ns
+after the fall of sample on the redrawn switch's schematic, and the deck with the
+converter's arrays and drivers read -0.412 ns on the schematic of 5e44e29.
 
 *Fix:* the deck drives both switches into their own arrays, with the drivers at the
 starting state, the reference through its bond and decoupling and the comparator's input

@@ -130,15 +130,16 @@ fall at vdd/2 on the switch pins. At each level and side:
 - the step (the charge that the opening switch leaves) is half their difference times
   the slope,
 - the lag is the drop from the source to the top plate 10 ns before the fall over the
-  slope, which is (R_source + R_on)·C,
+  slope, printed for the record,
 - the held value's move from 2 ns after the fall to the first decision (half a cycle,
   15.6 ns, after it), and from there to 150 ns after the fall, is printed for the record.
 
 In track each driver's resistance carries its group's share of the charging current, and
 the bottom plates relax after the switch opens, so the held value lags by the slope times
 the sum of (C_g/C_total)·R_g·C_g on top of the top plate's own lag. A kit MIM as the load
-leaves that term out: with the schematic switch at tt the opening read 0.115 ns after the
-fall with a MIM and -0.412 ns with the arrays and drivers. The slope is about the steepest
+leaves that term out. With the opening taken as the instant plus the deck's lag, the MIM
+deck read 0.160 ns at tt on the redrawn switch's schematic, and the loaded deck -0.412 ns on
+the schematic of 5e44e29. The slope is about the steepest
 of a -1 dBFS tone near Nyquist on one side, so a step of 2 mV moves each reading by 0.7 ns,
 and the mean cancels it. The model's t_s at each level is the instant plus the model's own
 lag in track, (R_source + R_on)·C_total from its fitted switch and array, so that the model
