@@ -1440,7 +1440,11 @@ miss.
 ``signoff/stress_ceilings``, written by ``make stress-ceilings`` from the judge's output.
 ``benches/blocks/stress_ceiling.tcl`` fails a listed corner whose miss passes its ceiling
 or has none, and a ceiling with no miss under it. The ceilings now hold the figures of the
-circuit of 5e44e29.
+circuit of 5e44e29. On a scratch copy of b34be8e with MN11 at half strength (1 µm long),
+``make stress-check`` failed at ff_hot: MN11's \|Vgd\| read 2176 mV for 14.1 ns against
+its ceiling of 2081 mV for 10.1 ns, and its forward bias 191 mV against 82 mV. Because the
+ceilings are the figures themselves, any change to the switch's circuit moves some of them
+and must be followed by ``make stress-ceilings`` on the new circuit.
 
 Sampling instant measured into a bare MIM
 -----------------------------------------
