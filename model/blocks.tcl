@@ -211,7 +211,11 @@ xload top 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
 # the bottom plates relax after the switch opens, which moves the held value by the slope
 # times the sum of (C_g/C_total) R_g C_g; a bare MIM load leaves that out. Each side sees a
 # slow ramp that crosses its level as sample falls, the n side mirrored about vcm, so ten
-# transients give both sides five levels, rising and falling. The held value, read in
+# transients give both sides five levels, rising and falling. Each transient samples
+# twice, a conversion period apart, and the ramp crosses its level at the second fall: a
+# track that starts from the operating point after only one hold can find the switch's
+# boost not yet at its steady state, which on one ss_cold mismatch sample left the n
+# switch about 36 ohm weaker at the upper levels. The held value, read in
 # hold, gives the time at which the source ramp had it, taken from sample's fall at vdd/2
 # on the switch pins. The mean of a level's rising and falling instants is its sampling
 # instant, and half their difference times the slope is the step that the opening switch
@@ -236,7 +240,7 @@ proc blocks::sampling_instant {folder header netlist vcm {loads {}}} {
     set rise 200e-9                    ;# after a hold that charges the boost capacitor
     set high 156e-9
     set edge 0.1e-9
-    set crossing [expr {$rise + $edge + $high + $edge / 2}]
+    set crossing [expr {$rise + $period * 16 + $edge + $high + $edge / 2}]
     set reading 80e-9                  ;# held value for the instant
     set early 2e-9
     set decision [expr {$period / 2}]
@@ -272,6 +276,9 @@ proc blocks::sampling_instant {folder header netlist vcm {loads {}}} {
     puts $channel [string map [list @POINTS_P@ [dict get [lindex $ramps 0] points_p] \
         @POINTS_N@ [dict get [lindex $ramps 0] points_n] \
         @RISE@ $rise @TOP@ [expr {$rise + $edge}] @FALL@ [expr {$rise + $edge + $high}] \
+        @RISE2@ [expr {$rise + $period * 16}] @TOP2@ [expr {$rise + $period * 16 + $edge}] \
+        @FALL2@ [expr {$rise + $period * 16 + $edge + $high}] \
+        @LOW2@ [expr {$rise + $period * 16 + 2 * $edge + $high}] \
         @LOW@ [expr {$rise + 2 * $edge + $high}]] {
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -284,7 +291,7 @@ vinput_p source_p 0 pwl(@POINTS_P@)
 vinput_n source_n 0 pwl(@POINTS_N@)
 rsource_p source_p in_p 200
 rsource_n source_n in_n 200
-vsample sample_drv 0 pwl(0 0 @RISE@ 0 @TOP@ {vdd} @FALL@ {vdd} @LOW@ 0)
+vsample sample_drv 0 pwl(0 0 @RISE@ 0 @TOP@ {vdd} @FALL@ {vdd} @LOW@ 0 @RISE2@ 0 @TOP2@ {vdd} @FALL2@ {vdd} @LOW2@ 0)
 rsample sample_drv sample 500
 xswp in_p top_p sample vdd vss bootstrap_switch
 xswn in_n top_n sample vdd vss bootstrap_switch
@@ -312,7 +319,7 @@ rhigh db vdd 1k}]
         }
         puts $channel [format "tran 0.1n %.6g 0 0.1n" [expr {$crossing + $last + 10e-9}]]
         puts $channel "let sample_level = v(sample) - v(vdd) / 2"
-        puts $channel "meas tran fall_$index when sample_level=0 fall=1"
+        puts $channel "meas tran fall_$index when sample_level=0 fall=2"
         set names fall_$index
         foreach side {p n} {
             puts $channel "let drop_$side = v(source_$side) - v(top_$side)"
