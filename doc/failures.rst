@@ -1482,3 +1482,39 @@ late.
 fitted R_on and array (``fit::track_lags``). ``make tone`` on 47c6c91 then read the model's codes
 within 1 LSB of the transistors' at tt and ss_cold, and their fitted instants 0.035 and
 0.040 ns apart.
+
+First conversion after trim mode
+--------------------------------
+*Seen:* in every ``make tone`` run since 590ecb1 the transistors' first conversion of the
+tone was their worst against one sampling instant (0.88 LSB at tt and 0.77 LSB at
+ss_cold, against at most 0.51 and 0.70 LSB for the other 31). On 170eecb it was the only
+conversion that the model missed by 2 LSB at tt.
+
+*Cause:* not traced. In scratch runs at tt (the tester of 170eecb with trim mode left one
+conversion ahead of the record) the first recorded conversion read 0.30 LSB from the
+instant, both with the tone on during the extra conversion and with the tone switched on
+at the start of the record, so the input's step at track start is not the cause and the
+exit from trim mode is. In trim mode sample is low for one cycle in sixteen, so the boost
+capacitor recharges for 31 ns a frame instead of 344 ns. A first track with the boost not
+at its steady state read about 36 Ω weaker in the sampling-instant deck (below), which on a
+tone would sample early.
+
+*Fix:* none yet. A moving input converted right after trim mode can read about one code
+off; DC inputs are not affected, since the track still settles.
+
+Sampling-instant deck read on the first track
+---------------------------------------------
+*Seen:* on f194488's parent, ``signoff sim signoff/demitra.toml model --corner ss_cold``
+read 58.42 dB on mismatch sample 2, against the sndr_stretch row's 59 dB. Its n switch's
+instants at 0.9, 1.2 and 1.5 V were about 0.5 ns earlier than at the lower levels, with a
+lag 0.37 ns longer (about 36 Ω more) and steps of +0.17, 0.00 and -3.36 mV.
+
+*Cause:* each ramp of the deck was a transient of its own that held for 200 ns from the
+operating point and then tracked once, so the boost network was not yet at its steady
+state. Before the model took its own lag in track, the deck's longer lag had cancelled
+most of the early instant.
+
+*Fix:* each transient samples twice, 500 ns apart, and the ramp crosses its level at the
+second fall. On the same sample the n switch then read -3.850 to -3.884 ns, lags of 3.644
+to 3.666 ns and steps of -1.03 to -1.64 mV, smooth over the five levels. The deck takes
+74 s at ss_cold.

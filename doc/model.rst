@@ -305,10 +305,12 @@ without the level-dependent hold step would.
 
 The transistors' first conversion of the tone is their worst against one instant (0.88 LSB
 at tt, 0.77 LSB at ss_cold); without it they read within 0.51 and 0.70 LSB. The tester
-leaves trim mode and switches the tone on at the start of that conversion's track, so the
-input steps by about 0.26 V a side as the switch starts to track. In a scratch run at tt
-with the tone switched on one conversion ahead of the record (tester of 170eecb otherwise),
-the transistors read within 0.51 LSB of one instant over all 32 conversions.
+leaves trim mode and switches the tone on at the start of that conversion's track. Two
+scratch runs at tt with the tester of 170eecb changed separate the two: with trim mode left
+one conversion ahead of the record, the transistors read within 0.51 LSB of one instant
+over all 32 conversions, whether the tone came on with trim mode's exit or at the start of
+the record. The first conversion after trim mode is the one that is off (Design failures,
+"First conversion after trim mode").
 
 Agreement beyond the six inputs
 -------------------------------
