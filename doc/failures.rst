@@ -1504,7 +1504,7 @@ off; DC inputs are not affected, since the track still settles.
 
 Sampling-instant deck read on the first track
 ---------------------------------------------
-*Seen:* on f194488's parent, ``signoff sim signoff/demitra.toml model --corner ss_cold``
+*Seen:* on 47c6c91, ``signoff sim signoff/demitra.toml model --corner ss_cold``
 read 58.42 dB on mismatch sample 2, against the sndr_stretch row's 59 dB. Its n switch's
 instants at 0.9, 1.2 and 1.5 V were about 0.5 ns earlier than at the lower levels, with a
 lag 0.37 ns longer (about 36 Ω more) and steps of +0.17, 0.00 and -3.36 mV.
