@@ -97,8 +97,8 @@ noise on. The FFT is tcllib's ``math::fourier`` with no window, and the SNDR cou
 bin but DC and the tone. A run takes 191 to 208 cycles of the comparator tester, 15 of
 them for the decision times, and 1.3 to 1.5 single-thread minutes under ``signoff sim``.
 The AC deck, the switch deck and the noise deck take a few seconds each, the
-sampling-instant deck about 45 s at tt with the arrays as its load (12 s into a MIM
-before), and the trim search about 1 s in Icarus. The tone takes
+sampling-instant deck about 75 s with the arrays as its load and two samples a
+transient (12 s into a MIM with one before), and the trim search about 1 s in Icarus. The tone takes
 22 s, because the testbench moves it every 0.2 ns to its value in the middle of each
 step, so that the held input does not lag the tone by half a step (0.5 ns with the 1 ns
 steps taken at their start before). The cycle counts and minutes above predate the
@@ -120,9 +120,11 @@ Sampling instant
 own array from 200 Ω, with its 17 DAC drivers at the starting state, the reference through
 1.5 Ω and the decoupling cell, and a kit nfet of the comparator's input pair on the top
 plate. Sample comes through 500 Ω with 0.1 ns edges. Each of ten transients in one ngspice
-run holds for 200 ns to charge the boost capacitors, tracks for 156 ns, and ramps each
-source at 3 mV/ns through one level as sample falls, the n side mirrored about vcm, so that
-each side sees vcm and ±0.3 V and ±0.6 V from it, rising and falling. The top plate's value
+run holds for 200 ns to charge the boost capacitors and samples twice, 500 ns apart, since
+the first track after the operating point can find the boost short of its steady state
+(Design failures, "Sampling-instant deck read on the first track"). Each source ramps at
+3 mV/ns through one level as sample falls the second time, the n side mirrored about vcm,
+so that each side sees vcm and ±0.3 V and ±0.6 V from it, rising and falling. The top plate's value
 80 ns after the fall gives the time at which its source ramp had it, counted from sample's
 fall at vdd/2 on the switch pins. At each level and side:
 
@@ -146,7 +148,8 @@ lag in track, (R_source + R_on)·C_total from its fitted switch and array, so th
 holds the input that the transistors held. The deck's lag is about 0.23 ns longer at tt,
 because the source also charges about 1.2 pF on the switch's input side (the boost network
 through MN9 in track): on the schematic at tt the source's resistor carried 34.2 µA on the
-3 mV/ns ramp and the switch 30.5 µA. The deck takes 42 s at tt with the schematic switch.
+3 mV/ns ramp and the switch 30.5 µA. The deck took 42 s at tt with the schematic switch
+with one sample a transient, and takes 74 s at ss_cold with two.
 The sampling bench on the extracted switch (``signoff sim signoff/bootstrap_switch.toml
 sampling --samples 0`` on 170eecb) takes its instant from this deck:
 
