@@ -1523,3 +1523,137 @@ carried the slow kick into cb before MNd could pull the gate down.
 *Fix:* MP20 at 4 µm (on the same extraction with MP20 edited, the gate fell in 163, 264
 and 332 ps at ss, fs and sf, -40 C) and Ck back at 8 µm, since with Ck at 7.5 µm the cut
 copy still failed at sf.
+
+Stress judge of one kind
+------------------------
+*Seen:* ``make stress`` held every device of the switch to the corner's vdd. The thick
+g5v0d10v5 devices that carry the boosted nodes (MP3, MPx, MP8) read as the worst breaches
+(MP3's \|Vgs\| 2.10 V at ff_hot and 1.74 V at ss_cold), while the one lasting thin-oxide
+overstress sat among the edge figures.
+
+*Cause:* the judge had one limit for every device and printed no duration.
+
+*Fix:* each device is judged by its kind: the thin 01v8 devices against vdd, g5v0d10v5
+against the 5.0 V gate oxide and 10.5 V drain that its name gives, and forward bias
+against 0 V. A kind without a rating stops the judge. Each miss prints its longest stretch
+above its limit, and a forward bias its longest stretch above 50 mV. On the circuit of
+5e44e29 (schematic, ``make stress`` on 326155b) the thick devices meet their ratings and
+miss only on forward bias. The largest misses, in mV and ns a sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Miss
+     - ff_hot (vdd 1980 mV)
+     - ss_cold (vdd 1620 mV)
+   * - \|Vgd\| of the thin MN11 and MNd while x trails cb at track start
+     - 2081, 10.1 ns
+     - 1679, 37.7 ns
+   * - Forward bias of MPx
+     - 117, 19.7 ns above 50 mV
+     - 102, 39.8 ns
+   * - Forward bias of MP3
+     - 93, 23.0 ns
+     - 54, 0.6 ns
+   * - Forward bias of MNd
+     - 109, 0.2 ns
+     - 116, 0.1 ns
+   * - The phase logic's overshoot of kd and d1 (MN21 \|Vds\|, MN23 \|Vgs\|, MNs's gate to
+       bulk with no channel)
+     - 2023, 293 ns
+     - 1682, 258 ns
+
+The phase logic's stretches are long because kd settles back to vdd slowly from a fraction
+of a millivolt above it after each input edge. Its peak of 43 or 62 mV lasts well under a
+nanosecond.
+
+Listed stress miss without a bound
+----------------------------------
+*Seen:* ``make stress-check`` passed any miss of the rule at a corner that
+``signoff/pending`` listed, so a 3 V excursion across MN10 would have passed as a listed
+miss.
+
+*Cause:* the check read only the verdict, never the figures.
+
+*Fix:* every listed miss has a ceiling of its figure and duration in
+``signoff/stress_ceilings``, written by ``make stress-ceilings`` from the judge's output.
+``benches/blocks/stress_ceiling.tcl`` fails a listed corner whose miss passes its ceiling
+or has none, and a ceiling with no miss under it. The ceilings now hold the figures of the
+circuit of 5e44e29. On a scratch copy of b34be8e with MN11 at half strength (1 µm long),
+``make stress-check`` failed at ff_hot: MN11's \|Vgd\| read 2176 mV for 14.1 ns against
+its ceiling of 2081 mV for 10.1 ns, and its forward bias 191 mV against 82 mV. Because the
+ceilings are the figures themselves, any change to the switch's circuit moves some of them
+and must be followed by ``make stress-ceilings`` on the new circuit.
+
+Sampling instant measured into a bare MIM
+-----------------------------------------
+*Seen:* ``make tone`` read the model's codes 2 to 3 LSB from the transistors' at tt and
+ss_cold, a constant 0.7 to 0.8 ns offset of the model's instant whose cause had not been
+traced.
+
+*Cause:* ``blocks::sampling_instant`` loaded the switch with a kit MIM. In the converter
+each DAC driver's resistance carries its group's share of the tracking current, and the
+bottom plates relax after the switch opens, which moves the held value by the slope times
+the sum of (C_g/C_total)·R_g·C_g. At tt the MIM deck had read an opening of 0.160 ns
+after the fall of sample on the redrawn switch's schematic, and the deck with the
+converter's arrays and drivers read -0.412 ns on the schematic of 5e44e29.
+
+*Fix:* the deck drives both switches into their own arrays, with the drivers at the
+starting state, the reference through its bond and decoupling and the comparator's input
+gate, and each side keeps its own instant in the model. The sampling bench takes its
+instant from the same deck, and on the extracted switch the deck's instant now agrees with
+the one that its tone fits to within 0.01 ns at tt and 0.03 ns at ss_cold.
+
+Model's opening set by the deck's lag in track
+----------------------------------------------
+*Seen:* with the arrays and drivers as the instant deck's load, ``make tone`` on 170eecb
+read the model's codes within 2 LSB of the transistors' at tt and 1 LSB at ss_cold. Fitted
+to one instant, the model's codes still sampled 0.23 ns (tt) and 0.26 ns (ss_cold) after
+the transistors', down from 0.70 and 0.83 ns with the MIM load.
+
+*Cause:* the model's opening was the deck's instant plus the deck's lag in track, read
+from the source. The model's own track lags by (R_source + R_on)·C_total only, while the
+source also charges about 1.2 pF on the switch's input side (the boost network through MN9
+in track), so the deck's lag is 0.23 ns longer at tt and the model held the input 0.23 ns
+late.
+
+*Fix:* each opening is the deck's instant plus the model's own lag at that level, from its
+fitted R_on and array (``fit::track_lags``). ``make tone`` on 47c6c91 then read the model's codes
+within 1 LSB of the transistors' at tt and ss_cold, and their fitted instants 0.035 and
+0.040 ns apart.
+
+First conversion after trim mode
+--------------------------------
+*Seen:* in every ``make tone`` run since 590ecb1 the transistors' first conversion of the
+tone was their worst against one sampling instant (0.88 LSB at tt and 0.77 LSB at
+ss_cold, against at most 0.51 and 0.70 LSB for the other 31). On 170eecb it was the only
+conversion that the model missed by 2 LSB at tt.
+
+*Cause:* not traced. In scratch runs at tt (the tester of 170eecb with trim mode left one
+conversion ahead of the record) the first recorded conversion read 0.30 LSB from the
+instant, both with the tone on during the extra conversion and with the tone switched on
+at the start of the record, so the input's step at track start is not the cause and the
+exit from trim mode is. In trim mode sample is low for one cycle in sixteen, so the boost
+capacitor recharges for 31 ns a frame instead of 344 ns. A first track with the boost not
+at its steady state read about 36 Ω weaker in the sampling-instant deck (below), which on a
+tone would sample early.
+
+*Fix:* none yet. A moving input converted right after trim mode can read about one code
+off; DC inputs are not affected, since the track still settles.
+
+Sampling-instant deck read on the first track
+---------------------------------------------
+*Seen:* on 47c6c91, ``signoff sim signoff/demitra.toml model --corner ss_cold``
+read 58.42 dB on mismatch sample 2, against the sndr_stretch row's 59 dB. Its n switch's
+instants at 0.9, 1.2 and 1.5 V were about 0.5 ns earlier than at the lower levels, with a
+lag 0.37 ns longer (about 36 Ω more) and steps of +0.17, 0.00 and -3.36 mV.
+
+*Cause:* each ramp of the deck was a transient of its own that held for 200 ns from the
+operating point and then tracked once, so the boost network was not yet at its steady
+state. Before the model took its own lag in track, the deck's longer lag had cancelled
+most of the early instant.
+
+*Fix:* each transient samples twice, 500 ns apart, and the ramp crosses its level at the
+second fall. On the same sample the n switch then read -3.850 to -3.884 ns, lags of 3.644
+to 3.666 ns and steps of -1.03 to -1.64 mV, smooth over the five levels. The deck takes
+74 s at ss_cold.

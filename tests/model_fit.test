@@ -105,25 +105,53 @@ test switch-negative {a negative resistance fails} -body {
 
 # SAMPLING INSTANT
 test instant-known {each opening is the ramps' instant plus their lag, about vcm} -body {
-    set figures [fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {8.5 7.9 5.1 -2.0 -2.3} {2.9 2.95 3.0 3.0 3.05} 0.9]
+    set figures [fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {8.5 7.9 5.1 -2.0 -2.3} {2.9 2.95 3.0 3.0 3.05} 0.9 p]
     near_all $figures {instant_level0_v -0.6 instant_level2_v 0.0 instant_level4_v 0.6
-        instant0_ns 11.4 instant2_ns 8.1 instant3_ns 1.0 instant4_ns 0.75} 1e-9
+        instant_p0_ns 11.4 instant_p2_ns 8.1 instant_p3_ns 1.0 instant_p4_ns 0.75} 1e-9
 } -result ok
 
+test instant-side {the n side's figures carry its own name} -body {
+    lsort [dict keys [fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {1 1 1 1 1} {3 3 3 3 3} 0.9 n]]
+} -result {instant_level0_v instant_level1_v instant_level2_v instant_level3_v instant_level4_v instant_n0_ns instant_n1_ns instant_n2_ns instant_n3_ns instant_n4_ns}
+
+test instant-no-side {a side other than p and n fails} -body {
+    fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {1 1 1 1 1} {3 3 3 3 3} 0.9 both
+} -returnCodes error -match glob -result {*no side 'both'*}
+
+# 200 ohm and R_on of 100 + 10 x + 20 x^2 ohm into 17 nodes of 500 fF and 1.5 pF of Cp (10 pF)
+proc lag_parameters {} {
+    set parameters [dict create r_source_ohm 200.0 ron0_ohm 100.0 ron1_ohm_per_v 10.0 ron2_ohm_per_v2 20.0 \
+        cp_p_ff 1500.0 cp_n_ff 3500.0]
+    for {set node 0} {$node < 17} {incr node} {
+        dict set parameters cap_p${node}_ff 500.0
+        dict set parameters cap_n${node}_ff 500.0
+    }
+    return $parameters
+}
+
+test track-lags-known {the model's lag in track at each level of each side} -body {
+    list [lmap lag [fit::track_lags [lag_parameters] {0.3 0.9 1.5} 0.9 p] {format %.4f $lag}] \
+        [lmap lag [fit::track_lags [lag_parameters] {0.9} 0.9 n] {format %.4f $lag}]
+} -result {{3.0120 3.0000 3.1320} 3.6000}
+
+test track-lags-missing {a side without its parasitic fails} -body {
+    fit::track_lags [dict remove [lag_parameters] cp_n_ff] {0.9} 0.9 n
+} -returnCodes error -match glob -result {*no cp_n_ff*}
+
 test instant-falling-levels {levels that do not rise fail} -body {
-    fit::sampling_instant {1.5 1.2 0.9 0.6 0.3} {0 0 0 0 0} {3 3 3 3 3} 0.9
+    fit::sampling_instant {1.5 1.2 0.9 0.6 0.3} {0 0 0 0 0} {3 3 3 3 3} 0.9 p
 } -returnCodes error -match glob -result {*do not rise*}
 
 test instant-late {an opening 30 ns after the fall fails} -body {
-    fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {1 1 27.5 1 1} {3 3 3 3 3} 0.9
+    fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {1 1 27.5 1 1} {3 3 3 3 3} 0.9 p
 } -returnCodes error -match glob -result {*past the DAC's first step*}
 
 test instant-lag {a lag that is not positive fails} -body {
-    fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {1 1 1 1 1} {3 3 -3 3 3} 0.9
+    fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {1 1 1 1 1} {3 3 -3 3 3} 0.9 p
 } -returnCodes error -match glob -result {*not positive*}
 
 test instant-garbled {a garbled instant fails} -body {
-    fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {1 1 nan 1 1} {3 3 3 3 3} 0.9
+    fit::sampling_instant {0.3 0.6 0.9 1.2 1.5} {1 1 nan 1 1} {3 3 3 3 3} 0.9 p
 } -returnCodes error -match glob -result {*garbled*}
 
 # TONE AT ONE INSTANT
