@@ -67,12 +67,16 @@ bootstrapped switch recharges during a long trim search.
 ## Sampling
 
 Each input is sampled when sample falls. The switch's turn-off is referred to the input:
-a kick through a small MIM lifts its control node, the thick-oxide pfet that joins the
+a kick through a small MIM lifts its control node x, the thick-oxide pfet that joins the
 boost capacitor to the gate lets go, and an nfet pulls the gate to the capacitor's bottom
 plate, which sits at the input. The sampling device and the nfets on the boosted gate
 stand in an isolated p-well that follows the input, so the instant moves by less than
-30 ps over the input range at every corner (Results). The model samples each side at its
-own fitted instant t_s(vin).
+30 ps over the input range at every corner (Results). The turn-on is driven rather than
+kicked: at track start a thick nfet on sample takes x to the bottom plate, which is still
+held at vss, and in hold a weak thick nfet ties the gate to the bottom plate, so the
+switch reaches the same hold state from any state at power-up. The model samples each
+side at its own instant t_s(vin), fitted with the converter's arrays and DAC drivers as
+the switch's load.
 
 ## Layout
 
