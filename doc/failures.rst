@@ -1509,7 +1509,8 @@ capacitors, and 0.90 V at sf with a 0.9 V input.
 MN9 at 2 µm (6d833fb's other sizes) cb charged in time, but x and the well trailed it
 further, and ``make stress`` at ss_cold put MN11 and MNd over vdd for 2.1 ns and MNws for
 5.1 ns of a sample.
-*Fix:* none yet. The crossings record it as a miss.
+*Fix:* none yet. The crossings record it as a miss. Three circuit changes that aimed at both
+this and the stress rule are "Switch turn-on and stress, attempt 1" to "attempt 3".
 
 Turn-off lost on the extraction with Ck at 7 µm
 -----------------------------------------------
@@ -1657,3 +1658,139 @@ most of the early instant.
 second fall. On the same sample the n switch then read -3.850 to -3.884 ns, lags of 3.644
 to 3.666 ns and steps of -1.03 to -1.64 mV, smooth over the five levels. The deck takes
 74 s at ss_cold.
+
+Switch turn-on and stress, attempt 1
+------------------------------------
+*Seen:* two figures still missed on the schematic of 3ee2909. ``make stress`` at ss_cold put
+the thin MN11 and MNd over vdd for 2.38 ns of a sample (at most 8 mV over in that stretch,
+89 mV at an edge), as x trails cb at track start after a high input, and MN1, MNw and MN25
+up to 14 mV over for 1.0 to 5.4 ns, where hold passes vdd at track start while the gate
+rises and MP24 turns off. At ff_hot MN11 and MNd stayed over for 0.06 ns, MNw for 1.82 ns and
+MN1 for 1.01 ns. ``benches/turn_on.tcl`` at ss_cold read the gate 1.481, 1.220 and 0.798 V
+above inputs of 0.36, 0.9 and 1.44 V, against 1 V.
+
+Each attempt was an edited copy of ``build/bootstrap_switch.spice`` (``make netlists`` on
+3ee2909) in the deck and judge of ``make stress`` at both corners, and in
+``benches/turn_on.tcl`` under the ss_cold header of ``trim/spice.tcl`` (nominal devices).
+No attempt met both figures, so none was taken on to the start-up and sampling benches or
+drawn.
+
+*Change:* Ccb from 22 µm to 15 µm square (about 0.45 pF), so that MN9 charges cb faster.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - MN11, MNd over vdd (ss_cold / ff_hot)
+     - MN1, MNw, MN25 over vdd (ss_cold / ff_hot)
+     - Gate above input at 0.36 / 0.9 / 1.44 V (ss_cold)
+   * - 3ee2909
+     - 2.38 / 0.06 ns
+     - 5.4 / 1.8 ns
+     - 1.481 / 1.220 / 0.798 V
+   * - Attempt 1, Ccb 15 µm
+     - 6.99 / 0.06 ns
+     - 19.5 / 10.7 ns
+     - 1.524 / 1.429 / 1.144 V
+   * - Attempt 2, with MNy and MNz
+     - 5.69 / 0.06 ns, MNy \|Vds\| 8.3 ns
+     - 18.4 / 10.3 ns
+     - 1.520 / 1.413 / 1.112 V
+   * - Attempt 3, with MNws 2 µm and Cw 5 µm
+     - 11.8 / 1.48 ns
+     - 22.1 / 12.1 ns
+     - 1.527 / 1.446 / 1.192 V
+
+The turn-on was met at every level. cb now rises faster than x can follow through the weak
+MN11, so MN11 and MNd stood over vdd three times as long. The smaller Ccb also moves more with
+the input's step in hold (through MN9 and MN10) and carries it into hold through MN1's
+overlap, so the hold phase's stretches over vdd, though below 1 mV, grew to 19.5 ns at
+ss_cold. Trials with C1 cut to lower the boost and so widen the margin between the gate and x
+read, at ss_cold: C1 18 µm with Ccb 15 µm, 4.17 ns and 1.046 V at 1.44 V; C1 16 µm with Ccb
+15 µm, 2.05 ns and 0.971 V; C1 16 µm with Ccb 12 µm, 19.2 ns and 1.147 V.
+
+Switch turn-on and stress, attempt 2
+------------------------------------
+*Change:* Ccb at 15 µm as in attempt 1, and a second path from x to cb that is off at track
+end: MNy (thin, 1/0.15 µm, in the well, gate on the gate) from x to a node m, and MNz (thin,
+1/0.15 µm, in the well, gate on sample) from m to cb. sample falls before kd rises, so MNz
+should open the path before the kick.
+
+*Result:* in the table of attempt 1. MN11 and MNd stood over vdd for 5.69 ns at ss_cold
+instead of 6.99 ns. An nfet whose gate is sample passes only up to about vdd less its
+threshold, and x trails cb above that level, where only MN11 is left. At track end m follows
+x's kick through MNy, so MNz saw 2.17 V from gate to drain and MNy 2.04 V across its channel
+for 8.3 ns at ss_cold: a new thin-oxide breach.
+
+Switch turn-on and stress, attempt 3
+------------------------------------
+*Change:* Ccb at 15 µm as in attempt 1, and the well made to follow cb faster: MNws from
+0.84/0.3 µm to 2/0.15 µm and Cw from 7 µm to 5 µm square, so that MN9 and MN11 carry less
+back bias while cb rises.
+
+*Result:* in the table of attempt 1. The turn-on improved a little more (1.192 V at 1.44 V),
+but MN11 and MNd stood over vdd for 11.8 ns at ss_cold and 1.48 ns at ff_hot. The well now
+follows cb closely while x does not, so the gate, the well and cb move away from x together.
+
+Separately, MN11 at 0.42/0.15 µm instead of 0.42/0.2 µm with Ccb at 22 µm cut its stretch at
+ss_cold from 2.38 to 1.48 ns and left the turn-on at 0.799 V. It was not kept: it is still over
+1 ns, and a stronger MN11 drains the turn-off kick ("Turn-off kick drained by a strong MN11").
+
+*Cause of all three:* the turn-on needs cb to rise fast, and the rule needs x to stay within
+about 0.05 vdd of cb while it does (the gate sits about 0.95 vdd above cb, so the gate less x
+passes vdd once x lags cb by more). x's only pull above vdd less a thick threshold is MN11,
+whose strength the turn-off limits. Slowing cb's rise at the edge that the stress sees was not
+tried: that edge is the rise in track after a low sample, the same rise that the turn-on
+needs fast.
+
+*Fix:* none. The switch stays as at 3ee2909. Both misses stay listed, the stress rows in
+``signoff/pending`` and the turn-on in the crossings.
+
+Structural remedies of the stress judge on netlist copies
+---------------------------------------------------------
+"Redesigned switch under the stress judge" named four remedies, and only MP3's n-well had been
+tried. The other three were tried on edited copies of ``build/bootstrap_switch.spice`` of
+3ee2909 in the deck and judge of ``make stress`` and in ``benches/turn_on.tcl`` at ss_cold, as
+in "Switch turn-on and stress, attempt 1". Each offset is an ideal 0.1 V source inside the
+copy, to see what the rule gains before a circuit is drawn for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - Thin devices over vdd, longest (ss_cold / ff_hot)
+     - Largest forward bias, mV (ss_cold / ff_hot)
+     - Gate above input at 0.36 / 0.9 / 1.44 V (ss_cold)
+   * - 3ee2909
+     - 279 / 303 ns (the phase logic), MN11 2.38 ns
+     - MNg 118, MPx 93 for 6.5 ns / MNg 113, MP3 85 for 52 ns
+     - 1.481 / 1.220 / 0.798 V
+   * - Phase logic on inner rails (sources of MP20, MP22, MP24 on vdd - 0.1 V, of MN21,
+       MN23, MN25 on vss + 0.1 V)
+     - 0.08 / 0.06 ns (MN11 and MNd at an edge)
+     - MNg 106, MPx 106 for 6.1 ns / MNg 101, MP3 84 for 58 ns
+     - 1.451 / 1.140 / 0.705 V
+   * - x held below ct (MPx's source 0.1 V under ct)
+     - 275 / 242 ns (the phase logic), MN11 3.37 ns
+     - MNg 120, MPx none over 30 / MNg 118, MP3 79 for 49 ns
+     - 1.494 / 1.250 / 0.835 V
+   * - cb in hold above vss (MN1's source on vss + 0.1 V)
+     - 272 / 218 ns (the phase logic), MN25 3.4 ns
+     - MP20 103 at an edge, MPx 96 for 7.5 ns / MP3 92 for 43 ns
+     - 1.387 / 1.074 / 0.631 V
+
+- Inner rails remove every thin stretch longer than 0.08 ns, including the phase logic's slow
+  settling just above vdd and MN11's stretch (at ss_cold 15 rules broke against 47, four
+  of them MN11 and MNd for 0.08 ns at an edge and the rest forward bias). They cost 0.09 V of turn-on at 1.44 V and 0.2 V of the kick through Ck, which
+  was sized at the least that turns the extracted switch off at sf, -40 C. The macro has no
+  such rails, and two supplies 0.1 V inside vdd and vss that carry the phase logic's edge
+  currents would need regulators of their own. Not drawn.
+- x held below ct removes MPx's forward bias at both corners and nothing else, and lengthens
+  MN11's stretch. A drawn offset of 0.1 V under a node that swings to 3.5 V is not at hand: a
+  thick diode drops a threshold of about 0.9 V, which would leave MP8 part on in hold.
+- cb above vss removes MN11's stretch and the forward bias of MNd and MNg, since C1 charges
+  to vdd less 0.1 V and the gate sits lower over cb. For the same reason the turn-on falls to
+  0.631 V at 1.44 V, further from its figure.
+
+None of the three reaches a rule of zero forward bias, and each moves the turn-on away from its
+figure. They were not drawn.
