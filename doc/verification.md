@@ -152,8 +152,10 @@ rise of sample. The check is that this reaches 1 V.
 
 We ran `tclsh benches/crossings.tcl sf_cold_low turn_on sampling` and the same at
 `fs_cold_low` on a97f05d, whose drawing of the switch is LVS clean against its schematic
-(`signoff run signoff/bootstrap_switch.toml --only lvs`). The other five crossings and
-benches were not rerun.
+(`signoff run signoff/bootstrap_switch.toml --only lvs`). The same runs on 3ee2909, whose
+switch is still that drawing, read the same figures in all four rows, and `signoff run
+signoff/bootstrap_switch.toml -j 2` passed there (sampling error 0.359, 0.370 and 0.359 LSB
+at tt, ss_cold and ff_hot, extracted). The other five crossings and benches were not rerun.
 
 | Crossing | Ck | gate - input at 0.36 / 0.9 / 1.44 V | sampling error |
 |---|---|---|---|
@@ -165,13 +167,17 @@ benches were not rerun.
 The switch turns on and off in every case, and the sampling error stays under the row's
 0.5 LSB with Ck cut. The gate misses 1 V at 1.44 V in all four and at 0.9 V at sf: it
 rides on cb, which MN9 charges from the input over about 10 ns (Design failures, "Gate
-late at the top of the input range"). The drawing of 55d050d, before MPx, MNg and MP20
+late at the top of the input range"). Three circuit changes that met the turn-on on the
+schematic lengthened the thin devices' overstress in `make stress`, so none was drawn (Design
+failures, "Switch turn-on and stress, attempt 1" to "attempt 3"). The drawing of 55d050d, before MPx, MNg and MP20
 were changed, read 0.44 and 0.85 V at 0.36 V (fs, sf), -0.59 V at fs with Ck cut, and its
 sampling bench failed at sf and at fs with Ck cut (Design failures, "Extracted turn-on
 lost to MPx at the skewed crossings").
 
 On 199d053's schematic the same bench read 1.469 / 1.168 / 0.733 V at ss_cold, 1.517 /
 1.396 / 1.048 V at fs and 1.494 / 1.327 / 0.957 V at sf (both -40 C, 1.62 V, low R and C).
+On 3ee2909's schematic, with the ss_cold header of `trim/spice.tcl` (the kit's ss section
+and its nominal resistors and capacitors), it read 1.481 / 1.220 / 0.798 V.
 Mismatch samples were not run.
 
 ## Sweep
