@@ -1702,10 +1702,10 @@ drawn.
      - 1.527 / 1.446 / 1.192 V
 
 The turn-on was met at every level. cb now rises faster than x can follow through the weak
-MN11, so MN11 and MNd stood over vdd three times as long. The smaller Ccb also moves more with
-the input's step in hold (through MN9 and MN10) and carries it into hold through MN1's
-overlap, so the hold phase's stretches over vdd, though below 1 mV, grew to 19.5 ns at
-ss_cold. Trials with C1 cut to lower the boost and so widen the margin between the gate and x
+MN11, so MN11 and MNd stood over vdd three times as long. With the smaller Ccb, the input's
+falling step in hold (through MN9 and MN10) took the well up to 6 mV under vss, with hold a
+fraction of a millivolt over vdd, and both settled slowly, so MNw stood over vdd for 19.5 ns
+at ss_cold. Trials with C1 cut to lower the boost and so widen the margin between the gate and x
 read, at ss_cold: C1 18 µm with Ccb 15 µm, 4.17 ns and 1.046 V at 1.44 V; C1 16 µm with Ccb
 15 µm, 2.05 ns and 0.971 V; C1 16 µm with Ccb 12 µm, 19.2 ns and 1.147 V.
 

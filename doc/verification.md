@@ -169,9 +169,9 @@ The switch turns on and off in every case, and the sampling error stays under th
 rides on cb, which MN9 charges from the input over about 10 ns (Design failures, "Gate
 late at the top of the input range"). Three circuit changes that met the turn-on on the
 schematic lengthened the thin devices' overstress in `make stress`, so none was drawn (Design
-failures, "Switch turn-on and stress, attempt 1" to "attempt 3"). The drawing of 55d050d, before MPx, MNg and MP20
-were changed, read 0.44 and 0.85 V at 0.36 V (fs, sf), -0.59 V at fs with Ck cut, and its
-sampling bench failed at sf and at fs with Ck cut (Design failures, "Extracted turn-on
+failures, "Switch turn-on and stress, attempt 1" to "attempt 3"). The drawing of 55d050d,
+before MPx, MNg and MP20 were changed, read 0.44 and 0.85 V at 0.36 V (fs, sf), -0.59 V
+at fs with Ck cut, and its sampling bench failed at sf and at fs with Ck cut (Design failures, "Extracted turn-on
 lost to MPx at the skewed crossings").
 
 On 199d053's schematic the same bench read 1.469 / 1.168 / 0.733 V at ss_cold, 1.517 /
