@@ -100,7 +100,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -130 0 0 {name=Ccb model=cap_mim_m3_1 W=2
 C {lab_pin.sym} -300 -100 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {about 1 pF: takes the gate's
 charge at track end with a rise
-of cb of some 50 mV} -500 -80 0 0 0.2 0.2 {}
+of cb of some 50 mV. At 15 um the
+gate came up in time at 1.44 V,
+but x trailed cb further and MN11
+stood over vdd for 7 ns at ss_cold} -500 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -180 -160 0 0 {name=MN1 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -200 -160 0 0 {name=l23 sig_type=std_logic lab=hold}
 C {lab_pin.sym} -160 -160 0 1 {name=l24 sig_type=std_logic lab=vss}
