@@ -102,10 +102,10 @@ transient (12 s into a MIM with one before), and the trim search about 1 s in Ic
 22 s, because the testbench moves it every 0.2 ns to its value in the middle of each
 step, so that the held input does not lag the tone by half a step (0.5 ns with the 1 ns
 steps taken at their start before). The cycle counts and minutes above predate the
-sampling instant. On 170eecb ``signoff sim signoff/demitra.toml model`` read an sndr of
-59.85 to 59.97 dB on the three mismatch samples at tt and 60.04 to 60.23 dB at ss_cold
+sampling instant. On f194488 ``signoff sim signoff/demitra.toml model`` read an sndr of
+59.86 to 60.00 dB on the three mismatch samples at tt and 60.16 to 60.42 dB at ss_cold
 (extracted switch and comparator, schematic array), with each side's instant fitted on its
-own: at tt the two sides' openings differ by 15 ps on the first sample.
+own: at ss_cold the two sides' openings at vcm differ by 13 to 35 ps.
 
 The converter bench fits the model's DC figures from its own netlist and process: the
 residual offset that it ramped at the code found (the model then runs at code 0 with that
@@ -287,6 +287,17 @@ The redrawn switch's runs were made from a copy of the project at d0bc8d4 with
      - 1 LSB (fixed instant 2 LSB)
      - 0.77 LSB at -3.887 ns
      - 60.73, 61.36, 60.90 dB
+   * - f194488, tt, the switch of f194488 drawn and extracted; the instant read on each
+       transient's second sample
+     - -1
+     - 1 LSB (fixed instant 2 LSB)
+     - 0.88 LSB at -3.399 ns
+     - 60.17, 61.41, 61.13 dB
+   * - f194488, ss_cold, the same
+     - -1
+     - 1 LSB (fixed instant 2 LSB)
+     - 0.77 LSB at -3.887 ns
+     - 60.73, 61.36, 60.90 dB
 
 The runs of 42670d4 and 590ecb1 simulate the drawn switch as extracted, as every converter
 bench now does, with Ck at 9 µm and at 11 µm (Design failures, "Switch that stayed off at
@@ -301,8 +312,9 @@ sampled 0.70 ns (tt) and 0.83 ns (ss_cold) after the transistors'. Two causes we
 the deck's lag in track"). Loading the instant deck with the arrays and drivers brought the
 offset to 0.23 and 0.26 ns on 170eecb, and opening the model's switch at the deck's instant
 plus the model's own lag brought it to 0.035 ns (tt) and 0.040 ns (ss_cold) on 47c6c91,
-where the model reads every code within 1 LSB of the transistors' at both corners. The
-switch of 170eecb and 47c6c91 is the one of 5e44e29. The remaining 1-LSB differences lean
+where the model reads every code within 1 LSB of the transistors' at both corners. Reading
+the deck on each transient's second sample (f194488) moved no code. The switch of 170eecb,
+47c6c91 and f194488 is the one of 5e44e29. The remaining 1-LSB differences lean
 one way: the model reads low codes a code lower and high codes a code higher, as a model
 without the level-dependent hold step would.
 
