@@ -151,7 +151,7 @@ through MN9 in track): on the schematic at tt the source's resistor carried 34.2
 3 mV/ns ramp and the switch 30.5 µA. The deck took 42 s at tt with the schematic switch
 with one sample a transient, and takes 74 s at ss_cold with two.
 The sampling bench on the extracted switch (``signoff sim signoff/bootstrap_switch.toml
-sampling --samples 0`` on 170eecb) takes its instant from this deck:
+sampling --samples 0`` on f194488) takes its instant from this deck:
 
 .. list-table::
    :header-rows: 1
@@ -159,27 +159,28 @@ sampling --samples 0`` on 170eecb) takes its instant from this deck:
    * - Input
      - tt: instant, lag, step
      - tt: move to and after the first decision
-     - ss_cold: instant, step
+     - ss_cold: instant, lag, step
      - ss_cold: move to and after the first decision
    * - 0.3 V
-     - -3.382 ns, 3.128 ns, -1.46 mV
+     - -3.383 ns, 3.129 ns, -1.46 mV
      - -0.032, -0.047 mV
-     - -3.861 ns, -1.03 mV
+     - -3.864 ns, 3.650 ns, -1.03 mV
      - 0.026, -0.041 mV
    * - 0.9 V
-     - -3.391 ns, 3.135 ns, -1.82 mV
+     - -3.393 ns, 3.137 ns, -1.81 mV
      - -0.084, -0.142 mV
-     - -3.874 ns, -1.35 mV
+     - -3.881 ns, 3.661 ns, -1.34 mV
      - 0.137, -0.141 mV
    * - 1.5 V
-     - -3.398 ns, 3.140 ns, -2.13 mV
+     - -3.402 ns, 3.143 ns, -2.13 mV
      - -0.151, -0.225 mV
-     - -3.887 ns, -1.63 mV
-     - -0.010, -0.219 mV
+     - -3.895 ns, 3.670 ns, -1.62 mV
+     - -0.009, -0.219 mV
 
 The tone through both switches and arrays in the same bench fits one instant of -3.383 ns
-at tt and -3.888 ns at ss_cold, within 0.03 ns of the deck's. The held value still moves by
-up to 0.23 mV (0.1 LSB) after the first decision, which the model leaves out.
+at tt and -3.888 ns at ss_cold, within 0.03 ns of the deck's, and sampling_error reads
+0.376 and 0.387 LSB. The held value still moves by up to 0.23 mV (0.1 LSB) after the first
+decision, which the model leaves out.
 
 Because the two sides sample the input's two halves, only the part of t_s that is even in
 the input moves the differential instant. For the first switch t_s is 11.40, 10.86, 8.08,
