@@ -102,10 +102,10 @@ transient (12 s into a MIM with one before), and the trim search about 1 s in Ic
 22 s, because the testbench moves it every 0.2 ns to its value in the middle of each
 step, so that the held input does not lag the tone by half a step (0.5 ns with the 1 ns
 steps taken at their start before). The cycle counts and minutes above predate the
-sampling instant. On 170eecb ``signoff sim signoff/demitra.toml model`` read an sndr of
-59.85 to 59.97 dB on the three mismatch samples at tt and 60.04 to 60.23 dB at ss_cold
+sampling instant. On f194488 ``signoff sim signoff/demitra.toml model`` read an sndr of
+59.86 to 60.00 dB on the three mismatch samples at tt and 60.16 to 60.42 dB at ss_cold
 (extracted switch and comparator, schematic array), with each side's instant fitted on its
-own: at tt the two sides' openings differ by 15 ps on the first sample.
+own: at ss_cold the two sides' openings at vcm differ by 13 to 35 ps.
 
 The converter bench fits the model's DC figures from its own netlist and process: the
 residual offset that it ramped at the code found (the model then runs at code 0 with that
@@ -151,7 +151,7 @@ through MN9 in track): on the schematic at tt the source's resistor carried 34.2
 3 mV/ns ramp and the switch 30.5 µA. The deck took 42 s at tt with the schematic switch
 with one sample a transient, and takes 74 s at ss_cold with two.
 The sampling bench on the extracted switch (``signoff sim signoff/bootstrap_switch.toml
-sampling --samples 0`` on 170eecb) takes its instant from this deck:
+sampling --samples 0`` on f194488) takes its instant from this deck:
 
 .. list-table::
    :header-rows: 1
@@ -159,27 +159,28 @@ sampling --samples 0`` on 170eecb) takes its instant from this deck:
    * - Input
      - tt: instant, lag, step
      - tt: move to and after the first decision
-     - ss_cold: instant, step
+     - ss_cold: instant, lag, step
      - ss_cold: move to and after the first decision
    * - 0.3 V
-     - -3.382 ns, 3.128 ns, -1.46 mV
+     - -3.383 ns, 3.129 ns, -1.46 mV
      - -0.032, -0.047 mV
-     - -3.861 ns, -1.03 mV
+     - -3.864 ns, 3.650 ns, -1.03 mV
      - 0.026, -0.041 mV
    * - 0.9 V
-     - -3.391 ns, 3.135 ns, -1.82 mV
+     - -3.393 ns, 3.137 ns, -1.81 mV
      - -0.084, -0.142 mV
-     - -3.874 ns, -1.35 mV
+     - -3.881 ns, 3.661 ns, -1.34 mV
      - 0.137, -0.141 mV
    * - 1.5 V
-     - -3.398 ns, 3.140 ns, -2.13 mV
+     - -3.402 ns, 3.143 ns, -2.13 mV
      - -0.151, -0.225 mV
-     - -3.887 ns, -1.63 mV
-     - -0.010, -0.219 mV
+     - -3.895 ns, 3.670 ns, -1.62 mV
+     - -0.009, -0.219 mV
 
 The tone through both switches and arrays in the same bench fits one instant of -3.383 ns
-at tt and -3.888 ns at ss_cold, within 0.03 ns of the deck's. The held value still moves by
-up to 0.23 mV (0.1 LSB) after the first decision, which the model leaves out.
+at tt and -3.888 ns at ss_cold, within 0.03 ns of the deck's, and sampling_error reads
+0.376 and 0.387 LSB. The held value still moves by up to 0.23 mV (0.1 LSB) after the first
+decision, which the model leaves out.
 
 Because the two sides sample the input's two halves, only the part of t_s that is even in
 the input moves the differential instant. For the first switch t_s is 11.40, 10.86, 8.08,
@@ -287,6 +288,17 @@ The redrawn switch's runs were made from a copy of the project at d0bc8d4 with
      - 1 LSB (fixed instant 2 LSB)
      - 0.77 LSB at -3.887 ns
      - 60.73, 61.36, 60.90 dB
+   * - f194488, tt, the switch of f194488 drawn and extracted; the instant read on each
+       transient's second sample
+     - -1
+     - 1 LSB (fixed instant 2 LSB)
+     - 0.88 LSB at -3.399 ns
+     - 60.17, 61.41, 61.13 dB
+   * - f194488, ss_cold, the same
+     - -1
+     - 1 LSB (fixed instant 2 LSB)
+     - 0.77 LSB at -3.887 ns
+     - 60.73, 61.36, 60.90 dB
 
 The runs of 42670d4 and 590ecb1 simulate the drawn switch as extracted, as every converter
 bench now does, with Ck at 9 µm and at 11 µm (Design failures, "Switch that stayed off at
@@ -301,8 +313,9 @@ sampled 0.70 ns (tt) and 0.83 ns (ss_cold) after the transistors'. Two causes we
 the deck's lag in track"). Loading the instant deck with the arrays and drivers brought the
 offset to 0.23 and 0.26 ns on 170eecb, and opening the model's switch at the deck's instant
 plus the model's own lag brought it to 0.035 ns (tt) and 0.040 ns (ss_cold) on 47c6c91,
-where the model reads every code within 1 LSB of the transistors' at both corners. The
-switch of 170eecb and 47c6c91 is the one of 5e44e29. The remaining 1-LSB differences lean
+where the model reads every code within 1 LSB of the transistors' at both corners. Reading
+the deck on each transient's second sample (f194488) moved no code. The switch of 170eecb,
+47c6c91 and f194488 is the one of 5e44e29. The remaining 1-LSB differences lean
 one way: the model reads low codes a code lower and high codes a code higher, as a model
 without the level-dependent hold step would.
 
