@@ -63,7 +63,7 @@ test wiring-missing {a missing netlist fails} -body {
 set classes {pwell 0 dnwell 1}
 
 proc wells {name} {
-    switch_extraction::well_nodes [file join $::cases switch_wells$name.ext] $::classes
+    switch_extraction::well_nodes [file join $::cases switch_wells$name.case] $::classes
 }
 
 proc rounded {entry} {
@@ -98,12 +98,12 @@ test wells-no-scale {a file without its scale line fails} -body {
 } -returnCodes error -match glob -result {*before its scale*}
 
 test wells-no-class {a class past the file's last fails} -body {
-    switch_extraction::well_nodes [file join $cases switch_wells.ext] {pwell 0 dnwell 3}
+    switch_extraction::well_nodes [file join $cases switch_wells.case] {pwell 0 dnwell 3}
 } -returnCodes error -match glob -result {*no resistance class 3 for dnwell*}
 
 test wells-missing {a missing file fails} -body {
     wells _none
-} -returnCodes error -match glob -result {*switch_wells_none.ext*}
+} -returnCodes error -match glob -result {*switch_wells_none.case*}
 
 # JUNCTION CAPACITANCE
 proc capacitors {} {
