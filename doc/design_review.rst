@@ -390,3 +390,136 @@ Review of the signed-off converter
      - In place: sampling_error (``signoff/bootstrap_switch.toml``) on the extracted switch
        at every corner (README, Results), and ``make tone`` for the first and the redrawn
        switch (``doc/model.rst``).
+
+Review of the drawn switch
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in this project
+     - Test or run, and its status
+   * - R32
+     - x was only kicked through Ck at track start. Extracted at sf, -40 C, 1.62 V with
+       low capacitors the gate was 0.58 V five ns after sample rose, and with Ck 17 %
+       smaller it never turned on. At fs the operating point at power-up sat in a middle
+       state (gate 0.89 V, x 0.61 V), since the follower MNs lifts x only to kd less a
+       threshold.
+     - a dead converter on one process skew
+     - MNx, a thick nfet on sample, drives x to cb at track start while MN1 still holds cb
+       at vss, so the gate turns on whatever the kick. MNg, a weak thick nfet on hold, ties
+       the gate to cb through hold, so MPx and MP3 return x to ct from any state at
+       power-up. The follower MNs is gone, and each size has its reason in the schematic.
+     - In place: switch_startup (``benches/startup.sp``) at every corner and three
+       mismatch samples on the extracted switch, with the planted fault
+       switch_pulldown_on_sample (MNg's gate on sample) caught. ``make crossings`` runs the
+       turn-on and sampling benches at sf and fs, -40 C, 1.62 V with low capacitors, also
+       with Ck cut by 30 %: the switch turns on and meets sampling_error in every case, but
+       the gate is not at the input plus 1 V within 5 ns at the top of the input range after
+       three recorded attempts, listed in ``signoff/pending``.
+   * - R33
+     - The stress judge held the thick g5v0d10v5 devices to vdd, while gate minus x across
+       the thin MN11 and MNd stayed above vdd for up to 24 ns of every sample at track
+       start (x trailed cb through the weak MN11), listed among edge figures.
+     - a judge of the wrong kind, a lasting thin-oxide overstress hidden
+     - The judge holds the thin devices to the corner's vdd and the g5v0d10v5 devices to
+       5.0 V across the gate oxide and 10.5 V from drain to source, keeps forward bias
+       against 0 V, and prints how long each miss lasts within a sample. x is driven to cb
+       at track start and MN11 is shorter (0.2 µm), so x trails cb by less.
+     - In place, failing: ``make stress`` on 3ee2909 (schematic) puts MN11 and MNd over
+       vdd for 2.4 ns at ss_cold (37.7 ns before) and 0.06 ns at ff_hot, MN1, MNw and MN25 up
+       to 14 mV over for 1.4 to 5.4 ns at track start, and the phase logic's outputs settle
+       back to vdd from a fraction of a millivolt above it for up to 303 ns. Both corners
+       stay listed after three recorded attempts.
+   * - R34
+     - ``make stress-check`` passed any verdict of the rule while the corner's row was
+       listed, so a listed miss could grow unseen, and the rows did not cite each attempt.
+     - a listed miss that can grow unseen
+     - Each listed figure and duration is a ceiling in ``signoff/stress_ceilings``, which
+       ``make stress-check`` holds, and a ceiling with no miss under it fails too. Each
+       attempt has its own note (Design failures, "Switch turn-on and stress, attempt 1"
+       to "attempt 3"), and the three remedies that were never tried were run on netlist
+       copies ("Structural remedies of the stress judge on netlist copies").
+     - In place: ``tests/stress_ceiling.test`` with a record above and one below its
+       ceiling; a copy with MN11 twice as long failed ``make stress-check`` (2176 mV
+       against a ceiling of 2081 mV, ceilings of 326155b).
+   * - R35
+     - The switch's LVS stayed open although the kit's xschem practice (lvs_ignore) closes
+       it, a floating deep n-well passed the stand-in check, and the well's junctions were
+       counted twice (diodes typed at sizes other than the drawn ones, and Magic's
+       junction capacitance beside them).
+     - a well that floats unseen, a row that need not be open
+     - Dpw and Dps carry lvs_ignore=open, and ``make netlists`` writes an LVS netlist
+       without them, which ``signoff/bootstrap_switch.toml`` takes as the switch's
+       schematic. ``make layout`` reads Magic's extraction, stops unless the deep n-well's
+       node is vdd and both wells match their drawn areas, sizes and connects the diodes
+       from it, and takes Magic's junction term off so that each junction counts once.
+     - In place: ``signoff run signoff/bootstrap_switch.toml`` with lvs passing, and
+       its fault switch_deep_well_tap_deleted caught by ``make layout``
+       (``tests/switch_extraction.test`` covers the reader). The switch's own sampling row
+       simulates Magic's extraction, in which both junctions are capacitance, because the
+       sign-off matches an extracted netlist against the LVS netlist; the converter's
+       configuration simulates the diodes (Design failures, "LVS netlist that the switch's
+       extraction must also match").
+   * - R36
+     - The model's sampling instant was measured into a bare MIM, while in the converter
+       each DAC driver's resistance carries the array's charging current in track, which
+       moves the held value by about 0.5 ns at tt. This was the whole of the model's 2 to
+       3 LSB disagreement with the transistors on a tone.
+     - the model cannot be compared with the transistors on a moving input
+     - ``blocks::sampling_instant`` drives both switches into their own arrays with their
+       17 DAC drivers at the starting state, the reference through its bond wire and the
+       comparator's input gate on each top plate, and reads each deck's second sample. The
+       model opens each side at that side's instant plus its own lag in track, and
+       ``benches/sampling.tcl`` takes its instant from the same deck.
+     - In place: ``make tone`` at tt and ss_cold, the model's codes within 1 LSB of the
+       transistors' (``doc/model.rst``).
+   * - R37
+     - model_agreement sits at its limit on one capacitance's last fifth of a unit, and
+       the hold step is not in the model.
+     - an agreement row that an ideal quantizer could meet
+     - The step and kickback in the model and a row that the ideal quantizer fails, with
+       the drawn array.
+     - Not built yet, listed in ``signoff/pending`` (review.R23, review.R24).
+   * - R38
+     - Figures were credited to runs that did not make them (the sweep, the model's
+       figures, the datasheet's curves and conversion offset), two rows read the drawn
+       comparator while labelled transistors, the noise row did not say that it is an
+       estimate, the README's set-up sentence was not true, and the top plate's AC deck
+       existed twice.
+     - figures that cannot be traced
+     - The sweep, the model figures and the model's sweep comparison name their head and
+       switch; trim_step_target and comparator_memory say extracted; the rows table labels
+       the noise row a .noise estimate; ``make setup`` installs the packages for the
+       README's two commands; the README maps each block to its benches and rows; one AC
+       deck (``blocks::array_deck``) serves the converter and the model; one procedure
+       (``drc_clean``) runs Magic's DRC for every layout script.
+     - Reading: the datasheet's curves and conversion offset were made again on the current
+       circuit (``make plots``, ``make conversion-offset``, see the datasheet).
+   * - R39
+     - Each switch's instant is set by its own kd, Ck, x and MNd path, so the two sides'
+       instants differ by whatever separates their sample edges and routes, and the model
+       used one switch for both sides.
+     - a top-level skew that nothing measures
+     - The model takes each side's instant from its own switch and load. The matched
+       sample tree and identical output routes belong to the macro's top level, which is
+       not drawn yet.
+     - Partly in place: the model's instants per side (``tests/model_fit.test``). The
+       sample tree is listed in ``signoff/pending`` as not built.
+   * - R40
+     - MN10's 10 µm had no reason beside it, the schematic kept MN1 on through the join at
+       track start against the plan's order, and after the sampling edge the gate follows
+       cb down for about 80 ns and moves the held value during the first decisions.
+     - sizes without reasons, a plan out of date
+     - The schematic gives MN10's width (about 94 Ω against the 150 Ω budget, with more
+       charge injection and top-plate diffusion that the sampling and Cp rows hold) and
+       why MN1 holds cb through the join (MNx needs cb held to take x down, and a floating
+       cb would be pulled below vss). The sampling bench prints the held value's move from
+       2 ns after the edge to the first decision.
+     - In place: the sampling bench prints the move from 2 ns after the edge to the first
+       decision and on to 150 ns: at 1.5 V -0.151 and -0.225 mV at tt, -0.009 and
+       -0.219 mV at ss_cold, extracted (``doc/model.rst``).
