@@ -1794,3 +1794,14 @@ copy, to see what the rule gains before a circuit is drawn for it.
 
 None of the three reaches a rule of zero forward bias, and each moves the turn-on away from its
 figure. They were not drawn.
+
+Magic crash in the array's DRC check
+------------------------------------
+*Seen:* the first ``.ci/run`` on b6d6b52's parent stopped in ``make cdac-array`` with a
+segmentation fault right after "DRC style is now drc(full)". Rerun on the same clone, the
+target crashed in two of six runs.
+*Cause:* once the array's DRC check moved into ``drc_clean``, the style was first set
+after the 511 units were painted and the GDS written. The crash was not traced inside
+Magic.
+*Fix:* ``layout/cdac_array.tcl`` sets the style before it paints, as it did before the
+shared procedure. Eight runs in a row then passed.

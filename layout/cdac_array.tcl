@@ -27,6 +27,10 @@ source [file join [file dirname [info script]] cdac_extraction.tcl]
 source [file join [file dirname [info script]] painting.tcl]
 set out_dir [file join [pwd] build cdac_array]
 file mkdir $out_dir
+
+# Magic crashed in about one run in three when drc_clean changed the style after the
+# array was painted, so the array takes its style before the first unit.
+drc style drc(full)
 snap internal
 
 # PAINTING
