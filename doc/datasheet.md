@@ -254,9 +254,9 @@ At 1.8 V and 27 °C, 2 MS/s:
 ## Corners and crossings
 
 `make crossings` ran each block's shortest bench at five crossings of process, supply and
-temperature (the circuits of the CI run of 590ecb1, nominal devices, the drawn cells
-extracted, the DAC lines at their 6 ns budget). Every block worked and every row that these
-benches print was met.
+temperature (the circuits of the CI run of 590ecb1, with the switch before its turn-on was
+driven, nominal devices, the drawn cells extracted, the DAC lines at their 6 ns budget).
+Every block worked and every row that these benches print was met.
 
 | Crossing | decision_time | trim range up / down | largest step | DAC settling | sampling error | converter code error | Cp |
 |---|---|---|---|---|---|---|---|
@@ -289,8 +289,21 @@ is on vdd and that the well node's transistors are the schematic's.
 
 ## Known limits
 
-- The bootstrapped switch breaks its voltage rule at ff_hot and ss_cold in `make stress`,
-  only at edges, by up to 0.12 V over vdd and 0.12 V of junction forward bias (schematic,
-  590ecb1). The sampling device's gate to bulk is met in its isolated well.
+- The bootstrapped switch breaks its voltage rule at ff_hot and ss_cold in `make stress`
+  (schematic, 3ee2909), each device judged by its own kind. At ss_cold the thin MN11 and MNd
+  reach 1.71 V at an edge and stay over vdd for 2.4 ns as x trails the bottom plate at
+  track start, a few thin devices stay up to 14 mV over vdd for 1.4 to 5.4 ns at track
+  start, the phase logic's outputs settle back to vdd from a fraction of a millivolt above
+  it, and junctions
+  are forward-biased by up to 118 mV for less than 0.1 ns at the edges (93 mV for 6.5 ns
+  at MPx). The thick devices are well within their rating, and the sampling device's gate
+  to bulk is met in its isolated well. The listed figures are ceilings that CI holds.
+- At the top of the input range the boosted gate reaches the input plus 1 V only after
+  about 10 ns of track at the slow and skewed cold corners (0.45 V above a 1.44 V input
+  5 ns after sample rises at sf, -40 °C, 1.62 V, extracted), because it rides on the
+  boost capacitor's bottom plate while that plate charges to the input. The 156 ns track
+  settles within the sampling row at every corner and crossing.
+- The transistors' first conversion after trim mode reads up to about one code off on a
+  moving input (`doc/model.rst`); DC inputs are not affected.
 - The decision time at ss_cold meets the 4 ns row but not the 3 ns that the cycle budget
   aims at (3.375 ns), which leaves 0.4 ns less margin before the next rising edge.
