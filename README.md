@@ -70,8 +70,8 @@ Each input is sampled when sample falls. The switch's turn-off is referred to th
 a kick through a small MIM lifts its control node x, the thick-oxide pfet that joins the
 boost capacitor to the gate lets go, and an nfet pulls the gate to the capacitor's bottom
 plate, which sits at the input. The sampling device and the nfets on the boosted gate
-stand in an isolated p-well that follows the input, so the instant moves by less than
-30 ps over the input range at every corner (Results). The turn-on is driven rather than
+stand in an isolated p-well that follows the input, so the instant moves by at most
+34 ps over the input range at every corner (Results). The turn-on is driven rather than
 kicked: at track start a thick nfet on sample takes x to the bottom plate, which is still
 held at vss, and in hold a weak thick nfet ties the gate to the bottom plate, so the
 switch reaches the same hold state from any state at power-up. The model samples each
@@ -94,8 +94,8 @@ Two commands set up a fresh machine and run everything. Each first runs `make se
 patch, git, g++) where they are missing and stops if a tool below is not on the machine.
 The first builds the netlists, the
 layout and its extraction, and the logic, trims the converter at tt in trim mode and
-converts six DC inputs at code centres, then prints the codes. Its longest run took 11 minutes
-in the CI run of 590ecb1, where eight simulations shared the cores.
+converts six DC inputs at code centres, then prints the codes. The converter's longest run
+took 15 minutes in the CI run of db3e702, where more than eight simulations shared the cores.
 
     make convert
 
@@ -115,21 +115,23 @@ every part not built yet.
 
 ## Results
 
-Figures from the CI run of `.ci/run` on a clean clone of 590ecb1, with an empty HOME on an
-otherwise idle 8-core machine. It took 45 min 34 s of wall time and ended SIGNOFF PASS for
-`signoff/demitra.toml` and `signoff/comparator.toml`, and SIGNOFF OPEN for
-`signoff/bootstrap_switch.toml`, whose only open item is the LVS of the switch's well
-diodes, a limit of the tool listed in `signoff/pending`. Every planted fault was caught,
-and the tests read 297 passed with one listed miss.
+Figures from the CI run of `.ci/run` on a clean clone of db3e702, with an empty HOME on an
+otherwise idle 8-core machine. It ended SIGNOFF PASS for `signoff/demitra.toml`,
+`signoff/comparator.toml` and `signoff/bootstrap_switch.toml`, every planted fault was
+caught, and the tests read 358 passed with one listed miss. It took 70 min 51 s of wall
+time, over the 50 minutes that CI must keep to, and that is listed in `signoff/pending`
+(the demitra run's five planted faults get one core each, and its sndr fault then reruns
+nine model benches one after another for 27 minutes).
 
 The comparator, the trim array and the bootstrapped switch are simulated as Magic
 extracted them ("extracted" below), the other blocks from their schematics with junction
 areas and estimated wire loads, and the top plate's straps from the drawn array. signoff's
 own table labels every figure of this kind-models configuration "schematic". SNDR is the
 real-number model's figure, with every parameter fitted in the same run from transistor
-decks at that corner and sample, the sampling instant against input included. Min and Max
-run over corners and mismatch samples, and Typ is tt (nominal devices or its first sample).
-The table is printed by `tclsh doc/plots/rows.tcl` from the run's `values.csv`.
+decks at that corner and sample, each side's sampling instant with the converter's arrays
+and drivers as its load included. Min and Max run over corners and mismatch samples, and
+Typ is tt (nominal devices or its first sample). The table is printed by
+`tclsh doc/plots/rows.tcl` from the run's `values.csv`.
 
 | Row | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -140,42 +142,45 @@ The table is printed by `tclsh doc/plots/rows.tcl` from the run's `values.csv`.
 | trim_step_max | 1.25 | 1.5 | 1.6 | mV | ≤ 3.0 | extracted |
 | trim_monotonic | 0.8 | 1 | 1 | mV | ≥ 0.0 | extracted |
 | decision_time | 1.84 | 2.328 | 3.375 | ns | ≤ 4.0 | extracted |
-| noise | 0.2867 | 0.3561 | 0.4157 | mV rms | ≤ 0.6, stretch | transistors |
+| noise | 0.2867 | 0.3561 | 0.4157 | mV rms | ≤ 0.6, stretch | .noise estimate, transistors |
+| switch_startup | 0.0004267 | 0.00128 | 0.009387 | LSB | ≤ 0.5 | extracted |
 | convert_typical | 0 | 0 | 0 | LSB | ≤ 4.0 | transistors |
 | convert | 0 | 0 | 1 | LSB | ≤ 4.0 | transistors |
 | model_agreement | 0 | 1 | 1 | LSB | ≤ 1.0 | model against transistors |
-| power_analog | 37.2 | 37.2 | 37.2 | uW | ≤ 200.0 | transistors |
-| sndr | 59.48 | 60.01 | 60.34 | dB | ≥ 56.0 | model |
-| sndr_stretch | 59.48 | 60.01 | 60.34 | dB | ≥ 59.0, stretch | model |
+| power_analog | 37.67 | 37.67 | 37.67 | uW | ≤ 200.0 | transistors |
+| sndr | 59.5 | 59.94 | 60.34 | dB | ≥ 56.0 | model |
+| sndr_stretch | 59.5 | 59.94 | 60.34 | dB | ≥ 59.0, stretch | model |
 | logic_bench | 0 | 0 | 0 | count | ≤ 0.0 | – |
 | logic_reset | 0 | 0 | 0 | count | ≤ 0.0 | – |
 | flow_setup | 2.83 | 2.83 | 2.83 | ns | ≥ 0.0 | flow |
 | flow_hold | 0.1821 | 0.1821 | 0.1821 | ns | ≥ 0.0 | flow |
 | flow_route | 0 | 0 | 0 | count | ≤ 0.0 | flow |
 | power_logic | 142.2 | 142.2 | 142.2 | uW | ≤ 200.0 | flow |
-| converter_offset | -0.288 | -0.137 | 0.438 | mV | ≥ -2.0, ≤ 2.0 | transistors |
-| dac_settling | 0.005419 | 0.005419 | 0.00576 | LSB | ≤ 0.25 | transistors |
-| top_plate_parasitic_p | 1.718 | – | 1.838 | Cu | ≤ 2.0 | extracted cells and schematic |
-| top_plate_parasitic_n | 1.733 | – | 1.819 | Cu | ≤ 2.0 | extracted cells and schematic |
-| trim_step_target | 1.25 | 1.5 | 1.6 | mV | ≤ 1.9 | transistors |
-| comparator_memory | -0.025 | -0.025 | 0.025 | mV | ≥ -0.25, ≤ 0.25 | transistors |
+| converter_offset | -0.688 | -0.438 | 0.487 | mV | ≥ -2.0, ≤ 2.0 | transistors |
+| dac_settling | 0.004821 | 0.004821 | 0.005803 | LSB | ≤ 0.25 | transistors |
+| top_plate_parasitic_p | 1.725 | – | 1.831 | Cu | ≤ 2.0 | extracted cells and schematic |
+| top_plate_parasitic_n | 1.715 | – | 1.821 | Cu | ≤ 2.0 | extracted cells and schematic |
+| trim_step_target | 1.25 | 1.5 | 1.6 | mV | ≤ 1.9 | extracted |
+| comparator_memory | -0.025 | -0.025 | 0.025 | mV | ≥ -0.25, ≤ 0.25 | extracted |
 
-`power_total_uw` (the goal, power_analog + power_logic) read 179.36 µW against 200 µW. At
+`power_total_uw` (the goal, power_analog + power_logic) read 179.82 µW against 200 µW. At
 tt the converter trimmed itself to code -1 and read 972, 51, 767, 256, 563 and 460, every
-code ideal. Its 37.20 µW split into 13.61 µW from vdd and 23.59 µW of reference charge.
+code ideal. Its 37.67 µW split into 14.09 µW from vdd and 23.59 µW of reference charge.
 
-The drawn switch alone (`signoff/bootstrap_switch.toml`, extracted, nominal devices):
+The drawn switch alone (`signoff/bootstrap_switch.toml`, Magic's extraction with the well's
+junctions as capacitance, nominal devices):
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| sampling_error | sampling.tone_error_lsb | ≤ 0.5 LSB | 0.376 | 0.387 | 0.375 |
-| | sampling instant from 0.3 to 1.5 V, ns from sample's fall | – | -2.776 to -2.792 | -2.948 to -2.975 | -2.472 to -2.483 |
+| sampling_error | sampling.tone_error_lsb | ≤ 0.5 LSB | 0.359 | 0.370 | 0.359 |
+| | sampling instant from 0.3 to 1.5 V, ns from sample's fall | – | -3.435 to -3.455 | -4.000 to -4.034 | -2.868 to -2.882 |
 
-The drawn comparator and trim array alone (`signoff/comparator.toml`) read decision_time
-of 2.378, 3.450 and 1.876 ns extracted, and their planted layout fault was caught. The
-switch's voltage rule (`make stress`) is still broken at edges by up to 0.12 V after three
-recorded attempts, and both corners are listed in `signoff/pending`. The decision time
-at ss_cold meets the 4 ns row but not the cycle budget's 3 ns, which is also listed.
+The instant is read with the converter's arrays and DAC drivers as the load. The drawn
+comparator and trim array alone (`signoff/comparator.toml`) read decision_time of 2.378,
+3.450 and 1.876 ns extracted, and their planted layout fault was caught. Still open, each
+with its figures and recorded attempts in `signoff/pending`: the switch's voltage rule
+(`make stress`), the gate's turn-on within 5 ns at the top of the input range at the
+skewed cold crossings, and the decision time at ss_cold against the cycle budget's 3 ns.
 
 ## Documents
 
