@@ -35,7 +35,8 @@ diodes, extraction and the sampling bench on the extracted switch, and two plant
 faults that `make layout` must report: the isolated well's tap ring stubbed to vss, and the
 deep n-well's tap deleted) and `signoff/demitra.toml` (every row at every corner and sample, and the
 planted faults: the top trim bit with 14 units a side, which must fail trim_monotonic, the
-DAC drivers' first pull-up, which must fail dac_settling, the ninth decision's single
+DAC drivers' first pull-up, which must fail dac_settling, the switch's hold pull-down of
+the gate with its gate on sample, which must fail switch_startup, the ninth decision's single
 unit switched on the wrong side, which must fail logic_bench, and the P array's two
 smallest groups swapped in the core's port list, which must fail sndr through the model's
 fits).
@@ -74,36 +75,44 @@ the CI run both rows read 0 and the planted logic fault was caught.
 
 ## CI run
 
-The CI run behind the README's figures (`.ci/run` on a clean clone of 590ecb1, empty HOME,
-on an otherwise idle 8-core machine) took 45 min 34 s of wall time, within the 50 minutes
-that CI must keep to but over its 30-minute aim. It ended SIGNOFF PASS for demitra and
-comparator, and SIGNOFF OPEN for bootstrap_switch, whose one open item is the LVS of the
-well diodes (listed). All six planted faults were caught, the tests read 297 passed with
-one listed miss, and the stress target's two misses were listed ones. Its benches, in
-single-thread minutes and from first start to last end with up to eight simulations at
-once:
+The CI run behind the README's figures (`.ci/run` on a clean clone of db3e702, empty HOME,
+with a read-only copy of the shared documents beside it, on an otherwise idle 8-core
+machine) took 70 min 51 s of wall time, over the 50 minutes that CI must keep to, which is
+listed in `signoff/pending`. It ended SIGNOFF PASS for demitra, comparator and
+bootstrap_switch. All eight planted faults were caught, the tests read 358 passed with one
+listed miss, and both stress corners were listed misses within their ceilings. demitra's
+rows took 2605 s and its five planted faults 1629 s after them: signoff splits the run's
+cores among the faults, one each of eight, so the sndr fault ran its nine model benches
+one after another. An earlier run on 2d6150b stopped within a minute on a Magic crash in
+`make cdac-array` (Design failures, "Magic crash in the array's DRC check"). Its benches,
+in single-thread minutes and from first start to last end with the sign-off's runs
+sharing the cores with the tests and the stress target:
 
 ```
 build/signoff/bootstrap_switch/spec
-sampling         3 runs     6.1 single-thread min    2.2 min from first start to last end, longest run   2.2 min
+sampling         3 runs    12.2 single-thread min    4.2 min from first start to last end, longest run   4.2 min
 build/signoff/comparator/spec
-decision         3 runs    11.1 single-thread min    3.7 min from first start to last end, longest run   3.7 min
+decision         3 runs    13.8 single-thread min    4.8 min from first start to last end, longest run   4.8 min
 build/signoff/demitra/spec
-converter       10 runs   105.9 single-thread min   21.8 min from first start to last end, longest run  11.0 min
-dac_settling     3 runs     3.1 single-thread min    1.8 min from first start to last end, longest run   1.2 min
-decision         3 runs     7.6 single-thread min    2.8 min from first start to last end, longest run   2.6 min
-flow             1 runs     1.8 single-thread min    1.8 min from first start to last end, longest run   1.8 min
+converter       10 runs   118.2 single-thread min   26.3 min from first start to last end, longest run  15.0 min
+dac_settling     3 runs     4.4 single-thread min    2.7 min from first start to last end, longest run   1.7 min
+decision         3 runs     7.5 single-thread min    2.8 min from first start to last end, longest run   2.6 min
+flow             1 runs     2.2 single-thread min    2.2 min from first start to last end, longest run   2.2 min
 logic            1 runs     0.0 single-thread min    0.0 min from first start to last end, longest run   0.0 min
-model            9 runs    17.3 single-thread min    4.0 min from first start to last end, longest run   2.0 min
+model            9 runs    30.2 single-thread min    7.0 min from first start to last end, longest run   3.6 min
 noise            3 runs     0.1 single-thread min    0.1 min from first start to last end, longest run   0.1 min
-trim            48 runs   106.2 single-thread min   14.4 min from first start to last end, longest run   4.0 min
-trimrange        3 runs    10.2 single-thread min    3.8 min from first start to last end, longest run   3.6 min
+startup          9 runs     4.3 single-thread min    2.4 min from first start to last end, longest run   0.5 min
+trim            48 runs   116.5 single-thread min   15.6 min from first start to last end, longest run   4.7 min
+trimrange        3 runs    10.2 single-thread min    3.7 min from first start to last end, longest run   3.6 min
 ```
 
-The rows took 269 single-thread minutes together, against a budget of about 300. The
-converter's runs are shorter than in the run of c0280c4 (105.9 against 130.4 minutes),
-with the drawn switch extracted in every conversion. The model's runs grew from 12.1 to
-17.3 minutes with the sampling-instant deck and a tone stepped every 0.2 ns.
+The rows took 320 single-thread minutes together, against 269 in the run of 590ecb1. The
+model bench grew from 17.3 to 30.2 minutes and the sampling bench from 6.1 to 12.2, since
+the sampling-instant deck now carries both arrays and their drivers and reads each ramp
+on its second sample, and the start-up bench added 4.3. Two ways out are open: giving the
+demitra run more cores than the machine has (signoff gives each fault the run's cores over
+the count of faults), and a sampling-instant deck that reads its first sample now that
+the turn-on is driven. Neither was tried in this run.
 
 ## Targets outside CI
 
