@@ -15,13 +15,13 @@ with that trim array in place, and every offset by slow transient ramps.
 | Reference | 1.2 V, external |
 | Supply and temperature | 1.62 to 1.98 V, -40 to 85 °C |
 | Comparator offset after trim | within ±2 mV at every corner and sample |
-| SNDR, -1 dBFS near Nyquist | 59.48 dB or more at every corner and sample (model, with the switch's sampling instant) |
-| Power | 179 µW at 1.8 V, 27 °C (37 µW analog and reference, 142 µW logic) |
+| SNDR, -1 dBFS near Nyquist | 59.50 dB or more at every corner and sample (model, with each switch's sampling instant under the converter's load) |
+| Power | 180 µW at 1.8 V, 27 °C (38 µW analog and reference, 142 µW logic) |
 
 ## Sources of the figures
 
 Unless a figure says otherwise it comes from the CI run of `.ci/run` on a clean clone of
-590ecb1 (`signoff run` of `signoff/demitra.toml`, `signoff/comparator.toml` and
+db3e702 (`signoff run` of `signoff/demitra.toml`, `signoff/comparator.toml` and
 `signoff/bootstrap_switch.toml`). The comparator, the trim array and the bootstrapped
 switch are simulated from Magic's extraction of the drawn cells in every bench, and every
 other block from its schematic with junction areas and estimated
@@ -95,7 +95,7 @@ whose share of high decisions is nearer one half.
 ## Electrical characteristics
 
 Printed by `tclsh doc/plots/rows.tcl build/signoff/demitra/spec/values.csv
-signoff/demitra.toml` from the CI run of 590ecb1. Minimum and maximum are over the three
+signoff/demitra.toml` from the CI run of db3e702. Minimum and maximum are over the three
 corners and every sample; typical is tt with nominal devices, or the median tt sample
 where the row has samples only.
 
@@ -108,25 +108,26 @@ where the row has samples only.
 | trim_step_max | 1.25 | 1.5 | 1.6 | mV | ≤ 3.0 | extracted |
 | trim_monotonic | 0.8 | 1 | 1 | mV | ≥ 0.0 | extracted |
 | decision_time | 1.84 | 2.328 | 3.375 | ns | ≤ 4.0 | extracted |
-| noise | 0.2867 | 0.3561 | 0.4157 | mV rms | ≤ 0.6, stretch | transistors |
+| noise | 0.2867 | 0.3561 | 0.4157 | mV rms | ≤ 0.6, stretch | .noise estimate, transistors |
+| switch_startup | 0.0004267 | 0.00128 | 0.009387 | LSB | ≤ 0.5 | extracted |
 | convert_typical | 0 | 0 | 0 | LSB | ≤ 4.0 | transistors |
 | convert | 0 | 0 | 1 | LSB | ≤ 4.0 | transistors |
 | model_agreement | 0 | 1 | 1 | LSB | ≤ 1.0 | model against transistors |
-| power_analog | 37.2 | 37.2 | 37.2 | uW | ≤ 200.0 | transistors |
-| sndr | 59.48 | 60.01 | 60.34 | dB | ≥ 56.0 | model |
-| sndr_stretch | 59.48 | 60.01 | 60.34 | dB | ≥ 59.0, stretch | model |
+| power_analog | 37.67 | 37.67 | 37.67 | uW | ≤ 200.0 | transistors |
+| sndr | 59.5 | 59.94 | 60.34 | dB | ≥ 56.0 | model |
+| sndr_stretch | 59.5 | 59.94 | 60.34 | dB | ≥ 59.0, stretch | model |
 | logic_bench | 0 | 0 | 0 | count | ≤ 0.0 | – |
 | logic_reset | 0 | 0 | 0 | count | ≤ 0.0 | – |
 | flow_setup | 2.83 | 2.83 | 2.83 | ns | ≥ 0.0 | flow |
 | flow_hold | 0.1821 | 0.1821 | 0.1821 | ns | ≥ 0.0 | flow |
 | flow_route | 0 | 0 | 0 | count | ≤ 0.0 | flow |
 | power_logic | 142.2 | 142.2 | 142.2 | uW | ≤ 200.0 | flow |
-| converter_offset | -0.288 | -0.137 | 0.438 | mV | ≥ -2.0, ≤ 2.0 | transistors |
-| dac_settling | 0.005419 | 0.005419 | 0.00576 | LSB | ≤ 0.25 | transistors |
-| top_plate_parasitic_p | 1.718 | – | 1.838 | Cu | ≤ 2.0 | extracted cells and schematic |
-| top_plate_parasitic_n | 1.733 | – | 1.819 | Cu | ≤ 2.0 | extracted cells and schematic |
-| trim_step_target | 1.25 | 1.5 | 1.6 | mV | ≤ 1.9 | transistors |
-| comparator_memory | -0.025 | -0.025 | 0.025 | mV | ≥ -0.25, ≤ 0.25 | transistors |
+| converter_offset | -0.688 | -0.438 | 0.487 | mV | ≥ -2.0, ≤ 2.0 | transistors |
+| dac_settling | 0.004821 | 0.004821 | 0.005803 | LSB | ≤ 0.25 | transistors |
+| top_plate_parasitic_p | 1.725 | – | 1.831 | Cu | ≤ 2.0 | extracted cells and schematic |
+| top_plate_parasitic_n | 1.715 | – | 1.821 | Cu | ≤ 2.0 | extracted cells and schematic |
+| trim_step_target | 1.25 | 1.5 | 1.6 | mV | ≤ 1.9 | extracted |
+| comparator_memory | -0.025 | -0.025 | 0.025 | mV | ≥ -0.25, ≤ 0.25 | extracted |
 
 offset_untrimmed gives the sigma over 16 samples at each corner. The noise figure is an
 estimate from .noise at the start of evaluation. The decision time is taken from the clk
@@ -192,16 +193,17 @@ coherent tone at bin 1023 at -1 dBFS, with noise on.
 
 | Corner | SNDR, 3 samples | Limit |
 |---|---|---|
-| tt | 59.87 to 60.14 dB | 56 dB, stretch 59 dB |
-| ss_cold | 60.21 to 60.34 dB | 56 dB, stretch 59 dB |
-| ff_hot | 59.48 to 59.65 dB | 56 dB, stretch 59 dB |
+| tt | 59.83 to 59.99 dB | 56 dB, stretch 59 dB |
+| ss_cold | 60.29 to 60.34 dB | 56 dB, stretch 59 dB |
+| ff_hot | 59.50 to 59.60 dB | 56 dB, stretch 59 dB |
 
-The table comes from the CI run of 590ecb1, whose model samples each side at the instant
-t_s(vin) fitted from ramps through the drawn switch (`doc/model.rst`, "Sampling instant").
-It holds quantization, the noise estimate, the fitted capacitances, R_on and the sampling
-instant, and no sampling step or kickback yet. The spectrum is the record of the first
-sample at tt of the CI run of c0280c4 (59.97 dB, before the sampling instant was in the
-model), drawn by `make plots`. For the first switch and an earlier schematic of the
+The table comes from the CI run of db3e702, whose model samples each side at its own
+instant t_s(vin), fitted from ramps through both drawn switches with the converter's
+arrays and DAC drivers as their load (`doc/model.rst`, "Sampling instant"). It holds
+quantization, the noise estimate, the fitted capacitances, R_on and the sampling instant,
+and no sampling step or kickback yet. The spectrum is the record of the first sample at tt
+of the same run (59.99 dB), drawn by `make plots` from its run folders, which also drew the
+other three curves byte for byte as committed before. For the first switch and an earlier schematic of the
 redrawn one, `signoff sim signoff/demitra.toml model` with the sampling instant read, on
 three samples at each corner:
 
@@ -246,10 +248,10 @@ At 1.8 V and 27 °C, 2 MS/s:
 
 | Part | Power | Source |
 |---|---|---|
-| Analog supply (comparator, trim array, switches, drivers) | 13.61 µW | transistors, nominal devices, six conversions, CI run of 590ecb1 |
+| Analog supply (comparator, trim array, switches, drivers) | 14.09 µW | transistors, nominal devices, six conversions, CI run of db3e702 |
 | Reference charge | 23.59 µW | the same run |
 | Logic | 142.16 µW | OpenROAD's report at the typical corner, routed logic, comp switching once every two cycles |
-| Total | 179.36 µW | limit 200 µW |
+| Total | 179.82 µW | limit 200 µW |
 
 ## Corners and crossings
 
@@ -277,15 +279,18 @@ and the rest of the comparator is mirrored about the axis through the tail. Each
 units are split evenly about the same axis. Each Di node carries about 21 fF of extracted
 wiring.
 
-The bootstrapped switch is drawn by `layout/bootstrap_switch.tcl` (2720 µm²). Its sampling
-device is four fingers with the top plate on the two inner strips (2.38 fF of extracted
-wiring on out), inside an isolated p-well over a deep n-well at vdd, and its thick-oxide
-pfets share an n-well on the boost capacitor's top plate. On 55d050d it passes DRC, LVS
-and extraction in `signoff run signoff/bootstrap_switch.toml`, whose sampling row read
-0.363, 0.389 and 0.366 LSB at tt, ss_cold and ff_hot on the extracted switch (limit
-0.5 LSB, nominal devices). LVS compares the layout with a netlist that leaves out the well's two junction
-diodes, which Magic extracts as capacitance, and `make layout` checks that the deep n-well
-is on vdd and that the well node's transistors are the schematic's.
+The bootstrapped switch is drawn by `layout/bootstrap_switch.tcl` (2606 µm² and 242.5 fF
+of extracted wiring in the CI run of db3e702). Its sampling device is four fingers with
+the top plate on the two inner strips, inside an isolated p-well over a deep n-well at
+vdd, its thick-oxide pfets share an n-well on the boost capacitor's top plate, and the
+thick nfets of the turn-on path stand on the substrate beside it. In that run it passed
+DRC, LVS and extraction in `signoff run signoff/bootstrap_switch.toml`, whose sampling row
+read 0.359, 0.370 and 0.359 LSB at tt, ss_cold and ff_hot (limit 0.5 LSB, nominal devices,
+Magic's extraction with the well's junctions as capacitance). LVS compares the layout with
+a netlist that leaves out the well's two junction diodes, and `make layout` checks that
+the deep n-well is on vdd and that both wells have their drawn areas, then writes the
+netlist that every converter bench simulates, with the diodes sized from the drawing in
+place of Magic's junction capacitance.
 
 ## Known limits
 
