@@ -268,6 +268,20 @@ Every block worked and every row that these benches print was met.
 | ss devices, low R and C, 27 °C, 1.8 V | 2.797 ns | 36.45 / 37.00 mV | 1.45 mV | 0.006 LSB | 0.427 LSB | 1 LSB | 1.84 Cu |
 | ff devices, high R and C, 27 °C, 1.8 V | 1.974 ns | 38.65 / 39.40 mV | 1.50 mV | 0.008 LSB | 0.345 LSB | 0 LSB | 1.26 Cu |
 
+Two skewed crossings check the switch's turn-on on the current drawing (a97f05d, which
+3ee2909 and db3e702 keep): sf and fs devices at -40 °C and 1.62 V with low resistors and
+capacitors, extracted, also with Ck cut to 0.7 of its area (`make crossings`,
+`doc/verification.md`). The switch turned on and sampled within its row in every case.
+The gate's height above the input 5 ns after sample rose is the figure that stays open
+at the top of the range (Known limits).
+
+| Crossing | Ck | gate - input at 0.36 / 0.9 / 1.44 V | sampling error |
+|---|---|---|---|
+| sf, -40 °C, 1.62 V, low R and C | 8 µm | 1.286 / 0.903 / 0.447 V | 0.351 LSB |
+| sf, -40 °C, 1.62 V, low R and C | 0.7 of the area | 1.287 / 0.906 / 0.451 V | 0.461 LSB |
+| fs, -40 °C, 1.62 V, low R and C | 8 µm | 1.431 / 1.136 / 0.707 V | 0.418 LSB |
+| fs, -40 °C, 1.62 V, low R and C | 0.7 of the area | 1.430 / 1.135 / 0.705 V | 0.423 LSB |
+
 ## Layout
 
 ![The drawn comparator (left), trim array (middle) and bootstrapped switch (right)](core_layout.png)
