@@ -31,8 +31,10 @@ in `cells/trim_sizes.tcl`, which both the schematic's script and the layout scri
 ## Bootstrapped switch
 
 The bootstrapped switch is drawn by `layout/bootstrap_switch.tcl` with the same procedures
-(`layout/painting.tcl`) into `build/gds/bootstrap_switch.gds`, 2720 µm² (`signoff run
-signoff/bootstrap_switch.toml` on 55d050d).
+(`layout/painting.tcl`) into `build/gds/bootstrap_switch.gds`, 2606 µm² in the CI run of
+db3e702, whose drawing is that of a97f05d (MP20 4 µm, MPx 3 µm, MNg 1 µm long to cb,
+MN11 0.2 µm long, MNws 0.84 µm wide). The figures below that name 55d050d are of the
+drawing before those sizes.
 
 - The phase logic stands on the left, the thick-oxide pfets MP3, MPx and MP8 on their own
   n-well on ct next to it, then a row of substrate nfets, and the deep n-well on the
@@ -111,6 +113,12 @@ extraction passed (252.8 fF of wiring), both faults were caught, and the samplin
 of the switch, with nominal devices. The same run ended SIGNOFF PASS on 99aa495 (MNx and
 MNg at their first sizes, 0.373, 0.382 and 0.374 LSB) and on 753b8ca (the circuit before
 them, 0.374, 0.385 and 0.373 LSB).
+
+On db3e702 the layout script sized the diodes at 62.94 µm² and 33.93 µm (Dpw) and
+102.1 µm² and 42.17 µm (Dps), took off 7.55 and 12.26 fF of Magic's junction terms, and
+printed this wiring: out 2.38, in 4.73, g 15.11, x 20.97, ct 55.23, cb 114.53 and well
+15.88 fF. In the CI run of db3e702 the sign-off ended SIGNOFF PASS with 242.5 fF of
+wiring, both faults caught and the sampling row at 0.359, 0.370 and 0.359 LSB.
 
 On 55d050d the layout script printed this wiring per net (well to vdd without Magic's
 junction term):
