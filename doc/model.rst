@@ -299,6 +299,17 @@ The redrawn switch's runs were made from a copy of the project at d0bc8d4 with
      - 1 LSB (fixed instant 2 LSB)
      - 0.77 LSB at -3.887 ns
      - 60.73, 61.36, 60.90 dB
+   * - 55ec4bd, tt, the current switch (drawing of a97f05d, turn-on driven by MNx and MNg)
+       drawn and extracted
+     - -1
+     - 1 LSB (fixed instant 2 LSB)
+     - 0.73 LSB at -3.460 ns
+     - 60.55, 61.65, 61.13 dB
+   * - 55ec4bd, ss_cold, the same
+     - -1
+     - 2 LSB, the first conversion only (fixed instant 3 LSB)
+     - 1.31 LSB at -4.065 ns, the first conversion only
+     - 59.24, 61.84, 60.90 dB
 
 The runs of 42670d4 and 590ecb1 simulate the drawn switch as extracted, as every converter
 bench now does, with Ck at 9 µm and at 11 µm (Design failures, "Switch that stayed off at
@@ -327,6 +338,16 @@ one conversion ahead of the record, the transistors read within 0.51 LSB of one 
 over all 32 conversions, whether the tone came on with trim mode's exit or at the start of
 the record. The first conversion after trim mode is the one that is off (Design failures,
 "First conversion after trim mode").
+
+On the current switch (``make tone`` on 55ec4bd, whose circuits are those of the CI run of
+db3e702) the model reads every code within 1 LSB of the transistors' at tt. At ss_cold it
+does so on 31 of the 32 conversions, and the first conversion after trim mode reads 289
+on the transistors against 287 on the model, 1.31 LSB from the tone at one instant (0.77 LSB
+with the switch of 5e44e29). Without it the transistors read within 0.54 LSB of one
+instant. Trim mode lowers sample for one cycle in sixteen, so the boost capacitor
+recharges for 31 ns there against 344 ns between conversions, and the first track after
+trim mode may start from a weaker boost; this is a guess that no run has tested yet. The
+miss is listed in ``signoff/pending``.
 
 Agreement beyond the six inputs
 -------------------------------

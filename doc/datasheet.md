@@ -155,9 +155,10 @@ nfet_03v3_nvt of 0.42 µm by 0.5 µm.
 The trim procedure sees the comparator with its inputs held on the source, while a
 conversion decides on floating top plates after the switch's charge injection.
 `make conversion-offset` measured both on the whole converter after it trimmed itself
-(nominal devices, head 7d3a8a8): the residual offset by slow ramps in trim mode and by the
-first decision of whole conversions agreed within one 0.05 mV fine step, -0.637 mV at tt
-and +0.637 mV at ss_cold.
+(nominal devices, 55ec4bd, whose circuits are those of the CI run of db3e702): the residual
+offset by slow ramps in trim mode and by the first decision of whole conversions agreed
+within one 0.05 mV fine step, -0.637 mV in both at tt and -0.562 and -0.538 mV at ss_cold,
+both at trim code -1.
 
 The comparator's offset splits over its stages as below (`make offset-budget`, schematic
 of the drawn comparator, nominal devices, `doc/offset_budget.rst`). Each stage's own sigma
@@ -322,7 +323,9 @@ place of Magic's junction capacitance.
   5 ns after sample rises at sf, -40 °C, 1.62 V, extracted), because it rides on the
   boost capacitor's bottom plate while that plate charges to the input. The 156 ns track
   settles within the sampling row at every corner and crossing.
-- The transistors' first conversion after trim mode reads up to about one code off on a
-  moving input (`doc/model.rst`); DC inputs are not affected.
+- The transistors' first conversion after trim mode reads off on a moving input, by
+  1.31 LSB from the tone at one instant at ss_cold (`make tone` on 55ec4bd,
+  `doc/model.rst`), where the other conversions are within 0.54 LSB. DC inputs are not
+  affected. A system that leaves trim mode should discard that conversion.
 - The decision time at ss_cold meets the 4 ns row but not the 3 ns that the cycle budget
   aims at (3.375 ns), which leaves 0.4 ns less margin before the next rising edge.

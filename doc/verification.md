@@ -125,10 +125,10 @@ Each is run on its own with make, outside CI, and its result is recorded here or
 | `make sweep` | inputs 2.5 LSB inside the first five thresholds, ss_cold and ff_hot | the table above, every input within one code at both corners |
 | `make crossings` | each block's shortest bench at five crossings | the table below |
 | `make offset-budget` | the comparator's offset by stage | `doc/offset_budget.rst` |
-| `make conversion-offset` | the residual offset in trim mode and by the first decision of whole conversions, tt and ss_cold | the same within one 0.05 mV fine step: -0.637 mV in both modes at tt (trim code -1), +0.637 mV at ss_cold (code 0), nominal devices, head 7d3a8a8 |
+| `make conversion-offset` | the residual offset in trim mode and by the first decision of whole conversions, tt and ss_cold | the same within one 0.05 mV fine step on 55ec4bd (the circuits of db3e702): -0.637 mV in both modes at tt, -0.562 and -0.538 mV at ss_cold, trim code -1 at both, nominal devices |
 | `make flow` | the stock OpenROAD flow on the logic and the flow bench's figures, into build/flow | Logic flow, every row met |
 | `make step-compare` | trip points at two largest time steps | Design failures, "CI over its time" |
-| `make tone` | 32 conversions of a -1 dBFS tone near Nyquist through the trimmed converter, tt and ss_cold, against the model and against the tone at one fitted instant | first switch at tt (a729d22): 3.86 LSB from one instant, 47.37 dB; redrawn switch drawn and extracted (590ecb1): 0.88 and 0.76 LSB, 60.17 and 60.73 dB at tt and ss_cold (`doc/model.rst`) |
+| `make tone` | 32 conversions of a -1 dBFS tone near Nyquist through the trimmed converter, tt and ss_cold, against the model and against the tone at one fitted instant | current switch (55ec4bd): model within 1 LSB of the transistors at tt, and at ss_cold on 31 of 32 conversions, the first after trim mode 2 LSB off (listed); tone at one instant 0.73 and 1.31 LSB, 60.55 and 59.24 dB (`doc/model.rst`) |
 | `make plots` | the datasheet's curves from the last sign-off run's folders, with gnuplot | `doc/plots/*.png` |
 
 `make crossings` ran on the circuits of the CI run of 590ecb1, with the comparator, trim
