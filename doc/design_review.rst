@@ -476,8 +476,11 @@ Review of the drawn switch
        comparator's input gate on each top plate, and reads each deck's second sample. The
        model opens each side at that side's instant plus its own lag in track, and
        ``benches/sampling.tcl`` takes its instant from the same deck.
-     - In place: ``make tone`` at tt and ss_cold, the model's codes within 1 LSB of the
-       transistors' (``doc/model.rst``).
+     - In place, failing in one conversion: ``make tone`` on the switch of 5e44e29 (f194488)
+       read the model within 1 LSB of the transistors at tt and ss_cold. On the current
+       switch (55ec4bd) it does at tt and on 31 of 32 conversions at ss_cold; the first
+       conversion after trim mode reads 2 LSB apart, listed in ``signoff/pending``
+       (``doc/model.rst``).
    * - R37
      - model_agreement sits at its limit on one capacitance's last fifth of a unit, and
        the hold step is not in the model.
