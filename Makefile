@@ -6,7 +6,7 @@ CELLS := comparator trim_array bootstrap_switch dac_driver cdac_unit vref_decap
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
 .PHONY: setup all netlists cdac cdac-array logic layout extracted picture logic-test flow convert sweep conversion-offset plots test test-procedures signoff stress \
-  stress-corner stress-check stress-ceilings sampling crossings offset-budget step-compare tone clean
+  stress-corner stress-check stress-ceilings sampling trim-recharge crossings offset-budget step-compare tone clean
 
 all: netlists cdac cdac-array logic layout extracted spice/logic_timing.lib
 
@@ -228,6 +228,29 @@ sampling: netlists cdac build/corners/ss_cold.spice
 	  END { exit !(count == 2 && steps == 2 && late == 0) }' build/sampling/sampling.log \
 	  && echo "sampling PASS (ss_cold)" \
 	  || { echo "sampling FAIL (ss_cold): a step missed 1.17 mV, or a figure is missing"; exit 1; }
+
+# TRIM-MODE RECHARGE
+# Outside CI: the extracted switch at 1.44 V through six trim-mode frames, where sample is
+# low for one cycle in sixteen, then four conversions, at ss_cold. It prints the boost
+# capacitor's voltage before each track and the gate over the input 5 and 100 ns into it.
+RECHARGE_INCLUDES := build/gds/bootstrap_switch.spice build/cdac_unit.spice build/dac_driver.spice \
+  build/vref_decap.spice spice/cdac.spice
+
+trim-recharge: netlists cdac layout build/corners/ss_cold.spice
+	@rm -rf build/trim_recharge && mkdir -p build/trim_recharge
+	@printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' >build/trim_recharge/.spiceinit
+	@{ head -n 1 benches/blocks/trim_recharge.sp; \
+	  echo '.include $(CURDIR)/build/corners/ss_cold.spice'; \
+	  for file in $(RECHARGE_INCLUDES); do echo ".include $(CURDIR)/$$file"; done; \
+	  tail -n +2 benches/blocks/trim_recharge.sp; } >build/trim_recharge/trim_recharge.sp
+	@cd build/trim_recharge && ngspice -b trim_recharge.sp >trim_recharge.log 2>&1 \
+	  || { tail -20 trim_recharge.log; echo "trim-recharge could not run: ngspice stopped"; exit 1; }
+	@! grep -i -E 'error|timestep too small|aborted|singular' build/trim_recharge/trim_recharge.log \
+	  | grep -v -E '^(boost|drive5|drive100)_' \
+	  || { echo "trim-recharge could not run: the log has errors, see build/trim_recharge/trim_recharge.log"; exit 1; }
+	@test "$$(grep -c -E '^(boost|drive5|drive100)_[a-z]+_[0-9] = -?[0-9.]+' build/trim_recharge/trim_recharge.log)" = 30 \
+	  || { echo "trim-recharge: a figure is missing, see build/trim_recharge/trim_recharge.log"; exit 1; }
+	@grep -E '^(boost|drive5|drive100)_' build/trim_recharge/trim_recharge.log
 
 # CROSSINGS AND OFFSET BUDGET
 # Outside CI. Each block's shortest bench at the crossings of the supply, temperature and

@@ -1642,6 +1642,20 @@ tone would sample early.
 *Fix:* none yet. A moving input converted right after trim mode can read about one code
 off; DC inputs are not affected, since the track still settles.
 
+*Seen again* on the current switch (``make tone`` on 55ec4bd): 1.31 LSB from one instant at
+ss_cold and 2 LSB from the model, on the first conversion only. ``make trim-recharge``
+(``benches/blocks/trim_recharge.sp``, the extracted switch at ss_cold and 1.44 V, run on
+the same circuits) shows the mechanism. Before each trim-mode track the boost capacitor
+holds only 1.21 to 1.32 V against the 1.61 V it holds between conversions, because cb is
+still well above vss when the 31 ns hold ends (MN1 is narrow and long, so that x can follow
+ct down at track end). The first conversion then starts with 1.318 V, and its gate stands
+1.242 V over the input 100 ns into the track against 1.49 V in the conversions after it.
+The second trim frame after power-up held 1.47 V and its gate was only 0.07 V over the
+input 100 ns into the track. Two ways out are open: a longer recharge in trim mode (the
+logic's one low cycle in sixteen) or a faster fall of cb at track end, which the stress
+judge's forward bias at MPx limits (Design failures, "Switch under the stress judge,
+attempts 2 and 3").
+
 Sampling-instant deck read on the first track
 ---------------------------------------------
 *Seen:* on 47c6c91, ``signoff sim signoff/demitra.toml model --corner ss_cold``

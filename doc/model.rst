@@ -345,9 +345,10 @@ does so on 31 of the 32 conversions, and the first conversion after trim mode re
 on the transistors against 287 on the model, 1.31 LSB from the tone at one instant (0.77 LSB
 with the switch of 5e44e29). Without it the transistors read within 0.54 LSB of one
 instant. Trim mode lowers sample for one cycle in sixteen, so the boost capacitor
-recharges for 31 ns there against 344 ns between conversions, and the first track after
-trim mode may start from a weaker boost; this is a guess that no run has tested yet. The
-miss is listed in ``signoff/pending``.
+recharges for 31 ns there against 344 ns between conversions, and ``make trim-recharge``
+on the same circuits shows the first track after trim mode starting from 1.32 V of boost
+against 1.61 V (Design failures, "First conversion after trim mode"). The miss is listed
+in ``signoff/pending``.
 
 Agreement beyond the six inputs
 -------------------------------

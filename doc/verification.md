@@ -129,6 +129,7 @@ Each is run on its own with make, outside CI, and its result is recorded here or
 | `make flow` | the stock OpenROAD flow on the logic and the flow bench's figures, into build/flow | Logic flow, every row met |
 | `make step-compare` | trip points at two largest time steps | Design failures, "CI over its time" |
 | `make tone` | 32 conversions of a -1 dBFS tone near Nyquist through the trimmed converter, tt and ss_cold, against the model and against the tone at one fitted instant | current switch (55ec4bd): model within 1 LSB of the transistors at tt, and at ss_cold on 31 of 32 conversions, the first after trim mode 2 LSB off (listed); tone at one instant 0.73 and 1.31 LSB, 60.55 and 59.24 dB (`doc/model.rst`) |
+| `make trim-recharge` | the extracted switch at ss_cold and 1.44 V through six trim-mode frames and four conversions: the boost before each track and the gate over the input 5 and 100 ns into it | on 55ec4bd: 1.21 to 1.32 V of boost in trim mode and 1.318 V before the first conversion against 1.61 V after it, gate 1.242 against 1.49 V over the input at 100 ns (Design failures, "First conversion after trim mode") |
 | `make plots` | the datasheet's curves from the last sign-off run's folders, with gnuplot | `doc/plots/*.png` |
 
 `make crossings` ran on the circuits of the CI run of 590ecb1, with the comparator, trim
