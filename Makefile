@@ -372,14 +372,9 @@ test: setup all
 	$(MAKE) --no-print-directory -k -j --output-sync=target LOW="nice -n 19" \
 	  test-procedures logic-test stress-check $(addprefix signoff-run/,$(CONFIGS))
 
-# signoff splits a run's cores evenly among its planted faults, so demitra's five faults
-# would get one core each of eight, and its sndr fault would rerun nine model benches one
-# after another. Its run is given twice the machine's cores, so that each fault gets three.
-SIGNOFF_CORES_signoff/demitra.toml := -j $(shell echo $$(( 2 * $$(nproc) )))
-
 signoff-run/%:
 	@echo "== signoff run $*"
-	@signoff run $(SIGNOFF_CORES_$*) $*
+	@signoff run $*
 
 test-procedures:
 	$(LOW) tclsh tests/run.tcl
