@@ -109,10 +109,14 @@ trimrange        3 runs    10.2 single-thread min    3.7 min from first start to
 The rows took 320 single-thread minutes together, against 269 in the run of 590ecb1. The
 model bench grew from 17.3 to 30.2 minutes and the sampling bench from 6.1 to 12.2, since
 the sampling-instant deck now carries both arrays and their drivers and reads each ramp
-on its second sample, and the start-up bench added 4.3. Two ways out are open: giving the
-demitra run more cores than the machine has (signoff gives each fault the run's cores over
-the count of faults), and a sampling-instant deck that reads its first sample now that
-the turn-on is driven. Neither was tried in this run.
+on its second sample, and the start-up bench added 4.3. One way out was tried. signoff gives each fault the run's cores over the count of
+faults, so a CI run on bdb0cf8 gave the demitra run twice the machine's cores (three for
+each fault). It ended SIGNOFF PASS for all three configurations in 54 min 6 s with the
+same figure in every row, but with about 23 simulations sharing the eight cores the trim
+bench's longest run took 9.5 of its 10 minutes and the converter's 25.4 of its 45, so the
+change was reverted. Still open: fewer cycles in the model bench (a sampling-instant deck
+that reads its first sample, now that the turn-on is driven), and a scheme that gives the
+faults more cores without crowding the rows.
 
 ## Targets outside CI
 
