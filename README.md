@@ -120,10 +120,7 @@ otherwise idle 8-core machine. It ended SIGNOFF PASS for `signoff/demitra.toml`,
 `signoff/comparator.toml` and `signoff/bootstrap_switch.toml`, every planted fault was
 caught, and the tests read 358 passed with one listed miss. It took 70 min 51 s of wall
 time, over the 50 minutes that CI must keep to, and that is listed in `signoff/pending`
-(the demitra run's five planted faults get one core each, and its sndr fault then reruns
-nine model benches one after another for 27 minutes). A run with the demitra sign-off at
-twice the machine's cores took 54 min 6 s with the same figures, but crowded the trim
-bench to within 0.5 min of its time limit, so it was not kept (`doc/verification.md`).
+(`doc/verification.md`, CI run).
 
 The comparator, the trim array and the bootstrapped switch are simulated as Magic
 extracted them ("extracted" below), the other blocks from their schematics with junction
