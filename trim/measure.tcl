@@ -195,6 +195,93 @@ proc measure::top_plate_parasitics {total_p total_n gain_p gain_n} {
         cp_p_units [expr {$cp_p / $unit_p}] cp_n_units [expr {$cp_n / $unit_n}]
 }
 
+# ARRAY LINEARITY
+# DNL (LSB) over codes 1 to 1022 from each side's 17 bottom-plate node capacitances and
+# its whole top-plate capacitance (nodes and parasitic), all in one unit. The decisions
+# switch the plates as sar_logic does from PLATE_START. A code's bin lies above every
+# threshold that it decided 1 on and below every one that it decided 0 on, and is empty
+# where those cross, so a non-monotonic step reads as a missing code. The LSB is the mean
+# bin of codes 1 to 1022. Returns dnl_lsb (the largest magnitude), dnl_signed_lsb,
+# dnl_code (the first code that has it) and lsb_vref.
+proc measure::array_dnl {nodes_p total_p nodes_n total_n} {
+    set shares [dict create]
+    foreach side {p n} nodes [list $nodes_p $nodes_n] total [list $total_p $total_n] {
+        if {[llength $nodes] != 17} {
+            error "measure: [llength $nodes] bottom-plate nodes on side $side, expected 17"
+        }
+        if {![finite $total] || $total <= 0} {
+            error "measure: garbled top-plate capacitance '$total' on side $side"
+        }
+        set sum 0.0
+        set node 0
+        foreach value $nodes {
+            if {![finite $value] || $value <= 0} {
+                error "measure: garbled capacitance '$value' of node $node on side $side"
+            }
+            set sum [expr {$sum + $value}]
+            incr node
+        }
+        if {$sum > $total} {
+            error "measure: the nodes of side $side add up to more than its whole top plate ($sum of $total)"
+        }
+        dict set shares $side [lmap value $nodes {expr {double($value) / $total}}]
+    }
+    set p [dict get $shares p]
+    set n [dict get $shares n]
+
+    # DECISION STEPS
+    # How far x + D falls on a 1 and rises on a 0, in units of vref. A 1 takes P's node 2g
+    # to vss and N's node 2g+1 to vref, a 0 takes N's node 2g to vss and P's node 2g+1 to
+    # vref. The ninth decision takes one side's single unit to vss, and the tenth none.
+    set falls {}
+    set rises {}
+    for {set group 0} {$group < 8} {incr group} {
+        set even [expr {2 * $group}]
+        set odd [expr {2 * $group + 1}]
+        lappend falls [expr {[lindex $p $even] + [lindex $n $odd]}]
+        lappend rises [expr {[lindex $p $odd] + [lindex $n $even]}]
+    }
+    lappend falls [lindex $p 16] 0.0
+    lappend rises [lindex $n 16] 0.0
+
+    # BINS
+    # A decision is 1 where x is above the threshold -D.
+    set widths {}
+    for {set code 1} {$code < 1023} {incr code} {
+        set level 0.0
+        set above {}
+        set below {}
+        for {set decision 0} {$decision < 10} {incr decision} {
+            if {($code >> (9 - $decision)) & 1} {
+                lappend above [expr {-$level}]
+                set level [expr {$level - [lindex $falls $decision]}]
+            } else {
+                lappend below [expr {-$level}]
+                set level [expr {$level + [lindex $rises $decision]}]
+            }
+        }
+        set width [expr {[tcl::mathfunc::min {*}$below] - [tcl::mathfunc::max {*}$above]}]
+        lappend widths [expr {max(0.0, $width)}]
+    }
+    set lsb [expr {[tcl::mathop::+ {*}$widths] / [llength $widths]}]
+    if {$lsb <= 0} {
+        error "measure: every code from 1 to 1022 is missing"
+    }
+
+    set worst 0.0
+    set worst_code 1
+    set code 1
+    foreach width $widths {
+        set dnl [expr {$width / $lsb - 1}]
+        if {abs($dnl) > abs($worst)} {
+            set worst $dnl
+            set worst_code $code
+        }
+        incr code
+    }
+    dict create dnl_lsb [expr {abs($worst)}] dnl_signed_lsb $worst dnl_code $worst_code lsb_vref $lsb
+}
+
 # Power drawn from a supply whose source current is CURRENT (negative while it delivers).
 proc measure::drawn_power_uw {current volts} {
     if {![finite $current] || ![finite $volts]} {
