@@ -35,7 +35,7 @@ The datasheet is `doc/datasheet.md`, and the real-number model is described in
 | dac_driver | cells/dac_driver.sch | xschem leaf, sized by a parameter | dac_settling (dac_settling) |
 | cdac_unit | cells/cdac_unit.sch | xschem leaf, one 3 µm × 3 µm cap_mim_m3_1 | converter (top_plate_parasitic_p, _n) |
 | vref_decap | cells/vref_decap.sch | xschem leaf | dac_settling, converter |
-| cdac | spice/cdac.spice, typed by spice/cdac.tcl | 511 unit instances a side, the top plate's straps and spine from the drawn array, and an estimated route to the switch and comparator | converter, model |
+| cdac | spice/cdac.spice, typed by spice/cdac.tcl | 511 unit instances a side, the top plate's straps and spine from the drawn array, and an estimated route to the switch and comparator | array (core_array_dnl), converter, model |
 | adc_core | spice/adc_core.spice | hand-written SPICE, kit nand2 SR latch and nor2 | converter (convert_typical, convert, converter_offset, power_analog) |
 | sar_logic | rtl/sar_logic.sv | SystemVerilog, run through d_cosim (rtl/sar_cosim.sv) | logic (logic_bench, logic_reset), converter |
 | logic flow | flow/config.mk, flow/constraint.sdc, flow/run.tcl, flow/report.tcl | the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) on sar_logic | flow (flow_setup, flow_hold, flow_route, power_logic) |

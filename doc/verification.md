@@ -6,20 +6,20 @@ passes with an empty HOME. `make test` runs three groups and the sign-off of eve
 configuration side by side:
 
 - `tests/run.tcl`: tcltest cases of the measurements (trip points, chunked ramps, trim
-  figures, code errors, top-plate parasitics, power, settling error, the Liberty lookup of
-  the logic's bridges, the flow's timing, routing and power reports), the noise bench on a
-  resistor of known noise, the test runner itself, the stress judge, the trim procedure on
-  a model comparator, the trim procedure on the extracted comparator with planted offsets
-  of +9 and -14 mV, 0.9 of a measured step, an offset beyond the range and a stuck output,
-  the decision bench on stand-in fixtures with known answers, the model's fits and SNDR
-  measurement on known records, its array and switch decks on stand-ins of known
-  capacitance and resistance, and the model itself in Icarus (the trim procedure on planted
-  offsets and steps, codes at known inputs and capacitances, late and lost decisions, a
-  garbled parameter, a sampling instant that is shifted, moves or cancels between the
-  sides), the sampling bench's one-instant fit, the well diodes' workaround and the drawn
-  switch's well check. The five trim cases run as processes of their own. A failing case that `signoff/pending` lists is a listed miss;
-  one case is (a unanimous pair on a model with memory). A listed miss that passes fails
-  the run.
+  figures, code errors, top-plate parasitics, the arrays' DNL, power, settling error, the
+  Liberty lookup of the logic's bridges, the flow's timing, routing and power reports), the
+  noise bench on a resistor of known noise, the test runner itself, the stress judge, the
+  trim procedure on a model comparator, the trim procedure on the extracted comparator with
+  planted offsets of +9 and -14 mV, 0.9 of a measured step, an offset beyond the range and
+  a stuck output, the decision bench on stand-in fixtures with known answers, the model's
+  fits and SNDR measurement on known records, its array and switch decks on stand-ins of
+  known capacitance and resistance, and the model itself in Icarus (the trim procedure on
+  planted offsets and steps, codes at known inputs and capacitances, late and lost
+  decisions, a garbled parameter, a sampling instant that is shifted, moves or cancels
+  between the sides), the sampling bench's one-instant fit, the well diodes' workaround and
+  the drawn switch's well check. The five trim cases run as processes of their own. A
+  failing case that `signoff/pending` lists is a listed miss; one case is (a unanimous pair
+  on a model with memory). A listed miss that passes fails the run.
 - `make logic-test`: the logic bench and its reset test in Icarus (Logic bench), then a
   d_cosim smoke run of three conversions through the logic built by vlnggen.
 - `make stress-check`: the bootstrapped switch at ff_hot and ss_cold with alternating
@@ -38,8 +38,7 @@ planted faults: the top trim bit with 14 units a side, which must fail trim_mono
 DAC drivers' first pull-up, which must fail dac_settling, the switch's hold pull-down of
 the gate with its gate on sample, which must fail switch_startup, the ninth decision's single
 unit switched on the wrong side, which must fail logic_bench, and the P array's two
-smallest groups swapped in the core's port list, which must fail sndr through the model's
-fits).
+smallest groups swapped in the core's port list, which must fail core_array_dnl).
 
 ## Logic bench
 
@@ -72,6 +71,37 @@ conversions and 122 trim decisions, and the reset test 14,612 checks in 131 rese
 run on the model in Icarus and took about 1.3 s together. On a copy with the planted fault,
 the same command read failures 10,268 (logic_bench missed) with logic_reset still met. In
 the CI run both rows read 0 and the planted logic fault was caught.
+
+## Array DNL
+
+The row core_array_dnl judges the converter's two arrays as they sit on its core. The
+array bench (`benches/array.tcl`) runs the AC deck that the model bench fits on
+`spice/adc_core.spice`, with both arrays as the schematic cdac, the top plate's straps and
+spine from the drawn array and the estimated route on to the switch and comparator, and
+reads each side's 17 node capacitances and its whole top plate. `measure::array_dnl` then
+steps the differential top plate through the ten decisions as sar_logic switches the
+plates from PLATE_START. Each code's bin lies between its highest threshold decided 1 and
+its lowest decided 0, and is empty where they cross, so a step that overshoots reads as a
+missing code. The LSB is the mean bin of codes 1 to 1022, and the figure is the largest
+magnitude of the DNL over those codes, held to the 0.5 LSB that the specification gives
+the drawn array. A run takes a few seconds, so the planted fault on the small groups now
+costs one short bench where sndr took nine model benches.
+
+`signoff sim signoff/demitra.toml array --corner C` on 32f7658 gave these schematic runs,
+in LSB with the worst code in parentheses:
+
+| Corner | Sample 1 | Sample 2 | Sample 3 | LSB |
+|---|---|---|---|---|
+| tt | 0.0551 (511) | 0.0705 (512) | 0.0392 (768) | 2.3414 mV |
+| ss_cold | 0.0534 (511) | 0.0683 (512) | 0.0381 (256) | 2.3424 mV |
+| ff_hot | 0.0569 (511) | 0.0728 (512) | 0.0404 (256) | 2.3402 mV |
+
+Every worst bin is a narrow one at a major transition, and the row was met at every
+sample with a margin of about 0.43 LSB. With nominal devices (`--samples 0`) tt read
+0.00045 LSB at code 64. On a copy with the planted fault array_small_groups_swapped, the
+same run at tt read about 19.8 fF on the P array's nodes 12 and 13 and 39.7 fF on nodes 14
+and 15, and DNL of 1.001, 1.002 and 1.000 LSB (codes 4, 3 and 7), so the row was missed
+at all three samples.
 
 ## CI run
 
