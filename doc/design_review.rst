@@ -473,7 +473,7 @@ Review of the drawn switch
      - the model cannot be compared with the transistors on a moving input
      - ``blocks::sampling_instant`` drives both switches into their own arrays with their
        17 DAC drivers at the starting state, the reference through its bond wire and the
-       comparator's input gate on each top plate, and reads each deck's second sample. The
+       comparator's input gate on each top plate, and reads one track from the operating point. The
        model opens each side at that side's instant plus its own lag in track, and
        ``benches/sampling.tcl`` takes its instant from the same deck.
      - In place, failing in one conversion: ``make tone`` on the switch of 5e44e29 (f194488)

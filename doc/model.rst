@@ -326,7 +326,11 @@ offset to 0.23 and 0.26 ns on 170eecb, and opening the model's switch at the dec
 plus the model's own lag brought it to 0.035 ns (tt) and 0.040 ns (ss_cold) on 47c6c91,
 where the model reads every code within 1 LSB of the transistors' at both corners. Reading
 the deck on each transient's second sample (f194488) moved no code. The switch of 170eecb,
-47c6c91 and f194488 is the one of 5e44e29. The remaining 1-LSB differences lean
+47c6c91 and f194488 is the one of 5e44e29. The deck now reads one track from the operating
+point, where the boost capacitor starts fully charged, in a third of the time. On the model
+bench (``signoff sim`` on 41b4dae, tt and ss_cold, three samples each, extracted switch and comparator)
+that moved no instant by more than 4 ps at tt and 12 ps at ss_cold against the second-track
+reading, and no SNDR by more than 0.05 dB. The remaining 1-LSB differences lean
 one way: the model reads low codes a code lower and high codes a code higher, as a model
 without the level-dependent hold step would.
 
