@@ -48,7 +48,8 @@ First review
        5 mV; a window that starts already tripped moves down 2 mV at a time, up to eight
        times, so a step back is measured as a negative step rather than lost.
      - In place: the [[fault]] ``trim_bit4_14_units`` (top bit with 14 units a side) must
-       fail trim_monotonic in every signoff run.
+       fail trim_monotonic of the comparator's configuration, which runs the same
+       trim-range bench on the same extracted cells, in every signoff run.
    * - R4
      - The clock-boosted switch rides its gate at the input plus vdd, so the plan's rule of
        vdd across any two terminals could not be met as written.

@@ -28,14 +28,14 @@ configuration side by side:
   its ceiling in `signoff/stress_ceilings`; a run that cannot be judged fails even where
   its miss is listed.
 
-`signoff run` judges `signoff/comparator.toml` (DRC, LVS, extraction and the decision
-bench on the extracted cells, and the planted layout fault, one finger of M1 drawn with its
-drain on din), `signoff/bootstrap_switch.toml` (DRC, LVS against the LVS netlist without the well
+`signoff run` judges `signoff/comparator.toml` (DRC, LVS, extraction, the decision
+bench on the extracted cells, the trim-range bench at tt for trim_monotonic, and two planted
+faults: one finger of M1 drawn with its drain on din, which LVS must catch, and the top trim
+bit with 14 units a side, which must fail trim_monotonic), `signoff/bootstrap_switch.toml` (DRC, LVS against the LVS netlist without the well
 diodes, extraction and the sampling bench on the extracted switch, and two planted layout
 faults that `make layout` must report: the isolated well's tap ring stubbed to vss, and the
 deep n-well's tap deleted) and `signoff/demitra.toml` (every row at every corner and sample, and the
-planted faults: the top trim bit with 14 units a side, which must fail trim_monotonic, the
-DAC drivers' first pull-up, which must fail dac_settling, the switch's hold pull-down of
+planted faults: the DAC drivers' first pull-up, which must fail dac_settling, the switch's hold pull-down of
 the gate with its gate on sample, which must fail switch_startup, the ninth decision's single
 unit switched on the wrong side, which must fail logic_bench, and the P array's two
 smallest groups swapped in the core's port list, which must fail core_array_dnl).
