@@ -11,7 +11,8 @@ namespace eval converter_tester {
     variable cycle 0                   ;# next clock cycle to run
     variable phase 0                   ;# a cycle whose frame count is 0 in trim mode
     variable code_cycle 0              ;# first cycle that decides with the current code
-    variable mode trim
+    variable mode trim                 ;# trim, or convert once trim mode is left
+    variable recharge_cycles 11        ;# the logic's recharge frame after trim mode
     variable step 1n                   ;# as the comparator tester; 12% faster here, with the same figures at ss_cold
     variable simulator_options reltol=1e-5 ;# as the comparator tester: coarser steps leave a trip point that depends on the last decisions
     variable lsb [expr {2.4 / 1024}]
@@ -28,6 +29,7 @@ proc converter_tester::start {folder header netlist vdd args} {
     variable simulator_options
     set ::converter_tester::vdd $vdd
     set ::converter_tester::held 0.0
+    set ::converter_tester::mode trim
     set options [dict merge {-noise_mv 0.0 -extra {} -corner {} -tone_hz {}} $args]
     if {[dict get $options -corner] eq {}} {
         error "converter_tester: no -corner, so the logic's bridges have no timing"
@@ -194,6 +196,14 @@ proc converter_tester::set_code {code} {
     set code_cycle $cycle
 }
 
+# The tester never goes back into trim mode once it has left it.
+proc converter_tester::in_trim {} {
+    variable mode
+    if {$mode ne "trim"} {
+        error "converter_tester: trim decisions asked for after trim mode was left"
+    }
+}
+
 # Decisions in flight when the code changed belong to the old code, so only cycles from
 # the change on are counted.
 proc converter_tester::decisions {count} {
@@ -201,6 +211,7 @@ proc converter_tester::decisions {count} {
     variable noise
     variable cycle
     variable code_cycle
+    in_trim
     pipe::send $session "alter vnoise_gain dc = $noise"
     pipe::send $session "alter vlevel dc = 0"
     set first [expr {max($cycle, $code_cycle)}]
@@ -225,6 +236,7 @@ proc converter_tester::decisions {count} {
 proc converter_tester::ramp {start_mv step_mv count} {
     variable session
     variable cycle
+    in_trim
     pipe::send $session "alter vnoise_gain dc = 0"
     set fired {}
     set taken 0
@@ -248,18 +260,39 @@ proc converter_tester::ramp {start_mv step_mv count} {
 }
 
 # CONVERSIONS
-# Leaving trim mode restarts the count at the next edge, so the first conversion starts
-# there. Each input ramps over the 1 ns around the edge that starts its conversion, and its
-# code is read in cycle 15, where valid is high.
+# The edge after trim mode is left starts the logic's recharge frame, 11 cycles with the
+# switch open and no decision, so the first conversion starts at the edge after it. The
+# frame is checked cycle by cycle, since a conversion read in its place would be garbage.
+proc converter_tester::leave_trim {} {
+    variable session
+    variable cycle
+    variable mode
+    variable recharge_cycles
+    pipe::send $session "alter vnoise_gain dc = 0"
+    pipe::send $session "alter vlevel dc = 0"
+    if {$mode ne "trim"} {
+        return
+    }
+    pipe::send $session "alter vtrim_mode dc = 0"
+    set first $cycle
+    run $recharge_cycles
+    for {set index $first} {$index < $cycle} {incr index} {
+        if {[level sample $index] || [level valid $index]} {
+            error "converter_tester: sample or valid high in cycle [expr {$index - $first}] of the recharge frame after trim mode"
+        }
+    }
+    set mode convert
+}
+
+# Each input ramps over the 1 ns around the edge that starts its conversion, and its code
+# is read in cycle 15, where valid is high.
 proc converter_tester::convert {inputs_lsb} {
     variable session
     variable cycle
     variable lsb
     variable period
     variable held
-    pipe::send $session "alter vnoise_gain dc = 0"
-    pipe::send $session "alter vtrim_mode dc = 0"
-    pipe::send $session "alter vlevel dc = 0"
+    leave_trim
     set codes {}
     set starts {}
     set first $cycle
@@ -298,9 +331,7 @@ proc converter_tester::tone {count amplitude} {
     variable period
     variable vdd
     variable held
-    pipe::send $session "alter vnoise_gain dc = 0"
-    pipe::send $session "alter vtrim_mode dc = 0"
-    pipe::send $session "alter vlevel dc = 0"
+    leave_trim
     set now [expr {$cycle * $period - 0.5e-9}]
     pipe::send $session [format "alter @vstep\[pwl\] = \[ 0 %.9g %.9e %.9g %.9e 0 \]" \
         $held $now $held [expr {$now + 1e-9}]]

@@ -178,6 +178,55 @@ module demitra_logic_tb;
     decided = 1'bx;
   endtask
 
+  // Leaves trim mode at the next falling edge. The next rising edge starts the recharge
+  // frame, cycles 5 to 15 of a conversion with the switch open and no decision, and the
+  // conversion of `lsb` follows it.
+  task automatic leave_trim(input real lsb);
+    string where;
+    set_mode(1'b0);
+    for (int n = 5; n <= 15; n++) begin
+      next_cycle();
+      where = $sformatf("recharge cycle %0d", n);
+      expect_equal({where, " sample"}, sample, 0);
+      expect_equal({where, " conv_en_b"}, conv_en_b, 1);
+      expect_equal({where, " valid"}, valid, 0);
+      expect_plates(where, 10'd0, 0);
+      expect_equal({where, " data"}, data, shown);
+    end
+    convert(lsb);
+  endtask
+
+  // EXIT FROM TRIM MODE
+  // Timed apart from the reference above: from the edge that first sees trim_mode low, the
+  // first valid comes 26 cycles later (the 11 of the recharge frame and a conversion), and
+  // sample stays low through the recharge frame.
+  localparam int RECHARGE_CYCLES = 11;
+  localparam int FIRST_VALID = RECHARGE_CYCLES + 15;
+
+  logic trim_seen = 1'b0;   // trim_mode at the edge before
+  int   since_exit = -1;
+  int   exits = 0;
+
+  always @(posedge clk) begin
+    #1;
+    if (rst_n !== 1'b1) begin
+      trim_seen = 1'b0;
+      since_exit = -1;
+    end else begin
+      if (trim_seen && !trim_mode) since_exit = 0;
+      else if (trim_mode) since_exit = -1;
+      else if (since_exit >= 0) since_exit++;
+      trim_seen = trim_mode;
+      if (since_exit >= 0 && since_exit < RECHARGE_CYCLES)
+        expect_equal($sformatf("cycle %0d after trim mode, sample", since_exit), sample, 0);
+      if (since_exit >= 0 && valid) begin
+        expect_equal("cycles from trim mode to the first valid", since_exit, FIRST_VALID);
+        exits++;
+        since_exit = -1;
+      end
+    end
+  end
+
   // Cycles with an input that changes sign at random
   integer seed = 5;
 
@@ -257,8 +306,7 @@ module demitra_logic_tb;
     trim_cycles(12);
     trim_cycle(-40.5);
     trim_cycle(40.5);
-    set_mode(1'b0);
-    convert(255.5);
+    leave_trim(255.5);
     convert(-51.5);
 
     // Asynchronous reset in the middle of a conversion
@@ -275,8 +323,10 @@ module demitra_logic_tb;
     frame_cycle = 0;
     decided = 1'bx;
     trim_cycles(34);
-    set_mode(1'b0);
-    convert(460.5);
+    leave_trim(460.5);
+
+    // Every exit from trim mode above was timed
+    expect_equal("exits from trim mode timed", exits, 2);
 
     $display("logic bench: %0d conversions, %0d trim decisions, %0d checks, %0d failures",
              conversions, trim_decisions, checks, failures);

@@ -24,6 +24,7 @@ module sar_reset_tb;
   bit     watch = 1'b0;
   bit     reached [2][16];   // trim_active, count at each reset
   bit     reached_change [2];
+  bit     reached_recharge [16];   // count at each reset in the recharge frame
   integer seed = 11;
 
   sar_logic dut (.*);
@@ -81,6 +82,7 @@ module sar_reset_tb;
     if (on_low_phase) @(negedge clk);
     #3;
     reached[dut.trim_active][dut.count] = 1'b1;
+    if (dut.recharging) reached_recharge[dut.count] = 1'b1;
     if (dut.mode_change) reached_change[dut.trim_active] = 1'b1;
     rst_n = 1'b0;
     states++;
@@ -119,6 +121,14 @@ module sar_reset_tb;
     cycles(16 * frame + cycle + 1);
   endtask
 
+  // From restart, a frame of trim mode, then to the rising edge that starts the given
+  // cycle of the recharge frame, which begins at count 5
+  task automatic to_recharge_cycle(input int cycle);
+    to_trim_cycle(1, 6);
+    set_mode(1'b0);
+    cycles(cycle - 4);
+  endtask
+
   // SEQUENCES
   initial begin
     // Power-up with every input unknown
@@ -151,6 +161,14 @@ module sar_reset_tb;
           reset_here($sformatf("trim frame %0d cycle %0d phase %0d", frame, cycle, phase), phase, phase[0]);
         end
 
+    // Every cycle of the recharge frame after trim mode, released into either mode
+    for (int cycle = 5; cycle < 16; cycle++)
+      for (int phase = 0; phase < 2; phase++) begin
+        restart();
+        to_recharge_cycle(cycle);
+        reset_here($sformatf("recharge cycle %0d phase %0d", cycle, phase), phase, phase[0]);
+      end
+
     // Mode change pending at the next edge, both ways
     restart();
     cycles(7);
@@ -172,6 +190,8 @@ module sar_reset_tb;
     watch = 1'b0;
     foreach (reached[mode, count])
       if (!reached[mode][count]) $fatal(1, "reset test never reset in count %0d of mode %0d", count, mode);
+    for (int count = 5; count < 16; count++)
+      if (!reached_recharge[count]) $fatal(1, "reset test never reset in count %0d of the recharge frame", count);
     foreach (reached_change[mode])
       if (!reached_change[mode]) $fatal(1, "reset test never reset with a mode change pending from mode %0d", mode);
     $display("reset test: %0d states, %0d checks, %0d unknown bits, %0d wrong values",
