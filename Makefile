@@ -231,8 +231,9 @@ sampling: netlists cdac build/corners/ss_cold.spice
 
 # TRIM-MODE RECHARGE
 # Outside CI: the extracted switch at 1.44 V through six trim-mode frames, where sample is
-# low for one cycle in sixteen, then four conversions, at ss_cold. It prints the boost
-# capacitor's voltage before each track and the gate over the input 5 and 100 ns into it.
+# low for one cycle in sixteen, then the logic's recharge frame and four conversions, at
+# ss_cold. It prints the boost capacitor's voltage before each track and the gate over the
+# input 5 and 100 ns into it.
 RECHARGE_INCLUDES := build/gds/bootstrap_switch.spice build/cdac_unit.spice build/dac_driver.spice \
   build/vref_decap.spice spice/cdac.spice
 

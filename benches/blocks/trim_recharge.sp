@@ -13,15 +13,17 @@ vin vsrc 0 1.44
 rsrc vsrc in 200
 
 * SAMPLE CLOCK
-* Six trim-mode frames, sample low for one cycle in sixteen, then four conversions with
+* Six trim-mode frames, sample low for one cycle in sixteen. Trim mode is then left at the
+* edge of a frame's low cycle, after the longest track that trim mode has, and the logic
+* holds sample low for the 11 cycles of its recharge frame. Four conversions follow with
 * sample high for five cycles in sixteen.
 vsample sampledrive 0 pwl(0 0 20n 0 20.1n {vdd} 488.75n {vdd} 488.85n 0 520n 0
 + 520.1n {vdd} 988.75n {vdd} 988.85n 0 1020n 0 1020.1n {vdd} 1488.75n {vdd} 1488.85n 0
 + 1520n 0 1520.1n {vdd} 1988.75n {vdd} 1988.85n 0 2020n 0 2020.1n {vdd} 2488.75n {vdd}
-+ 2488.85n 0 2520n 0 2520.1n {vdd} 2988.75n {vdd} 2988.85n 0 3020n 0 3020.1n {vdd}
-+ 3176.25n {vdd} 3176.35n 0 3520n 0 3520.1n {vdd} 3676.25n {vdd} 3676.35n 0 4020n 0
-+ 4020.1n {vdd} 4176.25n {vdd} 4176.35n 0 4520n 0 4520.1n {vdd} 4676.25n {vdd}
-+ 4676.35n 0)
++ 2488.85n 0 2520n 0 2520.1n {vdd} 2988.75n {vdd} 2988.85n 0 3332.5n 0 3332.6n {vdd}
++ 3488.75n {vdd} 3488.85n 0 3832.5n 0 3832.6n {vdd} 3988.75n {vdd} 3988.85n 0 4332.5n 0
++ 4332.6n {vdd} 4488.75n {vdd} 4488.85n 0 4832.5n 0 4832.6n {vdd} 4988.75n {vdd}
++ 4988.85n 0)
 rsample sampledrive sample 500
 
 * SWITCH AND ARRAY
@@ -79,18 +81,18 @@ meas tran drive100_trim_4 find drive at=2120n
 meas tran boost_trim_5 find boost at=2519.5n
 meas tran drive5_trim_5 find drive at=2525n
 meas tran drive100_trim_5 find drive at=2620n
-meas tran boost_conversion_0 find boost at=3019.5n
-meas tran drive5_conversion_0 find drive at=3025n
-meas tran drive100_conversion_0 find drive at=3120n
-meas tran boost_conversion_1 find boost at=3519.5n
-meas tran drive5_conversion_1 find drive at=3525n
-meas tran drive100_conversion_1 find drive at=3620n
-meas tran boost_conversion_2 find boost at=4019.5n
-meas tran drive5_conversion_2 find drive at=4025n
-meas tran drive100_conversion_2 find drive at=4120n
-meas tran boost_conversion_3 find boost at=4519.5n
-meas tran drive5_conversion_3 find drive at=4525n
-meas tran drive100_conversion_3 find drive at=4620n
+meas tran boost_conversion_0 find boost at=3332n
+meas tran drive5_conversion_0 find drive at=3337.5n
+meas tran drive100_conversion_0 find drive at=3432.5n
+meas tran boost_conversion_1 find boost at=3832n
+meas tran drive5_conversion_1 find drive at=3837.5n
+meas tran drive100_conversion_1 find drive at=3932.5n
+meas tran boost_conversion_2 find boost at=4332n
+meas tran drive5_conversion_2 find drive at=4337.5n
+meas tran drive100_conversion_2 find drive at=4432.5n
+meas tran boost_conversion_3 find boost at=4832n
+meas tran drive5_conversion_3 find drive at=4837.5n
+meas tran drive100_conversion_3 find drive at=4932.5n
 echo "boost_trim_0 = $&boost_trim_0"
 echo "drive5_trim_0 = $&drive5_trim_0"
 echo "drive100_trim_0 = $&drive100_trim_0"
