@@ -22,14 +22,13 @@ module sar_logic (
   localparam logic [3:0] FRAME_FIRE = 4'd2;
 
   logic        trim_active;
-  logic        recharging;   // hold frame after trim mode, no decisions
   logic [3:0]  count;
   logic [9:1]  result;
   logic [16:0] plate_p;   // 1 = bottom plate at vref
   logic [16:0] plate_n;
 
   logic        mode_change;
-  logic        recharging_next;
+  logic        recharging;
   logic [3:0]  count_next;
   logic        deciding;
   logic        firing;
@@ -43,13 +42,15 @@ module sar_logic (
   assign mode_change = trim_mode != trim_active;
   assign count_next  = !mode_change ? count + 4'd1 : trim_mode ? 4'd0 : DECIDE_FIRST;
 
-  // Leaving trim mode starts the count at the first decision with the decisions held off.
-  // Trim mode recharges the switch's boost capacitor for one cycle a frame only, so the
-  // first track must wait out a conversion's whole hold as every later track does.
-  assign recharging_next = !trim_mode && (mode_change || recharging && count_next != 4'd0);
+  // Leaving trim mode starts the count at the first decision with the comparator held in
+  // reset, so that the boost capacitor recharges for a conversion's whole hold before the
+  // first track. Trim mode lowers sample for one cycle a frame only.
+  // conv_en_b high in a deciding count marks that recharge frame. A flip-flop of its own
+  // made the clock tree's dummy loads put the logic over its power goal.
+  assign recharging = !trim_active && conv_en_b && count >= DECIDE_FIRST && count <= DECIDE_LAST;
 
   // A decision in flight is dropped when the mode changes at its capture edge.
-  assign deciding = !trim_active && !recharging && count >= DECIDE_FIRST && count <= DECIDE_LAST;
+  assign deciding = !trim_active && !conv_en_b && count >= DECIDE_FIRST && count <= DECIDE_LAST;
   assign firing   = trim_active && count >= FRAME_FIRE;
   assign capture  = !mode_change && (deciding || firing);
   assign step     = count - DECIDE_FIRST;
@@ -59,20 +60,18 @@ module sar_logic (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       trim_active <= 1'b0;
-      recharging  <= 1'b0;
       count       <= 4'd15;   // first edge after reset starts cycle 0
       sample      <= 1'b0;
       conv_en_b   <= 1'b1;
     end else begin
       trim_active <= trim_mode;
-      recharging  <= recharging_next;
       count       <= count_next;
       if (trim_mode) begin
         sample    <= count_next != 4'd0;
         conv_en_b <= count_next < FRAME_FIRE;
       end else begin
         sample    <= count_next <= TRACK_LAST;
-        conv_en_b <= recharging_next || count_next < DECIDE_FIRST || count_next > DECIDE_LAST;
+        conv_en_b <= mode_change || recharging || count_next < DECIDE_FIRST || count_next > DECIDE_LAST;
       end
     end
   end

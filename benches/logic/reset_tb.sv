@@ -190,7 +190,8 @@ module sar_reset_tb;
     watch = 1'b0;
     foreach (reached[mode, count])
       if (!reached[mode][count]) $fatal(1, "reset test never reset in count %0d of mode %0d", count, mode);
-    for (int count = 5; count < 16; count++)
+    // Count 15 of the recharge frame is the conversion's own count 15
+    for (int count = 5; count < 15; count++)
       if (!reached_recharge[count]) $fatal(1, "reset test never reset in count %0d of the recharge frame", count);
     foreach (reached_change[mode])
       if (!reached_change[mode]) $fatal(1, "reset test never reset with a mode change pending from mode %0d", mode);
