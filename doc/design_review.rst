@@ -106,9 +106,10 @@ Second review
      - drifts on a slow tester
      - In trim mode the logic takes sample low in count 0 of every 16 cycles, with the
        comparator idle (conv_en_b high) in counts 0 and 1, and valid low there; the
-       plates track again before the next counted decision.
-     - In place: the Icarus bench of the logic checks the trim-mode pattern; the converter
-       bench's trim search runs through it.
+       plates track again before the next counted decision. When trim mode ends, sample
+       stays low for a conversion's 11 hold cycles before the first track.
+     - In place: the Icarus bench of the logic checks the trim-mode pattern and the
+       recharge frame after it; the converter bench's trim search runs through it.
    * - 2
      - The neighbour vote cannot rank two unanimous codes, so with a 3 mV step the code
        kept can leave more than 2 mV.
@@ -476,11 +477,12 @@ Review of the drawn switch
        comparator's input gate on each top plate, and reads each deck's second sample. The
        model opens each side at that side's instant plus its own lag in track, and
        ``benches/sampling.tcl`` takes its instant from the same deck.
-     - In place, failing in one conversion: ``make tone`` on the switch of 5e44e29 (f194488)
-       read the model within 1 LSB of the transistors at tt and ss_cold. On the current
-       switch (55ec4bd) it does at tt and on 31 of 32 conversions at ss_cold; the first
-       conversion after trim mode reads 2 LSB apart, listed in ``signoff/pending``
-       (``doc/model.rst``).
+     - In place: ``make tone`` on the switch of 5e44e29 (f194488) read the model within
+       1 LSB of the transistors at tt and ss_cold. On the current switch (55ec4bd) the
+       first conversion after trim mode read 2 LSB apart at ss_cold. With the logic's
+       recharge frame after trim mode (e9b7fbc) every conversion at both corners is
+       within 1 LSB (``doc/model.rst``; Design failures, "First conversion after trim
+       mode").
    * - R37
      - model_agreement sits at its limit on one capacitance's last fifth of a unit, and
        the hold step is not in the model.

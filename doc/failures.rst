@@ -1639,8 +1639,8 @@ capacitor recharges for 31 ns a frame instead of 344 ns. A first track with the 
 at its steady state read about 36 Ω weaker in the sampling-instant deck (below), which on a
 tone would sample early.
 
-*Fix:* none yet. A moving input converted right after trim mode can read about one code
-off; DC inputs are not affected, since the track still settles.
+*Fix:* none at first. A moving input converted right after trim mode could read about one
+code off, while DC inputs were not affected, since the track still settles.
 
 *Seen again* on the current switch (``make tone`` on 55ec4bd): 1.31 LSB from one instant at
 ss_cold and 2 LSB from the model, on the first conversion only. ``make trim-recharge``
@@ -1655,6 +1655,38 @@ input 100 ns into the track. Two ways out are open: a longer recharge in trim mo
 logic's one low cycle in sixteen) or a faster fall of cb at track end, which the stress
 judge's forward bias at MPx limits (Design failures, "Switch under the stress judge,
 attempts 2 and 3").
+
+*Fix:* when trim_mode falls the logic runs a recharge frame before the first conversion
+(6497050). The edge that sees the change starts the count at 5 with the comparator in
+reset, the DAC at its starting state and no capture or valid, and sample stays low through
+counts 5 to 15, so the first track starts at count 0 after a conversion's whole 344 ns
+hold. Trim mode itself keeps its timing, since only the first track needs the charge.
+``make trim-recharge`` on e9b7fbc (extracted switch, ss_cold, 1.44 V, trim mode left after
+its longest track) shows 1.610 V of boost before the first conversion against 1.614 V
+before the later ones, and the gate 1.487 V over the input 100 ns into that track against
+1.491 V. ``make tone`` on e9b7fbc (extracted comparator, trim array and switch, nominal
+devices) read the model within 1 LSB of the transistors on all 32 conversions at tt and at
+ss_cold. The first conversion after trim mode reads 252 on both at tt and 253 on both at
+ss_cold, 0.35 and 0.14 LSB from the tone at one instant, and the worst conversion is
+0.49 LSB (tt) and 0.65 LSB (ss_cold) from it. The logic of e9b7fbc holds the frame in a
+flip-flop of its own, and 6497050 marks it by conv_en_b instead (next entry), with every
+output proven equal.
+
+Recharge frame as a clock sink
+------------------------------
+*Seen:* ``signoff sim signoff/demitra.toml flow`` on b229c36, whose logic holds the
+recharge frame in a flip-flop of its own, read power_logic 163.72 µW against 142.16 µW
+on 0f43d97. With the converter's 37.67 µW (CI run of db3e702) the goal power_total_uw would
+read 201.39 µW against 200 µW.
+*Cause:* the 62nd sink changed the clock tree's leaves. CTS balanced them with dummy loads
+of two bufinv_16, three clkinvlp_4 and a clkinv_4 cell in place of size 1 and 2 inverters,
+and the clock group of the report rose from 55.4 to 76.3 µW.
+*Fix:* conv_en_b is low in every deciding count of a conversion, so the logic takes a
+deciding count with conv_en_b high as the recharge frame and needs no new flip-flop
+(6497050). A scratch Yosys check (equiv_make and equiv_induct over 20 cycles, with the
+asynchronous reset made synchronous) proved every output and every shared register of it equal to the
+flag's version. The flow bench on 6497050 then read power_logic 146.26 µW (clock group
+55.0 µW), setup slack 2.7534 ns and hold slack 0.1741 ns.
 
 Sampling-instant deck read on the first track
 ---------------------------------------------

@@ -347,8 +347,17 @@ with the switch of 5e44e29). Without it the transistors read within 0.54 LSB of 
 instant. Trim mode lowers sample for one cycle in sixteen, so the boost capacitor
 recharges for 31 ns there against 344 ns between conversions, and ``make trim-recharge``
 on the same circuits shows the first track after trim mode starting from 1.32 V of boost
-against 1.61 V (Design failures, "First conversion after trim mode"). The miss is listed
-in ``signoff/pending``.
+against 1.61 V (Design failures, "First conversion after trim mode").
+
+The logic now holds the switch open for a conversion's 11 hold cycles after trim mode,
+and the tester waits that frame out before it switches the tone on at the first track.
+``make tone`` on e9b7fbc (the circuits of the CI run of db3e702, nominal devices) read the
+model within 1 LSB of the transistors on every conversion at both corners. The codes
+differ by 1 LSB on 6 of the 32 conversions at tt and 8 at ss_cold, and the first
+conversion after trim mode reads the same code on both (252 at tt, 253 at ss_cold). The
+transistors read within 0.49 LSB (tt) and 0.65 LSB (ss_cold) of the tone at one instant
+(-3.449 and -4.049 ns), the first conversion 0.35 and 0.14 LSB from it, and their SNDR
+was 61.20 and 61.31 dB against the model's 61.08 and 60.99 dB.
 
 Agreement beyond the six inputs
 -------------------------------

@@ -62,7 +62,10 @@ Files typed by a script say so in their first lines and are committed beside the
 In trim mode a decision made in cycle n is shown on data[0] with valid high in cycle n+1,
 so a tester that changes the trim code must discard the decision in flight. Every 16 cycles
 the logic takes sample low for one cycle and idles the comparator for two, so that the
-bootstrapped switch recharges during a long trim search.
+bootstrapped switch recharges during a long trim search. When trim_mode falls the logic
+holds the switch open for a conversion's 11 hold cycles before the first track, because
+one cycle a frame leaves the boost capacitor short of its charge. The first code after
+trim mode is valid 26 cycles after the edge that sees the change.
 
 ## Sampling
 

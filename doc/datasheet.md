@@ -87,6 +87,27 @@ that changes the trim code must discard the decision in flight. Every 16 cycles 
 opens the switch for one cycle and idles the comparator for two, so that the bootstrapped
 switch recharges during a long trim search.
 
+### Leaving trim mode
+
+One cycle a frame is too short to recharge the switch's boost capacitor fully, so when
+trim_mode falls the logic runs a recharge frame before the first conversion. The decision
+in flight at the edge that sees trim_mode low is dropped, and that edge starts the frame.
+
+| Cycles from that edge | Sampling switch | Comparator | DAC |
+|---|---|---|---|
+| 0 to 10 | open while the boost capacitor recharges (344 ns) | reset | starting state, valid low |
+| 11 to 15 | tracks the input | reset | starting state |
+| 16 to 25 | open | one decision a cycle, MSB first | settles while clk is high |
+| 26 | open | reset | back to its starting state, data and valid updated |
+
+Cycles 11 to 26 are the first conversion, so its code is valid 26 cycles after the edge.
+The frame lasts as long as a conversion's hold, and the first track after trim mode starts
+from the same boost as every later one (1.610 V against 1.614 V at ss_cold and a 1.44 V
+input, `make trim-recharge` on e9b7fbc, extracted switch). On a tone near Nyquist the
+first conversion after trim mode reads the model's code, 0.35 LSB (tt) and 0.14 LSB
+(ss_cold) from the tone at one instant (`make tone` on e9b7fbc, transistors, nominal
+devices). Without the frame it read 1.31 LSB off at ss_cold (`make tone` on 55ec4bd).
+
 The production trim procedure (`trim/trim.tcl`) takes the sign by a majority of 25
 decisions at code 0, searches the magnitude from its top bit down by majorities of 25,
 then votes at the code found and at its neighbour beyond the trip point and keeps the one
@@ -237,8 +258,9 @@ ff_hot, where the transistors read low (`doc/model.rst`).
 | power_logic | flow.power_uw, typical corner, 32 MHz | ≤ 200 µW | 142.16 | routed logic |
 
 The logic bench checks every output of the unchanged RTL in every cycle against the model
-with ideal parameters, over every code centre, trim mode with its recharge cycle, trim code
-changes with a decision in flight and resets in every state. The flow is the kit's stock
+with ideal parameters, over every code centre, trim mode with its recharge cycle, the
+recharge frame after trim mode, trim code changes with a decision in flight and resets in
+every state. The flow is the kit's stock
 OpenROAD flow on sky130_fd_sc_hd at 32 MHz, with comp arriving 4 ns after the falling clock
 edge and the DAC lines due 6 ns after the rising edge, a budget set from the DAC settling
 bench at ss_cold.
@@ -323,9 +345,5 @@ place of Magic's junction capacitance.
   5 ns after sample rises at sf, -40 °C, 1.62 V, extracted), because it rides on the
   boost capacitor's bottom plate while that plate charges to the input. The 156 ns track
   settles within the sampling row at every corner and crossing.
-- The transistors' first conversion after trim mode reads off on a moving input, by
-  1.31 LSB from the tone at one instant at ss_cold (`make tone` on 55ec4bd,
-  `doc/model.rst`), where the other conversions are within 0.54 LSB. DC inputs are not
-  affected. A system that leaves trim mode should discard that conversion.
 - The decision time at ss_cold meets the 4 ns row but not the 3 ns that the cycle budget
   aims at (3.375 ns), which leaves 0.4 ns less margin before the next rising edge.

@@ -59,6 +59,10 @@ figures, all from the routed logic as OpenRCX extracted it:
 | flow_route | flow.route_violations | 0 | 0 |
 | power_logic | flow.power_uw | ≤ 200 µW | 142.16 |
 
+On 6497050, whose logic adds the recharge frame after trim mode, the same command read
+2.7534 ns of setup slack, 0.1741 ns of hold slack, no routing violation and 146.26 µW
+(Design failures, "Recharge frame as a clock sink").
+
 The worst setup path runs from clk through two clkbuf_8 levels (0.83 ns), a dfstp_1
 (1.33 ns), an inverter and the port's buffer to dac_n[14] at 3.07 ns, against 5.9 ns. The
 worst hold slack is trim_mode into its first flip-flop. With the converter's 46.28 µW (CI

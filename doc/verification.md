@@ -47,9 +47,10 @@ The logic bench (`benches/logic.tcl`) compiles two testbenches of the unchanged
 `rtl/sar_logic.sv` in Icarus, in its own run folder, and fails when either does not compile
 or exits non-zero.
 
-- The reset test (`benches/logic/reset_tb.sv`) asserts reset in each of the logic's 32
-  states (every cycle of a conversion and of a trim frame, the recharge cycle included),
-  in both clock phases and with a mode change pending. trim_mode and comp are unknown
+- The reset test (`benches/logic/reset_tb.sv`) asserts reset in each of the logic's 42
+  states (every cycle of a conversion and of a trim frame, the recharge cycle included,
+  and counts 5 to 14 of the recharge frame after trim mode, whose count 15 is the
+  conversion's own), in both clock phases and with a mode change pending. trim_mode and comp are unknown
   while reset is held, and comp stays unknown until the comparator next fires. Every
   output bit that is x or z from the assertion on counts towards reset_unknowns, and a
   known output that differs from its reset value counts as a failure.
@@ -63,15 +64,16 @@ or exits non-zero.
 | conversions at every code centre, at ±460.5, ±255.5, ±51.5 and ±0.5 LSB, and ±600 LSB | the ideal code in cycle 15, valid for that cycle only, each decision's half-groups and the single unit |
 | trim mode entered in cycle 7 of a conversion, three frames of random ±40.5 LSB inputs | sample low in frame cycle 0, decisions from cycle 2 on, each on data[0] one cycle later |
 | trim code changed in the high phase, and in the low phase after the decision | data[0] shows the old code's decision in flight, then the new code's |
-| trim mode left in the low phase of a deciding cycle | that decision is dropped, and the conversion that follows reads its code |
+| trim mode left in the low phase of a deciding cycle | that decision is dropped, the 11 cycles of the recharge frame keep sample and valid low, conv_en_b high and the DAC at its starting state, and the conversion that follows reads its code |
+| every exit from trim mode, timed apart from the cycle checks | sample low in the 11 cycles from the edge that sees trim_mode low, and the first valid 26 cycles after that edge (both exits of the bench counted) |
 | asynchronous reset in a conversion and in trim mode, trim mode high out of reset | reset values, then normal operation |
 
-`signoff sim signoff/demitra.toml logic --corner tt` on 4b88c25 read failures 0 and
-reset_unknowns 0, so both rows were met. The logic bench made 100,668 checks over 1,038
-conversions and 122 trim decisions, and the reset test 14,612 checks in 131 resets. Both
-run on the model in Icarus and took about 1.3 s together. On a copy with the planted fault,
-the same command read failures 10,268 (logic_bench missed) with logic_reset still met. In
-the CI run both rows read 0 and the planted logic fault was caught.
+`signoff sim signoff/demitra.toml logic --corner tt` on 6497050 read failures 0 and
+reset_unknowns 0, so both rows were met. The logic bench made 100,825 checks over 1,038
+conversions and 122 trim decisions, and the reset test 17,692 checks in 153 resets. Both
+run on the model in Icarus, and the command took 3 s. On a copy with the planted fault,
+the same bench read failures 10,268 (logic_bench missed) with logic_reset still met. In
+the CI run of db3e702 both rows read 0 and the planted logic fault was caught.
 
 ## CI run
 
@@ -132,8 +134,8 @@ Each is run on its own with make, outside CI, and its result is recorded here or
 | `make conversion-offset` | the residual offset in trim mode and by the first decision of whole conversions, tt and ss_cold | the same within one 0.05 mV fine step on 55ec4bd (the circuits of db3e702): -0.637 mV in both modes at tt, -0.562 and -0.538 mV at ss_cold, trim code -1 at both, nominal devices |
 | `make flow` | the stock OpenROAD flow on the logic and the flow bench's figures, into build/flow | Logic flow, every row met |
 | `make step-compare` | trip points at two largest time steps | Design failures, "CI over its time" |
-| `make tone` | 32 conversions of a -1 dBFS tone near Nyquist through the trimmed converter, tt and ss_cold, against the model and against the tone at one fitted instant | current switch (55ec4bd): model within 1 LSB of the transistors at tt, and at ss_cold on 31 of 32 conversions, the first after trim mode 2 LSB off (listed); tone at one instant 0.73 and 1.31 LSB, 60.55 and 59.24 dB (`doc/model.rst`) |
-| `make trim-recharge` | the extracted switch at ss_cold and 1.44 V through six trim-mode frames and four conversions: the boost before each track and the gate over the input 5 and 100 ns into it | on 55ec4bd: 1.21 to 1.32 V of boost in trim mode and 1.318 V before the first conversion against 1.61 V after it, gate 1.242 against 1.49 V over the input at 100 ns (Design failures, "First conversion after trim mode") |
+| `make tone` | 32 conversions of a -1 dBFS tone near Nyquist through the trimmed converter, tt and ss_cold, against the model and against the tone at one fitted instant | on e9b7fbc, with the logic's recharge frame after trim mode (the circuits of db3e702, nominal devices): model within 1 LSB of the transistors on all 32 conversions at both corners, 1 LSB apart on 6 at tt and 8 at ss_cold, the first after trim mode equal at both; tone at one instant 0.49 and 0.65 LSB (the first conversion 0.35 and 0.14 LSB), 61.20 and 61.31 dB (`doc/model.rst`) |
+| `make trim-recharge` | the extracted switch at ss_cold and 1.44 V through six trim-mode frames, the logic's recharge frame and four conversions: the boost before each track and the gate over the input 5 and 100 ns into it | on e9b7fbc: 1.21 to 1.31 V of boost in trim mode, 1.610 V before the first conversion against 1.614 V before the later ones, gate 1.487 against 1.491 V over the input at 100 ns; without the frame (55ec4bd) 1.318 V and 1.242 V (Design failures, "First conversion after trim mode") |
 | `make plots` | the datasheet's curves from the last sign-off run's folders, with gnuplot | `doc/plots/*.png` |
 
 `make crossings` ran on the circuits of the CI run of 590ecb1, with the comparator, trim
