@@ -1670,7 +1670,7 @@ ss_cold. The first conversion after trim mode reads 252 on both at tt and 253 on
 ss_cold, 0.35 and 0.14 LSB from the tone at one instant, and the worst conversion is
 0.49 LSB (tt) and 0.65 LSB (ss_cold) from it. The logic of e9b7fbc holds the frame in a
 flip-flop of its own, and 6497050 marks it by conv_en_b instead (next entry), with every
-output proven equal.
+output proven equal. ``make tone`` on 6497050 read the same codes at both corners.
 
 Recharge frame as a clock sink
 ------------------------------

@@ -357,7 +357,8 @@ differ by 1 LSB on 6 of the 32 conversions at tt and 8 at ss_cold, and the first
 conversion after trim mode reads the same code on both (252 at tt, 253 at ss_cold). The
 transistors read within 0.49 LSB (tt) and 0.65 LSB (ss_cold) of the tone at one instant
 (-3.449 and -4.049 ns), the first conversion 0.35 and 0.14 LSB from it, and their SNDR
-was 61.20 and 61.31 dB against the model's 61.08 and 60.99 dB.
+was 61.20 and 61.31 dB against the model's 61.08 and 60.99 dB. The run on 6497050, whose
+logic marks the frame by conv_en_b, read the same codes.
 
 Agreement beyond the six inputs
 -------------------------------

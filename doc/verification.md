@@ -134,7 +134,7 @@ Each is run on its own with make, outside CI, and its result is recorded here or
 | `make conversion-offset` | the residual offset in trim mode and by the first decision of whole conversions, tt and ss_cold | the same within one 0.05 mV fine step on 55ec4bd (the circuits of db3e702): -0.637 mV in both modes at tt, -0.562 and -0.538 mV at ss_cold, trim code -1 at both, nominal devices |
 | `make flow` | the stock OpenROAD flow on the logic and the flow bench's figures, into build/flow | Logic flow, every row met |
 | `make step-compare` | trip points at two largest time steps | Design failures, "CI over its time" |
-| `make tone` | 32 conversions of a -1 dBFS tone near Nyquist through the trimmed converter, tt and ss_cold, against the model and against the tone at one fitted instant | on e9b7fbc, with the logic's recharge frame after trim mode (the circuits of db3e702, nominal devices): model within 1 LSB of the transistors on all 32 conversions at both corners, 1 LSB apart on 6 at tt and 8 at ss_cold, the first after trim mode equal at both; tone at one instant 0.49 and 0.65 LSB (the first conversion 0.35 and 0.14 LSB), 61.20 and 61.31 dB (`doc/model.rst`) |
+| `make tone` | 32 conversions of a -1 dBFS tone near Nyquist through the trimmed converter, tt and ss_cold, against the model and against the tone at one fitted instant | on e9b7fbc and again on 6497050 with the same codes, with the logic's recharge frame after trim mode (the circuits of db3e702, nominal devices): model within 1 LSB of the transistors on all 32 conversions at both corners, 1 LSB apart on 6 at tt and 8 at ss_cold, the first after trim mode equal at both; tone at one instant 0.49 and 0.65 LSB (the first conversion 0.35 and 0.14 LSB), 61.20 and 61.31 dB (`doc/model.rst`) |
 | `make trim-recharge` | the extracted switch at ss_cold and 1.44 V through six trim-mode frames, the logic's recharge frame and four conversions: the boost before each track and the gate over the input 5 and 100 ns into it | on e9b7fbc: 1.21 to 1.31 V of boost in trim mode, 1.610 V before the first conversion against 1.614 V before the later ones, gate 1.487 against 1.491 V over the input at 100 ns; without the frame (55ec4bd) 1.318 V and 1.242 V (Design failures, "First conversion after trim mode") |
 | `make plots` | the datasheet's curves from the last sign-off run's folders, with gnuplot | `doc/plots/*.png` |
 
