@@ -28,6 +28,7 @@ module sar_logic (
   logic [16:0] plate_n;
 
   logic        mode_change;
+  logic        recharging;
   logic [3:0]  count_next;
   logic        deciding;
   logic        firing;
@@ -39,10 +40,17 @@ module sar_logic (
   // trim_mode feeds several flip-flops without a synchroniser, so it must meet
   // setup and hold at the rising edge like any other synchronous input.
   assign mode_change = trim_mode != trim_active;
-  assign count_next  = mode_change ? 4'd0 : count + 4'd1;
+  assign count_next  = !mode_change ? count + 4'd1 : trim_mode ? 4'd0 : DECIDE_FIRST;
+
+  // Leaving trim mode starts the count at the first decision with the comparator held in
+  // reset, so that the boost capacitor recharges for a conversion's whole hold before the
+  // first track. Trim mode lowers sample for one cycle a frame only.
+  // conv_en_b high in a deciding count marks that recharge frame. A flip-flop of its own
+  // made the clock tree's dummy loads put the logic over its power goal.
+  assign recharging = !trim_active && conv_en_b && count >= DECIDE_FIRST && count <= DECIDE_LAST;
 
   // A decision in flight is dropped when the mode changes at its capture edge.
-  assign deciding = !trim_active && count >= DECIDE_FIRST && count <= DECIDE_LAST;
+  assign deciding = !trim_active && !conv_en_b && count >= DECIDE_FIRST && count <= DECIDE_LAST;
   assign firing   = trim_active && count >= FRAME_FIRE;
   assign capture  = !mode_change && (deciding || firing);
   assign step     = count - DECIDE_FIRST;
@@ -63,7 +71,7 @@ module sar_logic (
         conv_en_b <= count_next < FRAME_FIRE;
       end else begin
         sample    <= count_next <= TRACK_LAST;
-        conv_en_b <= count_next < DECIDE_FIRST || count_next > DECIDE_LAST;
+        conv_en_b <= mode_change || recharging || count_next < DECIDE_FIRST || count_next > DECIDE_LAST;
       end
     end
   end
