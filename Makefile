@@ -364,18 +364,23 @@ tone: all
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The sign-off runs start beside the tests. The procedure tests and the stress target run
-# at the lowest priority (LOW), so that they take the cores that the sign-off leaves idle,
-# while its last converter runs wait for one another, rather than slow its first runs; they
-# have no time limit, and the sign-off's benches have. Every part runs to its end before
+# at the lowest priority (LOW), so that they take the cores that the sign-off leaves idle
+# near its end rather than slow its first runs. They have no time limit, and the
+# sign-off's benches have. Every part runs to its end before
 # make reports a failure.
 LOW :=
 test: setup all
 	$(MAKE) --no-print-directory -k -j --output-sync=target LOW="nice -n 19" \
 	  test-procedures logic-test stress-check $(addprefix signoff-run/,$(CONFIGS))
 
+# The converter bench has ten runs of about 13 minutes, the longest of the run. At the
+# machine's cores the last two would start only when the first eight end, so demitra's
+# run takes two cores more than the machine has and starts all ten together.
+SIGNOFF_CORES_signoff/demitra.toml := -j $(shell echo $$(( $$(nproc) + 2 )))
+
 signoff-run/%:
 	@echo "== signoff run $*"
-	@signoff run $*
+	@signoff run $(SIGNOFF_CORES_$*) $*
 
 test-procedures:
 	$(LOW) tclsh tests/run.tcl
