@@ -1705,6 +1705,11 @@ second fall. On the same sample the n switch then read -3.850 to -3.884 ns, lags
 to 3.666 ns and steps of -1.03 to -1.64 mV, smooth over the five levels. The deck takes
 74 s at ss_cold.
 
+Once the turn-on was driven (MNx and MNg, drawing of a97f05d), the switch reaches its hold
+state from the operating point, and the deck went back to one track 20 ns after it
+(41b4dae). On the model bench at tt and ss_cold, three samples each, no instant moved by
+more than 4 and 12 ps against the second-track reading, and no SNDR by more than 0.05 dB.
+
 Switch turn-on and stress, attempt 1
 ------------------------------------
 *Seen:* two figures still missed on the schematic of 3ee2909. ``make stress`` at ss_cold put
@@ -1851,3 +1856,18 @@ after the 511 units were painted and the GDS written. The crash was not traced i
 Magic.
 *Fix:* ``layout/cdac_array.tcl`` sets the style before it paints, as it did before the
 shared procedure. Eight runs in a row then passed.
+
+CI over 50 minutes with the converter as the long pole
+------------------------------------------------------
+*Seen:* CI on db3e702 took 70 min 51 s. demitra's rows took 43 minutes and its five planted
+faults 27 minutes after them.
+*Cause:* signoff splits a run's cores among its faults, one each of eight, so the sndr
+fault ran nine model runs of 3.4 minutes one after another. The rows run in the order of
+the specification's table, so the converter's ten runs, about 13 minutes each, start after
+the 48 trim runs and at eight cores run in two waves.
+*Fix:* the instant deck reads one track, the swapped small groups are caught by
+core_array_dnl in seconds, the trim array's fault moved to the comparator's configuration,
+and demitra's run takes two cores more than the machine has. CI on 09a404f took
+52 min 32 s. Its faults took 4.3 minutes, and the rest is the chain of the trim runs and the
+longest converter run (24.3 minutes, a tied neighbour vote taken again), so the figure
+stays listed in ``signoff/pending``.

@@ -97,8 +97,8 @@ Two commands set up a fresh machine and run everything. Each first runs `make se
 patch, git, g++) where they are missing and stops if a tool below is not on the machine.
 The first builds the netlists, the
 layout and its extraction, and the logic, trims the converter at tt in trim mode and
-converts six DC inputs at code centres, then prints the codes. The converter's longest run
-took 15 minutes in the CI run of db3e702, where more than eight simulations shared the cores.
+converts six DC inputs at code centres, then prints the codes. The converter's run at tt
+took 17 minutes in the CI run of 09a404f, where ten simulations shared eight cores.
 
     make convert
 
@@ -118,22 +118,20 @@ every part not built yet.
 
 ## Results
 
-Figures from the CI run of `.ci/run` on a clean clone of db3e702, with an empty HOME on an
+Figures from the CI run of `.ci/run` on a clean clone of 09a404f, with an empty HOME on an
 otherwise idle 8-core machine. It ended SIGNOFF PASS for `signoff/demitra.toml`,
 `signoff/comparator.toml` and `signoff/bootstrap_switch.toml`, every planted fault was
-caught, and the tests read 358 passed with one listed miss. It took 70 min 51 s of wall
-time, over the 50 minutes that CI must keep to, and that is listed in `signoff/pending`
+caught, and the tests read 389 passed with one listed miss. It took 52 min 32 s, over the
+50 minutes that CI must keep to, which is listed in `signoff/pending`
 (`doc/verification.md`, CI run).
 
 The comparator, the trim array and the bootstrapped switch are simulated as Magic
-extracted them ("extracted" below), the other blocks from their schematics with junction
-areas and estimated wire loads, and the top plate's straps from the drawn array. signoff's
-own table labels every figure of this kind-models configuration "schematic". SNDR is the
-real-number model's figure, with every parameter fitted in the same run from transistor
-decks at that corner and sample, each side's sampling instant with the converter's arrays
-and drivers as its load included. Min and Max run over corners and mismatch samples, and
-Typ is tt (nominal devices or its first sample). The table is printed by
-`tclsh doc/plots/rows.tcl` from the run's `values.csv`.
+extracted them, the other blocks from their schematics with junction areas and estimated
+wire loads, and the top plate's straps from the drawn array. SNDR is the real-number
+model's figure, with every parameter fitted in the same run from transistor decks at that
+corner and sample. Min and Max run over corners and mismatch samples, and Typ is tt
+(nominal devices or its first sample). `tclsh doc/plots/rows.tcl` prints the table from
+the run's `values.csv`.
 
 | Row | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -145,29 +143,30 @@ Typ is tt (nominal devices or its first sample). The table is printed by
 | trim_monotonic | 0.8 | 1 | 1 | mV | ≥ 0.0 | extracted |
 | decision_time | 1.84 | 2.328 | 3.375 | ns | ≤ 4.0 | extracted |
 | noise | 0.2867 | 0.3561 | 0.4157 | mV rms | ≤ 0.6, stretch | .noise estimate, transistors |
-| switch_startup | 0.0004267 | 0.00128 | 0.009387 | LSB | ≤ 0.5 | extracted |
+| switch_startup | 0.0004267 | 0.00128 | 0.009387 | LSB | ≤ 0.5 | schematic or extracted |
 | convert_typical | 0 | 0 | 0 | LSB | ≤ 4.0 | transistors |
 | convert | 0 | 0 | 1 | LSB | ≤ 4.0 | transistors |
 | model_agreement | 0 | 1 | 1 | LSB | ≤ 1.0 | model against transistors |
-| power_analog | 37.67 | 37.67 | 37.67 | uW | ≤ 200.0 | transistors |
-| sndr | 59.5 | 59.94 | 60.34 | dB | ≥ 56.0 | model |
-| sndr_stretch | 59.5 | 59.94 | 60.34 | dB | ≥ 59.0, stretch | model |
+| power_analog | 37.22 | 37.22 | 37.22 | uW | ≤ 200.0 | transistors |
+| sndr | 59.51 | 59.93 | 60.37 | dB | ≥ 56.0 | model |
+| sndr_stretch | 59.51 | 59.93 | 60.37 | dB | ≥ 59.0, stretch | model |
 | logic_bench | 0 | 0 | 0 | count | ≤ 0.0 | – |
 | logic_reset | 0 | 0 | 0 | count | ≤ 0.0 | – |
-| flow_setup | 2.83 | 2.83 | 2.83 | ns | ≥ 0.0 | flow |
-| flow_hold | 0.1821 | 0.1821 | 0.1821 | ns | ≥ 0.0 | flow |
+| flow_setup | 2.753 | 2.753 | 2.753 | ns | ≥ 0.0 | flow |
+| flow_hold | 0.1741 | 0.1741 | 0.1741 | ns | ≥ 0.0 | flow |
 | flow_route | 0 | 0 | 0 | count | ≤ 0.0 | flow |
-| power_logic | 142.2 | 142.2 | 142.2 | uW | ≤ 200.0 | flow |
+| power_logic | 146.3 | 146.3 | 146.3 | uW | ≤ 200.0 | flow |
 | converter_offset | -0.688 | -0.438 | 0.487 | mV | ≥ -2.0, ≤ 2.0 | transistors |
 | dac_settling | 0.004821 | 0.004821 | 0.005803 | LSB | ≤ 0.25 | transistors |
 | top_plate_parasitic_p | 1.725 | – | 1.831 | Cu | ≤ 2.0 | extracted cells and schematic |
 | top_plate_parasitic_n | 1.715 | – | 1.821 | Cu | ≤ 2.0 | extracted cells and schematic |
+| core_array_dnl | 0.0381 | 0.0551 | 0.07276 | LSB | ≤ 0.5 | extracted cells and schematic |
 | trim_step_target | 1.25 | 1.5 | 1.6 | mV | ≤ 1.9 | extracted |
 | comparator_memory | -0.025 | -0.025 | 0.025 | mV | ≥ -0.25, ≤ 0.25 | extracted |
 
-`power_total_uw` (the goal, power_analog + power_logic) read 179.82 µW against 200 µW. At
+`power_total_uw` (the goal, power_analog + power_logic) read 183.48 µW against 200 µW. At
 tt the converter trimmed itself to code -1 and read 972, 51, 767, 256, 563 and 460, every
-code ideal. Its 37.67 µW split into 14.09 µW from vdd and 23.59 µW of reference charge.
+code ideal. Its 37.22 µW split into 13.64 µW from vdd and 23.58 µW of reference charge.
 
 The drawn switch alone (`signoff/bootstrap_switch.toml`, Magic's extraction with the well's
 junctions as capacitance, nominal devices):
@@ -175,14 +174,15 @@ junctions as capacitance, nominal devices):
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | sampling_error | sampling.tone_error_lsb | ≤ 0.5 LSB | 0.359 | 0.370 | 0.359 |
-| | sampling instant from 0.3 to 1.5 V, ns from sample's fall | – | -3.435 to -3.455 | -4.000 to -4.034 | -2.868 to -2.882 |
+| | sampling instant from 0.3 to 1.5 V, ns from sample's fall | – | -3.434 to -3.451 | -3.996 to -4.024 | -2.868 to -2.880 |
 
 The instant is read with the converter's arrays and DAC drivers as the load. The drawn
 comparator and trim array alone (`signoff/comparator.toml`) read decision_time of 2.378,
-3.450 and 1.876 ns extracted, and their planted layout fault was caught. Still open, each
-with its figures and recorded attempts in `signoff/pending`: the switch's voltage rule
-(`make stress`), the gate's turn-on within 5 ns at the top of the input range at the
-skewed cold crossings, and the decision time at ss_cold against the cycle budget's 3 ns.
+3.450 and 1.876 ns and trim_monotonic of 1.0 mV at tt, extracted, and both of their planted
+faults were caught. Still open, each with its figures and recorded attempts in
+`signoff/pending`: the switch's voltage rule (`make stress`), the gate's turn-on within
+5 ns at the top of the input range at the skewed cold crossings, and the decision time at
+ss_cold against the cycle budget's 3 ns.
 
 ## Documents
 

@@ -15,13 +15,13 @@ with that trim array in place, and every offset by slow transient ramps.
 | Reference | 1.2 V, external |
 | Supply and temperature | 1.62 to 1.98 V, -40 to 85 °C |
 | Comparator offset after trim | within ±2 mV at every corner and sample |
-| SNDR, -1 dBFS near Nyquist | 59.50 dB or more at every corner and sample (model, with each switch's sampling instant under the converter's load) |
-| Power | 180 µW at 1.8 V, 27 °C (38 µW analog and reference, 142 µW logic) |
+| SNDR, -1 dBFS near Nyquist | 59.51 dB or more at every corner and sample (model, with each switch's sampling instant under the converter's load) |
+| Power | 183 µW at 1.8 V, 27 °C (37 µW analog and reference, 146 µW logic) |
 
 ## Sources of the figures
 
 Unless a figure says otherwise it comes from the CI run of `.ci/run` on a clean clone of
-db3e702 (`signoff run` of `signoff/demitra.toml`, `signoff/comparator.toml` and
+09a404f (`signoff run` of `signoff/demitra.toml`, `signoff/comparator.toml` and
 `signoff/bootstrap_switch.toml`). The comparator, the trim array and the bootstrapped
 switch are simulated from Magic's extraction of the drawn cells in every bench, and every
 other block from its schematic with junction areas and estimated
@@ -116,7 +116,7 @@ whose share of high decisions is nearer one half.
 ## Electrical characteristics
 
 Printed by `tclsh doc/plots/rows.tcl build/signoff/demitra/spec/values.csv
-signoff/demitra.toml` from the CI run of db3e702. Minimum and maximum are over the three
+signoff/demitra.toml` from the CI run of 09a404f. Minimum and maximum are over the three
 corners and every sample; typical is tt with nominal devices, or the median tt sample
 where the row has samples only.
 
@@ -130,23 +130,24 @@ where the row has samples only.
 | trim_monotonic | 0.8 | 1 | 1 | mV | ≥ 0.0 | extracted |
 | decision_time | 1.84 | 2.328 | 3.375 | ns | ≤ 4.0 | extracted |
 | noise | 0.2867 | 0.3561 | 0.4157 | mV rms | ≤ 0.6, stretch | .noise estimate, transistors |
-| switch_startup | 0.0004267 | 0.00128 | 0.009387 | LSB | ≤ 0.5 | extracted |
+| switch_startup | 0.0004267 | 0.00128 | 0.009387 | LSB | ≤ 0.5 | schematic or extracted |
 | convert_typical | 0 | 0 | 0 | LSB | ≤ 4.0 | transistors |
 | convert | 0 | 0 | 1 | LSB | ≤ 4.0 | transistors |
 | model_agreement | 0 | 1 | 1 | LSB | ≤ 1.0 | model against transistors |
-| power_analog | 37.67 | 37.67 | 37.67 | uW | ≤ 200.0 | transistors |
-| sndr | 59.5 | 59.94 | 60.34 | dB | ≥ 56.0 | model |
-| sndr_stretch | 59.5 | 59.94 | 60.34 | dB | ≥ 59.0, stretch | model |
+| power_analog | 37.22 | 37.22 | 37.22 | uW | ≤ 200.0 | transistors |
+| sndr | 59.51 | 59.93 | 60.37 | dB | ≥ 56.0 | model |
+| sndr_stretch | 59.51 | 59.93 | 60.37 | dB | ≥ 59.0, stretch | model |
 | logic_bench | 0 | 0 | 0 | count | ≤ 0.0 | – |
 | logic_reset | 0 | 0 | 0 | count | ≤ 0.0 | – |
-| flow_setup | 2.83 | 2.83 | 2.83 | ns | ≥ 0.0 | flow |
-| flow_hold | 0.1821 | 0.1821 | 0.1821 | ns | ≥ 0.0 | flow |
+| flow_setup | 2.753 | 2.753 | 2.753 | ns | ≥ 0.0 | flow |
+| flow_hold | 0.1741 | 0.1741 | 0.1741 | ns | ≥ 0.0 | flow |
 | flow_route | 0 | 0 | 0 | count | ≤ 0.0 | flow |
-| power_logic | 142.2 | 142.2 | 142.2 | uW | ≤ 200.0 | flow |
+| power_logic | 146.3 | 146.3 | 146.3 | uW | ≤ 200.0 | flow |
 | converter_offset | -0.688 | -0.438 | 0.487 | mV | ≥ -2.0, ≤ 2.0 | transistors |
 | dac_settling | 0.004821 | 0.004821 | 0.005803 | LSB | ≤ 0.25 | transistors |
 | top_plate_parasitic_p | 1.725 | – | 1.831 | Cu | ≤ 2.0 | extracted cells and schematic |
 | top_plate_parasitic_n | 1.715 | – | 1.821 | Cu | ≤ 2.0 | extracted cells and schematic |
+| core_array_dnl | 0.0381 | 0.0551 | 0.07276 | LSB | ≤ 0.5 | extracted cells and schematic |
 | trim_step_target | 1.25 | 1.5 | 1.6 | mV | ≤ 1.9 | extracted |
 | comparator_memory | -0.025 | -0.025 | 0.025 | mV | ≥ -0.25, ≤ 0.25 | extracted |
 
@@ -215,16 +216,16 @@ coherent tone at bin 1023 at -1 dBFS, with noise on.
 
 | Corner | SNDR, 3 samples | Limit |
 |---|---|---|
-| tt | 59.83 to 59.99 dB | 56 dB, stretch 59 dB |
-| ss_cold | 60.29 to 60.34 dB | 56 dB, stretch 59 dB |
-| ff_hot | 59.50 to 59.60 dB | 56 dB, stretch 59 dB |
+| tt | 59.83 to 59.98 dB | 56 dB, stretch 59 dB |
+| ss_cold | 60.28 to 60.37 dB | 56 dB, stretch 59 dB |
+| ff_hot | 59.51 to 59.58 dB | 56 dB, stretch 59 dB |
 
-The table comes from the CI run of db3e702, whose model samples each side at its own
+The table comes from the CI run of 09a404f, whose model samples each side at its own
 instant t_s(vin), fitted from ramps through both drawn switches with the converter's
 arrays and DAC drivers as their load (`doc/model.rst`, "Sampling instant"). It holds
 quantization, the noise estimate, the fitted capacitances, R_on and the sampling instant,
 and no sampling step or kickback yet. The spectrum is the record of the first sample at tt
-of the same run (59.99 dB), drawn by `make plots` from its run folders, which also drew the
+of the same run (59.98 dB), drawn by `make plots` from its run folders, which also drew the
 other three curves byte for byte as committed before. For the first switch and an earlier schematic of the
 redrawn one, `signoff sim signoff/demitra.toml model` with the sampling instant read, on
 three samples at each corner:
@@ -271,10 +272,10 @@ At 1.8 V and 27 °C, 2 MS/s:
 
 | Part | Power | Source |
 |---|---|---|
-| Analog supply (comparator, trim array, switches, drivers) | 14.09 µW | transistors, nominal devices, six conversions, CI run of db3e702 |
-| Reference charge | 23.59 µW | the same run |
-| Logic | 142.16 µW | OpenROAD's report at the typical corner, routed logic, comp switching once every two cycles |
-| Total | 179.82 µW | limit 200 µW |
+| Analog supply (comparator, trim array, switches, drivers) | 13.64 µW | transistors, nominal devices, six conversions, CI run of 09a404f |
+| Reference charge | 23.58 µW | the same run |
+| Logic | 146.26 µW | OpenROAD's report at the typical corner, routed logic, comp switching once every two cycles |
+| Total | 183.48 µW | limit 200 µW |
 
 ## Corners and crossings
 

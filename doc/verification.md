@@ -107,48 +107,60 @@ at all three samples.
 
 ## CI run
 
-The CI run behind the README's figures (`.ci/run` on a clean clone of db3e702, empty HOME,
+The CI run behind the README's figures (`.ci/run` on a clean clone of 09a404f, empty HOME,
 with a read-only copy of the shared documents beside it, on an otherwise idle 8-core
-machine) took 70 min 51 s of wall time, over the 50 minutes that CI must keep to, which is
+machine) took 52 min 32 s of wall time, over the 50 minutes that CI must keep to, which is
 listed in `signoff/pending`. It ended SIGNOFF PASS for demitra, comparator and
-bootstrap_switch. All eight planted faults were caught, the tests read 358 passed with one
+bootstrap_switch. All eight planted faults were caught, the tests read 389 passed with one
 listed miss, and both stress corners were listed misses within their ceilings. demitra's
-rows took 2605 s and its five planted faults 1629 s after them: signoff splits the run's
-cores among the faults, one each of eight, so the sndr fault ran its nine model benches
-one after another. An earlier run on 2d6150b stopped within a minute on a Magic crash in
-`make cdac-array` (Design failures, "Magic crash in the array's DRC check"). Its benches,
-in single-thread minutes and from first start to last end with the sign-off's runs
-sharing the cores with the tests and the stress target:
+rows took 2875 s and its four planted faults 256 s after them. Its benches, in
+single-thread minutes and from first start to last end, with the sign-off's runs sharing
+the cores with the tests and the stress target:
 
 ```
 build/signoff/bootstrap_switch/spec
-sampling         3 runs    12.2 single-thread min    4.2 min from first start to last end, longest run   4.2 min
+sampling         3 runs    11.8 single-thread min    4.0 min from first start to last end, longest run   4.0 min
 build/signoff/comparator/spec
-decision         3 runs    13.8 single-thread min    4.8 min from first start to last end, longest run   4.8 min
+decision         3 runs    20.8 single-thread min    7.0 min from first start to last end, longest run   7.0 min
+trimrange        1 runs     8.9 single-thread min    8.9 min from first start to last end, longest run   8.9 min
 build/signoff/demitra/spec
-converter       10 runs   118.2 single-thread min   26.3 min from first start to last end, longest run  15.0 min
-dac_settling     3 runs     4.4 single-thread min    2.7 min from first start to last end, longest run   1.7 min
-decision         3 runs     7.5 single-thread min    2.8 min from first start to last end, longest run   2.6 min
-flow             1 runs     2.2 single-thread min    2.2 min from first start to last end, longest run   2.2 min
+array            9 runs     0.7 single-thread min    0.4 min from first start to last end, longest run   0.1 min
+converter       10 runs   193.9 single-thread min   26.5 min from first start to last end, longest run  24.3 min
+dac_settling     3 runs     8.0 single-thread min    3.9 min from first start to last end, longest run   2.9 min
+decision         3 runs    11.5 single-thread min    4.2 min from first start to last end, longest run   4.1 min
+flow             1 runs     2.8 single-thread min    2.8 min from first start to last end, longest run   2.8 min
 logic            1 runs     0.0 single-thread min    0.0 min from first start to last end, longest run   0.0 min
-model            9 runs    30.2 single-thread min    7.0 min from first start to last end, longest run   3.6 min
-noise            3 runs     0.1 single-thread min    0.1 min from first start to last end, longest run   0.1 min
-startup          9 runs     4.3 single-thread min    2.4 min from first start to last end, longest run   0.5 min
-trim            48 runs   116.5 single-thread min   15.6 min from first start to last end, longest run   4.7 min
-trimrange        3 runs    10.2 single-thread min    3.7 min from first start to last end, longest run   3.6 min
+model            9 runs    31.0 single-thread min    6.7 min from first start to last end, longest run   3.7 min
+noise            3 runs     0.2 single-thread min    0.2 min from first start to last end, longest run   0.1 min
+startup          9 runs     6.4 single-thread min    2.0 min from first start to last end, longest run   0.9 min
+trim            48 runs   190.3 single-thread min   20.1 min from first start to last end, longest run   7.3 min
+trimrange        3 runs    14.9 single-thread min    6.2 min from first start to last end, longest run   5.4 min
 ```
 
-The rows took 320 single-thread minutes together, against 269 in the run of 590ecb1. The
-model bench grew from 17.3 to 30.2 minutes and the sampling bench from 6.1 to 12.2, since
-the sampling-instant deck now carries both arrays and their drivers and reads each ramp
-on its second sample, and the start-up bench added 4.3. One way out was tried. signoff gives each fault the run's cores over the count of
-faults, so a CI run on bdb0cf8 gave the demitra run twice the machine's cores (three for
-each fault). It ended SIGNOFF PASS for all three configurations in 54 min 6 s with the
-same figure in every row, but with about 23 simulations sharing the eight cores the trim
-bench's longest run took 9.5 of its 10 minutes and the converter's 25.4 of its 45, so the
-change was reverted. Still open: fewer cycles in the model bench (a sampling-instant deck
-that reads its first sample, now that the turn-on is driven), and a scheme that gives the
-faults more cores without crowding the rows.
+Against the run of db3e702 (70 min 51 s), three changes were made:
+
+- The sampling-instant deck reads one track from the operating point (41b4dae). Run alone
+  with `signoff sim` at tt, a model run then took about 2.8 minutes in place of 3.5, and
+  the switch's sampling runs 1.5 to 1.7 minutes at the three corners with the same
+  sampling_error.
+- The swapped small groups are aimed at core_array_dnl, whose array bench takes 3 s a run,
+  in place of sndr's nine model runs, and the trim array's fault is planted in the
+  comparator's configuration, which runs the trim-range bench at tt. signoff splits a run's
+  cores among its faults, so demitra's four faults kept two cores each and took 4.3 minutes
+  in place of 27.
+- demitra's run takes two cores more than the machine has (09a404f), so that the
+  converter's ten runs start together instead of in two waves.
+
+What remains is one chain of runs. The rows run in the order of the specification's
+table, so the 48 trim runs come before the converter's, which started 21 to 24 minutes in.
+The longest converter run (ff_hot sample 2, whose neighbour vote tied and was taken again
+with 51 decisions, 515 cycles against about 395) then took 24.3 minutes with ten
+simulations on eight cores, and the faults followed. A rehearsal on cc4c59a, before the
+last change and with two other transistor simulations on the machine, took 66 min 48 s;
+its converter runs started 30 minutes in, eight and then two. Two other changes were
+measured and dropped: KLU in place of ngspice's default solver cut a trim-range run at tt
+by 5 % and moved one trip point by a 0.1 mV step, and did not speed the converter tester
+at all.
 
 ## Targets outside CI
 
