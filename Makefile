@@ -375,10 +375,8 @@ test: setup all
 
 # The converter bench has ten runs of about 13 minutes, the longest of the run. At the
 # machine's cores the last two would start only when the first eight end, so demitra's
-# run takes four cores more than the machine has. The ten start together, two more carry
-# the model and the short benches beside them, and each of the four planted faults gets
-# three cores, since signoff splits the run's cores among them.
-SIGNOFF_CORES_signoff/demitra.toml := -j $(shell echo $$(( $$(nproc) + 4 )))
+# run takes two cores more than the machine has and starts all ten together.
+SIGNOFF_CORES_signoff/demitra.toml := -j $(shell echo $$(( $$(nproc) + 2 )))
 
 signoff-run/%:
 	@echo "== signoff run $*"
