@@ -1869,5 +1869,7 @@ the 48 trim runs and at eight cores run in two waves.
 core_array_dnl in seconds, the trim array's fault moved to the comparator's configuration,
 and demitra's run takes two cores more than the machine has. CI on 09a404f took
 52 min 32 s. Its faults took 4.3 minutes, and the rest is the chain of the trim runs and the
-longest converter run (24.3 minutes, a tied neighbour vote taken again), so the figure
-stays listed in ``signoff/pending``.
+longest converter run (24.3 minutes, a tied neighbour vote taken again). Four cores over
+the machine's (edf2cbc) gave each fault three cores but started the converter's runs later
+and slowed them, and CI took 62 min 25 s, so it was reverted and the figure stays listed in
+``signoff/pending``.

@@ -157,7 +157,11 @@ The longest converter run (ff_hot sample 2, whose neighbour vote tied and was ta
 with 51 decisions, 515 cycles against about 395) then took 24.3 minutes with ten
 simulations on eight cores, and the faults followed. A rehearsal on cc4c59a, before the
 last change and with two other transistor simulations on the machine, took 66 min 48 s;
-its converter runs started 30 minutes in, eight and then two. Two other changes were
+its converter runs started 30 minutes in, eight and then two. A third attempt on edf2cbc
+gave the demitra run four cores over the machine's, so that each fault got three and the
+model could run beside the converter. Its faults took 168 s in place of 256, but with
+twelve runs in flight the converter's started 23 to 26 minutes in and the longest took
+33 minutes, so CI took 62 min 25 s and the change was reverted. Two other changes were
 measured and dropped: KLU in place of ngspice's default solver cut a trim-range run at tt
 by 5 % and moved one trip point by a 0.1 mV step, and did not speed the converter tester
 at all.
