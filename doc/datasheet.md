@@ -177,7 +177,7 @@ nfet_03v3_nvt of 0.42 µm by 0.5 µm.
 The trim procedure sees the comparator with its inputs held on the source, while a
 conversion decides on floating top plates after the switch's charge injection.
 `make conversion-offset` measured both on the whole converter after it trimmed itself
-(nominal devices, 55ec4bd, whose circuits are those of the CI run of db3e702): the residual
+(nominal devices, 008e062, whose circuits are those of the CI run of 09a404f): the residual
 offset by slow ramps in trim mode and by the first decision of whole conversions agreed
 within one 0.05 mV fine step, -0.637 mV in both at tt and -0.562 and -0.538 mV at ss_cold,
 both at trim code -1.

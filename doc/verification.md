@@ -177,7 +177,7 @@ Each is run on its own with make, outside CI, and its result is recorded here or
 | `make sweep` | inputs 2.5 LSB inside the first five thresholds, ss_cold and ff_hot | the table above, every input within one code at both corners |
 | `make crossings` | each block's shortest bench at five crossings | the table below |
 | `make offset-budget` | the comparator's offset by stage | `doc/offset_budget.rst` |
-| `make conversion-offset` | the residual offset in trim mode and by the first decision of whole conversions, tt and ss_cold | the same within one 0.05 mV fine step on 55ec4bd (the circuits of db3e702): -0.637 mV in both modes at tt, -0.562 and -0.538 mV at ss_cold, trim code -1 at both, nominal devices |
+| `make conversion-offset` | the residual offset in trim mode and by the first decision of whole conversions, tt and ss_cold | the same within one 0.05 mV fine step on 008e062 (the circuits of the CI run of 09a404f, with the recharge frame after trim mode), as on 55ec4bd: -0.637 mV in both modes at tt, -0.562 and -0.538 mV at ss_cold, trim code -1 at both, nominal devices |
 | `make flow` | the stock OpenROAD flow on the logic and the flow bench's figures, into build/flow | Logic flow, every row met |
 | `make step-compare` | trip points at two largest time steps | Design failures, "CI over its time" |
 | `make tone` | 32 conversions of a -1 dBFS tone near Nyquist through the trimmed converter, tt and ss_cold, against the model and against the tone at one fitted instant | on e9b7fbc and again on 6497050 with the same codes, with the logic's recharge frame after trim mode (the circuits of db3e702, nominal devices): model within 1 LSB of the transistors on all 32 conversions at both corners, 1 LSB apart on 6 at tt and 8 at ss_cold, the first after trim mode equal at both; tone at one instant 0.49 and 0.65 LSB (the first conversion 0.35 and 0.14 LSB), 61.20 and 61.31 dB (`doc/model.rst`) |
