@@ -5,9 +5,10 @@ low-power radio receiver. Full scale is ±1.2 V differential around a 0.9 V comm
 one LSB is 2.34 mV, and it runs from 1.62 to 1.98 V over -40 to 85 °C with a 1.2 V reference
 and a 32 MHz clock. Each input is sampled on the top plate of its own binary-weighted MIM
 array through a bootstrapped switch, and ten decisions of a three-stage dynamic latch resolve
-ten bits in 16 clock cycles. The latch's offset is trimmed on the tester to within 2 mV by MOS
-capacitors switched onto one of its Di nodes, and every figure below is taken with that trim
-array in place and measured by slow transient ramps.
+ten bits in 16 clock cycles. The latch's offset is trimmed on the tester by MOS capacitors
+switched onto one of its Di nodes, to within 2 mV at the supply and temperature where the trim
+procedure runs, and every figure below is taken with that trim array in place and measured by
+slow transient ramps.
 
 ```
              vref           vdd  vss              trim_sign trim_mag[4:0]

@@ -14,7 +14,7 @@ with that trim array in place, and every offset by slow transient ramps.
 | Input | ±1.2 V differential around 0.9 V common mode (1 LSB = 2.34 mV) |
 | Reference | 1.2 V, external |
 | Supply and temperature | 1.62 to 1.98 V, -40 to 85 °C |
-| Comparator offset after trim | within ±2 mV at every corner and sample |
+| Comparator offset after trim | within ±2 mV at the supply and temperature where the code was found, at every corner and sample |
 | SNDR, -1 dBFS near Nyquist | 59.51 dB or more at every corner and sample (model, with each switch's sampling instant under the converter's load) |
 | Power | 183 µW at 1.8 V, 27 °C (37 µW analog and reference, 146 µW logic) |
 
@@ -346,5 +346,9 @@ place of Magic's junction capacitance.
   5 ns after sample rises at sf, -40 °C, 1.62 V, extracted), because it rides on the
   boost capacitor's bottom plate while that plate charges to the input. The 156 ns track
   settles within the sampling row at every corner and crossing.
+- A trim code found at one supply and temperature is not held to ±2 mV at another. An ss
+  sample of the extracted comparator and trim array, trimmed at 1.8 V and 27 °C, read beyond
+  -2 mV at 1.62 V and -40 °C with its code held, because the trim step per code is smaller
+  when cold.
 - The decision time at ss_cold meets the 4 ns row but not the 3 ns that the cycle budget
   aims at (3.375 ns), which leaves 0.4 ns less margin before the next rising edge.
